@@ -1,0 +1,107 @@
+"""Wires and vias between primitives, in nm on the 5 nm grid.
+
+A cell's nets run on horizontal Metal3 tracks in routing channels between
+device rows; each device port reaches its net's track by a vertical stub:
+Metal2 from the lower row (Via2 onto the track), Metal4 from the upper row
+(Via3 onto the track), so stubs from the two rows never meet. Tracks are
+packed by the left-edge rule: nets whose spans do not overlap share a track.
+Rule values come from tech.py.
+"""
+import klayout.db as db
+
+from batlad.layout import tech as t
+
+VIA = t.nm(t.VN_A)                 # Via1..Via4 cut (V1.a = V2.a .. V4.a)
+END = t.nm(t.MN_C1)                # endcap enclosure of a via, every metal (M1.c1 .. M5.c1 0.05)
+WIRE = 300                         # stub and track width: a via plus 55 nm each side
+PAD = VIA + 2 * END                # metal landing around one via (290 nm), endcap on all sides
+MID_PAD = 400                      # lone landing in a via stack: 0.16 um2 >= M2.d .. M4.d 0.144
+TRACK_PITCH = 600                  # track pitch: WIRE + 300 nm (M3.b 0.21, M3.e not reached)
+STUB_SPACE = t.nm(0.21)            # M2.b / M4.b space between stubs of different nets
+
+METALS = {1: t.METAL1, 2: t.METAL2, 3: t.METAL3, 4: t.METAL4}
+VIAS = {1: t.VIA1, 2: t.VIA2, 3: t.VIA3}   # VIAS[n] joins metal n and n + 1
+
+
+def box(x1, y1, x2, y2):
+    return db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+def snap(v):
+    return t.snap_down(int(v))
+
+
+class Drawer:
+    """Collects shapes of one cell by layer and writes them merged."""
+
+    def __init__(self, layout, cell):
+        self.layout, self.cell = layout, cell
+        self.shapes = {}
+
+    def add(self, layer, b):
+        self.shapes.setdefault(layer, []).append(b)
+
+    def via(self, level, x, y):
+        """A via between metal `level` and `level + 1` centred at (x, y),
+        with a landing PAD on both metals."""
+        h = VIA // 2
+        self.add(VIAS[level], box(x - h, y - h, x + h, y + h))
+        p = PAD // 2
+        for m in (level, level + 1):
+            self.add(METALS[m], box(x - p, y - p, x + p, y + p))
+
+    def stack(self, lo, hi, x, y):
+        """Vias from metal lo up to metal hi at (x, y); the metals between
+        get a MID_PAD landing, large enough for M2.d .. M4.d on its own."""
+        for level in range(lo, hi):
+            self.via(level, x, y)
+        h = MID_PAD // 2
+        for m in range(lo + 1, hi):
+            self.add(METALS[m], box(x - h, y - h, x + h, y + h))
+
+    def vwire(self, level, x, y1, y2, width=WIRE):
+        """Vertical wire on metal `level`, ends extended by half a PAD so a via
+        at either end keeps its endcap."""
+        h, e = width // 2, PAD // 2
+        self.add(METALS[level], box(x - h, min(y1, y2) - e, x + h, max(y1, y2) + e))
+
+    def hwire(self, level, y, x1, x2, width=WIRE):
+        h, e = width // 2, PAD // 2
+        self.add(METALS[level], box(min(x1, x2) - e, y - h, max(x1, x2) + e, y + h))
+
+    def label(self, level, name, x, y, half=PAD // 2):
+        """Port label on the metal's pin and text datatypes, with a pin box."""
+        pin, text = t.PIN[level], t.TEXT[level]
+        self.add(pin, box(x - half, y - half, x + half, y + half))
+        for lay in (pin, text):
+            li = self.layout.layer(*lay)
+            self.cell.shapes(li).insert(db.Text(name, db.Trans(int(x), int(y))))
+
+    def write(self):
+        for (ln, dt), boxes in self.shapes.items():
+            li = self.layout.layer(ln, dt)
+            region = db.Region()
+            for b in boxes:
+                region.insert(b)
+            self.cell.shapes(li).insert(region.merged())
+
+
+def pack_tracks(spans):
+    """Left-edge track assignment. spans: {net: (x_lo, x_hi)} in nm.
+    Returns {net: track index}, nets with overlapping spans (wires plus
+    spacing) on different tracks."""
+    order = sorted(spans, key=lambda n: (spans[n][0], spans[n][1], n))
+    ends = []                  # right end of the last span on each track
+    out = {}
+    gap = PAD + STUB_SPACE
+    for net in order:
+        lo, hi = spans[net]
+        for i, end in enumerate(ends):
+            if lo - end >= gap:
+                ends[i] = hi
+                out[net] = i
+                break
+        else:
+            ends.append(hi)
+            out[net] = len(ends) - 1
+    return out

@@ -1,0 +1,43 @@
+# Batlad
+
+Batlad sizes current-mode ladder filters on IHP SG13G2 1.2 V CMOS
+(`sg13_lv_nmos`, `sg13_lv_pmos`, `cap_cmim`) and proves itself on one block,
+`lpf3`: a differential third-order current-mode low-pass filter built from
+mirror-based lossless integrators, with its bias reference and start-up.
+The circuit follows "A Low Voltage Tunable CMOS Current Mode Filter"
+(master's thesis, King Mongkut's Institute of Technology Ladkrabang, 2006).
+
+## Set-up and use
+
+On a fresh machine, two commands do all set-up and work:
+
+    make          # installs missing Python packages, builds every view into build/
+    make check    # pytest, then the whole sign-off: signoff run signoff/lpf3.toml
+
+`make views` copies freshly written schematic netlists over the committed
+ones in `cells/` after a change of sizes in `design/lpf3.json`.
+
+## Tools the project needs
+
+- `signoff`: the project's sign-off command (`signoff help`). It runs the
+  kit's DRC, LVS and extraction on our layouts and judges every row of the
+  specification on the extracted netlists. Only a last line of
+  `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
+  failed is on the list of open items, `signoff/pending`.
+- ngspice (with the kit's OSDI models), KLayout, Magic and Netgen, and the
+  IHP SG13G2 kit under `$PDK_ROOT`.
+- Python 3 with numpy, scipy, klayout (the `klayout.db` module) and pytest.
+
+## What is here
+
+| path | what |
+|---|---|
+| `design/lpf3.json` | the one source of sizes (hand-started for `integ` so far) |
+| `batlad/` | circuit descriptions, netlist writer, layout primitives and cells |
+| `cells/*.spice` | schematic netlists, written by `batlad.netlist` |
+| `benches/*.sp` | ngspice benches, parameters at the top, figures as `name = value` |
+| `signoff/lpf3.limits.toml` | the locked specification (a copy, never edited) |
+| `signoff/lpf3.toml` | cells, benches, faults and checks for `signoff` |
+| `signoff/pending` | every figure, cell and fault not met or built yet, with its reason |
+| `tests/` | pytest; `tests/faults/*.patch` are deliberate test bugs |
+| `docs/` | review table, studies, notes |
