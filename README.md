@@ -40,4 +40,13 @@ ones in `cells/` after a change of sizes in `design/lpf3.json`.
 | `signoff/lpf3.toml` | cells, benches, faults and checks for `signoff` |
 | `signoff/pending` | every figure, cell and fault not met or built yet, with its reason |
 | `tests/` | pytest; `tests/faults/*.patch` are deliberate test bugs |
-| `docs/` | review table, studies, notes |
+| `docs/` | review table (`review.md`), the integ cell and its measured figures (`integ.md`), rules for parts not built yet (`parts.md`) |
+| `tests/misses.md` | listed misses: cases not caught and weaknesses found, kept in view |
+
+## State
+
+`make check` ends in `SIGNOFF OPEN`: `integ` passes the kit's DRC, LVS and
+extraction through `signoff`, and the rows judged on it (integrator_cm_gain,
+integ_out_dc) are met on its extracted netlist at all three corners
+(docs/integ.md names the run); every other row, cell and fault of the
+specification stands in `signoff/pending` with its reason.
