@@ -62,6 +62,17 @@ def _inner_y(bar, centre_y):
     return bar.bottom + r.PAD // 2
 
 
+def _gate_drain_stubs(dr, p, mid, gate_kind, drain_kind, drain_channel):
+    """Stubs of a placed device's gate (from its bar) and drain (brought on
+    Metal2 into the gap right of the device first)."""
+    g, d = p.ports["G"], p.ports["D"]
+    gx = p.bbox.right + GAP // 2
+    dy = d.center().y
+    dr.hwire(2, dy, d.right - r.PAD // 2, gx, width=d.height())
+    return [(p.dev.g, g.center().x, _inner_y(g, mid), "A", gate_kind),
+            (p.dev.d, gx, dy, drain_channel, drain_kind)]
+
+
 def build_integ(layout, design=None, name="integ"):
     ports, devs, caps = circuits.integ(design)
     by_name = {m.name: m for m in devs}
@@ -101,13 +112,9 @@ def build_integ(layout, design=None, name="integ"):
     stubs = []
     straps_vss, straps_vdd = [], []
     for p in placed_n:
-        m = p.dev
-        g, d, s = p.ports["G"], p.ports["D"], p.ports["S"]
-        stubs.append((m.g, g.center().x, _inner_y(g, n_mid), "A", "m2"))
-        gx = p.bbox.right + GAP // 2
-        dy = d.center().y
-        dr.hwire(2, dy, d.right - r.PAD // 2, gx, width=d.height())
-        stubs.append((m.d, gx, dy, "B" if m.d in CHANNEL_B else "A", "m2bar"))
+        m, s = p.dev, p.ports["S"]
+        stubs += _gate_drain_stubs(dr, p, n_mid, "m2", "m2bar",
+                                   "B" if m.d in CHANNEL_B else "A")
         sx = s.left + r.WIRE // 2
         if m.s == "VSS":
             straps_vss.append((sx, s.top - r.PAD // 2))
@@ -180,13 +187,8 @@ def build_integ(layout, design=None, name="integ"):
     p_top = max(p.bbox.top for p in placed_p)
     p_mid = (p_base + p_top) // 2
     for p in placed_p:
-        m = p.dev
-        g, d, s = p.ports["G"], p.ports["D"], p.ports["S"]
-        stubs.append((m.g, g.center().x, _inner_y(g, p_mid), "A", "m4m1"))
-        gx = p.bbox.right + GAP // 2
-        dy = d.center().y
-        dr.hwire(2, dy, d.right - r.PAD // 2, gx, width=d.height())
-        stubs.append((m.d, gx, dy, "A", "m4m2"))
+        m, s = p.dev, p.ports["S"]
+        stubs += _gate_drain_stubs(dr, p, p_mid, "m4m1", "m4m2", "A")
         if m.s != "VDD":
             raise ValueError(f"{m.name}: PMOS source off VDD is not drawn by this layout")
         straps_vdd.append((s.left + r.WIRE // 2, s.bottom + r.PAD // 2))
