@@ -32,8 +32,8 @@ finger; IBIAS 10 uA in the benches.
 Choice of `mtr`'s length: in scratch ngspice runs of the schematic at
 10 uA (not kept as a bench), L = 3 um left mm's drain 6-23 mV under its
 saturation voltage (PSP's vdss) at the three corners; L = 4 um puts it at
-+2 to +31 mV and leaves the cascode `mc` 31-117 mV above its own. Both
-margins are thin at slow_hot; no committed bench checks them yet (the
++2 to +31 mV (thinnest at fast_cold) and leaves the cascode `mc` 31-117 mV
+above its own (thinnest at slow_hot). No committed bench checks them yet (the
 op-point check of every signal device comes with the tuning sweep,
 architecture step 6, and the window of eq. 3.58 with the sizer).
 

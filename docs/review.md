@@ -2,8 +2,9 @@
 
 Each finding of the design review of the lpf3 plan (R1-R12), and each case
 of the second review of the plan (S1, S2: cases 1 and 2 of that review, in
-our words), with the test or run that covers it. "Not covered yet" names the step of the plan (architecture, section 8)
-that will cover it; such items also stand in `signoff/pending`.
+our words), with the test or run that covers it. "Not covered yet" names
+the step of the plan (architecture, section 8) that will cover it; such
+items also stand in `signoff/pending`.
 
 | id | finding | covered by | state |
 |---|---|---|---|
