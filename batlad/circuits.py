@@ -1,9 +1,3 @@
-"""Circuit descriptions: devices and nets of each cell, in circuit terms.
-
-Both the SPICE writer (netlist.py) and the layout builder (layout/cells.py)
-read these lists; the layout draws its own wires between the named nets, so
-LVS compares two independent drawings of the same description.
-"""
 from dataclasses import dataclass
 
 from . import design as design_mod
@@ -39,25 +33,12 @@ INTEG_PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "IBIAS"]
 
 
 def integ(design=None):
-    """Differential lossless integrator (reference: "A Low Voltage Tunable
-    CMOS Current Mode Filter", section 3.2, with the mirror ratio of
-    eq. 3.90).
+    """Differential lossless integrator of "A Low Voltage Tunable CMOS Current
+    Mode Filter", section 3.2, with the mirror ratio k of eq. 3.90.
 
-    Per half h (P, N; o is the other half):
-      mm  main device, gate at the integrating node IN_h (cint to VSS),
-          k unit fingers; mc its cascode, gate at V_B.
-      mf  feedback copy, gate at IN_o, drain (through cascode mfc) at IN_h:
-          cancels mm's loss in differential mode; k unit fingers.
-      mo  output copy, gate at IN_h, drain (through cascode moc) at OUT_h;
-          one unit finger: the integrator's gm device, tau = C/gm_o.
-      mpa PMOS bias source of IN_h, 2k unit fingers (mm and mf each k).
-      mpo PMOS replica at OUT_h, one unit finger: supplies the DC that mo
-          sinks, so OUT_h carries signal current only.
-    Bias, fed by the current into IBIAS (the port's node is V_B):
-      mcr diode-connected replica of mc over mtr, a long device with its
-      gate at V_B that holds mm's drain-source voltage in the replica; V_B
-      therefore tracks V_T and the bias (design review R3). mcr2/mtr2 copy
-      the current into mpb, the diode that sets the PMOS gate line PG.
+    The netlist writer and the layout builder both read these lists. The
+    layout draws its own wires between the named nets, so LVS compares two
+    independent drawings of one description.
     """
     if design is None:
         design = design_mod.load()
@@ -66,6 +47,9 @@ def integ(design=None):
     un, up, ut = d["unit_n"], d["unit_p"], d["vb_triode"]
     wn, ln = un["w_um"], un["l_um"]
     wp, lp = up["w_um"], up["l_um"]
+    # V_B replica and PMOS gate line
+    # mtr, a long device with its gate at V_B, holds mm's drain-source voltage
+    # in the replica, so V_B on IBIAS tracks V_T and the bias.
     devs = [
         Mos("mcr", "n", "IBIAS", "IBIAS", "TR", "VSS", wn, ln, 1),
         Mos("mtr", "n", "TR", "IBIAS", "VSS", "VSS", ut["w_um"], ut["l_um"], 1),
@@ -73,6 +57,10 @@ def integ(design=None):
         Mos("mtr2", "n", "TR2", "IBIAS", "VSS", "VSS", ut["w_um"], ut["l_um"], 1),
         Mos("mpb", "p", "PG", "PG", "VDD", "VDD", wp, lp, 1),
     ]
+
+    # main devices, cascodes and feedback copies
+    # mf takes its gate from the other half and cancels mm's loss in
+    # differential mode. mpa feeds mm and mf, k units each.
     caps = []
     for h, o in (("P", "N"), ("N", "P")):
         inh, ino = "IN" + h, "IN" + o
@@ -83,6 +71,10 @@ def integ(design=None):
             Mos("mfc" + h, "n", inh, "IBIAS", "F" + h, "VSS", wn, ln, k),
             Mos("mpa" + h, "p", inh, "PG", "VDD", "VDD", wp, lp, 2 * k),
         ]
+
+        # output copies and replicas
+        # mo is the integrator's gm device, tau = C/gm_o. mpo supplies the DC
+        # that mo sinks, so OUT carries signal current only.
         for j in range(d["outputs"]):
             sfx = h if d["outputs"] == 1 else f"{h}{j + 1}"
             out = "OUT" + sfx

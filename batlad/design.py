@@ -1,4 +1,3 @@
-"""Reads design/lpf3.json, the one source of sizes, with clear errors."""
 import json
 import math
 from pathlib import Path
@@ -32,7 +31,6 @@ def load(path=DESIGN):
 
 
 def integ(design):
-    """The integ entry, checked: every size a positive number, k and outputs integers."""
     if "integ" not in design:
         raise DesignError("design: missing 'integ'")
     d = design["integ"]

@@ -1,7 +1,3 @@
-"""SPICE subcircuits of lpf3's cells, written from the circuit descriptions.
-
-    python3 -m batlad.netlist [OUTDIR]     writes OUTDIR/integ.spice (default cells/)
-"""
 import sys
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""The integ layout: every port labelled on metal in the top cell, the
-devices the description gives (counted from gates and MIM), on the grid."""
 import klayout.db as db
 import pytest
 

@@ -1,5 +1,3 @@
-"""The schematic netlist of integ has the devices, sizes and ports that the
-cell's description gives (batlad.circuits.integ), and bad sizes fail."""
 import copy
 import re
 
@@ -9,7 +7,7 @@ from batlad import circuits, design, netlist
 
 
 def parse(text):
-    """Instance lines of one subcircuit: name -> (nodes, model, params)."""
+    # instance name -> (nodes, model, params)
     sub = re.search(r"^\.subckt (\S+) (.*)$", text, re.M)
     devs = {}
     for line in text.splitlines():
@@ -41,7 +39,7 @@ def test_ports_and_counts(integ_text):
     assert models.count("sg13_lv_nmos") == 16
     assert models.count("sg13_lv_pmos") == 5
     assert models.count("cap_cmim") == 2
-    # no ideal element and no bias-voltage pin (V_B is made on the cell)
+    # no ideal element, no V_B pin
     assert not re.search(r"^[RVIEFGHLBC]", integ_text, re.M)
     assert "VB" not in ports
 
@@ -69,13 +67,13 @@ def test_connections(integ_text):
     # d g s b
     assert devs["mmP"][0] == ["XP", "INP", "VSS", "VSS"]
     assert devs["mcP"][0] == ["INP", "IBIAS", "XP", "VSS"]
-    # cross-coupled feedback: gate on the other half, drain on this half
+    # cross-coupled feedback copies
     assert devs["mfP"][0][1] == "INN" and devs["mfcP"][0][0] == "INP"
     assert devs["mfN"][0][1] == "INP" and devs["mfcN"][0][0] == "INN"
-    # output copy: gate at the integrating node, drain through cascode at OUT
+    # output copy and its replica
     assert devs["moP"][0][1] == "INP" and devs["mocP"][0][0] == "OUTP"
-    assert devs["mpoP"][0][0] == "OUTP"          # PMOS output replica
-    # every cascode gate on the V_B replica's node
+    assert devs["mpoP"][0][0] == "OUTP"
+    # cascode gates on the V_B replica
     for name in ("mcP", "mfcP", "mocP", "mcN", "mfcN", "mocN"):
         assert devs[name][0][1] == "IBIAS"
     assert devs["mcr"][0][:2] == ["IBIAS", "IBIAS"]

@@ -1,5 +1,3 @@
-"""Own layout primitives (batlad.layout): sizes measured from the drawn
-shapes, the 5 nm grid, and ValueError at and past the kit's limits."""
 import math
 
 import klayout.db as db

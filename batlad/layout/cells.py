@@ -1,22 +1,3 @@
-"""Layouts of lpf3's cells, drawn from the circuit descriptions with the own
-primitives (mos.py, mim.py, tap.py) and the channel router (route.py).
-
-    python3 -m batlad.layout.cells OUTDIR [CELL ...]    writes OUTDIR/CELL.gds
-
-integ, bottom to top:
-  substrate tie strip (VSS, Metal1, label VSS)
-  channel B: Metal3 tracks of the nets at NMOS sources (X, F, Y, TR, TR2)
-  NMOS row: output copies, feedback, main devices and cascodes of the P
-            half, the V_B replica, then the N half in mirror order
-  channel A: Metal3 tracks of IN, OUT, IBIAS (V_B) and PG
-  PMOS row (mirrored in y: sources on top), in one NWell
-  N-well tie strip (VDD, Metal1, label VDD)
-and cint of each half beside the rows, its top plate towards the rows.
-Sources on VSS and VDD reach their tie strips on Metal1 straps; every other
-port reaches its track by a stub (route.py). Drain stubs leave through the
-gap to the right of their device, so a device's gate and drain stubs never
-share a column.
-"""
 import sys
 from pathlib import Path
 
@@ -32,12 +13,13 @@ MARGIN = 700          # row edge to the nearest track, strip to the nearest shap
 CAP_GAP = 2000        # capacitor to the nearest row (nm)
 TIE_H = 0.5           # height of the tie strips (um)
 
+# left to right, the N half mirrors the P half
 NMOS_ORDER = ["moP", "mocP", "mfP", "mfcP", "mmP", "mcP",
               "mtr", "mcr", "mcr2", "mtr2",
               "mcN", "mmN", "mfcN", "mfN", "mocN", "moN"]
 PMOS_ORDER = ["mpoP", "mpaP", "mpb", "mpaN", "mpoN"]
-CHANNEL_B = {"XP", "XN", "FP", "FN", "YP", "YN", "TR", "TR2"}
-LABELLED = ["INP", "INN", "OUTP", "OUTN", "IBIAS"]
+CHANNEL_B = {"XP", "XN", "FP", "FN", "YP", "YN", "TR", "TR2"}   # nets at NMOS sources
+LABELLED = ["INP", "INN", "OUTP", "OUTN", "IBIAS"]   # on Metal3 tracks, VDD and VSS on the ties
 
 
 def _nm_box(dbox):
@@ -45,7 +27,7 @@ def _nm_box(dbox):
 
 
 class _Placed:
-    """A placed primitive: its ports and bounding box in the top cell (nm)."""
+    """Ports and bounding box of a placed primitive, in nm of the top cell."""
 
     def __init__(self, dev, ports, bbox, trans):
         self.dev = dev
@@ -54,8 +36,9 @@ class _Placed:
 
 
 def _inner_y(bar, centre_y):
-    """y of a via pad on a bar, flush with the bar's edge nearer centre_y
-    (the device's middle), so the pad sticks out only away from the device."""
+    """y of a via pad on a bar, flush with the bar's edge nearer centre_y.
+
+    The pad then sticks out only away from the device's middle."""
     c = (bar.bottom + bar.top) // 2
     if centre_y > c:
         return bar.top - r.PAD // 2
@@ -63,8 +46,9 @@ def _inner_y(bar, centre_y):
 
 
 def _gate_drain_stubs(dr, p, mid, gate_kind, drain_kind, drain_channel):
-    """Stubs of a placed device's gate (from its bar) and drain (brought on
-    Metal2 into the gap right of the device first)."""
+    """The drain is brought on Metal2 into the gap right of the device and its
+    stub leaves from there, so a device's gate and drain stubs never share a
+    column."""
     g, d = p.ports["G"], p.ports["D"]
     gx = p.bbox.right + GAP // 2
     dy = d.center().y
@@ -74,6 +58,10 @@ def _gate_drain_stubs(dr, p, mid, gate_kind, drain_kind, drain_channel):
 
 
 def build_integ(layout, design=None, name="integ"):
+    # From the bottom up: substrate tie, channel B, NMOS row, channel A, PMOS
+    # row, N-well tie. Channel B holds the Metal3 tracks of the nets at NMOS
+    # sources, channel A those of IN, OUT, IBIAS and PG. Each cint stands
+    # beside the rows with its top plate towards them.
     ports, devs, caps = circuits.integ(design)
     by_name = {m.name: m for m in devs}
     missing = set(by_name) - set(NMOS_ORDER) - set(PMOS_ORDER)
@@ -91,7 +79,8 @@ def build_integ(layout, design=None, name="integ"):
                                       well=False)
         return prims[key]
 
-    # ---- NMOS row, active bottom at y = 0 ---------------------------------
+    # NMOS ROW
+    # Activ bottom at y = 0
     placed_n, x = [], 0
     for nm_ in [n for n in NMOS_ORDER if n in by_name]:
         m = by_name[nm_]
@@ -106,9 +95,12 @@ def build_integ(layout, design=None, name="integ"):
     n_bot = min(p.bbox.bottom for p in placed_n)
     n_mid = (n_top + n_bot) // 2
 
-    # ---- stubs: (net, x, y_from, channel, kind) ---------------------------
-    # kind: "m2" (Via1 at a Metal1 port, Metal2 stub), "m2bar" (Metal2 port),
-    #       "m4m1" (Metal1 port, stack to Metal4), "m4m2" (Metal2 port)
+    # STUBS
+    # Each stub is (net, x, y_from, channel, kind). NMOS stubs run on Metal2
+    # and land by Via2, PMOS stubs on Metal4 and land by Via3, so stubs of the
+    # two rows never meet. kind: "m2" (Via1 at a Metal1 port, Metal2 stub),
+    # "m2bar" (Metal2 port), "m4m1" (Metal1 port, stack to Metal4), "m4m2"
+    # (Metal2 port). Sources on VSS and VDD reach their ties on Metal1 straps.
     stubs = []
     straps_vss, straps_vdd = [], []
     for p in placed_n:
@@ -121,17 +113,18 @@ def build_integ(layout, design=None, name="integ"):
         else:
             stubs.append((m.s, sx, _inner_y(s, n_mid), "B", "m2"))
 
-    # ---- channel A tracks (spans need the PMOS row: placed after) ----------
-    # PMOS row x positions first (centred over the NMOS row), y fixed later.
+    # CHANNEL A
+    # The spans need the PMOS row, so its x positions come first, centred over
+    # the NMOS row, and its y after the tracks.
     pm = [(by_name[n], prim(by_name[n])) for n in PMOS_ORDER if n in by_name]
     p_width = sum(t.nm(bb.width()) for _, (_, _, bb) in pm) + GAP * (len(pm) - 1)
     px0 = (n_right - p_width) // 2
 
     def place_pmos(y_base):
-        """PMOS row mirrored in y; y_base is the lowest point of the row."""
+        # mirrored in y, gates towards channel A and sources towards the tie,
+        # y_base the lowest point of the row
         out, x = [], px0
         for m, (cell, pp, bb) in pm:
-            # mirror: y -> -y, so the box top (G side) becomes the bottom
             tr = db.Trans(db.Trans.M0, db.Vector(x - t.nm(bb.left), y_base + t.nm(bb.top)))
             out.append((_Placed(m, pp, bb, tr), cell, tr))
             x += t.nm(bb.width()) + GAP
@@ -168,6 +161,7 @@ def build_integ(layout, design=None, name="integ"):
     ya0 = n_top + MARGIN
     y_track_a = {net: ya0 + i * r.TRACK_PITCH for net, i in tracks_a.items()}
 
+    # CHANNEL B
     spans_b = {}
     for net, sx, _, ch, _ in stubs:
         if ch == "B":
@@ -178,7 +172,7 @@ def build_integ(layout, design=None, name="integ"):
     yb0 = n_bot - MARGIN
     y_track_b = {net: yb0 - i * r.TRACK_PITCH for net, i in tracks_b.items()}
 
-    # ---- PMOS row above channel A -----------------------------------------
+    # PMOS ROW
     p_base = ya0 + (n_a - 1) * r.TRACK_PITCH + MARGIN
     placed_p = []
     for p, cell, tr in place_pmos(p_base):
@@ -193,7 +187,7 @@ def build_integ(layout, design=None, name="integ"):
             raise ValueError(f"{m.name}: PMOS source off VDD is not drawn by this layout")
         straps_vdd.append((s.left + r.WIRE // 2, s.bottom + r.PAD // 2))
 
-    # ---- draw the stubs ----------------------------------------------------
+    # STUB WIRES
     for net, sx, sy, ch, kind in stubs:
         ty = y_track_a[net] if ch == "A" else y_track_b[net]
         if kind == "m2":
@@ -212,13 +206,14 @@ def build_integ(layout, design=None, name="integ"):
             dr.vwire(4, sx, sy, ty)
             dr.via(3, sx, ty)
 
-    # ---- tracks --------------------------------------------------------------
+    # TRACKS
     for net, (lo, hi) in spans.items():
         dr.hwire(3, y_track_a[net], lo, hi)
     for net, (lo, hi) in spans_b.items():
         dr.hwire(3, y_track_b[net], lo, hi)
 
-    # ---- capacitors: MINUS pads level with the substrate strip's top --------
+    # CAPACITORS
+    # bottom edge MARGIN above the substrate tie
     low_track = yb0 - (n_b - 1) * r.TRACK_PITCH if n_b else yb0
     cap_bottom = min(t.nm(bbP.bottom), t.nm(bbN.bottom))
     tie_top = low_track - MARGIN
@@ -234,7 +229,8 @@ def build_integ(layout, design=None, name="integ"):
         dr.vwire(2, c.x, c.y, y_track_a[cap.plus])
         dr.via(2, c.x, y_track_a[cap.plus])
 
-    # ---- tie strips ------------------------------------------------------------
+    # TIES
+    # substrate tie
     x_lo = min(capP_x + t.nm(bbP.left), minusP.left) - MARGIN
     x_hi = max(capN_x - t.nm(bbN.left), minusN.right) + MARGIN
     tie_w = t.snap_down(x_hi - x_lo) / 1000.0
@@ -249,6 +245,7 @@ def build_integ(layout, design=None, name="integ"):
         dr.vwire(1, c.x, c.y, pport.center().y)
     dr.label(1, "VSS", pport.center().x, pport.center().y, half=pport.height() // 2 // 5 * 5)
 
+    # N-well tie
     p_lo = min(p.bbox.left for p in placed_p) - MARGIN
     p_hi = max(p.bbox.right for p in placed_p) + GAP // 2 + MARGIN
     ntap, nport, nbb = tap.draw_tap(layout, "tie_nwell", "n",
@@ -259,7 +256,8 @@ def build_integ(layout, design=None, name="integ"):
     for sx, sy in straps_vdd:
         dr.vwire(1, sx, sy, nport.center().y)
     dr.label(1, "VDD", nport.center().x, nport.center().y, half=nport.height() // 2 // 5 * 5)
-    # one NWell over the PMOS row and its tie: NW.c beyond every P+ Activ
+
+    # one NWell over the PMOS row and its tie, NW.c beyond every P+ Activ
     act = db.Region()
     for p in placed_p:
         act.insert(p.bbox)
@@ -267,7 +265,7 @@ def build_integ(layout, design=None, name="integ"):
     nw += (ntr * _nm_box(nbb))
     dr.add(t.NWELL, nw)
 
-    # ---- port labels on the tracks ------------------------------------------
+    # PORT LABELS
     for net in LABELLED:
         lo, hi = spans[net]
         dr.label(3, net, (lo + hi) // 2 // 5 * 5, y_track_a[net])

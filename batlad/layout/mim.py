@@ -1,18 +1,3 @@
-"""MIM capacitor cap_cmim drawn with klayout.db from the rule values in
-tech.py, with both plates brought out on Metal1.
-
-Plan of the cell (origin: lower-left corner of the MIM layer, w_um along x,
-l_um along y):
-  - MIM w x l; Metal5 bottom plate enclosing it by MIM.c;
-  - a Vmim array inside the MIM (TopVia1 values, MIM.d enclosure) under a
-    TopMetal1 top plate;
-  - bottom plate: a Metal5 tab on the left, Via4..Via1 stack down to a Metal1
-    pad (port MINUS);
-  - top plate: a TopMetal1 strip to the right, over a separate Metal5 island
-    (MN_F from the bottom plate); TopVia1 down to the island, Via4..Via1
-    stack to a Metal1 pad (port PLUS). All vias of this top-plate link are
-    drawn by top_plate_link_vias() alone.
-"""
 import klayout.db as db
 
 from batlad.layout import tech as t
@@ -40,7 +25,6 @@ def _check(w_um, l_um):
 
 
 def _array(lo, hi, size, space, enc):
-    """Positions (nm) of a via row centred in [lo, hi] with enclosure enc."""
     span = hi - lo - 2 * enc
     n = max(1, (span + space) // (size + space))
     arr = n * size + (n - 1) * space
@@ -49,7 +33,6 @@ def _array(lo, hi, size, space, enc):
 
 
 def _stack_vias(x0, y0):
-    """2 x 2 via array of each of Via1..Via4 in a _PAD square at (x0, y0)."""
     out = []
     for layer in _STACK_VIAS:
         for dx in (0, _V + _VS):
@@ -60,12 +43,15 @@ def _stack_vias(x0, y0):
 
 
 def cmim_plan(w_um, l_um):
-    """Geometry of the capacitor in nm: a dict of named boxes and lists."""
+    """Named boxes and lists in nm, w along x and l along y."""
     w, l = _check(w_um, l_um)
     p = {"w": w, "l": l}
+
+    # MIM and Metal5 bottom plate
     p["mim"] = db.Box(0, 0, w, l)
     enc = t.nm(t.MIM_C)
     p["m5_plate"] = p["mim"].enlarged(enc)
+
     # Vmim array and TopMetal1 top plate
     vx = _array(0, w, _TV, t.nm(t.VMIM_B), t.nm(t.MIM_D))
     vy = _array(0, l, _TV, t.nm(t.VMIM_B), t.nm(t.MIM_D))
@@ -81,11 +67,13 @@ def cmim_plan(w_um, l_um):
         low = t.snap_down(extra // 2)
         tm = db.Box(tm.left, tm.bottom - low, tm.right, tm.top + extra - low)
     p["tm1_plate"] = tm
+
     # bottom plate: Metal5 tab left of the plate, stack to Metal1 (MINUS)
     mx0 = p["m5_plate"].left - _PAD
     my0 = p["m5_plate"].bottom
     p["minus_pad"] = db.Box(mx0, my0, mx0 + _PAD, my0 + _PAD)
     p["minus_vias"] = _stack_vias(mx0, my0)
+
     # top plate: Metal5 island right of the plate, stack to Metal1 (PLUS)
     ix0 = p["m5_plate"].right + _M5_GAP
     iy0 = t.snap_down(l // 2 - _PAD // 2)
@@ -101,9 +89,10 @@ def cmim_plan(w_um, l_um):
 
 
 def top_plate_link_vias(plan):
-    """Every via that joins the top plate to its Metal1 pad (PLUS): TopVia1
-    from the TopMetal1 strip to the Metal5 island and the island's
-    Via4..Via1 stack. Without them the top plate is open."""
+    """TopVia1 onto the Metal5 island and the island's Via4..Via1 stack.
+
+    Only this function draws the vias between the top plate and PLUS, and
+    the top plate is open without them."""
     return [(t.TOPVIA1, plan["topvia1"])] + list(plan["plus_vias"])
 
 
@@ -119,8 +108,7 @@ def _shapes(plan):
 
 
 def cmim_area_um2(w_um, l_um):
-    """Drawn footprint of draw_cmim(w_um, l_um) in um2: the bounding box of
-    every shape, with the Metal5 enclosure, the via landings and the island."""
+    """Drawn footprint in um2, the island and the via landings included."""
     plan = cmim_plan(w_um, l_um)
     bb = db.Box()
     for _, b in _shapes(plan) + top_plate_link_vias(plan):
@@ -129,11 +117,9 @@ def cmim_area_um2(w_um, l_um):
 
 
 def draw_cmim(layout, name, w_um, l_um):
-    """Draw cap_cmim with MIM w_um x l_um as a new cell.
-
-    Returns (cell, ports, bbox): ports {"PLUS": DBox on Metal1 (top plate),
-    "MINUS": DBox on Metal1 (bottom plate)} and the cell's bounding box, in
-    um (origin: lower-left corner of the MIM)."""
+    """Returns (cell, ports, bbox) in um, with the origin at the lower-left
+    corner of the MIM. Both plates come out on Metal1 pads, PLUS the top
+    plate and MINUS the bottom plate."""
     t.check_layout(layout)
     plan = cmim_plan(w_um, l_um)
     cell = layout.create_cell(name)

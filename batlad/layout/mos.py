@@ -1,29 +1,10 @@
-"""Multi-finger 1.2 V MOS transistor (sg13_lv_nmos, sg13_lv_pmos) drawn with
-klayout.db from the rule values in tech.py.
-
-Plan of the cell (x along the channel length, y along the finger width):
-  - one Activ rectangle, nf GatPoly fingers across it; strips between and
-    beside the fingers alternate source (strip 0, 2, ...) and drain (1, 3, ...);
-  - a column of Cont and a Metal1 column in every strip;
-  - the GatPoly fingers joined by a strap ABOVE the Activ, with Cont and a
-    Metal1 gate bar (port G);
-  - the source columns joined by a Metal1 bar BELOW the Activ (port S);
-  - the drain columns joined by a Metal2 bar across the Activ, one Via1 on each
-    drain column (port D);
-  - kind "p": pSD around the Activ and, unless well=False, an NWell.
-    kind "n": no implant layer (N+ is Activ outside pSD, SG13G2 Layout Rules 4.2).
-  - fingers narrower than one contact with its Activ enclosure (0.30 um) get
-    Activ pads around the contacts ("dog bone"), kept Gat.d from the poly.
-No body tie is drawn. The origin is the lower-left corner of the Activ's
-bounding box.
-"""
 import numbers
 
 import klayout.db as db
 
 from batlad.layout import tech as t
 
-# Derived spacings (nm)
+# DERIVED SPACINGS (nm)
 _C = t.nm(t.CNT_A)
 _CS = t.nm(t.CNT_B)
 _CE = t.nm(t.CNT_C)
@@ -41,12 +22,10 @@ def _box(x1, y1, x2, y2):
 
 
 def _min_area_len(area_um2, other_nm):
-    """Length (nm, on grid) that gives at least area_um2 with width other_nm."""
     return t.snap_up(-(-int(round(area_um2 * 1e6)) // other_nm))
 
 
 def _grow_to(lo, hi, length):
-    """Widen [lo, hi] about its middle to at least length (grid kept)."""
     if hi - lo >= length:
         return lo, hi
     extra = length - (hi - lo)
@@ -63,14 +42,16 @@ def _check_nf(nf):
 
 
 def mos_plan(kind, w_um, l_um, nf, well=True):
-    """Shapes of the transistor as {layer: [db.Box]} in nm, plus the port boxes
-    {"S", "D", "G"} in nm. Raises ValueError for sizes the kit does not allow."""
+    """Shapes {layer: [db.Box]} and ports {"S", "D", "G"}, both in nm, with x
+    along the channel length and y along the finger width."""
     if kind not in t.MODEL:
         raise ValueError(f"kind must be 'n' or 'p', got {kind!r}")
     w = t.size_nm("w_um", w_um, t.W_MIN, "finger width")
     l = t.size_nm("l_um", l_um, t.L_MIN[kind], f"channel length of {t.MODEL[kind]}")
     nf = _check_nf(nf)
 
+    # A finger narrower than one contact with its Activ enclosure (0.30 um)
+    # gets Activ pads around its contacts (dog bone), kept Gat.d from the poly.
     dog = w < _CONT_PAD
     w_act = max(w, _CONT_PAD)                     # Activ height at the contacts
     y_ch = t.snap_down((w_act - w) // 2)          # channel bottom
@@ -81,6 +62,7 @@ def mos_plan(kind, w_um, l_um, nf, well=True):
 
     shapes = {k: [] for k in (t.ACTIV, t.GATPOLY, t.CONT, t.METAL1, t.VIA1, t.METAL2,
                               t.PSD, t.NWELL)}
+
     # Activ
     shapes[t.ACTIV].append(_box(0, y_ch, x_act, y_ch + w))
     cont_x = [_CE + i * pitch for i in range(nf + 1)]       # left edge of each column
@@ -97,7 +79,7 @@ def mos_plan(kind, w_um, l_um, nf, well=True):
         for cy in cont_y:
             shapes[t.CONT].append(_box(cx, cy, cx + _C, cy + _C))
 
-    # Metal1 columns; drain columns also hold one Via1 at mid height
+    # Metal1 columns, one Via1 on each drain
     vy = t.snap_down((w_act - _V1) // 2)
     col_lo = cont_y[0] - _M1_END
     col_hi = cont_y[-1] + _C + _M1_END
@@ -107,8 +89,8 @@ def mos_plan(kind, w_um, l_um, nf, well=True):
     col_lo, col_hi = _grow_to(col_lo, col_hi, col_len)
     d_lo, d_hi = _grow_to(d_lo, d_hi, col_len)
     m1_off = (_M1_COL - _C) // 2
-    src = cont_x[0::2]
-    drn = cont_x[1::2]
+    src = cont_x[0::2]                  # strips 0, 2, ...
+    drn = cont_x[1::2]                  # strips 1, 3, ...
 
     # source bar below the Activ, clear of the drain columns' lower ends
     s_hi = min(d_lo, col_lo) - _M1_SP
@@ -158,6 +140,8 @@ def mos_plan(kind, w_um, l_um, nf, well=True):
     shapes[t.METAL1].append(g_bar)
 
     # implants and well
+    # An NMOS gets no implant layer, since N+ Activ is Activ outside pSD
+    # ("SG13G2 Layout Rules", section 4.2).
     act_bb = _box(0, 0, x_act, w_act)
     if kind == "p":
         shapes[t.PSD].append(act_bb.enlarged(max(t.nm(t.PSD_I), t.nm(t.PSD_C))))
@@ -169,13 +153,12 @@ def mos_plan(kind, w_um, l_um, nf, well=True):
 
 
 def draw_mos(layout, name, kind, w_um, l_um, nf, well=True):
-    """Draw sg13_lv_nmos (kind "n") or sg13_lv_pmos (kind "p") as a new cell.
+    """w_um is the width of one finger, so the total W is nf * w_um.
 
-    w_um: width of one finger; l_um: channel length; nf: number of fingers
-    (total W = nf * w_um). well=False leaves the NWell of a pmos to the caller.
-    Returns (cell, ports, bbox): ports {"S": DBox on Metal1, "D": DBox on
-    Metal2, "G": DBox on Metal1} and the cell's bounding box, in um, in the
-    cell's coordinates (origin: lower-left corner of the Activ).
+    Returns (cell, ports, bbox) in um, with the origin at the lower-left corner
+    of the Activ's bounding box. The gate bar G is above the Activ on Metal1, the source bar S
+    below it on Metal1, the drain bar D across it on Metal2. No body tie is
+    drawn, and well=False leaves a PMOS's NWell to the caller.
     """
     t.check_layout(layout)
     shapes, ports = mos_plan(kind, w_um, l_um, nf, well)

@@ -1,16 +1,8 @@
-"""Wires and vias between primitives, in nm on the 5 nm grid.
-
-A cell's nets run on horizontal Metal3 tracks in routing channels between
-device rows; each device port reaches its net's track by a vertical stub:
-Metal2 from the lower row (Via2 onto the track), Metal4 from the upper row
-(Via3 onto the track), so stubs from the two rows never meet. Tracks are
-packed by the left-edge rule: nets whose spans do not overlap share a track.
-Rule values come from tech.py.
-"""
 import klayout.db as db
 
 from batlad.layout import tech as t
 
+# SIZES (nm)
 VIA = t.nm(t.VN_A)                 # Via1..Via4 cut (V1.a = V2.a .. V4.a)
 END = t.nm(t.MN_C1)                # endcap enclosure of a via, every metal (M1.c1 .. M5.c1 0.05)
 WIRE = 300                         # stub and track width: a via plus 55 nm each side
@@ -32,7 +24,7 @@ def snap(v):
 
 
 class Drawer:
-    """Collects shapes of one cell by layer and writes them merged."""
+    """Collects shapes by layer and draws nothing until write() merges them."""
 
     def __init__(self, layout, cell):
         self.layout, self.cell = layout, cell
@@ -42,8 +34,6 @@ class Drawer:
         self.shapes.setdefault(layer, []).append(b)
 
     def via(self, level, x, y):
-        """A via between metal `level` and `level + 1` centred at (x, y),
-        with a landing PAD on both metals."""
         h = VIA // 2
         self.add(VIAS[level], box(x - h, y - h, x + h, y + h))
         p = PAD // 2
@@ -51,17 +41,16 @@ class Drawer:
             self.add(METALS[m], box(x - p, y - p, x + p, y + p))
 
     def stack(self, lo, hi, x, y):
-        """Vias from metal lo up to metal hi at (x, y); the metals between
-        get a MID_PAD landing, large enough for M2.d .. M4.d on its own."""
         for level in range(lo, hi):
             self.via(level, x, y)
+
+        # MID_PAD on the metals between
         h = MID_PAD // 2
         for m in range(lo + 1, hi):
             self.add(METALS[m], box(x - h, y - h, x + h, y + h))
 
     def vwire(self, level, x, y1, y2, width=WIRE):
-        """Vertical wire on metal `level`, ends extended by half a PAD so a via
-        at either end keeps its endcap."""
+        # ends extended by half a PAD so a via at either end keeps its endcap
         h, e = width // 2, PAD // 2
         self.add(METALS[level], box(x - h, min(y1, y2) - e, x + h, max(y1, y2) + e))
 
@@ -70,7 +59,7 @@ class Drawer:
         self.add(METALS[level], box(min(x1, x2) - e, y - h, max(x1, x2) + e, y + h))
 
     def label(self, level, name, x, y, half=PAD // 2):
-        """Port label on the metal's pin and text datatypes, with a pin box."""
+        # pin box, text on pin and text layers
         pin, text = t.PIN[level], t.TEXT[level]
         self.add(pin, box(x - half, y - half, x + half, y + half))
         for lay in (pin, text):
@@ -87,9 +76,10 @@ class Drawer:
 
 
 def pack_tracks(spans):
-    """Left-edge track assignment. spans: {net: (x_lo, x_hi)} in nm.
-    Returns {net: track index}, nets with overlapping spans (wires plus
-    spacing) on different tracks."""
+    """Left-edge track assignment of spans {net: (x_lo, x_hi)} in nm.
+
+    Nets share a track where their spans, pads and stub space included, do
+    not overlap. Returns {net: track index}."""
     order = sorted(spans, key=lambda n: (spans[n][0], spans[n][1], n))
     ends = []                  # right end of the last span on each track
     out = {}

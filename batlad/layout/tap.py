@@ -1,11 +1,3 @@
-"""Well and substrate ties drawn with klayout.db from the rule values in
-tech.py.
-
-kind "p": substrate tie, P+ Activ (Activ in pSD) with contacts and Metal1.
-kind "n": N-well tie, N+ Activ (Activ outside pSD, SG13G2 Layout Rules 4.2)
-inside an NWell that encloses it by NW.e, with contacts and Metal1.
-The origin is the lower-left corner of the Activ.
-"""
 import klayout.db as db
 
 from batlad.layout import tech as t
@@ -17,7 +9,6 @@ TAP_MIN = t.CNT_A + 2 * t.CNT_C   # Activ side that holds one contact (um)
 
 
 def _line(length, spacing):
-    """Contact positions (nm) centred along an Activ side of length nm."""
     n = max(1, (length - 2 * _CE + spacing) // (_C + spacing))
     arr = n * _C + (n - 1) * spacing
     x0 = t.snap_down((length - arr) // 2)
@@ -25,7 +16,6 @@ def _line(length, spacing):
 
 
 def _grow_area(box, min_side, min_area_nm2):
-    """Enlarge box about its middle to min_side and min_area_nm2 (grid kept)."""
     def widen(lo, hi, length):
         if hi - lo >= length:
             return lo, hi
@@ -41,7 +31,6 @@ def _grow_area(box, min_side, min_area_nm2):
 
 
 def tap_plan(kind, w_um, h_um):
-    """Shapes {layer: [db.Box]} in nm and the Metal1 port box in nm."""
     if kind not in ("n", "p"):
         raise ValueError(f"kind must be 'n' (N-well tie) or 'p' (substrate tie), got {kind!r}")
     w = t.size_nm("w_um", w_um, TAP_MIN, "tie width (one contact)")
@@ -49,6 +38,8 @@ def tap_plan(kind, w_um, h_um):
     if w * h < t.ACT_D * 1e6 - 0.5:
         raise ValueError(f"tie Activ {w / 1000} x {h / 1000} um is under the kit's "
                          f"minimum Activ area of {t.ACT_D} um2 (Act.d)")
+
+    # Activ and contacts
     xs = _line(w, t.nm(t.CNT_B))
     ys = _line(h, t.nm(t.CNT_B))
     if len(xs) > 4 and len(ys) > 4:          # Cnt.b1, needed in one direction
@@ -58,9 +49,15 @@ def tap_plan(kind, w_um, h_um):
     for x in xs:
         for y in ys:
             shapes[t.CONT].append(db.Box(x, y, x + _C, y + _C))
+
+    # Metal1 over the contacts
     m1 = db.Box(xs[0] - _M1_END, ys[0] - _M1_END, xs[-1] + _C + _M1_END, ys[-1] + _C + _M1_END)
     m1 = _grow_area(m1, t.nm(t.M1_A), int(round(t.M1_D * 1e6)))               # M1.a, M1.d
     shapes[t.METAL1].append(m1)
+
+    # substrate tie in pSD, or N-well tie in an NWell
+    # The N-well tie gets no implant layer, since N+ Activ is Activ outside pSD
+    # ("SG13G2 Layout Rules", section 4.2).
     if kind == "p":
         psd = act.enlarged(max(t.nm(t.PSD_C1), t.nm(t.CNT_G2) - _CE))          # pSD.c1, Cnt.g2
         shapes[t.PSD].append(_grow_area(psd, t.nm(t.PSD_A), int(round(t.PSD_K * 1e6))))
@@ -70,11 +67,8 @@ def tap_plan(kind, w_um, h_um):
 
 
 def draw_tap(layout, name, kind, w_um, h_um):
-    """Draw a tie of Activ w_um x h_um as a new cell.
-
-    Returns (cell, port, bbox): port is the Metal1 DBox in um, bbox the cell's
-    bounding box in um (origin: lower-left corner of the Activ).
-    """
+    """Returns (cell, port, bbox) in um, with the origin at the lower-left
+    corner of the Activ. The port is the Metal1 box."""
     t.check_layout(layout)
     shapes, m1 = tap_plan(kind, w_um, h_um)
     cell = layout.create_cell(name)
