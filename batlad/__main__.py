@@ -1,0 +1,27 @@
+import importlib
+import sys
+
+COMMANDS = {
+    "spec": "batlad.spec",
+    "tables": "batlad.tables",
+}
+USAGE = """usage: python3 -m batlad COMMAND ...
+  spec FILE                      read a spec file and print what it holds
+  tables build SPEC              device tables and mismatch constants into build/tables/
+  tables query DEV CORNER ...    look-up at one W, L and bias (tables query -h)
+  tables pelgrom                 mismatch constants of both devices
+  tables check SPEC              tables against direct ngspice runs and hand figures
+"""
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in COMMANDS:
+        sys.stderr.write(USAGE)
+        return 2
+    module = importlib.import_module(COMMANDS[argv[0]])
+    return module.main(argv[1:])
+
+
+if __name__ == "__main__":
+    sys.exit(main())
