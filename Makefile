@@ -1,20 +1,32 @@
-# Batlad: make builds every view of the design into build/; make check tests
-# and signs off. Sizes come from design/lpf3.json.
 PYTHON ?= python3
+SPEC   := specs/lpf3.toml
 CELLS  := integ
+TABLES := build/tables/mismatch.json
 
-.PHONY: all deps netlists views gds check test signoff clean
+.PHONY: all deps tables netlists views gds check test check-tables signoff clean
 
-all: deps netlists gds
+all: deps tables netlists gds
 
-# Installs the Python packages the project imports, where they are missing.
+# PYTHON PACKAGES
 deps:
 	@$(PYTHON) -c "import numpy, scipy, klayout.db, pytest" 2>/dev/null || \
 	  $(PYTHON) -m pip install --quiet numpy scipy klayout pytest
 
-# Schematic netlists, written to build/cells/. The committed copies in
-# cells/ are what signoff's LVS and benches read; its rebuilt check fails
-# when they differ from these. After a change of sizes: make views.
+# DEVICE TABLES
+# One ngspice run per corner of the spec file and one mismatch run per
+# device, side by side on every core (BATLAD_JOBS=N to choose).
+tables: $(TABLES)
+
+$(TABLES): $(SPEC) signoff/lpf3.limits.toml batlad/spec.py batlad/tables.py batlad/mismatch.py
+	$(PYTHON) -m batlad tables build $(SPEC)
+
+check-tables: tables
+	$(PYTHON) -m batlad tables check $(SPEC)
+
+# VIEWS
+# Schematic netlists go to build/cells/; the committed copies in cells/
+# are what signoff's LVS and benches read, and its rebuilt check fails
+# when they differ. After a change of sizes: make views.
 netlists:
 	$(PYTHON) -m batlad.netlist build/cells
 
@@ -24,13 +36,14 @@ views: netlists
 gds:
 	$(PYTHON) -m batlad.layout.cells build/gds $(CELLS)
 
+# TESTS AND SIGN-OFF
 test: all
 	$(PYTHON) -m pytest -q
 
 signoff: all
 	signoff run signoff/lpf3.toml
 
-check: test signoff
+check: test check-tables signoff
 
 clean:
 	rm -rf build

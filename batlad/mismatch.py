@@ -1,0 +1,227 @@
+import json
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import nnls
+
+from .tables import BUILD, DEVICES, TableError, deck_head, read_raw, run_ngspice
+
+SEEDS = {"nmos": 1001, "pmos": 1002}
+PAIRS = 200                 # pairs a shape
+VGS_V = 0.8                 # bias of every pair (linear region)
+VDS_V = 0.1
+FIT_AREAS_UM2 = (0.6, 1.5, 4.0, 10.0)
+FIT_ASPECTS = (0.1, 1.0, 30.0)      # W/L
+CHECK_SHAPES = ((0.3, 0.15), (5.0, 0.7), (8.0, 0.13))   # (W, L) um, outside the fit
+
+
+def _grid5(x_um):
+    return round(x_um / 0.005) * 0.005
+
+
+def fit_shapes():
+    shapes = []
+    for a in FIT_AREAS_UM2:
+        for r in FIT_ASPECTS:
+            shapes.append((_grid5(math.sqrt(a * r)), _grid5(math.sqrt(a / r))))
+    return shapes
+
+
+# DECK
+
+def deck(dev, shapes, pairs=PAIRS, seed=None):
+    """Every pair of every shape in one deck on the kit's mismatch library:
+    each instance draws its own W, L, VT and mobility."""
+    seed = SEEDS[dev] if seed is None else seed
+    lines, kit = deck_head(f"batlad mismatch pairs: device={dev} seed={seed} pairs={pairs}", "tt", 27.0,
+                           lib_suffix="_mismatch")
+    lines.insert(1, f".option seed={seed}")
+    sign = 1 if dev == "nmos" else -1
+    lines += [f"Vg g 0 {sign * VGS_V:g}", f"Vd d 0 {sign * VDS_V:g}"]
+    saves = []
+    for si, (w, l) in enumerate(shapes):
+        for k in range(2 * pairs):
+            name = f"x{si}_{k}"
+            lines.append(f"{name} d g 0 0 {DEVICES[dev]} w={w:g}u l={l:g}u ng=1")
+            saves += [f"@n.{name}.n{DEVICES[dev]}[{q}]" for q in ("ids", "gm", "vth")]
+    lines += [".control", f"pre_osdi {kit['psp']}", "set num_threads=1"]
+    lines += ["save " + " ".join(saves[i:i + 16]) for i in range(0, len(saves), 16)]
+    lines += ["op", "set filetype=binary", "write pairs.raw", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pair_sigmas(raw_path, dev, shapes, pairs=PAIRS):
+    """sigma of delta VT (mV) and of delta beta / beta (%) of the pairs of
+    each shape. delta beta / beta = delta ID / ID + gm/ID x delta VT at the
+    common bias, first order."""
+    fields, names, data = read_raw(raw_path)
+    title = fields.get("Title", "")
+    if f"device={dev} " not in title + " " or f"pairs={pairs}" not in title.split():
+        raise TableError(f"{raw_path}: title {title!r} is not a run of {pairs} {dev} pairs a shape")
+    if len(names) != 3 * 2 * pairs * len(shapes) or data.shape[0] != 1:
+        raise TableError(f"{raw_path}: {len(names)} vectors and {data.shape[0]} points, expected "
+                         f"{3 * 2 * pairs * len(shapes)} and 1")
+    col = {n: i for i, n in enumerate(names)}
+    row = data[0]
+    out = []
+    for si, (w, l) in enumerate(shapes):
+        q = {}
+        for what in ("ids", "gm", "vth"):
+            cols = []
+            for k in range(2 * pairs):
+                base = f"@n.x{si}_{k}.n{DEVICES[dev]}[{what}]"
+                found = [c for c in (base, f"i({base})", f"v({base})") if c in col]
+                if not found:
+                    raise TableError(f"{raw_path}: {base} missing")
+                cols.append(col[found[0]])
+            q[what] = np.abs(row[cols]).reshape(pairs, 2)
+        dvt = q["vth"][:, 0] - q["vth"][:, 1]
+        ids_mean = q["ids"].mean(axis=1)
+        gm_id = q["gm"].mean(axis=1) / ids_mean
+        dbeta = (q["ids"][:, 0] - q["ids"][:, 1]) / ids_mean + gm_id * dvt
+        out.append({"w_um": w, "l_um": l, "pairs": pairs,
+                    "sigma_vt_mv": float(np.std(dvt, ddof=1) * 1e3),
+                    "sigma_beta_pct": float(np.std(dbeta, ddof=1) * 100)})
+    return out
+
+
+# FIT
+
+def fit(rows, key):
+    """sigma^2 = A^2/(WL) + (sW/W)^2 + (sL/L)^2, non-negative terms,
+    least squares in relative error."""
+    w = np.array([r["w_um"] for r in rows])
+    l = np.array([r["l_um"] for r in rows])
+    s2 = np.array([r[key] for r in rows]) ** 2
+    m = np.column_stack([1 / (w * l), 1 / w ** 2, 1 / l ** 2]) / s2[:, None]
+    coef, _ = nnls(m, np.ones_like(s2))
+    return {"a": math.sqrt(coef[0]), "sw": math.sqrt(coef[1]), "sl": math.sqrt(coef[2])}
+
+
+def predict(term, w_um, l_um):
+    return math.sqrt(term["a"] ** 2 / (w_um * l_um) + (term["sw"] / w_um) ** 2 + (term["sl"] / l_um) ** 2)
+
+
+def sigma_vt_mv(constants, dev, w_um, l_um):
+    return predict(constants[dev]["vt"], w_um, l_um)
+
+
+def sigma_beta_pct(constants, dev, w_um, l_um):
+    return predict(constants[dev]["beta"], w_um, l_um)
+
+
+# BUILD AND STORE
+
+def build_device(dev, folder=BUILD):
+    run = Path(folder) / f"mismatch_{dev}"
+    shapes = fit_shapes() + list(CHECK_SHAPES)
+    run_ngspice(deck(dev, shapes), run)
+    return run / "pairs.raw"
+
+
+def fit_all(folder=BUILD):
+    shapes = fit_shapes()
+    out = {}
+    for dev in DEVICES:
+        rows = pair_sigmas(Path(folder) / f"mismatch_{dev}" / "pairs.raw", dev,
+                           shapes + list(CHECK_SHAPES))
+        fit_rows, check_rows = rows[:len(shapes)], rows[len(shapes):]
+        out[dev] = {"seed": SEEDS[dev], "pairs": PAIRS, "vgs_v": VGS_V, "vds_v": VDS_V,
+                    "vt": fit(fit_rows, "sigma_vt_mv"), "beta": fit(fit_rows, "sigma_beta_pct"),
+                    "fit_shapes": fit_rows, "check_shapes": check_rows}
+    path = Path(folder) / "mismatch.json"
+    path.write_text(json.dumps(out, indent=1) + "\n")
+    return path
+
+
+def _is_number(v):
+    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+
+
+def load_constants(path=None):
+    """Constants and the shapes they were fitted on and checked at; every
+    value a finite number, at least one check shape a device."""
+    path = Path(path) if path else BUILD / "mismatch.json"
+    try:
+        data = json.loads(path.read_text())
+    except OSError as e:
+        raise TableError(f"{path}: cannot read mismatch constants ({e.strerror}); run make tables") from e
+    except json.JSONDecodeError as e:
+        raise TableError(f"{path}: not JSON: {e}") from e
+    for dev in DEVICES:
+        for term in ("vt", "beta"):
+            try:
+                vals = [data[dev][term][k] for k in ("a", "sw", "sl")]
+            except (KeyError, TypeError) as e:
+                raise TableError(f"{path}: {dev}.{term} incomplete") from e
+            if not all(_is_number(v) and v >= 0 for v in vals):
+                raise TableError(f"{path}: {dev}.{term} has a value that is not a non-negative number")
+        for group in ("fit_shapes", "check_shapes"):
+            rows = data[dev].get(group)
+            if not isinstance(rows, list) or not rows:
+                raise TableError(f"{path}: {dev}.{group} missing or empty")
+            for r in rows:
+                keys = ("w_um", "l_um", "sigma_vt_mv", "sigma_beta_pct")
+                if not isinstance(r, dict) or not all(_is_number(r.get(k)) and r[k] > 0 for k in keys):
+                    raise TableError(f"{path}: {dev}.{group} has a row without positive {', '.join(keys)}")
+    return data
+
+
+def constants_figures(constants):
+    fig = {}
+    for dev in DEVICES:
+        c = constants[dev]
+        fig[f"{dev}_avt_mv_um"] = c["vt"]["a"]
+        fig[f"{dev}_vt_sw_mv_um"] = c["vt"]["sw"]
+        fig[f"{dev}_vt_sl_mv_um"] = c["vt"]["sl"]
+        fig[f"{dev}_abeta_pct_um"] = c["beta"]["a"]
+        fig[f"{dev}_beta_sw_pct_um"] = c["beta"]["sw"]
+        fig[f"{dev}_beta_sl_pct_um"] = c["beta"]["sl"]
+    return fig
+
+
+# NOTE FIGURES
+
+def kit_sigmas(dev):
+    """The kit's own one-device sigmas (mismatch library parameters):
+    delvto in V, factuo as a fraction, dw and dl in m."""
+    from .tables import kit_paths
+    text = (kit_paths()["models"] / "sg13g2_moslv_mismatch.lib").read_text()
+    out = {}
+    for key in ("delvto", "factuo", "dw", "dl"):
+        m = re.search(rf"sg13g2_lv_{dev}_{key}_mm\s*=\s*(\S+)", text)
+        if not m:
+            raise TableError(f"kit mismatch library has no {dev} {key}")
+        out[key] = float(m.group(1))
+    return out
+
+
+def note_tables(constants):
+    out = ["Fitted pair constants, sigma^2 = A^2/(WL) + (sW/W)^2 + (sL/L)^2, with the kit's "
+           "one-device parameters times sqrt(2) beside them:\n",
+           "| device | A_VT (mV um) | sW VT (mV um) | sL VT (mV um) | A_beta (% um) | sW beta (% um) "
+           "| sL beta (% um) | kit delvto x sqrt2 (mV um) | kit factuo x sqrt2 (% um) "
+           "| kit dW x sqrt2 (% um) | kit dL x sqrt2 (% um) |",
+           "|" + "---|" * 11]
+    for dev in DEVICES:
+        c, k = constants[dev], kit_sigmas(dev)
+        r2 = math.sqrt(2)
+        out.append(f"| {dev} | {c['vt']['a']:.3g} | {c['vt']['sw']:.3g} | {c['vt']['sl']:.3g} "
+                   f"| {c['beta']['a']:.3g} | {c['beta']['sw']:.3g} | {c['beta']['sl']:.3g} "
+                   f"| {k['delvto'] * 1e3 * r2:.3g} | {k['factuo'] * 100 * r2:.3g} "
+                   f"| {k['dw'] * 1e8 * r2:.3g} | {k['dl'] * 1e8 * r2:.3g} |")
+    out += ["", "Pairs of each shape, measured sigma against the fit (check shapes are not in the fit):\n",
+            "| device | W (um) | L (um) | W/L | area (um2) | sigma dVT (mV) | fit | "
+            "sigma dbeta/beta (%) | fit | used |",
+            "|" + "---|" * 10]
+    for dev in DEVICES:
+        c = constants[dev]
+        for used, rows in (("fit", c["fit_shapes"]), ("check", c["check_shapes"])):
+            for r in rows:
+                w, l = r["w_um"], r["l_um"]
+                out.append(f"| {dev} | {w:g} | {l:g} | {w / l:.3g} | {w * l:.3g} "
+                           f"| {r['sigma_vt_mv']:.3g} | {sigma_vt_mv(constants, dev, w, l):.3g} "
+                           f"| {r['sigma_beta_pct']:.3g} | {sigma_beta_pct(constants, dev, w, l):.3g} | {used} |")
+    return "\n".join(out)

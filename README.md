@@ -11,42 +11,55 @@ The circuit follows "A Low Voltage Tunable CMOS Current Mode Filter"
 
 On a fresh machine, two commands do all set-up and work:
 
-    make          # installs missing Python packages, builds every view into build/
-    make check    # pytest, then the whole sign-off: signoff run signoff/lpf3.toml
+    make          # installs missing Python packages, builds the device tables and every view into build/
+    make check    # pytest, the checks of the tables, then the whole sign-off: signoff run signoff/lpf3.toml
 
 `make views` copies freshly written schematic netlists over the committed
 ones in `cells/` after a change of sizes in `design/lpf3.json`.
+
+The tool's commands:
+
+    python3 -m batlad spec specs/lpf3.toml            # reads a spec file and prints what it holds
+    python3 -m batlad tables build specs/lpf3.toml    # device tables of every corner, mismatch constants (make tables)
+    python3 -m batlad tables query nmos typical --w 4 --l 5 --gm-id 5 --vds 0.6
+    python3 -m batlad tables pelgrom                  # mismatch constants of both devices
+    python3 -m batlad tables check specs/lpf3.toml    # tables against direct ngspice runs (make check-tables)
+    python3 -m batlad tables note specs/lpf3.toml     # the figures of docs/tables.md
 
 ## Tools the project needs
 
 - `signoff`: the project's sign-off command (`signoff help`). It runs the
   kit's DRC, LVS and extraction on our layouts and judges every row of the
   specification on the extracted netlists. Only a last line of
-  `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
+  `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
   failed is on the list of open items, `signoff/pending`.
 - ngspice (with the kit's OSDI models), KLayout, Magic and Netgen, and the
   IHP SG13G2 kit under `$PDK_ROOT`.
-- Python 3 with numpy, scipy, klayout (the `klayout.db` module) and pytest.
+- Python 3.11 or newer with numpy, scipy, klayout (the `klayout.db` module)
+  and pytest.
 
 ## What is here
 
 | path | what |
 |---|---|
+| `specs/lpf3.toml` | the spec file the tool sizes to: order, response, cut-off range, swing, kit, limits file, corners |
 | `design/lpf3.json` | the one source of sizes (hand-started for `integ` so far) |
-| `batlad/` | circuit descriptions, netlist writer, layout primitives and cells |
+| `batlad/` | spec reader, device tables and mismatch fit, circuit descriptions, netlist writer, layout primitives and cells |
 | `cells/*.spice` | schematic netlists, written by `batlad.netlist` |
 | `benches/*.sp` | ngspice benches, parameters at the top, figures as `name = value` |
 | `signoff/lpf3.limits.toml` | the locked specification (a copy, never edited) |
 | `signoff/lpf3.toml` | cells, benches, faults and checks for `signoff` |
 | `signoff/pending` | every figure, cell and fault not met or built yet, with its reason |
-| `tests/` | pytest; `tests/faults/*.patch` are deliberate test bugs |
-| `docs/` | review table (`review.md`), the integ cell and its measured figures (`integ.md`), rules for parts not built yet (`parts.md`) |
+| `tests/` | pytest; `tests/cases/` holds own inputs, `tests/faults/*.patch` are deliberate test bugs |
+| `docs/` | the device tables and mismatch constants (`tables.md`), the integ cell and its measured figures (`integ.md`), the review table (`review.md`), rules for parts not built yet (`parts.md`) |
 | `tests/misses.md` | listed misses: cases not caught and weaknesses found, kept in view |
 
 ## State
 
-`make check` ends in `SIGNOFF OPEN`: `integ` passes the kit's DRC, LVS and
+`make check` ends in `SIGNOFF OPEN`. `integ` passes the kit's DRC, LVS and
 extraction through `signoff`, and the rows judged on it (integrator_cm_gain,
 integ_out_dc) are met on its extracted netlist at all three corners
-(docs/integ.md names the run); every other row, cell and fault of the
-specification stands in `signoff/pending` with its reason.
+(docs/integ.md names the run). The device tables and mismatch constants are
+built from the kit at the five corners of the spec file and pass their checks
+(docs/tables.md). Every other row, cell and fault of the specification
+stands in `signoff/pending` with its reason.

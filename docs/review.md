@@ -1,8 +1,9 @@
 # Review table
 
-Each finding of the design review of the lpf3 plan (R1-R12), and each case
+Each finding of the design review of the lpf3 plan (R1-R12), each case
 of the second review of the plan (S1, S2: cases 1 and 2 of that review, in
-our words), with the test or run that covers it. "Not covered yet" names
+our words), and the findings of the review of the sizing engine (U1-U6, as
+their parts land), with the test or run that covers it. "Not covered yet" names
 the step of the plan (architecture, section 8) that will cover it; such
 items also stand in `signoff/pending`.
 
@@ -20,5 +21,7 @@ items also stand in `signoff/pending`.
 | R10 | area_undercount must be caught at +-3 % (total) and +-2 % (MIM) | not covered yet: step 11 | open |
 | R11 | the first issue proves own layout through signoff before the sizer | this issue: `integ` drawn by `batlad/layout/` through signoff's drc, lvs and pex in `make check`; int_cm on the extracted netlist | covered |
 | R12 | each fault lands with its part | cmim_plate_open landed with the MIM primitive (`tests/faults/cmim_plate_open.patch`; its `[[fault]]` is caught by lvs in `make check`: "port INP lacks 1 cap_cmim top plate"); output_replica_missing landed with integ's output replicas (caught by spec:integ_out_dc); the specification's other faults stand in `signoff/pending` until their parts land | covered for the parts built |
-| S1 | the tuning DAC is only tested at its end codes, and neither its step size nor its bit count is set: a DAC with two weight lines swapped passes every row, and area alone picks a 1-bit DAC | the DAC is not built yet, so nothing was simulated; the case holds for the plan by reasoning (every row is judged at tune 0 and 1 only). Rule in `docs/parts.md`: stated bit count and largest f3db step, `ac` on `lpf3` with its real bias at every code and corner, f3db rising with the code, the swapped-line DAC kept as a planted case; held in the pending rows brief:cell:lpf3_bias and brief:bench:tuning_sweep | open |
-| S2 | the `ac` bench's output-holding sources supply any DC the outputs lack, so missing output replicas go unseen and even help power and area | held: a scratch int_cm run of `integ` on the schematic at typical without the replicas `mpo` gave the same common-mode gain (-15.619 dB), 24 uW less power and -9.92 uA in each output source (docs/integ.md). For `integ`: int_cm prints `iout_dc_ua`, the project's row integ_out_dc bounds it to +-0.5 uA (5 % of the output copy's bias), and fault output_replica_missing fails that row in `make check`. For `lpf3`: rule in `docs/parts.md`, held in the pending row brief:cell:lpf3_core | covered for integ; open for lpf3 |
+| S1 | the tuning DAC is only tested at its end codes, and neither its step size nor its bit count is set: a DAC with two weight lines swapped passes every row, and area alone picks a 1-bit DAC | the DAC is not built yet, so nothing was simulated; the case holds for the plan by reasoning (every row is judged at tune 0 and 1 only). Rule in `docs/parts.md`: stated bit count and largest f3db step, `ac` on `lpf3` with its real bias at every code and corner, f3db rising with the code, the swapped-line DAC kept as a planted case; held in the pending rows scope:cell:lpf3_bias and scope:bench:tuning_sweep | open |
+| S2 | the `ac` bench's output-holding sources supply any DC the outputs lack, so missing output replicas go unseen and even help power and area | held: a scratch int_cm run of `integ` on the schematic at typical without the replicas `mpo` gave the same common-mode gain (-15.619 dB), 24 uW less power and -9.92 uA in each output source (docs/integ.md). For `integ`: int_cm prints `iout_dc_ua`, the project's row integ_out_dc bounds it to +-0.5 uA (5 % of the output copy's bias), and fault output_replica_missing fails that row in `make check`. For `lpf3`: rule in `docs/parts.md`, held in the pending row scope:cell:lpf3_core | covered for integ; open for lpf3 |
+| U1 | mismatch constants fitted on gate area alone miss the kit's fixed W and L sigmas | the fit sigma^2 = A^2/(WL) + (sW/W)^2 + (sL/L)^2 for dVT and dbeta/beta on four areas (0.6-10 um2) and three aspect ratios (W/L 0.1, 1, 30), 200 pairs a shape (`batlad/mismatch.py`, docs/tables.md); the models take W and L (`mismatch.sigma_vt_mv`, `sigma_beta_pct`). `make check-tables` holds the fit within 20 % of the measured sigma at 0.3/0.15 um and 5/0.7 um, shapes outside the fit; at 8/0.13 um the beta fit misses by +31.6 % (NMOS) and -43.8 % (PMOS), listed in tests/misses.md row 8. Tests: `tests/test_mismatch.py` | covered, with the miss at L = 0.13 um listed |
+| U6 | the spec reader rejected its own crossing corners | the bad case is a locked corner missing from the spec file (`tests/cases/spec/locked_corner_missing.toml`, and `locked_corner_changed.toml`); the crossing corners slow_cold and fast_hot of `specs/lpf3.toml` need no limits row and load (`tests/test_spec.py`) | covered |
