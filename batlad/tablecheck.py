@@ -28,7 +28,6 @@ WEAK_INVERSION_PCT = 10.0
 # MISS, they do not set the exit status; one that passes says so.
 LISTED_MISSES = {
     "mismatch.nmos.w8_l0.13.sigma_beta_err_pct",
-    "mismatch.pmos.w8_l0.13.sigma_vt_err_pct",
     "mismatch.pmos.w8_l0.13.sigma_beta_err_pct",
 }
 
@@ -207,6 +206,11 @@ def run(spec, folder=BUILD):
     if not corners:
         raise TableError(f"{spec.path}: no sign-off corner to check")
     loaded = {c.name: tables.load(c.name, folder) for c in corners}
+    for c in corners:
+        t = loaded[c.name]
+        if (t.process, t.temp_c) != (c.process, c.temp_c):
+            raise TableError(f"{t.path}: built at {t.process} {t.temp_c:g} C, the spec file's {c.name} is "
+                             f"{c.process} {c.temp_c:g} C; run make tables")
     with ThreadPoolExecutor(max_workers=len(corners)) as pool:
         direct = list(pool.map(lambda c: direct_items(c, loaded[c.name], folder), corners))
     items = [it for d in direct for it in d]

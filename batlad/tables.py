@@ -56,14 +56,22 @@ def _fmt(values):
 # NGSPICE RUNS
 
 def run_ngspice(deck, folder):
-    """Runs one deck in its own folder, one thread; any error fails."""
+    """Runs one deck in its own emptied folder, one thread; any error fails.
+    HOME is the run folder, so a user's ~/.spiceinit cannot change the
+    models or options of a table."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.iterdir():
+        if old.is_file():
+            old.unlink()
     (folder / "deck.sp").write_text(deck)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(folder / "ngspice.log", "w") as log:
-        proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                              stdout=log, stderr=subprocess.STDOUT)
+    env = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
+    try:
+        with open(folder / "ngspice.log", "w") as log:
+            proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                                  stdout=log, stderr=subprocess.STDOUT)
+    except OSError as e:
+        raise TableError(f"cannot run ngspice: {e}") from e
     text = (folder / "ngspice.log").read_text(errors="replace")
     bad = [ln for ln in text.splitlines() if re.match(r"\s*(error|fatal)", ln, re.I)]
     if proc.returncode != 0 or bad:
@@ -389,7 +397,10 @@ def load(corner, folder=BUILD):
         raise TableError(f"no table for corner {corner!r} ({path} missing; run make tables)")
     key = (str(path), path.stat().st_mtime_ns)
     if key not in _CACHE:
-        _CACHE[key] = Table(path)
+        t = Table(path)
+        if t.corner != corner:
+            raise TableError(f"{path}: holds corner {t.corner!r}, not {corner!r}")
+        _CACHE[key] = t
     return _CACHE[key]
 
 
@@ -400,8 +411,8 @@ def build_corner(corner, folder=BUILD, vdd=1.2):
               "devices": "nmos,pmos", "w_um": _fmt(W_UM), "l_um": _fmt(L_UM), "vsb_v": _fmt(VSB_V),
               "vgs_v": f"0:{vdd:g}", "vds_v": f"0:{vdd:g}"}
     run = Path(folder) / corner.name
-    deck = sweep_deck("batlad device table", fields, corner.process, corner.temp_c, list(DEVICES), W_UM, L_UM, VSB_V,
-                      _axis(0, vdd, VGS_STEP), _axis(0, vdd, VDS_STEP))
+    deck = sweep_deck("batlad device table", fields, corner.process, corner.temp_c, list(DEVICES),
+                      W_UM, L_UM, VSB_V, _axis(0, vdd, VGS_STEP), _axis(0, vdd, VDS_STEP))
     run_ngspice(deck, run)
     Table(run / "table.raw")
     return run / "table.raw"

@@ -94,7 +94,6 @@ def test_worst_nearest_limit_when_all_pass(order):
     assert tablecheck.worst(items)["name"] == "b"
 
 
-
 # a NaN item fails, so the worst line should name it whatever its place
 @pytest.mark.parametrize("order", [0, 1])
 def test_worst_names_nan_item(order):
@@ -227,3 +226,19 @@ def test_listed_misses_are_mismatch_check_items():
              for w, l in mismatch.CHECK_SHAPES
              for k in ("sigma_vt_err_pct", "sigma_beta_err_pct")}
     assert tablecheck.LISTED_MISSES <= names
+
+
+def test_table_of_other_temperature_than_spec_fails(tmp_path, monkeypatch):
+    # a table built before the spec file's corner changed
+    (tmp_path / "typical").mkdir()
+    (tmp_path / "typical" / "table.raw").write_bytes(SLICE.read_bytes())
+    warm = spec.Corner("typical", "tt", 40.0, "typ", True)
+
+    class OneCorner:
+        path = "specs/x.toml"
+
+        def signoff_corners(self):
+            return [warm]
+
+    with pytest.raises(TableError, match="run make tables"):
+        tablecheck.run(OneCorner(), folder=tmp_path)

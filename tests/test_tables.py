@@ -302,6 +302,13 @@ def test_load_finds_corner_folder(tmp_path):
     assert tables.load("typical", folder=tmp_path) is t
 
 
+def test_load_of_another_corners_table_fails(tmp_path):
+    (tmp_path / "slow_hot").mkdir()
+    (tmp_path / "slow_hot" / "table.raw").write_bytes(SLICE.read_bytes())
+    with pytest.raises(TableError, match="holds corner 'typical', not 'slow_hot'"):
+        tables.load("slow_hot", folder=tmp_path)
+
+
 # LOOK-UPS BETWEEN GRID POINTS
 
 @pytest.mark.parametrize("axis, low, mid, high", [

@@ -83,7 +83,8 @@ outputs. The look-up by gm/ID is checked by looking up the direct run's
 gm/ID and comparing the VGS it returns.
 
 The worst error of each kind at each corner, over both devices, from the
-run of 2026-12-22 (96 of 96 items pass):
+run of 2026-12-22 (98 of 98 items pass, and two listed misses of the
+mismatch fit, below):
 
 | figure | limit | typical | slow_hot | fast_cold |
 |---|---|---|---|---|
@@ -132,7 +133,7 @@ listed in `tests/misses.md`.
 
 One ngspice run per device type on the kit's mismatch library
 (`mos_tt_mismatch`, 27 C, seeds 1001 for NMOS and 1002 for PMOS) holds 200
-pairs of each of twelve shapes, and two more shapes for the check. Every
+pairs of each of twelve shapes, and three more shapes for the check. Every
 instance draws its own W, L, threshold and mobility. At a common bias
 (|VGS| 0.8 V, |VDS| 0.1 V) each pair gives dVT from PSP's vth and
 dbeta/beta = dID/ID + gm/ID x dVT. The sigma of each is fitted as
@@ -148,9 +149,10 @@ beside them for comparison. `python3 -m batlad tables pelgrom` prints them.
 | pmos | 2.97 | 0.357 | 0.169 | 0.524 | 0.489 | 0.261 | 3.11 | 0.467 | 0.566 | 0.283 |
 
 The fit against each shape (`python3 -m batlad tables note specs/lpf3.toml`,
-from the build of 2026-12-22). The two check shapes, a narrow short
-0.3/0.15 um device and a 5/0.7 um one, are outside the fit, and the check
-holds the fit within 20 % of their measured sigma:
+from the build of 2026-12-22). The three check shapes are outside the fit:
+a narrow short 0.3/0.15 um device, a 5/0.7 um one and a wide 8/0.13 um one
+at the minimum length. The check holds the fit within 20 % of their
+measured sigma:
 
 | device | W (um) | L (um) | W/L | area (um2) | sigma dVT (mV) | fit | sigma dbeta/beta (%) | fit | used |
 |---|---|---|---|---|---|---|---|---|---|
@@ -168,6 +170,7 @@ holds the fit within 20 % of their measured sigma:
 | nmos | 17.32 | 0.575 | 30.1 | 9.96 | 1.76 | 1.85 | 0.439 | 0.361 | fit |
 | nmos | 0.3 | 0.15 | 2 | 0.045 | 25 | 25 | 3.48 | 3.96 | check |
 | nmos | 5 | 0.7 | 7.14 | 3.5 | 2.79 | 2.89 | 0.533 | 0.456 | check |
+| nmos | 8 | 0.13 | 61.5 | 1.04 | 6.35 | 6.29 | 1.09 | 1.43 | check |
 | pmos | 0.245 | 2.45 | 0.1 | 0.6 | 4.2 | 4.1 | 2.13 | 2.11 | fit |
 | pmos | 0.775 | 0.775 | 1 | 0.601 | 3.92 | 3.87 | 0.985 | 0.985 | fit |
 | pmos | 4.245 | 0.14 | 30.3 | 0.594 | 3.96 | 4.04 | 2.72 | 1.99 | fit |
@@ -182,11 +185,17 @@ holds the fit within 20 % of their measured sigma:
 | pmos | 17.32 | 0.575 | 30.1 | 9.96 | 1.01 | 0.987 | 0.489 | 0.484 | fit |
 | pmos | 0.3 | 0.15 | 2 | 0.045 | 15.9 | 14.1 | 2.97 | 3.44 | check |
 | pmos | 5 | 0.7 | 7.14 | 3.5 | 1.6 | 1.61 | 0.447 | 0.477 | check |
+| pmos | 8 | 0.13 | 61.5 | 1.04 | 3.94 | 3.19 | 3.69 | 2.07 | check |
 
-The fit's largest miss is on a fit shape: the PMOS at 4.245/0.14 um, where
-dbeta/beta reads 2.72 % against 1.99 % from the fit. Short, wide PMOS
-devices match worse in beta than the fit says. It is listed in
-`tests/misses.md`.
+The fit holds dVT within 20 % at every check shape (the PMOS at 8/0.13 um
+reads -19.0 %), and dbeta/beta at
+0.3/0.15 and 5/0.7 um. At 8/0.13 um it misses dbeta/beta by +31.6 % for the
+NMOS and -43.8 % for the PMOS. Among the fit shapes, the PMOS at
+4.245/0.14 um reads 2.72 % against 1.99 % from the fit. At the shortest
+lengths the (sL/L)^2 term does not follow the kit, and short, wide PMOS
+devices match worse in beta than the fit says. Both 8/0.13 um beta items
+stay in the check as listed misses (`tests/misses.md`, row 8): they are
+printed as MISS and do not fail `make check-tables`.
 
 ## Device figures per corner
 
