@@ -19,7 +19,7 @@ TEMP_RATIO_PCT = 3.0
 
 # The hand figure takes n = 1 + gmb/gm, which leaves out the share of the
 # subthreshold slope that interface states add in PSP, so the kit's NMOS
-# reads 6-7 % under it. Absolute agreement is held at 10 %; the ratio of
+# reads 5-7.5 % under it. Absolute agreement is held at 10 %; the ratio of
 # two temperatures cancels that share and is held at 3 %. A table built at
 # the wrong temperature (27 against -40 C) moves both by 29 %.
 WEAK_INVERSION_PCT = 10.0
