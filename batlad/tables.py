@@ -15,7 +15,8 @@ from scipy.optimize import brentq
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "tables"
 KIT = "ihp-sg13g2"
-K_Q = 1.380649e-23 / 1.602176634e-19      # k/q (V/K)
+K_B = 1.380649e-23                        # J/K
+K_Q = K_B / 1.602176634e-19               # k/q (V/K)
 
 # GRID
 W_UM = (0.5, 1.0, 2.0, 4.0, 8.0)          # finger widths
@@ -338,7 +339,7 @@ class Table:
         f = {k: float(s(vgs)) for k, s in splines.items()}
         id_w = math.exp(f["log_id_w"])
         gm = f["gm_id"] * id_w
-        kt4 = 4 * 1.380649e-23 * (self.temp_c + 273.15)
+        kt4 = 4 * K_B * (self.temp_c + 273.15)
         return {
             "id_w_ua_um": id_w * 1e6,
             "vgs_v": float(vgs),

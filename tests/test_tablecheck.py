@@ -77,21 +77,17 @@ def test_error_pct_sense():
 
 # WORST ITEM
 
-# a: 5 against 3 is 1.67 times its limit; b: -15 against 10 is 1.5 times
+# first pair: 5 against 3 is 1.67 times its limit, -15 against 10 is 1.5;
+# second pair, all passing: 2 against 10 is 0.2, -2 against 3 is 0.67
+@pytest.mark.parametrize("a, b, expected", [
+    (("a", 5.0, 3.0, "%"), ("b", -15.0, 10.0, "mV"), "a"),
+    (("a", 2.0, 10.0, "%"), ("b", -2.0, 3.0, "%"), "b"),
+])
 @pytest.mark.parametrize("order", [0, 1])
-def test_worst_relative_to_own_limit(order):
-    a = tablecheck.item("a", 5.0, 3.0, "%")
-    b = tablecheck.item("b", -15.0, 10.0, "mV")
-    items = [a, b] if order == 0 else [b, a]
-    assert tablecheck.worst(items)["name"] == "a"
-
-
-@pytest.mark.parametrize("order", [0, 1])
-def test_worst_nearest_limit_when_all_pass(order):
-    a = tablecheck.item("a", 2.0, 10.0, "%")
-    b = tablecheck.item("b", -2.0, 3.0, "%")
-    items = [a, b] if order == 0 else [b, a]
-    assert tablecheck.worst(items)["name"] == "b"
+def test_worst_relative_to_own_limit(a, b, expected, order):
+    items = [tablecheck.item(*a), tablecheck.item(*b)]
+    items = items if order == 0 else items[::-1]
+    assert tablecheck.worst(items)["name"] == expected
 
 
 # a NaN item fails, so the worst line should name it whatever its place
