@@ -3,7 +3,7 @@ SPEC   := specs/lpf3.toml
 CELLS  := integ
 TABLES := build/tables/mismatch.json
 
-.PHONY: all deps tables netlists views gds check test check-tables signoff clean
+.PHONY: all deps tables netlists views gds check test check-tables signoff crossings clean
 
 all: deps tables netlists gds
 
@@ -44,6 +44,14 @@ signoff: all
 	signoff run signoff/lpf3.toml
 
 check: test check-tables signoff
+
+# CROSSING CORNERS
+# The shortest benches at every corner of the spec file, the crossings
+# (slow_cold, fast_hot) included, on the extracted netlists; int_op reads
+# device quantities by name, so it runs on the schematic. Not part of make
+# check; writes build/crossings/report.md.
+crossings: gds netlists
+	$(PYTHON) -m batlad crossings $(SPEC) signoff/lpf3.toml int_ac int_cm int_op --schematic int_op
 
 clean:
 	rm -rf build

@@ -4,6 +4,8 @@ import sys
 COMMANDS = {
     "spec": "batlad.spec",
     "tables": "batlad.tables",
+    "ladder": "batlad.ladder",
+    "crossings": "batlad.crossings",
 }
 USAGE = """usage: python3 -m batlad COMMAND ...
   spec FILE                      read a spec file and print what it holds
@@ -11,6 +13,8 @@ USAGE = """usage: python3 -m batlad COMMAND ...
   tables query DEV CORNER ...    look-up at one W, L and bias (tables query -h)
   tables pelgrom                 mismatch constants of both devices
   tables check SPEC              tables against direct ngspice runs and hand figures
+  ladder ORDER RESPONSE ...      element values and figures of the ladder prototype (ladder -h)
+  crossings SPEC CONFIG BENCH... benches at every corner of the spec file, crossings included
 """
 
 

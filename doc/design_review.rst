@@ -1,0 +1,225 @@
+Design review table
+===================
+
+Each finding of the design review of the lpf3 plan (R1-R12), each case of
+its second review (S1 and S2, in our words), the crossing-corner finding T1,
+and each finding of the review of the sizing engine (U1-U6), with its
+failing case, its severity, the fix or the reason for none, and the test or
+run that covers it. Where that test belongs to a later step of the plan
+(architecture, section 8), the row names the step, and the item also stands
+in ``signoff/pending``.
+
+Severity:
+
+- high: left alone, a row, fault or check passes on a design that fails the
+  specification, or the block cannot meet it;
+- medium: a figure or check is off by a margin, or a check cannot be made as
+  planned, without hiding a failing design;
+- low: the order or size of the work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, state
+   * - R1
+     - gm_half_width halving the main device ``mm`` of int2 leaves the
+       feedback copies stronger; int2's loss goes negative and the ideal
+       ladder still gives 31.6 dB attenuation, so the fault is not caught.
+     - high
+     - The patch halves int2's output copies ``mo`` (tau = C/gm_o), which
+       doubles tau2 (22.2 dB ideal, 1.8 dB under the row).
+     - Open: the fault's run on the extracted core at all corners and both
+       tune ends, step 6.
+   * - R2
+     - k = 1 makes the ladder's common-mode DC loops singular (determinant
+       2k - 2/(2k - 1) = 0).
+     - high
+     - k >= 1.5, chosen by the sizer with the loop's determinant as a
+       constraint.
+     - Open: unit test of the common-mode loop model against -18, -29.5
+       and -42.9 dB at k = 1.5, 2 and 3 (step 4); cm bench on the extracted
+       core (step 6).
+   * - R3
+     - Nothing makes V_B, and one fixed V_B cannot hold the bias window of
+       eq. 3.58 over the tuning range.
+     - high
+     - ``integ`` makes V_B on the cell from its own bias: ``mcr``, a
+       diode-connected replica of ``mc``, over ``mtr`` with its gate at V_B
+       (``batlad/circuits.py``, doc/integ.md). The window of eq. 3.58
+       becomes a sizer constraint at every corner of the spec file.
+     - Partly: ``tests/test_netlist.py`` (no V_B pin, no ideal element,
+       every cascode gate on the replica's node); int_cm on the extracted
+       ``integ`` in ``make check``. Open: the model test of the window
+       (step 4), the op-point check of every signal device (step 6);
+       tests/misses.md rows 1 and 12.
+   * - R4
+     - A triode-MOS reference on a tuning voltage cannot span the tuning
+       range with one map (2.06-2.33x conductance spread).
+     - high
+     - Tuning by a current ratio under a code, from a reference of about
+       1.4x spread.
+     - Open: ``lpf3_bias`` (step 8) and the tuning sweep bench at every
+       corner (step 6).
+   * - R5
+     - Power budgeted at 50 MHz while the row is judged at fast_cold,
+       tune 1, where the fast corner runs 2-2.5x higher.
+     - high
+     - Per-corner reference model; power held at (fast_cold, tune 1); k a
+       sizer variable.
+     - Open: power predicted against the ac bench at every corner and both
+       tune ends (steps 4, 5 and 9).
+   * - R6
+     - The area-only sizer had no mismatch model while two binding rows are
+       30-sample mismatch rows.
+     - high
+     - Pelgrom constants from fixed-seed runs on the kit's mismatch library
+       (``batlad/mismatch.py``); the models predict sigma of gain,
+       attenuation and offset; the sizer holds the rows at 2.9 sigma or
+       more.
+     - Partly: the constants and their check in ``make check-tables``
+       (doc/tables.md). Open: predicted sigma against the 30-sample run
+       within a factor of 2 (step 7).
+   * - R7
+     - The THD input used the typical bias at every corner, so THD reads
+       1.3-1.6x high or 0.55-0.8x low.
+     - medium
+     - The deck finds I_B1 in its own operating point and sets the
+       amplitude with ``alterparam``.
+     - Open: the thd bench and its measurement check (step 7).
+   * - R8
+     - The start-up bench passes a reference stuck at zero current.
+     - high
+     - The deck prints the run's length when the final supply current is
+       under half the design's typical one; own fault
+       startup_without_mst1.
+     - Open: the fault must fail spec:startup (step 8).
+   * - R9
+     - well_spacing_cut may pass DRC: between wells of one net the
+       applicable rule is NW.b (0.62 um), not NW.b1.
+     - medium
+     - The patch brings a well closer than the rule that applies there; the
+       recorded run names the rule that fires.
+     - Open: the fault's run (step 10).
+   * - R10
+     - area_undercount hides in a +-10 % bounding-box tolerance.
+     - high
+     - Total model area against the measured block within +-3 %, MIM area
+       within +-2 %, enclosure and spacing modelled.
+     - Open: cases just past +-3 % and +-2 % in both directions, the
+       fault's run (steps 5 and 11).
+   * - R11
+     - The order of work started with layout, not the sizing engine.
+     - low
+     - Kept on purpose for the first issue only, to prove own layout
+       through signoff in CI; from the second issue the statement's order
+       holds and the tool re-sizes ``integ``.
+     - Covered: ``integ`` through drc, lvs and pex in ``make check``. The
+       sizer's ``integ`` replaces the hand-started one in step 5.
+   * - R12
+     - All faults sat in one late step.
+     - low
+     - Each fault lands with its part.
+     - Covered for the parts built: cmim_plate_open (caught by lvs) and
+       output_replica_missing (caught by spec:integ_out_dc) in
+       ``make check``; the other faults stand in ``signoff/pending``.
+   * - S1
+     - The tuning DAC is tested at its end codes only, with no step size or
+       bit count: a DAC with two weight lines swapped passes every row, and
+       area alone picks a 1-bit DAC.
+     - high
+     - Nothing was simulated, as the DAC is not built; the case holds by
+       reasoning (every row is judged at tune 0 and 1 only). Rule in
+       doc/parts.md: stated bit count and largest f3db step, ``ac`` at every
+       code and corner, f3db rising with the code, the swapped-line DAC kept
+       as a planted case.
+     - Open: pending rows scope:cell:lpf3_bias and scope:bench:tuning_sweep
+       (steps 6 and 8).
+   * - S2
+     - The ac bench's output-holding sources supply any DC the outputs lack,
+       so missing output replicas go unseen and even save power and area.
+     - high
+     - int_cm prints ``iout_dc_ua``; the project's row integ_out_dc bounds it
+       to +-0.5 uA; rule in doc/parts.md for ``lpf3``.
+     - Covered for ``integ``: fault output_replica_missing fails
+       integ_out_dc in ``make check`` (doc/integ.md). Open for ``lpf3``:
+       pending row scope:cell:lpf3_core (step 6).
+   * - T1
+     - At the crossing corner fast_hot (ff, 85 C, cap bcs) ``integ`` loses
+       its gain: ``make crossings`` (2026-12-22) reads V(IN) 0.333 V, A0
+       18.2 dB and a phase at fu of 96.4 degrees against 26.5-28.7 dB and
+       91.4-92.1 degrees at the sign-off corners, while int_cm still reads
+       -15.73 dB. The margins of the same run place it in the cascodes
+       ``mc``, ``mfc`` and ``moc`` (70.6 mV into triode); the main devices
+       keep 23.0 mV there but only 1.2 mV at slow_cold. The sign-off corners
+       alone do not show it.
+     - high
+     - The sizer holds the saturation margin of every signal device at
+       every corner of the spec file, crossings included.
+     - Reproduced by ``benches/int_ac.sp``, ``benches/int_op.sp`` and
+       ``make crossings`` (doc/integ.md); listed in tests/misses.md row 12.
+       Closed only when the re-sized ``integ`` keeps every signal device
+       saturated at every crossing corner (step 5).
+   * - U1
+     - Mismatch constants fitted on gate area alone miss the kit's fixed W
+       and L sigmas; a sizer picking 8/0.13 um holds 1.5 sigma where it
+       claims 3.
+     - high
+     - Fit sigma^2 = A^2/(WL) + (sW/W)^2 + (sL/L)^2 on four areas and three
+       aspect ratios, 200 pairs a shape; the models take W and L.
+     - Covered, with a listed miss: ``make check-tables`` holds the fit
+       within 20 % at 0.3/0.15 um and 5/0.7 um, shapes outside the fit; at
+       8/0.13 um the beta fit misses by +31.6 % (NMOS) and -43.8 % (PMOS),
+       tests/misses.md row 8. ``tests/test_mismatch.py``.
+   * - U2
+     - The per-corner reference model was dropped: a design with power at
+       1.14 mW draws about 1.35 mW at (fast_cold, tune 1) with a 1.4x
+       reference spread, and f3db sized to 52.5 MHz reads 45-48 MHz at
+       (slow_hot, tune 1).
+     - high
+     - A bias model with the stated 1.4x spread in the worse direction at
+       each of the four extremes, named in pending until step 8 replaces
+       it; the bias block's current counted in power.
+     - Open: the models (step 4) and the sizer's report of the four
+       extremes (step 5); f3db and power against the tuning bench when the
+       core lands (step 6).
+   * - U3
+     - Saturation margins cannot be compared as drafted: devices of the
+       extracted netlist are renumbered, and a 30 mV tolerance is as wide as
+       the margins.
+     - medium
+     - Margins read with ``signoff sim --schematic``; verdicts agree
+       wherever the margin exceeds 10 mV, margins within 10 mV, at biases
+       inside the window.
+     - Open: model margins against the schematic op point at three corners
+       and two biases (step 4).
+   * - U4
+     - The area check as a pytest test reads no report: pytest runs before
+       ``signoff run``, which empties its build folder.
+     - medium
+     - ``make check-area`` after ``signoff run``, called by ``.ci/run``; a
+       missing report or figure fails.
+     - Open: its logic tested on small report files and its CI run
+       (step 5).
+   * - U5
+     - The sizer constrains rows that no model checks (sigma of
+       attenuation, THD).
+     - medium
+     - sigma(atten3x) and a THD estimate in the models; THD against a
+       transient FFT of ``integ`` within 1.5x; the core-level comparisons
+       named in pending.
+     - Open: the THD comparison (step 4); sigma(atten3x) against the
+       30-sample run when the core lands (step 7).
+   * - U6
+     - The spec reader rejected its own spec file, whose crossing corners
+       have no limits row.
+     - low
+     - The bad case is a locked corner missing from the spec file; crossing
+       corners need no limits row.
+     - Covered: ``tests/cases/spec/locked_corner_missing.toml`` and
+       ``locked_corner_changed.toml`` fail, ``specs/lpf3.toml`` loads
+       (``tests/test_spec.py``).

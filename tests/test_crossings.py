@@ -1,0 +1,135 @@
+import pytest
+
+from batlad import crossings
+from batlad import spec as specfile
+
+SPEC = "specs/lpf3.toml"
+LINE = "int_ac slow_hot temp=-40.0: vin_v=0.49368, a0_db=28.448, fu_mhz=27.573\n"
+
+
+@pytest.fixture
+def spec():
+    return specfile.load(SPEC)
+
+
+# CORNER MAPPING
+
+def test_crossings_run_from_signoff_corner_of_same_process_and_cap(spec):
+    plan = {c.name: (host.name, temp) for c, host, temp in crossings.runs(spec)}
+    assert plan["slow_cold"] == ("slow_hot", -40)
+    assert plan["fast_hot"] == ("fast_cold", 85)
+    assert plan["typical"] == ("typical", None)
+
+
+def test_crossing_without_host_fails(spec):
+    odd = specfile.Corner("odd", "sf", 85.0, "typ", False)
+    with pytest.raises(crossings.CrossingError, match="odd"):
+        crossings.host_corner(odd, spec.signoff_corners())
+
+
+# OUTPUT OF SIGNOFF SIM
+
+def test_parse_figures():
+    got = crossings.parse_sim(LINE + "Not a sign-off.\n", "int_ac", "slow_hot")
+    assert got == {"vin_v": 0.49368, "a0_db": 28.448, "fu_mhz": 27.573}
+
+
+@pytest.mark.parametrize("text,match", [
+    ("", "no figure line"),
+    ("int_cm slow_hot: gain_db=-15.6\n", "no figure line"),
+    ("int_ac slow_hot: vin_v=0.49, a0_db 28.4\n", "unparsed"),
+    ("int_ac slow_hot: vin_v=0.49, a0_db=abc\n", "not a number"),
+    ("int_ac slow_hot: vin_v=0.49, a0_db=nan\n", "a0_db = nan"),
+    ("int_ac slow_hot: \n", "unparsed"),
+])
+def test_garbled_output_fails(text, match):
+    with pytest.raises(crossings.CrossingError, match=match):
+        crossings.parse_sim(text, "int_ac", "slow_hot")
+
+
+# RANGE MARKS
+
+@pytest.mark.parametrize("values", [[26.49, 28.69, 28.04], [28.69, 26.49, 28.04]])
+def test_outside_both_orders(values):
+    assert crossings.outside(26.48, values) == "low"
+    assert crossings.outside(26.49, values) == ""
+    assert crossings.outside(28.69, values) == ""
+    assert crossings.outside(28.70, values) == "high"
+
+
+# SATURATION VERDICTS
+
+def test_triode_just_past_zero():
+    got = crossings.triode({"vin_v": 0.33, "sat_mm_mv": 0.0, "sat_mc_mv": -0.4, "sat_mo_mv": 22.9})
+    assert got == ["mc (-0.4 mV)"]
+
+
+def test_triode_lists_every_device_in_order():
+    got = crossings.triode({"sat_moc_mv": -70.6, "sat_mc_mv": -5.0})
+    assert got == ["moc (-70.6 mV)", "mc (-5.0 mV)"]
+
+
+# COMMAND
+
+A0_DB = {("typical", None): 28.0, ("slow_hot", None): 26.5, ("fast_cold", None): 28.7,
+         ("slow_hot", -40): 28.4, ("fast_cold", 85): 18.2}
+
+
+def fake_sim(config, bench, host, temp_c, schematic=False):
+    return {"vin_v": 0.4, "a0_db": A0_DB[(host.name, temp_c)]}
+
+
+def test_command_writes_report(monkeypatch, tmp_path):
+    monkeypatch.setattr(crossings, "sim", fake_sim)
+    out = tmp_path / "report.md"
+    assert crossings.main([SPEC, "signoff/lpf3.toml", "int_ac", "--out", str(out)]) == 0
+    text = out.read_text()
+    assert "| fast_hot (ff, 85 C, cap bcs) | crossing | 0.4 | 18.2 (low) |" in text
+    assert "| slow_cold (ss, -40 C, cap wcs) | crossing | 0.4 | 28.4 |" in text
+
+
+def test_command_fails_when_a_run_fails(monkeypatch, tmp_path):
+    def broken(config, bench, host, temp_c, schematic=False):
+        raise crossings.CrossingError("signoff sim failed (1)")
+    monkeypatch.setattr(crossings, "sim", broken)
+    out = tmp_path / "report.md"
+    assert crossings.main([SPEC, "signoff/lpf3.toml", "int_ac", "--out", str(out)]) == 1
+    assert not out.exists()
+
+
+def test_command_fails_when_corners_print_other_figures(monkeypatch, tmp_path):
+    def uneven(config, bench, host, temp_c, schematic=False):
+        return {"vin_v": 0.4} if temp_c is None else {"vin_v": 0.4, "a0_db": 18.0}
+    monkeypatch.setattr(crossings, "sim", uneven)
+    out = tmp_path / "report.md"
+    assert crossings.main([SPEC, "signoff/lpf3.toml", "int_ac", "--out", str(out)]) == 1
+    assert not out.exists()
+
+
+def test_missing_signoff_fails(monkeypatch, spec):
+    monkeypatch.setenv("PATH", "/nonexistent")
+    with pytest.raises(crossings.CrossingError, match="not on PATH"):
+        crossings.sim("signoff/lpf3.toml", "int_ac", spec.corners["typical"], None)
+
+
+def test_command_reports_devices_out_of_saturation(monkeypatch, tmp_path):
+    seen = []
+
+    def op(config, bench, host, temp_c, schematic=False):
+        seen.append(schematic)
+        return {"sat_mm_mv": 23.0, "sat_mc_mv": -70.6 if temp_c == 85 else 31.5}
+    monkeypatch.setattr(crossings, "sim", op)
+    out = tmp_path / "report.md"
+    assert crossings.main([SPEC, "signoff/lpf3.toml", "int_op", "--schematic", "int_op",
+                           "--out", str(out)]) == 0
+    text = out.read_text()
+    assert "- fast_hot: out of saturation: mc (-70.6 mV)" in text
+    assert "- slow_cold: every device saturated" in text
+    assert seen == [True] * 5
+
+
+def test_command_schematic_bench_not_run_fails(tmp_path):
+    out = tmp_path / "report.md"
+    assert crossings.main([SPEC, "signoff/lpf3.toml", "int_ac", "--schematic", "int_op",
+                           "--out", str(out)]) == 1
+    assert not out.exists()

@@ -16,6 +16,9 @@ On a fresh machine, two commands do all set-up and work:
 
 `make views` copies freshly written schematic netlists over the committed
 ones in `cells/` after a change of sizes in `design/lpf3.json`.
+`make crossings` (not part of `make check`) runs the shortest benches of
+`integ` at every corner of the spec file, the crossing corners included,
+and writes `build/crossings/report.md`.
 
 The tool's commands:
 
@@ -24,7 +27,10 @@ The tool's commands:
     python3 -m batlad tables query nmos typical --w 4 --l 5 --gm-id 5 --vds 0.6
     python3 -m batlad tables pelgrom                  # mismatch constants of both devices
     python3 -m batlad tables check specs/lpf3.toml    # tables against direct ngspice runs (make check-tables)
-    python3 -m batlad tables note specs/lpf3.toml     # the figures of docs/tables.md
+    python3 -m batlad tables note specs/lpf3.toml     # the figures of doc/tables.md
+    python3 -m batlad ladder 3 butterworth            # prototype element values, DC gain, -3 dB point, attenuation at 3x
+    python3 -m batlad ladder 3 chebyshev --ripple-db 1 --f3db-mhz 40   # ... and the integrators' time constants
+    python3 -m batlad crossings specs/lpf3.toml signoff/lpf3.toml int_ac int_cm   # benches at every corner (make crossings)
 
 ## Tools the project needs
 
@@ -44,22 +50,25 @@ The tool's commands:
 |---|---|
 | `specs/lpf3.toml` | the spec file the tool sizes to: order, response, cut-off range, swing, kit, limits file, corners |
 | `design/lpf3.json` | the one source of sizes (hand-started for `integ` so far) |
-| `batlad/` | spec reader, device tables and mismatch fit, circuit descriptions, netlist writer, layout primitives and cells |
+| `batlad/` | spec reader, device tables and mismatch fit, ladder prototype, circuit descriptions, netlist writer, layout primitives and cells, crossing-corner runs |
 | `cells/*.spice` | schematic netlists, written by `batlad.netlist` |
 | `benches/*.sp` | ngspice benches, parameters at the top, figures as `name = value` |
 | `signoff/lpf3.limits.toml` | the locked specification (a copy, never edited) |
 | `signoff/lpf3.toml` | cells, benches, faults and checks for `signoff` |
 | `signoff/pending` | every figure, cell and fault not met or built yet, with its reason |
 | `tests/` | pytest; `tests/cases/` holds own inputs, `tests/faults/*.patch` are deliberate test bugs |
-| `docs/` | the device tables and mismatch constants (`tables.md`), the integ cell and its measured figures (`integ.md`), the review table (`review.md`), rules for parts not built yet (`parts.md`) |
+| `doc/` | the device tables and mismatch constants (`tables.md`), the integ cell and its measured figures (`integ.md`), the design review table (`design_review.rst`), rules for parts not built yet (`parts.md`) |
 | `tests/misses.md` | listed misses: cases not caught and weaknesses found, kept in view |
 
 ## State
 
 `make check` ends in `SIGNOFF OPEN`. `integ` passes the kit's DRC, LVS and
-extraction through `signoff`, and the rows judged on it (integrator_cm_gain,
-integ_out_dc) are met on its extracted netlist at all three corners
-(docs/integ.md names the run). The device tables and mismatch constants are
+extraction with wire resistance through `signoff`, and the rows judged on it
+(integrator_cm_gain, integ_out_dc) are met on its extracted netlist at all
+three corners (doc/integ.md names the run). At the crossing corner fast_hot
+its cascodes leave saturation and its DC gain falls by 8-10 dB
+(tests/misses.md row 12); the sizer is to close it. The ladder's prototype
+matches scipy.signal's for every odd order 1 to 9. The device tables and mismatch constants are
 built from the kit at the five corners of the spec file and pass their checks
-(docs/tables.md). Every other row, cell and fault of the specification
+(doc/tables.md). Every other row, cell and fault of the specification
 stands in `signoff/pending` with its reason.

@@ -5,14 +5,16 @@ reasoning, kept here instead of being dropped. None of them fails CI.
 
 | # | what | found by | state |
 |---|---|---|---|
-| 1 | integ's mm sits 2-31 mV above its saturation voltage (thinnest at fast_cold) and mc 31-117 mV above its own (thinnest at slow_hot) at 10 uA; no committed bench checks the saturation of the signal devices | scratch ngspice runs of the schematic (docs/integ.md) | open: op-point check of every signal device comes with the tuning sweep (architecture step 6), eq. 3.58 window with the sizer (step 4) |
+| 1 | integ's mm sits 1.8-30.9 mV above its saturation voltage at the sign-off corners (thinnest at fast_cold) and mc 31.5-117.2 mV above its own (thinnest at slow_hot) at 10 uA; `benches/int_op.sp` prints the margins in `make crossings`, outside CI, and no row judges them | scratch ngspice runs of the schematic, then `make crossings` (doc/integ.md) | open: op-point check of every signal device comes with the tuning sweep (architecture step 6), eq. 3.58 window with the sizer (step 5) |
 | 2 | int_cm judges the common-mode gain at 10 kHz only; the common-mode pole (about 6 gm_o / C) and any asymmetry the layout adds at high frequency are not measured | reasoning | open |
-| 3 | integ's differential behaviour (A0, unity-gain frequency, parasitic pole) has no bench yet | reasoning | open: int_ac bench, architecture step 4 |
+| 3 | integ's differential behaviour (A0, unity-gain frequency, phase at fu) is measured by `benches/int_ac.sp` in `make crossings` only; no row judges it and `make check` does not run it | reasoning | open: a project row on int_ac's A0 with the models (architecture step 4) or the sizer (step 5) |
 | 4 | the kit's KLayout deck has no rule on Vmim; the MIM primitive spaces and encloses Vmim with the TopVia1 values, which no run checks | a probe layout of the MIM primitive run through the kit's deck (a file the project can't touch) | open |
 | 5 | the kit's KLayout deck gave no MIM.e error where the TopMetal1 top plate, held at its 1.64 um minimum width, is wider than a small MIM; whether the rule applies there is not settled | the same probe layout | open |
 | 6 | integ's mirrors are single multi-finger devices placed side by side, not common-centroid, no dummies, no guard ring; mismatch is not run on integ | reasoning | open: architecture step 10, mismatch runs step 7 |
-| 7 | the weak-inversion hand figure q/(n k T) with n = 1 + gmb/gm, held at 5 % in its first form, failed the NMOS at typical (-6.0 %) and fast_cold (-7.5 %): the kit's NMOS card sets PSP's interface-state factor (CTO = 0.055), which steepens the slope with no body term. The check now holds each corner at 10 % and the ratio between temperatures at 3 % (docs/tables.md). A model that takes n from gmb/gm reads the NMOS slope factor about 6 % low | `python3 -m batlad tables check`, 2026-12-22 | open: the models must take the NMOS slope from the table's gm/ID, not from gmb/gm |
-| 8 | the mismatch fit sigma^2 = A^2/(WL) + (sW/W)^2 + (sL/L)^2 misses dbeta/beta at the shortest lengths: the check shape 8/0.13 um reads +31.6 % (NMOS) and -43.8 % (PMOS) against the 20 % limit, listed as misses in `batlad/tablecheck.py` and printed as MISS; among the fit shapes the PMOS at 4.245/0.14 um reads 2.72 % against 1.99 % from the fit | the check shape in `make check-tables`; the fit's own residuals (docs/tables.md) | open: the sizer must keep matched devices off L = 0.13-0.14 um or hold margin there |
+| 7 | the weak-inversion hand figure q/(n k T) with n = 1 + gmb/gm, held at 5 % in its first form, failed the NMOS at typical (-6.0 %) and fast_cold (-7.5 %): the kit's NMOS card sets PSP's interface-state factor (CTO = 0.055), which steepens the slope with no body term. The check now holds each corner at 10 % and the ratio between temperatures at 3 % (doc/tables.md). A model that takes n from gmb/gm reads the NMOS slope factor about 6 % low | `python3 -m batlad tables check`, 2026-12-22 | open: the models must take the NMOS slope from the table's gm/ID, not from gmb/gm |
+| 8 | the mismatch fit sigma^2 = A^2/(WL) + (sW/W)^2 + (sL/L)^2 misses dbeta/beta at the shortest lengths: the check shape 8/0.13 um reads +31.6 % (NMOS) and -43.8 % (PMOS) against the 20 % limit, listed as misses in `batlad/tablecheck.py` and printed as MISS; among the fit shapes the PMOS at 4.245/0.14 um reads 2.72 % against 1.99 % from the fit | the check shape in `make check-tables`; the fit's own residuals (doc/tables.md) | open: the sizer must keep matched devices off L = 0.13-0.14 um or hold margin there |
 | 9 | dbeta/beta is extracted at a drain-source voltage of 0.1 V, in the linear region, while the mirrors work in saturation; the current mismatch of a saturated pair at the sizer's gm/ID is not compared with the fit | reasoning | open: sigma of gain against the 30-sample run when the core lands |
 | 10 | the table check compares one off-grid point per device and corner; the interpolation error elsewhere (near L = 0.13 um, deep weak inversion, VSB near 0.6 V) is not measured, and the crossing corners' tables are not compared with ngspice at all | reasoning | open |
 | 11 | a table's W, L and VSB values are read from the raw file's title only; a title edited after the run maps the vectors to the wrong sizes without an error (VGS and VDS are compared with the sweep vectors) | a probe of the reader with a changed title | open |
+| 12 | T1: at the crossing corner fast_hot (ff, 85 C, cap bcs) integ's cascodes mc, mfc and moc are 70.6 mV into triode, V(IN) is 0.333 V and A0 falls to 18.2 dB (26.5-28.7 dB at the sign-off corners), phase at fu 96.4 degrees; int_cm still reads -15.73 dB. At slow_cold the main devices keep 1.2 mV | `make crossings`, 2026-12-22 (doc/integ.md) | open: the sizer holds saturation margins at every corner of the spec file (architecture step 5); closed when the re-sized integ is saturated at every crossing corner |
+| 13 | with wire resistance in the extraction, integ's outputs carry a differential DC current of 0.34-0.68 uA (3-7 % of the output copy's bias) and V(IN) moves by 4.5 mV at typical; without resistance, and on the schematic, it is under 1e-7 uA. The halves of the layout differ in their wiring; no row judges the output offset of integ | `signoff run` with `parasitics = "rc"` and `signoff sim ... int_cm` with the default extraction, 2026-12-22 (doc/integ.md) | open: symmetric layout of the halves with the common-centroid mirrors (architecture step 10); the offset row of lpf3 (stretch) when the core lands |

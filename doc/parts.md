@@ -2,7 +2,7 @@
 
 Rules that the plan (architecture, sections 2-3) leaves out and that a part
 must meet when it lands. Each comes from a case of the second review of the
-plan (`docs/review.md`, S1 and S2); its part's row in `signoff/pending`
+plan (`doc/design_review.rst`, S1 and S2); its part's row in `signoff/pending`
 names it until the part and its bench exist.
 
 ## lpf3_bias: the tuning DAC (S1)
