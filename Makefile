@@ -3,14 +3,14 @@ SPEC   := specs/lpf3.toml
 CELLS  := integ
 TABLES := build/tables/mismatch.json
 
-.PHONY: all deps tables netlists views gds check test check-tables signoff crossings clean
+.PHONY: all deps tables netlists views gds check test check-tables check-predictions signoff crossings integ-study clean
 
 all: deps tables netlists gds
 
 # PYTHON PACKAGES
 deps:
-	@$(PYTHON) -c "import numpy, scipy, klayout.db, pytest" 2>/dev/null || \
-	  $(PYTHON) -m pip install --quiet numpy scipy klayout pytest
+	@$(PYTHON) -c "import numpy, scipy, klayout.db, pytest, matplotlib" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet numpy scipy klayout pytest matplotlib
 
 # DEVICE TABLES
 # One ngspice run per corner of the spec file and one mismatch run per
@@ -43,7 +43,13 @@ test: all
 signoff: all
 	signoff run signoff/lpf3.toml
 
-check: test check-tables signoff
+# The integrator model against signoff sim runs of integ: int_ac, int_cm
+# (extracted) and int_op (schematic) at three biases a sign-off corner,
+# int_thd at typical.
+check-predictions: all
+	$(PYTHON) -m batlad predictcheck check $(SPEC) signoff/lpf3.toml
+
+check: test check-tables check-predictions signoff
 
 # CROSSING CORNERS
 # The shortest benches at every corner of the spec file, the crossings
@@ -52,6 +58,11 @@ check: test check-tables signoff
 # check; writes build/crossings/report.md.
 crossings: gds netlists
 	$(PYTHON) -m batlad crossings $(SPEC) signoff/lpf3.toml int_ac int_cm int_op --schematic int_op
+
+# fu and the saturation margins of integ against IBIAS (0.3x to 3x) at the
+# sign-off corners, model and ngspice; writes doc/integ_fu_ibias.svg.
+integ-study: gds netlists
+	$(PYTHON) -m batlad predictcheck sweep $(SPEC) signoff/lpf3.toml --plot doc/integ_fu_ibias.svg
 
 clean:
 	rm -rf build

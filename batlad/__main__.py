@@ -6,6 +6,8 @@ COMMANDS = {
     "tables": "batlad.tables",
     "ladder": "batlad.ladder",
     "crossings": "batlad.crossings",
+    "predict": "batlad.models",
+    "predictcheck": "batlad.predictcheck",
 }
 USAGE = """usage: python3 -m batlad COMMAND ...
   spec FILE                      read a spec file and print what it holds
@@ -15,6 +17,8 @@ USAGE = """usage: python3 -m batlad COMMAND ...
   tables check SPEC              tables against direct ngspice runs and hand figures
   ladder ORDER RESPONSE ...      element values and figures of the ladder prototype (ladder -h)
   crossings SPEC CONFIG BENCH... benches at every corner of the spec file, crossings included
+  predict integ --corner C       the model's figures under the benches' names (predict -h)
+  predictcheck check|sweep SPEC CONFIG   the model against signoff sim runs of integ
 """
 
 

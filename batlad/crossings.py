@@ -62,10 +62,14 @@ def parse_sim(text, bench, corner_name):
     return figures
 
 
-def sim(config, bench, host, temp_c, schematic=False):
+def sim(config, bench, host, temp_c, schematic=False, params=None):
+    """One signoff sim run at a sign-off corner, optionally at another
+    temperature and bench parameters (name: value as the deck reads it)."""
+    at = [] if temp_c is None else [f"temp={temp_c:g}"]
+    at += [f"{k}={v}" for k, v in (params or {}).items()]
     cmd = ["signoff", "sim", config, bench, "--corner", host.name]
-    if temp_c is not None:
-        cmd += ["--at", f"temp={temp_c:g}"]
+    for a in at:
+        cmd += ["--at", a]
     if schematic:
         cmd.append("--schematic")
     try:

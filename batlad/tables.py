@@ -358,6 +358,70 @@ class Table:
         }
 
 
+class Device:
+    """One device at one finger W and L, for repeated look-ups at any bias:
+    the forms are reduced over W and L once, cubic in VGS, linear in VDS
+    and VSB. Currents, conductances and capacitances are per finger."""
+
+    FORMS = ("log_id_w", "gm_id", "log_gds_id", "gmb_id", "cgg_w", "cgs_w", "cgd_w",
+             "cdd_w", "vdss", "log_sid_w", "log_sfl_w")
+
+    def __init__(self, table, dev, w_um, l_um):
+        if dev not in table.forms:
+            raise TableError(f"{table.path}: no {dev} in this table")
+        self.table, self.dev, self.w_um, self.l_um = table, dev, w_um, l_um
+        g = table.grid
+        bw = table._bracket("w_um", w_um, True)
+        bl = table._bracket("l_um", l_um, True)
+        stack = []
+        for form in self.FORMS:
+            arr = table.forms[dev][form]
+            acc = sum(fw * fl * arr[wi, li] for wi, fw in bw for li, fl in bl if fw * fl)
+            stack.append(acc)
+        self._vsb = g["vsb_v"]
+        self._vds = g["vds_v"]
+        self._vgs = g["vgs_v"]
+        self._spline = CubicSpline(self._vgs, np.array(stack), axis=-1)
+        self.kt4 = 4 * K_B * (table.temp_c + 273.15)
+
+    def _lin(self, axis, x, name):
+        lo = axis[1] if axis[0] <= 0 and name == "vds" else axis[0]
+        if not (lo - 1e-9 <= x <= axis[-1] + 1e-9):
+            raise TableError(f"{self.table.corner}: {self.dev} {name} = {x:.4g} outside the table "
+                             f"({lo:g} to {axis[-1]:g})")
+        if len(axis) == 1:
+            return 0, 0, 0.0
+        i = int(np.clip(np.searchsorted(axis, x, side="right") - 1, 0, len(axis) - 2))
+        f = float(np.clip((x - axis[i]) / (axis[i + 1] - axis[i]), 0.0, 1.0))
+        return i, i + 1, f
+
+    def forms(self, vgs, vds, vsb=0.0):
+        if not (self._vgs[0] - 1e-9 <= vgs <= self._vgs[-1] + 1e-9):
+            raise TableError(f"{self.table.corner}: {self.dev} vgs = {vgs:.4g} outside the table")
+        b0, b1, fb = self._lin(self._vsb, vsb, "vsb")
+        d0, d1, fd = self._lin(self._vds, vds, "vds")
+        a = self._spline(vgs)
+        v = ((1 - fb) * ((1 - fd) * a[:, b0, d0] + fd * a[:, b0, d1])
+             + fb * ((1 - fd) * a[:, b1, d0] + fd * a[:, b1, d1]))
+        return dict(zip(self.FORMS, v))
+
+    def id_a(self, vgs, vds, vsb=0.0):
+        return math.exp(self.forms(vgs, vds, vsb)["log_id_w"]) * self.w_um
+
+    def op(self, vgs, vds, vsb=0.0):
+        """Small-signal figures of one finger: A, S, F, V, A^2/Hz."""
+        f = self.forms(vgs, vds, vsb)
+        w = self.w_um
+        i = math.exp(f["log_id_w"]) * w
+        return {
+            "id": i, "gm": f["gm_id"] * i, "gds": math.exp(f["log_gds_id"]) * i,
+            "gmb": f["gmb_id"] * i,
+            "cgg": f["cgg_w"] * w, "cgs": f["cgs_w"] * w, "cgd": f["cgd_w"] * w,
+            "cdd": f["cdd_w"] * w, "vdss": f["vdss"],
+            "sid": math.exp(f["log_sid_w"]) * w, "sfl": math.exp(f["log_sfl_w"]) * w,
+        }
+
+
 def weak_inversion_max(gm_id):
     """Index and value of the greatest gm/ID of a curve (the weak-inversion
     maximum); a curve with no finite point fails."""

@@ -41,9 +41,9 @@ Severity:
      - high
      - k >= 1.5, chosen by the sizer with the loop's determinant as a
        constraint.
-     - Open: unit test of the common-mode loop model against -18, -29.5
-       and -42.9 dB at k = 1.5, 2 and 3 (step 4); cm bench on the extracted
-       core (step 6).
+     - Partly: the common-mode loop model gives -18.06, -29.54 and -42.92 dB
+       at k = 1.5, 2 and 3 and refuses k = 1 (``tests/test_filtermodel.py``,
+       doc/models.md). Open: the cm bench on the extracted core (step 6).
    * - R3
      - Nothing makes V_B, and one fixed V_B cannot hold the bias window of
        eq. 3.58 over the tuning range.
@@ -54,9 +54,12 @@ Severity:
        becomes a sizer constraint at every corner of the spec file.
      - Partly: ``tests/test_netlist.py`` (no V_B pin, no ideal element,
        every cascode gate on the replica's node); int_cm on the extracted
-       ``integ`` in ``make check``. Open: the model test of the window
-       (step 4), the op-point check of every signal device (step 6);
-       tests/misses.md rows 1 and 12.
+       ``integ`` in ``make check``; the model's saturation margins against
+       the schematic's at three corners and three biases each in
+       ``make check-predictions`` (largest error 1.4 mV, no verdict
+       differs) and ``make crossings``. Open: the window as a sizer
+       constraint (step 5), the op-point check in the tuning sweep (step 6);
+       tests/misses.md rows 1, 12 and 17.
    * - R4
      - A triode-MOS reference on a tuning voltage cannot span the tuning
        range with one map (2.06-2.33x conductance spread).
@@ -71,8 +74,10 @@ Severity:
      - high
      - Per-corner reference model; power held at (fast_cold, tune 1); k a
        sizer variable.
-     - Open: power predicted against the ac bench at every corner and both
-       tune ends (steps 4, 5 and 9).
+     - Partly: power predicted against int_cm at nine bias points within
+       0.4 % (``make check-predictions``); the bias model's spread at the four
+       extremes (doc/models.md). Open: against the ac bench at every corner
+       and both tune ends (steps 5 and 9).
    * - R6
      - The area-only sizer had no mismatch model while two binding rows are
        30-sample mismatch rows.
@@ -82,8 +87,9 @@ Severity:
        attenuation and offset; the sizer holds the rows at 2.9 sigma or
        more.
      - Partly: the constants and their check in ``make check-tables``
-       (doc/tables.md). Open: predicted sigma against the 30-sample run
-       within a factor of 2 (step 7).
+       (doc/tables.md); sigma of gain, attenuation and offset in the filter
+       model (doc/models.md). Open: predicted sigma against the 30-sample
+       run within a factor of 2 (step 7); tests/misses.md row 16.
    * - R7
      - The THD input used the typical bias at every corner, so THD reads
        1.3-1.6x high or 0.55-0.8x low.
@@ -184,9 +190,10 @@ Severity:
      - A bias model with the stated 1.4x spread in the worse direction at
        each of the four extremes, named in pending until step 8 replaces
        it; the bias block's current counted in power.
-     - Open: the models (step 4) and the sizer's report of the four
-       extremes (step 5); f3db and power against the tuning bench when the
-       core lands (step 6).
+     - Partly: the bias model (``models.reference_factor``, doc/models.md)
+       with its tests; the pending row scope:cell:lpf3_bias names the spread.
+       Open: the sizer's report of the four extremes (step 5); f3db and power
+       against the tuning bench when the core lands (step 6).
    * - U3
      - Saturation margins cannot be compared as drafted: devices of the
        extracted netlist are renumbered, and a 30 mV tolerance is as wide as
@@ -195,8 +202,11 @@ Severity:
      - Margins read with ``signoff sim --schematic``; verdicts agree
        wherever the margin exceeds 10 mV, margins within 10 mV, at biases
        inside the window.
-     - Open: model margins against the schematic op point at three corners
-       and two biases (step 4).
+     - Covered: ``make check-predictions`` reads the margins with ``signoff
+       sim ... --schematic`` (int_op) at three corners and three biases
+       inside each window, holds each margin within 10 mV and each verdict
+       where the margin exceeds 10 mV; run of 2026-12-22: largest error
+       1.4 mV, none of 63 verdicts differs (doc/integ.md).
    * - U4
      - The area check as a pytest test reads no report: pytest runs before
        ``signoff run``, which empties its build folder.
@@ -212,8 +222,10 @@ Severity:
      - sigma(atten3x) and a THD estimate in the models; THD against a
        transient FFT of ``integ`` within 1.5x; the core-level comparisons
        named in pending.
-     - Open: the THD comparison (step 4); sigma(atten3x) against the
-       30-sample run when the core lands (step 7).
+     - Partly: the THD model against int_thd at typical within 1.5x in
+       ``make check-predictions`` (0.84 on the schematic, 0.67 extracted, at
+       25 MHz); at 1 MHz it misses (tests/misses.md row 14). Open:
+       sigma(atten3x) against the 30-sample run (step 7).
    * - U6
      - The spec reader rejected its own spec file, whose crossing corners
        have no limits row.

@@ -1,0 +1,256 @@
+import argparse
+import csv
+import math
+import sys
+from pathlib import Path
+
+from . import crossings, models, tables
+from . import design as design_mod
+from . import spec as specfile
+
+BUILD = Path("build/predict")
+
+# LIMITS
+FU_PCT = 10.0
+POWER_PCT = 10.0
+VIN_MV = 20.0
+A0_DB = 1.0
+CM_GAIN_DB = 1.0
+MARGIN_MV = 10.0
+VERDICT_MV = 10.0         # verdicts are judged where the measured margin is wider
+THD_RATIO = 1.5
+
+# Bias points inside each corner's saturation window (the sweep of
+# doc/integ.md): every signal device of the schematic saturated at both.
+POINTS_UA = {
+    "typical": (9.0, 10.0, 18.0),
+    "slow_hot": (8.0, 10.0, 12.0),
+    "fast_cold": (12.0, 10.0, 28.0),
+}
+# (corner, IBIAS uA, f_sig Hz, on the schematic)
+THD_POINTS = (("typical", 10.0, 25e6, False), ("typical", 10.0, 25e6, True),
+              ("typical", 10.0, 1e6, False), ("typical", 10.0, 1e6, True))
+SWEEP_UA = (3.0, 4.0, 5.0, 6.0, 8.0, 10.0, 12.0, 15.0, 20.0, 25.0, 30.0)
+
+# Cases that fail and stay in, each a row of tests/misses.md: printed as
+# MISS, they do not set the exit status.
+LISTED_MISSES = {
+    "typical.ibias10u.f1MHz.extracted.thd_ratio",
+    "typical.ibias10u.f1MHz.schematic.thd_ratio",
+}
+
+
+class CheckError(RuntimeError):
+    pass
+
+
+# JUDGING
+
+def judge(name, value, lo, hi, unit):
+    if not math.isfinite(value):
+        raise CheckError(f"{name}: not a number ({value!r})")
+    return {"name": name, "value": float(value), "lo": lo, "hi": hi, "unit": unit,
+            "pass": lo <= value <= hi}
+
+
+def compare(where, pred, meas):
+    """Items of one bias point: model against the benches' figures."""
+    for key in ("fu_mhz", "a0_db", "vin_v", "cm_gain_db", "power_uw"):
+        if key not in meas:
+            raise CheckError(f"{where}: the benches printed no {key}")
+    items = [
+        judge(f"{where}.fu_err_pct", 100 * (pred["fu_mhz"] - meas["fu_mhz"]) / meas["fu_mhz"],
+              -FU_PCT, FU_PCT, "%"),
+        judge(f"{where}.power_err_pct", 100 * (pred["power_uw"] - meas["power_uw"]) / meas["power_uw"],
+              -POWER_PCT, POWER_PCT, "%"),
+        judge(f"{where}.vin_err_mv", 1e3 * (pred["vin_v"] - meas["vin_v"]), -VIN_MV, VIN_MV, "mV"),
+        judge(f"{where}.a0_err_db", pred["a0_db"] - meas["a0_db"], -A0_DB, A0_DB, "dB"),
+        judge(f"{where}.cm_gain_err_db", pred["cm_gain_db"] - meas["cm_gain_db"],
+              -CM_GAIN_DB, CM_GAIN_DB, "dB"),
+    ]
+    sat = [k for k in meas if k.startswith("sat_") and k.endswith("_mv")]
+    if not sat:
+        raise CheckError(f"{where}: the benches printed no saturation margin")
+    for key in sat:
+        if key not in pred:
+            raise CheckError(f"{where}: the model gives no {key}")
+        dev = key[4:-3]
+        items.append(judge(f"{where}.{dev}.margin_err_mv", pred[key] - meas[key],
+                           -MARGIN_MV, MARGIN_MV, "mV"))
+        if abs(meas[key]) > VERDICT_MV:
+            agree = (pred[key] >= 0) == (meas[key] >= 0)
+            items.append(judge(f"{where}.{dev}.verdict_differs", 0.0 if agree else 1.0, 0, 0, ""))
+    return items
+
+
+def compare_thd(where, pred, meas):
+    if "thd_pct" not in meas or meas["thd_pct"] <= 0:
+        raise CheckError(f"{where}: int_thd printed no usable thd_pct")
+    return [judge(f"{where}.thd_ratio", pred["thd_pct"] / meas["thd_pct"],
+                  1 / THD_RATIO, THD_RATIO, "")]
+
+
+def verdict(it, listed=LISTED_MISSES):
+    if it["name"] in listed:
+        return "pass (listed miss passes now)" if it["pass"] else "MISS (listed)"
+    return "pass" if it["pass"] else "FAIL"
+
+
+def failed(items, listed=LISTED_MISSES):
+    return [it for it in items if not it["pass"] and it["name"] not in listed]
+
+
+def report(items, listed=LISTED_MISSES):
+    if not items:
+        raise CheckError("no items to judge")
+    lines = [f"{it['name']} = {it['value']:.3f} {it['unit']} (from {it['lo']:g} to {it['hi']:g}) "
+             f"{verdict(it, listed)}" for it in items]
+    bad = failed(items, listed)
+    misses = sum(not it["pass"] and it["name"] in listed for it in items)
+    lines.append(f"prediction check: {sum(it['pass'] for it in items)} of {len(items)} items pass, "
+                 f"{misses} listed misses, {len(bad)} failures")
+    return "\n".join(lines)
+
+
+# RUNS
+
+def measure(config, corner, ibias_ua):
+    params = {"ibias": f"{ibias_ua:g}u"}
+    meas = {}
+    for bench, schematic in (("int_ac", False), ("int_cm", False), ("int_op", True)):
+        figures = crossings.sim(config, bench, corner, None, schematic, params)
+        if bench == "int_cm":
+            figures = {"cm_gain_db": figures["gain_db"], "power_uw": figures["power_uw"]}
+        if bench == "int_op":
+            figures.pop("vin_v", None)
+        meas.update(figures)
+    return meas
+
+
+def predict(spec, corner, ibias_ua, design, swing=None, f_thd_hz=models.F_THD_HZ):
+    sizes = models.IntegSizes.from_design(design, ibias_ua)
+    return models.predict_integ(tables.load(corner.name), sizes, corner.cap, spec.vdd, swing, f_thd_hz)
+
+
+def run(spec, config, design):
+    items = []
+    for name, biases in POINTS_UA.items():
+        corner = models.corner_of(spec, name)
+        for ibias in biases:
+            where = f"{name}.ibias{ibias:g}u"
+            items += compare(where, predict(spec, corner, ibias, design),
+                             measure(config, corner, ibias))
+            print(f"{where}: compared", flush=True)
+    for name, ibias, f_hz, schematic in THD_POINTS:
+        corner = models.corner_of(spec, name)
+        meas = crossings.sim(config, "int_thd", corner, None, schematic,
+                             {"ibias": f"{ibias:g}u", "f_sig": f"{f_hz:g}"})
+        where = f"{name}.ibias{ibias:g}u.f{f_hz / 1e6:g}MHz.{'schematic' if schematic else 'extracted'}"
+        items += compare_thd(where, predict(spec, corner, ibias, design, spec.swing, f_hz), meas)
+        print(f"{where}: compared", flush=True)
+    return items
+
+
+# SWEEP OF THE BIAS
+
+def window(rows, key):
+    """Lowest and highest bias of a run of rows (sorted by bias) where every
+    margin of key's source is at least zero; None where no row is."""
+    ok = [r["ibias_ua"] for r in rows if min(v for k, v in r[key].items()) >= 0]  # NaN is never >= 0
+    return (min(ok), max(ok)) if ok else None
+
+
+def sweep(spec, config, design, out=BUILD):
+    out.mkdir(parents=True, exist_ok=True)
+    rows = []
+    for corner in spec.signoff_corners():
+        for ibias in SWEEP_UA:
+            try:
+                pred = predict(spec, corner, ibias, design)
+            except models.ModelError as e:
+                print(f"{corner.name} {ibias:g} uA: model has no operating point: {e}", flush=True)
+                pred = {"fu_mhz": math.nan, "a0_db": math.nan, "sat_none_mv": math.nan}
+            ac = crossings.sim(config, "int_ac", corner, None, False, {"ibias": f"{ibias:g}u"})
+            op = crossings.sim(config, "int_op", corner, None, True, {"ibias": f"{ibias:g}u"})
+            rows.append({
+                "corner": corner.name, "ibias_ua": ibias,
+                "fu_mhz_model": pred["fu_mhz"], "fu_mhz_sim": ac["fu_mhz"],
+                "a0_db_model": pred["a0_db"], "a0_db_sim": ac["a0_db"],
+                "margins_model": {k: v for k, v in pred.items() if k.startswith("sat_")},
+                "margins_sim": {k: v for k, v in op.items() if k.startswith("sat_")},
+            })
+            print(f"{corner.name} {ibias:g} uA: fu {pred['fu_mhz']:.2f} model, {ac['fu_mhz']:.2f} ngspice",
+                  flush=True)
+    with open(out / "sweep.csv", "w", newline="") as f:
+        w = csv.writer(f)
+        w.writerow(["corner", "ibias_ua", "fu_mhz_model", "fu_mhz_sim", "a0_db_model", "a0_db_sim",
+                    "min_margin_mv_model", "min_margin_mv_sim"])
+        for r in rows:
+            w.writerow([r["corner"], r["ibias_ua"], f"{r['fu_mhz_model']:.4g}", f"{r['fu_mhz_sim']:.4g}",
+                        f"{r['a0_db_model']:.4g}", f"{r['a0_db_sim']:.4g}",
+                        f"{min(r['margins_model'].values()):.4g}", f"{min(r['margins_sim'].values()):.4g}"])
+    for corner in spec.signoff_corners():
+        mine = [r for r in rows if r["corner"] == corner.name]
+        print(f"{corner.name}: saturated from-to (uA) model {window(mine, 'margins_model')}, "
+              f"ngspice {window(mine, 'margins_sim')}")
+    return rows
+
+
+def plot(rows, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    matplotlib.rcParams["svg.hashsalt"] = "batlad"
+    fig, ax = plt.subplots(figsize=(6, 4))
+    for corner, color in zip(sorted({r["corner"] for r in rows}), ("C0", "C1", "C2")):
+        mine = [r for r in rows if r["corner"] == corner]
+        x = [r["ibias_ua"] for r in mine]
+        ax.plot(x, [r["fu_mhz_model"] for r in mine], "-", color=color, label=f"{corner} model")
+        ax.plot(x, [r["fu_mhz_sim"] for r in mine], "o", color=color, label=f"{corner} ngspice")
+    ax.set_xscale("log")
+    ax.set_yscale("log")
+    ax.set_xlabel("IBIAS (uA)")
+    ax.set_ylabel("fu (MHz)")
+    ax.set_title("integ: unity-gain frequency against bias")
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(path, metadata={"Date": None, "Creator": "batlad.predictcheck"})
+    plt.close(fig)
+
+
+# COMMAND
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m batlad predictcheck",
+        description="the integrator model against signoff sim runs of integ")
+    parser.add_argument("what", choices=["check", "sweep"])
+    parser.add_argument("spec")
+    parser.add_argument("config")
+    parser.add_argument("--design", default=str(design_mod.DESIGN))
+    parser.add_argument("--plot", help="sweep: write the fu plot here (SVG)")
+    args = parser.parse_args(argv)
+    try:
+        spec = specfile.load(args.spec)
+        design = design_mod.load(args.design)
+        if args.what == "sweep":
+            rows = sweep(spec, args.config, design)
+            if args.plot:
+                plot(rows, args.plot)
+            return 0
+        items = run(spec, args.config, design)
+        text = report(items)
+    except (CheckError, crossings.CrossingError, models.ModelError, specfile.SpecError,
+            tables.TableError, design_mod.DesignError) as e:
+        sys.stderr.write(f"error: {e}\n")
+        return 1
+    print(text)
+    BUILD.mkdir(parents=True, exist_ok=True)
+    (BUILD / "check.txt").write_text(text + "\n")
+    return 1 if failed(items) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,214 @@
+import math
+
+import numpy as np
+import pytest
+
+from batlad import design as design_mod
+from batlad import models, tables
+from batlad.__main__ import main as batlad_main
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return tables.load("typical")
+
+
+@pytest.fixture(scope="module")
+def sizes():
+    return models.IntegSizes.from_design(design_mod.load())
+
+
+@pytest.fixture(scope="module")
+def integ_typical(typical, sizes):
+    op = models.integ_op(typical, sizes)
+    return op, models.integ_small_signal(op, sizes, "typ", typical.temp_c)
+
+
+# CAPACITOR
+
+def test_cmim_by_hand():
+    # 1.5 fF/um2 x 400 um2 + 40 aF/um x 80 um = 603.2 fF at cap_typ
+    assert models.cmim_f(20, 20) == pytest.approx(603.2e-15, rel=1e-9)
+    assert models.cmim_f(20, 20, "wcs") == pytest.approx(663.2e-15, rel=1e-9)
+    assert models.cmim_f(20, 20, "bcs") == pytest.approx(543.2e-15, rel=1e-9)
+
+
+def test_cmim_unknown_corner_fails():
+    with pytest.raises(models.ModelError, match="cap corner"):
+        models.cmim_f(20, 20, "nocap")
+
+
+# INTEGRATOR BY HAND
+
+def test_bias_currents_copy_the_unit(integ_typical, sizes):
+    op, _ = integ_typical
+    # every signal branch is built of units at IBIAS each
+    assert op["i_main_a"] == pytest.approx(sizes.ibias_a, rel=0.05)
+    assert op["i_replica_a"] == pytest.approx(sizes.ibias_a, rel=0.05)
+
+
+def test_power_by_hand(integ_typical, sizes):
+    op, _ = integ_typical
+    # IBIAS, the gate line and 2 x (2k + 1) PMOS units, each about IBIAS
+    units = 2 + 2 * (sizes.kp + sizes.outputs)
+    assert op["power_w"] == pytest.approx(1.2 * units * sizes.ibias_a, rel=0.03)
+
+
+def test_unity_frequency_by_hand(integ_typical):
+    _, ss = integ_typical
+    # A0 above 20 dB and a pole far above: fu ~ gm_o / (2 pi C)
+    hand = ss["gm_o"] / (2 * math.pi * ss["c_in_f"])
+    assert models.unity_hz(ss) == pytest.approx(hand, rel=0.01)
+
+
+def test_dc_gain_and_sense_by_hand(integ_typical):
+    _, ss = integ_typical
+    h = models.h_dm(ss, 1.0)
+    assert abs(h) == pytest.approx(ss["gm_o"] / ss["g_dm"], rel=1e-6)
+    assert h.real < 0  # output current leaving the cell falls as the input rises
+
+
+def test_cm_gain_near_one_over_2k(integ_typical, sizes):
+    _, ss = integ_typical
+    # eq. 3.90: gm_o / (gm_m + gm_f) = 1 / (2k), -15.56 dB for k = 3
+    cm = 20 * math.log10(ss["gm_o"] / ss["g_cm"])
+    assert cm == pytest.approx(20 * math.log10(1 / (2 * sizes.k)), abs=0.2)
+
+
+def test_margins_are_vds_minus_vdsat(integ_typical):
+    op, _ = integ_typical
+    o = op["ops"]
+    assert op["margins_mv"]["mm"] == pytest.approx(1e3 * (op["vx_v"] - o["mm"]["vdss"]))
+    assert op["margins_mv"]["mc"] == pytest.approx(1e3 * (op["vin_v"] - op["vx_v"] - o["mc"]["vdss"]))
+    assert op["margins_mv"]["mpa"] == pytest.approx(1e3 * (1.2 - op["vin_v"] - o["mpa"]["vdss"]))
+
+
+def test_low_bias_puts_main_device_in_triode(typical):
+    low = models.IntegSizes.from_design(design_mod.load(), ibias_ua=3.0)
+    op = models.integ_op(typical, low)
+    assert op["margins_mv"]["mm"] < 0
+    assert op["margins_mv"]["mc"] > 0
+
+
+def test_high_bias_puts_cascode_in_triode(typical):
+    high = models.IntegSizes.from_design(design_mod.load(), ibias_ua=30.0)
+    op = models.integ_op(typical, high)
+    assert op["margins_mv"]["mc"] < 0
+    assert op["margins_mv"]["mm"] > 0
+
+
+# THD
+
+class SquareLaw:
+    """I = K (VGS - VT)^2 above VT, no VDS dependence."""
+    K, VT = 1e-3, 0.3
+    _vds = np.array([0.0, 0.05])
+
+    def id_a(self, vgs, vds, vsb=0.0):
+        return self.K * max(vgs - self.VT, 0.0) ** 2
+
+
+class FixedSource:
+    """A PMOS source with a small output conductance, so the differential
+    operating point is defined."""
+
+    def __init__(self, i_a):
+        self.i_a = i_a
+
+    def id_a(self, vsg, vsd, vsb=0.0):
+        return self.i_a * (1 + 1e-4 * vsd)
+
+
+def test_thd_of_square_law_by_hand():
+    # Square-law stacks with ideal cascodes: the common-mode level c holds
+    # (Vov + c + v)^2 + (Vov + c - v)^2 = 2 Vov^2, so each output carries
+    # 2 K v sqrt(Vov^2 - v^2), a third harmonic of about a^2 / 8 for
+    # a = v / Vov; v = swing I / gm_o with a capacitive node.
+    vov, k = 0.2, SquareLaw.K
+    i0, gm = k * vov ** 2, 2 * k * vov
+    sizes = models.IntegSizes(k=3, kf=3, kp=6, outputs=1, ibias_a=i0, unit_n=(2, 0.5),
+                              unit_p=(4, 2), vb_triode=(2, 4), cint=(20, 20))
+    op = {"devices": (SquareLaw(), FixedSource(i0)), "vin_v": SquareLaw.VT + vov, "vb_v": 0.7,
+          "vsg_v": 0.6, "vdd_v": 1.2, "i_out_a": i0, "gm_o": gm}
+    c, f = 1e-12, 1e6
+    got = models.thd_pct(op, sizes, 0.3, points=128, f_hz=f, c_in_f=c, h_abs=gm / (2 * math.pi * f * c))
+    v1 = 0.3 * i0 / gm
+    theta = 2 * np.pi * np.arange(4096) / 4096
+    v = v1 * np.sin(theta)
+    sp = np.abs(np.fft.rfft(2 * k * v * np.sqrt(vov ** 2 - v ** 2)))
+    hand = 100 * np.sqrt(np.sum(sp[2:10] ** 2)) / sp[1]
+    assert got["thd_pct"] == pytest.approx(hand, rel=0.02)
+    assert hand == pytest.approx(100 * (v1 / vov) ** 2 / 8, rel=0.1)
+    assert got["swing_mv"] == pytest.approx(1e3 * v1, rel=0.01)
+
+
+def test_thd_grows_with_swing(integ_typical, sizes):
+    op, ss = integ_typical
+    h = abs(models.h_dm(ss, models.F_THD_HZ))
+    kw = {"f_hz": models.F_THD_HZ, "c_in_f": ss["c_in_f"], "h_abs": h}
+    small = models.thd_pct(op, sizes, 0.1, **kw)["thd_pct"]
+    large = models.thd_pct(op, sizes, 0.3, **kw)["thd_pct"]
+    assert large > 4 * small  # third order: about 9x for 3x the swing
+
+
+# NOISE AND BIAS
+
+def test_node_noise_by_hand(integ_typical, sizes):
+    op, _ = integ_typical
+    o = op["ops"]
+    got = models.integ_noise_a2hz(op, sizes)
+    # 4 k T gamma gm with the table's gamma, both halves
+    assert got["node"] == pytest.approx(2 * (6 * o["mpa"]["sid"] + 6 * o["mm"]["sid"]))
+    kt4 = 4 * 1.380649e-23 * 300.15
+    assert o["mm"]["sid"] == pytest.approx(kt4 * o["mm"]["gm"], rel=0.5)
+
+
+def test_reference_spread_sides():
+    hi, row = models.reference_factor("fast_cold", 1)
+    lo, row_lo = models.reference_factor("slow_hot", 1)
+    assert (row, row_lo) == ("power", "f3db_high")
+    assert hi == pytest.approx(math.sqrt(1.4)) and lo == pytest.approx(1 / math.sqrt(1.4))
+    assert hi / lo == pytest.approx(1.4)
+
+
+def test_reference_not_an_extreme_fails():
+    with pytest.raises(models.ModelError, match="extremes"):
+        models.reference_factor("typical", 1)
+
+
+def test_a0_floor_for_the_gain_row():
+    # order 3 with 1/a0 in every integrator: H(0) = 1 / ((1 + e)(1 + e(1 + e)) + 1 + e)
+    floor = models.a0_floor_db(3, "butterworth", None, -6.5)
+    e = 10 ** (-floor / 20)
+    h0 = 1 / ((1 + e) * (1 + e * (1 + e)) + 1 + e)
+    assert 20 * math.log10(h0) == pytest.approx(-6.5, abs=1e-6)
+    assert floor == pytest.approx(28.66, abs=0.01)
+
+
+# COMMAND
+
+def test_predict_prints_bench_names(capsys):
+    assert batlad_main(["predict", "integ", "--corner", "typical"]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    for key in ("a0_db", "fu_mhz", "vin_v", "cm_gain_db", "power_uw", "thd_pct", "sat_mm_mv"):
+        assert key in out
+    assert 15 < float(out["fu_mhz"]) < 40
+
+
+def test_predict_unknown_corner_fails(capsys):
+    assert batlad_main(["predict", "integ", "--corner", "nocorner"]) == 1
+    assert "nocorner" in capsys.readouterr().err
+
+
+def test_predict_garbled_design_fails(tmp_path, capsys):
+    bad = tmp_path / "design.json"
+    bad.write_text('{"integ": {"k": 3}}')
+    assert batlad_main(["predict", "integ", "--design", str(bad)]) == 1
+    assert "integ" in capsys.readouterr().err
+
+
+def test_predict_missing_table_fails(tmp_path, capsys, monkeypatch):
+    load = tables.load
+    monkeypatch.setattr(tables, "load", lambda corner, folder=None: load(corner, folder=tmp_path))
+    assert batlad_main(["predict", "integ"]) == 1
+    assert "make tables" in capsys.readouterr().err

@@ -1,0 +1,132 @@
+import math
+
+import pytest
+
+from batlad import predictcheck as pc
+
+MEAS = {"fu_mhz": 26.20, "a0_db": 28.04, "vin_v": 0.413, "cm_gain_db": -15.60, "power_uw": 190.3,
+        "sat_mm_mv": 15.9, "sat_mc_mv": 70.4}
+
+
+def pred(**change):
+    p = dict(MEAS)
+    p.update(change)
+    return p
+
+
+def by_name(items, suffix):
+    return next(it for it in items if it["name"].endswith(suffix))
+
+
+# LIMITS JUST PAST AND JUST INSIDE
+
+@pytest.mark.parametrize("key,inside,outside,suffix", [
+    ("fu_mhz", 26.20 * 1.0999, 26.20 * 1.1001, "fu_err_pct"),
+    ("fu_mhz", 26.20 * 0.9001, 26.20 * 0.8999, "fu_err_pct"),
+    ("power_uw", 190.3 * 1.0999, 190.3 * 1.1001, "power_err_pct"),
+    ("vin_v", 0.413 + 0.0199, 0.413 + 0.0201, "vin_err_mv"),
+    ("vin_v", 0.413 - 0.0199, 0.413 - 0.0201, "vin_err_mv"),
+    ("a0_db", 28.04 + 0.99, 28.04 + 1.01, "a0_err_db"),
+    ("cm_gain_db", -15.60 - 0.99, -15.60 - 1.01, "cm_gain_err_db"),
+    ("sat_mm_mv", 15.9 + 9.9, 15.9 + 10.1, "mm.margin_err_mv"),
+])
+def test_limit_inside_passes_outside_fails(key, inside, outside, suffix):
+    assert by_name(pc.compare("p", pred(**{key: inside}), MEAS), suffix)["pass"]
+    assert not by_name(pc.compare("p", pred(**{key: outside}), MEAS), suffix)["pass"]
+
+
+def test_factor_two_in_fu_fails():
+    assert not by_name(pc.compare("p", pred(fu_mhz=2 * 26.20), MEAS), "fu_err_pct")["pass"]
+
+
+def test_error_sense():
+    assert by_name(pc.compare("p", pred(fu_mhz=27.0), MEAS), "fu_err_pct")["value"] > 0
+    assert by_name(pc.compare("p", pred(vin_v=0.403), MEAS), "vin_err_mv")["value"] == pytest.approx(-10.0)
+
+
+# VERDICTS
+
+def test_verdict_judged_only_beyond_ten_mv():
+    meas = dict(MEAS, sat_mm_mv=9.9)
+    items = pc.compare("p", pred(sat_mm_mv=-0.05), meas)
+    assert not any(it["name"] == "p.mm.verdict_differs" for it in items)
+    meas = dict(MEAS, sat_mm_mv=10.1)
+    items = pc.compare("p", pred(sat_mm_mv=-0.05), meas)
+    assert not by_name(items, "mm.verdict_differs")["pass"]
+
+
+def test_verdict_agrees_in_triode():
+    meas = dict(MEAS, sat_mc_mv=-70.6)
+    items = pc.compare("p", pred(sat_mc_mv=-70.3), meas)
+    assert by_name(items, "mc.verdict_differs")["pass"]
+
+
+# THD
+
+@pytest.mark.parametrize("model,bench,ok", [
+    (0.42, 0.42 / 1.49, True), (0.42, 0.42 / 1.51, False),
+    (0.42, 0.42 * 1.49, True), (0.42, 0.42 * 1.51, False),
+])
+def test_thd_ratio_both_sides(model, bench, ok):
+    assert pc.compare_thd("t", {"thd_pct": model}, {"thd_pct": bench})[0]["pass"] is ok
+
+
+@pytest.mark.parametrize("meas", [{}, {"thd_pct": 0.0}])
+def test_thd_missing_fails(meas):
+    with pytest.raises(pc.CheckError):
+        pc.compare_thd("t", {"thd_pct": 0.4}, meas)
+
+
+# GARBLED OR MISSING FIGURES
+
+@pytest.mark.parametrize("key", ["fu_mhz", "a0_db", "vin_v", "cm_gain_db", "power_uw"])
+def test_missing_bench_figure_fails(key):
+    meas = {k: v for k, v in MEAS.items() if k != key}
+    with pytest.raises(pc.CheckError, match=key):
+        pc.compare("p", pred(), meas)
+
+
+def test_no_margins_fails():
+    meas = {k: v for k, v in MEAS.items() if not k.startswith("sat_")}
+    with pytest.raises(pc.CheckError, match="saturation"):
+        pc.compare("p", pred(), meas)
+
+
+def test_model_without_margin_fails():
+    p = {k: v for k, v in MEAS.items() if k != "sat_mc_mv"}
+    with pytest.raises(pc.CheckError, match="sat_mc_mv"):
+        pc.compare("p", p, MEAS)
+
+
+def test_nan_fails():
+    with pytest.raises(pc.CheckError, match="not a number"):
+        pc.compare("p", pred(a0_db=math.nan), MEAS)
+
+
+def test_report_of_nothing_fails():
+    with pytest.raises(pc.CheckError):
+        pc.report([])
+
+
+def test_listed_miss_does_not_fail():
+    items = pc.compare("p", pred(fu_mhz=40.0), MEAS)
+    bad = by_name(items, "fu_err_pct")
+    assert pc.failed(items, listed=set()) == [bad]
+    assert pc.failed(items, listed={bad["name"]}) == []
+    text = pc.report(items, listed={bad["name"]})
+    assert "MISS (listed)" in text
+    assert text.endswith(f"{len(items) - 1} of {len(items)} items pass, 1 listed misses, 0 failures")
+
+
+# WINDOW OF THE SWEEP
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_window_both_orders(order):
+    rows = [{"ibias_ua": b, "m": {"sat_mm_mv": mm, "sat_mc_mv": mc}}
+            for b, mm, mc in ((6, -3.2, 64.6), (8, 14.9, 47.8), (12, 45.6, 15.7), (15, 67.7, -9.3))]
+    assert pc.window(rows[::order], "m") == (8, 12)
+
+
+def test_window_empty():
+    rows = [{"ibias_ua": 3, "m": {"sat_mm_mv": -37.0}}]
+    assert pc.window(rows, "m") is None

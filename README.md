@@ -12,13 +12,15 @@ The circuit follows "A Low Voltage Tunable CMOS Current Mode Filter"
 On a fresh machine, two commands do all set-up and work:
 
     make          # installs missing Python packages, builds the device tables and every view into build/
-    make check    # pytest, the checks of the tables, then the whole sign-off: signoff run signoff/lpf3.toml
+    make check    # pytest, the checks of the tables and of the models, then the whole sign-off: signoff run signoff/lpf3.toml
 
 `make views` copies freshly written schematic netlists over the committed
 ones in `cells/` after a change of sizes in `design/lpf3.json`.
 `make crossings` (not part of `make check`) runs the shortest benches of
 `integ` at every corner of the spec file, the crossing corners included,
-and writes `build/crossings/report.md`.
+and writes `build/crossings/report.md`. `make integ-study` (not part of
+`make check`) sweeps integ's bias against the model and redraws
+`doc/integ_fu_ibias.svg`.
 
 The tool's commands:
 
@@ -31,6 +33,8 @@ The tool's commands:
     python3 -m batlad ladder 3 butterworth            # prototype element values, DC gain, -3 dB point, attenuation at 3x
     python3 -m batlad ladder 3 chebyshev --ripple-db 1 --f3db-mhz 40   # ... and the integrators' time constants
     python3 -m batlad crossings specs/lpf3.toml signoff/lpf3.toml int_ac int_cm   # benches at every corner (make crossings)
+    python3 -m batlad predict integ --corner typical  # the model's figures under the benches' names
+    python3 -m batlad predictcheck check specs/lpf3.toml signoff/lpf3.toml   # the model against signoff sim (make check-predictions)
 
 ## Tools the project needs
 
@@ -41,8 +45,8 @@ The tool's commands:
   failed is on the list of open items, `signoff/pending`.
 - ngspice (with the kit's OSDI models), KLayout, Magic and Netgen, and the
   IHP SG13G2 kit under `$PDK_ROOT`.
-- Python 3.11 or newer with numpy, scipy, klayout (the `klayout.db` module)
-  and pytest.
+- Python 3.11 or newer with numpy, scipy, klayout (the `klayout.db` module),
+  matplotlib (the study plot) and pytest.
 
 ## What is here
 
@@ -50,14 +54,14 @@ The tool's commands:
 |---|---|
 | `specs/lpf3.toml` | the spec file the tool sizes to: order, response, cut-off range, swing, kit, limits file, corners |
 | `design/lpf3.json` | the one source of sizes (hand-started for `integ` so far) |
-| `batlad/` | spec reader, device tables and mismatch fit, ladder prototype, circuit descriptions, netlist writer, layout primitives and cells, crossing-corner runs |
+| `batlad/` | spec reader, device tables and mismatch fit, ladder prototype, integrator and filter models and their check, circuit descriptions, netlist writer, layout primitives and cells, crossing-corner runs |
 | `cells/*.spice` | schematic netlists, written by `batlad.netlist` |
 | `benches/*.sp` | ngspice benches, parameters at the top, figures as `name = value` |
 | `signoff/lpf3.limits.toml` | the locked specification (a copy, never edited) |
 | `signoff/lpf3.toml` | cells, benches, faults and checks for `signoff` |
 | `signoff/pending` | every figure, cell and fault not met or built yet, with its reason |
 | `tests/` | pytest; `tests/cases/` holds own inputs, `tests/faults/*.patch` are deliberate test bugs |
-| `doc/` | the device tables and mismatch constants (`tables.md`), the integ cell and its measured figures (`integ.md`), the design review table (`design_review.rst`), rules for parts not built yet (`parts.md`) |
+| `doc/` | the device tables and mismatch constants (`tables.md`), the integ cell, its measured figures and its model (`integ.md`), the filter and bias models (`models.md`), the design review table (`design_review.rst`), rules for parts not built yet (`parts.md`) |
 | `tests/misses.md` | listed misses: cases not caught and weaknesses found, kept in view |
 
 ## State
@@ -68,7 +72,9 @@ extraction with wire resistance through `signoff`, and the rows judged on it
 three corners (doc/integ.md names the run). At the crossing corner fast_hot
 its cascodes leave saturation and its DC gain falls by 8-10 dB
 (tests/misses.md row 12); the sizer is to close it. The ladder's prototype
-matches scipy.signal's for every odd order 1 to 9. The device tables and mismatch constants are
+matches scipy.signal's for every odd order 1 to 9. The integrator model
+agrees with ngspice on integ within 3.1 % in fu and 0.41 dB in A0 at nine
+bias points (doc/integ.md); the filter-level predictions wait for the core. The device tables and mismatch constants are
 built from the kit at the five corners of the spec file and pass their checks
 (doc/tables.md). Every other row, cell and fault of the specification
 stands in `signoff/pending` with its reason.

@@ -149,3 +149,155 @@ The hand-started sizes therefore hold at the three sign-off corners only,
 and with little margin at fast_cold. The sizer must keep every signal device
 saturated at every corner of the spec file, crossings included; until the
 re-sized `integ` does, T1 stays listed in tests/misses.md row 12.
+
+## The integrator model
+
+`batlad/models.py` predicts integ's figures from the device tables of a
+corner (`python3 -m batlad predict integ --corner C [--ibias-ua I]`, under
+the benches' names).
+
+- Operating point: V_B from the replica (`mcr` over `mtr`), the PMOS gate
+  line from `mcr2`/`mtr2` into `mpb`, and the input node where the 2k PMOS
+  units balance the k main and k feedback stacks. Each stack is a unit main
+  device under its cascode, solved for its middle node. The outputs are held
+  at V(IN) as in the benches.
+- Small signal: each stack's transconductance into its cascode's drain and
+  its output conductance. The differential loss is (k - k_f) Gm plus the
+  output conductances on the node, the common-mode loss (k + k_f) Gm plus
+  the same. C is the kit's cap_cmim (area and edge terms, cap corner,
+  temperature coefficient) plus the gate and drain capacitances on the node.
+  H = -Gm_o / (G + sC) / (1 + s/wp), wp the output cascode's source node.
+- Saturation margins: |VDS| - VDSsat (PSP's vdss from the tables) of each
+  signal device at the operating point.
+- Power: IBIAS, the gate line, and the PMOS units of both halves.
+- THD: harmonic balance of the two input nodes over one period, with the
+  stacks tabulated against gate and drain voltage. The drive is the bench's
+  (swing x IBIAS / |H| per side).
+
+## Model against ngspice
+
+`make check-predictions` (in `make check`) runs `python3 -m batlad
+predictcheck check`. It compares the model with int_ac and int_cm on the
+extracted netlist, and with int_op on the schematic (device quantities are
+read by name), at the three sign-off corners and three biases each. The
+biases lie inside each corner's saturation window (next section): 9, 10
+and 18 uA at typical, 8, 10 and 12 uA at slow_hot, 10, 12 and 28 uA at
+fast_cold. THD is compared with int_thd at typical. Limits: fu and power
+10 %, V(IN) 20 mV, A0 and common-mode gain 1 dB, each margin 10 mV, the
+saturation verdict wherever the measured margin exceeds 10 mV, THD within a
+factor of 1.5.
+
+The run of 2026-12-22 (`python3 -m batlad predictcheck check
+specs/lpf3.toml signoff/lpf3.toml`, 3 minutes) passed 182 of 184 items,
+with 2 listed misses. The largest errors were:
+
+| figure | largest error | where |
+|---|---|---|
+| fu | +3.1 % | fast_cold, 12 uA |
+| power | -0.37 % | fast_cold, 28 uA |
+| V(IN) | -11.7 mV | fast_cold, 28 uA |
+| A0 | +0.41 dB | fast_cold, 12 uA |
+| common-mode gain | -0.03 dB | fast_cold, 10 uA |
+| saturation margin | -1.4 mV (mpa) | fast_cold, 10 uA |
+| saturation verdict | none differs in 63 judged | |
+
+The model reads fu 2-3 % high on the extracted netlist, because it leaves
+out the wiring capacitance of the input node. It reads V(IN) low by up to
+11.7 mV at 28 uA, where the wiring's resistance raises the extracted node.
+
+THD at 25 MHz (near fu), typical, 10 uA: the model gives 0.40 %, int_thd
+0.48 % on the schematic and 0.60 % on the extracted netlist. The ratios
+0.84 and 0.67 are within the factor of 1.5. On the extracted netlist,
+0.36 % of second harmonic comes from the layout's unequal halves
+(tests/misses.md row 13), which the model cannot see.
+
+At 1 MHz the model gives 0.41 %, against 1.08 % on the schematic and
+1.92 % extracted. These two items are listed misses (tests/misses.md
+row 14). At 1 MHz the input node's admittance is only 6.6 uS (4.4 uS of
+capacitor, 5.1 uS of residual loss), and the distortion comes from the
+residual differential loss. That loss is a difference of nearly equal
+stack currents, finer than the tables resolve. In the filter every node is
+loaded by couplings of order gm_o, as the lone integrator's node is by its
+capacitor near fu, so the model's THD is compared there.
+
+## Common-mode gain against eq. 3.90
+
+| source | common-mode gain (dB) |
+|---|---|
+| eq. 3.90, 1/(2k) for k = 3 | -15.56 |
+| the model, typical, slow_hot, fast_cold | -15.62, -15.63, -15.62 |
+| int_cm on the extracted integ, same corners | -15.60, -15.62, -15.59 |
+| the reference's simulation (section 3.2.4, its figure) | -16.07 |
+| the reference's text beside eq. 3.90 | -16.17 |
+
+The model's -15.62 dB has two parts. Gm_o/(2k Gm_m) is exactly 1/6
+(-15.563 dB), since the output copy and the main device are equal units at
+one bias and one drain voltage. The output conductances on the input node
+(PMOS sources and stacks) add 0.05-0.07 dB. The capacitor adds nothing at
+10 kHz. The benches agree within 0.03 dB.
+
+The reference's figures sit 0.5-0.6 dB under 1/6, and its k = 1 case
+(-6.16 dB against -6.02 dB) 0.14 dB under. Neither part above comes near
+that. A 6 % lower gm_o/gm_m would give it, as a mirror scaled by width
+rather than by counted units can. In this kit's tables a single 6 um
+finger carries 27 % more current per um than a 2 um finger at the same
+bias (typical, L 0.5 um, VGS 0.41 V, VDS 0.2 V), which is why integ counts
+equal units. The reference does not say how its 3x devices were drawn, and
+its process is another, so the cause there is not settled.
+
+## fu against bias
+
+`make integ-study` (`python3 -m batlad predictcheck sweep`, 2026-12-22)
+sweeps IBIAS from 3 to 30 uA (0.3x to 3x) at the sign-off corners, model
+against int_ac on the extracted netlist and int_op on the schematic.
+It writes `doc/integ_fu_ibias.svg` (generated, lines: model, dots: ngspice)
+and `build/predict/sweep.csv`.
+
+![fu against IBIAS](integ_fu_ibias.svg)
+
+The saturation window (every signal device saturated, at the sweep's
+points) is the same in the model and in ngspice:
+
+| corner | saturated from | to | limited below by | above by |
+|---|---|---|---|---|
+| typical | 8 uA | 20 uA | mm, mf, mo | mc, mfc, moc |
+| slow_hot | 8 uA | 12 uA | mm, mf, mo | mc, mfc, moc |
+| fast_cold | 10 uA | 30 uA | mm, mf, mo | sweep's end |
+
+The common window of the hand-started sizes is therefore 10-12 uA, which
+no tuning range can use. At slow_hot and 30 uA the model finds no operating
+point: the PMOS gate line runs out of headroom (mpb would need VSG above
+1.1 V), and the bench still reads fu 31.1 MHz with its devices out of
+saturation.
+
+At 10 uA fu is 34.64 MHz at fast_cold against 20.99 MHz at slow_hot in the
+model (ratio 1.650), and 34.10 against 20.55 MHz in ngspice (1.659). Between
+5 and 20 uA fu follows IBIAS to the power 0.58-0.65 in the same sweep.
+
+This sets how far the bias must tune. The cut-off must reach 50 MHz at
+(slow_hot, tune 1) and stay under 25 MHz at (fast_cold, tune 0), a factor
+of 2, and the corners add 1.66 at one bias. The reference's 1.4x spread,
+taken on the worse side at both ends, adds 1.4 to the power 0.65 = 1.24 in
+fu. So the integrators' fu must tune by about 2 x 1.66 x 1.24 = 4.1, which
+takes about 4.1 to the power 1/0.65, or 9x, in bias current. The hand-started
+integ is saturated over 10-12 uA at all three corners together; the sizer
+must open that window to the whole tuning range at every corner.
+
+## A0 needed by the filter
+
+The filter model (doc/models.md) with every integrator at one finite A0,
+all else ideal, gives a DC gain of 1 / ((1 + e)(1 + e(1 + e)) + 1 + e) with
+e = 1/A0 for order 3. The dc_gain row (-6.5 dB at least) needs A0 of
+28.66 dB or more (`models.a0_floor_db`, held by
+`tests/test_models.py::test_a0_floor_for_the_gain_row`). Attenuation does
+not bind A0: at 20 dB the model still gives 26.7 dB at 3x against the
+24 dB row. With a mismatch margin of 2.9 sigma of the gain (0.31 dB at a
+unit mismatch of 1 %, pair figure), A0 must reach 37.7 dB.
+
+The hand-started integ reads 26.49-28.69 dB at the sign-off corners
+(int_ac, `make crossings`), under the floor at every corner. The project's
+row on int_ac's A0 (at least 28.7 dB) therefore comes with the sizer's
+integ, which must meet it; it cannot stand in `signoff/pending`, which
+takes no new rows. In the model at typical the residual loss is 4.8 uS:
+3.2 uS from the six cascoded NMOS stacks on each input node (units of
+L 0.5 um, gm/gds about 15) and 1.6 uS from the six PMOS sources.
