@@ -3,9 +3,9 @@ SPEC   := specs/lpf3.toml
 CELLS  := integ
 TABLES := build/tables/mismatch.json
 
-.PHONY: all deps tables netlists views gds check test check-tables check-predictions signoff crossings integ-study clean
+.PHONY: all deps tables netlists schematics views gds check test check-tables check-predictions signoff check-area crossings integ-study size clean
 
-all: deps tables netlists gds
+all: deps tables netlists schematics gds
 
 # PYTHON PACKAGES
 deps:
@@ -26,12 +26,19 @@ check-tables: tables
 # VIEWS
 # Schematic netlists go to build/cells/; the committed copies in cells/
 # are what signoff's LVS and benches read, and its rebuilt check fails
-# when they differ. After a change of sizes: make views.
+# when they differ. The xschem schematic, symbol and testbench of integ go
+# to build/xschem/, committed in xschem/ under the same check. After a
+# change of sizes: make views.
 netlists:
 	$(PYTHON) -m batlad.netlist build/cells
 
-views: netlists
+schematics:
+	$(PYTHON) -m batlad.xschem build/xschem
+
+views: netlists schematics
 	cp build/cells/*.spice cells/
+	mkdir -p xschem
+	cp build/xschem/* xschem/
 
 gds:
 	$(PYTHON) -m batlad.layout.cells build/gds $(CELLS)
@@ -51,6 +58,12 @@ check-predictions: all
 
 check: test check-tables check-predictions signoff
 
+# The area model of integ against the drawn area in the report that the
+# last signoff run left (integ.area_um2), within 3 %. It runs no signoff
+# itself: .ci/run calls it after make check, and a missing report fails.
+check-area:
+	$(PYTHON) -m batlad area check $(SPEC) build/signoff/lpf3/report.json
+
 # CROSSING CORNERS
 # The shortest benches at every corner of the spec file, the crossings
 # (slow_cold, fast_hot) included, on the extracted netlists; int_op reads
@@ -58,6 +71,14 @@ check: test check-tables check-predictions signoff
 # check; writes build/crossings/report.md.
 crossings: gds netlists
 	$(PYTHON) -m batlad crossings $(SPEC) signoff/lpf3.toml int_ac int_cm int_op --schematic int_op
+
+# SIZING
+# Not part of make: for specs/lpf3.toml the sizer finds no design yet, and a
+# run ends with exit 1 and writes nothing to design/ (doc/sizer.md).
+size: design/lpf3.json
+
+design/lpf3.json: $(SPEC) $(TABLES) batlad/sizer.py batlad/models.py batlad/filtermodel.py batlad/area.py
+	$(PYTHON) -m batlad size $(SPEC)
 
 # fu and the saturation margins of integ against IBIAS (0.3x to 3x) at the
 # sign-off corners, model and ngspice; writes doc/integ_fu_ibias.svg.

@@ -8,6 +8,8 @@ COMMANDS = {
     "crossings": "batlad.crossings",
     "predict": "batlad.models",
     "predictcheck": "batlad.predictcheck",
+    "area": "batlad.area",
+    "size": "batlad.sizer",
 }
 USAGE = """usage: python3 -m batlad COMMAND ...
   spec FILE                      read a spec file and print what it holds
@@ -19,6 +21,8 @@ USAGE = """usage: python3 -m batlad COMMAND ...
   crossings SPEC CONFIG BENCH... benches at every corner of the spec file, crossings included
   predict integ --corner C       the model's figures under the benches' names (predict -h)
   predictcheck check|sweep SPEC CONFIG   the model against signoff sim runs of integ
+  size SPEC                      area-minimising sizing: design/NAME.json and build/size/NAME.md
+  area check SPEC REPORT         the area model of integ against signoff's drawn area
 """
 
 

@@ -44,16 +44,17 @@ def integ(design=None):
         design = design_mod.load()
     d = design_mod.integ(design)
     k = d["k"]
-    un, up, ut = d["unit_n"], d["unit_p"], d["vb_triode"]
+    un, uc, up, ut = d["unit_n"], d["unit_c"], d["unit_p"], d["vb_triode"]
     wn, ln = un["w_um"], un["l_um"]
+    wc, lc = uc["w_um"], uc["l_um"]
     wp, lp = up["w_um"], up["l_um"]
     # V_B replica and PMOS gate line
     # mtr, a long device with its gate at V_B, holds mm's drain-source voltage
     # in the replica, so V_B on IBIAS tracks V_T and the bias.
     devs = [
-        Mos("mcr", "n", "IBIAS", "IBIAS", "TR", "VSS", wn, ln, 1),
+        Mos("mcr", "n", "IBIAS", "IBIAS", "TR", "VSS", wc, lc, 1),
         Mos("mtr", "n", "TR", "IBIAS", "VSS", "VSS", ut["w_um"], ut["l_um"], 1),
-        Mos("mcr2", "n", "PG", "IBIAS", "TR2", "VSS", wn, ln, 1),
+        Mos("mcr2", "n", "PG", "IBIAS", "TR2", "VSS", wc, lc, 1),
         Mos("mtr2", "n", "TR2", "IBIAS", "VSS", "VSS", ut["w_um"], ut["l_um"], 1),
         Mos("mpb", "p", "PG", "PG", "VDD", "VDD", wp, lp, 1),
     ]
@@ -66,9 +67,9 @@ def integ(design=None):
         inh, ino = "IN" + h, "IN" + o
         devs += [
             Mos("mm" + h, "n", "X" + h, inh, "VSS", "VSS", wn, ln, k),
-            Mos("mc" + h, "n", inh, "IBIAS", "X" + h, "VSS", wn, ln, k),
+            Mos("mc" + h, "n", inh, "IBIAS", "X" + h, "VSS", wc, lc, k),
             Mos("mf" + h, "n", "F" + h, ino, "VSS", "VSS", wn, ln, k),
-            Mos("mfc" + h, "n", inh, "IBIAS", "F" + h, "VSS", wn, ln, k),
+            Mos("mfc" + h, "n", inh, "IBIAS", "F" + h, "VSS", wc, lc, k),
             Mos("mpa" + h, "p", inh, "PG", "VDD", "VDD", wp, lp, 2 * k),
         ]
 
@@ -80,7 +81,7 @@ def integ(design=None):
             out = "OUT" + sfx
             devs += [
                 Mos("mo" + sfx, "n", "Y" + sfx, inh, "VSS", "VSS", wn, ln, 1),
-                Mos("moc" + sfx, "n", out, "IBIAS", "Y" + sfx, "VSS", wn, ln, 1),
+                Mos("moc" + sfx, "n", out, "IBIAS", "Y" + sfx, "VSS", wc, lc, 1),
                 Mos("mpo" + sfx, "p", out, "PG", "VDD", "VDD", wp, lp, 1),
             ]
         caps.append(Cmim("cint" + h, inh, "VSS", d["cint"]["w_um"], d["cint"]["l_um"]))

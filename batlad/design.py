@@ -38,7 +38,7 @@ def integ(design):
         v = d.get(key)
         if isinstance(v, bool) or not isinstance(v, int) or v < 1:
             raise DesignError(f"integ.{key}: not a positive integer: {v!r}")
-    for part in ("unit_n", "unit_p", "vb_triode", "cint"):
+    for part in ("unit_n", "unit_c", "unit_p", "vb_triode", "cint"):
         if part not in d:
             raise DesignError(f"integ: missing '{part}'")
         _size(d[part], "w_um", f"integ.{part}")

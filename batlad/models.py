@@ -26,15 +26,16 @@ THD_HARMONICS = 9
 VSB_MAX = 0.6                                       # the tables' last VSB
 
 # The reference current spreads 1.4x between corners until the bias block
-# is chosen (design review R4, R5): at each extreme (corner, tune end) it
-# sits sqrt(1.4) off nominal, on the side worse for the row judged there.
+# is chosen (design review R4, R5): at each extreme (fastest or slowest
+# sign-off corner, tune end) it sits sqrt(1.4) off nominal, on the side
+# worse for the row judged there.
 BIAS_SPREAD = 1.4
 BIAS_BUDGET_A = 50e-6                               # reference and start-up branches
 EXTREMES = {
-    ("fast_cold", 0): ("f3db_low", +1),
-    ("fast_cold", 1): ("power", +1),
-    ("slow_hot", 0): ("saturation", -1),
-    ("slow_hot", 1): ("f3db_high", -1),
+    ("fast", 0): ("f3db_low", +1),
+    ("fast", 1): ("power", +1),
+    ("slow", 0): ("saturation", -1),
+    ("slow", 1): ("f3db_high", -1),
 }
 
 
@@ -64,7 +65,8 @@ class IntegSizes:
     kp: int                 # PMOS source units into IN
     outputs: int
     ibias_a: float
-    unit_n: tuple           # (w_um, l_um)
+    unit_n: tuple           # (w_um, l_um) of main devices and copies
+    unit_c: tuple           # cascodes and their replicas
     unit_p: tuple
     vb_triode: tuple
     cint: tuple
@@ -76,6 +78,7 @@ class IntegSizes:
         return cls(k=k, kf=k, kp=2 * k, outputs=d["outputs"],
                    ibias_a=(d["ibias_ua"] if ibias_ua is None else ibias_ua) * 1e-6,
                    unit_n=(d["unit_n"]["w_um"], d["unit_n"]["l_um"]),
+                   unit_c=(d["unit_c"]["w_um"], d["unit_c"]["l_um"]),
                    unit_p=(d["unit_p"]["w_um"], d["unit_p"]["l_um"]),
                    vb_triode=(d["vb_triode"]["w_um"], d["vb_triode"]["l_um"]),
                    cint=(d["cint"]["w_um"], d["cint"]["l_um"]))
@@ -107,42 +110,34 @@ def _scan_root(f, lo, hi, step, what):
     raise ModelError(f"{what}: no solution between {lo:.3g} and {hi:.3g} V")
 
 
-def _stack(n, vg_main, vg_casc, vd, i_target=None):
-    """A unit main device under its cascode: the middle node where both
-    carry one current. With i_target, the main device's gate is found
-    instead (vg_main ignored)."""
+def _stack(n, c, vg_main, vg_casc, vd):
+    """A unit main device n under its cascode c: the middle node where both
+    carry one current, and that current."""
     vlo = n._vds[1]
-
-    def middle(vg):
-        return _root(lambda vx: n.id_a(vg, vx) - n.id_a(vg_casc - vx, vd - vx, vx),
-                     vlo, min(vg_casc - 0.01, vd - vlo, VSB_MAX), "cascode middle node")
-
-    if i_target is None:
-        vx = middle(vg_main)
-        return vg_main, vx, n.id_a(vg_main, vx)
-    vg = _root(lambda v: n.id_a(v, middle(v)) - i_target, 0.15, 1.0, "main device gate")
-    vx = middle(vg)
-    return vg, vx, n.id_a(vg, vx)
+    vx = _root(lambda vx: n.id_a(vg_main, vx) - c.id_a(vg_casc - vx, vd - vx, vx),
+               vlo, min(vg_casc - 0.01, vd - vlo, VSB_MAX), "cascode middle node")
+    return vg_main, vx, n.id_a(vg_main, vx)
 
 
 def integ_op(table, sizes, vdd=1.2):
     s = sizes
-    n = tables.Device(table, "nmos", *s.unit_n)
-    p = tables.Device(table, "pmos", *s.unit_p)
-    t = tables.Device(table, "nmos", *s.vb_triode)
+    n = tables.device(table, "nmos", *s.unit_n)
+    c = tables.device(table, "nmos", *s.unit_c)
+    p = tables.device(table, "pmos", *s.unit_p)
+    t = tables.device(table, "nmos", *s.vb_triode)
     ib = s.ibias_a
     vlo = n._vds[1]
 
     # V_B replica: mcr (diode) over mtr (gate at V_B)
     def diode_gate(vtr):
-        return vtr + _root(lambda v: n.id_a(v, v, vtr) - ib, 0.1, vdd - vtr, "replica diode")
+        return vtr + _root(lambda v: c.id_a(v, v, vtr) - ib, 0.1, vdd - vtr, "replica diode")
 
     vtr = _scan_root(lambda v: t.id_a(diode_gate(v), v) - ib, vlo, VSB_MAX, 0.025, "replica's lower node")
     vb = diode_gate(vtr)
 
     # PMOS gate line: mcr2 over mtr2 into the diode mpb
     def copy_current(vpg):
-        v2 = _root(lambda v: t.id_a(vb, v) - n.id_a(vb - v, vpg - v, v), vlo,
+        v2 = _root(lambda v: t.id_a(vb, v) - c.id_a(vb - v, vpg - v, v), vlo,
                    min(vb - 0.01, vpg - vlo, VSB_MAX), "copy's lower node")
         return t.id_a(vb, v2)
 
@@ -153,19 +148,19 @@ def integ_op(table, sizes, vdd=1.2):
 
     # input node: kp PMOS units feed k main and kf feedback stacks
     def excess(vin):
-        _, _, i_m = _stack(n, vin, vb, vin)
+        _, _, i_m = _stack(n, c, vin, vb, vin)
         return s.kp * p.id_a(vsg, vdd - vin) - (s.k + s.kf) * i_m
 
     vin = _scan_root(excess, 0.2, vb - 0.05, 0.025, "input node")
-    _, vx, i_m = _stack(n, vin, vb, vin)
+    _, vx, i_m = _stack(n, c, vin, vb, vin)
 
     # output copy under its cascode, output held at V(IN)
-    _, vy, i_o = _stack(n, vin, vb, vin)
+    _, vy, i_o = _stack(n, c, vin, vb, vin)
     i_po = p.id_a(vsg, vdd - vin)
 
     ops = {
-        "mm": n.op(vin, vx), "mc": n.op(vb - vx, vin - vx, vx),
-        "mo": n.op(vin, vy), "moc": n.op(vb - vy, vin - vy, vy),
+        "mm": n.op(vin, vx), "mc": c.op(vb - vx, vin - vx, vx),
+        "mo": n.op(vin, vy), "moc": c.op(vb - vy, vin - vy, vy),
         "mpa": p.op(vsg, vdd - vin), "mpo": p.op(vsg, vdd - vin),
     }
     ops["mf"], ops["mfc"] = ops["mm"], ops["mc"]
@@ -180,7 +175,7 @@ def integ_op(table, sizes, vdd=1.2):
         "vin_v": vin, "vx_v": vx, "vy_v": vy,
         "i_main_a": i_m, "i_out_a": i_o, "i_replica_a": i_po,
         "iout_dc_a": i_po - i_o, "power_w": vdd * supply,
-        "ops": ops, "margins_mv": margins_mv, "devices": (n, p, t),
+        "ops": ops, "margins_mv": margins_mv, "devices": (n, p, t, c),
     }
 
 
@@ -241,10 +236,10 @@ THD_STEP_V = 0.005
 def _stack_grid(op):
     from scipy.interpolate import CubicSpline, RectBivariateSpline
 
-    n, p = op["devices"][0], op["devices"][1]
+    n, p, c = op["devices"][0], op["devices"][1], op["devices"][-1]
     vin, vb, vsg, vdd = op["vin_v"], op["vb_v"], op["vsg_v"], op["vdd_v"]
     axis = vin + np.arange(-THD_SPAN_V, THD_SPAN_V + THD_STEP_V / 2, THD_STEP_V)
-    grid = np.array([[_stack(n, g, vb, d)[2] for d in axis] for g in axis])
+    grid = np.array([[_stack(n, c, g, vb, d)[2] for d in axis] for g in axis])
     stack = RectBivariateSpline(axis, axis, grid, kx=3, ky=3)
     source = CubicSpline(axis, [p.id_a(vsg, vdd - v) for v in axis])
     return stack, source, (axis[0], axis[-1])
@@ -316,12 +311,12 @@ def integ_noise_a2hz(op, sizes):
 
 # BIAS REFERENCE
 
-def reference_factor(corner_name, tune):
-    """Reference current over nominal at one of the four extremes, and the
-    row that sets its side."""
-    if (corner_name, tune) not in EXTREMES:
-        raise ModelError(f"({corner_name}, tune {tune}) is not one of the four extremes")
-    row, side = EXTREMES[(corner_name, tune)]
+def reference_factor(role, tune):
+    """Reference current over nominal at one of the four extremes (role
+    "fast" or "slow" corner, tune 0 or 1), and the row that sets its side."""
+    if (role, tune) not in EXTREMES:
+        raise ModelError(f"({role}, tune {tune}) is not one of the four extremes")
+    row, side = EXTREMES[(role, tune)]
     return math.sqrt(BIAS_SPREAD) ** side, row
 
 

@@ -381,7 +381,33 @@ class Device:
         self._vsb = g["vsb_v"]
         self._vds = g["vds_v"]
         self._vgs = g["vgs_v"]
-        self._spline = CubicSpline(self._vgs, np.array(stack), axis=-1)
+        self._stack = np.array(stack)
+        self._spline = None                                       # built on the first forms()
+        sp = CubicSpline(self._vgs, stack[0], axis=-1)
+        self._id_c = np.moveaxis(sp.c, (0, 1), (-2, -1)).tolist()   # [vsb][vds][order][segment]
+        self._vgs0, self._vgs_h = float(self._vgs[0]), float(self._vgs[1] - self._vgs[0])
+        self._vsb_u = self._uniform(self._vsb, 0)
+        self._vds_u = self._uniform(self._vds, 1)
+
+    @staticmethod
+    def _uniform(axis, first):
+        """(first allowed value, start, step, count) of an evenly spaced axis."""
+        step = float(axis[1] - axis[0]) if len(axis) > 1 else 1.0
+        if len(axis) > 2 and np.abs(np.diff(axis) - step).max() > 1e-9:
+            raise TableError("the table's VDS and VSB axes must be evenly spaced")
+        lo = float(axis[first]) if axis[0] <= 0 and first else float(axis[0])
+        return lo, float(axis[0]), step, len(axis)
+
+    def _ulin(self, u, x, name):
+        lo, start, step, count = u
+        if not (lo - 1e-9 <= x <= start + step * (count - 1) + 1e-9):
+            raise TableError(f"{self.table.corner}: {self.dev} {name} = {x:.4g} outside the table "
+                             f"({lo:g} to {start + step * (count - 1):g})")
+        if count == 1:
+            return 0, 0, 0.0
+        i = min(max(int((x - start) / step), 0), count - 2)
+        f = min(max((x - start - i * step) / step, 0.0), 1.0)
+        return i, i + 1, f
         self.kt4 = 4 * K_B * (table.temp_c + 273.15)
 
     def _lin(self, axis, x, name):
@@ -400,13 +426,30 @@ class Device:
             raise TableError(f"{self.table.corner}: {self.dev} vgs = {vgs:.4g} outside the table")
         b0, b1, fb = self._lin(self._vsb, vsb, "vsb")
         d0, d1, fd = self._lin(self._vds, vds, "vds")
+        if self._spline is None:
+            self._spline = CubicSpline(self._vgs, self._stack, axis=-1)
         a = self._spline(vgs)
         v = ((1 - fb) * ((1 - fd) * a[:, b0, d0] + fd * a[:, b0, d1])
              + fb * ((1 - fd) * a[:, b1, d0] + fd * a[:, b1, d1]))
         return dict(zip(self.FORMS, v))
 
     def id_a(self, vgs, vds, vsb=0.0):
-        return math.exp(self.forms(vgs, vds, vsb)["log_id_w"]) * self.w_um
+        """Drain current alone, from its own spline (the sizer's inner loop)."""
+        if not (self._vgs[0] - 1e-9 <= vgs <= self._vgs[-1] + 1e-9):
+            raise TableError(f"{self.table.corner}: {self.dev} vgs = {vgs:.4g} outside the table")
+        b0, b1, fb = self._ulin(self._vsb_u, vsb, "vsb")
+        d0, d1, fd = self._ulin(self._vds_u, vds, "vds")
+        seg = min(max(int((vgs - self._vgs0) / self._vgs_h), 0), len(self._vgs) - 2)
+        x = vgs - (self._vgs0 + seg * self._vgs_h)
+        c = self._id_c
+
+        def at(b, d):
+            k = c[b][d]
+            return ((k[0][seg] * x + k[1][seg]) * x + k[2][seg]) * x + k[3][seg]
+
+        v = ((1 - fb) * ((1 - fd) * at(b0, d0) + fd * at(b0, d1))
+             + fb * ((1 - fd) * at(b1, d0) + fd * at(b1, d1)))
+        return math.exp(v) * self.w_um
 
     def op(self, vgs, vds, vsb=0.0):
         """Small-signal figures of one finger: A, S, F, V, A^2/Hz."""
@@ -420,6 +463,19 @@ class Device:
             "cdd": f["cdd_w"] * w, "vdss": f["vdss"],
             "sid": math.exp(f["log_sid_w"]) * w, "sfl": math.exp(f["log_sfl_w"]) * w,
         }
+
+
+_DEVICES = {}
+
+
+def device(table, dev, w_um, l_um):
+    """A Device, kept for the next call with the same table and size."""
+    key = (id(table), dev, round(w_um, 6), round(l_um, 6))
+    if key not in _DEVICES:
+        if len(_DEVICES) > 64:
+            _DEVICES.clear()
+        _DEVICES[key] = Device(table, dev, w_um, l_um)
+    return _DEVICES[key]
 
 
 def weak_inversion_max(gm_id):

@@ -43,7 +43,9 @@ Severity:
        constraint.
      - Partly: the common-mode loop model gives -18.06, -29.54 and -42.92 dB
        at k = 1.5, 2 and 3 and refuses k = 1 (``tests/test_filtermodel.py``,
-       doc/models.md). Open: the cm bench on the extracted core (step 6).
+       doc/models.md); the sizer searches k of 2 to 4 and holds the loop's
+       leading minors positive (doc/sizer.md). Open: the cm bench on the
+       extracted core (step 6).
    * - R3
      - Nothing makes V_B, and one fixed V_B cannot hold the bias window of
        eq. 3.58 over the tuning range.
@@ -76,8 +78,9 @@ Severity:
        sizer variable.
      - Partly: power predicted against int_cm at nine bias points within
        0.4 % (``make check-predictions``); the bias model's spread at the four
-       extremes (doc/models.md). Open: against the ac bench at every corner
-       and both tune ends (steps 5 and 9).
+       extremes (doc/models.md); the sizer holds power at every sign-off
+       corner and both tune ends with the spread (doc/sizer.md). Open:
+       against the ac bench at every corner and both tune ends (step 9).
    * - R6
      - The area-only sizer had no mismatch model while two binding rows are
        30-sample mismatch rows.
@@ -116,8 +119,13 @@ Severity:
      - high
      - Total model area against the measured block within +-3 %, MIM area
        within +-2 %, enclosure and spacing modelled.
-     - Open: cases just past +-3 % and +-2 % in both directions, the
-       fault's run (steps 5 and 11).
+     - Partly: ``batlad/area.py`` models the box of integ from the layout's
+       own rule constants and placement; on four drawn size sets it equals
+       the drawn box and MIM plate area exactly (``tests/test_area.py``,
+       which also holds cases just past 3 % in both directions);
+       ``make check-area`` in CI compares it with signoff's
+       ``integ.area_um2``. Open: the whole block's box and the fault
+       area_undercount (step 11).
    * - R11
      - The order of work started with layout, not the sizing engine.
      - low
@@ -168,8 +176,9 @@ Severity:
        every corner of the spec file, crossings included.
      - Reproduced by ``benches/int_ac.sp``, ``benches/int_op.sp`` and
        ``make crossings`` (doc/integ.md); listed in tests/misses.md row 12.
-       Closed only when the re-sized ``integ`` keeps every signal device
-       saturated at every crossing corner (step 5).
+       The sizer holds the margins at every corner but finds no design for
+       the lpf3 spec (doc/sizer.md, tests/misses.md row 18), so integ is not
+       re-sized and T1 stays open.
    * - U1
      - Mismatch constants fitted on gate area alone miss the kit's fixed W
        and L sigmas; a sizer picking 8/0.13 um holds 1.5 sigma where it
@@ -191,9 +200,10 @@ Severity:
        each of the four extremes, named in pending until step 8 replaces
        it; the bias block's current counted in power.
      - Partly: the bias model (``models.reference_factor``, doc/models.md)
-       with its tests; the pending row scope:cell:lpf3_bias names the spread.
-       Open: the sizer's report of the four extremes (step 5); f3db and power
-       against the tuning bench when the core lands (step 6).
+       with its tests; the pending row scope:cell:lpf3_bias names the spread;
+       the sizer applies it at the four extremes and its report lists every
+       row there (doc/sizer.md). Open: f3db and power against the tuning
+       bench when the core lands (step 6).
    * - U3
      - Saturation margins cannot be compared as drafted: devices of the
        extracted netlist are renumbered, and a 30 mV tolerance is as wide as
@@ -213,8 +223,10 @@ Severity:
      - medium
      - ``make check-area`` after ``signoff run``, called by ``.ci/run``; a
        missing report or figure fails.
-     - Open: its logic tested on small report files and its CI run
-       (step 5).
+     - Covered: ``make check-area`` runs after ``make check`` in
+       ``.ci/run`` and reads the report signoff left; a missing report,
+       figure or design fails; its logic is tested on small report files in
+       ``tests/cases/area/`` (``tests/test_area.py``).
    * - U5
      - The sizer constrains rows that no model checks (sigma of
        attenuation, THD).

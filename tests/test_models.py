@@ -127,8 +127,8 @@ def test_thd_of_square_law_by_hand():
     vov, k = 0.2, SquareLaw.K
     i0, gm = k * vov ** 2, 2 * k * vov
     sizes = models.IntegSizes(k=3, kf=3, kp=6, outputs=1, ibias_a=i0, unit_n=(2, 0.5),
-                              unit_p=(4, 2), vb_triode=(2, 4), cint=(20, 20))
-    op = {"devices": (SquareLaw(), FixedSource(i0)), "vin_v": SquareLaw.VT + vov, "vb_v": 0.7,
+                              unit_c=(2, 0.5), unit_p=(4, 2), vb_triode=(2, 4), cint=(20, 20))
+    op = {"devices": (SquareLaw(), FixedSource(i0), None, SquareLaw()), "vin_v": SquareLaw.VT + vov, "vb_v": 0.7,
           "vsg_v": 0.6, "vdd_v": 1.2, "i_out_a": i0, "gm_o": gm}
     c, f = 1e-12, 1e6
     got = models.thd_pct(op, sizes, 0.3, points=128, f_hz=f, c_in_f=c, h_abs=gm / (2 * math.pi * f * c))
@@ -164,8 +164,8 @@ def test_node_noise_by_hand(integ_typical, sizes):
 
 
 def test_reference_spread_sides():
-    hi, row = models.reference_factor("fast_cold", 1)
-    lo, row_lo = models.reference_factor("slow_hot", 1)
+    hi, row = models.reference_factor("fast", 1)
+    lo, row_lo = models.reference_factor("slow", 1)
     assert (row, row_lo) == ("power", "f3db_high")
     assert hi == pytest.approx(math.sqrt(1.4)) and lo == pytest.approx(1 / math.sqrt(1.4))
     assert hi / lo == pytest.approx(1.4)

@@ -1,0 +1,553 @@
+import argparse
+import json
+import math
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq, differential_evolution
+
+from . import area, filtermodel, ladder, mismatch, models, tables
+from . import spec as specfile
+
+# SEARCH
+# Differential evolution with a fixed seed and a fixed count of
+# generations: the same spec and tables give the same design.
+SEED = 1
+POPSIZE = 8               # candidates a variable
+GENERATIONS = 12
+WORKERS = 8
+
+# Variables: (name, low, high); W, L and C searched on a log scale.
+VARIABLES = (
+    ("unit_n.w_um", 0.5, 8.0), ("unit_n.l_um", 0.13, 4.0),
+    ("unit_c.w_um", 0.5, 8.0), ("unit_c.l_um", 0.13, 2.0),
+    ("unit_p.w_um", 0.5, 8.0), ("unit_p.l_um", 0.13, 4.0),
+    ("vb_triode.w_um", 0.5, 8.0), ("vb_triode.l_um", 0.5, 10.0),
+    ("c1_pf", 0.05, 2.0),
+)
+K_CHOICES = (2, 3, 4)     # main units a one-unit output copy (k >= 1.5, design review R2)
+GRID_UM = 0.01            # sizes snap to this grid
+IB_RANGE_UA = (0.3, 200.0)
+
+# MARGINS
+F3DB_MARGIN = 0.05        # f3db inside its row by 5 % (model fu within 3.1 % of ngspice)
+POWER_MARGIN = 0.05
+GAIN_MARGIN_DB = 0.1      # beyond 3 sigma of mismatch
+ATTEN_MARGIN_DB = 0.5
+SIGMAS = 3.0              # the two 30-sample rows (design review R6)
+SAT_MARGIN_MV = 10.0      # every signal device, both tune ends, every corner
+THD_MARGIN_PCT = 0.2
+AREA_MARGIN = 0.10
+BIAS_BLOCK_UM2 = 3000.0   # the bias block's area, stated until it is drawn
+
+REPORT_DIR = Path("build/size")
+
+
+class SizeError(RuntimeError):
+    pass
+
+
+# ROWS OF THE LIMITS FILE
+
+ROWS = {"dc_gain": ("min", "max"), "attenuation": ("min",), "thd": ("max",), "power": ("max",),
+        "area": ("max",)}
+
+
+def row_limits(spec):
+    """The binding rows the sizer holds, from the spec's limits file; the
+    cut-off rows come from the spec file, which may be tighter."""
+    import tomllib
+    try:
+        lim = tomllib.loads(Path(spec.limits).read_text(encoding="utf-8"))
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        raise SizeError(f"{spec.limits}: cannot read: {e}") from None
+    rows = {r.get("name"): r for r in lim.get("spec", []) if isinstance(r, dict) and not r.get("stretch")}
+    out = {}
+    for name, bounds in ROWS.items():
+        if name not in rows:
+            raise SizeError(f"{spec.limits}: no {name} row")
+        for b in bounds:
+            v = rows[name].get(b)
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+                raise SizeError(f"{spec.limits}: {name} has no numeric {b}")
+            out[f"{name}.{b}"] = float(v)
+    out["f3db_low.max"] = spec.f3db_low_mhz
+    out["f3db_high.min"] = spec.f3db_high_mhz
+    return out
+
+
+# DESIGN POINT
+
+def decode(x, k):
+    """The design point of a search vector."""
+    out = {}
+    for (name, lo, hi), v in zip(VARIABLES, x):
+        val = math.exp(math.log(lo) + v * (math.log(hi) - math.log(lo)))
+        if name.endswith("_um"):
+            val = max(lo, round(val / GRID_UM) * GRID_UM)
+        out[name] = round(val, 6)
+    out["k"] = k
+    return out
+
+
+def unit(point, part):
+    return (point[f"{part}.w_um"], point[f"{part}.l_um"])
+
+
+def cint_side_um(c_f, cap="typ"):
+    """Side of a square cap_cmim of c_f at the typical cap corner."""
+    a, e = models.CMIM_AREA_F_UM2, models.CMIM_EDGE_F_UM
+    side = (-4 * e + math.sqrt(16 * e * e + 4 * a * c_f)) / (2 * a)
+    return max(round(round(side / 0.1) * 0.1, 1), 2.0)
+
+
+class Filter:
+    """The ladder of the spec with one design point. All integrators share
+    the unit devices and the bias per unit, so their operating points are
+    alike at every corner; each capacitor is chosen so that its input node's
+    whole capacitance, devices included, stands to the first one's as the
+    ladder's g-values do (at typical, 10 uA a unit)."""
+
+    def __init__(self, spec, point):
+        self.spec, self.point = spec, point
+        n = spec.order
+        self.n = n
+        g = ladder.taus_norm(n, spec.response, spec.ripple_db)
+        self.c_ratio = [gi / g[0] for gi in g]
+        k = point["k"]
+        self.kf = [k - int(round(loss)) for loss in filtermodel.own_losses(n)]
+        self.outputs = filtermodel.output_pairs(n)
+        self._ops = {}
+        self.sides = [cint_side_um(point["c1_pf"] * 1e-12)] * n
+        corner = spec.corners["typical"] if "typical" in spec.corners else spec.signoff_corners()[0]
+        op = self.op(corner, 10e-6)
+        c_dev = [models.integ_small_signal(op, self.sizes(i, 10e-6), corner.cap, corner.temp_c)["c_dev_f"]
+                 for i in range(n)]
+        c_in1 = point["c1_pf"] * 1e-12 + c_dev[0]
+        for i in range(1, n):
+            c_mim = self.c_ratio[i] * c_in1 - c_dev[i]
+            if c_mim <= 0:
+                raise SizeError(f"integrator {i + 1}'s devices alone exceed its capacitance")
+            self.sides[i] = cint_side_um(c_mim)
+
+    def sizes(self, i, ib_a):
+        p = self.point
+        k = p["k"]
+        return models.IntegSizes(k=k, kf=self.kf[i], kp=k + self.kf[i], outputs=self.outputs[i],
+                                 ibias_a=ib_a, unit_n=unit(p, "unit_n"), unit_c=unit(p, "unit_c"),
+                                 unit_p=unit(p, "unit_p"), vb_triode=unit(p, "vb_triode"),
+                                 cint=(self.sides[i], self.sides[i]))
+
+    def op(self, corner, ib_a):
+        """The operating point of a unit branch: the same in every integrator,
+        as each input node's PMOS units match its main and feedback units."""
+        key = (corner.name, round(ib_a * 1e12))
+        if key not in self._ops:
+            self._ops[key] = models.integ_op(tables.load(corner.name), self.sizes(self.n // 2, ib_a),
+                                             self.spec.vdd)
+        return self._ops[key]
+
+    def small_signal(self, corner, op):
+        taus, a0s, fps = [], [], []
+        for i in range(self.n):
+            s = self.sizes(i, op["i_main_a"])
+            ss = models.integ_small_signal(op, s, corner.cap, corner.temp_c)
+            taus.append(ss["c_in_f"] / ss["gm_o"])
+            extra = ss["g_dm"] - (s.k - s.kf) * ss["gm_m"]
+            a0s.append(ss["gm_o"] / max(extra, 1e-15))
+            fps.append(ss["fp_hz"])
+        return taus, a0s, fps
+
+    def f3db_ideal_hz(self, corner, ib_a):
+        """-3 dB point from the integrators' taus, ideal otherwise: the
+        first tau over its normalised value."""
+        taus, _, _ = self.small_signal(corner, self.op(corner, ib_a))
+        norm = ladder.taus_norm(self.n, self.spec.response, self.spec.ripple_db)
+        return norm[0] / taus[0] / (2 * math.pi)
+
+    def figures(self, corner, ib_a):
+        op = self.op(corner, ib_a)
+        taus, a0s, fps = self.small_signal(corner, op)
+        fig = filtermodel.filter_figures(taus, a0s, fps)
+        fig["op"], fig["taus"], fig["a0s"] = op, taus, a0s
+        return fig
+
+    def power_w(self, corner, ib_a):
+        op = self.op(corner, ib_a)
+        per_unit = op["i_replica_a"]
+        units = sum(2 * (self.point["k"] + kf) + 2 * o + 2 for kf, o in zip(self.kf, self.outputs))
+        return self.spec.vdd * (units * per_unit + models.BIAS_BUDGET_A)
+
+    def area_parts_um2(self):
+        parts = {}
+        for i in range(self.n):
+            d = self.integ_dict(i, 10.0)
+            d["outputs"] = 1
+            a = area.integ_parts(d)
+            extra = (self.outputs[i] - 1) * 2 * sum(
+                area.mos_area_um2(kind, w, l, 1) for kind, (w, l) in
+                (("n", unit(self.point, "unit_n")), ("n", unit(self.point, "unit_c")),
+                 ("p", unit(self.point, "unit_p"))))
+            parts[f"integ{i + 1}"] = a["area_um2"] + extra
+            parts[f"integ{i + 1}.mim"] = a["mim_um2"]
+        parts["bias block (stated)"] = BIAS_BLOCK_UM2
+        return parts
+
+    def integ_dict(self, i, ibias_ua):
+        p = self.point
+        return {"k": p["k"], "outputs": self.outputs[i], "ibias_ua": round(ibias_ua, 4),
+                "unit_n": {"w_um": p["unit_n.w_um"], "l_um": p["unit_n.l_um"]},
+                "unit_c": {"w_um": p["unit_c.w_um"], "l_um": p["unit_c.l_um"]},
+                "unit_p": {"w_um": p["unit_p.w_um"], "l_um": p["unit_p.l_um"]},
+                "vb_triode": {"w_um": p["vb_triode.w_um"], "l_um": p["vb_triode.l_um"]},
+                "cint": {"w_um": self.sides[i], "l_um": self.sides[i]}}
+
+
+# CONSTRAINTS
+# Each is (name, value, limit, sense, unit, note): sense "max" holds value
+# <= limit, "min" value >= limit. The limits already carry their margins.
+
+def extremes(f, spec):
+    """Fastest and slowest sign-off corners: highest and lowest f3db of the
+    ideal ladder at one bias."""
+    ranked = sorted(spec.signoff_corners(), key=lambda c: f.f3db_ideal_hz(c, 10e-6))
+    return ranked[-1], ranked[0]
+
+
+def bias_at(roles, corner, tune, ib0, ib1):
+    """Bias per unit at a corner and tune end: the reference's spread on
+    the worse side at the four extremes, nominal elsewhere."""
+    nominal = ib0 if tune == 0 else ib1
+    for role, c in roles.items():
+        if c.name == corner.name:
+            return nominal * models.reference_factor(role, tune)[0]
+    return nominal
+
+
+def solve_bias(f, spec, roles):
+    """Bias per unit at tune 0 and 1: f3db_low at (fastest corner, tune 0)
+    and f3db_high at (slowest corner, tune 1) met with their margins, the
+    reference's spread on the worse side."""
+    lo_hz = spec.f3db_low_mhz * 1e6 * (1 - F3DB_MARGIN)
+    hi_hz = spec.f3db_high_mhz * 1e6 * (1 + F3DB_MARGIN)
+
+    def at(role, tune, target):
+        corner = roles[role]
+        factor = models.reference_factor(role, tune)[0]
+
+        def excess(log_ib):
+            return math.log(f.f3db_ideal_hz(corner, math.exp(log_ib) * factor) / target)
+
+        def excess_full(log_ib):
+            return math.log(f.figures(corner, math.exp(log_ib) * factor)["f3db_mhz"] * 1e6 / target)
+
+        # where no bias reaches the target, the nearest valid end is taken
+        # and the f3db item carries the miss
+        grid = np.linspace(*(math.log(v * 1e-6) for v in IB_RANGE_UA), 11)
+        valid = []
+        for x in grid:
+            try:
+                valid.append((float(x), excess(float(x))))
+            except (models.ModelError, tables.TableError):
+                continue
+        if not valid:
+            raise SizeError(f"no operating point at {corner.name} between {IB_RANGE_UA[0]:g} and "
+                            f"{IB_RANGE_UA[1]:g} uA")
+        for (x0, y0), (x1, y1) in zip(valid, valid[1:]):
+            if y0 * y1 <= 0:
+                try:
+                    x = brentq(excess, x0, x1, xtol=1e-3)
+                    # the whole filter's f3db, A0 and parasitic poles included
+                    return math.exp(brentq(excess_full, x - 0.3, x + 0.3, xtol=1e-3))
+                except (ValueError, models.ModelError, tables.TableError, filtermodel.ModelError):
+                    return math.exp(x0)
+        best = min(valid, key=lambda p: abs(p[1]))
+        return math.exp(best[0])
+
+    return at("fast", 0, lo_hz), at("slow", 1, hi_hz)
+
+
+def unit_sigma(op, point, constants):
+    """Pair sigma of a unit NMOS's current: gm/ID sigma_VT and sigma_beta."""
+    w, l = unit(point, "unit_n")
+    gm_id = op["ops"]["mm"]["gm"] / op["ops"]["mm"]["id"]
+    svt = mismatch.sigma_vt_mv(constants, "nmos", w, l) * 1e-3
+    sb = mismatch.sigma_beta_pct(constants, "nmos", w, l) * 1e-2
+    return math.hypot(gm_id * svt, sb)
+
+
+def evaluate(spec, point, constants, limits, with_thd=False):
+    items = []
+    try:
+        f = Filter(spec, point)
+        filtermodel.check_cm_loop([point["k"]] * f.n)
+        roles = dict(zip(("fast", "slow"), extremes(f, spec)))
+        ib0, ib1 = solve_bias(f, spec, roles)
+    except (SizeError, filtermodel.ModelError, models.ModelError, tables.TableError) as e:
+        return {"point": point, "items": [("operating point", -100.0, 0.0, "min", "", str(e))],
+                "area_um2": math.inf}
+
+    # ROWS AT THE SIGN-OFF CORNERS AND BOTH TUNE ENDS
+    for corner in spec.signoff_corners():
+        for tune in (0, 1):
+            ib = bias_at(roles, corner, tune, ib0, ib1)
+            where = f"{corner.name}.tune{tune}"
+            try:
+                fig = f.figures(corner, ib)
+            except (filtermodel.ModelError, models.ModelError, tables.TableError) as e:
+                items.append((f"{where}.figures", -100.0, 0.0, "min", "", str(e)))
+                continue
+            if tune == 0:
+                items.append((f"{where}.f3db_mhz", fig["f3db_mhz"],
+                              limits["f3db_low.max"] * (1 - F3DB_MARGIN), "max", "MHz", "f3db_low"))
+            else:
+                items.append((f"{where}.f3db_mhz", fig["f3db_mhz"],
+                              limits["f3db_high.min"] * (1 + F3DB_MARGIN), "min", "MHz", "f3db_high"))
+            items.append((f"{where}.power_mw", f.power_w(corner, ib) * 1e3,
+                          limits["power.max"] * (1 - POWER_MARGIN), "max", "mW", "power"))
+            sg = {"gain_db": 0.0, "atten3x_db": 0.0}
+            note = ""
+            if corner.name == "typical":
+                sigma_n = unit_sigma(fig["op"], point, constants)
+                sg = filtermodel.gain_sigmas(fig["taus"], [point["k"]] * f.n, [sigma_n] * f.n, fig["a0s"])
+                note = " with 3 sigma of mismatch (not yet compared with ngspice)"
+            items.append((f"{where}.gain_db_lo", fig["gain_db"] - SIGMAS * sg["gain_db"],
+                          limits["dc_gain.min"] + GAIN_MARGIN_DB, "min", "dB", "dc_gain" + note))
+            items.append((f"{where}.gain_db_hi", fig["gain_db"] + SIGMAS * sg["gain_db"],
+                          limits["dc_gain.max"] - GAIN_MARGIN_DB, "max", "dB", "dc_gain" + note))
+            items.append((f"{where}.atten3x_db", fig["atten3x_db"] - SIGMAS * sg["atten3x_db"],
+                          limits["attenuation.min"] + ATTEN_MARGIN_DB, "min", "dB", "attenuation" + note))
+
+    # SATURATION AT EVERY CORNER OF THE SPEC FILE
+    # The reference may sit anywhere in its spread at any corner, so both
+    # ends of the tuning range are taken at the far ends of the spread.
+    lo_f, hi_f = models.spread_ends()
+    for corner in spec.corners.values():
+        for tune, ib in ((0, ib0 * lo_f), (1, ib1 * hi_f)):
+            where = f"{corner.name}.tune{tune}"
+            try:
+                op = f.op(corner, ib)
+                dev = min(op["margins_mv"], key=op["margins_mv"].get)
+                items.append((f"{where}.sat_{dev}_mv", op["margins_mv"][dev], SAT_MARGIN_MV, "min", "mV",
+                              "saturation of every signal device"))
+            except (models.ModelError, tables.TableError) as e:
+                items.append((f"{where}.sat_mv", -1000.0, SAT_MARGIN_MV, "min", "mV",
+                              f"no operating point: {e}"))
+
+    # THD
+    if with_thd:
+        corner = spec.corners["typical"] if "typical" in spec.corners else spec.signoff_corners()[0]
+        for tune, ib in ((0, ib0), (1, ib1)):
+            try:
+                op = f.op(corner, ib)
+                s = f.sizes(0, ib)
+                ss = models.integ_small_signal(op, s, corner.cap, corner.temp_c)
+                fu = ss["gm_o"] / (2 * math.pi * ss["c_in_f"])
+                thd = models.thd_pct(op, s, spec.swing, f_hz=fu, c_in_f=ss["c_in_f"],
+                                     h_abs=abs(models.h_dm(ss, fu)))["thd_pct"]
+            except (models.ModelError, tables.TableError) as e:
+                thd = 1e9
+            items.append((f"{corner.name}.tune{tune}.thd_pct", thd, limits["thd.max"] - THD_MARGIN_PCT,
+                          "max", "%", "thd (the first integrator near gm_o / (2 pi C), at the spec's swing)"))
+
+    parts = f.area_parts_um2()
+    total = sum(v for k, v in parts.items() if not k.endswith(".mim"))
+    items.append(("area_um2", total, limits["area.max"] * (1 - AREA_MARGIN), "max", "um2", "area"))
+    return {"point": point, "items": items, "area_um2": total, "parts": parts,
+            "ib_ua": (ib0 * 1e6, ib1 * 1e6), "roles": {r: c.name for r, c in roles.items()}}
+
+
+def violation(items):
+    total = 0.0
+    for name, value, limit, sense, unit_name, note in items:
+        scale = max(abs(limit), 1.0)
+        slack = (limit - value) if sense == "max" else (value - limit)
+        if slack < 0:
+            total += -slack / scale
+    return total
+
+
+# SEARCH
+
+_CTX = {}
+
+
+def _init(spec_path):
+    spec = specfile.load(spec_path)
+    _CTX.update(spec=spec, constants=mismatch.load_constants(), limits=row_limits(spec))
+
+
+class Cost:
+    """Area of a feasible point; above every feasible area, the summed
+    relative violation of an infeasible one."""
+
+    def __init__(self, k):
+        self.k = k
+
+    def __call__(self, x):
+        r = evaluate(_CTX["spec"], decode(x, self.k), _CTX["constants"], _CTX["limits"])
+        v = violation(r["items"])
+        return 1e9 * (1 + v) if v > 0 else r["area_um2"]
+
+
+def search(spec_path, popsize=POPSIZE, generations=GENERATIONS, workers=WORKERS, ks=K_CHOICES):
+    """Best (cost, x, k) over the k choices; evaluations: for each k,
+    popsize x variables x (generations + 1)."""
+    best = None
+    with ProcessPoolExecutor(workers, initializer=_init, initargs=(spec_path,)) as pool:
+        for k in ks:
+            res = differential_evolution(
+                Cost(k), [(0.0, 1.0)] * len(VARIABLES), seed=SEED, popsize=popsize,
+                maxiter=generations, polish=False, updating="deferred",
+                workers=lambda fn, xs: list(pool.map(fn, xs)),
+                tol=0.0, init="sobol")
+            if best is None or res.fun < best[0]:
+                best = (float(res.fun), [float(v) for v in res.x], k)
+    return best
+
+
+# SATURATION WINDOW
+# The bias range, at each corner, over which every signal device of a unit
+# branch keeps its margin: what the tuning range must fit into.
+
+WINDOW_UA = np.geomspace(0.5, 80.0, 31)
+
+
+def saturation_window(spec, point):
+    f = Filter(spec, point)
+    out = {}
+    for corner in spec.corners.values():
+        ok = []
+        for ib in WINDOW_UA:
+            try:
+                ok.append(min(f.op(corner, ib * 1e-6)["margins_mv"].values()) >= SAT_MARGIN_MV)
+            except (models.ModelError, tables.TableError):
+                ok.append(False)
+        best, run = None, []
+        for ib, good in zip(WINDOW_UA, ok):
+            run = run + [ib] if good else []
+            if run and (best is None or run[-1] / run[0] > best[1] / best[0]):
+                best = (run[0], run[-1])
+        out[corner.name] = best
+    return out
+
+
+# OUTPUT
+
+ACTIVE_REL = 0.02         # a constraint within 2 % of its limit is active
+
+
+def slack(item):
+    name, value, limit, sense, unit_name, note = item
+    return (limit - value) if sense == "max" else (value - limit)
+
+
+def report_lines(spec, result, command, evaluations, feasible):
+    lines = [f"# Sizing of {spec.path.stem}", "",
+             f"Command: `{command}`. Spec file `{spec.path}`, limits `{spec.limits}`. "
+             f"{evaluations} evaluations, seed {SEED}.", ""]
+    lines.append("Result: " + ("a design that meets every constraint." if feasible else
+                               "no design met every constraint; the best point found is below."))
+    lines += ["", "## Point", "", "| variable | value |", "|---|---|"]
+    for key, v in result["point"].items():
+        lines.append(f"| {key} | {v:g} |")
+    if "ib_ua" in result:
+        lines.append(f"| IBIAS per unit at tune 0, tune 1 (uA) | {result['ib_ua'][0]:.4g}, "
+                     f"{result['ib_ua'][1]:.4g} |")
+        lines.append(f"| fastest, slowest corner | {result['roles']['fast']}, {result['roles']['slow']} |")
+    lines += ["", "## Constraints", "",
+              "Limits carry their margins (batlad/sizer.py). Slack is positive when met.", "",
+              "| constraint | predicted | limit | slack | state | row |", "|---|---|---|---|---|---|"]
+    for it in result["items"]:
+        sl = slack(it)
+        state = "MISSED" if sl < 0 else ("active" if abs(sl) <= ACTIVE_REL * max(abs(it[2]), 1.0) else "")
+        lines.append(f"| {it[0]} | {it[1]:.4g} {it[4]} | {it[3]} {it[2]:.4g} | {sl:+.4g} | {state} | {it[5]} |")
+    if "window" in result:
+        lines += ["", "## Saturation window", "",
+                  f"Bias per unit over which every signal device keeps {SAT_MARGIN_MV:g} mV, on a grid of "
+                  f"{len(WINDOW_UA)} points from {WINDOW_UA[0]:g} to {WINDOW_UA[-1]:g} uA.", "",
+                  "| corner | from (uA) | to (uA) | ratio |", "|---|---|---|---|"]
+        for name, w in result["window"].items():
+            lines.append(f"| {name} | {w[0]:.3g} | {w[1]:.3g} | {w[1] / w[0]:.2f} |" if w else
+                         f"| {name} | none | none | 0 |")
+    if "parts" in result:
+        lines += ["", "## Area", "", "| part | um2 |", "|---|---|"]
+        for k, v in result["parts"].items():
+            lines.append(f"| {k} | {v:.1f} |")
+        lines.append(f"| total (without the .mim lines, which are inside their integrators) | "
+                     f"{result['area_um2']:.1f} |")
+    return lines
+
+
+def design_file(spec, result, command):
+    f = Filter(spec, result["point"])
+    ib0, ib1 = result["ib_ua"]
+    first = f.integ_dict(0, math.sqrt(ib0 * ib1))
+    first["k"] = 3
+    first["outputs"] = 1
+    p = result["point"]
+    return {
+        "_about": f"Written by `{command}` (batlad.sizer) from {spec.path}; do not edit. The lone integ keeps "
+                  "k = 3 for eq. 3.90 with the first integrator's units, capacitor and the geometric mean "
+                  "of its bias at the two tune ends.",
+        "lpf3": {
+            "k": p["k"],
+            "ibias_ua": {"tune0": round(ib0, 4), "tune1": round(ib1, 4)},
+            "integrators": [f.integ_dict(i, ib0) | {"kf": f.kf[i]} for i in range(f.n)],
+        },
+        "integ": first,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m batlad size",
+                                     description="area-minimising sizing of the filter in a spec file")
+    parser.add_argument("spec")
+    parser.add_argument("--out", help="design file (default design/NAME.json)")
+    parser.add_argument("--generations", type=int, default=GENERATIONS)
+    parser.add_argument("--popsize", type=int, default=POPSIZE)
+    parser.add_argument("--workers", type=int, default=WORKERS)
+    parser.add_argument("--k", type=int, action="append", choices=K_CHOICES,
+                        help="search only these mirror ratios")
+    parser.add_argument("--report-dir", default=str(REPORT_DIR))
+    args = parser.parse_args(argv)
+    command = "python3 -m batlad size " + " ".join(argv if argv is not None else sys.argv[1:])
+    try:
+        spec = specfile.load(args.spec)
+        limits = row_limits(spec)
+        constants = mismatch.load_constants()
+        for c in spec.corners:
+            tables.load(c)
+        ks = tuple(args.k) if args.k else K_CHOICES
+        cost, x, k = search(str(spec.path), args.popsize, args.generations, args.workers, ks)
+        best = evaluate(spec, decode(x, k), constants, limits, with_thd=True)
+        best["window"] = saturation_window(spec, best["point"])
+    except (SizeError, specfile.SpecError, tables.TableError) as e:
+        sys.stderr.write(f"error: {e}\n")
+        return 1
+    evaluations = len(ks) * args.popsize * len(VARIABLES) * (args.generations + 1)
+    missed = [it for it in best["items"] if slack(it) < 0]
+    report_dir = Path(args.report_dir)
+    report_dir.mkdir(parents=True, exist_ok=True)
+    report = report_dir / f"{spec.path.stem}.md"
+    report.write_text("\n".join(report_lines(spec, best, command, evaluations, not missed)) + "\n")
+    if missed:
+        worst = sorted(missed, key=slack)[:8]
+        sys.stderr.write(
+            f"error: no design meets {spec.path} after {evaluations} evaluations; nothing written to "
+            f"design/. Missed at the best point found (area {best['area_um2']:.0f} um2):\n"
+            + "".join(f"  {it[0]} = {it[1]:.4g} {it[4]}, limit {it[3]} {it[2]:.4g} ({it[5]})\n" for it in worst)
+            + f"best point: " + ", ".join(f"{k}={v:g}" for k, v in best["point"].items())
+            + f"\nreport: {report}\n")
+        return 1
+    out = Path(args.out) if args.out else Path("design") / f"{spec.path.stem}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(design_file(spec, best, command), indent=2) + "\n")
+    print(f"design: {out}\nreport: {report}\narea: {best['area_um2']:.0f} um2")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,112 @@
+import json
+import math
+
+import pytest
+
+from batlad import sizer
+from batlad import spec as specfile
+from batlad.__main__ import main as batlad_main
+
+CASES = "tests/cases/size"
+QUICK = ["--popsize", "4", "--generations", "3", "--k", "2", "--workers", "2"]
+
+
+def run(capsys, spec, out, report_dir):
+    code = batlad_main(["size", spec, *QUICK, "--out", str(out), "--report-dir", str(report_dir)])
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
+# WHOLE RUNS
+
+def test_narrow_case_writes_design_and_report_the_same_twice(capsys, tmp_path):
+    out = tmp_path / "narrow.json"
+    code, stdout, err = run(capsys, f"{CASES}/narrow.toml", out, tmp_path)
+    assert code == 0, err
+    first = out.read_bytes()
+    design = json.loads(first)
+    assert "batlad.sizer" in design["_about"] and "narrow.toml" in design["_about"]
+    assert design["integ"]["k"] == 3
+    assert len(design["lpf3"]["integrators"]) == 3
+    report = (tmp_path / "narrow.md").read_text()
+    assert "a design that meets every constraint" in report and "## Area" in report
+    code, _, err = run(capsys, f"{CASES}/narrow.toml", out, tmp_path)
+    assert code == 0, err
+    assert out.read_bytes() == first
+
+
+@pytest.mark.parametrize("case,binding", [("power_tiny", "power_mw"), ("range_wide", "f3db_mhz")])
+def test_infeasible_case_fails_and_writes_no_design(capsys, tmp_path, case, binding):
+    out = tmp_path / f"{case}.json"
+    code, stdout, err = run(capsys, f"{CASES}/{case}.toml", out, tmp_path)
+    assert code == 1
+    assert "no design meets" in err and "nothing written" in err
+    assert binding in err
+    assert "best point:" in err
+    assert not out.exists()
+
+
+def test_missing_spec_fails(capsys, tmp_path):
+    code, _, err = run(capsys, f"{CASES}/none.toml", tmp_path / "x.json", tmp_path)
+    assert code == 1 and "none.toml" in err
+
+
+# PARTS
+
+def test_limits_read_from_the_spec(tmp_path):
+    spec = specfile.load(f"{CASES}/narrow.toml")
+    lim = sizer.row_limits(spec)
+    assert lim["power.max"] == 2.0 and lim["dc_gain.min"] == -8.0 and lim["f3db_high.min"] == 28
+
+
+def test_limits_without_a_row_fail(tmp_path):
+    spec = specfile.load(f"{CASES}/narrow.toml")
+    text = open(spec.limits).read().replace('name = "thd"', 'name = "thd_other"')
+    bad = tmp_path / "bad.limits.toml"
+    bad.write_text(text)
+    object.__setattr__(spec, "limits", bad)
+    with pytest.raises(sizer.SizeError, match="no thd row"):
+        sizer.row_limits(spec)
+
+
+def test_garbled_limits_fail(tmp_path):
+    spec = specfile.load(f"{CASES}/narrow.toml")
+    bad = tmp_path / "bad.limits.toml"
+    bad.write_text("[[spec]\nname = ")
+    object.__setattr__(spec, "limits", bad)
+    with pytest.raises(sizer.SizeError, match="cannot read"):
+        sizer.row_limits(spec)
+
+
+@pytest.mark.parametrize("sense,value,limit,ok", [
+    ("max", 1.199, 1.2, True), ("max", 1.201, 1.2, False),
+    ("min", 24.01, 24.0, True), ("min", 23.99, 24.0, False),
+])
+def test_slack_and_violation_just_past(sense, value, limit, ok):
+    item = ("x", value, limit, sense, "", "")
+    assert (sizer.slack(item) >= 0) is ok
+    assert (sizer.violation([item]) == 0) is ok
+
+
+def test_violation_adds_relative_misses_in_any_order():
+    a = ("a", 1.3, 1.2, "max", "", "")
+    b = ("b", 20.0, 24.0, "min", "", "")
+    want = 0.1 / 1.2 + 4.0 / 24.0
+    assert sizer.violation([a, b]) == pytest.approx(want)
+    assert sizer.violation([b, a]) == pytest.approx(want)
+
+
+def test_cint_side_by_hand():
+    # 1.5 fF/um2 x 20 x 20 um + 40 aF/um x 80 um = 603.2 fF
+    assert sizer.cint_side_um(603.2e-15) == pytest.approx(20.0)
+
+
+def test_decode_snaps_and_holds_bounds():
+    low = sizer.decode([0.0] * len(sizer.VARIABLES), 2)
+    high = sizer.decode([1.0] * len(sizer.VARIABLES), 3)
+    for name, lo, hi in sizer.VARIABLES:
+        assert low[name] == pytest.approx(lo, abs=sizer.GRID_UM)
+        assert high[name] == pytest.approx(hi, abs=sizer.GRID_UM)
+    mid = sizer.decode([0.5] * len(sizer.VARIABLES), 2)
+    assert mid["unit_n.w_um"] == pytest.approx(round(math.sqrt(0.5 * 8.0), 2))
+    assert (low["k"], high["k"]) == (2, 3)

@@ -14,8 +14,13 @@ On a fresh machine, two commands do all set-up and work:
     make          # installs missing Python packages, builds the device tables and every view into build/
     make check    # pytest, the checks of the tables and of the models, then the whole sign-off: signoff run signoff/lpf3.toml
 
-`make views` copies freshly written schematic netlists over the committed
-ones in `cells/` after a change of sizes in `design/lpf3.json`.
+CI (`.ci/run`) also runs `make check-area` after `make check`: it compares
+the area model with the integ box that `signoff run` measured.
+
+`make views` copies freshly written schematic netlists and xschem views
+over the committed ones in `cells/` and `xschem/` after a change of sizes
+in `design/lpf3.json`. `make size` runs the sizer on the spec file (not part
+of `make`: for `specs/lpf3.toml` it finds no design yet, doc/sizer.md).
 `make crossings` (not part of `make check`) runs the shortest benches of
 `integ` at every corner of the spec file, the crossing corners included,
 and writes `build/crossings/report.md`. `make integ-study` (not part of
@@ -35,6 +40,9 @@ The tool's commands:
     python3 -m batlad crossings specs/lpf3.toml signoff/lpf3.toml int_ac int_cm   # benches at every corner (make crossings)
     python3 -m batlad predict integ --corner typical  # the model's figures under the benches' names
     python3 -m batlad predictcheck check specs/lpf3.toml signoff/lpf3.toml   # the model against signoff sim (make check-predictions)
+    python3 -m batlad size specs/lpf3.toml            # area-minimising sizing: design/lpf3.json and build/size/lpf3.md (make size)
+    python3 -m batlad area check specs/lpf3.toml build/signoff/lpf3/report.json   # area model against the drawn integ (make check-area)
+    python3 -m batlad.xschem build/xschem             # xschem schematic, symbol and int_cm testbench of integ (make schematics)
 
 ## Tools the project needs
 
@@ -54,14 +62,15 @@ The tool's commands:
 |---|---|
 | `specs/lpf3.toml` | the spec file the tool sizes to: order, response, cut-off range, swing, kit, limits file, corners |
 | `design/lpf3.json` | the one source of sizes (hand-started for `integ` so far) |
-| `batlad/` | spec reader, device tables and mismatch fit, ladder prototype, integrator and filter models and their check, circuit descriptions, netlist writer, layout primitives and cells, crossing-corner runs |
+| `batlad/` | spec reader, device tables and mismatch fit, ladder prototype, integrator and filter models and their check, the sizer and the area model, circuit descriptions, netlist writer, layout primitives and cells, crossing-corner runs |
 | `cells/*.spice` | schematic netlists, written by `batlad.netlist` |
+| `xschem/` | xschem schematic and symbol of integ and an int_cm testbench, written by `batlad.xschem` |
 | `benches/*.sp` | ngspice benches, parameters at the top, figures as `name = value` |
 | `signoff/lpf3.limits.toml` | the locked specification (a copy, never edited) |
 | `signoff/lpf3.toml` | cells, benches, faults and checks for `signoff` |
 | `signoff/pending` | every figure, cell and fault not met or built yet, with its reason |
 | `tests/` | pytest; `tests/cases/` holds own inputs, `tests/faults/*.patch` are deliberate test bugs |
-| `doc/` | the device tables and mismatch constants (`tables.md`), the integ cell, its measured figures and its model (`integ.md`), the filter and bias models (`models.md`), the design review table (`design_review.rst`), rules for parts not built yet (`parts.md`) |
+| `doc/` | the device tables and mismatch constants (`tables.md`), the integ cell, its measured figures and its model (`integ.md`), the filter and bias models (`models.md`), the sizer and its result (`sizer.md`), the design review table (`design_review.rst`), rules for parts not built yet (`parts.md`) |
 | `tests/misses.md` | listed misses: cases not caught and weaknesses found, kept in view |
 
 ## State
@@ -74,7 +83,11 @@ its cascodes leave saturation and its DC gain falls by 8-10 dB
 (tests/misses.md row 12); the sizer is to close it. The ladder's prototype
 matches scipy.signal's for every odd order 1 to 9. The integrator model
 agrees with ngspice on integ within 3.1 % in fu and 0.41 dB in A0 at nine
-bias points (doc/integ.md); the filter-level predictions wait for the core. The device tables and mismatch constants are
+bias points (doc/integ.md); the filter-level predictions wait for the core.
+The sizer finds no design for `specs/lpf3.toml`: this integrator cannot keep
+its devices saturated over the tuning range the cut-off rows need at every
+corner (doc/sizer.md, tests/misses.md row 18), so `integ` keeps its
+hand-started sizes. The device tables and mismatch constants are
 built from the kit at the five corners of the spec file and pass their checks
 (doc/tables.md). Every other row, cell and fault of the specification
 stands in `signoff/pending` with its reason.
