@@ -6,6 +6,8 @@ import numbers
 import sys
 from pathlib import Path
 
+import klayout.db as db
+
 from batlad import circuits
 from batlad import design as design_mod
 from batlad import spec as specfile
@@ -181,21 +183,9 @@ def mim_plate_um2(w_um, l_um):
 
 
 # TIE STRIPS
-def _widen(lo, hi, length):
-    if hi - lo >= length:
-        return lo, hi
-    extra = t.snap_up(length - (hi - lo))
-    left = t.snap_down(extra // 2)
-    return lo - left, hi + extra - left
-
-
 def _grow_area(b, min_side, min_area_nm2):
-    x1, x2 = _widen(b[0], b[2], min_side)
-    y1, y2 = _widen(b[1], b[3], min_side)
-    while (x2 - x1) * (y2 - y1) < min_area_nm2:
-        x1, x2 = x1 - t.GRID_NM, x2 + t.GRID_NM
-        y1, y2 = y1 - t.GRID_NM, y2 + t.GRID_NM
-    return (x1, y1, x2, y2)
+    g = tap._grow_area(db.Box(*b), min_side, min_area_nm2)
+    return (g.left, g.bottom, g.right, g.top)
 
 
 def _line_ends(length, spacing):

@@ -4,7 +4,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import crossings, models, tables
+from . import crossings, models, tablecheck, tables
 from . import design as design_mod
 from . import spec as specfile
 
@@ -91,13 +91,11 @@ def compare_thd(where, pred, meas):
 
 
 def verdict(it, listed=LISTED_MISSES):
-    if it["name"] in listed:
-        return "pass (listed miss passes now)" if it["pass"] else "MISS (listed)"
-    return "pass" if it["pass"] else "FAIL"
+    return tablecheck.verdict(it, listed)
 
 
 def failed(items, listed=LISTED_MISSES):
-    return [it for it in items if not it["pass"] and it["name"] not in listed]
+    return tablecheck.failed(items, listed)
 
 
 def report(items, listed=LISTED_MISSES):

@@ -38,7 +38,7 @@ def test_cmim_unknown_corner_fails():
         models.cmim_f(20, 20, "nocap")
 
 
-# INTEGRATOR BY HAND
+# INTEGRATOR AGAINST CLOSED FORMS
 
 def test_bias_currents_copy_the_unit(integ_typical, sizes):
     op, _ = integ_typical
