@@ -26,8 +26,13 @@ node is therefore V_B, made on the cell from the integrator's own bias
 diode that sets the gate line of every PMOS source. No ideal element and no
 bias-voltage pin is in the cell; ideal sources live in the bench only.
 
-Unit devices: NMOS W 2 um, L 0.5 um a finger; PMOS W 4 um, L 2 um a
-finger; IBIAS 10 uA in the benches.
+Unit devices: NMOS W 2 um, L 0.5 um a finger, for the main devices and
+copies and, as a separate unit of the same size today, for the cascodes and
+their replicas (`unit_c` in the design file); PMOS W 4 um, L 2 um a finger;
+IBIAS 10 uA in the benches. The xschem schematic and symbol of integ and an
+int_cm testbench are written from the same description into `xschem/`
+(`batlad/xschem.py`); `tests/test_xschem.py` netlists the schematic with
+xschem and compares it with `cells/integ.spice` in netgen.
 
 Choice of `mtr`'s length: in scratch ngspice runs of the schematic at
 10 uA (not kept as a bench), L = 3 um left mm's drain 6-23 mV under its

@@ -80,10 +80,11 @@ The cut-off rows need the bias of each corner to tune by about 8.8x. fu
 spreads 1.66x between slow_hot and fast_cold at one bias, the cut-off must
 span 25 to 50 MHz, the reference's spread adds 1.4x between the two
 extremes, and fu follows the bias to the power 0.65 (doc/integ.md):
-(2 x 1.66)^(1/0.65) x 1.4 = 8.8. Where the reference may sit anywhere in its
-spread at a corner, the window must hold 12.4x. The widest windows found
-are 2-4x at a corner, and none at all five corners together is wider than
-1.7x for one bias range. The sizer can therefore trade the f3db rows only
+(2 x 1.66)^(1/0.65) x 1.4 = 8.8, or 10.3 with the sizer's 5 % margins on
+both cut-off rows. Where the reference may sit anywhere in its
+spread at a corner, the window must hold 12.4x. The windows found are
+2-4x at most corners (7.6x at slow_cold for attempt 2, under 2x at
+fast_hot), and none common to all five corners is wider than 1.7x. The sizer can therefore trade the f3db rows only
 against saturation, and it finds no point that meets both.
 
 The window is set by two limits. At low bias the main device's drain, held
@@ -97,6 +98,14 @@ main unit of 1/1 um and a cascode of 8/0.13 um: 8.1x at all corners
 together, still short of 8.8x. The replica, not the sizes, limits the
 design first, and at 1.2 V the cascoded input stack is near its end even
 with a V_B that follows the window.
+
+The corners and the spread alone already exceed the window. A scratch spec
+(not kept) equal to `specs/lpf3.toml` but for a cut-off range of 25-26 MHz,
+run with the default budget (2808 evaluations, 2026-12-22), also ends with
+no design: its best point keeps every device saturated over 2.0-2.8x at
+each corner, while the corners, the spread and the 5 % margins ask
+(27.3/23.75 x 1.66)^(1/0.65) x 1.4 = 3.8x, and it misses f3db_high (8.9 MHz at slow_hot against 27.3 MHz
+with margin) and the DC gain with mismatch (-7.63 dB against -6.4 dB).
 
 What would make the specification reachable is a design decision beyond
 sizes: a V_B that places V_X in the middle of the window over the tuning
