@@ -110,3 +110,36 @@ def test_decode_snaps_and_holds_bounds():
     mid = sizer.decode([0.5] * len(sizer.VARIABLES), 2)
     assert mid["unit_n.w_um"] == pytest.approx(round(math.sqrt(0.5 * 8.0), 2))
     assert (low["k"], high["k"]) == (2, 3)
+
+
+# PICKS
+
+@pytest.mark.parametrize("ok,want", [
+    ([False, True, True, False, True, True, True], (2, 3)),
+    ([True, True, True, False, True, True, False], (1, 3)),
+    ([False] * 7, None),
+])
+def test_widest_run(ok, want):
+    assert sizer.widest_run([1, 2, 3, 4, 5, 6, 7], ok) == want
+
+
+def test_widest_run_by_ratio_not_count():
+    # 1-3 spans 3x in three points, 10-20 spans 2x in four
+    assert sizer.widest_run([1, 2, 3, 5, 10, 14, 17, 20],
+                            [True, True, True, False, True, True, True, True]) == (1, 3)
+
+
+class FakeFilter:
+    def __init__(self, f3db):
+        self.f3db = f3db
+
+    def f3db_ideal_hz(self, corner, ib):
+        return self.f3db[corner.name]
+
+
+@pytest.mark.parametrize("values", [(20.5, 34.6, 26.7), (34.6, 26.7, 20.5)])
+def test_extremes_both_orders(values):
+    spec = specfile.load("specs/lpf3.toml")
+    names = ["slow_hot", "fast_cold", "typical"] if values[0] == 20.5 else ["fast_cold", "typical", "slow_hot"]
+    fast, slow = sizer.extremes(FakeFilter(dict(zip(names, values))), spec)
+    assert (fast.name, slow.name) == ("fast_cold", "slow_hot")
