@@ -229,16 +229,16 @@ def unity_hz(ss):
 # outputs read the output stacks with their drains held. The drive is the
 # bench's: swing I_B / |H| at f_thd, from the small-signal gain.
 
-THD_SPAN_V = 0.07                                   # stack grid around V(IN)
+THD_SPAN_V = 0.07                                   # least stack grid around V(IN)
 THD_STEP_V = 0.005
 
 
-def _stack_grid(op):
+def _stack_grid(op, span_v=THD_SPAN_V):
     from scipy.interpolate import CubicSpline, RectBivariateSpline
 
     n, p, c = op["devices"][0], op["devices"][1], op["devices"][-1]
     vin, vb, vsg, vdd = op["vin_v"], op["vb_v"], op["vsg_v"], op["vdd_v"]
-    axis = vin + np.arange(-THD_SPAN_V, THD_SPAN_V + THD_STEP_V / 2, THD_STEP_V)
+    axis = vin + np.arange(-span_v, span_v + THD_STEP_V / 2, THD_STEP_V)
     grid = np.array([[_stack(n, c, g, vb, d)[2] for d in axis] for g in axis])
     stack = RectBivariateSpline(axis, axis, grid, kx=3, ky=3)
     source = CubicSpline(axis, [p.id_a(vsg, vdd - v) for v in axis])
@@ -248,7 +248,9 @@ def _stack_grid(op):
 def thd_pct(op, sizes, swing, points=THD_POINTS, f_hz=1e6, c_in_f=None, h_abs=None):
     s = sizes
     vin = op["vin_v"]
-    stack, source, (lo, hi) = _stack_grid(op)
+    # the grid spans twice the linear swing and its common-mode shift
+    span = max(THD_SPAN_V, 2 * swing * op["i_out_a"] / op["gm_o"] + 0.03)
+    stack, source, (lo, hi) = _stack_grid(op, span)
     w = 2 * math.pi * f_hz
     k = np.fft.rfftfreq(points, 1.0 / points)
     t = np.arange(points) / points

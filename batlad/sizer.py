@@ -264,9 +264,13 @@ def solve_bias(f, spec, roles):
                 except (ValueError, models.ModelError, tables.TableError, filtermodel.ModelError):
                     return math.exp(x0)
         best = min(valid, key=lambda p: abs(p[1]))
+        notes.append(f"no bias from {IB_RANGE_UA[0]:g} to {IB_RANGE_UA[1]:g} uA gives "
+                     f"{target / 1e6:.3g} MHz at ({corner.name}, tune {tune}) with an operating point; "
+                     f"{math.exp(best[0]) * 1e6:.3g} uA, the nearest, is taken")
         return math.exp(best[0])
 
-    return at("fast", 0, lo_hz), at("slow", 1, hi_hz)
+    notes = []
+    return at("fast", 0, lo_hz), at("slow", 1, hi_hz), notes
 
 
 def unit_sigma(op, point, constants):
@@ -284,7 +288,7 @@ def evaluate(spec, point, constants, limits, with_thd=False):
         f = Filter(spec, point)
         filtermodel.check_cm_loop([point["k"]] * f.n)
         roles = dict(zip(("fast", "slow"), extremes(f, spec)))
-        ib0, ib1 = solve_bias(f, spec, roles)
+        ib0, ib1, notes = solve_bias(f, spec, roles)
     except (SizeError, filtermodel.ModelError, models.ModelError, tables.TableError) as e:
         return {"point": point, "items": [("operating point", -100.0, 0.0, "min", "", str(e))],
                 "area_um2": math.inf}
@@ -347,15 +351,16 @@ def evaluate(spec, point, constants, limits, with_thd=False):
                 fu = ss["gm_o"] / (2 * math.pi * ss["c_in_f"])
                 thd = models.thd_pct(op, s, spec.swing, f_hz=fu, c_in_f=ss["c_in_f"],
                                      h_abs=abs(models.h_dm(ss, fu)))["thd_pct"]
+                why = ""
             except (models.ModelError, tables.TableError) as e:
-                thd = 1e9
+                thd, why = 1e9, f"; the THD model found no solution ({e}), printed as 1e9"
             items.append((f"{corner.name}.tune{tune}.thd_pct", thd, limits["thd.max"] - THD_MARGIN_PCT,
-                          "max", "%", "thd (the first integrator near gm_o / (2 pi C), at the spec's swing)"))
+                          "max", "%", "thd (the first integrator near gm_o / (2 pi C), at the spec's swing)" + why))
 
     parts = f.area_parts_um2()
     total = sum(v for k, v in parts.items() if not k.endswith(".mim"))
     items.append(("area_um2", total, limits["area.max"] * (1 - AREA_MARGIN), "max", "um2", "area"))
-    return {"point": point, "items": items, "area_um2": total, "parts": parts,
+    return {"point": point, "items": items, "area_um2": total, "parts": parts, "notes": notes,
             "ib_ua": (ib0 * 1e6, ib1 * 1e6), "roles": {r: c.name for r, c in roles.items()}}
 
 
@@ -463,6 +468,8 @@ def report_lines(spec, result, command, evaluations, feasible):
         lines.append(f"| IBIAS per unit at tune 0, tune 1 (uA) | {result['ib_ua'][0]:.4g}, "
                      f"{result['ib_ua'][1]:.4g} |")
         lines.append(f"| fastest, slowest corner | {result['roles']['fast']}, {result['roles']['slow']} |")
+    if result.get("notes"):
+        lines += ["", "Bias: " + " ".join(n + "." for n in result["notes"])]
     lines += ["", "## Constraints", "",
               "Limits carry their margins (batlad/sizer.py). Slack is positive when met.", "",
               "| constraint | predicted | limit | slack | state | row |", "|---|---|---|---|---|---|"]
