@@ -235,7 +235,7 @@ Severity:
        transient FFT of ``integ`` within 1.5x; the core-level comparisons
        named in pending.
      - Partly: the THD model against int_thd at typical within 1.5x in
-       ``make check-predictions`` (0.84 on the schematic, 0.67 extracted, at
+       ``make check-predictions`` (0.85 on the schematic, 0.68 extracted, at
        25 MHz); at 1 MHz it misses (tests/misses.md row 14). Open:
        sigma(atten3x) against the 30-sample run (step 7).
    * - U6

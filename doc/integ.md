@@ -210,13 +210,13 @@ The model reads fu 2-3 % high on the extracted netlist, because it leaves
 out the wiring capacitance of the input node. It reads V(IN) low by up to
 11.7 mV at 28 uA, where the wiring's resistance raises the extracted node.
 
-THD at 25 MHz (near fu), typical, 10 uA: the model gives 0.40 %, int_thd
+THD at 25 MHz (near fu), typical, 10 uA: the model gives 0.41 %, int_thd
 0.48 % on the schematic and 0.60 % on the extracted netlist. The ratios
-0.84 and 0.67 are within the factor of 1.5. On the extracted netlist,
+0.85 and 0.68 are within the factor of 1.5. On the extracted netlist,
 0.36 % of second harmonic comes from the layout's unequal halves
 (tests/misses.md row 13), which the model cannot see.
 
-At 1 MHz the model gives 0.41 %, against 1.08 % on the schematic and
+At 1 MHz the model gives 0.46 %, against 1.08 % on the schematic and
 1.92 % extracted. These two items are listed misses (tests/misses.md
 row 14). At 1 MHz the input node's admittance is only 6.6 uS (4.4 uS of
 capacitor, 5.1 uS of residual loss), and the distortion comes from the

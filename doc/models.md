@@ -69,10 +69,13 @@ it sits sqrt(1.4) off nominal on the side worse for the row judged there:
 
 | extreme | row | reference current |
 |---|---|---|
-| fast_cold, tune 0 | f3db_low | x sqrt(1.4) |
-| fast_cold, tune 1 | power | x sqrt(1.4) |
-| slow_hot, tune 0 | saturation of the main devices | / sqrt(1.4) |
-| slow_hot, tune 1 | f3db_high | / sqrt(1.4) |
+| fastest corner (fast_cold for lpf3), tune 0 | f3db_low | x sqrt(1.4) |
+| fastest corner, tune 1 | power | x sqrt(1.4) |
+| slowest corner (slow_hot), tune 0 | saturation of the main devices | / sqrt(1.4) |
+| slowest corner, tune 1 | f3db_high | / sqrt(1.4) |
+
+The sizer ranks the sign-off corners by the ideal ladder's f3db at one bias
+to find the fastest and slowest (doc/sizer.md).
 
 The bias block's own model from the tables replaces this spread when the
 block is built; the pending row `scope:cell:lpf3_bias` says so.

@@ -18,7 +18,7 @@ reasoning, kept here instead of being dropped. None of them fails CI.
 | 11 | a table's W, L and VSB values are read from the raw file's title only; a title edited after the run maps the vectors to the wrong sizes without an error (VGS and VDS are compared with the sweep vectors) | a probe of the reader with a changed title | open |
 | 12 | T1: at the crossing corner fast_hot (ff, 85 C, cap bcs) integ's cascodes mc, mfc and moc are 70.6 mV into triode, V(IN) is 0.333 V and A0 falls to 18.2 dB (26.5-28.7 dB at the sign-off corners), phase at fu 96.4 degrees; int_cm still reads -15.73 dB. At slow_cold the main devices keep 1.2 mV | `make crossings`, 2026-12-22 (doc/integ.md) | open: the sizer holds saturation margins at every corner of the spec file (architecture step 5); closed when the re-sized integ is saturated at every crossing corner |
 | 13 | with wire resistance in the extraction, integ's outputs carry a differential DC current of 0.34-0.68 uA (3-7 % of the output copy's bias) and V(IN) moves by 4.5 mV at typical; without resistance, and on the schematic, it is under 1e-7 uA. The halves of the layout differ in their wiring; no row judges the output offset of integ | `signoff run` with `parasitics = "rc"` and `signoff sim ... int_cm` with the default extraction, 2026-12-22 (doc/integ.md) | open: symmetric layout of the halves with the common-centroid mirrors (architecture step 10); the offset row of lpf3 (stretch) when the core lands |
-| 14 | the model's THD of the lone integ at 1 MHz, typical, 10 uA reads 0.41 % against int_thd's 1.08 % on the schematic and 1.92 % extracted (ratios 0.38 and 0.22, limit a factor of 1.5); at 1 MHz the distortion comes from the residual differential loss, a difference of nearly equal stack currents finer than the tables resolve. Listed in `batlad/predictcheck.py` (printed as MISS). At fast_cold and 25 MHz the model reads 0.23 % against 0.50 % on the schematic (not a judged point) | `python3 -m batlad predictcheck check`, 2026-12-22; a scratch run of the model at fast_cold | open: the THD row is judged on the filter (architecture step 7), whose nodes are loaded by couplings of order gm_o; the model's figure there is compared when the core lands |
+| 14 | the model's THD of the lone integ at 1 MHz, typical, 10 uA reads 0.46 % against int_thd's 1.08 % on the schematic and 1.92 % extracted (ratios 0.42 and 0.24, limit a factor of 1.5); at 1 MHz the distortion comes from the residual differential loss, a difference of nearly equal stack currents finer than the tables resolve. Listed in `batlad/predictcheck.py` (printed as MISS). At fast_cold and 25 MHz the model reads 0.23 % against 0.50 % on the schematic (not a judged point) | `python3 -m batlad predictcheck check`, 2026-12-22; a scratch run of the model at fast_cold | open: the THD row is judged on the filter (architecture step 7), whose nodes are loaded by couplings of order gm_o; the model's figure there is compared when the core lands |
 | 15 | int_thd sets its drive from the small-signal gain, so each output's fundamental reads 2.81-2.85 uA at 1 MHz against the 3.0 uA meant (compression of 5-6 %); on the extracted netlist 1.0-2.8 % of its THD is second harmonic from the unequal halves (row 13), under 1e-6 % on the schematic | `signoff sim ... int_thd` at the three corners, 2026-12-22 | open: the filter's thd bench (architecture step 7) sets its drive at the input, as the row defines it |
 | 16 | the filter model's sigma of attenuation assumes the main devices' gate settles where their k units carry the bias; a model holding the gate voltage instead reads 1.5-7 % different, and the PMOS sources' mismatch reaches no tau in either. sigma of gain, of attenuation and of offset, and the input noise, are not compared with ngspice | a second, independent implementation of the filter model (not kept) | open: the 30-sample run and the noise bench on the core (architecture steps 6 and 7) |
 | 17 | the hand-started integ's A0 (26.49-28.69 dB at the sign-off corners) is under the 28.66 dB the filter model needs for the dc_gain row; its saturation window is 10-12 uA at all corners together against the 9x tuning range the cut-off needs | the filter model and `make integ-study`, 2026-12-22 (doc/integ.md) | open: the sizer's integ with the project's A0 row (architecture step 5) |
