@@ -23,7 +23,7 @@ THD_POINTS = 128                                    # samples a period
 # currents, sets it, and the tables cannot resolve that.
 F_THD_HZ = 25e6
 THD_HARMONICS = 9
-VSB_MAX = 0.6                                       # the tables' last VSB
+VSB_MAX = tables.VSB_V[-1]                          # the tables' last VSB
 
 # The reference current spreads 1.4x between corners until the bias block
 # is chosen (design review R4, R5): at each extreme (fastest or slowest
@@ -113,9 +113,8 @@ def _scan_root(f, lo, hi, step, what):
 def _stack(n, c, vg_main, vg_casc, vd):
     """A unit main device n under its cascode c: the middle node where both
     carry one current, and that current."""
-    vlo = n._vds[1]
     vx = _root(lambda vx: n.id_a(vg_main, vx) - c.id_a(vg_casc - vx, vd - vx, vx),
-               vlo, min(vg_casc - 0.01, vd - vlo, VSB_MAX), "cascode middle node")
+               0.002, min(vg_casc - 0.01, vd - 0.002, VSB_MAX), "cascode middle node")
     return vg_main, vx, n.id_a(vg_main, vx)
 
 
@@ -132,13 +131,13 @@ def integ_op(table, sizes, vdd=1.2):
     def diode_gate(vtr):
         return vtr + _root(lambda v: c.id_a(v, v, vtr) - ib, 0.1, vdd - vtr, "replica diode")
 
-    vtr = _scan_root(lambda v: t.id_a(diode_gate(v), v) - ib, vlo, VSB_MAX, 0.025, "replica's lower node")
+    vtr = _scan_root(lambda v: t.id_a(diode_gate(v), v) - ib, 0.005, VSB_MAX, 0.025, "replica's lower node")
     vb = diode_gate(vtr)
 
     # PMOS gate line: mcr2 over mtr2 into the diode mpb
     def copy_current(vpg):
-        v2 = _root(lambda v: t.id_a(vb, v) - c.id_a(vb - v, vpg - v, v), vlo,
-                   min(vb - 0.01, vpg - vlo, VSB_MAX), "copy's lower node")
+        v2 = _root(lambda v: t.id_a(vb, v) - c.id_a(vb - v, vpg - v, v), 0.002,
+                   min(vb - 0.01, vpg - 0.002, VSB_MAX), "copy's lower node")
         return t.id_a(vb, v2)
 
     vpg = _scan_root(lambda v: p.id_a(vdd - v, vdd - v) - copy_current(v), 0.05, vdd - 0.15, 0.025,

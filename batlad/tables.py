@@ -22,7 +22,7 @@ K_Q = K_B / 1.602176634e-19               # k/q (V/K)
 W_UM = (0.5, 1.0, 2.0, 4.0, 8.0)          # finger widths
 L_UM = (0.13, 0.15, 0.18, 0.22, 0.28, 0.35, 0.45, 0.6, 0.8, 1.0,
         1.3, 1.7, 2.2, 3.0, 4.0, 5.5, 7.5, 10.0)
-VSB_V = (0.0, 0.3, 0.6)
+VSB_V = (0.0, 0.3, 0.6, 0.9)
 VGS_STEP = 0.025
 VDS_STEP = 0.05
 
@@ -434,7 +434,13 @@ class Device:
         return dict(zip(self.FORMS, v))
 
     def id_a(self, vgs, vds, vsb=0.0):
-        """Drain current alone, from its own spline (the sizer's inner loop)."""
+        """Drain current alone, from its own spline (the sizer's inner loop).
+        Under the first non-zero VDS of the grid the current is taken
+        proportional to VDS (deep triode), so bias devices that sit there can
+        be solved; small-signal figures are not given there."""
+        lo = self._vds_u[0]
+        if 0.0 <= vds < lo:
+            return self.id_a(vgs, lo, vsb) * vds / lo
         if not (self._vgs[0] - 1e-9 <= vgs <= self._vgs[-1] + 1e-9):
             raise TableError(f"{self.table.corner}: {self.dev} vgs = {vgs:.4g} outside the table")
         b0, b1, fb = self._ulin(self._vsb_u, vsb, "vsb")

@@ -212,3 +212,21 @@ def test_predict_missing_table_fails(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(tables, "load", lambda corner, folder=None: load(corner, folder=tmp_path))
     assert batlad_main(["predict", "integ"]) == 1
     assert "make tables" in capsys.readouterr().err
+
+
+# DEVICE LOOK-UPS UNDER THE GRID'S FIRST VDS
+
+def test_drain_current_linear_under_first_vds(typical):
+    d = tables.Device(typical, "nmos", 2.0, 0.5)
+    assert d.id_a(0.6, 0.025) == pytest.approx(0.5 * d.id_a(0.6, 0.05), rel=1e-12)
+    assert d.id_a(0.6, 0.0) == 0.0
+    with pytest.raises(tables.TableError):
+        d.id_a(0.6, -0.01)
+    with pytest.raises(tables.TableError):
+        d.op(0.6, 0.025)
+
+
+def test_cascode_above_old_vsb_limit(typical):
+    # a cascode source at 0.75 V, beyond the 0.6 V the grid once ended at
+    d = tables.Device(typical, "nmos", 5.8, 0.86)
+    assert d.op(1.0, 0.3, 0.75)["id"] > 0

@@ -270,10 +270,11 @@ points) is the same in the model and in ngspice:
 | fast_cold | 10 uA | 30 uA | mm, mf, mo | sweep's end |
 
 The common window of the hand-started sizes is therefore 10-12 uA, which
-no tuning range can use. At slow_hot and 30 uA the model finds no operating
-point: the PMOS gate line runs out of headroom (mpb would need VSG above
-1.1 V), and the bench still reads fu 31.1 MHz with its devices out of
-saturation.
+no tuning range can use. At slow_hot and 30 uA, where the devices are out
+of saturation, the model reads fu 32.94 MHz against 31.11 MHz in ngspice
+(+5.9 %), the largest difference of the sweep. The sweep was run again
+after the tables gained VSB 0.9 V (`make integ-study`, 2026-12-22); the
+windows and the other points are unchanged.
 
 At 10 uA fu is 34.64 MHz at fast_cold against 20.99 MHz at slow_hot in the
 model (ratio 1.650), and 34.10 against 20.55 MHz in ngspice (1.659). Between

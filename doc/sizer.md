@@ -55,57 +55,69 @@ yet, and the report says so beside them.
 
 ## Result for specs/lpf3.toml
 
-No design. Three attempts:
+No design. The runs below (2026-12-22, 8 cores) use the integrator model
+after one correction: the first runs found no operating point above about
+15-25 uA a unit, where ngspice still found every device saturated. For one
+of those runs' best points (unit NMOS 1.13/2.44 um, cascode 5.8/0.86 um,
+PMOS 5.2/1.15 um, mtr 0.55/1.73 um), `signoff sim ... int_op --schematic`
+in a scratch copy of the project read a least margin of 37.5 mV at typical
+and 34 uA; the model now reads 35.8 mV there. The
+cascode's replica and the cascodes sat above the tables' last VSB of
+0.6 V, and the PMOS gate line's copy needed a VDS under the first 50 mV of
+the grid. The tables now reach VSB 0.9 V, and the drain current alone is
+taken proportional to VDS under 50 mV (doc/tables.md).
 
-1. `python3 -m batlad size specs/lpf3.toml` (2808 evaluations, 2 minutes on
-   8 cores, 2026-12-22). Best point: k = 4, unit NMOS 1.1/1.54 um, cascode
-   6.18/0.43 um, PMOS 1.28/0.83 um, mtr 0.58/1.45 um, C1 0.27 pF, area
-   10089 um2. It misses f3db_high by a wide margin (14.1 MHz at slow_hot,
-   tune 1, against 52.5 MHz), the DC gain with mismatch (-8.26 dB against
-   -6.4 dB at typical) and the saturation of mm at fast_cold and fast_hot.
+1. `python3 -m batlad size specs/lpf3.toml` (2808 evaluations, 3.0
+   minutes). Best point: k = 2, unit NMOS 1.06/1.44 um, cascode 3.64/0.42
+   um, PMOS 5.12/0.21 um, mtr 1.04/2.73 um, C1 0.93 pF, 14965 um2. It misses
+   f3db_high by far (11.0 MHz at slow_hot, tune 1, against 52.5 MHz with
+   margin), the DC gain with mismatch (-10.4 dB against -6.4 dB at typical)
+   and the cascode's saturation at fast_hot (-25.6 mV).
 2. The same with popsize 16 and 24 generations for k = 2 and 3 (7200
-   evaluations, 5 minutes). Best point: k = 3, C1 0.55 pF, area 13922 um2.
-   It misses f3db_high (9.3 MHz at slow_hot) and the DC gain in the same way.
-3. Saturation windows of the best points, of the hand-started sizes and of
-   scratch searches (`sizer.saturation_window`, and scratch scripts over
-   400 random sizes and a grid of mtr sizes, not kept).
+   evaluations, 6.0 minutes, report kept out of the tree). Best point: k = 2,
+   unit NMOS 1.32/3.86 um, cascode 7.07/0.34 um, PMOS 7.88/0.84 um, mtr
+   0.65/2.82 um, C1 0.23 pF, 12024 um2. It misses f3db_high (13.9 MHz at
+   slow_hot) and the DC gain (-7.69 dB at typical with mismatch).
+3. The saturation windows of these points and of the hand-started sizes
+   (`sizer.saturation_window`, 10 mV on every signal device):
 
 | sizes | typical | slow_hot | fast_cold | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| attempt 1 | 5.3-12.4 uA | 3.8-10.5 | 8.9-20.7 | 4.5-14.7 | none |
-| attempt 2 | 7.5-20.7 | 4.5-17.5 | 10.5-34.3 | 3.2-24.5 | 10.5-20.7 |
-| hand-started integ | 10.5-17.5 | 7.5-12.4 | 12.4-29.0 | 12.4-34.3 | none |
+| attempt 1 | 17.5-48.2 uA | 12.4-34.3 | 24.5-67.5 | 20.7-57.0 | 17.5-20.7 |
+| attempt 2 | 5.3-29.0 | 3.8-20.7 | 8.9-40.7 | 6.3-34.3 | 4.5-17.5 |
+| hand-started integ | 10.5-17.5 | 7.5-12.4 | 12.4-29.0 | 12.4-48.2 | none |
 
 The cut-off rows need the bias of each corner to tune by about 8.8x. fu
 spreads 1.66x between slow_hot and fast_cold at one bias, the cut-off must
 span 25 to 50 MHz, the reference's spread adds 1.4x between the two
 extremes, and fu follows the bias to the power 0.65 (doc/integ.md):
 (2 x 1.66)^(1/0.65) x 1.4 = 8.8, or 10.3 with the sizer's 5 % margins on
-both cut-off rows. Where the reference may sit anywhere in its
-spread at a corner, the window must hold 12.4x. The windows found are
-2-4x at most corners (7.6x at slow_cold for attempt 2, under 2x at
-fast_hot), and none common to all five corners is wider than 1.7x. The sizer can therefore trade the f3db rows only
-against saturation, and it finds no point that meets both.
+both cut-off rows. Where the reference may sit anywhere in its spread at a
+corner, the window must hold 12.4x. The windows found reach 5.4x at most
+corners and 3.9x at fast_hot. Long main devices, which the DC gain asks for
+(A0 at least 28.7 dB before mismatch, doc/integ.md), load the input node and
+lower gm/ID, so the bias for 52.5 MHz lies beyond the window's top; short
+ones leave the DC gain and its mismatch far out. The sizer finds no point
+that meets the cut-off rows, the DC gain and saturation together.
 
 The window is set by two limits. At low bias the main device's drain, held
 by the triode replica `mtr` near VDSsat, falls under VDSsat as the device
 leaves strong inversion. At high bias the cascode's drain-source voltage,
 V(IN) less V_X, shrinks under the cascode's VDSsat; at fast_hot the main
-device's low VT leaves the least room. A scratch estimate with an ideal
-V_B, V_X placed exactly at the main device's VDSsat, gives windows of
-5.8-56 uA at fast_hot and at least 0.5-47 uA at the other corners for a
-main unit of 1/1 um and a cascode of 8/0.13 um: 8.1x at all corners
-together, still short of 8.8x. The replica, not the sizes, limits the
-design first, and at 1.2 V the cascoded input stack is near its end even
-with a V_B that follows the window.
+device's low VT leaves the least room, and fast_hot bounds every window
+found. A scratch estimate (not kept) with an ideal V_B, V_X placed exactly
+at the main device's VDSsat, gives 5.8-56 uA at fast_hot and at least
+0.5-47 uA at the other corners for a main unit of 1/1 um and a cascode of
+8/0.13 um: 8.1x at all corners together, still short of 10.3x.
 
 The corners and the spread alone already exceed the window. A scratch spec
 (not kept) equal to `specs/lpf3.toml` but for a cut-off range of 25-26 MHz,
-run with the default budget (2808 evaluations, 2026-12-22), also ends with
-no design: its best point keeps every device saturated over 2.0-2.8x at
-each corner, while the corners, the spread and the 5 % margins ask
-(27.3/23.75 x 1.66)^(1/0.65) x 1.4 = 3.8x, and it misses f3db_high (8.9 MHz at slow_hot against 27.3 MHz
-with margin) and the DC gain with mismatch (-7.63 dB against -6.4 dB).
+run with the default budget, also ends with no design. The corners, the
+spread and the 5 % margins ask (27.3/23.75 x 1.66)^(1/0.65) x 1.4 = 3.8x.
+Its best point keeps every device saturated over 7.6-10.7x at four corners
+but 2.8x at fast_hot (10.5-29 uA), so f3db_low cannot be reached at
+fast_cold without leaving the window (58 MHz against 23.75 MHz), and its
+small units leave the DC gain with mismatch at -9.3 dB.
 
 What would make the specification reachable is a design decision beyond
 sizes: a V_B that places V_X in the middle of the window over the tuning

@@ -20,7 +20,7 @@ their quantities are stored as magnitudes.
 | device | `sg13_lv_nmos`, `sg13_lv_pmos`, one finger (`ng=1`) |
 | finger width W | 0.5, 1, 2, 4, 8 um |
 | length L | 0.13, 0.15, 0.18, 0.22, 0.28, 0.35, 0.45, 0.6, 0.8, 1, 1.3, 1.7, 2.2, 3, 4, 5.5, 7.5, 10 um |
-| VSB | 0, 0.3, 0.6 V |
+| VSB | 0, 0.3, 0.6, 0.9 V |
 | VGS | 0 to 1.2 V in 25 mV steps |
 | VDS | 0 to 1.2 V in 50 mV steps |
 | corners | typical (tt, 27 C), slow_hot (ss, 85 C), fast_cold (ff, -40 C), and the crossings slow_cold (ss, -40 C) and fast_hot (ff, 85 C) |
@@ -34,9 +34,13 @@ L = 0.13 um the overlaps are three times the intrinsic cgg, and a probe at
 W 2 um, L 0.13 um (tt, VGS = VDS = 0.6 V) read 0.74 fF for PSP's cgg against
 3.21 fF of gate capacitance in an AC run.
 
-The run `make tables` on this machine took 17.5 s with 8 workers and 81.3 s
-with `BATLAD_JOBS=2`, the CI machine's two cores (2026-12-22, ngspice-45,
-kit ihp-sg13g2 under `/opt/pdk`). Each corner's table is 80 MB.
+The run `make tables` on this machine took 27.3 s with 8 workers
+(2026-12-22, ngspice-45, kit ihp-sg13g2 under `/opt/pdk`), after VSB 0.9 V
+was added to the grid; with VSB up to 0.6 V it took 17.5 s with 8 workers
+and 81.3 s with `BATLAD_JOBS=2`. Each corner's table is 106 MB. VSB 0.9 V
+was added because the cascode's replica and the cascodes sit above 0.6 V at
+high bias, and the integrator model then found no operating point where
+ngspice finds the devices saturated (doc/sizer.md).
 
 ## Look-ups
 
@@ -45,9 +49,11 @@ gm/ID. Between grid points it interpolates linearly in log W, log L, VSB and
 VDS, and along VGS with a cubic spline. Currents, conductances and noise
 densities are interpolated as logarithms per width or per current, and
 capacitances per width. A gm/ID is found on the strong-inversion side of the
-curve's peak. Nothing is extrapolated. A gm/ID above the weak-inversion
-maximum, a gm/ID under the curve's end at VGS = 1.2 V, a W, L, VSB or VGS
-outside the grid, a VDS under 50 mV and a corner that was not built are
+curve's peak. The one extrapolation is the drain current alone under 50 mV
+of VDS, taken proportional to VDS so that bias devices in deep triode can be
+solved. A gm/ID above the weak-inversion maximum, a gm/ID under the curve's
+end at VGS = 1.2 V, a W, L, VSB or VGS outside the grid, a VDS under 50 mV
+for any other figure and a corner that was not built are
 errors.
 
 ```
