@@ -150,7 +150,7 @@ def integ_op(table, sizes, vdd=1.2):
         _, _, i_m = _stack(n, c, vin, vb, vin)
         return s.kp * p.id_a(vsg, vdd - vin) - (s.k + s.kf) * i_m
 
-    vin = _scan_root(excess, 0.2, vb - 0.05, 0.025, "input node")
+    vin = _scan_root(excess, 0.15, vdd - 0.05, 0.025, "input node")
     _, vx, i_m = _stack(n, c, vin, vb, vin)
 
     # output copy under its cascode, output held at V(IN)

@@ -264,6 +264,20 @@ def solve_bias(f, spec, roles):
                 except (ValueError, models.ModelError, tables.TableError, filtermodel.ModelError):
                     return math.exp(x0)
         best = min(valid, key=lambda p: abs(p[1]))
+        # the operating points end between grid points: find the edge
+        step = grid[1] - grid[0]
+        side = 1 if best[1] < 0 else -1
+        good, bad = best[0], best[0] + side * step
+        for _ in range(8):
+            mid = (good + bad) / 2
+            try:
+                y = excess(mid)
+            except (models.ModelError, tables.TableError):
+                bad = mid
+                continue
+            if abs(y) < abs(best[1]):
+                best = (mid, y)
+            good = mid
         notes.append(f"no bias from {IB_RANGE_UA[0]:g} to {IB_RANGE_UA[1]:g} uA gives "
                      f"{target / 1e6:.3g} MHz at ({corner.name}, tune {tune}) with an operating point; "
                      f"{math.exp(best[0]) * 1e6:.3g} uA, the nearest, is taken")
