@@ -84,9 +84,9 @@ its cascodes leave saturation and its DC gain falls by 8-10 dB
 matches scipy.signal's for every odd order 1 to 9. The integrator model
 agrees with ngspice on integ within 3.1 % in fu and 0.41 dB in A0 at nine
 bias points (doc/integ.md); the filter-level predictions wait for the core.
-The sizer finds no design for `specs/lpf3.toml`: this integrator cannot keep
-its devices saturated over the tuning range the cut-off rows need at every
-corner (doc/sizer.md, tests/misses.md row 18), so `integ` keeps its
+The sizer finds no design for `specs/lpf3.toml`: no sizes of this integrator
+meet the cut-off rows, the two mismatch rows and saturation at every corner
+together (doc/sizer.md, tests/misses.md row 18), so `integ` keeps its
 hand-started sizes. The device tables and mismatch constants are
 built from the kit at the five corners of the spec file and pass their checks
 (doc/tables.md). Every other row, cell and fault of the specification

@@ -56,77 +56,94 @@ yet, and the report says so beside them.
 ## Result for specs/lpf3.toml
 
 No design. The runs below (2026-12-22, 8 cores) use the integrator model
-after one correction: the first runs found no operating point above about
-15-25 uA a unit, where ngspice still found every device saturated. For one
-of those runs' best points (unit NMOS 1.13/2.44 um, cascode 5.8/0.86 um,
-PMOS 5.2/1.15 um, mtr 0.55/1.73 um), `signoff sim ... int_op --schematic`
-in a scratch copy of the project read a least margin of 37.5 mV at typical
-and 34 uA; the model now reads 35.8 mV there. The
-cascode's replica and the cascodes sat above the tables' last VSB of
-0.6 V, and the PMOS gate line's copy needed a VDS under the first 50 mV of
-the grid. The tables now reach VSB 0.9 V, and the drain current alone is
-taken proportional to VDS under 50 mV (doc/tables.md).
+after two corrections made while they were analysed:
 
-1. `python3 -m batlad size specs/lpf3.toml` (2808 evaluations, 3.0
-   minutes). Best point: k = 2, unit NMOS 1.06/1.44 um, cascode 3.64/0.42
-   um, PMOS 5.12/0.21 um, mtr 1.04/2.73 um, C1 0.93 pF, 14965 um2. It misses
-   f3db_high by far (11.0 MHz at slow_hot, tune 1, against 52.5 MHz with
-   margin), the DC gain with mismatch (-10.4 dB against -6.4 dB at typical)
-   and the cascode's saturation at fast_hot (-25.6 mV).
+- The tables end at VSB 0.6 V and at a first non-zero VDS of 50 mV. The
+  model therefore found no operating point at high bias, where the cascodes
+  and their replica sit above 0.6 V and the gate line's copy sits in deep
+  triode. ngspice still found every device saturated there: for one of the
+  first runs' best points (unit NMOS 1.13/2.44 um, cascode 5.8/0.86 um, PMOS
+  5.2/1.15 um, mtr 0.55/1.73 um), `signoff sim ... int_op --schematic` in a
+  scratch copy of the project read a least margin of 37.5 mV at typical and
+  34 uA. The model now reads 35.8 mV there. The tables now reach VSB 0.9 V,
+  and the drain current alone is taken proportional to VDS under 50 mV
+  (doc/tables.md).
+- The input node was searched only below V_B. Short main devices put V(IN)
+  above V_B, where the cascode is still saturated. The search now runs up to
+  VDD.
+
+The runs:
+
+1. `python3 -m batlad size specs/lpf3.toml` (2808 evaluations, 5.4
+   minutes). Best point: k = 2, unit NMOS 0.91/0.19 um, cascode 7.72/0.69
+   um, PMOS 0.68/1.11 um, mtr 0.58/0.5 um, C1 0.22 pF, 7688 um2. The cut-off
+   rows are met. It misses the main devices' saturation at tune 0 at
+   fast_hot (-16.9 mV) and fast_cold (0.7 mV, against 10 mV). The DC gain
+   with 3 sigma of mismatch spans -13.9 to +1.3 dB at typical against -6.4
+   to -5.6 dB.
 2. The same with popsize 16 and 24 generations for k = 2 and 3 (7200
-   evaluations, 6.0 minutes, report kept out of the tree). Best point: k = 2,
-   unit NMOS 1.32/3.86 um, cascode 7.07/0.34 um, PMOS 7.88/0.84 um, mtr
-   0.65/2.82 um, C1 0.23 pF, 12024 um2. It misses f3db_high (13.9 MHz at
-   slow_hot) and the DC gain (-7.69 dB at typical with mismatch).
-3. The saturation windows of these points and of the hand-started sizes
-   (`sizer.saturation_window`, 10 mV on every signal device):
+   evaluations, 13.6 minutes, report kept out of the tree). Best point:
+   k = 2, unit NMOS 1.07/0.13 um, cascode 7.54/0.57 um, PMOS 2.64/0.53 um,
+   mtr 0.55/0.53 um, C1 0.52 pF, 10082 um2, IBIAS 3.6 and 26.7 uA a unit at
+   tune 0 and 1. It misses saturation at fast_hot (5.5 mV at tune 0, 9.2 mV
+   at tune 1) and fast_cold (7.2 mV), and the DC gain with mismatch (-13.4 to
+   +0.4 dB).
+3. Around the second point, larger main units (2-8 um by 0.13-0.5 um) with
+   two mtr sizes (21 points evaluated in a scratch script, not kept) bring
+   the gain's spread down only slightly. Every one of them drives the
+   cascodes at fast_hot 25-160 mV into triode.
+
+Saturation windows of these points (`sizer.saturation_window`, 10 mV on
+every signal device):
 
 | sizes | typical | slow_hot | fast_cold | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| attempt 1 | 17.5-48.2 uA | 12.4-34.3 | 24.5-67.5 | 20.7-57.0 | 17.5-20.7 |
-| attempt 2 | 5.3-29.0 | 3.8-20.7 | 8.9-40.7 | 6.3-34.3 | 4.5-17.5 |
+| attempt 1 | 1.4-34.3 uA | 0.5-20.7 | 2.7-48.2 | 0.5-57.0 | 4.5-14.7 |
+| attempt 2 | 1.6-67.5 | 0.6-40.7 | 3.8-80.0 | 0.5-67.5 | 3.8-29.0 |
 | hand-started integ | 10.5-17.5 | 7.5-12.4 | 12.4-29.0 | 12.4-48.2 | none |
 
-The cut-off rows need the bias of each corner to tune by about 8.8x. fu
-spreads 1.66x between slow_hot and fast_cold at one bias, the cut-off must
-span 25 to 50 MHz, the reference's spread adds 1.4x between the two
-extremes, and fu follows the bias to the power 0.65 (doc/integ.md):
-(2 x 1.66)^(1/0.65) x 1.4 = 8.8, or 10.3 with the sizer's 5 % margins on
-both cut-off rows. Where the reference may sit anywhere in its spread at a
-corner, the window must hold 12.4x. The windows found reach 5.4x at most
-corners and 3.9x at fast_hot. Long main devices, which the DC gain asks for
-(A0 at least 28.7 dB before mismatch, doc/integ.md), load the input node and
-lower gm/ID, so the bias for 52.5 MHz lies beyond the window's top; short
-ones leave the DC gain and its mismatch far out. The sizer finds no point
-that meets the cut-off rows, the DC gain and saturation together.
+The cut-off rows need the bias of each corner to tune by about 8.8x.
+- fu spreads 1.66x between slow_hot and fast_cold at one bias.
+- The cut-off must span 25 to 50 MHz.
+- The reference's spread adds 1.4x between the two extremes.
+- fu follows the bias to the power 0.65 (doc/integ.md).
 
-The window is set by two limits. At low bias the main device's drain, held
-by the triode replica `mtr` near VDSsat, falls under VDSsat as the device
-leaves strong inversion. At high bias the cascode's drain-source voltage,
-V(IN) less V_X, shrinks under the cascode's VDSsat; at fast_hot the main
-device's low VT leaves the least room, and fast_hot bounds every window
-found. A scratch estimate (not kept) with an ideal V_B, V_X placed exactly
-at the main device's VDSsat, gives 5.8-56 uA at fast_hot and at least
-0.5-47 uA at the other corners for a main unit of 1/1 um and a cascode of
-8/0.13 um: 8.1x at all corners together, still short of 10.3x.
+So (2 x 1.66)^(1/0.65) x 1.4 = 8.8, or 10.3 with the sizer's 5 % margins on
+both cut-off rows. Small, short main devices open the window that wide at
+four corners, and at fast_hot to 3.3-7.6x.
 
-The corners and the spread alone already exceed the window. A scratch spec
+The two mismatch rows ask the opposite. Holding the DC gain within
++-0.5 dB in all 30 samples takes a sigma of about 0.13 dB. The filter model
+gives about 0.1 dB per 1 % of unit mismatch (pair figure), so the units
+must match to about 1.2 %. With the kit's constants (doc/tables.md) that
+is a gate area of about 5 um2 at a gm/ID of 5 and 13 um2 at 8. Main units
+that large lower V(IN) and leave the cascodes no room at fast_hot, where
+VT is lowest. The sizer finds no point that meets the cut-off rows, the
+mismatch rows and saturation at every corner together.
+
+The corners and the spread alone are already enough to miss. A scratch spec
 (not kept) equal to `specs/lpf3.toml` but for a cut-off range of 25-26 MHz,
-run with the default budget, also ends with no design. The corners, the
-spread and the 5 % margins ask (27.3/23.75 x 1.66)^(1/0.65) x 1.4 = 3.8x.
-Its best point keeps every device saturated over 7.6-10.7x at four corners
-but 2.8x at fast_hot (10.5-29 uA), so f3db_low cannot be reached at
-fast_cold without leaving the window (58 MHz against 23.75 MHz), and its
-small units leave the DC gain with mismatch at -9.3 dB.
+run with the default budget, also ends with no design. It needs only
+(27.3/23.75 x 1.66)^(1/0.65) x 1.4 = 3.8x of tuning, and its best point has
+windows of 3.9x at fast_hot and 12.6-81x elsewhere. It still misses the DC
+gain with mismatch (-12.8 to +0.1 dB) and fast_cold's saturation (3.9 mV),
+so the mismatch rows and the fast corners bind even without the tuning
+range.
 
 What would make the specification reachable is a design decision beyond
-sizes: a V_B that places V_X in the middle of the window over the tuning
-range, a tuning that does not move every integrator's bias over 9x (a
-switched capacitor or switched output units beside the bias), or a bias
-reference whose current tracks the integrators' gm, which would remove the
-1.66x of the corners. Until then `integ` keeps its hand-started sizes, T1
-stays open (tests/misses.md rows 12 and 18), and the pending row
-`scope:step:sizing` says why.
+sizes:
+- a way to match the mirrors better than their gate area allows, such as
+  common-centroid arrays of larger units with their own bias, or a trim;
+- a cascode bias that leaves the main devices more room at fast_hot;
+- a tuning that does not move every integrator's bias over 9x, such as a
+  switched capacitor or switched output units beside the bias;
+- or a bias reference whose current tracks the integrators' gm.
+
+The mismatch model has not been compared with ngspice yet (tests/misses.md
+row 16). A factor of 2 in it would move the unit area by 4x, so the 30-sample
+run on the core should come first. Until then `integ` keeps its
+hand-started sizes, T1 stays open (tests/misses.md rows 12 and 18), and the
+pending row `scope:step:sizing` says why.
 
 ## The sizer on a reachable spec
 

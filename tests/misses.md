@@ -22,7 +22,7 @@ reasoning, kept here instead of being dropped. None of them fails CI.
 | 15 | int_thd sets its drive from the small-signal gain, so each output's fundamental reads 2.81-2.85 uA at 1 MHz against the 3.0 uA meant (compression of 5-6 %); on the extracted netlist 1.0-2.8 % of its THD is second harmonic from the unequal halves (row 13), under 1e-6 % on the schematic | `signoff sim ... int_thd` at the three corners, 2026-12-22 | open: the filter's thd bench (architecture step 7) sets its drive at the input, as the row defines it |
 | 16 | the filter model's sigma of attenuation assumes the main devices' gate settles where their k units carry the bias; a model holding the gate voltage instead reads 1.5-7 % different, and the PMOS sources' mismatch reaches no tau in either. sigma of gain, of attenuation and of offset, and the input noise, are not compared with ngspice | a second, independent implementation of the filter model (not kept) | open: the 30-sample run and the noise bench on the core (architecture steps 6 and 7) |
 | 17 | the hand-started integ's A0 (26.49-28.69 dB at the sign-off corners) is under the 28.66 dB the filter model needs for the dc_gain row; its saturation window is 10-12 uA at all corners together against the 9x tuning range the cut-off needs | the filter model and `make integ-study`, 2026-12-22 (doc/integ.md) | open: the sizer's integ with the project's A0 row (architecture step 5) |
-| 18 | the sizer finds no design for specs/lpf3.toml: the cut-off rows need each corner's bias to tune about 8.8x (12.4x where the reference may sit anywhere in its 1.4x spread), while the saturation windows of this integrator with its triode V_B replica found by the sizer reach 5.4x at most corners and 3.9x at fast_hot, and long main devices, which the DC gain asks for, push the bias for 52.5 MHz beyond the window's top | `python3 -m batlad size specs/lpf3.toml` (two budgets) and scratch window searches, 2026-12-22 (doc/sizer.md) | open: a V_B that follows the window (doc/sizer.md), or a change of topology or tuning; T1 (row 12) stays open with it |
+| 18 | the sizer finds no design for specs/lpf3.toml: the cut-off rows need each corner's bias to tune about 8.8x (10.3x with its margins), which small, short main devices allow at four corners (3.3-7.6x at fast_hot), while the two mismatch rows need units of about 5-13 um2, which leave the cascodes no room at fast_hot; best points miss fast_hot and fast_cold saturation by 1-27 mV and the DC gain with 3 sigma of mismatch by several dB. A 25-26 MHz scratch spec misses the same way | `python3 -m batlad size specs/lpf3.toml` (two budgets), a scratch spec and a scratch local search, 2026-12-22 (doc/sizer.md) | open: a design decision beyond sizes (doc/sizer.md), after the mismatch model is compared with the 30-sample run; T1 (row 12) stays open with it |
 | 19 | the layout code places one output pair per half only (`cells.py` row orders); an integ with two output pairs, as the filter's second and third integrators need, cannot be drawn, and the area model refuses it likewise; the sizer estimates those integrators' area by adding the extra devices' areas, and draws the lossy ends with k feedback units where they have k - 1 | a probe of the area model with k = 4 and two outputs | open: the core's layout (architecture step 6) |
 | 20 | the sizer's THD constraint is the first integrator alone near gm_o / (2 pi C) at the spec's swing, not the filter at 1 MHz; its sigma of gain and attenuation are not compared with ngspice; the bias block's area is a stated 3000 um2 | reasoning | open: the thd bench and the 30-sample runs on the core (architecture steps 6 and 7), the bias block (step 8) |
 | 21 | netgen compares the xschem netlist of integ with `cells/integ.spice` at a tolerance of 0.1 % on W and L; a size edit under 0.1 % is not caught (a 0.05 % edit still matches) | `tests/test_xschem.py` | open |
