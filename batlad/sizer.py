@@ -230,8 +230,9 @@ def solve_bias(f, spec, roles):
     """Bias per unit at tune 0 and 1: f3db_low at (fastest corner, tune 0)
     and f3db_high at (slowest corner, tune 1) met with their margins, the
     reference's spread on the worse side."""
-    lo_hz = spec.f3db_low_mhz * 1e6 * (1 - F3DB_MARGIN)
-    hi_hz = spec.f3db_high_mhz * 1e6 * (1 + F3DB_MARGIN)
+    # aimed 0.2 % inside the margins, as the root is found to 0.1 % in bias
+    lo_hz = spec.f3db_low_mhz * 1e6 * (1 - F3DB_MARGIN) * 0.998
+    hi_hz = spec.f3db_high_mhz * 1e6 * (1 + F3DB_MARGIN) * 1.002
 
     def at(role, tune, target):
         corner = roles[role]

@@ -35,7 +35,9 @@ def test_narrow_case_writes_design_and_report_the_same_twice(capsys, tmp_path):
     assert out.read_bytes() == first
 
 
-@pytest.mark.parametrize("case,binding", [("power_tiny", "power_mw"), ("range_wide", "f3db_mhz")])
+# A range too wide for one tuning map shows as saturation missed at the tune
+# ends: the bias reaches both cut-offs only outside the window.
+@pytest.mark.parametrize("case,binding", [("power_tiny", "power_mw"), ("range_wide", "sat_")])
 def test_infeasible_case_fails_and_writes_no_design(capsys, tmp_path, case, binding):
     out = tmp_path / f"{case}.json"
     code, stdout, err = run(capsys, f"{CASES}/{case}.toml", out, tmp_path)
