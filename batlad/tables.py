@@ -408,24 +408,12 @@ class Device:
         i = min(max(int((x - start) / step), 0), count - 2)
         f = min(max((x - start - i * step) / step, 0.0), 1.0)
         return i, i + 1, f
-        self.kt4 = 4 * K_B * (table.temp_c + 273.15)
-
-    def _lin(self, axis, x, name):
-        lo = axis[1] if axis[0] <= 0 and name == "vds" else axis[0]
-        if not (lo - 1e-9 <= x <= axis[-1] + 1e-9):
-            raise TableError(f"{self.table.corner}: {self.dev} {name} = {x:.4g} outside the table "
-                             f"({lo:g} to {axis[-1]:g})")
-        if len(axis) == 1:
-            return 0, 0, 0.0
-        i = int(np.clip(np.searchsorted(axis, x, side="right") - 1, 0, len(axis) - 2))
-        f = float(np.clip((x - axis[i]) / (axis[i + 1] - axis[i]), 0.0, 1.0))
-        return i, i + 1, f
 
     def forms(self, vgs, vds, vsb=0.0):
         if not (self._vgs[0] - 1e-9 <= vgs <= self._vgs[-1] + 1e-9):
             raise TableError(f"{self.table.corner}: {self.dev} vgs = {vgs:.4g} outside the table")
-        b0, b1, fb = self._lin(self._vsb, vsb, "vsb")
-        d0, d1, fd = self._lin(self._vds, vds, "vds")
+        b0, b1, fb = self._ulin(self._vsb_u, vsb, "vsb")
+        d0, d1, fd = self._ulin(self._vds_u, vds, "vds")
         if self._spline is None:
             self._spline = CubicSpline(self._vgs, self._stack, axis=-1)
         a = self._spline(vgs)
