@@ -125,7 +125,6 @@ def integ_op(table, sizes, vdd=1.2):
     p = tables.device(table, "pmos", *s.unit_p)
     t = tables.device(table, "nmos", *s.vb_triode)
     ib = s.ibias_a
-    vlo = n._vds[1]
 
     # V_B replica: mcr (diode) over mtr (gate at V_B)
     def diode_gate(vtr):
@@ -153,8 +152,9 @@ def integ_op(table, sizes, vdd=1.2):
     vin = _scan_root(excess, 0.15, vdd - 0.05, 0.025, "input node")
     _, vx, i_m = _stack(n, c, vin, vb, vin)
 
-    # output copy under its cascode, output held at V(IN)
-    _, vy, i_o = _stack(n, c, vin, vb, vin)
+    # output copy under its cascode: its drain is held at V(IN), as the main
+    # device's cascode drain is, so the two stacks sit alike
+    vy, i_o = vx, i_m
     i_po = p.id_a(vsg, vdd - vin)
 
     ops = {
@@ -168,7 +168,6 @@ def integ_op(table, sizes, vdd=1.2):
     margins_mv = {d: 1e3 * (vds[d] - ops[d]["vdss"]) for d in vds}
     supply = ib + i_pb + 2 * (s.kp * p.id_a(vsg, vdd - vin) + s.outputs * i_po)
     gm_o, _ = stack_gm(ops["mo"], ops["moc"])
-    ops["mpa"]["vds_v"] = vdd - vin
     return {
         "vb_v": vb, "vtr_v": vtr, "vpg_v": vpg, "vsg_v": vsg, "vdd_v": vdd, "gm_o": gm_o,
         "vin_v": vin, "vx_v": vx, "vy_v": vy,
