@@ -367,6 +367,17 @@ def predict_integ(table, sizes, cap="typ", vdd=1.2, swing=0.3, f_thd_hz=F_THD_HZ
     return out
 
 
+def widest_run(points, ok):
+    """(first, last) of the widest run, by ratio, of consecutive points
+    where ok holds; None where it holds nowhere."""
+    best, run = None, []
+    for x, good in zip(points, ok):
+        run = run + [x] if good else []
+        if run and (best is None or run[-1] / run[0] > best[1] / best[0]):
+            best = (run[0], run[-1])
+    return best
+
+
 def corner_of(spec, name):
     if name not in spec.corners:
         raise ModelError(f"corner {name!r} is not in {spec.path} ({', '.join(spec.corners)})")

@@ -152,10 +152,11 @@ def run(spec, config, design):
 # SWEEP OF THE BIAS
 
 def window(rows, key):
-    """Lowest and highest bias of a run of rows (sorted by bias) where every
-    margin of key's source is at least zero; None where no row is."""
-    ok = [r["ibias_ua"] for r in rows if min(v for k, v in r[key].items()) >= 0]  # NaN is never >= 0
-    return (min(ok), max(ok)) if ok else None
+    """Lowest and highest bias of the widest run of consecutive biases where
+    every margin of key's source is at least zero; None where none is."""
+    rows = sorted(rows, key=lambda r: r["ibias_ua"])
+    ok = [all(v >= 0 for v in r[key].values()) for r in rows]   # NaN is never >= 0
+    return models.widest_run([r["ibias_ua"] for r in rows], ok)
 
 
 def sweep(spec, config, design, out=BUILD):

@@ -435,17 +435,6 @@ def search(spec_path, popsize=POPSIZE, generations=GENERATIONS, workers=WORKERS,
 WINDOW_UA = np.geomspace(0.5, 80.0, 31)
 
 
-def widest_run(points, ok):
-    """(first, last) of the widest run, by ratio, of consecutive points
-    where ok holds; None where it holds nowhere."""
-    best, run = None, []
-    for x, good in zip(points, ok):
-        run = run + [x] if good else []
-        if run and (best is None or run[-1] / run[0] > best[1] / best[0]):
-            best = (run[0], run[-1])
-    return best
-
-
 def saturation_window(spec, point):
     f = Filter(spec, point)
     out = {}
@@ -456,7 +445,7 @@ def saturation_window(spec, point):
                 ok.append(min(f.op(corner, ib * 1e-6)["margins_mv"].values()) >= SAT_MARGIN_MV)
             except (models.ModelError, tables.TableError):
                 ok.append(False)
-        out[corner.name] = widest_run(WINDOW_UA, ok)
+        out[corner.name] = models.widest_run(WINDOW_UA, ok)
     return out
 
 

@@ -130,3 +130,9 @@ def test_window_both_orders(order):
 def test_window_empty():
     rows = [{"ibias_ua": 3, "m": {"sat_mm_mv": -37.0}}]
     assert pc.window(rows, "m") is None
+
+
+def test_window_takes_one_contiguous_run():
+    # saturated at 6 and at 10-15 uA, not at 8: the window is 10-15
+    rows = [{"ibias_ua": b, "m": {"sat_mm_mv": v}} for b, v in ((6, 2.0), (8, -1.0), (10, 5.0), (15, 9.0))]
+    assert pc.window(rows, "m") == (10, 15)

@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from batlad import sizer
+from batlad import models, sizer
 from batlad import spec as specfile
 from batlad.__main__ import main as batlad_main
 
@@ -122,12 +122,12 @@ def test_decode_snaps_and_holds_bounds():
     ([False] * 7, None),
 ])
 def test_widest_run(ok, want):
-    assert sizer.widest_run([1, 2, 3, 4, 5, 6, 7], ok) == want
+    assert models.widest_run([1, 2, 3, 4, 5, 6, 7], ok) == want
 
 
 def test_widest_run_by_ratio_not_count():
     # 1-3 spans 3x in three points, 10-20 spans 2x in four
-    assert sizer.widest_run([1, 2, 3, 5, 10, 14, 17, 20],
+    assert models.widest_run([1, 2, 3, 5, 10, 14, 17, 20],
                             [True, True, True, False, True, True, True, True]) == (1, 3)
 
 
