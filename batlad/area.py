@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from batlad import circuits
+from batlad import circuits, tablecheck
 from batlad import design as design_mod
 from batlad import spec as specfile
 from batlad.layout import cells, mos, tap
@@ -367,9 +367,7 @@ def compare(drawn_um2, model_um2, name=FIGURE):
 
 
 def verdict(item, listed=LISTED_MISSES):
-    if item["name"] in listed:
-        return "pass (listed miss passes now)" if item["pass"] else "MISS (listed)"
-    return "pass" if item["pass"] else "FAIL"
+    return tablecheck.verdict(item, listed)
 
 
 def check(report_path, model_um2, listed=LISTED_MISSES):
