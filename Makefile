@@ -3,7 +3,7 @@ SPEC   := specs/lpf3.toml
 CELLS  := integ
 TABLES := build/tables/mismatch.json
 
-.PHONY: all deps tables netlists schematics views gds check test check-tables check-predictions signoff check-area crossings integ-study size clean
+.PHONY: all deps tables netlists schematics views gds check test check-tables check-predictions check-layouts signoff check-area crossings integ-study polarity-study size clean
 
 all: deps tables netlists schematics gds
 
@@ -17,7 +17,7 @@ deps:
 # device, side by side on every core (BATLAD_JOBS=N to choose).
 tables: $(TABLES)
 
-$(TABLES): $(SPEC) signoff/lpf3.limits.toml batlad/spec.py batlad/tables.py batlad/mismatch.py
+$(TABLES): $(SPEC) signoff/lpf3.limits.toml batlad/spec.py batlad/tables.py batlad/tablescmd.py batlad/mismatch.py
 	$(PYTHON) -m batlad tables build $(SPEC)
 
 check-tables: tables
@@ -52,11 +52,21 @@ signoff: all
 
 # The integrator model against signoff sim runs of integ: int_ac, int_cm
 # (extracted) and int_op (schematic) at three biases a sign-off corner,
-# int_thd at typical.
-check-predictions: all
-	$(PYTHON) -m batlad predictcheck check $(SPEC) signoff/lpf3.toml
+# int_thd at typical. The model covers the NMOS form, so it runs on the
+# design's integ_nmos entry, built as a cell of its own in build/variants/.
+NMOS_VARIANT := build/variants/lpf3.integ_nmos/signoff.toml
 
-check: test check-tables check-predictions signoff
+check-predictions: all
+	$(PYTHON) -m batlad variant build design/lpf3.json integ_nmos
+	$(PYTHON) -m batlad predictcheck check $(SPEC) $(NMOS_VARIANT) --entry integ_nmos
+
+# The layout generator on every integrator shape of tests/cases/design
+# (either form, two output pairs, two-unit copies, lossy feedback, bias
+# cascodes): signoff's drc, lvs and pex on each, side by side.
+check-layouts: deps
+	$(PYTHON) -m batlad variant check tests/cases/design/*.json
+
+check: test check-tables check-predictions check-layouts signoff
 
 # The area model of integ against the drawn area in the report that the
 # last signoff run left (integ.area_um2), within 3 %. It runs no signoff
@@ -72,6 +82,18 @@ check-area:
 crossings: gds netlists
 	$(PYTHON) -m batlad crossings $(SPEC) signoff/lpf3.toml int_ac int_cm int_op --schematic int_op
 
+# A0 of integ in both forms, with and without the bias devices' cascodes
+# (design review V1): int_ac at typical on each form's extracted layout.
+# Not part of make check.
+POLARITY_CASES := pmos_k3 pmos_k3_uncascoded nmos_k3 nmos_k3_cascoded
+
+polarity-study: deps
+	@for c in $(POLARITY_CASES); do \
+	  config=$$($(PYTHON) -m batlad variant build tests/cases/design/$$c.json integ) || exit 1; \
+	  out=$$(signoff sim $$config int_ac --corner typical) || exit 1; \
+	  printf '%s: %s\n' $$c "$$(echo "$$out" | head -n 1)"; \
+	done
+
 # SIZING
 # Not part of make: for specs/lpf3.toml the sizer finds no design yet, and a
 # run ends with exit 1 and writes nothing to design/ (doc/sizer.md).
@@ -83,7 +105,8 @@ design/lpf3.json: $(SPEC) $(TABLES) batlad/sizer.py batlad/models.py batlad/filt
 # fu and the saturation margins of integ against IBIAS (0.3x to 3x) at the
 # sign-off corners, model and ngspice; writes doc/integ_fu_ibias.svg.
 integ-study: gds netlists
-	$(PYTHON) -m batlad predictcheck sweep $(SPEC) signoff/lpf3.toml --plot doc/integ_fu_ibias.svg
+	$(PYTHON) -m batlad variant build design/lpf3.json integ_nmos
+	$(PYTHON) -m batlad predictcheck sweep $(SPEC) $(NMOS_VARIANT) --entry integ_nmos --plot doc/integ_fu_ibias.svg
 
 clean:
 	rm -rf build

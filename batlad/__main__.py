@@ -3,13 +3,14 @@ import sys
 
 COMMANDS = {
     "spec": "batlad.spec",
-    "tables": "batlad.tables",
+    "tables": "batlad.tablescmd",
     "ladder": "batlad.ladder",
     "crossings": "batlad.crossings",
     "predict": "batlad.models",
     "predictcheck": "batlad.predictcheck",
     "area": "batlad.area",
     "size": "batlad.sizer",
+    "variant": "batlad.variants",
 }
 USAGE = """usage: python3 -m batlad COMMAND ...
   spec FILE                      read a spec file and print what it holds
@@ -23,6 +24,8 @@ USAGE = """usage: python3 -m batlad COMMAND ...
   predictcheck check|sweep SPEC CONFIG   the model against signoff sim runs of integ
   size SPEC                      area-minimising sizing: design/NAME.json and build/size/NAME.md
   area check SPEC REPORT         the area model of integ against signoff's drawn area
+  variant build DESIGN ENTRY     one integrator entry as the cell integ with its own sign-off configuration
+  variant check DESIGN...        signoff's drc, lvs and pex on the integ entry of each design file
 """
 
 

@@ -1,3 +1,4 @@
+import re
 from dataclasses import dataclass
 
 from . import design as design_mod
@@ -5,7 +6,7 @@ from . import design as design_mod
 
 @dataclass(frozen=True)
 class Mos:
-    name: str       # instance name in circuit terms, e.g. "mmp"
+    name: str       # instance name in circuit terms, e.g. "mmP"
     kind: str       # "n" (sg13_lv_nmos) or "p" (sg13_lv_pmos)
     d: str
     g: str
@@ -30,11 +31,26 @@ class Cmim:
 
 
 INTEG_PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "IBIAS"]
+RAIL = {"n": "VSS", "p": "VDD"}
+OTHER = {"n": "p", "p": "n"}
 
 
-def integ(design=None):
+def half(name):
+    """'P' or 'N' for a device of one half (mmP, moN2), '' for the shared
+    bias devices."""
+    m = re.search(r"([PN])\d*$", name)
+    return m.group(1) if m else ""
+
+
+def integ_ports(d):
+    if d["outputs"] == 1:
+        return list(INTEG_PORTS)
+    return INTEG_PORTS[:4] + [f"OUT{h}{j + 1}" for j in range(d["outputs"]) for h in "PN"] + ["IBIAS"]
+
+
+def integ(design=None, name="integ"):
     """Differential lossless integrator of "A Low Voltage Tunable CMOS Current
-    Mode Filter", section 3.2, with the mirror ratio k of eq. 3.90.
+    Mode Filter", section 3.2, in either polarity of its signal path.
 
     The netlist writer and the layout builder both read these lists. The
     layout draws its own wires between the named nets, so LVS compares two
@@ -42,50 +58,83 @@ def integ(design=None):
     """
     if design is None:
         design = design_mod.load()
-    d = design_mod.integ(design)
-    k = d["k"]
-    un, uc, up, ut = d["unit_n"], d["unit_c"], d["unit_p"], d["vb_triode"]
-    wn, ln = un["w_um"], un["l_um"]
-    wc, lc = uc["w_um"], uc["l_um"]
-    wp, lp = up["w_um"], up["l_um"]
-    # V_B replica and PMOS gate line
-    # mtr, a long device with its gate at V_B, holds mm's drain-source voltage
-    # in the replica, so V_B on IBIAS tracks V_T and the bias.
-    devs = [
-        Mos("mcr", "n", "IBIAS", "IBIAS", "TR", "VSS", wc, lc, 1),
-        Mos("mtr", "n", "TR", "IBIAS", "VSS", "VSS", ut["w_um"], ut["l_um"], 1),
-        Mos("mcr2", "n", "PG", "IBIAS", "TR2", "VSS", wc, lc, 1),
-        Mos("mtr2", "n", "TR2", "IBIAS", "VSS", "VSS", ut["w_um"], ut["l_um"], 1),
-        Mos("mpb", "p", "PG", "PG", "VDD", "VDD", wp, lp, 1),
-    ]
+    d = design_mod.integ(design, name)
+    sig = d["signal"][0]                  # "n" or "p"
+    bia = OTHER[sig]
+    rs, rb = RAIL[sig], RAIL[bia]
+    main, out_u, fb = d["main_units"], d["output_units"], design_mod.feedback_units(d)
+    cascoded = design_mod.bias_cascoded(d)
 
-    # main devices, cascodes and feedback copies
-    # mf takes its gate from the other half and cancels mm's loss in
-    # differential mode. mpa feeds mm and mf, k units each.
+    def unit(part):
+        return d[part]["w_um"], d[part]["l_um"]
+
+    um, uc, ub, ut = unit("unit_main"), unit("unit_cascode"), unit("unit_bias"), unit("vb_triode")
+    ubc, ubt = (unit("unit_bias_cascode"), unit("bias_triode")) if cascoded else (None, None)
+
+    def mos(nm_, kind, dn, g, s, size, nf):
+        return Mos(nm_, kind, dn, g, s, RAIL[kind], size[0], size[1], nf)
+
+    # BIAS LINES
+    # IBIAS flows into the cell in both forms and into an NMOS stack. V_B
+    # comes from a replica of the cascode unit, diode-connected over a long
+    # triode device whose gate is at V_B, so the replica's lower node sits
+    # where the main device's drain sits in the signal path (design review
+    # R3). The bias devices' cascode line BC is made the same way from their
+    # own units, and their gate line BG by a low-voltage cascode reference.
+    vb = "IBIAS" if sig == "n" else "VB"
+    bc = ("IBIAS" if sig == "p" else "BC") if cascoded else None
+    bg = "IBIAS" if (sig == "p" and not cascoded) else "BG"
+    bias = []
+    if sig == "n":
+        bias += [mos("mtr", sig, "TR", vb, rs, ut, 1), mos("mcr", sig, vb, vb, "TR", uc, 1)]
+        if cascoded:
+            bias += [mos("mcr2", sig, bc, vb, "TR2", uc, 1), mos("mtr2", sig, "TR2", vb, rs, ut, 1),
+                     mos("mcr3", sig, bg, vb, "TR3", uc, 1), mos("mtr3", sig, "TR3", vb, rs, ut, 1),
+                     mos("mbt", bia, "BT", bc, rb, ubt, 1), mos("mbcd", bia, bc, bc, "BT", ubc, 1),
+                     mos("mbcr", bia, bg, bc, "BS", ubc, 1), mos("mbr", bia, "BS", bg, rb, ub, 1)]
+        else:
+            bias += [mos("mcr2", sig, bg, vb, "TR2", uc, 1), mos("mtr2", sig, "TR2", vb, rs, ut, 1),
+                     mos("mbr", bia, bg, bg, rb, ub, 1)]
+    elif cascoded:
+        bias += [mos("mbt", bia, "BT", bc, rb, ubt, 1), mos("mbcd", bia, bc, bc, "BT", ubc, 1),
+                 mos("mbcd2", bia, vb, bc, "BT2", ubc, 1), mos("mbt2", bia, "BT2", bc, rb, ubt, 1),
+                 mos("mbcr", bia, bg, bc, "BS", ubc, 1), mos("mbr", bia, "BS", bg, rb, ub, 1),
+                 mos("mtr", sig, "TR", vb, rs, ut, 1), mos("mcr", sig, vb, vb, "TR", uc, 1),
+                 mos("mcr2", sig, bg, vb, "TR2", uc, 1), mos("mtr2", sig, "TR2", vb, rs, ut, 1)]
+    else:
+        bias += [mos("mbr", bia, bg, bg, rb, ub, 1), mos("mbr2", bia, vb, bg, rb, ub, 1),
+                 mos("mtr", sig, "TR", vb, rs, ut, 1), mos("mcr", sig, vb, vb, "TR", uc, 1)]
+
+    # SIGNAL PATH
+    # Per half: output copies first, then the feedback copy and the main
+    # device, each under its cascode. mf takes its gate from the other half
+    # and cancels mm's loss in differential mode. mo is the integrator's gm
+    # device, tau = C/gm_o; the bias replicas mbo supply the DC that mo
+    # carries, so OUT carries signal current only.
+    halves = {}
     caps = []
     for h, o in (("P", "N"), ("N", "P")):
         inh, ino = "IN" + h, "IN" + o
-        devs += [
-            Mos("mm" + h, "n", "X" + h, inh, "VSS", "VSS", wn, ln, k),
-            Mos("mc" + h, "n", inh, "IBIAS", "X" + h, "VSS", wc, lc, k),
-            Mos("mf" + h, "n", "F" + h, ino, "VSS", "VSS", wn, ln, k),
-            Mos("mfc" + h, "n", inh, "IBIAS", "F" + h, "VSS", wc, lc, k),
-            Mos("mpa" + h, "p", inh, "PG", "VDD", "VDD", wp, lp, 2 * k),
-        ]
-
-        # output copies and replicas
-        # mo is the integrator's gm device, tau = C/gm_o. mpo supplies the DC
-        # that mo sinks, so OUT carries signal current only.
+        sig_devs, bias_devs = [], []
         for j in range(d["outputs"]):
             sfx = h if d["outputs"] == 1 else f"{h}{j + 1}"
             out = "OUT" + sfx
-            devs += [
-                Mos("mo" + sfx, "n", "Y" + sfx, inh, "VSS", "VSS", wn, ln, 1),
-                Mos("moc" + sfx, "n", out, "IBIAS", "Y" + sfx, "VSS", wc, lc, 1),
-                Mos("mpo" + sfx, "p", out, "PG", "VDD", "VDD", wp, lp, 1),
-            ]
-        caps.append(Cmim("cint" + h, inh, "VSS", d["cint"]["w_um"], d["cint"]["l_um"]))
-    ports = list(INTEG_PORTS)
-    if d["outputs"] != 1:
-        ports = ports[:4] + [f"OUT{h}{j + 1}" for j in range(d["outputs"]) for h in "PN"] + ["IBIAS"]
-    return ports, devs, caps
+            sig_devs += [mos("mo" + sfx, sig, "Y" + sfx, inh, rs, um, out_u),
+                         mos("moc" + sfx, sig, out, vb, "Y" + sfx, uc, out_u)]
+            if cascoded:
+                bias_devs += [mos("mbo" + sfx, bia, "Z" + sfx, bg, rb, ub, out_u),
+                              mos("mboc" + sfx, bia, out, bc, "Z" + sfx, ubc, out_u)]
+            else:
+                bias_devs.append(mos("mbo" + sfx, bia, out, bg, rb, ub, out_u))
+        sig_devs += [mos("mf" + h, sig, "F" + h, ino, rs, um, fb),
+                     mos("mfc" + h, sig, inh, vb, "F" + h, uc, fb),
+                     mos("mm" + h, sig, "X" + h, inh, rs, um, main),
+                     mos("mc" + h, sig, inh, vb, "X" + h, uc, main)]
+        if cascoded:
+            bias_devs += [mos("mb" + h, bia, "S" + h, bg, rb, ub, main + fb),
+                          mos("mbc" + h, bia, inh, bc, "S" + h, ubc, main + fb)]
+        else:
+            bias_devs.append(mos("mb" + h, bia, inh, bg, rb, ub, main + fb))
+        halves[h] = sig_devs + bias_devs
+        caps.append(Cmim("cint" + h, inh, rs, d["cint"]["w_um"], d["cint"]["l_um"]))
+    return integ_ports(d), halves["P"] + bias + halves["N"], caps

@@ -5,6 +5,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design" / "lpf3.json"
 
+SIGNALS = ("nmos", "pmos")
+FEEDBACK = ("lossless", "lossy")
+UNITS = ("unit_main", "unit_cascode", "unit_bias", "vb_triode", "cint")
+BIAS_CASCODE = ("unit_bias_cascode", "bias_triode")   # both or neither
+K_MIN = 1.5                                            # design review R2
+
 
 class DesignError(ValueError):
     pass
@@ -19,6 +25,22 @@ def _size(block, key, where):
     return float(v)
 
 
+def _count(d, key, where, choices=None):
+    v = d.get(key)
+    if isinstance(v, bool) or not isinstance(v, int) or v < 1:
+        raise DesignError(f"{where}.{key}: not a positive integer: {v!r}")
+    if choices and v not in choices:
+        raise DesignError(f"{where}.{key}: {v} is not one of {list(choices)}")
+    return v
+
+
+def _choice(d, key, where, choices):
+    v = d.get(key)
+    if v not in choices:
+        raise DesignError(f"{where}.{key}: {v!r} is not one of {list(choices)}")
+    return v
+
+
 def load(path=DESIGN):
     try:
         text = Path(path).read_text()
@@ -30,18 +52,48 @@ def load(path=DESIGN):
         raise DesignError(f"{path}: not JSON: {e}") from e
 
 
-def integ(design):
-    if "integ" not in design:
-        raise DesignError("design: missing 'integ'")
-    d = design["integ"]
-    for key in ("k", "outputs"):
-        v = d.get(key)
-        if isinstance(v, bool) or not isinstance(v, int) or v < 1:
-            raise DesignError(f"integ.{key}: not a positive integer: {v!r}")
-    for part in ("unit_n", "unit_c", "unit_p", "vb_triode", "cint"):
+def integ(design, name="integ"):
+    """The entry of one integrator, checked. Mirror ratios are counts of
+    equal units: k = main_units / output_units."""
+    if not isinstance(design, dict) or name not in design:
+        raise DesignError(f"design: missing '{name}'")
+    d = design[name]
+    if not isinstance(d, dict):
+        raise DesignError(f"{name}: not a table")
+    _choice(d, "signal", name, SIGNALS)
+    _choice(d, "feedback", name, FEEDBACK)
+    main = _count(d, "main_units", name)
+    out = _count(d, "output_units", name, (1, 2))
+    _count(d, "outputs", name, (1, 2))
+    if main < K_MIN * out:
+        raise DesignError(f"{name}: k = main_units / output_units = {main}/{out} is under {K_MIN}")
+    for part in UNITS:
         if part not in d:
-            raise DesignError(f"integ: missing '{part}'")
-        _size(d[part], "w_um", f"integ.{part}")
-        _size(d[part], "l_um", f"integ.{part}")
-    _size(d, "ibias_ua", "integ")
+            raise DesignError(f"{name}: missing '{part}'")
+        _size(d[part], "w_um", f"{name}.{part}")
+        _size(d[part], "l_um", f"{name}.{part}")
+    given = [p for p in BIAS_CASCODE if p in d]
+    if given and len(given) != len(BIAS_CASCODE):
+        raise DesignError(f"{name}: a bias cascode needs both {' and '.join(BIAS_CASCODE)}, "
+                          f"only '{given[0]}' is given")
+    for part in given:
+        _size(d[part], "w_um", f"{name}.{part}")
+        _size(d[part], "l_um", f"{name}.{part}")
+    _size(d, "ibias_ua", name)
     return d
+
+
+def k_of(d):
+    return d["main_units"] / d["output_units"]
+
+
+def feedback_units(d):
+    """Units of each feedback copy: k units of loss cancelled, or one
+    output copy's worth left as loss (the ladder's lossy ends)."""
+    if d["feedback"] == "lossless":
+        return d["main_units"]
+    return d["main_units"] - d["output_units"]
+
+
+def bias_cascoded(d):
+    return BIAS_CASCODE[0] in d

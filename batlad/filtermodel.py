@@ -275,18 +275,18 @@ def cm_dc_gain(ks):
 
 # MISMATCH OF GAIN AND ATTENUATION
 
-def mismatch_basis(ks, sigma_n):
+def mismatch_basis(ks, sigma_main):
     """Independent unit-normal mismatch variables of the differential graph
     as (sigma, d_a, d_c): one sigma of a variable moves the coupling matrix
     by sigma * d_a and the output vector by sigma * d_c.
 
-    sigma_n is one unit against another, so a unit's own current is off by
-    sigma_n / sqrt(2); a unit's gm is taken to follow its current. The
-    differential graph sees the mean of the two halves, which leaves
-    sigma_u = sigma_n / 2 a unit. The main device's gate settles where its k
-    units carry their bias, so every unit on that gate is scaled by 1 - m,
-    m the mean error of the main units (sigma_u / sqrt(k)). In units of the
-    nominal gm_o:
+    sigma_main is one unit of the main devices and copies against another,
+    so a unit's own current is off by sigma_main / sqrt(2); a unit's gm is
+    taken to follow its current. The differential graph sees the mean of the
+    two halves, which leaves sigma_u = sigma_main / 2 a unit. The main
+    device's gate settles where its k units carry their bias, so every unit
+    on that gate is scaled by 1 - m, m the mean error of the main units
+    (sigma_u / sqrt(k)). In units of the nominal gm_o:
       output copy gain      1 + d_o - m         sigma_u sqrt(1 + 1/k)
       loss error            -F + k_f m          sigma_u sqrt(k_f (1 + k_f / k))
     with d_o the copy's own error (sigma_u) and F the summed error of the
@@ -295,7 +295,7 @@ def mismatch_basis(ks, sigma_n):
     independent variables."""
     ks, kf = feedback_units(ks)
     n = len(ks)
-    sigma_n = check_values("sigma_n", sigma_n, n, strict=False, high=1.0)
+    sigma_main = check_values("sigma_main", sigma_main, n, strict=False, high=1.0)
     a, _ = ladder.graph(n)
     copies = output_copies(n)
     out = []
@@ -314,7 +314,7 @@ def mismatch_basis(ks, sigma_n):
         out.append((sigma, d_a, d_c))
 
     for j in range(n):
-        sigma_u = sigma_n[j] / 2
+        sigma_u = sigma_main[j] / 2
         targets = [i for jj, i in copies if jj == j]
         term(sigma_u / math.sqrt(ks[j]), j, kf[j], {i: -1.0 for i in targets})
         if kf[j] > 0:
@@ -339,14 +339,14 @@ def perturbed_figures(integ, d_a, d_c, f_stop_hz=F_STOP_HZ):
     return ac_figures(h, f_stop_hz)
 
 
-def gain_sigmas(taus, ks, sigma_n, a0s=None, fps_hz=None, f_stop_hz=F_STOP_HZ):
+def gain_sigmas(taus, ks, sigma_main, a0s=None, fps_hz=None, f_stop_hz=F_STOP_HZ):
     """First-order sigma of gain_db and atten3x_db: central differences of
     each figure against each variable of mismatch_basis, summed in power."""
     integ = real_integrators(taus, a0s, fps_hz)
     if len(ks) != len(taus):
         raise ModelError(f"ks has {len(ks)} values, the ladder has {len(taus)} integrators")
     var = {"gain_db": 0.0, "atten3x_db": 0.0}
-    for sigma, d_a, d_c in mismatch_basis(ks, sigma_n):
+    for sigma, d_a, d_c in mismatch_basis(ks, sigma_main):
         up = perturbed_figures(integ, FD_STEP * d_a, FD_STEP * d_c, f_stop_hz)
         down = perturbed_figures(integ, -FD_STEP * d_a, -FD_STEP * d_c, f_stop_hz)
         for key in var:
@@ -356,28 +356,29 @@ def gain_sigmas(taus, ks, sigma_n, a0s=None, fps_hz=None, f_stop_hz=F_STOP_HZ):
 
 # OUTPUT OFFSET
 # Two kinds of DC error enter the graph as currents. An output copy against
-# its PMOS replica enters the node it feeds (the filter output for the last
-# integrator's outputs). An integrator's own PMOS sources against its main
+# its replica mbo enters the node it feeds (the filter output for the last
+# integrator's outputs). An integrator's own bias units mb against its main
 # and feedback units enter its own input node; that node carries k + k_f
 # units a side.
 
-def offset_terms(ks, sigma_n, sigma_p, ib_a):
+def offset_terms(ks, sigma_main, sigma_bias, ib_a):
     """DC errors as (integrator, node, kind, sigma of the differential
     error current in A). A unit is off by sigma / sqrt(2) (sigma one unit
     against another) and the two sides are independent, so an error over u
-    NMOS and u PMOS units has a differential sigma of
-    I_B sqrt(u (sigma_n^2 + sigma_p^2))."""
+    main-device units and u bias units has a differential sigma of
+    I_B sqrt(u (sigma_main^2 + sigma_bias^2))."""
     ks, kf = feedback_units(ks)
     n = len(ks)
-    sigma_n = check_values("sigma_n", sigma_n, n, strict=False, high=1.0)
-    sigma_p = check_values("sigma_p", sigma_p, n, strict=False, high=1.0)
+    sigma_main = check_values("sigma_main", sigma_main, n, strict=False, high=1.0)
+    sigma_bias = check_values("sigma_bias", sigma_bias, n, strict=False, high=1.0)
     ib_a = check_values("ib_a", ib_a, n)
     out = []
     for j, node in output_copies(n):
-        out.append((j, node, "output pair", ib_a[j] * math.hypot(sigma_n[j], sigma_p[j])))
+        out.append((j, node, "output pair", ib_a[j] * math.hypot(sigma_main[j], sigma_bias[j])))
     for i in range(n):
         units = ks[i] + kf[i]
-        out.append((i, i, "node source", ib_a[i] * math.sqrt(units) * math.hypot(sigma_n[i], sigma_p[i])))
+        spread = math.hypot(sigma_main[i], sigma_bias[i])
+        out.append((i, i, "node source", ib_a[i] * math.sqrt(units) * spread))
     return out
 
 
@@ -392,9 +393,9 @@ def dc_transfers(n, a0s=None):
     return list(h) + [1.0]
 
 
-def offset_sigma_ua(ks, sigma_n, sigma_p, ib_a, a0s=None):
+def offset_sigma_ua(ks, sigma_main, sigma_bias, ib_a, a0s=None):
     """sigma of the differential output offset current in uA."""
-    terms = offset_terms(ks, sigma_n, sigma_p, ib_a)
+    terms = offset_terms(ks, sigma_main, sigma_bias, ib_a)
     h = dc_transfers(len(ks), a0s)
     return math.sqrt(sum((h[node] * sigma) ** 2 for _, node, _, sigma in terms)) * 1e6
 
@@ -423,9 +424,9 @@ def input_noise_pa_rthz(taus, node_psd_a2hz, output_psd_a2hz, f_hz=NOISE_F_HZ,
 
 def power_w(vdd_v, integrators, bias_budget_a):
     """Supply power: integrator (I_B per unit, k, output pairs[, k_f]) draws
-    I_B for each of its 2 (k + k_f) input-node PMOS units (k_f = k unless
-    given; k - 1 at a lossy end), 2 PMOS replicas an output pair, and I_B
-    each in IBIAS and in the PMOS gate line (mcr, mpb); the bias block draws
+    I_B for each of its 2 (k + k_f) input-node bias units mb (k_f = k unless
+    given; k - 1 at a lossy end), 2 replicas mbo an output pair, and I_B
+    each in IBIAS (mcr) and in the BG line (mcr2, mbr); the bias block draws
     bias_budget_a."""
     vdd_v = check_number("vdd_v", vdd_v)
     current = check_number("bias_budget_a", bias_budget_a, strict=False)

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import nnls
 
-from .tables import BUILD, DEVICES, TableError, deck_head, read_raw, run_ngspice
+from .tables import BUILD, DEVICES, TableError, deck_head, kit_paths, read_raw, run_ngspice
 
 SEEDS = {"nmos": 1001, "pmos": 1002}
 PAIRS = 200                 # pairs a shape
@@ -187,7 +187,6 @@ def constants_figures(constants):
 def kit_sigmas(dev):
     """The kit's own one-device sigmas (mismatch library parameters):
     delvto in V, factuo as a fraction, dw and dl in m."""
-    from .tables import kit_paths
     text = (kit_paths()["models"] / "sg13g2_moslv_mismatch.lib").read_text()
     out = {}
     for key in ("delvto", "factuo", "dw", "dl"):

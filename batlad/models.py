@@ -57,31 +57,50 @@ def cmim_f(w_um, l_um, cap="typ", temp_c=27.0):
 # INTEGRATOR OPERATING POINT
 # The half circuit at DC with both outputs held at V(IN), as in the benches.
 # Every signal branch is built from unit fingers, so each is solved per unit.
+# The model covers the NMOS form with uncascoded PMOS bias devices.
+
+ENTRY = "integ_nmos"                                # the design entry the model covers
+
 
 @dataclass
 class IntegSizes:
-    k: int                  # main device units; feedback copies kf
-    kf: int
-    kp: int                 # PMOS source units into IN
+    main_units: int         # units of mm; k = main_units / output_units
+    feedback_units: int     # units of mf
+    bias_units: int         # units of mb into IN, main_units + feedback_units
+    output_units: int       # units of each output copy mo and replica mbo
     outputs: int
-    ibias_a: float
-    unit_n: tuple           # (w_um, l_um) of main devices and copies
-    unit_c: tuple           # cascodes and their replicas
-    unit_p: tuple
+    ibias_a: float          # current of one unit
+    unit_main: tuple        # (w_um, l_um) of main devices and copies
+    unit_cascode: tuple     # cascodes and their replicas
+    unit_bias: tuple
     vb_triode: tuple
     cint: tuple
+    signal: str = "nmos"
+
+    @property
+    def k(self):
+        return self.main_units / self.output_units
 
     @classmethod
-    def from_design(cls, design, ibias_ua=None):
-        d = design_mod.integ(design)
-        k = d["k"]
-        return cls(k=k, kf=k, kp=2 * k, outputs=d["outputs"],
+    def from_design(cls, design, ibias_ua=None, name="integ"):
+        d = design_mod.integ(design, name)
+        if d["signal"] != "nmos":
+            raise ModelError(f"{name} is the {d['signal'].upper()} form; the integrator model covers "
+                             "the NMOS form only")
+        if design_mod.bias_cascoded(d):
+            raise ModelError(f"{name} has cascoded bias devices; the integrator model covers "
+                             "uncascoded PMOS bias devices only")
+        main, fb = d["main_units"], design_mod.feedback_units(d)
+
+        def unit(part):
+            return (d[part]["w_um"], d[part]["l_um"])
+
+        return cls(main_units=main, feedback_units=fb, bias_units=main + fb,
+                   output_units=d["output_units"], outputs=d["outputs"],
                    ibias_a=(d["ibias_ua"] if ibias_ua is None else ibias_ua) * 1e-6,
-                   unit_n=(d["unit_n"]["w_um"], d["unit_n"]["l_um"]),
-                   unit_c=(d["unit_c"]["w_um"], d["unit_c"]["l_um"]),
-                   unit_p=(d["unit_p"]["w_um"], d["unit_p"]["l_um"]),
-                   vb_triode=(d["vb_triode"]["w_um"], d["vb_triode"]["l_um"]),
-                   cint=(d["cint"]["w_um"], d["cint"]["l_um"]))
+                   unit_main=unit("unit_main"), unit_cascode=unit("unit_cascode"),
+                   unit_bias=unit("unit_bias"), vb_triode=unit("vb_triode"), cint=unit("cint"),
+                   signal=d["signal"])
 
 
 def _root(f, lo, hi, what):
@@ -120,9 +139,11 @@ def _stack(n, c, vg_main, vg_casc, vd):
 
 def integ_op(table, sizes, vdd=1.2):
     s = sizes
-    n = tables.device(table, "nmos", *s.unit_n)
-    c = tables.device(table, "nmos", *s.unit_c)
-    p = tables.device(table, "pmos", *s.unit_p)
+    if s.signal != "nmos":
+        raise ModelError(f"the integrator model covers the NMOS form only, not the {s.signal.upper()} form")
+    n = tables.device(table, "nmos", *s.unit_main)
+    c = tables.device(table, "nmos", *s.unit_cascode)
+    p = tables.device(table, "pmos", *s.unit_bias)
     t = tables.device(table, "nmos", *s.vb_triode)
     ib = s.ibias_a
 
@@ -133,46 +154,47 @@ def integ_op(table, sizes, vdd=1.2):
     vtr = _scan_root(lambda v: t.id_a(diode_gate(v), v) - ib, 0.005, VSB_MAX, 0.025, "replica's lower node")
     vb = diode_gate(vtr)
 
-    # PMOS gate line: mcr2 over mtr2 into the diode mpb
-    def copy_current(vpg):
-        v2 = _root(lambda v: t.id_a(vb, v) - c.id_a(vb - v, vpg - v, v), 0.002,
-                   min(vb - 0.01, vpg - 0.002, VSB_MAX), "copy's lower node")
+    # BG line: mcr2 over mtr2 into the diode mbr
+    def copy_current(vbg):
+        v2 = _root(lambda v: t.id_a(vb, v) - c.id_a(vb - v, vbg - v, v), 0.002,
+                   min(vb - 0.01, vbg - 0.002, VSB_MAX), "copy's lower node")
         return t.id_a(vb, v2)
 
-    vpg = _scan_root(lambda v: p.id_a(vdd - v, vdd - v) - copy_current(v), 0.05, vdd - 0.15, 0.025,
-                     "PMOS gate line")
-    i_pb = copy_current(vpg)
-    vsg = vdd - vpg
+    vbg = _scan_root(lambda v: p.id_a(vdd - v, vdd - v) - copy_current(v), 0.05, vdd - 0.15, 0.025,
+                     "BG line")
+    i_bg = copy_current(vbg)
+    vsg = vdd - vbg
 
-    # input node: kp PMOS units feed k main and kf feedback stacks
+    # input node: bias units mb feed the main and feedback stacks
     def excess(vin):
         _, _, i_m = _stack(n, c, vin, vb, vin)
-        return s.kp * p.id_a(vsg, vdd - vin) - (s.k + s.kf) * i_m
+        return s.bias_units * p.id_a(vsg, vdd - vin) - (s.main_units + s.feedback_units) * i_m
 
     vin = _scan_root(excess, 0.15, vdd - 0.05, 0.025, "input node")
     _, vx, i_m = _stack(n, c, vin, vb, vin)
 
     # output copy under its cascode: its drain is held at V(IN), as the main
     # device's cascode drain is, so the two stacks sit alike
-    vy, i_o = vx, i_m
-    i_po = p.id_a(vsg, vdd - vin)
+    vy = vx
+    i_b = p.id_a(vsg, vdd - vin)
+    i_o, i_bo = s.output_units * i_m, s.output_units * i_b
 
     ops = {
         "mm": n.op(vin, vx), "mc": c.op(vb - vx, vin - vx, vx),
         "mo": n.op(vin, vy), "moc": c.op(vb - vy, vin - vy, vy),
-        "mpa": p.op(vsg, vdd - vin), "mpo": p.op(vsg, vdd - vin),
+        "mb": p.op(vsg, vdd - vin), "mbo": p.op(vsg, vdd - vin),
     }
     ops["mf"], ops["mfc"] = ops["mm"], ops["mc"]
     vds = {"mm": vx, "mf": vx, "mc": vin - vx, "mfc": vin - vx, "mo": vy, "moc": vin - vy,
-           "mpa": vdd - vin, "mpo": vdd - vin}
+           "mb": vdd - vin, "mbo": vdd - vin}
     margins_mv = {d: 1e3 * (vds[d] - ops[d]["vdss"]) for d in vds}
-    supply = ib + i_pb + 2 * (s.kp * p.id_a(vsg, vdd - vin) + s.outputs * i_po)
-    gm_o, _ = stack_gm(ops["mo"], ops["moc"])
+    supply = ib + i_bg + 2 * (s.bias_units * i_b + s.outputs * i_bo)
+    gm_o = s.output_units * stack_gm(ops["mo"], ops["moc"])[0]
     return {
-        "vb_v": vb, "vtr_v": vtr, "vpg_v": vpg, "vsg_v": vsg, "vdd_v": vdd, "gm_o": gm_o,
+        "vb_v": vb, "vtr_v": vtr, "vbg_v": vbg, "vsg_v": vsg, "vdd_v": vdd, "gm_o": gm_o,
         "vin_v": vin, "vx_v": vx, "vy_v": vy,
-        "i_main_a": i_m, "i_out_a": i_o, "i_replica_a": i_po,
-        "iout_dc_a": i_po - i_o, "power_w": vdd * supply,
+        "i_main_a": i_m, "i_bias_a": i_b, "i_out_a": i_o, "i_replica_a": i_bo,
+        "iout_dc_a": i_bo - i_o, "power_w": vdd * supply,
         "ops": ops, "margins_mv": margins_mv, "devices": (n, p, t, c),
     }
 
@@ -188,15 +210,17 @@ def stack_gm(main, casc):
 
 def integ_small_signal(op, sizes, cap="typ", temp_c=27.0):
     s, o = sizes, op["ops"]
+    stacks = s.main_units + s.feedback_units
     gm_m, g_stack = stack_gm(o["mm"], o["mc"])
-    gm_o, _ = stack_gm(o["mo"], o["moc"])
-    g_out = (s.k + s.kf) * g_stack + s.kp * o["mpa"]["gds"]
-    g_dm = (s.k - s.kf) * gm_m + g_out
-    g_cm = (s.k + s.kf) * gm_m + g_out
+    gm_o = s.output_units * stack_gm(o["mo"], o["moc"])[0]
+    g_out = stacks * g_stack + s.bias_units * o["mb"]["gds"]
+    g_dm = (s.main_units - s.feedback_units) * gm_m + g_out
+    g_cm = stacks * gm_m + g_out
     c_mim = cmim_f(*s.cint, cap=cap, temp_c=temp_c)
-    c_dev = ((s.k + s.kf) * o["mm"]["cgg"] + s.outputs * o["mo"]["cgg"]
-             + (s.k + s.kf) * o["mc"]["cdd"] + s.kp * o["mpa"]["cdd"])
+    c_dev = (stacks * o["mm"]["cgg"] + s.outputs * s.output_units * o["mo"]["cgg"]
+             + stacks * o["mc"]["cdd"] + s.bias_units * o["mb"]["cdd"])
     c_in = c_mim + c_dev
+    # per unit of the output copy, which has as many units of each device
     c_y = o["mo"]["cdd"] + o["moc"]["cgs"] + o["moc"]["cdd"]
     fp_hz = (o["moc"]["gm"] + o["moc"]["gmb"]) / (2 * math.pi * c_y)
     return {"gm_o": gm_o, "gm_m": gm_m, "g_dm": g_dm, "g_cm": g_cm, "c_mim_f": c_mim,
@@ -225,7 +249,8 @@ def unity_hz(ss):
 # level, and the residual differential loss of the cascodes' drains are
 # kept; at 1 MHz the latter is as large as the capacitor's admittance. The
 # outputs read the output stacks with their drains held. The drive is the
-# bench's: swing I_B / |H| at f_thd, from the small-signal gain.
+# bench's: swing I_B / |H| at f_thd, from the small-signal gain, with I_B
+# the current of one unit.
 
 THD_SPAN_V = 0.07                                   # least stack grid around V(IN)
 THD_STEP_V = 0.005
@@ -245,14 +270,15 @@ def _stack_grid(op, span_v=THD_SPAN_V):
 
 def thd_pct(op, sizes, swing, points=THD_POINTS, f_hz=1e6, c_in_f=None, h_abs=None):
     s = sizes
+    km, kf, kb = s.main_units, s.feedback_units, s.bias_units
     vin = op["vin_v"]
     # the grid spans twice the linear swing and its common-mode shift
-    span = max(THD_SPAN_V, 2 * swing * op["i_out_a"] / op["gm_o"] + 0.03)
+    span = max(THD_SPAN_V, 2 * swing * op["i_main_a"] / op["gm_o"] + 0.03)
     stack, source, (lo, hi) = _stack_grid(op, span)
     w = 2 * math.pi * f_hz
     k = np.fft.rfftfreq(points, 1.0 / points)
     t = np.arange(points) / points
-    a_in = swing * op["i_out_a"] / h_abs
+    a_in = swing * op["i_main_a"] / h_abs
     drive = a_in * np.sin(2 * math.pi * t)
 
     def ddt(x):
@@ -262,9 +288,9 @@ def thd_pct(op, sizes, swing, points=THD_POINTS, f_hz=1e6, c_in_f=None, h_abs=No
     dmat = np.array([ddt(col) for col in eye]).T
 
     def currents(vp, vn):
-        sink_p = s.k * stack.ev(vp, vp) + s.kf * stack.ev(vn, vp)
-        sink_n = s.k * stack.ev(vn, vn) + s.kf * stack.ev(vp, vn)
-        return s.kp * source(vp) - sink_p, s.kp * source(vn) - sink_n
+        sink_p = km * stack.ev(vp, vp) + kf * stack.ev(vn, vp)
+        sink_n = km * stack.ev(vn, vn) + kf * stack.ev(vp, vn)
+        return kb * source(vp) - sink_p, kb * source(vn) - sink_n
 
     v_start = -a_in / (w * c_in_f) * np.cos(2 * math.pi * t)
     x = np.concatenate([vin + v_start, vin - v_start])
@@ -275,11 +301,11 @@ def thd_pct(op, sizes, swing, points=THD_POINTS, f_hz=1e6, c_in_f=None, h_abs=No
         net_p, net_n = currents(vp, vn)
         res = np.concatenate([c_in_f * ddt(vp) - net_p - drive, c_in_f * ddt(vn) - net_n + drive])
         # Jacobian from the splines' own derivatives
-        d_src_p, d_src_n = s.kp * source(vp, 1), s.kp * source(vn, 1)
-        dpp = d_src_p - s.k * (stack.ev(vp, vp, dx=1) + stack.ev(vp, vp, dy=1)) - s.kf * stack.ev(vn, vp, dy=1)
-        dpn = -s.kf * stack.ev(vn, vp, dx=1)
-        dnn = d_src_n - s.k * (stack.ev(vn, vn, dx=1) + stack.ev(vn, vn, dy=1)) - s.kf * stack.ev(vp, vn, dy=1)
-        dnp = -s.kf * stack.ev(vp, vn, dx=1)
+        d_src_p, d_src_n = kb * source(vp, 1), kb * source(vn, 1)
+        dpp = d_src_p - km * (stack.ev(vp, vp, dx=1) + stack.ev(vp, vp, dy=1)) - kf * stack.ev(vn, vp, dy=1)
+        dpn = -kf * stack.ev(vn, vp, dx=1)
+        dnn = d_src_n - km * (stack.ev(vn, vn, dx=1) + stack.ev(vn, vn, dy=1)) - kf * stack.ev(vp, vn, dy=1)
+        dnp = -kf * stack.ev(vp, vn, dx=1)
         jac = np.block([[c_in_f * dmat - np.diag(dpp), -np.diag(dpn)],
                         [-np.diag(dnp), c_in_f * dmat - np.diag(dnn)]])
         step = np.linalg.solve(jac, -res)
@@ -289,7 +315,7 @@ def thd_pct(op, sizes, swing, points=THD_POINTS, f_hz=1e6, c_in_f=None, h_abs=No
     else:
         raise ModelError("THD: harmonic balance did not settle in 50 steps")
     vp, vn = x[:points], x[points:]
-    out = (stack.ev(vp, vin) - stack.ev(vn, vin)) / 2
+    out = s.output_units * (stack.ev(vp, vin) - stack.ev(vn, vin)) / 2
     sp = np.abs(np.fft.rfft(out)) * 2 / points
     harm = sp[2:THD_HARMONICS + 1]
     return {"thd_pct": 100 * math.sqrt(float(np.sum(harm ** 2))) / sp[1],
@@ -301,11 +327,11 @@ def thd_pct(op, sizes, swing, points=THD_POINTS, f_hz=1e6, c_in_f=None, h_abs=No
 
 def integ_noise_a2hz(op, sizes):
     """Differential current-noise PSD at an input node (both halves): the
-    PMOS sources and the main and feedback devices, whose noise passes
+    bias units mb and the main and feedback devices, whose noise passes
     their cascodes; and at each output pair (output copy and replica)."""
-    o = op["ops"]
-    node = sizes.kp * o["mpa"]["sid"] + (sizes.k + sizes.kf) * o["mm"]["sid"]
-    output = o["mo"]["sid"] + o["mpo"]["sid"]
+    s, o = sizes, op["ops"]
+    node = s.bias_units * o["mb"]["sid"] + (s.main_units + s.feedback_units) * o["mm"]["sid"]
+    output = s.output_units * (o["mo"]["sid"] + o["mbo"]["sid"])
     return {"node": 2 * node, "output": 2 * output}
 
 
@@ -394,14 +420,16 @@ def main(argv=None):
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--spec", default="specs/lpf3.toml")
     parser.add_argument("--design", default=str(design_mod.DESIGN))
+    parser.add_argument("--entry", default=ENTRY,
+                        help=f"the design file's integrator entry (default {ENTRY})")
     parser.add_argument("--ibias-ua", type=float)
     parser.add_argument("--f-thd-mhz", type=float, default=F_THD_HZ / 1e6)
     args = parser.parse_args(argv)
     try:
         spec = specfile.load(args.spec)
         corner = corner_of(spec, args.corner)
+        sizes = IntegSizes.from_design(design_mod.load(args.design), args.ibias_ua, args.entry)
         table = tables.load(corner.name)
-        sizes = IntegSizes.from_design(design_mod.load(args.design), args.ibias_ua)
         fig = predict_integ(table, sizes, corner.cap, spec.vdd, spec.swing, args.f_thd_mhz * 1e6)
     except (ModelError, specfile.SpecError, tables.TableError, design_mod.DesignError) as e:
         sys.stderr.write(f"error: {e}\n")

@@ -22,10 +22,11 @@ def subckt(cell, ports, devs, caps):
     return "\n".join(lines) + "\n"
 
 
-def write_all(outdir="cells", design=None):
+def write_all(outdir="cells", design=None, entry="integ"):
+    """Writes integ.spice from the design's entry of that name."""
     out = Path(outdir)
     out.mkdir(parents=True, exist_ok=True)
-    ports, devs, caps = circuits.integ(design)
+    ports, devs, caps = circuits.integ(design, entry)
     path = out / "integ.spice"
     path.write_text(subckt("integ", ports, devs, caps))
     return [path]

@@ -4,7 +4,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import crossings, models, tablecheck, tables
+from . import crossings, models, tables, verdicts
 from . import design as design_mod
 from . import spec as specfile
 
@@ -91,11 +91,11 @@ def compare_thd(where, pred, meas):
 
 
 def verdict(it, listed=LISTED_MISSES):
-    return tablecheck.verdict(it, listed)
+    return verdicts.verdict(it, listed)
 
 
 def failed(items, listed=LISTED_MISSES):
-    return tablecheck.failed(items, listed)
+    return verdicts.failed(items, listed)
 
 
 def report(items, listed=LISTED_MISSES):
@@ -125,18 +125,18 @@ def measure(config, corner, ibias_ua):
     return meas
 
 
-def predict(spec, corner, ibias_ua, design, swing=None, f_thd_hz=models.F_THD_HZ):
-    sizes = models.IntegSizes.from_design(design, ibias_ua)
+def predict(spec, corner, ibias_ua, design, entry=models.ENTRY, swing=None, f_thd_hz=models.F_THD_HZ):
+    sizes = models.IntegSizes.from_design(design, ibias_ua, entry)
     return models.predict_integ(tables.load(corner.name), sizes, corner.cap, spec.vdd, swing, f_thd_hz)
 
 
-def run(spec, config, design):
+def run(spec, config, design, entry=models.ENTRY):
     items = []
     for name, biases in POINTS_UA.items():
         corner = models.corner_of(spec, name)
         for ibias in biases:
             where = f"{name}.ibias{ibias:g}u"
-            items += compare(where, predict(spec, corner, ibias, design),
+            items += compare(where, predict(spec, corner, ibias, design, entry),
                              measure(config, corner, ibias))
             print(f"{where}: compared", flush=True)
     for name, ibias, f_hz, schematic in THD_POINTS:
@@ -144,7 +144,7 @@ def run(spec, config, design):
         meas = crossings.sim(config, "int_thd", corner, None, schematic,
                              {"ibias": f"{ibias:g}u", "f_sig": f"{f_hz:g}"})
         where = f"{name}.ibias{ibias:g}u.f{f_hz / 1e6:g}MHz.{'schematic' if schematic else 'extracted'}"
-        items += compare_thd(where, predict(spec, corner, ibias, design, spec.swing, f_hz), meas)
+        items += compare_thd(where, predict(spec, corner, ibias, design, entry, spec.swing, f_hz), meas)
         print(f"{where}: compared", flush=True)
     return items
 
@@ -159,13 +159,13 @@ def window(rows, key):
     return models.widest_run([r["ibias_ua"] for r in rows], ok)
 
 
-def sweep(spec, config, design, out=BUILD):
+def sweep(spec, config, design, entry=models.ENTRY, out=BUILD):
     out.mkdir(parents=True, exist_ok=True)
     rows = []
     for corner in spec.signoff_corners():
         for ibias in SWEEP_UA:
             try:
-                pred = predict(spec, corner, ibias, design)
+                pred = predict(spec, corner, ibias, design, entry)
             except models.ModelError as e:
                 print(f"{corner.name} {ibias:g} uA: model has no operating point: {e}", flush=True)
                 pred = {"fu_mhz": math.nan, "a0_db": math.nan, "sat_none_mv": math.nan}
@@ -229,17 +229,24 @@ def main(argv=None):
     parser.add_argument("spec")
     parser.add_argument("config")
     parser.add_argument("--design", default=str(design_mod.DESIGN))
+    parser.add_argument("--entry", default=models.ENTRY,
+                        help="the design file's integrator entry that CONFIG builds "
+                             f"(default {models.ENTRY})")
     parser.add_argument("--plot", help="sweep: write the fu plot here (SVG)")
     args = parser.parse_args(argv)
     try:
         spec = specfile.load(args.spec)
         design = design_mod.load(args.design)
+
+        # an entry the model refuses fails here, before any run; the sweep
+        # would otherwise read the refusal as no operating point
+        models.IntegSizes.from_design(design, None, args.entry)
         if args.what == "sweep":
-            rows = sweep(spec, args.config, design)
+            rows = sweep(spec, args.config, design, args.entry)
             if args.plot:
                 plot(rows, args.plot)
             return 0
-        items = run(spec, args.config, design)
+        items = run(spec, args.config, design, args.entry)
         text = report(items)
     except (CheckError, crossings.CrossingError, models.ModelError, specfile.SpecError,
             tables.TableError, design_mod.DesignError) as e:

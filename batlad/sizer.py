@@ -9,6 +9,7 @@ import numpy as np
 from scipy.optimize import brentq, differential_evolution
 
 from . import area, filtermodel, ladder, mismatch, models, tables
+from . import design as design_mod
 from . import spec as specfile
 
 # SEARCH
@@ -21,13 +22,19 @@ WORKERS = 8
 
 # Variables: (name, low, high); W, L and C searched on a log scale.
 VARIABLES = (
-    ("unit_n.w_um", 0.5, 8.0), ("unit_n.l_um", 0.13, 4.0),
-    ("unit_c.w_um", 0.5, 8.0), ("unit_c.l_um", 0.13, 2.0),
-    ("unit_p.w_um", 0.5, 8.0), ("unit_p.l_um", 0.13, 4.0),
+    ("unit_main.w_um", 0.5, 8.0), ("unit_main.l_um", 0.13, 4.0),
+    ("unit_cascode.w_um", 0.5, 8.0), ("unit_cascode.l_um", 0.13, 2.0),
+    ("unit_bias.w_um", 0.5, 8.0), ("unit_bias.l_um", 0.13, 4.0),
     ("vb_triode.w_um", 0.5, 8.0), ("vb_triode.l_um", 0.5, 10.0),
     ("c1_pf", 0.05, 2.0),
 )
 K_CHOICES = (2, 3, 4)     # main units a one-unit output copy (k >= 1.5, design review R2)
+SIGNAL = "nmos"
+OUTPUT_UNITS = 1
+# An integrator's feedback by the termination loss it carries, in output
+# copies: the lossless middle and the lossy ends. A lone integrator carries
+# both terminations, which no design entry describes.
+FEEDBACK = {0: "lossless", 1: "lossy"}
 GRID_UM = 0.01            # sizes snap to this grid
 IB_RANGE_UA = (0.3, 200.0)
 
@@ -80,7 +87,7 @@ def row_limits(spec):
 
 # DESIGN POINT
 
-def decode(x, k):
+def decode(x, main_units):
     """The design point of a search vector."""
     out = {}
     for (name, lo, hi), v in zip(VARIABLES, x):
@@ -88,12 +95,23 @@ def decode(x, k):
         if name.endswith("_um"):
             val = max(lo, round(val / GRID_UM) * GRID_UM)
         out[name] = round(val, 6)
-    out["k"] = k
+    out["main_units"] = main_units
     return out
 
 
 def unit(point, part):
     return (point[f"{part}.w_um"], point[f"{part}.l_um"])
+
+
+def feedback_kinds(n):
+    """The feedback of each integrator of an n-th order ladder."""
+    kinds = []
+    for i, loss in enumerate(filtermodel.own_losses(n), 1):
+        if int(round(loss)) not in FEEDBACK:
+            raise SizeError(f"integrator {i} of order {n} carries a loss of {loss:g} output copies; "
+                            "a design entry's feedback is lossless or lossy (one copy)")
+        kinds.append(FEEDBACK[int(round(loss))])
+    return kinds
 
 
 def cint_side_um(c_f, cap="typ"):
@@ -116,8 +134,10 @@ class Filter:
         self.n = n
         g = ladder.taus_norm(n, spec.response, spec.ripple_db)
         self.c_ratio = [gi / g[0] for gi in g]
-        k = point["k"]
-        self.kf = [k - int(round(loss)) for loss in filtermodel.own_losses(n)]
+        self.k = point["main_units"] / OUTPUT_UNITS
+        self.feedback = feedback_kinds(n)
+        self.kf = [design_mod.feedback_units({"main_units": point["main_units"], "output_units": OUTPUT_UNITS,
+                                              "feedback": fb}) for fb in self.feedback]
         self.outputs = filtermodel.output_pairs(n)
         self._ops = {}
         self.sides = [cint_side_um(point["c1_pf"] * 1e-12)] * n
@@ -134,15 +154,16 @@ class Filter:
 
     def sizes(self, i, ib_a):
         p = self.point
-        k = p["k"]
-        return models.IntegSizes(k=k, kf=self.kf[i], kp=k + self.kf[i], outputs=self.outputs[i],
-                                 ibias_a=ib_a, unit_n=unit(p, "unit_n"), unit_c=unit(p, "unit_c"),
-                                 unit_p=unit(p, "unit_p"), vb_triode=unit(p, "vb_triode"),
-                                 cint=(self.sides[i], self.sides[i]))
+        main = p["main_units"]
+        return models.IntegSizes(main_units=main, feedback_units=self.kf[i], bias_units=main + self.kf[i],
+                                 output_units=OUTPUT_UNITS, outputs=self.outputs[i], ibias_a=ib_a,
+                                 unit_main=unit(p, "unit_main"), unit_cascode=unit(p, "unit_cascode"),
+                                 unit_bias=unit(p, "unit_bias"), vb_triode=unit(p, "vb_triode"),
+                                 cint=(self.sides[i], self.sides[i]), signal=SIGNAL)
 
     def op(self, corner, ib_a):
         """The operating point of a unit branch: the same in every integrator,
-        as each input node's PMOS units match its main and feedback units."""
+        as each input node's bias units match its main and feedback units."""
         key = (corner.name, round(ib_a * 1e12))
         if key not in self._ops:
             self._ops[key] = models.integ_op(tables.load(corner.name), self.sizes(self.n // 2, ib_a),
@@ -155,7 +176,7 @@ class Filter:
             s = self.sizes(i, op["i_main_a"])
             ss = models.integ_small_signal(op, s, corner.cap, corner.temp_c)
             taus.append(ss["c_in_f"] / ss["gm_o"])
-            extra = ss["g_dm"] - (s.k - s.kf) * ss["gm_m"]
+            extra = ss["g_dm"] - (s.main_units - s.feedback_units) * ss["gm_m"]
             a0s.append(ss["gm_o"] / max(extra, 1e-15))
             fps.append(ss["fp_hz"])
         return taus, a0s, fps
@@ -176,32 +197,33 @@ class Filter:
 
     def power_w(self, corner, ib_a):
         op = self.op(corner, ib_a)
-        per_unit = op["i_replica_a"]
-        units = sum(2 * (self.point["k"] + kf) + 2 * o + 2 for kf, o in zip(self.kf, self.outputs))
+        per_unit = op["i_bias_a"]
+        main = self.point["main_units"]
+        units = sum(2 * (main + kf) + 2 * o * OUTPUT_UNITS + 2 for kf, o in zip(self.kf, self.outputs))
         return self.spec.vdd * (units * per_unit + models.BIAS_BUDGET_A)
 
     def area_parts_um2(self):
+        """Each integrator as the layout places it, from its own design
+        entry: its output pairs and its feedback copies included."""
         parts = {}
         for i in range(self.n):
-            d = self.integ_dict(i, 10.0)
-            d["outputs"] = 1
-            a = area.integ_parts(d)
-            extra = (self.outputs[i] - 1) * 2 * sum(
-                area.mos_area_um2(kind, w, l, 1) for kind, (w, l) in
-                (("n", unit(self.point, "unit_n")), ("n", unit(self.point, "unit_c")),
-                 ("p", unit(self.point, "unit_p"))))
-            parts[f"integ{i + 1}"] = a["area_um2"] + extra
+            a = area.integ_parts(self.integ_dict(i, 10.0))
+            parts[f"integ{i + 1}"] = a["area_um2"]
             parts[f"integ{i + 1}.mim"] = a["mim_um2"]
         parts["bias block (stated)"] = BIAS_BLOCK_UM2
         return parts
 
     def integ_dict(self, i, ibias_ua):
+        """The design entry of integrator i."""
         p = self.point
-        return {"k": p["k"], "outputs": self.outputs[i], "ibias_ua": round(ibias_ua, 4),
-                "unit_n": {"w_um": p["unit_n.w_um"], "l_um": p["unit_n.l_um"]},
-                "unit_c": {"w_um": p["unit_c.w_um"], "l_um": p["unit_c.l_um"]},
-                "unit_p": {"w_um": p["unit_p.w_um"], "l_um": p["unit_p.l_um"]},
-                "vb_triode": {"w_um": p["vb_triode.w_um"], "l_um": p["vb_triode.l_um"]},
+
+        def size(part):
+            return {"w_um": p[f"{part}.w_um"], "l_um": p[f"{part}.l_um"]}
+
+        return {"signal": SIGNAL, "main_units": p["main_units"], "output_units": OUTPUT_UNITS,
+                "outputs": self.outputs[i], "feedback": self.feedback[i], "ibias_ua": round(ibias_ua, 4),
+                "unit_main": size("unit_main"), "unit_cascode": size("unit_cascode"),
+                "unit_bias": size("unit_bias"), "vb_triode": size("vb_triode"),
                 "cint": {"w_um": self.sides[i], "l_um": self.sides[i]}}
 
 
@@ -289,11 +311,11 @@ def solve_bias(f, spec, roles):
 
 
 def unit_sigma(op, point, constants):
-    """Pair sigma of a unit NMOS's current: gm/ID sigma_VT and sigma_beta."""
-    w, l = unit(point, "unit_n")
+    """Pair sigma of a main unit's current: gm/ID sigma_VT and sigma_beta."""
+    w, l = unit(point, "unit_main")
     gm_id = op["ops"]["mm"]["gm"] / op["ops"]["mm"]["id"]
-    svt = mismatch.sigma_vt_mv(constants, "nmos", w, l) * 1e-3
-    sb = mismatch.sigma_beta_pct(constants, "nmos", w, l) * 1e-2
+    svt = mismatch.sigma_vt_mv(constants, SIGNAL, w, l) * 1e-3
+    sb = mismatch.sigma_beta_pct(constants, SIGNAL, w, l) * 1e-2
     return math.hypot(gm_id * svt, sb)
 
 
@@ -301,7 +323,7 @@ def evaluate(spec, point, constants, limits, with_thd=False):
     items = []
     try:
         f = Filter(spec, point)
-        filtermodel.check_cm_loop([point["k"]] * f.n)
+        filtermodel.check_cm_loop([f.k] * f.n)
         roles = dict(zip(("fast", "slow"), extremes(f, spec)))
         ib0, ib1, notes = solve_bias(f, spec, roles)
     except (SizeError, filtermodel.ModelError, models.ModelError, tables.TableError) as e:
@@ -329,8 +351,8 @@ def evaluate(spec, point, constants, limits, with_thd=False):
             sg = {"gain_db": 0.0, "atten3x_db": 0.0}
             note = ""
             if corner.name == "typical":
-                sigma_n = unit_sigma(fig["op"], point, constants)
-                sg = filtermodel.gain_sigmas(fig["taus"], [point["k"]] * f.n, [sigma_n] * f.n, fig["a0s"])
+                sigma_main = unit_sigma(fig["op"], point, constants)
+                sg = filtermodel.gain_sigmas(fig["taus"], [f.k] * f.n, [sigma_main] * f.n, fig["a0s"])
                 note = " with 3 sigma of mismatch (not yet compared with ngspice)"
             items.append((f"{where}.gain_db_lo", fig["gain_db"] - SIGMAS * sg["gain_db"],
                           limits["dc_gain.min"] + GAIN_MARGIN_DB, "min", "dB", "dc_gain" + note))
@@ -502,17 +524,24 @@ def design_file(spec, result, command):
     f = Filter(spec, result["point"])
     ib0, ib1 = result["ib_ua"]
     first = f.integ_dict(0, math.sqrt(ib0 * ib1))
-    first["k"] = 3
-    first["outputs"] = 1
-    p = result["point"]
+    first.update(main_units=3, output_units=1, outputs=1, feedback="lossless")
+    integrators = [f.integ_dict(i, ib0) for i in range(f.n)]
+
+    # every entry as the netlist and the layout will read it
+    for i, entry in enumerate(integrators + [first]):
+        name = "integ" if i == f.n else f"lpf3.integrators[{i}]"
+        try:
+            design_mod.integ({name: entry}, name)
+        except design_mod.DesignError as e:
+            raise SizeError(f"the design file would not be read back: {e}") from None
     return {
         "_about": f"Written by `{command}` (batlad.sizer) from {spec.path}; do not edit. The lone integ keeps "
-                  "k = 3 for eq. 3.90 with the first integrator's units, capacitor and the geometric mean "
-                  "of its bias at the two tune ends.",
+                  "k = 3 (lossless) for eq. 3.90 with the first integrator's units, capacitor and the "
+                  "geometric mean of its bias at the two tune ends.",
         "lpf3": {
-            "k": p["k"],
+            "main_units": result["point"]["main_units"],
             "ibias_ua": {"tune0": round(ib0, 4), "tune1": round(ib1, 4)},
-            "integrators": [f.integ_dict(i, ib0) | {"kf": f.kf[i]} for i in range(f.n)],
+            "integrators": integrators,
         },
         "integ": first,
     }
@@ -533,6 +562,7 @@ def main(argv=None):
     command = "python3 -m batlad size " + " ".join(argv if argv is not None else sys.argv[1:])
     try:
         spec = specfile.load(args.spec)
+        feedback_kinds(spec.order)
         limits = row_limits(spec)
         constants = mismatch.load_constants()
         for c in spec.corners:
@@ -559,9 +589,14 @@ def main(argv=None):
             + f"best point: " + ", ".join(f"{k}={v:g}" for k, v in best["point"].items())
             + f"\nreport: {report}\n")
         return 1
+    try:
+        design = design_file(spec, best, command)
+    except SizeError as e:
+        sys.stderr.write(f"error: {e}\n")
+        return 1
     out = Path(args.out) if args.out else Path("design") / f"{spec.path.stem}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(design_file(spec, best, command), indent=2) + "\n")
+    out.write_text(json.dumps(design, indent=2) + "\n")
     print(f"design: {out}\nreport: {report}\narea: {best['area_um2']:.0f} um2")
     return 0
 

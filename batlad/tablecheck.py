@@ -7,6 +7,7 @@ import numpy as np
 
 from . import mismatch, tables
 from .tables import BUILD, DEVICES, K_Q, TableError
+from .verdicts import failed, item, verdict, worst
 
 # LIMITS
 ID_PCT = 3.0              # currents, gm/ID, ratios of conductances
@@ -46,19 +47,6 @@ def error_pct(value, reference):
     if reference == 0 or not np.isfinite(value) or not np.isfinite(reference):
         raise TableError(f"cannot compare {value!r} with {reference!r}")
     return 100.0 * (value - reference) / abs(reference)
-
-
-def item(name, value, limit, unit):
-    """One judged figure: passes when |value| <= limit."""
-    return {"name": name, "value": float(value), "limit": limit, "unit": unit,
-            "pass": bool(abs(value) <= limit)}
-
-
-def worst(items):
-    """The item furthest past (or nearest to) its limit."""
-    if not items:
-        raise TableError("no items to judge")
-    return max(items, key=lambda it: abs(it["value"]) / it["limit"] if np.isfinite(it["value"]) else np.inf)
 
 
 # DIRECT NGSPICE
@@ -219,16 +207,6 @@ def run(spec, folder=BUILD):
     return items
 
 
-def verdict(it, listed=LISTED_MISSES):
-    if it["name"] in listed:
-        return "pass (listed miss passes now)" if it["pass"] else "MISS (listed)"
-    return "pass" if it["pass"] else "FAIL"
-
-
-def failed(items, listed=LISTED_MISSES):
-    return [it for it in items if not it["pass"] and it["name"] not in listed]
-
-
 def report(items, listed=LISTED_MISSES):
     lines = [f"{it['name']} = {it['value']:.3f}  (limit +-{it['limit']:g} {it['unit']}) {verdict(it, listed)}"
              for it in items]
@@ -246,4 +224,4 @@ def main(spec):
     text = report(items)
     print(text)
     (BUILD / "check.txt").write_text(text + "\n")
-    return 1 if failed(items) else 0
+    return 1 if failed(items, LISTED_MISSES) else 0

@@ -1,11 +1,7 @@
-import argparse
 import math
 import os
 import re
 import subprocess
-import sys
-import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -531,79 +527,6 @@ def build_corner(corner, folder=BUILD, vdd=1.2):
     run_ngspice(deck, run)
     Table(run / "table.raw")
     return run / "table.raw"
-
-
-def build(spec, folder=BUILD, workers=None):
-    from . import mismatch
-    workers = workers or int(os.environ.get("BATLAD_JOBS", os.cpu_count() or 1))
-    jobs = [(build_corner, (c, folder, spec.vdd)) for c in spec.corners.values()]
-    jobs += [(mismatch.build_device, (dev, folder)) for dev in DEVICES]
-    t0 = time.monotonic()
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(f, *a) for f, a in jobs]
-        results = [fu.result() for fu in futures]
-    mismatch.fit_all(folder)
-    return results, time.monotonic() - t0, workers
-
-
-# COMMAND LINE
-
-def _print(figures):
-    for k, v in figures.items():
-        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
-
-
-def main(argv):
-    from . import spec as spec_mod
-    ap = argparse.ArgumentParser(prog="python3 -m batlad tables")
-    sub = ap.add_subparsers(dest="cmd", required=True)
-    b = sub.add_parser("build", help="tables of every corner of a spec file, and mismatch constants")
-    b.add_argument("spec")
-    b.add_argument("--jobs", type=int, default=None)
-    q = sub.add_parser("query", help="figures of one device at one bias")
-    q.add_argument("device", choices=list(DEVICES))
-    q.add_argument("corner")
-    q.add_argument("--w", type=float, required=True, help="finger width (um)")
-    q.add_argument("--l", type=float, required=True, help="length (um)")
-    q.add_argument("--vds", type=float, required=True)
-    q.add_argument("--vsb", type=float, default=0.0)
-    g = q.add_mutually_exclusive_group(required=True)
-    g.add_argument("--gm-id", type=float)
-    g.add_argument("--vgs", type=float)
-    sub.add_parser("pelgrom", help="mismatch constants of both devices")
-    c = sub.add_parser("check", help="tables against direct ngspice runs and hand figures")
-    c.add_argument("spec")
-    r = sub.add_parser("note", help="markdown figures of the tables for the note")
-    r.add_argument("spec")
-    s = sub.add_parser("slice", help="write the small test table")
-    s.add_argument("out")
-    args = ap.parse_args(argv)
-    try:
-        if args.cmd == "build":
-            sp = spec_mod.load(args.spec)
-            paths, secs, workers = build(sp, workers=args.jobs)
-            for p in paths:
-                print(f"built {p}")
-            print(f"tables_build_s = {secs:.1f}  ({len(paths)} ngspice runs on {workers} workers)")
-        elif args.cmd == "query":
-            t = load(args.corner)
-            _print(t.point(args.device, args.w, args.l, args.vds, args.vsb, vgs=args.vgs, gm_id=args.gm_id))
-        elif args.cmd == "pelgrom":
-            from . import mismatch
-            _print(mismatch.constants_figures(mismatch.load_constants()))
-        elif args.cmd == "check":
-            from . import tablecheck
-            return tablecheck.main(spec_mod.load(args.spec))
-        elif args.cmd == "note":
-            from . import mismatch
-            print(note_tables(spec_mod.load(args.spec)))
-            print(mismatch.note_tables(mismatch.load_constants()))
-        elif args.cmd == "slice":
-            write_slice(args.out)
-    except (TableError, spec_mod.SpecError) as e:
-        print(f"error: {e}", file=sys.stderr)
-        return 1
-    return 0
 
 
 # NOTE FIGURES

@@ -1,9 +1,12 @@
-* int_op: saturation margins of the signal devices of integ
+* int_op: saturation margins of integ in the PMOS form
 * Operating point with no signal, both outputs held at the input node's DC
 * level as in int_cm and int_ac. Each margin is |VDS| - VDSsat (PSP's vdss)
 * in mV, negative in triode. The two halves are drawn alike, so the INP half
-* is printed. Device quantities are read by instance name, so the bench runs
-* on the schematic only (signoff sim ... --schematic).
+* is printed: the PMOS signal devices (mm, mc, mf, mfc, mo, moc) and the
+* cascoded NMOS sinks and output replicas (mb, mbc, mbo, mboc). Device
+* quantities are read by instance name, so the bench runs on the schematic
+* only (signoff sim ... --schematic); benches/int_op_nmos.sp serves the
+* NMOS form.
 .param vdd = 1.2
 .param ibias = 10u
 
@@ -24,14 +27,16 @@ alter vop dc = vin_v
 alter von dc = vin_v
 op
 let vin_v = v(inp)
-let sat_mm_mv = 1000 * (abs(@n.xdut.xmmp.nsg13_lv_nmos[vds]) - @n.xdut.xmmp.nsg13_lv_nmos[vdss])
-let sat_mc_mv = 1000 * (abs(@n.xdut.xmcp.nsg13_lv_nmos[vds]) - @n.xdut.xmcp.nsg13_lv_nmos[vdss])
-let sat_mf_mv = 1000 * (abs(@n.xdut.xmfp.nsg13_lv_nmos[vds]) - @n.xdut.xmfp.nsg13_lv_nmos[vdss])
-let sat_mfc_mv = 1000 * (abs(@n.xdut.xmfcp.nsg13_lv_nmos[vds]) - @n.xdut.xmfcp.nsg13_lv_nmos[vdss])
-let sat_mo_mv = 1000 * (abs(@n.xdut.xmop.nsg13_lv_nmos[vds]) - @n.xdut.xmop.nsg13_lv_nmos[vdss])
-let sat_moc_mv = 1000 * (abs(@n.xdut.xmocp.nsg13_lv_nmos[vds]) - @n.xdut.xmocp.nsg13_lv_nmos[vdss])
-let sat_mpa_mv = 1000 * (abs(@n.xdut.xmpap.nsg13_lv_pmos[vds]) - @n.xdut.xmpap.nsg13_lv_pmos[vdss])
-let sat_mpo_mv = 1000 * (abs(@n.xdut.xmpop.nsg13_lv_pmos[vds]) - @n.xdut.xmpop.nsg13_lv_pmos[vdss])
+let sat_mm_mv = 1000 * (abs(@n.xdut.xmmp.nsg13_lv_pmos[vds]) - @n.xdut.xmmp.nsg13_lv_pmos[vdss])
+let sat_mc_mv = 1000 * (abs(@n.xdut.xmcp.nsg13_lv_pmos[vds]) - @n.xdut.xmcp.nsg13_lv_pmos[vdss])
+let sat_mf_mv = 1000 * (abs(@n.xdut.xmfp.nsg13_lv_pmos[vds]) - @n.xdut.xmfp.nsg13_lv_pmos[vdss])
+let sat_mfc_mv = 1000 * (abs(@n.xdut.xmfcp.nsg13_lv_pmos[vds]) - @n.xdut.xmfcp.nsg13_lv_pmos[vdss])
+let sat_mo_mv = 1000 * (abs(@n.xdut.xmop.nsg13_lv_pmos[vds]) - @n.xdut.xmop.nsg13_lv_pmos[vdss])
+let sat_moc_mv = 1000 * (abs(@n.xdut.xmocp.nsg13_lv_pmos[vds]) - @n.xdut.xmocp.nsg13_lv_pmos[vdss])
+let sat_mb_mv = 1000 * (abs(@n.xdut.xmbp.nsg13_lv_nmos[vds]) - @n.xdut.xmbp.nsg13_lv_nmos[vdss])
+let sat_mbc_mv = 1000 * (abs(@n.xdut.xmbcp.nsg13_lv_nmos[vds]) - @n.xdut.xmbcp.nsg13_lv_nmos[vdss])
+let sat_mbo_mv = 1000 * (abs(@n.xdut.xmbop.nsg13_lv_nmos[vds]) - @n.xdut.xmbop.nsg13_lv_nmos[vdss])
+let sat_mboc_mv = 1000 * (abs(@n.xdut.xmbocp.nsg13_lv_nmos[vds]) - @n.xdut.xmbocp.nsg13_lv_nmos[vdss])
 print vin_v
 print sat_mm_mv
 print sat_mc_mv
@@ -39,7 +44,9 @@ print sat_mf_mv
 print sat_mfc_mv
 print sat_mo_mv
 print sat_moc_mv
-print sat_mpa_mv
-print sat_mpo_mv
+print sat_mb_mv
+print sat_mbc_mv
+print sat_mbo_mv
+print sat_mboc_mv
 .endc
 .end

@@ -9,10 +9,12 @@ from batlad import __main__ as cli
 from batlad import area
 from batlad import design as design_mod
 from batlad.layout import cells, mim, mos, tap
+from batlad.layout import geometry as geo
 from batlad.layout import tech as t
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "area"
+DESIGN_CASES = ROOT / "tests" / "cases" / "design"
 SPEC = ROOT / "specs" / "lpf3.toml"
 MODEL_UM2 = 1000.0          # model area the report cases are written against
 
@@ -29,23 +31,29 @@ def sizes(**change):
     return d
 
 
-# Sets drawn against the model: the committed sizes, the k = 2 set of
-# design_k2.json (rows set the height), narrow dog-bone fingers off the 10 nm
-# grid with a small capacitor, and a large capacitor that sets the height.
+# Sets drawn against the model: the committed sizes of both forms, the
+# k = 2 set of design_k2.json (rows set the height), narrow dog-bone fingers
+# off the 10 nm grid with a small capacitor, a large capacitor that sets the
+# height, and every shape of tests/cases/design (two output pairs, two-unit
+# copies, lossy feedback, bias cascodes in either form).
 SIZE_SETS = {
     "design": lambda: design_mod.integ(design_mod.load()),
+    "design_nmos": lambda: design_mod.integ(design_mod.load(), "integ_nmos"),
     "k2": sizes,
-    "k4_narrow": lambda: sizes(k=4, unit_n={"w_um": 0.15, "l_um": 0.13},
-                               unit_c={"w_um": 0.25, "l_um": 0.135},
-                               unit_p={"w_um": 0.155, "l_um": 0.13},
+    "k4_narrow": lambda: sizes(main_units=4, unit_main={"w_um": 0.15, "l_um": 0.13},
+                               unit_cascode={"w_um": 0.25, "l_um": 0.135},
+                               unit_bias={"w_um": 0.155, "l_um": 0.13},
                                vb_triode={"w_um": 0.2, "l_um": 1.005},
                                cint={"w_um": 3.0, "l_um": 2.5}),
-    "k1_large_cap": lambda: sizes(k=1, unit_n={"w_um": 10.0, "l_um": 1.0},
-                                  unit_c={"w_um": 5.0, "l_um": 0.3},
-                                  unit_p={"w_um": 20.0, "l_um": 3.0},
+    "k2_large_cap": lambda: sizes(main_units=2, unit_main={"w_um": 10.0, "l_um": 1.0},
+                                  unit_cascode={"w_um": 5.0, "l_um": 0.3},
+                                  unit_bias={"w_um": 20.0, "l_um": 3.0},
                                   vb_triode={"w_um": 0.5, "l_um": 10.0},
                                   cint={"w_um": 60.0, "l_um": 45.0}),
+    "pmos_large_cap": lambda: dict(design_mod.integ(design_mod.load()), cint={"w_um": 60.0, "l_um": 45.0}),
 }
+for _case in sorted(DESIGN_CASES.glob("*.json")):
+    SIZE_SETS[_case.stem] = (lambda p: lambda: design_mod.integ(design_mod.load(p)))(_case)
 
 
 def nm_box(dbox):
@@ -69,7 +77,7 @@ def test_mos_one_finger_by_hand():
     # 415 to 765, centre 590. Box 1270 x 2940 nm = 3.7338 um2.
     g = area.mos_geometry("n", 2.0, 0.5, 1)
     assert g["bbox"] == (0, -460, 1270, 2480)
-    assert g["gate_x"] == 590
+    assert (g["G"][0] + g["G"][2]) // 2 == 590
     assert area.mos_area_um2("n", 2.0, 0.5, 1) == pytest.approx(3.7338, abs=1e-9)
     _, ports, bbox = mos.draw_mos(layout(), "m", "n", 2.0, 0.5, 1)
     assert nm_box(bbox) == g["bbox"]
@@ -85,7 +93,7 @@ def test_cmim_by_hand():
     # right edge 12180. Box 13480 x 11200 nm = 150.976 um2, plates 100 um2.
     g = area.cmim_geometry(10.0, 10.0)
     assert g["bbox"] == (-1300, -600, 12180, 10600)
-    assert g["plus_x"] == 11550
+    assert (g["PLUS"][0] + g["PLUS"][2]) // 2 == 11550
     assert area.cmim_area_um2(10.0, 10.0) == pytest.approx(150.976, abs=1e-9)
     assert area.mim_plate_um2(10.0, 10.0) == pytest.approx(100.0)
     _, ports, bbox = mim.draw_cmim(layout(), "c", 10.0, 10.0)
@@ -103,8 +111,8 @@ def test_mos_against_drawn(kind, w, l, nf):
     g = area.mos_geometry(kind, w, l, nf)
     _, ports, bbox = mos.draw_mos(layout(), "m", kind, w, l, nf, well=False)
     assert nm_box(bbox) == g["bbox"]
-    assert t.nm(ports["G"].center().x) == g["gate_x"]
-    assert t.nm(ports["S"].left) == g["source_left"]
+    for name in ("G", "D", "S"):
+        assert nm_box(ports[name]) == g[name], name
 
 
 @pytest.mark.parametrize("w,l", [(1.2, 1.2), (3.0, 2.5), (12.0, 12.0), (60.0, 45.0), (2.0, 75.0)])
@@ -112,14 +120,17 @@ def test_cmim_against_drawn(w, l):
     g = area.cmim_geometry(w, l)
     _, ports, bbox = mim.draw_cmim(layout(), "c", w, l)
     assert nm_box(bbox) == g["bbox"]
-    assert nm_box(ports["MINUS"]) == g["minus"]
+    assert nm_box(ports["MINUS"]) == g["MINUS"]
+    assert nm_box(ports["PLUS"]) == g["PLUS"]
 
 
 @pytest.mark.parametrize("kind,w,h", [("p", 0.3, 0.41), ("n", 0.3, 0.41), ("p", 111.1, 0.5),
                                       ("n", 2.0, 2.0), ("p", 2.0, 2.0)])
 def test_tap_against_drawn(kind, w, h):
-    _, _, bbox = tap.draw_tap(layout(), "tie", kind, w, h)
-    assert nm_box(bbox) == area.tap_bbox(kind, t.nm(w), t.nm(h))
+    _, port, bbox = tap.draw_tap(layout(), "tie", kind, w, h)
+    g = geo.tap_geometry(kind, t.nm(w), t.nm(h))
+    assert nm_box(bbox) == g["bbox"]
+    assert nm_box(port) == g["port"]
 
 
 def test_sizes_under_the_kit_minimum_fail():
@@ -135,26 +146,33 @@ def test_sizes_under_the_kit_minimum_fail():
 
 @pytest.mark.parametrize("name", sorted(SIZE_SETS))
 def test_integ_against_drawn(name):
+    # the model measures the plan that the layout draws, so the two agree
+    # to the nanometre; the MIM is compared with the drawn MIM layer
     integ = SIZE_SETS[name]()
     ly = layout()
     top = cells.build_integ(ly, {"integ": integ})
     b = top.bbox()
-    drawn = b.width() * b.height() * 1e-6
     drawn_mim = db.Region(top.begin_shapes_rec(ly.layer(*t.MIM))).area() * 1e-6
     parts = area.integ_parts(integ)
-    assert abs(parts["area_um2"] - drawn) <= 0.03 * drawn
-    assert abs(parts["width_um"] - b.width() / 1000.0) <= 0.03 * b.width() / 1000.0
-    assert abs(parts["height_um"] - b.height() / 1000.0) <= 0.03 * b.height() / 1000.0
-    assert abs(parts["mim_um2"] - drawn_mim) <= 0.02 * drawn_mim
+    assert parts["bbox_nm"] == (b.left, b.bottom, b.right, b.top)
+    assert parts["area_um2"] == pytest.approx(b.width() * b.height() * 1e-6, rel=1e-12)
+    assert parts["mim_um2"] == pytest.approx(drawn_mim, rel=1e-12)
     assert area.integ_area_um2(integ) == parts["area_um2"]
 
 
-def test_two_outputs_refused_like_the_layout():
-    integ = sizes(k=4, outputs=2)
-    with pytest.raises(ValueError, match="no place for"):
+def test_off_grid_sizes_measured():
+    # the sizer passes sizes off the 5 nm grid, which the layout refuses
+    integ = sizes(unit_main={"w_um": 1.0013, "l_um": 2.0007})
+    with pytest.raises(ValueError, match="grid"):
         cells.build_integ(layout(), {"integ": integ})
-    with pytest.raises(ValueError, match="no place for"):
-        area.integ_area_um2(integ)
+    on = area.integ_area_um2(sizes())
+    off = area.integ_area_um2(integ)
+    assert 0 < off - on < 0.01 * on
+
+
+def test_more_units_more_area():
+    two, three = area.integ_area_um2(sizes(main_units=2)), area.integ_area_um2(sizes(main_units=3))
+    assert three > two
 
 
 # CHECK LIMITS

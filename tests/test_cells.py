@@ -1,41 +1,92 @@
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
 from batlad import circuits
+from batlad import design as design_mod
 from batlad.layout import cells
 from batlad.layout import tech as t
 
+CASES = Path(__file__).resolve().parent / "cases" / "design"
+FORMS = sorted(p.name for p in CASES.glob("*.json"))
 
-@pytest.fixture(scope="module")
-def integ():
+
+def build(design=None):
     ly = db.Layout()
     ly.dbu = t.DBU_UM
-    top = cells.build_integ(ly)
+    top = cells.build_integ(ly, design)
     return ly, top
 
 
-def test_ports_labelled_in_top_cell(integ):
-    ly, top = integ
+def region(ly, top, layer):
+    return db.Region(top.begin_shapes_rec(ly.layer(*layer))).merged()
+
+
+@pytest.fixture(scope="module", params=["design"] + FORMS)
+def drawn(request):
+    d = design_mod.load() if request.param == "design" else design_mod.load(CASES / request.param)
+    ly, top = build(d)
+    return d, ly, top
+
+
+def test_ports_labelled_in_top_cell(drawn):
+    d, ly, top = drawn
     names = set()
     for level in (1, 2, 3):
         for shape in top.shapes(ly.layer(*t.PIN[level])).each():
             if shape.is_text():
                 names.add(shape.text.string)
-    ports, _, _ = circuits.integ()
+    ports, _, _ = circuits.integ(d)
     assert names == set(ports)
 
 
-def test_device_counts(integ):
-    ly, top = integ
-    _, devs, caps = circuits.integ()
-    act = db.Region(top.begin_shapes_rec(ly.layer(*t.ACTIV)))
-    gates = db.Region(top.begin_shapes_rec(ly.layer(*t.GATPOLY))) & act
+def test_device_counts(drawn):
+    d, ly, top = drawn
+    _, devs, caps = circuits.integ(d)
+    act = region(ly, top, t.ACTIV)
+    gates = region(ly, top, t.GATPOLY) & act
     assert gates.count() == sum(m.nf for m in devs)
-    mim = db.Region(top.begin_shapes_rec(ly.layer(*t.MIM))).merged()
+    mim = region(ly, top, t.MIM)
     assert mim.count() == len(caps)
     for poly in mim.each():
         b = poly.bbox()
         assert (b.width(), b.height()) == (t.nm(caps[0].w_um), t.nm(caps[0].l_um))
+
+
+def test_one_nwell_over_every_pmos(drawn):
+    d, ly, top = drawn
+    nwell = region(ly, top, t.NWELL)
+    assert nwell.count() == 1
+    # P+ Activ under a gate (the substrate tie is P+ Activ without one)
+    p_act = (region(ly, top, t.ACTIV) & region(ly, top, t.PSD)).interacting(region(ly, top, t.GATPOLY))
+    p_gates = region(ly, top, t.GATPOLY) & p_act
+    _, devs, _ = circuits.integ(d)
+    assert p_gates.count() == sum(m.nf for m in devs if m.kind == "p")
+    assert (p_act - nwell).is_empty()
+
+
+def test_capacitors_hang_from_their_rail():
+    # the bottom plates reach the tie of the main devices' rail: the N-well
+    # tie on top in the PMOS form, the substrate tie below in the NMOS form
+    for entry, above in (("integ", True), ("integ_nmos", False)):
+        ports, devs, caps = circuits.integ(design_mod.load(), entry)
+        plan = cells.plan_integ(ports, devs, caps)
+        rows = [p.bbox for p in plan["mos"]]
+        mid_rows = (min(b[1] for b in rows) + max(b[3] for b in rows)) / 2
+        tie = plan["ties"]["VDD" if above else "VSS"].bbox
+        assert ((tie[1] + tie[3]) / 2 > mid_rows) == above
+        for c in plan["caps"]:
+            gap = tie[1] - c.bbox[3] if above else c.bbox[1] - tie[3]
+            assert gap == cells.MARGIN
+
+
+def test_gate_on_a_stack_middle_refused():
+    ports, devs, caps = circuits.integ(design_mod.load())
+    bad = [m if m.name != "mmP" else circuits.Mos("mmP", m.kind, m.d, "XN", m.s, m.b, m.w_um, m.l_um, m.nf)
+           for m in devs]
+    with pytest.raises(ValueError, match="gates and stack middles"):
+        cells.plan_integ(ports, bad, caps)
 
 
 def test_unknown_cell_fails(tmp_path):

@@ -4,6 +4,7 @@ from batlad import crossings
 from batlad import spec as specfile
 
 SPEC = "specs/lpf3.toml"
+VARIANT = "build/variants/lpf3.integ_nmos/signoff.toml"
 LINE = "int_ac slow_hot temp=-40.0: vin_v=0.49368, a0_db=28.448, fu_mhz=27.573\n"
 
 
@@ -69,6 +70,11 @@ def test_triode_lists_every_device_in_order():
     assert got == ["moc (-70.6 mV)", "mc (-5.0 mV)"]
 
 
+def test_triode_names_the_bias_devices():
+    got = crossings.triode({"sat_mb_mv": -3.1, "sat_mbc_mv": 70.8, "sat_mbo_mv": -0.2, "sat_mboc_mv": 0.0})
+    assert got == ["mb (-3.1 mV)", "mbo (-0.2 mV)"]
+
+
 # COMMAND
 
 A0_DB = {("typical", None): 28.0, ("slow_hot", None): 26.5, ("fast_cold", None): 28.7,
@@ -104,6 +110,30 @@ def test_command_fails_when_corners_print_other_figures(monkeypatch, tmp_path):
     out = tmp_path / "report.md"
     assert crossings.main([SPEC, "signoff/lpf3.toml", "int_ac", "--out", str(out)]) == 1
     assert not out.exists()
+
+
+class Done:
+    def __init__(self, code, out):
+        self.returncode, self.stdout, self.stderr = code, out, ""
+
+
+def test_sim_runs_a_variant_config_with_its_parameters(monkeypatch, spec):
+    seen = []
+
+    def run(cmd, capture_output, text):
+        seen.append(cmd)
+        return Done(0, "int_op typical: vin_v=0.4093, sat_mb_mv=498.56, sat_mbo_mv=498.56\n")
+    monkeypatch.setattr(crossings.subprocess, "run", run)
+    got = crossings.sim(VARIANT, "int_op", spec.corners["typical"], None, True, {"ibias": "10u"})
+    assert seen == [["signoff", "sim", VARIANT, "int_op", "--corner", "typical", "--at", "ibias=10u",
+                     "--schematic"]]
+    assert got == {"vin_v": 0.4093, "sat_mb_mv": 498.56, "sat_mbo_mv": 498.56}
+
+
+def test_sim_that_fails_raises(monkeypatch, spec):
+    monkeypatch.setattr(crossings.subprocess, "run", lambda cmd, capture_output, text: Done(1, "no such bench"))
+    with pytest.raises(crossings.CrossingError, match="no such bench"):
+        crossings.sim(VARIANT, "int_op", spec.corners["typical"], None, True)
 
 
 def test_missing_signoff_fails(monkeypatch, spec):

@@ -194,9 +194,9 @@ def test_cm_gain_at_frequency_lone_integrator():
 # MISMATCH OF GAIN AND ATTENUATION
 
 def test_basis_coefficient_sigmas_by_hand():
-    k, sigma_n = 3.0, 0.02
-    sigma_u = sigma_n / 2
-    basis = fm.mismatch_basis([k] * 3, [sigma_n] * 3)
+    k, sigma_main = 3.0, 0.02
+    sigma_u = sigma_main / 2
+    basis = fm.mismatch_basis([k] * 3, [sigma_main] * 3)
     a, _ = ladder.graph(3)
 
     def sigma_of(pick):
@@ -217,9 +217,9 @@ def test_gain_sigma_lone_integrator_by_hand(k):
     # H(0) = g_o / (g_m - g_f) of one unit over 2 net units: relative error
     # d_o - (M - F) / 2 with M over k and F over k - 2 units, sigma_u a unit:
     # sigma^2 = sigma_u^2 (1 + (k + k - 2) / 4) = sigma_u^2 (k + 1) / 2
-    sigma_n = 0.01
-    expected = DB * sigma_n / 2 * math.sqrt((k + 1) / 2)
-    got = fm.gain_sigmas([1e-8], [k], [sigma_n])
+    sigma_main = 0.01
+    expected = DB * sigma_main / 2 * math.sqrt((k + 1) / 2)
+    got = fm.gain_sigmas([1e-8], [k], [sigma_main])
     assert got["gain_db"] == pytest.approx(expected, rel=1e-4)
 
 
@@ -231,9 +231,9 @@ def test_gain_sigma_scales_with_unit_sigma():
 
 
 def test_gain_sigma_against_monte_carlo():
-    ks, sigma_n = [3.0] * 3, [0.02] * 3
+    ks, sigma_main = [3.0] * 3, [0.02] * 3
     integ = fm.real_integrators(TAUS)
-    basis = fm.mismatch_basis(ks, sigma_n)
+    basis = fm.mismatch_basis(ks, sigma_main)
     sigmas = np.array([s for s, _, _ in basis])
     d_a = np.array([d for _, d, _ in basis])
     d_c = np.array([d for _, _, d in basis])
@@ -244,7 +244,7 @@ def test_gain_sigma_against_monte_carlo():
         fig = fm.perturbed_figures(integ, np.tensordot(z, d_a, 1), np.tensordot(z, d_c, 1))
         for key in draws:
             draws[key].append(fig[key])
-    linear = fm.gain_sigmas(TAUS, ks, sigma_n)
+    linear = fm.gain_sigmas(TAUS, ks, sigma_main)
     for key in draws:
         assert np.std(draws[key], ddof=1) == pytest.approx(linear[key], rel=0.10), key
 
@@ -356,10 +356,10 @@ NAN = float("nan")
     (lambda: fm.cm_gain([3.0] * 3, TAUS, -1.0), "at least 0 Hz"),
     (lambda: fm.gain_sigmas(TAUS, [3.0] * 3, [0.01, 0.01]), "2 values"),
     (lambda: fm.gain_sigmas(TAUS, [3.0] * 2, [0.01] * 2), "2 values"),
-    (lambda: fm.gain_sigmas(TAUS, [3.0] * 3, [0.01, 1.0, 0.01]), r"sigma_n\[2\]"),
-    (lambda: fm.gain_sigmas(TAUS, [3.0] * 3, [0.01, -0.01, 0.01]), r"sigma_n\[2\]"),
+    (lambda: fm.gain_sigmas(TAUS, [3.0] * 3, [0.01, 1.0, 0.01]), r"sigma_main\[2\]"),
+    (lambda: fm.gain_sigmas(TAUS, [3.0] * 3, [0.01, -0.01, 0.01]), r"sigma_main\[2\]"),
     (lambda: fm.offset_sigma_ua([3.0] * 3, [0.01] * 3, [0.01] * 3, [10e-6, 0.0, 10e-6]), r"ib_a\[2\]"),
-    (lambda: fm.offset_sigma_ua([3.0] * 3, [0.01] * 3, [NAN] * 3, [10e-6] * 3), r"sigma_p\[1\]"),
+    (lambda: fm.offset_sigma_ua([3.0] * 3, [0.01] * 3, [NAN] * 3, [10e-6] * 3), r"sigma_bias\[1\]"),
     (lambda: fm.input_noise_pa_rthz(TAUS, [1e-22, -1e-22, 0.0], 0.0), r"node_psd_a2hz\[2\]"),
     (lambda: fm.input_noise_pa_rthz(TAUS, [1e-22] * 3, NAN), "output_psd_a2hz"),
     (lambda: fm.input_noise_pa_rthz(TAUS, [1e-22] * 3, 0.0, 0.0), "f_hz"),
@@ -380,4 +380,4 @@ def test_lone_integrator_needs_two_units(k, ok):
 
 
 def test_sigma_just_under_one_accepted():
-    assert fm.check_values("sigma_n", [0.99], 1, strict=False, high=1.0) == [0.99]
+    assert fm.check_values("sigma_main", [0.99], 1, strict=False, high=1.0) == [0.99]

@@ -7,6 +7,8 @@ from batlad import design as design_mod
 from batlad import models, tables
 from batlad.__main__ import main as batlad_main
 
+CASES = "tests/cases/design"
+
 
 @pytest.fixture(scope="module")
 def typical():
@@ -15,7 +17,7 @@ def typical():
 
 @pytest.fixture(scope="module")
 def sizes():
-    return models.IntegSizes.from_design(design_mod.load())
+    return models.IntegSizes.from_design(design_mod.load(), name=models.ENTRY)
 
 
 @pytest.fixture(scope="module")
@@ -49,8 +51,8 @@ def test_bias_currents_copy_the_unit(integ_typical, sizes):
 
 def test_power_by_hand(integ_typical, sizes):
     op, _ = integ_typical
-    # IBIAS, the gate line and 2 x (2k + 1) PMOS units, each about IBIAS
-    units = 2 + 2 * (sizes.kp + sizes.outputs)
+    # IBIAS, the BG line and 2 x (2k + 1) bias units, each about IBIAS
+    units = 2 + 2 * (sizes.bias_units + sizes.outputs * sizes.output_units)
     assert op["power_w"] == pytest.approx(1.2 * units * sizes.ibias_a, rel=0.03)
 
 
@@ -80,21 +82,85 @@ def test_margins_are_vds_minus_vdsat(integ_typical):
     o = op["ops"]
     assert op["margins_mv"]["mm"] == pytest.approx(1e3 * (op["vx_v"] - o["mm"]["vdss"]))
     assert op["margins_mv"]["mc"] == pytest.approx(1e3 * (op["vin_v"] - op["vx_v"] - o["mc"]["vdss"]))
-    assert op["margins_mv"]["mpa"] == pytest.approx(1e3 * (1.2 - op["vin_v"] - o["mpa"]["vdss"]))
+    assert op["margins_mv"]["mb"] == pytest.approx(1e3 * (1.2 - op["vin_v"] - o["mb"]["vdss"]))
+    assert op["margins_mv"]["mbo"] == op["margins_mv"]["mb"]
 
 
 def test_low_bias_puts_main_device_in_triode(typical):
-    low = models.IntegSizes.from_design(design_mod.load(), ibias_ua=3.0)
+    low = models.IntegSizes.from_design(design_mod.load(), ibias_ua=3.0, name=models.ENTRY)
     op = models.integ_op(typical, low)
     assert op["margins_mv"]["mm"] < 0
     assert op["margins_mv"]["mc"] > 0
 
 
 def test_high_bias_puts_cascode_in_triode(typical):
-    high = models.IntegSizes.from_design(design_mod.load(), ibias_ua=30.0)
+    high = models.IntegSizes.from_design(design_mod.load(), ibias_ua=30.0, name=models.ENTRY)
     op = models.integ_op(typical, high)
     assert op["margins_mv"]["mc"] < 0
     assert op["margins_mv"]["mm"] > 0
+
+
+# FORMS THE MODEL COVERS
+
+def entry_of(path, name="integ"):
+    return models.IntegSizes.from_design(design_mod.load(path), name=name)
+
+
+def test_model_refuses_the_pmos_entry():
+    with pytest.raises(models.ModelError, match="PMOS form; the integrator model covers the NMOS form only"):
+        models.IntegSizes.from_design(design_mod.load(), name="integ")
+
+
+@pytest.mark.parametrize("case,match", [
+    ("nmos_k3_cascoded", "cascoded bias devices"),
+    ("pmos_k3", "PMOS form"),
+    ("pmos_k3_uncascoded", "PMOS form"),
+])
+def test_model_refuses_forms_it_does_not_cover(case, match):
+    with pytest.raises(models.ModelError, match=match):
+        entry_of(f"{CASES}/{case}.json")
+
+
+def test_op_refuses_pmos_sizes(typical, sizes):
+    flipped = models.IntegSizes(**{**sizes.__dict__, "signal": "pmos"})
+    with pytest.raises(models.ModelError, match="NMOS form only"):
+        models.integ_op(typical, flipped)
+
+
+def test_entry_units(sizes):
+    assert (sizes.main_units, sizes.feedback_units, sizes.bias_units, sizes.output_units) == (3, 3, 6, 1)
+    lossy = entry_of(f"{CASES}/nmos_k4_two_outputs_lossy.json")
+    assert (lossy.main_units, lossy.feedback_units, lossy.bias_units, lossy.outputs) == (4, 3, 7, 2)
+
+
+def test_lossy_feedback_leaves_one_unit_of_loss(typical):
+    lossy = entry_of(f"{CASES}/nmos_k4_two_outputs_lossy.json")
+    op = models.integ_op(typical, lossy)
+    ss = models.integ_small_signal(op, lossy, "typ", typical.temp_c)
+    # g_cm - g_dm = 2 k_f gm_m, and the loss (k - k_f) gm_m is one output copy's gm
+    assert ss["g_cm"] - ss["g_dm"] == pytest.approx(2 * 3 * ss["gm_m"], rel=1e-9)
+    assert ss["g_dm"] > ss["gm_o"]
+
+
+def test_two_unit_copies_are_twice_a_one_unit_copy(typical, sizes):
+    design = design_mod.load()
+    two = dict(design[models.ENTRY], main_units=6, output_units=2)
+    double = models.IntegSizes.from_design({"two": two}, name="two")
+    assert (double.main_units, double.feedback_units, double.bias_units, double.k) == (6, 6, 12, 3.0)
+    op1, op2 = models.integ_op(typical, sizes), models.integ_op(typical, double)
+    assert op2["vin_v"] == pytest.approx(op1["vin_v"], abs=1e-9)
+    for dev, margin in op1["margins_mv"].items():
+        assert op2["margins_mv"][dev] == pytest.approx(margin, abs=1e-6)
+    assert op2["gm_o"] == pytest.approx(2 * op1["gm_o"], rel=1e-9)
+    assert op2["i_out_a"] == pytest.approx(2 * op1["i_out_a"], rel=1e-9)
+    # 2 x (12 + 2) bias units against 2 x (6 + 1), IBIAS and the BG line alike
+    assert op2["power_w"] - op1["power_w"] == pytest.approx(1.2 * 14 * op1["i_bias_a"], rel=1e-9)
+    ss1 = models.integ_small_signal(op1, sizes, "typ", typical.temp_c)
+    ss2 = models.integ_small_signal(op2, double, "typ", typical.temp_c)
+    for key in ("gm_o", "g_dm", "g_cm"):
+        assert ss2[key] == pytest.approx(2 * ss1[key], rel=1e-9)
+    assert ss2["c_dev_f"] == pytest.approx(2 * ss1["c_dev_f"], rel=1e-9)
+    assert ss2["fp_hz"] == pytest.approx(ss1["fp_hz"], rel=1e-12)
 
 
 # THD
@@ -126,10 +192,11 @@ def test_thd_of_square_law_by_hand():
     # a = v / Vov; v = swing I / gm_o with a capacitive node.
     vov, k = 0.2, SquareLaw.K
     i0, gm = k * vov ** 2, 2 * k * vov
-    sizes = models.IntegSizes(k=3, kf=3, kp=6, outputs=1, ibias_a=i0, unit_n=(2, 0.5),
-                              unit_c=(2, 0.5), unit_p=(4, 2), vb_triode=(2, 4), cint=(20, 20))
+    sizes = models.IntegSizes(main_units=3, feedback_units=3, bias_units=6, output_units=1, outputs=1,
+                              ibias_a=i0, unit_main=(2, 0.5), unit_cascode=(2, 0.5), unit_bias=(4, 2),
+                              vb_triode=(2, 4), cint=(20, 20))
     op = {"devices": (SquareLaw(), FixedSource(i0), None, SquareLaw()), "vin_v": SquareLaw.VT + vov, "vb_v": 0.7,
-          "vsg_v": 0.6, "vdd_v": 1.2, "i_out_a": i0, "gm_o": gm}
+          "vsg_v": 0.6, "vdd_v": 1.2, "i_main_a": i0, "gm_o": gm}
     c, f = 1e-12, 1e6
     got = models.thd_pct(op, sizes, 0.3, points=128, f_hz=f, c_in_f=c, h_abs=gm / (2 * math.pi * f * c))
     v1 = 0.3 * i0 / gm
@@ -158,7 +225,8 @@ def test_node_noise_by_hand(integ_typical, sizes):
     o = op["ops"]
     got = models.integ_noise_a2hz(op, sizes)
     # 4 k T gamma gm with the table's gamma, both halves
-    assert got["node"] == pytest.approx(2 * (6 * o["mpa"]["sid"] + 6 * o["mm"]["sid"]))
+    assert got["node"] == pytest.approx(2 * (6 * o["mb"]["sid"] + 6 * o["mm"]["sid"]))
+    assert got["output"] == pytest.approx(2 * (o["mo"]["sid"] + o["mbo"]["sid"]))
     kt4 = 4 * 1.380649e-23 * 300.15
     assert o["mm"]["sid"] == pytest.approx(kt4 * o["mm"]["gm"], rel=0.5)
 
@@ -190,9 +258,29 @@ def test_a0_floor_for_the_gain_row():
 def test_predict_prints_bench_names(capsys):
     assert batlad_main(["predict", "integ", "--corner", "typical"]) == 0
     out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    for key in ("a0_db", "fu_mhz", "vin_v", "cm_gain_db", "power_uw", "thd_pct", "sat_mm_mv"):
+    for key in ("a0_db", "fu_mhz", "vin_v", "cm_gain_db", "power_uw", "thd_pct", "sat_mm_mv",
+                "sat_mb_mv", "sat_mbo_mv"):
         assert key in out
+    assert not [k for k in out if k in ("sat_mpa_mv", "sat_mpo_mv")]
     assert 15 < float(out["fu_mhz"]) < 40
+
+
+def test_predict_default_entry_is_the_nmos_one(capsys):
+    assert batlad_main(["predict", "integ"]) == 0
+    default = capsys.readouterr().out
+    assert batlad_main(["predict", "integ", "--entry", "integ_nmos"]) == 0
+    assert capsys.readouterr().out == default
+
+
+def test_predict_refuses_the_pmos_entry(capsys):
+    assert batlad_main(["predict", "integ", "--entry", "integ"]) == 1
+    captured = capsys.readouterr()
+    assert "NMOS form only" in captured.err and captured.out == ""
+
+
+def test_predict_unknown_entry_fails(capsys):
+    assert batlad_main(["predict", "integ", "--entry", "integ_noentry"]) == 1
+    assert "integ_noentry" in capsys.readouterr().err
 
 
 def test_predict_unknown_corner_fails(capsys):
@@ -202,7 +290,7 @@ def test_predict_unknown_corner_fails(capsys):
 
 def test_predict_garbled_design_fails(tmp_path, capsys):
     bad = tmp_path / "design.json"
-    bad.write_text('{"integ": {"k": 3}}')
+    bad.write_text('{"integ_nmos": {"main_units": 3}}')
     assert batlad_main(["predict", "integ", "--design", str(bad)]) == 1
     assert "integ" in capsys.readouterr().err
 

@@ -1,9 +1,13 @@
 import copy
 import re
+from pathlib import Path
 
 import pytest
 
 from batlad import circuits, design, netlist
+
+CASES = Path(__file__).resolve().parent / "cases" / "design"
+FORMS = sorted(p.name for p in CASES.glob("*.json"))
 
 
 def parse(text):
@@ -25,19 +29,27 @@ def um(s):
     return float(s[:-1])
 
 
-@pytest.fixture
-def integ_text(tmp_path):
-    netlist.write_all(tmp_path)
+def text_of(tmp_path, d, entry="integ"):
+    netlist.write_all(tmp_path, d, entry)
     return (tmp_path / "integ.spice").read_text()
 
+
+@pytest.fixture
+def integ_text(tmp_path):
+    return text_of(tmp_path, design.load())
+
+
+# THE SIGNED-OFF INTEG (PMOS FORM)
 
 def test_ports_and_counts(integ_text):
     name, ports, devs = parse(integ_text)
     assert name == "integ"
     assert ports == ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "IBIAS"]
     models = [m for _, m, _ in devs.values()]
-    assert models.count("sg13_lv_nmos") == 16
-    assert models.count("sg13_lv_pmos") == 5
+    # per half 6 PMOS signal devices and 4 NMOS sinks, cascodes and replicas;
+    # bias lines 6 NMOS and 4 PMOS
+    assert models.count("sg13_lv_pmos") == 16
+    assert models.count("sg13_lv_nmos") == 14
     assert models.count("cap_cmim") == 2
     # no ideal element, no V_B pin
     assert not re.search(r"^[RVIEFGHLBC]", integ_text, re.M)
@@ -46,46 +58,114 @@ def test_ports_and_counts(integ_text):
 
 def test_mirror_ratio_and_sizes(integ_text):
     d = design.integ(design.load())
-    k, un, up = d["k"], d["unit_n"], d["unit_p"]
+    k, um_, ub = d["main_units"], d["unit_main"], d["unit_bias"]
     _, _, devs = parse(integ_text)
     for h in "PN":
-        for name in ("mm", "mc", "mf", "mfc"):
+        for name in ("mm", "mf"):
             nodes, model, p = devs[name + h]
+            assert model == "sg13_lv_pmos"
             assert int(p["ng"]) == k
-            assert um(p["w"]) == pytest.approx(k * un["w_um"])
-            assert um(p["l"]) == pytest.approx(un["l_um"])
-        for name in ("mo", "moc"):
+            assert um(p["w"]) == pytest.approx(k * um_["w_um"])
+            assert um(p["l"]) == pytest.approx(um_["l_um"])
+        for name in ("mc", "mfc"):
+            assert um(devs[name + h][2]["w"]) == pytest.approx(k * d["unit_cascode"]["w_um"])
+        for name in ("mo", "moc", "mbo", "mboc"):
             assert int(devs[name + h][2]["ng"]) == 1
-            assert um(devs[name + h][2]["w"]) == pytest.approx(un["w_um"])
-        assert int(devs["mpa" + h][2]["ng"]) == 2 * k
-        assert um(devs["mpa" + h][2]["l"]) == pytest.approx(up["l_um"])
+        assert um(devs["mo" + h][2]["w"]) == pytest.approx(um_["w_um"])
+        assert int(devs["mb" + h][2]["ng"]) == 2 * k
+        assert devs["mb" + h][1] == "sg13_lv_nmos"
+        assert um(devs["mb" + h][2]["l"]) == pytest.approx(ub["l_um"])
+        assert um(devs["mbc" + h][2]["l"]) == pytest.approx(d["unit_bias_cascode"]["l_um"])
         assert um(devs["cint" + h][2]["w"]) == pytest.approx(d["cint"]["w_um"])
 
 
 def test_connections(integ_text):
     _, _, devs = parse(integ_text)
     # d g s b
-    assert devs["mmP"][0] == ["XP", "INP", "VSS", "VSS"]
-    assert devs["mcP"][0] == ["INP", "IBIAS", "XP", "VSS"]
+    assert devs["mmP"][0] == ["XP", "INP", "VDD", "VDD"]
+    assert devs["mcP"][0] == ["INP", "VB", "XP", "VDD"]
     # cross-coupled feedback copies
     assert devs["mfP"][0][1] == "INN" and devs["mfcP"][0][0] == "INP"
     assert devs["mfN"][0][1] == "INP" and devs["mfcN"][0][0] == "INN"
-    # output copy and its replica
+    # output copy and its cascoded replica
     assert devs["moP"][0][1] == "INP" and devs["mocP"][0][0] == "OUTP"
-    assert devs["mpoP"][0][0] == "OUTP"
-    # cascode gates on the V_B replica
+    assert devs["mbocP"][0][0] == "OUTP" and devs["mboP"][0][0] == "ZP"
+    # cascoded sink into the node
+    assert devs["mbcP"][0] == ["INP", "IBIAS", "SP", "VSS"]
+    assert devs["mbP"][0] == ["SP", "BG", "VSS", "VSS"]
+    # cascode gates on the V_B replica, sink cascodes on the IBIAS replica
     for name in ("mcP", "mfcP", "mocP", "mcN", "mfcN", "mocN"):
-        assert devs[name][0][1] == "IBIAS"
-    assert devs["mcr"][0][:2] == ["IBIAS", "IBIAS"]
-    assert devs["cintP"][0] == ["INP", "VSS"]      # top plate on the node
+        assert devs[name][0][1] == "VB"
+    assert devs["mcr"][0][:2] == ["VB", "VB"]
+    assert devs["mbcd"][0][:2] == ["IBIAS", "IBIAS"]
+    assert devs["cintP"][0] == ["INP", "VDD"]      # top plate on the node, bottom on the main devices' rail
 
+
+# BOTH FORMS
+
+@pytest.mark.parametrize("case", FORMS)
+def test_every_form_builds(case, tmp_path):
+    d = design.load(CASES / case)
+    e = design.integ(d)
+    name, ports, devs = parse(text_of(tmp_path, d))
+    sig = "sg13_lv_" + e["signal"]
+    main, out_u, fb = e["main_units"], e["output_units"], design.feedback_units(e)
+    assert int(devs["mmP"][2]["ng"]) == main
+    assert int(devs["mfP"][2]["ng"]) == fb
+    assert int(devs["mbP"][2]["ng"]) == main + fb
+    rail = "VSS" if e["signal"] == "nmos" else "VDD"
+    assert devs["cintN"][0] == ["INN", rail]
+    outs = [p for p in ports if p.startswith("OUT")]
+    assert len(outs) == 2 * e["outputs"]
+    for out in outs:
+        sfx = out[3:]
+        assert devs["moc" + sfx][0][0] == out and devs["moc" + sfx][1] == sig
+        assert int(devs["mo" + sfx][2]["ng"]) == out_u
+        assert int(devs["mbo" + sfx][2]["ng"]) == out_u
+    # every net but the ports meets at least two device terminals
+    count = {}
+    for nodes, _, _ in devs.values():
+        for n in nodes:
+            count[n] = count.get(n, 0) + 1
+    assert [n for n, c in count.items() if c < 2 and n not in ports] == []
+
+
+def test_lossy_feedback_and_two_unit_copies(tmp_path):
+    d = design.load(CASES / "pmos_k1p5_two_outputs_lossy.json")
+    _, ports, devs = parse(text_of(tmp_path, d))
+    assert ports == ["VDD", "VSS", "INP", "INN", "OUTP1", "OUTN1", "OUTP2", "OUTN2", "IBIAS"]
+    # k = 1.5 as three main units over two-unit copies, loss of one copy
+    assert [int(devs[n][2]["ng"]) for n in ("mmP", "mfP", "moP1", "moP2", "mbP")] == [3, 1, 2, 2, 4]
+
+
+def test_nmos_form_without_bias_cascode(tmp_path):
+    d = design.load(CASES / "nmos_k3.json")
+    _, _, devs = parse(text_of(tmp_path, d))
+    assert devs["mmP"][0] == ["XP", "INP", "VSS", "VSS"]
+    assert devs["mcP"][0] == ["INP", "IBIAS", "XP", "VSS"]
+    assert devs["mbP"][0] == ["INP", "BG", "VDD", "VDD"] and devs["mbP"][1] == "sg13_lv_pmos"
+    assert devs["mbr"][0] == ["BG", "BG", "VDD", "VDD"]
+    assert "mbcP" not in devs and "mbocP" not in devs
+
+
+def test_design_entry_by_name(tmp_path):
+    _, _, devs = parse(text_of(tmp_path, design.load(), "integ_nmos"))
+    assert devs["mmP"][1] == "sg13_lv_nmos"
+
+
+# BAD DESIGNS
 
 @pytest.mark.parametrize("path,value", [
-    (("integ", "unit_n", "l_um"), "abc"),
-    (("integ", "unit_n", "w_um"), -1.0),
+    (("integ", "unit_main", "l_um"), "abc"),
+    (("integ", "unit_main", "w_um"), -1.0),
     (("integ", "cint", "w_um"), 0),
-    (("integ", "k"), 2.5),
-    (("integ", "k"), 0),
+    (("integ", "main_units"), 2.5),
+    (("integ", "main_units"), 0),
+    (("integ", "main_units"), 1),          # k = 1, under 1.5 (design review R2)
+    (("integ", "output_units"), 3),
+    (("integ", "outputs"), 3),
+    (("integ", "signal"), "cmos"),
+    (("integ", "feedback"), "half"),
 ])
 def test_garbled_sizes_fail(path, value):
     d = copy.deepcopy(design.load())
@@ -97,10 +177,27 @@ def test_garbled_sizes_fail(path, value):
         circuits.integ(d)
 
 
-def test_missing_key_fails():
+def test_k_just_past_its_floor():
     d = copy.deepcopy(design.load())
-    del d["integ"]["unit_p"]
-    with pytest.raises(design.DesignError, match="unit_p"):
+    d["integ"].update(main_units=3, output_units=2)        # k = 1.5 builds
+    circuits.integ(d)
+    d["integ"].update(main_units=2, output_units=2)        # k = 1 fails
+    with pytest.raises(design.DesignError, match="under 1.5"):
+        circuits.integ(d)
+
+
+@pytest.mark.parametrize("key", ["unit_bias", "signal", "feedback", "output_units"])
+def test_missing_key_fails(key):
+    d = copy.deepcopy(design.load())
+    del d["integ"][key]
+    with pytest.raises(design.DesignError, match=key):
+        circuits.integ(d)
+
+
+def test_half_a_bias_cascode_fails():
+    d = copy.deepcopy(design.load())
+    del d["integ"]["bias_triode"]
+    with pytest.raises(design.DesignError, match="bias_triode"):
         circuits.integ(d)
 
 
@@ -111,3 +208,5 @@ def test_missing_or_garbled_file_fails(tmp_path):
     bad.write_text("{ not json")
     with pytest.raises(design.DesignError):
         design.load(bad)
+    with pytest.raises(design.DesignError, match="no_entry"):
+        design.integ(design.load(), "no_entry")

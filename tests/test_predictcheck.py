@@ -2,10 +2,15 @@ import math
 
 import pytest
 
+from batlad import crossings, models
+from batlad import design as design_mod
 from batlad import predictcheck as pc
+from batlad import spec as specfile
 
+SPEC = "specs/lpf3.toml"
+CONFIG = "build/variants/lpf3.integ_nmos/signoff.toml"
 MEAS = {"fu_mhz": 26.20, "a0_db": 28.04, "vin_v": 0.413, "cm_gain_db": -15.60, "power_uw": 190.3,
-        "sat_mm_mv": 15.9, "sat_mc_mv": 70.4}
+        "sat_mm_mv": 15.9, "sat_mc_mv": 70.4, "sat_mb_mv": 498.6, "sat_mbo_mv": 498.6}
 
 
 def pred(**change):
@@ -29,6 +34,8 @@ def by_name(items, suffix):
     ("a0_db", 28.04 + 0.99, 28.04 + 1.01, "a0_err_db"),
     ("cm_gain_db", -15.60 - 0.99, -15.60 - 1.01, "cm_gain_err_db"),
     ("sat_mm_mv", 15.9 + 9.9, 15.9 + 10.1, "mm.margin_err_mv"),
+    ("sat_mb_mv", 498.6 - 9.9, 498.6 - 10.1, "mb.margin_err_mv"),
+    ("sat_mbo_mv", 498.6 + 9.9, 498.6 + 10.1, "mbo.margin_err_mv"),
 ])
 def test_limit_inside_passes_outside_fails(key, inside, outside, suffix):
     assert by_name(pc.compare("p", pred(**{key: inside}), MEAS), suffix)["pass"]
@@ -96,6 +103,42 @@ def test_model_without_margin_fails():
     p = {k: v for k, v in MEAS.items() if k != "sat_mc_mv"}
     with pytest.raises(pc.CheckError, match="sat_mc_mv"):
         pc.compare("p", p, MEAS)
+
+
+def test_bias_cascode_margin_of_the_pmos_deck_fails():
+    # int_op of the PMOS form prints the bias cascodes, which the model lacks
+    with pytest.raises(pc.CheckError, match="sat_mbc_mv"):
+        pc.compare("p", pred(), dict(MEAS, sat_mbc_mv=120.0))
+
+
+def test_model_margins_under_the_decks_names():
+    spec = specfile.load(SPEC)
+    got = pc.predict(spec, spec.corners["typical"], 10.0, design_mod.load())
+    margins = sorted(k for k in got if k.startswith("sat_"))
+    assert margins == sorted(f"sat_{d}_mv" for d in ("mm", "mc", "mf", "mfc", "mo", "moc", "mb", "mbo"))
+
+
+# ENTRY
+
+@pytest.mark.parametrize("what", ["check", "sweep"])
+def test_default_entry_is_the_nmos_one(monkeypatch, tmp_path, what):
+    seen = []
+    monkeypatch.setattr(pc, "BUILD", tmp_path)
+    monkeypatch.setattr(pc, "run", lambda spec, config, design, entry: seen.append(entry) or [])
+    monkeypatch.setattr(pc, "sweep", lambda spec, config, design, entry: seen.append(entry) or [])
+    monkeypatch.setattr(pc, "report", lambda items: "")
+    pc.main([what, SPEC, CONFIG])
+    assert seen == [models.ENTRY] == ["integ_nmos"]
+
+
+@pytest.mark.parametrize("what", ["check", "sweep"])
+@pytest.mark.parametrize("entry,match", [("integ", "NMOS form only"), ("integ_noentry", "integ_noentry")])
+def test_refused_entry_fails_before_any_run(monkeypatch, capsys, what, entry, match):
+    def sim(*args, **kwargs):
+        raise AssertionError("signoff sim was run")
+    monkeypatch.setattr(crossings, "sim", sim)
+    assert pc.main([what, SPEC, CONFIG, "--entry", entry]) == 1
+    assert match in capsys.readouterr().err
 
 
 def test_nan_fails():

@@ -3,7 +3,8 @@ import math
 
 import pytest
 
-from batlad import models, sizer
+from batlad import area, models, sizer
+from batlad import design as design_mod
 from batlad import spec as specfile
 from batlad.__main__ import main as batlad_main
 
@@ -26,10 +27,23 @@ def test_narrow_case_writes_design_and_report_the_same_twice(capsys, tmp_path):
     first = out.read_bytes()
     design = json.loads(first)
     assert "batlad.sizer" in design["_about"] and "narrow.toml" in design["_about"]
-    assert design["integ"]["k"] == 3
+    assert design["integ"]["main_units"] == 3 and design["integ"]["feedback"] == "lossless"
     assert len(design["lpf3"]["integrators"]) == 3
     report = (tmp_path / "narrow.md").read_text()
     assert "a design that meets every constraint" in report and "## Area" in report
+
+    # entries in the design file's format, each integrator in its own shape
+    entries = design["lpf3"]["integrators"]
+    shapes = [(e["signal"], e["output_units"], e["outputs"], e["feedback"]) for e in entries]
+    assert shapes == [("nmos", 1, 1, "lossy"), ("nmos", 1, 2, "lossless"), ("nmos", 1, 2, "lossy")]
+    main = design["lpf3"]["main_units"]
+    checked = [design_mod.integ({"e": e}, "e") for e in entries]
+    assert [design_mod.feedback_units(e) for e in checked] == [main - 1, main, main - 1]
+    design_mod.integ(design, "integ")
+
+    # the area table measures those very entries
+    for i, e in enumerate(entries, 1):
+        assert f"| integ{i} | {area.integ_parts(e)['area_um2']:.1f} |" in report
     code, _, err = run(capsys, f"{CASES}/narrow.toml", out, tmp_path)
     assert code == 0, err
     assert out.read_bytes() == first
@@ -46,6 +60,14 @@ def test_infeasible_case_fails_and_writes_no_design(capsys, tmp_path, case, bind
     assert binding in err
     assert "best point:" in err
     assert not out.exists()
+
+
+def test_order_one_fails_before_the_search(capsys, tmp_path):
+    out = tmp_path / "order_one.json"
+    code, _, err = run(capsys, f"{CASES}/order_one.toml", out, tmp_path)
+    assert code == 1
+    assert "loss of 2 output copies" in err and "lossless or lossy" in err
+    assert not out.exists() and not (tmp_path / "order_one.md").exists()
 
 
 def test_missing_spec_fails(capsys, tmp_path):
@@ -98,6 +120,19 @@ def test_violation_adds_relative_misses_in_any_order():
     assert sizer.violation([b, a]) == pytest.approx(want)
 
 
+@pytest.mark.parametrize("order,want", [
+    (3, ["lossy", "lossless", "lossy"]),
+    (5, ["lossy", "lossless", "lossless", "lossless", "lossy"]),
+])
+def test_feedback_of_each_integrator(order, want):
+    assert sizer.feedback_kinds(order) == want
+
+
+def test_feedback_of_a_lone_integrator_fails():
+    with pytest.raises(sizer.SizeError, match="integrator 1 of order 1"):
+        sizer.feedback_kinds(1)
+
+
 def test_cint_side_by_hand():
     # 1.5 fF/um2 x 20 x 20 um + 40 aF/um x 80 um = 603.2 fF
     assert sizer.cint_side_um(603.2e-15) == pytest.approx(20.0)
@@ -110,8 +145,8 @@ def test_decode_snaps_and_holds_bounds():
         assert low[name] == pytest.approx(lo, abs=sizer.GRID_UM)
         assert high[name] == pytest.approx(hi, abs=sizer.GRID_UM)
     mid = sizer.decode([0.5] * len(sizer.VARIABLES), 2)
-    assert mid["unit_n.w_um"] == pytest.approx(round(math.sqrt(0.5 * 8.0), 2))
-    assert (low["k"], high["k"]) == (2, 3)
+    assert mid["unit_main.w_um"] == pytest.approx(round(math.sqrt(0.5 * 8.0), 2))
+    assert (low["main_units"], high["main_units"]) == (2, 3)
 
 
 # PICKS

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from batlad import mismatch, spec, tablecheck, tables
+from batlad import mismatch, spec, tablecheck, tables, verdicts
 from batlad.tables import TableError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -51,15 +51,15 @@ def test_limit_constants_are_the_listed_ones():
 def test_limit_one_percent_inside_passes_outside_fails(name, sign):
     limit = getattr(tablecheck, name)
     assert limit > 0
-    inside = tablecheck.item(name.lower(), sign * 0.99 * limit, limit, LIMITS[name])
-    outside = tablecheck.item(name.lower(), sign * 1.01 * limit, limit, LIMITS[name])
+    inside = verdicts.item(name.lower(), sign * 0.99 * limit, limit, LIMITS[name])
+    outside = verdicts.item(name.lower(), sign * 1.01 * limit, limit, LIMITS[name])
     assert inside["pass"] is True
     assert outside["pass"] is False
     assert outside["value"] == sign * 1.01 * limit
 
 
 def test_item_nan_fails():
-    assert tablecheck.item("x", float("nan"), 3.0, "%")["pass"] is False
+    assert verdicts.item("x", float("nan"), 3.0, "%")["pass"] is False
 
 
 @pytest.mark.parametrize("value, reference", [
@@ -85,22 +85,29 @@ def test_error_pct_sense():
 ])
 @pytest.mark.parametrize("order", [0, 1])
 def test_worst_relative_to_own_limit(a, b, expected, order):
-    items = [tablecheck.item(*a), tablecheck.item(*b)]
+    items = [verdicts.item(*a), verdicts.item(*b)]
     items = items if order == 0 else items[::-1]
-    assert tablecheck.worst(items)["name"] == expected
+    assert verdicts.worst(items)["name"] == expected
 
 
 # a NaN item fails, so the worst line should name it whatever its place
 @pytest.mark.parametrize("order", [0, 1])
 def test_worst_names_nan_item(order):
-    a = tablecheck.item("a", float("nan"), 10.0, "mV")
-    b = tablecheck.item("b", 2.0, 3.0, "%")
+    a = verdicts.item("a", float("nan"), 10.0, "mV")
+    b = verdicts.item("b", 2.0, 3.0, "%")
     items = [a, b] if order == 0 else [b, a]
-    assert tablecheck.worst(items)["name"] == "a"
+    assert verdicts.worst(items)["name"] == "a"
+
 
 def test_worst_of_nothing_fails():
-    with pytest.raises(TableError, match="no items"):
-        tablecheck.worst([])
+    with pytest.raises(verdicts.VerdictError, match="no items"):
+        verdicts.worst([])
+
+
+def test_report_with_every_item_listed_fails():
+    items = [verdicts.item("a", 1.0, 3.0, "%")]
+    with pytest.raises(verdicts.VerdictError, match="no items"):
+        tablecheck.report(items, listed={"a"})
 
 
 # PRINTED VALUES
@@ -133,9 +140,9 @@ def test_parse_prints_garbled_number_fails():
 # REPORT
 
 def test_report_lines():
-    items = [tablecheck.item("typical.nmos.id_err_pct", 1.0, 3.0, "%"),
-             tablecheck.item("typical.nmos.vth_err_mv", -12.5, 10.0, "mV"),
-             tablecheck.item("typical.nmos.cgg_err_pct", -2.9, 3.0, "%")]
+    items = [verdicts.item("typical.nmos.id_err_pct", 1.0, 3.0, "%"),
+             verdicts.item("typical.nmos.vth_err_mv", -12.5, 10.0, "mV"),
+             verdicts.item("typical.nmos.cgg_err_pct", -2.9, 3.0, "%")]
     lines = tablecheck.report(items).splitlines()
     assert len(lines) == len(items) + 2
     for it, ln in zip(items, lines):
@@ -197,22 +204,22 @@ def test_table_at_wrong_temperature_fails_ratio(monkeypatch):
 # LISTED MISSES
 
 def test_listed_miss_does_not_fail_the_check():
-    items = [tablecheck.item("a", 1.0, 3.0, "%"), tablecheck.item("b", 30.0, 20.0, "%")]
-    assert tablecheck.failed(items, listed={"b"}) == []
-    assert tablecheck.verdict(items[1], listed={"b"}) == "MISS (listed)"
+    items = [verdicts.item("a", 1.0, 3.0, "%"), verdicts.item("b", 30.0, 20.0, "%")]
+    assert verdicts.failed(items, listed={"b"}) == []
+    assert verdicts.verdict(items[1], listed={"b"}) == "MISS (listed)"
     assert tablecheck.report(items, listed={"b"}).splitlines()[-1] == \
         "table check: 1 of 1 items pass, 1 listed misses"
 
 
 def test_unlisted_failure_fails_the_check():
-    items = [tablecheck.item("a", 1.0, 3.0, "%"), tablecheck.item("b", 30.0, 20.0, "%")]
-    assert [it["name"] for it in tablecheck.failed(items, listed={"a"})] == ["b"]
-    assert tablecheck.verdict(items[1], listed={"a"}) == "FAIL"
+    items = [verdicts.item("a", 1.0, 3.0, "%"), verdicts.item("b", 30.0, 20.0, "%")]
+    assert [it["name"] for it in verdicts.failed(items, listed={"a"})] == ["b"]
+    assert verdicts.verdict(items[1], listed={"a"}) == "FAIL"
 
 
 def test_listed_miss_that_passes_says_so():
-    it = tablecheck.item("b", 10.0, 20.0, "%")
-    assert tablecheck.verdict(it, listed={"b"}) == "pass (listed miss passes now)"
+    it = verdicts.item("b", 10.0, 20.0, "%")
+    assert verdicts.verdict(it, listed={"b"}) == "pass (listed miss passes now)"
 
 
 def test_listed_misses_are_mismatch_check_items():

@@ -1,3 +1,4 @@
+import ast
 import math
 from pathlib import Path
 
@@ -5,7 +6,8 @@ import numpy as np
 import pytest
 from scipy.interpolate import CubicSpline
 
-from batlad import tables
+from batlad import __main__ as cli
+from batlad import tables, tablescmd
 from batlad.tables import TableError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -412,3 +414,90 @@ def test_vgs_at_gm_id_at_grid_value():
 def test_vgs_at_gm_id_out_of_curve_fails(target, message):
     with pytest.raises(TableError, match=message):
         tables.vgs_at_gm_id(BUMP_VG, BUMP, CubicSpline(BUMP_VG, BUMP), target)
+
+
+# MODULE IMPORTS
+
+def imported(module):
+    """Modules a batlad file imports anywhere, function bodies included;
+    batlad's own by their short names."""
+    tree = ast.parse((ROOT / "batlad" / f"{module}.py").read_text())
+    found = set()
+    for node in ast.walk(tree):
+        if isinstance(node, ast.Import):
+            found |= {a.name.removeprefix("batlad.") for a in node.names}
+        elif isinstance(node, ast.ImportFrom):
+            own = node.level > 0 or node.module == "batlad" or node.module.startswith("batlad.")
+            if own and node.module in (None, "batlad"):
+                found |= {a.name for a in node.names}
+            elif own:
+                found.add(node.module.removeprefix("batlad."))
+            else:
+                found.add(node.module)
+    return found
+
+
+def test_tables_imports_neither_mismatch_nor_tablecheck():
+    found = imported("tables")
+    assert "numpy" in found
+    assert not found & {"mismatch", "tablecheck", "tablescmd"}
+
+
+def test_verdicts_imports_nothing_of_batlad():
+    found = imported("verdicts")
+    assert found == {"math"}
+
+
+def test_no_module_imports_the_tables_command():
+    names = [p.stem for p in (ROOT / "batlad").glob("*.py") if p.stem != "tablescmd"]
+    assert "tables" in names and "mismatch" in names
+    assert not [n for n in names if "tablescmd" in imported(n)]
+
+
+# COMMAND LINE
+
+SUBCOMMANDS = {
+    "build": ["specs/lpf3.toml", "--jobs", "2"],
+    "query": ["nmos", "typical", "--w", "4", "--l", "0.5", "--gm-id", "8", "--vds", "0.6"],
+    "pelgrom": [],
+    "check": ["specs/lpf3.toml"],
+    "note": ["specs/lpf3.toml"],
+    "slice": ["out.table"],
+}
+
+
+def test_tables_help_lists_every_subcommand(capsys):
+    with pytest.raises(SystemExit) as e:
+        cli.main(["tables", "-h"])
+    assert e.value.code == 0
+    assert "{build,query,pelgrom,check,note,slice}" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("cmd", sorted(SUBCOMMANDS))
+def test_tables_command_reaches_subcommand(cmd, capsys):
+    with pytest.raises(SystemExit) as e:
+        cli.main(["tables", cmd, "-h"])
+    assert e.value.code == 0
+    assert capsys.readouterr().out.startswith(f"usage: python3 -m batlad tables {cmd}")
+    assert tablescmd.parser().parse_args([cmd] + SUBCOMMANDS[cmd]).cmd == cmd
+
+
+def test_query_arguments_parse():
+    args = tablescmd.parser().parse_args(["query"] + SUBCOMMANDS["query"])
+    assert (args.device, args.corner, args.w, args.l, args.vds, args.vsb, args.gm_id, args.vgs) == \
+        ("nmos", "typical", 4.0, 0.5, 0.6, 0.0, 8.0, None)
+
+
+@pytest.mark.parametrize("argv", [
+    [],
+    ["bogus"],
+    ["query", "nmos", "typical", "--w", "4", "--l", "0.5", "--vds", "0.6"],
+    ["query", "nmos", "typical", "--w", "4", "--l", "0.5", "--vds", "0.6", "--gm-id", "8", "--vgs", "0.5"],
+    ["query", "nfet", "typical", "--w", "4", "--l", "0.5", "--vds", "0.6", "--gm-id", "8"],
+    ["query", "nmos", "typical", "--w", "four", "--l", "0.5", "--vds", "0.6", "--gm-id", "8"],
+    ["build"],
+])
+def test_tables_command_bad_arguments_fail(argv):
+    with pytest.raises(SystemExit) as e:
+        cli.main(["tables"] + argv)
+    assert e.value.code == 2

@@ -16,22 +16,20 @@ VIAS = {1: t.VIA1, 2: t.VIA2, 3: t.VIA3}   # VIAS[n] joins metal n and n + 1
 
 
 def box(x1, y1, x2, y2):
-    return db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-
-
-def snap(v):
-    return t.snap_down(int(v))
+    return (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
 
 
 class Drawer:
-    """Collects shapes by layer and draws nothing until write() merges them."""
+    """Collects boxes (x1, y1, x2, y2) in nm by layer, and labels; draws
+    nothing until write() merges them into a cell. Boxes may be off the grid
+    while only an area is wanted."""
 
-    def __init__(self, layout, cell):
-        self.layout, self.cell = layout, cell
+    def __init__(self):
         self.shapes = {}
+        self.labels = []
 
     def add(self, layer, b):
-        self.shapes.setdefault(layer, []).append(b)
+        self.shapes.setdefault(layer, []).append(tuple(b))
 
     def via(self, level, x, y):
         h = VIA // 2
@@ -60,19 +58,23 @@ class Drawer:
 
     def label(self, level, name, x, y, half=PAD // 2):
         # pin box, text on pin and text layers
-        pin, text = t.PIN[level], t.TEXT[level]
-        self.add(pin, box(x - half, y - half, x + half, y + half))
-        for lay in (pin, text):
-            li = self.layout.layer(*lay)
-            self.cell.shapes(li).insert(db.Text(name, db.Trans(int(x), int(y))))
+        self.add(t.PIN[level], box(x - half, y - half, x + half, y + half))
+        self.labels.append((level, name, x, y))
 
-    def write(self):
+    def bbox(self):
+        boxes = [b for bs in self.shapes.values() for b in bs]
+        return (min(b[0] for b in boxes), min(b[1] for b in boxes),
+                max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+    def write(self, layout, cell):
         for (ln, dt), boxes in self.shapes.items():
-            li = self.layout.layer(ln, dt)
             region = db.Region()
             for b in boxes:
-                region.insert(b)
-            self.cell.shapes(li).insert(region.merged())
+                region.insert(db.Box(*(int(round(v)) for v in b)))
+            cell.shapes(layout.layer(ln, dt)).insert(region.merged())
+        for level, name, x, y in self.labels:
+            for lay in (t.PIN[level], t.TEXT[level]):
+                cell.shapes(layout.layer(*lay)).insert(db.Text(name, db.Trans(int(round(x)), int(round(y)))))
 
 
 def pack_tracks(spans):

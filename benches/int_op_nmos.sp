@@ -1,0 +1,47 @@
+* int_op_nmos: saturation margins of integ in the NMOS form
+* Operating point with no signal, both outputs held at the input node's DC
+* level as in int_cm and int_ac. Each margin is |VDS| - VDSsat (PSP's vdss)
+* in mV, negative in triode. The two halves are drawn alike, so the INP half
+* is printed. Device quantities are read by instance name, so the bench runs
+* on the schematic only (signoff sim ... --schematic). This deck serves the
+* NMOS form (NMOS signal devices, PMOS sources mb and mbo without cascodes);
+* benches/int_op.sp serves the PMOS form.
+.param vdd = 1.2
+.param ibias = 10u
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ib vdd ibias {ibias}
+Iinp vss inp dc 0
+Iinn vss inn dc 0
+Vop outp vss dc 0.4
+Von outn vss dc 0.4
+Xdut vdd vss inp inn outp outn ibias integ
+
+.control
+set num_threads=1
+op
+let vin_v = v(inp)
+alter vop dc = vin_v
+alter von dc = vin_v
+op
+let vin_v = v(inp)
+let sat_mm_mv = 1000 * (abs(@n.xdut.xmmp.nsg13_lv_nmos[vds]) - @n.xdut.xmmp.nsg13_lv_nmos[vdss])
+let sat_mc_mv = 1000 * (abs(@n.xdut.xmcp.nsg13_lv_nmos[vds]) - @n.xdut.xmcp.nsg13_lv_nmos[vdss])
+let sat_mf_mv = 1000 * (abs(@n.xdut.xmfp.nsg13_lv_nmos[vds]) - @n.xdut.xmfp.nsg13_lv_nmos[vdss])
+let sat_mfc_mv = 1000 * (abs(@n.xdut.xmfcp.nsg13_lv_nmos[vds]) - @n.xdut.xmfcp.nsg13_lv_nmos[vdss])
+let sat_mo_mv = 1000 * (abs(@n.xdut.xmop.nsg13_lv_nmos[vds]) - @n.xdut.xmop.nsg13_lv_nmos[vdss])
+let sat_moc_mv = 1000 * (abs(@n.xdut.xmocp.nsg13_lv_nmos[vds]) - @n.xdut.xmocp.nsg13_lv_nmos[vdss])
+let sat_mb_mv = 1000 * (abs(@n.xdut.xmbp.nsg13_lv_pmos[vds]) - @n.xdut.xmbp.nsg13_lv_pmos[vdss])
+let sat_mbo_mv = 1000 * (abs(@n.xdut.xmbop.nsg13_lv_pmos[vds]) - @n.xdut.xmbop.nsg13_lv_pmos[vdss])
+print vin_v
+print sat_mm_mv
+print sat_mc_mv
+print sat_mf_mv
+print sat_mfc_mv
+print sat_mo_mv
+print sat_moc_mv
+print sat_mb_mv
+print sat_mbo_mv
+.endc
+.end
