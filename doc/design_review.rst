@@ -3,7 +3,8 @@ Design review table
 
 Each finding of the design review of the lpf3 plan (R1-R12), each case of
 its second review (S1 and S2, in our words), the crossing-corner finding T1,
-and each finding of the review of the sizing engine (U1-U6), with its
+each finding of the review of the sizing engine (U1-U6) and of the review
+of the signal path in PMOS (V1-V5), with its
 failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. Where that test belongs to a later step of the plan
 (architecture, section 8), the row names the step, and the item also stands
@@ -163,22 +164,23 @@ Severity:
        integ_out_dc in ``make check`` (doc/integ.md). Open for ``lpf3``:
        pending row scope:cell:lpf3_core (step 6).
    * - T1
-     - At the crossing corner fast_hot (ff, 85 C, cap bcs) ``integ`` loses
-       its gain: ``make crossings`` (2026-12-22) reads V(IN) 0.333 V, A0
-       18.2 dB and a phase at fu of 96.4 degrees against 26.5-28.7 dB and
-       91.4-92.1 degrees at the sign-off corners, while int_cm still reads
-       -15.73 dB. The margins of the same run place it in the cascodes
-       ``mc``, ``mfc`` and ``moc`` (70.6 mV into triode); the main devices
-       keep 23.0 mV there but only 1.2 mV at slow_cold. The sign-off corners
-       alone do not show it.
+     - At the crossing corner fast_hot (ff, 85 C, cap bcs) the NMOS
+       ``integ`` loses its gain: ``make crossings`` (2026-12-22) read V(IN)
+       0.333 V, A0 18.2 dB and a phase at fu of 96.4 degrees against
+       26.5-28.7 dB and 91.4-92.1 degrees at the sign-off corners, while
+       int_cm still read -15.73 dB. The margins of the same run place it in
+       the cascodes ``mc``, ``mfc`` and ``moc`` (70.6 mV into triode); the
+       main devices keep 23.0 mV there but only 1.2 mV at slow_cold. The
+       sign-off corners alone do not show it.
      - high
-     - The sizer holds the saturation margin of every signal device at
-       every corner of the spec file, crossings included.
-     - Reproduced by ``benches/int_ac.sp``, ``benches/int_op.sp`` and
-       ``make crossings`` (doc/integ.md); listed in tests/misses.md row 12.
-       The sizer holds the margins at every corner but finds no design for
-       the lpf3 spec (doc/sizer.md, tests/misses.md row 18), so integ is not
-       re-sized and T1 stays open.
+     - The signal path moved to PMOS (V1-V5). The sizer holds the
+       saturation margin of every signal device at every corner of the spec
+       file, crossings included.
+     - Partly: ``make crossings`` (2026-12-23) reproduces T1 on the NMOS
+       cell and finds the PMOS ``integ`` saturated at all five corners at
+       10 uA, mm keeping 30.8 mV at fast_hot, A0 34.3-35.7 dB
+       (doc/integ.md). Open until the sizer's integ holds every margin at
+       the crossings at both tune ends (tests/misses.md row 12, step 5d).
    * - U1
      - Mismatch constants fitted on gate area alone miss the kit's fixed W
        and L sigmas; a sizer picking 8/0.13 um holds 1.5 sigma where it
@@ -247,3 +249,52 @@ Severity:
      - Covered: ``tests/cases/spec/locked_corner_missing.toml`` and
        ``locked_corner_changed.toml`` fail, ``specs/lpf3.toml`` loads
        (``tests/test_spec.py``).
+   * - V1
+     - Flipping the signal path to PMOS moves the node's loss into plain
+       NMOS sinks: the probe's PMOS integ read A0 14-17 dB against 26-29 dB
+       for the NMOS form, the sinks' gds being ten times the PMOS sources'.
+     - high
+     - Cascoded sinks and output replicas, their cascode line made on the
+       cell from its own bias like V_B (``batlad/circuits.py``); the
+       project's row integ_a0 holds A0 at 28.66 dB or more.
+     - Covered: ``make polarity-study`` (2026-12-23, typical, 10 uA,
+       extracted) reads 35.33 dB (PMOS, cascoded sinks), 15.84 dB (PMOS,
+       plain sinks), 28.04 dB (NMOS, plain sources) and 31.62 dB (NMOS,
+       cascoded sources); the ``signoff run`` of 2026-12-23 meets integ_a0
+       at 34.71-35.66 dB on the three sign-off corners (doc/integ.md). The
+       model's split of the loss against ``.op`` gds is open with the PMOS
+       model (step 5c).
+   * - V2
+     - Matching at tune 0 fights speed at tune 1: units at gm/ID 19-28 at
+       tune 0 match to 3.3-5.7 %, against about 1.4 % that the dc_gain row
+       needs, and units that match hold fu too low at (slow_hot, tune 1).
+     - high
+     - The sizer reports gm/ID and sigma at both tune ends and searches
+       k = 1.5 with two-unit output copies; the core's 30-sample run
+       decides.
+     - Open: the generator draws k = 1.5 with two-unit copies
+       (``tests/cases/design/pmos_k1p5_two_outputs_lossy.json`` passes drc,
+       lvs and pex in ``make check-layouts``); the pair-matching run and the
+       sizer's report come with steps 5c and 5d.
+   * - V3
+     - The stated 1.4x reference spread is not what a MOS-only reference
+       gives: a beta multiplier solved from the tables spreads +40 % /
+       -24 % with the devices' gm.
+     - high
+     - Choose and model the reference now, and size against its current
+       at each corner.
+     - Open: step 5c (``signoff/pending`` row scope:cell:lpf3_bias).
+   * - V4
+     - Bench predictions at another bias took gm proportional to bias:
+       "tau2 halved" predicts 76.1 MHz where 64.9 MHz is right.
+     - medium
+     - Predictions at another bias take gm from the tables at that
+       current.
+     - Open: step 5c, compared with int_ac's fu at half and twice the bias.
+   * - V5
+     - The PMOS and core issues each bundled several three-hour issues.
+     - low
+     - The PMOS work is split in three (cells and views; models and the
+       reference; sizer and re-sized integ).
+     - Partly: the cells and views (step 5b) have landed; the models and
+       the reference (5c) and the sizer (5d) follow.

@@ -12,10 +12,15 @@ The circuit follows "A Low Voltage Tunable CMOS Current Mode Filter"
 On a fresh machine, two commands do all set-up and work:
 
     make          # installs missing Python packages, builds the device tables and every view into build/
-    make check    # pytest, the checks of the tables and of the models, then the whole sign-off: signoff run signoff/lpf3.toml
+    make check    # pytest, the checks of the tables, the model and the layout shapes, then the whole sign-off: signoff run signoff/lpf3.toml
 
 CI (`.ci/run`) also runs `make check-area` after `make check`: it compares
-the area model with the integ box that `signoff run` measured.
+the area model with the integ box that `signoff run` measured. `make
+check` runs, besides pytest and the sign-off, the tables' check against
+ngspice (`check-tables`), the integrator model's check against ngspice on
+the NMOS integ (`check-predictions`), and the layout generator's shapes in
+`tests/cases/design/` through signoff's drc, lvs and pex
+(`check-layouts`).
 
 `make views` copies freshly written schematic netlists and xschem views
 over the committed ones in `cells/` and `xschem/` after a change of sizes
@@ -24,8 +29,10 @@ of `make`: for `specs/lpf3.toml` it finds no design yet, doc/sizer.md).
 `make crossings` (not part of `make check`) runs the shortest benches of
 `integ` at every corner of the spec file, the crossing corners included,
 and writes `build/crossings/report.md`. `make integ-study` (not part of
-`make check`) sweeps integ's bias against the model and redraws
-`doc/integ_fu_ibias.svg`.
+`make check`) sweeps the NMOS integ's bias against the model and redraws
+`doc/integ_fu_ibias.svg`. `make polarity-study` (not part of `make check`)
+prints int_ac at typical for both forms of integ, with and without the
+bias devices' cascodes.
 
 The tool's commands:
 
@@ -38,11 +45,13 @@ The tool's commands:
     python3 -m batlad ladder 3 butterworth            # prototype element values, DC gain, -3 dB point, attenuation at 3x
     python3 -m batlad ladder 3 chebyshev --ripple-db 1 --f3db-mhz 40   # ... and the integrators' time constants
     python3 -m batlad crossings specs/lpf3.toml signoff/lpf3.toml int_ac int_cm   # benches at every corner (make crossings)
-    python3 -m batlad predict integ --corner typical  # the model's figures under the benches' names
-    python3 -m batlad predictcheck check specs/lpf3.toml signoff/lpf3.toml   # the model against signoff sim (make check-predictions)
+    python3 -m batlad predict integ --corner typical  # the model's figures under the benches' names (NMOS form, entry integ_nmos)
+    python3 -m batlad variant build design/lpf3.json integ_nmos   # one design entry as the cell integ, with its own sign-off configuration
+    python3 -m batlad variant check tests/cases/design/*.json     # signoff's drc, lvs and pex on each (make check-layouts)
+    python3 -m batlad predictcheck check specs/lpf3.toml build/variants/lpf3.integ_nmos/signoff.toml --entry integ_nmos   # the model against signoff sim (make check-predictions)
     python3 -m batlad size specs/lpf3.toml            # area-minimising sizing: design/lpf3.json and build/size/lpf3.md (make size)
     python3 -m batlad area check specs/lpf3.toml build/signoff/lpf3/report.json   # area model against the drawn integ (make check-area)
-    python3 -m batlad.xschem build/xschem             # xschem schematic, symbol and int_cm testbench of integ (make schematics)
+    python3 -m batlad.xschem build/xschem             # xschem schematic, symbol and int_cm testbench of integ (make schematics; --design, --entry)
 
 ## Tools the project needs
 
@@ -61,33 +70,35 @@ The tool's commands:
 | path | what |
 |---|---|
 | `specs/lpf3.toml` | the spec file the tool sizes to: order, response, cut-off range, swing, kit, limits file, corners |
-| `design/lpf3.json` | the one source of sizes (hand-started for `integ` so far) |
+| `design/lpf3.json` | the one source of sizes: `integ` in the PMOS form (hand-started so far) and `integ_nmos`, the NMOS form kept for the model's check |
 | `batlad/` | spec reader, device tables and mismatch fit, ladder prototype, integrator and filter models and their check, the sizer and the area model, circuit descriptions, netlist writer, layout primitives and cells, crossing-corner runs |
 | `cells/*.spice` | schematic netlists, written by `batlad.netlist` |
 | `xschem/` | xschem schematic and symbol of integ and an int_cm testbench, written by `batlad.xschem` |
-| `benches/*.sp` | ngspice benches, parameters at the top, figures as `name = value` |
+| `benches/*.sp` | ngspice benches, parameters at the top, figures as `name = value` (`int_op.sp` for the PMOS form, `int_op_nmos.sp` for the NMOS form) |
 | `signoff/lpf3.limits.toml` | the locked specification (a copy, never edited) |
 | `signoff/lpf3.toml` | cells, benches, faults and checks for `signoff` |
 | `signoff/pending` | every figure, cell and fault not met or built yet, with its reason |
-| `tests/` | pytest; `tests/cases/` holds own inputs, `tests/faults/*.patch` are deliberate test bugs |
+| `tests/` | pytest; `tests/cases/` holds own inputs (`tests/cases/design/` one design file for each integrator shape), `tests/faults/*.patch` are deliberate test bugs |
 | `doc/` | the device tables and mismatch constants (`tables.md`), the integ cell, its measured figures and its model (`integ.md`), the filter and bias models (`models.md`), the sizer and its result (`sizer.md`), the design review table (`design_review.rst`), rules for parts not built yet (`parts.md`) |
 | `tests/misses.md` | listed misses: cases not caught and weaknesses found, kept in view |
 
 ## State
 
-`make check` ends in `SIGNOFF OPEN`. `integ` passes the kit's DRC, LVS and
-extraction with wire resistance through `signoff`, and the rows judged on it
-(integrator_cm_gain, integ_out_dc) are met on its extracted netlist at all
-three corners (doc/integ.md names the run). At the crossing corner fast_hot
-its cascodes leave saturation and its DC gain falls by 8-10 dB
-(tests/misses.md row 12); the sizer is to close it. The ladder's prototype
-matches scipy.signal's for every odd order 1 to 9. The integrator model
-agrees with ngspice on integ within 3.1 % in fu and 0.41 dB in A0 at nine
-bias points (doc/integ.md); the filter-level predictions wait for the core.
-The sizer finds no design for `specs/lpf3.toml`: no sizes of this integrator
-meet the cut-off rows, the two mismatch rows and saturation at every corner
-together (doc/sizer.md, tests/misses.md row 18), so `integ` keeps its
-hand-started sizes. The device tables and mismatch constants are
-built from the kit at the five corners of the spec file and pass their checks
-(doc/tables.md). Every other row, cell and fault of the specification
-stands in `signoff/pending` with its reason.
+`make check` ends in `SIGNOFF OPEN`. `integ` has its signal path in PMOS,
+with cascoded NMOS sinks (architecture, section 2). It passes the kit's
+DRC, LVS and extraction with wire resistance through `signoff`, and the
+rows judged on it (integrator_cm_gain, integ_out_dc and the project's A0
+row integ_a0) are met on its extracted netlist at all three corners; at
+10 uA it keeps every device saturated at the two crossing corners as well
+(doc/integ.md names the runs). The layout generator draws either form, one
+or two output pairs, k down to 1.5 and lossy feedback, and six such shapes
+pass drc, lvs and pex. The ladder's prototype matches scipy.signal's for
+every odd order 1 to 9. The integrator model covers the NMOS form only; it
+agrees with ngspice on the NMOS integ (entry `integ_nmos`) within 3.1 % in
+fu and 0.41 dB in A0 at nine bias points (doc/integ.md). The sizer
+searches the NMOS form only and finds no design for `specs/lpf3.toml`
+(doc/sizer.md, tests/misses.md row 18), so `integ` keeps hand-started sizes.
+The device tables and mismatch constants are built from the kit at the
+five corners of the spec file and pass their checks (doc/tables.md). Every
+other row, cell and fault of the specification stands in `signoff/pending`
+with its reason.

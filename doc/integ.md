@@ -2,98 +2,133 @@
 
 The central cell of lpf3, after "A Low Voltage Tunable CMOS Current Mode
 Filter", section 3.2 (differential integrator, eq. 3.51 and 3.62-3.66) with
-the 3x mirror ratio of eq. 3.90. Circuit and device names:
-`batlad/circuits.py`; sizes: `design/lpf3.json` (hand-started for this first
-cell, design review R11; the sizer replaces them in a later step).
+the 3x mirror ratio of eq. 3.90. Since the third review of the plan its
+signal path is in PMOS (architecture, section 2). Circuit and device names:
+`batlad/circuits.py`; sizes: `design/lpf3.json`, entry `integ` (hand-started
+at the PMOS probe's sizes, design review R11; the sizer replaces them).
+
+The same description builds the NMOS form from the design's `signal` key.
+The entry `integ_nmos` holds the NMOS integ that was signed off before the
+flip, with its hand-started sizes and uncascoded PMOS sources. It is built
+as a cell of its own in `build/variants/` (`python3 -m batlad variant
+build design/lpf3.json integ_nmos`) for the integrator model's comparison
+with ngspice, which models that form, and for the figures below that stand
+beside the PMOS integ's.
 
 ## Circuit
 
-Per half: main device `mm` (k = 3 unit fingers) with its gate at the
-integrating node IN (which is also the input: the port INP or INN) and
-`cint` (cap_cmim 20 x 20 um, top plate on IN) to VSS; cascode `mc` at V_B;
-cross-coupled feedback copy `mf` (k fingers, gate on the other half's IN,
+Per half, in the PMOS form: main device `mm` (3 unit fingers of 4/0.5 um)
+with its gate at the integrating node IN (which is also the input, the port
+INP or INN) and `cint` (cap_cmim 20 x 20 um, top plate on IN) to VDD, the
+main device's source rail; cascode `mc` (16/0.3 um a finger) at V_B;
+cross-coupled feedback copy `mf` (3 fingers, gate on the other half's IN,
 drain through cascode `mfc` on this half's IN), which cancels mm's loss in
 differential mode; output copy `mo` (one finger) with cascode `moc` to OUT,
-the gm device (tau = C/gm_o); PMOS bias source `mpa` (2k fingers, L = 2 um)
-into IN and PMOS output replica `mpo` (one finger) into OUT, so that OUT
-carries signal current only.
+the gm device (tau = C/gm_o). The NMOS sink `mb` (6 fingers of 4/2 um)
+under its cascode `mbc` (4/0.5 um a finger) draws the bias of mm and mf
+from IN, and the output replica `mbo` under `mboc` draws the output copy's
+bias from OUT, so that OUT carries signal current only.
 
-Bias: the current into IBIAS flows into `mcr`, a diode-connected replica of
-the cascode, over `mtr` (W 2 um, L 4 um, gate at V_B), which holds the
-replica's lower node where mm's drain sits in the signal path. The IBIAS
-node is therefore V_B, made on the cell from the integrator's own bias
-(design review R3). `mcr2`/`mtr2` copy the current into `mpb`, the PMOS
-diode that sets the gate line of every PMOS source. No ideal element and no
-bias-voltage pin is in the cell; ideal sources live in the bench only.
+Bias lines, all made on the cell from the current into IBIAS (no bias
+voltage pin, no ideal element; ideal sources live in the benches only):
 
-Unit devices: NMOS W 2 um, L 0.5 um a finger, for the main devices and
-copies and, as a separate unit of the same size today, for the cascodes and
-their replicas (`unit_c` in the design file); PMOS W 4 um, L 2 um a finger;
-IBIAS 10 uA in the benches. The xschem schematic and symbol of integ and an
-int_cm testbench are written from the same description into `xschem/`
-(`batlad/xschem.py`); `tests/test_xschem.py` netlists the schematic with
-xschem and compares it with `cells/integ.spice` in netgen.
+| line | made by | sets |
+|---|---|---|
+| IBIAS (sink cascode line) | IBIAS into `mbcd`, a diode-connected sink cascode unit, over `mbt` (1/4 um, gate on the same line) | gates of `mbc`, `mboc`, `mbcr` |
+| VB | `mbcd2`/`mbt2` copy the current out of `mcr`, a diode-connected replica of the cascode unit, over `mtr` (0.8/0.3 um, gate at V_B) | gates of `mc`, `mfc`, `moc` |
+| BG (sink gate line) | `mcr2`/`mtr2` copy the current into `mbcr` over `mbr`, a low-voltage cascode reference whose gate is its cascode's drain | gates of `mb`, `mbo` |
 
-Choice of `mtr`'s length: in scratch ngspice runs of the schematic at
-10 uA (not kept as a bench), L = 3 um left mm's drain 6-23 mV under its
-saturation voltage (PSP's vdss) at the three corners; L = 4 um puts it at
-+2 to +31 mV (thinnest at fast_cold) and leaves the cascode `mc` 31-117 mV
-above its own (thinnest at slow_hot). `benches/int_op.sp` now prints these
-margins (below); no row judges them yet.
+`mtr` holds the replica's lower node where mm's drain sits in the signal
+path, so V_B follows the threshold and the bias (design review R3), as
+in the NMOS form. The line `mbcd`/`mbt` does the same for the sinks:
+their drains sit about one triode drop above VSS. The cell draws 17 unit
+currents: three bias branches and, in each half, six sink units and one
+output replica.
+
+The sink cascodes answer design review V1: the probe's PMOS integ with
+plain sinks of 24/2 um read 14-17 dB of DC gain, because the sinks' output
+conductance sits on the integrating node. The sink cascode unit (4/0.5 um)
+and the line's triode (1/4 um) were set once, not swept: they keep the
+sinks and their cascodes 71-314 mV above their saturation voltage at the
+five corners (int_op below).
+
+The NMOS form (`integ_nmos`) is the mirror image with one difference in the
+bias: the current into IBIAS flows into `mcr` (a diode-connected cascode
+unit) over `mtr` (2/4 um), so the IBIAS node is V_B, and `mcr2`/`mtr2` copy
+it into `mbr`, the PMOS diode of the sources' gate line. Its units are
+2/0.5 um (main devices, copies, cascodes) and 4/2 um (PMOS sources).
+
+The xschem schematic and symbol of integ and an int_cm testbench are
+written from the same description into `xschem/` (`batlad/xschem.py`, either
+form); `tests/test_xschem.py` netlists the schematic of each form in xschem
+and compares it in netgen with the netlist that `batlad/netlist.py` writes
+for the same design entry.
 
 ## Layout
 
-`batlad/layout/cells.py` draws integ from the same description with the
-project's own primitives (`batlad/layout/mos.py`, `mim.py`, `tap.py`; rule
-values in `tech.py`): one NMOS row, one PMOS row in a common NWell, nets on
-Metal3 tracks in the channels between and below the rows, the two
-capacitors beside the rows, a substrate tie strip (VSS) and an N-well tie
-strip (VDD). Mirrors are not common-centroid yet and have no dummies
+`batlad/layout/cells.py` plans integ from the primitives' arithmetic
+geometry (`batlad/layout/geometry.py`) and draws the plan with the
+project's own primitives (`mos.py`, `mim.py`, `tap.py`; rule values in
+`tech.py`). From the bottom up: a substrate tie strip (VSS), channel B,
+the NMOS row, channel A, the PMOS row in one NWell, channel C and an
+N-well tie strip (VDD). Channel A holds the Metal3 tracks of every gate net
+and port. Channels B and C hold the nets inside the stacks of their row
+(a cascode's source and the drain under it). Each row places the P half,
+the shared bias devices, then the N half mirrored. Each `cint` stands beside
+the rows with its top plate towards them, hung from the tie of its bottom
+plate's rail: from the N-well tie in the PMOS form, on the substrate tie in
+the NMOS form. That tie spans the capacitors; the other spans its own row.
+The area model (`batlad/area.py`) measures the same plan, so it equals the
+drawn box to the nanometre (`tests/test_area.py`, twelve size sets of both
+forms and every shape of `tests/cases/design/`). Mirrors are not common-centroid yet and have no dummies
 (architecture step 10; `signoff/pending` holds it).
+
+The generator draws one or two output pairs, one- or two-unit output copies
+(k = 1.5 as three main units over two-unit copies), lossy or lossless
+feedback, and bias devices with or without cascodes. `make check-layouts`
+runs the six shapes of `tests/cases/design/` through signoff's drc, lvs and
+pex; all six passed on 2026-12-23 (`python3 -m batlad variant check
+tests/cases/design/*.json`, 20 s on 8 cores).
 
 ## Extraction
 
 `signoff` extracts `integ` with wire resistance (`parasitics = "rc"` in
 `signoff/lpf3.toml`). The run `signoff run signoff/lpf3.toml` (signoff 1.6c,
-2026-12-22) gave 94.62 fF and 267 resistors of wiring, a drawn area of
-2495.3 um2, and clean drc and lvs (23 devices, 7 ports). All figures below
-are from netlists extracted this way.
+2026-12-23, 14 s) gave 212 fF and 322 resistors of wiring, a drawn area of
+3986.1 um2 (132.96 x 29.98 um; the NMOS integ drew 2495.3 um2), and clean
+drc and lvs (32 devices, 7 ports). All figures below are from netlists
+extracted this way, except the margins, which are read on the schematic.
 
 ## Common-mode gain (int_cm)
 
 `benches/int_cm.sp`: common-mode AC current into both inputs, both outputs
 held at the input node's own DC level, gain = (i_outp + i_outn) / (i_inp +
-i_inn) at 10 kHz. Run: the same `signoff run`:
+i_inn) at 10 kHz. Run: `make crossings` (2026-12-23); the sign-off corners'
+rows are the figures the same day's `signoff run` judged.
 
 | corner | gain_db | iout_dc_ua | iout_dm_dc_ua | power_uw | vin_v |
 |---|---|---|---|---|---|
-| typical (tt, 27 C, cap typ) | -15.60 | -0.0025 | -0.50 | 190.3 | 0.413 |
-| slow_hot (ss, 85 C, cap wcs) | -15.62 | -0.0015 | -0.34 | 187.7 | 0.437 |
-| fast_cold (ff, -40 C, cap bcs) | -15.59 | -0.0044 | -0.68 | 193.5 | 0.394 |
+| typical (tt, 27 C, cap typ) | -15.55 | -0.0057 | 0.132 | 203.3 | 0.663 |
+| slow_hot (ss, 85 C, cap wcs) | -15.56 | -0.0033 | 0.084 | 200.9 | 0.638 |
+| fast_cold (ff, -40 C, cap bcs) | -15.55 | -0.0091 | 0.198 | 204.5 | 0.694 |
+| slow_cold (ss, -40 C, cap wcs), crossing | -15.55 | -0.0087 | 0.193 | 201.3 | 0.601 |
+| fast_hot (ff, 85 C, cap bcs), crossing | -15.56 | -0.0031 | 0.077 | 208.5 | 0.735 |
 
 Row integrator_cm_gain (-15.56 +- 1 dB, eq. 3.90: 1/6) is met at all three
-corners; the figures sit 0.03-0.06 dB under 1/6. The reference's own
-simulation prints -16.07 dB for the 3x integrator (section 3.2.4, its
-common-mode frequency response figure) and -16.17 dB in the text beside
-eq. 3.90; these are quoted for comparison only and are never a pass mark.
+sign-off corners, within 0.02 dB of 1/6. The reference's own simulation
+prints -16.07 dB for the 3x integrator (section 3.2.4, its common-mode
+frequency response figure) and -16.17 dB in the text beside eq. 3.90; these
+are quoted for comparison only and are never a pass mark.
 
-Row integ_out_dc (the project's own, second review case S2): the common-mode
-DC current in each output stays under 0.005 uA at every corner against
-+-0.5 uA. With the output replicas `mpo` left out (fault
-output_replica_missing, the same run) the outputs carry -9.77 to -10.10 uA
-and the row fails, while the common-mode gain is unchanged: -15.619 dB with
-and without `mpo` in a scratch ngspice run of int_cm on the schematic at
-typical (not kept), where power read 166.7 uW without the replicas against
-190.6 uW with them. The gain and a power limit alone would not see the
-fault.
+Row integ_out_dc (the project's own, second review case S2): the
+common-mode DC current in each output stays under 0.01 uA at every corner
+against +-0.5 uA. With the output replicas `mbo` and their cascodes left
+out (fault output_replica_missing, the same `signoff run`), the outputs
+carry 9.87 to 10.05 uA and the row fails.
 
-Wire resistance moves the input node by 4.5 mV at typical and leaves a
-differential DC current of 0.34-0.68 uA in the outputs (3-7 % of the output
-copy's 10 uA). On the netlist extracted without resistance (`signoff sim
-signoff/lpf3.toml int_cm --corner typical` with the default "c"
-extraction, 2026-12-22) and on the schematic it is under 1e-7 uA, so the
-halves of the layout differ in their wiring. No row judges it yet; it is
-listed in tests/misses.md row 13.
+Wire resistance leaves a differential DC current of 0.08-0.20 uA in the
+outputs (0.8-2 % of the output copy's 10 uA), against 0.34-0.68 uA in the
+NMOS integ. No row judges it yet (tests/misses.md row 13).
 
 ## Differential gain (int_ac)
 
@@ -101,37 +136,68 @@ listed in tests/misses.md row 13.
 INN, both outputs held at V(INP), H = (i_outp - i_outn) / (i_inp - i_inn)
 with each output current taken as it leaves the cell. It prints A0 (|H| at
 1 kHz), fu (|H| = 1), the phase of H at fu (90 degrees for an ideal
-integrator, higher with a finite A0, lower with a parasitic pole) and V(IN).
-No row judges it yet. Run: `make crossings` (2026-12-22), on the extracted
-netlists:
+integrator, higher with a finite A0, lower with a parasitic pole) and
+V(IN). Runs: `make crossings` for the PMOS integ, and the same command on
+the NMOS cell, `python3 -m batlad crossings specs/lpf3.toml
+build/variants/lpf3.integ_nmos/signoff.toml int_ac int_cm int_op
+--schematic int_op` (both 2026-12-23), 10 uA:
 
-| corner | kind | a0_db | fu_mhz | phase_fu_deg | vin_v |
-|---|---|---|---|---|---|
-| typical (tt, 27 C, cap typ) | sign-off | 28.04 | 26.20 | 91.6 | 0.413 |
-| slow_hot (ss, 85 C, cap wcs) | sign-off | 26.49 | 20.55 | 92.1 | 0.437 |
-| fast_cold (ff, -40 C, cap bcs) | sign-off | 28.69 | 34.10 | 91.4 | 0.394 |
-| slow_cold (ss, -40 C, cap wcs) | crossing | 28.45 | 27.57 | 91.6 | 0.494 |
-| fast_hot (ff, 85 C, cap bcs) | crossing | 18.18 | 24.50 | 96.4 | 0.333 |
+| corner | PMOS a0_db | PMOS fu_mhz | PMOS phase | PMOS vin_v | NMOS a0_db | NMOS fu_mhz | NMOS phase | NMOS vin_v |
+|---|---|---|---|---|---|---|---|---|
+| typical | 35.33 | 18.33 | 89.7 | 0.663 | 28.04 | 26.20 | 91.6 | 0.413 |
+| slow_hot | 34.71 | 15.25 | 89.9 | 0.638 | 26.49 | 20.55 | 92.1 | 0.437 |
+| fast_cold | 35.66 | 22.59 | 89.5 | 0.694 | 28.69 | 34.10 | 91.4 | 0.394 |
+| slow_cold, crossing | 35.72 | 19.30 | 89.7 | 0.601 | 28.45 | 27.57 | 91.6 | 0.494 |
+| fast_hot, crossing | 34.30 | 18.33 | 89.7 | 0.735 | 18.18 | 24.50 | 96.4 | 0.333 |
 
-fu spreads 1.66x between slow_hot and fast_cold at a fixed bias current.
+The project's row integ_a0 (at least 28.66 dB, the floor below) holds on
+the PMOS integ at the three sign-off corners: 34.71 to 35.66 dB in the
+`signoff run` of 2026-12-23. fu spreads 1.48x between slow_hot and
+fast_cold at a fixed bias current, against 1.66x in the NMOS form. At one
+bias the PMOS integ's fu is 0.66-0.74 of the NMOS integ's at the five
+corners.
 
 ## Saturation margins (int_op)
 
-`benches/int_op.sp` prints |VDS| - VDSsat (PSP's vdss) of each signal device
-of the INP half at the operating point of int_cm and int_ac. It reads device
-quantities by instance name, so it runs on the schematic (`signoff sim
-... --schematic`). Run: `make crossings` (2026-12-22), margins in mV:
+`benches/int_op.sp` prints |VDS| - VDSsat (PSP's vdss) of each device of the
+INP half at the operating point of int_cm and int_ac, for the PMOS form;
+`benches/int_op_nmos.sp` does the same for the NMOS form. Both read device
+quantities by instance name, so they run on the schematic (`signoff sim
+... --schematic`). Runs: as for int_ac above, margins in mV at 10 uA:
 
-| corner | kind | mm, mf, mo | mc, mfc, moc | mpa, mpo | vin_v |
-|---|---|---|---|---|---|
-| typical (tt, 27 C, cap typ) | sign-off | +15.9 | +70.4 | +498.6 | 0.409 |
-| slow_hot (ss, 85 C, cap wcs) | sign-off | +30.9 | +31.5 | +439.9 | 0.433 |
-| fast_cold (ff, -40 C, cap bcs) | sign-off | +1.8 | +117.2 | +558.3 | 0.389 |
-| slow_cold (ss, -40 C, cap wcs) | crossing | +1.2 | +222.8 | +458.7 | 0.489 |
-| fast_hot (ff, 85 C, cap bcs) | crossing | +23.0 | -70.6 | +546.4 | 0.332 |
+| corner | PMOS mm, mf, mo | PMOS mc, mfc, moc | mb, mbo | mbc, mboc | NMOS mm, mf, mo | NMOS mc, mfc, moc | NMOS mb, mbo |
+|---|---|---|---|---|---|---|---|
+| typical | +43.6 | +174.8 | +156.8 | +186.1 | +15.9 | +70.4 | +498.6 |
+| slow_hot | +43.4 | +157.9 | +191.4 | +70.8 | +30.9 | +31.5 | +439.9 |
+| fast_cold | +42.1 | +193.5 | +122.0 | +313.5 | +1.8 | +117.2 | +558.3 |
+| slow_cold, crossing | +50.8 | +282.2 | +117.8 | +222.1 | +1.2 | +222.8 | +458.7 |
+| fast_hot, crossing | +30.8 | +71.6 | +193.3 | +166.7 | +23.0 | -70.6 | +546.4 |
 
 The main devices and their copies share one gate and one drain level, and
-so do the three cascodes, so each group reads one margin.
+so do the three cascodes, so each group reads one margin. The PMOS integ
+keeps every device at least 30.8 mV past its saturation voltage at all
+five corners at 10 uA; the NMOS integ's cascodes leave saturation at
+fast_hot.
+
+## A0 and the sinks' cascode (design review V1)
+
+`make polarity-study` runs int_ac at typical, 10 uA, on the extracted
+layout of each form with and without the bias devices' cascodes (the design
+files `tests/cases/design/pmos_k3.json`, `pmos_k3_uncascoded.json`,
+`nmos_k3.json`, `nmos_k3_cascoded.json`). Run of 2026-12-23:
+
+| form | bias devices | a0_db | fu_mhz | phase at fu | vin_v |
+|---|---|---|---|---|---|
+| PMOS | NMOS sinks, cascoded | 35.33 | 18.33 | 89.7 | 0.663 |
+| PMOS | NMOS sinks, plain (4/2 um) | 15.84 | 19.04 | 97.9 | 0.657 |
+| NMOS | PMOS sources, plain (4/2 um) | 28.04 | 26.20 | 91.6 | 0.413 |
+| NMOS | PMOS sources, cascoded | 31.62 | 25.87 | 90.9 | 0.413 |
+
+The plain sinks put the PMOS form 12.2 dB under the NMOS form, as the
+probe of the third review found (14-17 dB). With the cascode it gains
+19.5 dB and stands 6.7 dB above the floor of 28.66 dB; the NMOS form's
+sources gain 3.6 dB from theirs, since its residual loss comes mostly from
+its main stacks.
 
 ## At the crossing corners (T1)
 
@@ -141,28 +207,29 @@ is run as the sign-off corner of the same process and capacitor corner at
 the crossing's temperature (`--at temp=T`); the report goes to
 `build/crossings/report.md`.
 
-At fast_hot (ff, 85 C, cap bcs) V(IN) falls to 0.333 V and A0 drops to
-18.2 dB against 26.5-28.7 dB at the sign-off corners, with the phase at fu
-at 96.4 degrees. int_cm still reads -15.73 dB there, so the common-mode row
-does not show it. The margins show which devices leave saturation: the
-cascodes `mc`, `mfc` and `moc`, 70.6 mV into triode, while the main devices
-keep 23.0 mV. The cascodes' drain is the input node, and V(IN) is lowest
-there. At slow_cold the main devices keep
-only 1.2 mV, and at fast_cold 1.8 mV.
+At 10 uA the PMOS integ keeps every device saturated at the crossing
+corners too (tables above), and A0 stays at 34.3-35.7 dB at all five
+corners, with the phase at fu within 0.6 degrees of 90. T1 was the NMOS
+integ's: at fast_hot its V(IN) falls to 0.333 V, its cascodes `mc`, `mfc`
+and `moc` go 70.6 mV into triode and A0 drops to 18.2 dB, while int_cm
+still reads -15.73 dB. That is unchanged in the NMOS cell built from
+`integ_nmos`.
 
-The hand-started sizes therefore hold at the three sign-off corners only,
-and with little margin at fast_cold. The sizer must keep every signal device
-saturated at every corner of the spec file, crossings included; until the
-re-sized `integ` does, T1 stays listed in tests/misses.md row 12.
+T1 stays listed (tests/misses.md row 12) until the sizer's integ keeps
+every signal device saturated at the crossing corners over its whole
+tuning range; this integ is measured at one bias only.
 
-## The integrator model
+## The integrator model (NMOS form)
 
-`batlad/models.py` predicts integ's figures from the device tables of a
-corner (`python3 -m batlad predict integ --corner C [--ibias-ua I]`, under
-the benches' names).
+`batlad/models.py` predicts the NMOS integ's figures from the device tables
+of a corner (`python3 -m batlad predict integ --corner C [--ibias-ua I]
+[--entry integ_nmos]`, under the benches' names). It models the NMOS form
+with plain PMOS sources only and refuses any other entry; the PMOS form's
+model is the next step of the plan (architecture step 5c), so this section
+and the next two are about `integ_nmos`.
 
 - Operating point: V_B from the replica (`mcr` over `mtr`), the PMOS gate
-  line from `mcr2`/`mtr2` into `mpb`, and the input node where the 2k PMOS
+  line from `mcr2`/`mtr2` into `mbr`, and the input node where the 2k PMOS
   units balance the k main and k feedback stacks. Each stack is a unit main
   device under its cascode, solved for its middle node. The outputs are held
   at V(IN) as in the benches.
@@ -181,8 +248,9 @@ the benches' names).
 
 ## Model against ngspice
 
-`make check-predictions` (in `make check`) runs `python3 -m batlad
-predictcheck check`. It compares the model with int_ac and int_cm on the
+`make check-predictions` (in `make check`) builds the NMOS cell from
+`integ_nmos` and runs `python3 -m batlad predictcheck check` on it. It
+compares the model with int_ac and int_cm on the
 extracted netlist, and with int_op on the schematic (device quantities are
 read by name), at the three sign-off corners and three biases each. The
 biases lie inside each corner's saturation window (next section): 9, 10
@@ -192,9 +260,12 @@ fast_cold. THD is compared with int_thd at typical. Limits: fu and power
 saturation verdict wherever the measured margin exceeds 10 mV, THD within a
 factor of 1.5.
 
-The run of 2026-12-22 (`python3 -m batlad predictcheck check
-specs/lpf3.toml signoff/lpf3.toml`, 3 minutes) passed 182 of 184 items,
-with 2 listed misses. The largest errors were:
+The run of 2026-12-23 on the NMOS cell built from `integ_nmos`
+(`python3 -m batlad predictcheck check specs/lpf3.toml
+build/variants/lpf3.integ_nmos/signoff.toml --entry integ_nmos`, 3.6
+minutes) passed 182 of 184 items, with 2 listed misses, and gave the same
+figures as the run of 2026-12-22 on the same circuit and layout. The
+largest errors were:
 
 | figure | largest error | where |
 |---|---|---|
@@ -203,7 +274,7 @@ with 2 listed misses. The largest errors were:
 | V(IN) | -11.7 mV | fast_cold, 28 uA |
 | A0 | +0.41 dB | fast_cold, 12 uA |
 | common-mode gain | -0.03 dB | fast_cold, 10 uA |
-| saturation margin | -1.4 mV (mpa) | fast_cold, 10 uA |
+| saturation margin | -1.4 mV (mb) | fast_cold, 10 uA |
 | saturation verdict | none differs in 63 judged | |
 
 The model reads fu 2-3 % high on the extracted netlist, because it leaves
@@ -230,8 +301,9 @@ capacitor near fu, so the model's THD is compared there.
 | source | common-mode gain (dB) |
 |---|---|
 | eq. 3.90, 1/(2k) for k = 3 | -15.56 |
-| the model, typical, slow_hot, fast_cold | -15.62, -15.63, -15.62 |
-| int_cm on the extracted integ, same corners | -15.60, -15.62, -15.59 |
+| the model of the NMOS form, typical, slow_hot, fast_cold | -15.62, -15.63, -15.62 |
+| int_cm on the extracted NMOS integ, same corners | -15.60, -15.62, -15.59 |
+| int_cm on the extracted PMOS integ, same corners | -15.55, -15.56, -15.55 |
 | the reference's simulation (section 3.2.4, its figure) | -16.07 |
 | the reference's text beside eq. 3.90 | -16.17 |
 
@@ -239,7 +311,9 @@ The model's -15.62 dB has two parts. Gm_o/(2k Gm_m) is exactly 1/6
 (-15.563 dB), since the output copy and the main device are equal units at
 one bias and one drain voltage. The output conductances on the input node
 (PMOS sources and stacks) add 0.05-0.07 dB. The capacitor adds nothing at
-10 kHz. The benches agree within 0.03 dB.
+10 kHz. The benches agree within 0.03 dB. The PMOS integ, whose input node
+carries the cascoded sinks' lower output conductance, reads within 0.015 dB
+of 1/6.
 
 The reference's figures sit 0.5-0.6 dB under 1/6, and its k = 1 case
 (-6.16 dB against -6.02 dB) 0.14 dB under. Neither part above comes near
@@ -250,9 +324,10 @@ bias (typical, L 0.5 um, VGS 0.41 V, VDS 0.2 V), which is why integ counts
 equal units. The reference does not say how its 3x devices were drawn, and
 its process is another, so the cause there is not settled.
 
-## fu against bias
+## fu against bias (NMOS form)
 
-`make integ-study` (`python3 -m batlad predictcheck sweep`, 2026-12-22)
+`make integ-study` (`python3 -m batlad predictcheck sweep`, 2026-12-22, on
+the NMOS integ)
 sweeps IBIAS from 3 to 30 uA (0.3x to 3x) at the sign-off corners, model
 against int_ac on the extracted netlist and int_op on the schematic.
 It writes `doc/integ_fu_ibias.svg` (generated, lines: model, dots: ngspice)
@@ -269,7 +344,7 @@ points) is the same in the model and in ngspice:
 | slow_hot | 8 uA | 12 uA | mm, mf, mo | mc, mfc, moc |
 | fast_cold | 10 uA | 30 uA | mm, mf, mo | sweep's end |
 
-The common window of the hand-started sizes is therefore 10-12 uA, which
+The common window of the NMOS integ is therefore 10-12 uA, which
 no tuning range can use. At slow_hot and 30 uA, where the devices are out
 of saturation, the model reads fu 32.94 MHz against 31.11 MHz in ngspice
 (+5.9 %), the largest difference of the sweep. The sweep was run again
@@ -285,7 +360,7 @@ This sets how far the bias must tune. The cut-off must reach 50 MHz at
 of 2, and the corners add 1.66 at one bias. The reference's 1.4x spread,
 taken on the worse side at both ends, adds 1.4 to the power 0.65 = 1.24 in
 fu. So the integrators' fu must tune by about 2 x 1.66 x 1.24 = 4.1, which
-takes about 4.1 to the power 1/0.65, or 9x, in bias current. The hand-started
+takes about 4.1 to the power 1/0.65, or 9x, in bias current. The NMOS
 integ is saturated over 10-12 uA at all three corners together; the sizer
 must open that window to the whole tuning range at every corner.
 
@@ -300,10 +375,15 @@ not bind A0: at 20 dB the model still gives 26.7 dB at 3x against the
 24 dB row. With a mismatch margin of 2.9 sigma of the gain (0.31 dB at a
 unit mismatch of 1 %, pair figure), A0 must reach 37.7 dB.
 
-The hand-started integ reads 26.49-28.69 dB at the sign-off corners
-(int_ac, `make crossings`), under the floor at every corner. The project's
-row on int_ac's A0 (at least 28.7 dB) therefore comes with the sizer's
-integ, which must meet it; it cannot stand in `signoff/pending`, which
-takes no new rows. In the model at typical the residual loss is 4.8 uS:
-3.2 uS from the six cascoded NMOS stacks on each input node (units of
-L 0.5 um, gm/gds about 15) and 1.6 uS from the six PMOS sources.
+The NMOS integ reads 26.49-28.69 dB at the sign-off corners (int_ac,
+`make crossings`), under the floor at every corner. In the model at
+typical its residual loss is 4.8 uS: 3.2 uS from the six cascoded NMOS
+stacks on each input node (units of L 0.5 um, gm/gds about 15) and 1.6 uS
+from the six PMOS sources.
+
+The PMOS integ reads 34.71-35.66 dB at the sign-off corners and 34.30 dB
+at fast_hot, the lowest of the five. The project's row integ_a0 in
+`signoff/lpf3.toml` holds it at the floor of 28.66 dB at the three
+sign-off corners, so int_ac runs in every `signoff run`. It does not yet
+reach the 37.7 dB that the mismatch margin asks; that figure belongs to the
+filter's mismatch rows, which the core's 30-sample run decides.

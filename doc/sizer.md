@@ -149,22 +149,29 @@ pending row `scope:step:sizing` says why.
 
 `tests/cases/size/narrow.toml` has one corner (typical) and a cut-off range
 of 25-28 MHz in its own limits file. The sizer meets it: with popsize 4,
-3 generations and k = 2 (144 evaluations, 20 seconds on 2 workers) it gives
-k = 2, unit NMOS 1.04/1.42 um, cascode 7.16/0.33 um, PMOS 0.54/0.31 um,
-mtr 1.96/8.38 um, C1 0.22 pF and 8930 um2, with f3db_low and the DC gain
-with mismatch active. `tests/cases/size/power_tiny.toml` (power under
+3 generations and k = 2 (144 evaluations, 59 s on 2 workers in the test
+run of 2026-12-23) it gives k = 2, unit NMOS 1.04/1.42 um, cascode
+7.16/0.33 um, PMOS 0.54/0.31 um, mtr 1.96/8.38 um, C1 0.22 pF and
+9201 um2, with f3db_low and the DC gain with mismatch active. The area
+was 8930 um2 while the area model added devices for the second output pair
+and drew the lossy ends with k feedback units; measured on each
+integrator's own layout plan, the two-output integrators are 8.4 % larger
+and the lossy first one 4.5 % smaller. `tests/cases/size/power_tiny.toml` (power under
 10 uW) and `range_wide.toml` (25-250 MHz) fail with exit 1 and no design
 file; `tests/test_sizer.py` holds all three.
 
 ## Area model
 
-`batlad/area.py` computes each primitive and the integ cell from the same
-rule constants and placement steps as the layout code. On four size sets
-drawn into a layout (the committed design, a k = 2 set, a k = 4 set with
-narrow fingers and a k = 1 set with a 60 x 45 um capacitor) the model's
-box equals the drawn box to the nm, and the MIM plate areas agree exactly
-(`tests/test_area.py`). `make check-area`, called by `.ci/run` after
-`make check`, compares the model with the box that `signoff run` measured
-(`integ.area_um2`) and fails past 3 % or on a missing report or figure.
-The model repeats the layout's arithmetic, so a change of the layout code
-needs the same change here; the primitive tests fail when they drift.
+`batlad/area.py` measures the layout's own plan of integ
+(`batlad/layout/cells.py`, `plan_integ`), which places the primitives from
+their arithmetic geometry (`batlad/layout/geometry.py`). The drawing is
+that plan, and the primitive tests hold each drawn primitive to its
+arithmetic geometry. The geometry takes sizes off the 5 nm grid as the
+sizer passes them. On twelve size sets of both forms (the committed
+entries, a k = 2 set, a k = 4 set with narrow fingers, two sets
+with a 60 x 45 um capacitor, and every shape of `tests/cases/design/`) the
+model's box equals the drawn box to the nm, and each primitive's box and
+ports equal its drawing (`tests/test_area.py`). `make check-area`, called
+by `.ci/run` after `make check`, compares the model with the box that
+`signoff run` measured (`integ.area_um2`) and fails past 3 % or on a
+missing report or figure.

@@ -5,9 +5,9 @@ reasoning, kept here instead of being dropped. None of them fails CI.
 
 | # | what | found by | state |
 |---|---|---|---|
-| 1 | integ's mm sits 1.8-30.9 mV above its saturation voltage at the sign-off corners (thinnest at fast_cold) and mc 31.5-117.2 mV above its own (thinnest at slow_hot) at 10 uA; `benches/int_op.sp` prints the margins in `make crossings`, outside CI, and no row judges them | scratch ngspice runs of the schematic, then `make crossings` (doc/integ.md) | open: op-point check of every signal device comes with the tuning sweep (architecture step 6), eq. 3.58 window with the sizer (step 5) |
+| 1 | integ's saturation margins are printed by `benches/int_op.sp` in `make crossings`, outside CI, and no row judges them; at 10 uA the PMOS integ keeps mm 30.8-50.8 mV and the sinks' cascodes mbc 70.8-313.5 mV above their saturation voltage at the five corners (thinnest at fast_hot and slow_hot) | scratch ngspice runs of the schematic, then `make crossings` (doc/integ.md, 2026-12-23) | open: op-point check of every signal device comes with the tuning sweep (architecture step 6), eq. 3.58 window with the sizer (step 5) |
 | 2 | int_cm judges the common-mode gain at 10 kHz only; the common-mode pole (about 6 gm_o / C) and any asymmetry the layout adds at high frequency are not measured | reasoning | open |
-| 3 | integ's differential behaviour (A0, unity-gain frequency, phase at fu) is measured by `benches/int_ac.sp` in `make crossings` only; no row judges it and `make check` does not run it | reasoning | open: a project row on int_ac's A0 with the models (architecture step 4) or the sizer (step 5) |
+| 3 | integ's A0 is judged by the project's row integ_a0 at the three sign-off corners at 10 uA; its unity-gain frequency and its phase at fu are measured by `benches/int_ac.sp` in `make crossings` only, and no row judges them, nor A0 at other biases | reasoning | open: the core's ac bench judges the filter they make (architecture step 6) |
 | 4 | the kit's KLayout deck has no rule on Vmim; the MIM primitive spaces and encloses Vmim with the TopVia1 values, which no run checks | a probe layout of the MIM primitive run through the kit's deck (a file the project can't touch) | open |
 | 5 | the kit's KLayout deck gave no MIM.e error where the TopMetal1 top plate, held at its 1.64 um minimum width, is wider than a small MIM; whether the rule applies there is not settled | the same probe layout | open |
 | 6 | integ's mirrors are single multi-finger devices placed side by side, not common-centroid, no dummies, no guard ring; mismatch is not run on integ | reasoning | open: architecture step 10, mismatch runs step 7 |
@@ -16,13 +16,17 @@ reasoning, kept here instead of being dropped. None of them fails CI.
 | 9 | dbeta/beta is extracted at a drain-source voltage of 0.1 V, in the linear region, while the mirrors work in saturation; the current mismatch of a saturated pair at the sizer's gm/ID is not compared with the fit | reasoning | open: sigma of gain against the 30-sample run when the core lands |
 | 10 | the table check compares one off-grid point per device and corner; the interpolation error elsewhere (near L = 0.13 um, deep weak inversion, VSB near 0.6 V) is not measured, and the crossing corners' tables are not compared with ngspice at all | reasoning | open |
 | 11 | a table's W, L and VSB values are read from the raw file's title only; a title edited after the run maps the vectors to the wrong sizes without an error (VGS and VDS are compared with the sweep vectors) | a probe of the reader with a changed title | open |
-| 12 | T1: at the crossing corner fast_hot (ff, 85 C, cap bcs) integ's cascodes mc, mfc and moc are 70.6 mV into triode, V(IN) is 0.333 V and A0 falls to 18.2 dB (26.5-28.7 dB at the sign-off corners), phase at fu 96.4 degrees; int_cm still reads -15.73 dB. At slow_cold the main devices keep 1.2 mV | `make crossings`, 2026-12-22 (doc/integ.md) | open: the sizer holds saturation margins at every corner of the spec file (architecture step 5); closed when the re-sized integ is saturated at every crossing corner |
-| 13 | with wire resistance in the extraction, integ's outputs carry a differential DC current of 0.34-0.68 uA (3-7 % of the output copy's bias) and V(IN) moves by 4.5 mV at typical; without resistance, and on the schematic, it is under 1e-7 uA. The halves of the layout differ in their wiring; no row judges the output offset of integ | `signoff run` with `parasitics = "rc"` and `signoff sim ... int_cm` with the default extraction, 2026-12-22 (doc/integ.md) | open: symmetric layout of the halves with the common-centroid mirrors (architecture step 10); the offset row of lpf3 (stretch) when the core lands |
+| 12 | T1: at the crossing corner fast_hot (ff, 85 C, cap bcs) the NMOS integ's cascodes mc, mfc and moc are 70.6 mV into triode, V(IN) is 0.333 V and A0 falls to 18.2 dB. The PMOS integ at 10 uA keeps every device at least 30.8 mV past its saturation voltage at all five corners (mm 30.8 mV and mc 71.6 mV at fast_hot, mm 50.8 mV at slow_cold) and A0 at 34.3-35.7 dB; it is measured at one bias only, not over a tuning range | `make crossings` on both forms, 2026-12-23 (doc/integ.md) | open: closed when the sizer's integ keeps every signal device saturated at the crossing corners at both tune ends |
+| 13 | with wire resistance in the extraction, the PMOS integ's outputs carry a differential DC current of 0.08-0.20 uA at the five corners (0.8-2 % of the output copy's bias; the NMOS integ 0.34-0.68 uA); without resistance, and on the schematic, the NMOS integ read under 1e-7 uA. The halves of the layout differ in their wiring; no row judges the output offset of integ | `make crossings` on both forms, 2026-12-23; `signoff sim ... int_cm` with the default extraction on the NMOS integ, 2026-12-22 (doc/integ.md) | open: symmetric layout of the halves with the common-centroid mirrors (architecture step 10); the offset row of lpf3 (stretch) when the core lands |
 | 14 | the model's THD of the lone integ at 1 MHz, typical, 10 uA reads 0.46 % against int_thd's 1.08 % on the schematic and 1.92 % extracted (ratios 0.42 and 0.24, limit a factor of 1.5); at 1 MHz the distortion comes from the residual differential loss, a difference of nearly equal stack currents finer than the tables resolve. Listed in `batlad/predictcheck.py` (printed as MISS). At fast_cold and 25 MHz the model reads 0.23 % against 0.50 % on the schematic (not a judged point) | `python3 -m batlad predictcheck check`, 2026-12-22; a scratch run of the model at fast_cold | open: the THD row is judged on the filter (architecture step 7), whose nodes are loaded by couplings of order gm_o; the model's figure there is compared when the core lands |
 | 15 | int_thd sets its drive from the small-signal gain, so each output's fundamental reads 2.81-2.85 uA at 1 MHz against the 3.0 uA meant (compression of 5-6 %); on the extracted netlist 1.0-2.8 % of its THD is second harmonic from the unequal halves (row 13), under 1e-6 % on the schematic | `signoff sim ... int_thd` at the three corners, 2026-12-22 | open: the filter's thd bench (architecture step 7) sets its drive at the input, as the row defines it |
 | 16 | the filter model's sigma of attenuation assumes the main devices' gate settles where their k units carry the bias; a model holding the gate voltage instead reads 1.5-7 % different, and the PMOS sources' mismatch reaches no tau in either. sigma of gain, of attenuation and of offset, and the input noise, are not compared with ngspice | a second, independent implementation of the filter model (not kept) | open: the 30-sample run and the noise bench on the core (architecture steps 6 and 7) |
-| 17 | the hand-started integ's A0 (26.49-28.69 dB at the sign-off corners) is under the 28.66 dB the filter model needs for the dc_gain row; its saturation window is 10-12 uA at all corners together against the 9x tuning range the cut-off needs | the filter model and `make integ-study`, 2026-12-22 (doc/integ.md) | open: the sizer's integ with the project's A0 row (architecture step 5) |
+| 17 | the PMOS integ's A0 (34.71-35.66 dB at the sign-off corners) meets the 28.66 dB floor but not the 37.7 dB that 2.9 sigma of gain mismatch asks at a 1 % unit mismatch; its saturation window against bias is not swept (`make integ-study` sweeps the NMOS form, whose common window was 10-12 uA) | the filter model and `make crossings`, 2026-12-23 (doc/integ.md) | open: the PMOS form's model and its sweep (architecture step 5c), the sizer's integ (step 5d) |
 | 18 | the sizer finds no design for specs/lpf3.toml: the cut-off rows need each corner's bias to tune about 8.8x (10.3x with its margins), which small, short main devices allow at four corners (3.3-7.6x at fast_hot), while the two mismatch rows need units of about 5-13 um2, which leave the cascodes no room at fast_hot; best points miss fast_hot and fast_cold saturation by 1-27 mV and the DC gain with 3 sigma of mismatch by several dB. A 25-26 MHz scratch spec misses the same way | `python3 -m batlad size specs/lpf3.toml` (two budgets), a scratch spec and a scratch local search, 2026-12-22 (doc/sizer.md) | open: a design decision beyond sizes (doc/sizer.md), after the mismatch model is compared with the 30-sample run; T1 (row 12) stays open with it |
-| 19 | the layout code places one output pair per half only (`cells.py` row orders); an integ with two output pairs, as the filter's second and third integrators need, cannot be drawn, and the area model refuses it likewise; the sizer estimates those integrators' area by adding the extra devices' areas, and draws the lossy ends with k feedback units where they have k - 1 | a probe of the area model with k = 4 and two outputs | open: the core's layout (architecture step 6) |
+| 19 | the layout code placed one output pair per half only, so an integ with two output pairs could not be drawn, and the sizer estimated those integrators' area by adding the extra devices' areas | a probe of the area model with k = 4 and two outputs | closed: the layout plan draws one or two output pairs, two-unit copies and lossy feedback in either form; the area model measures the same plan, and `make check-layouts` runs those shapes through drc, lvs and pex (2026-12-23) |
 | 20 | the sizer's THD constraint is the first integrator alone near gm_o / (2 pi C) at the spec's swing, not the filter at 1 MHz; its sigma of gain and attenuation are not compared with ngspice; the bias block's area is a stated 3000 um2 | reasoning | open: the thd bench and the 30-sample runs on the core (architecture steps 6 and 7), the bias block (step 8) |
-| 21 | netgen compares the xschem netlist of integ with `cells/integ.spice` at a tolerance of 0.1 % on W and L; a size edit under 0.1 % is not caught (a 0.05 % edit still matches) | `tests/test_xschem.py` | open |
+| 21 | netgen compares the xschem netlist of integ with the netlist `batlad/netlist.py` writes for the same design entry, at a tolerance of 0.1 % on W and L; a size edit under 0.1 % is not caught (a 0.05 % edit still matches) | `tests/test_xschem.py` | open |
+| 22 | the integrator model covers the NMOS form only, so `make check-predictions` compares it with the NMOS cell built from `integ_nmos`, not with the signed-off PMOS integ; no model figure of the PMOS integ is compared with ngspice | reasoning | open: the PMOS form's model (architecture step 5c) |
+| 23 | `make check-layouts` takes the layout generator's six shapes (two output pairs, two-unit copies, lossy feedback, bias cascodes in either form) through drc, lvs and pex only; no bench runs on the shapes other than the lone integ's two forms, so a shape that is drawn and connected right but biased wrong (an output replica of the wrong unit count) is not caught there | reasoning | open: the core's benches run the filter's integrators (architecture step 6) |
+| 24 | the PMOS integ's sink cascode unit (4/0.5 um) and the triode of its line (1/4 um) were set once and not swept; at slow_hot the sinks' cascodes keep 70.8 mV, the thinnest bias-device margin at 10 uA, and their margin over a tuning range is not known | `make crossings`, 2026-12-23 | open: the sizer sizes them (architecture step 5d) |
+| 25 | the sizer writes the whole design file from its result: a found design would replace the entries it does not size, `integ_nmos` among them, and `make check-predictions` would then have no NMOS cell to compare; today it finds no design for specs/lpf3.toml and writes nothing | reading `batlad/sizer.py`'s design writer | open: the sizer over both forms (architecture step 5d) |
