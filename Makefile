@@ -3,7 +3,7 @@ SPEC   := specs/lpf3.toml
 CELLS  := integ
 TABLES := build/tables/mismatch.json
 
-.PHONY: all deps tables netlists schematics views gds check test check-tables check-predictions check-layouts signoff check-area crossings integ-study polarity-study size clean
+.PHONY: all deps tables netlists schematics views gds check test check-tables check-predictions check-reference check-layouts signoff check-area crossings integ-study polarity-study size clean
 
 all: deps tables netlists schematics gds
 
@@ -50,15 +50,24 @@ test: all
 signoff: all
 	signoff run signoff/lpf3.toml
 
-# The integrator model against signoff sim runs of integ: int_ac, int_cm
-# (extracted) and int_op (schematic) at three biases a sign-off corner,
-# int_thd at typical. The model covers the NMOS form, so it runs on the
-# design's integ_nmos entry, built as a cell of its own in build/variants/.
+# The integrator model against signoff sim runs: int_ac, int_cm and int_op
+# at three biases a sign-off corner, int_thd, fu at half and twice the bias
+# at typical, and on the PMOS form the node's loss split (int_loss). The
+# PMOS integ is compared on its schematic, as the model leaves the wiring
+# out; the NMOS form, built from the design's integ_nmos entry as a cell of
+# its own in build/variants/, with int_ac and int_cm on its extracted
+# netlist, as before the flip.
 NMOS_VARIANT := build/variants/lpf3.integ_nmos/signoff.toml
 
 check-predictions: all
+	$(PYTHON) -m batlad predictcheck check $(SPEC) signoff/lpf3.toml --entry integ --schematic
 	$(PYTHON) -m batlad variant build design/lpf3.json integ_nmos
 	$(PYTHON) -m batlad predictcheck check $(SPEC) $(NMOS_VARIANT) --entry integ_nmos
+
+# The bias reference's model against an ngspice .op of its netlist at
+# every corner of the spec file, within 5 %.
+check-reference: tables
+	$(PYTHON) -m batlad reference check $(SPEC)
 
 # The layout generator on every integrator shape of tests/cases/design
 # (either form, two output pairs, two-unit copies, lossy feedback, bias
@@ -66,7 +75,7 @@ check-predictions: all
 check-layouts: deps
 	$(PYTHON) -m batlad variant check tests/cases/design/*.json
 
-check: test check-tables check-predictions check-layouts signoff
+check: test check-tables check-predictions check-reference check-layouts signoff
 
 # The area model of integ against the drawn area in the report that the
 # last signoff run left (integ.area_um2), within 3 %. It runs no signoff
@@ -102,9 +111,11 @@ size: design/lpf3.json
 design/lpf3.json: $(SPEC) $(TABLES) batlad/sizer.py batlad/models.py batlad/filtermodel.py batlad/area.py
 	$(PYTHON) -m batlad size $(SPEC)
 
-# fu and the saturation margins of integ against IBIAS (0.3x to 3x) at the
-# sign-off corners, model and ngspice; writes doc/integ_fu_ibias.svg.
+# fu and the saturation margins of both forms against IBIAS (0.3x to 3x) at
+# the sign-off corners, model and ngspice; writes doc/integ_pmos_fu_ibias.svg
+# (PMOS integ, schematic) and doc/integ_fu_ibias.svg (NMOS form).
 integ-study: gds netlists
+	$(PYTHON) -m batlad predictcheck sweep $(SPEC) signoff/lpf3.toml --entry integ --schematic --plot doc/integ_pmos_fu_ibias.svg
 	$(PYTHON) -m batlad variant build design/lpf3.json integ_nmos
 	$(PYTHON) -m batlad predictcheck sweep $(SPEC) $(NMOS_VARIANT) --entry integ_nmos --plot doc/integ_fu_ibias.svg
 

@@ -10,6 +10,7 @@ COMMANDS = {
     "predictcheck": "batlad.predictcheck",
     "area": "batlad.area",
     "size": "batlad.sizer",
+    "reference": "batlad.reference",
     "variant": "batlad.variants",
 }
 USAGE = """usage: python3 -m batlad COMMAND ...
@@ -23,6 +24,8 @@ USAGE = """usage: python3 -m batlad COMMAND ...
   predict integ --corner C       the model's figures under the benches' names (predict -h)
   predictcheck check|sweep SPEC CONFIG   the model against signoff sim runs of integ
   size SPEC                      area-minimising sizing: design/NAME.json and build/size/NAME.md
+  reference check SPEC           the bias reference's model against ngspice .op at every corner
+  reference compare SPEC         the candidate references and the design's, model and ngspice
   area check SPEC REPORT         the area model of integ against signoff's drawn area
   variant build DESIGN ENTRY     one integrator entry as the cell integ with its own sign-off configuration
   variant check DESIGN...        signoff's drc, lvs and pex on the integ entry of each design file

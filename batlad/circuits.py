@@ -138,3 +138,61 @@ def integ(design=None, name="integ"):
         halves[h] = sig_devs + bias_devs
         caps.append(Cmim("cint" + h, inh, rs, d["cint"]["w_um"], d["cint"]["l_um"]))
     return integ_ports(d), halves["P"] + bias + halves["N"], caps
+
+
+REFERENCE_PORTS = ["VDD", "VSS", "X", "Y"]
+REFERENCE_PAIRS = ("nmos", "pmos")
+REFERENCE_PARTS = ("diode", "degenerated", "triode", "mirror_diode", "mirror_copy")
+GRID_UM = 0.005
+
+
+def reference_entry(design, name="reference"):
+    """The entry of a beta-multiplier reference, checked: the pair's
+    polarity and each device's finger W, L (on the 5 nm grid) and finger
+    count."""
+    if not isinstance(design, dict) or name not in design:
+        raise design_mod.DesignError(f"design: missing '{name}'")
+    d = design[name]
+    if not isinstance(d, dict):
+        raise design_mod.DesignError(f"{name}: not a table")
+    if d.get("pair") not in REFERENCE_PAIRS:
+        raise design_mod.DesignError(f"{name}.pair: {d.get('pair')!r} is not one of {list(REFERENCE_PAIRS)}")
+    for part in REFERENCE_PARTS:
+        p = d.get(part)
+        if not isinstance(p, dict):
+            raise design_mod.DesignError(f"{name}: missing '{part}'")
+        for key in ("w_um", "l_um"):
+            v = p.get(key)
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or not v > 0:
+                raise design_mod.DesignError(f"{name}.{part}.{key}: not a positive number: {v!r}")
+            if abs(v / GRID_UM - round(v / GRID_UM)) > 1e-6:
+                raise design_mod.DesignError(f"{name}.{part}.{key}: {v:g} is off the 5 nm grid")
+        n = p.get("fingers")
+        if isinstance(n, bool) or not isinstance(n, int) or n < 1:
+            raise design_mod.DesignError(f"{name}.{part}.fingers: not a positive integer: {n!r}")
+    return d
+
+
+def reference(design=None, name="reference"):
+    """Self-biased beta-multiplier current reference, MOS only. The pair's
+    diode sets the gate of the degenerated device, K times wider, whose
+    source sits on a triode device of the pair's polarity with its gate at
+    the other rail; a mirror of the other polarity closes the loop. X is
+    the NMOS diode's node, where the start-up of "A Low Voltage Tunable CMOS
+    Current Mode Filter", appendix D, injects, and Y the PMOS diode's."""
+    if design is None:
+        design = design_mod.load()
+    d = reference_entry(design, name)
+    p = d["pair"][0]
+    q = OTHER[p]
+    gp, gq = ("X", "Y") if p == "n" else ("Y", "X")       # the pair's diode node, the mirror's
+
+    def mos(nm_, kind, dn, g, s, part):
+        return Mos(nm_, kind, dn, g, s, RAIL[kind], d[part]["w_um"], d[part]["l_um"], d[part]["fingers"])
+
+    devs = [mos(f"m{p}d", p, gp, gp, RAIL[p], "diode"),
+            mos(f"m{p}k", p, gq, gp, "S", "degenerated"),
+            mos(f"m{p}r", p, "S", RAIL[q], RAIL[p], "triode"),
+            mos(f"m{q}d", q, gq, gq, RAIL[q], "mirror_diode"),
+            mos(f"m{q}c", q, gp, gq, RAIL[q], "mirror_copy")]
+    return list(REFERENCE_PORTS), devs, []

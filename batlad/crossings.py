@@ -76,9 +76,18 @@ def sim(config, bench, host, temp_c, schematic=False, params=None):
         p = subprocess.run(cmd, capture_output=True, text=True)
     except FileNotFoundError:
         raise CrossingError("signoff is not on PATH") from None
-    if p.returncode != 0:
+    if p.returncode != 0 and not rows_missed_only(p.returncode, p.stdout, p.stderr):
         raise CrossingError(f"{' '.join(cmd)} failed ({p.returncode}): {(p.stderr or p.stdout).strip()[-400:]}")
     return parse_sim(p.stdout, bench, host.name)
+
+
+def rows_missed_only(returncode, stdout, stderr):
+    """signoff sim exits 1 when a row that the run judges is missed, as the
+    project's rows of integ are away from their bias; its figures still
+    stand. Any other failure is not that."""
+    rows = [ln for ln in stdout.splitlines() if ln.startswith("row ")]
+    return (returncode == 1 and not stderr.strip() and bool(rows)
+            and all(", missed" in ln for ln in rows))
 
 
 # REPORT

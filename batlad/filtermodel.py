@@ -83,6 +83,15 @@ def output_copies(n):
     return out + [(n - 1, n)]
 
 
+def arriving_pairs(n):
+    """Output pairs that arrive at each integrator's input node."""
+    arrive = [0] * n
+    for _, i in output_copies(n):
+        if i < n:
+            arrive[i] += 1
+    return arrive
+
+
 def output_pairs(n):
     pairs = [0] * n
     for j, _ in output_copies(n):

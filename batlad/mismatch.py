@@ -4,9 +4,10 @@ import re
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import nnls
+from scipy.optimize import brentq, nnls
 
-from .tables import BUILD, DEVICES, TableError, deck_head, kit_paths, read_raw, run_ngspice
+from . import design as design_mod
+from .tables import BUILD, DEVICES, TableError, deck_head, device, kit_paths, read_raw, run_ngspice
 
 SEEDS = {"nmos": 1001, "pmos": 1002}
 PAIRS = 200                 # pairs a shape
@@ -180,6 +181,155 @@ def constants_figures(constants):
         fig[f"{dev}_beta_sw_pct_um"] = c["beta"]["sw"]
         fig[f"{dev}_beta_sl_pct_um"] = c["beta"]["sl"]
     return fig
+
+
+# SATURATED PAIRS
+
+SAT_SEED = 1003                     # none of the fit's seeds
+SAT_CORNER = "typical"              # the mismatch library's tt, 27 C
+SAT_PMOS_GM_ID = (8.0, 20.0)        # signal units at tune 1 and at tune 0
+SAT_PMOS_VDS_V = 0.3
+SAT_MARGIN_V = 0.010                # |VDS| past PSP's vdss, as the sizer holds saturation
+SAT_VECTORS = ("ids", "gm", "vdss")
+
+
+def _solve(f, lo, hi, what):
+    flo, fhi = f(lo), f(hi)
+    if flo * fhi > 0:
+        raise TableError(f"{what}: no solution between {lo:.3g} and {hi:.3g} V")
+    return brentq(f, lo, hi, xtol=1e-7, maxiter=200)
+
+
+def integ_entry(path=None):
+    """The design's integ, checked, in the PMOS form with cascoded sinks."""
+    try:
+        d = design_mod.integ(design_mod.load(path or design_mod.DESIGN))
+    except design_mod.DesignError as e:
+        raise TableError(f"saturated pairs: {e}") from e
+    if d["signal"] != "pmos" or not design_mod.bias_cascoded(d):
+        raise TableError("saturated pairs: integ is not the PMOS form with cascoded NMOS sinks")
+    return d
+
+
+def sink_bias(table, d):
+    """VGS and VDS of one NMOS sink unit of the PMOS integ at the unit
+    current, from the tables. The triode and the diode of the cascode line
+    set V(IBIAS); the sink's cascode is the diode's unit at the same gate
+    and current, so the sink's drain sits at the diode's source."""
+    ib = d["ibias_ua"] * 1e-6
+    tri = device(table, "nmos", d["bias_triode"]["w_um"], d["bias_triode"]["l_um"])
+    cas = device(table, "nmos", d["unit_bias_cascode"]["w_um"], d["unit_bias_cascode"]["l_um"])
+    sink = device(table, "nmos", d["unit_bias"]["w_um"], d["unit_bias"]["l_um"])
+    vgs_max = float(table.grid["vgs_v"][-1])
+
+    def diode_gate(vbt):
+        return vbt + _solve(lambda v: cas.id_a(v, v, vbt) - ib, 0.05, vgs_max, "cascode line's diode")
+
+    vbt = _solve(lambda v: tri.id_a(diode_gate(v), v) - ib, 0.005, 0.6, "cascode line's triode")
+    vgs = _solve(lambda v: sink.id_a(v, vbt) - ib, 0.05, vgs_max, "sink's gate")
+    return vgs, vbt, sink.op(vgs, vbt)["vdss"]
+
+
+def sat_points(table, d):
+    """The integ's PMOS main unit at each gm/ID of SAT_PMOS_GM_ID and its
+    NMOS sink unit at the unit current, voltages to 0.1 mV as the deck
+    writes them, each with the tables' vdsat; a point less than
+    SAT_MARGIN_V past it fails."""
+    w, l = d["unit_main"]["w_um"], d["unit_main"]["l_um"]
+    points = []
+    for g in SAT_PMOS_GM_ID:
+        p = table.point("pmos", w, l, SAT_PMOS_VDS_V, 0.0, gm_id=g)
+        points.append({"tag": f"pmos.w{w:g}_l{l:g}.gm_id{g:g}", "dev": "pmos", "w_um": w, "l_um": l,
+                       "vgs_v": round(p["vgs_v"], 4), "vds_v": SAT_PMOS_VDS_V,
+                       "vdsat_v": round(p["vdsat_v"], 4)})
+    vgs, vds, vdsat = sink_bias(table, d)
+    wb, lb = d["unit_bias"]["w_um"], d["unit_bias"]["l_um"]
+    points.append({"tag": f"nmos.w{wb:g}_l{lb:g}.id{d['ibias_ua']:g}ua", "dev": "nmos", "w_um": wb,
+                   "l_um": lb, "vgs_v": round(vgs, 4), "vds_v": round(vds, 4), "vdsat_v": round(vdsat, 4)})
+    for p in points:
+        if p["vds_v"] - p["vdsat_v"] < SAT_MARGIN_V:
+            raise TableError(f"saturated pairs: {p['tag']} at |VDS| {p['vds_v']:g} V is less than "
+                             f"{1e3 * SAT_MARGIN_V:g} mV past the tables' vdsat {p['vdsat_v']:g} V")
+    return points
+
+
+def sat_deck(points, pairs=PAIRS, seed=SAT_SEED):
+    """The pairs of every point on the kit's mismatch library: the 2 x pairs
+    instances of a point share its gate and drain lines, source and bulk at
+    ground; PMOS lines are negative."""
+    lines, kit = deck_head(f"batlad saturated pairs: seed={seed} pairs={pairs} points={len(points)}", "tt",
+                           27.0, lib_suffix="_mismatch")
+    lines.insert(1, f".option seed={seed}")
+    saves = []
+    for pi, p in enumerate(points):
+        sign = 1 if p["dev"] == "nmos" else -1
+        lines += [f"* {p['tag']}: |VGS| {p['vgs_v']:g} V, |VDS| {p['vds_v']:g} V, vdsat {p['vdsat_v']:g} V "
+                  "in the tables",
+                  f"Vg{pi} g{pi} 0 {sign * p['vgs_v']:g}", f"Vd{pi} d{pi} 0 {sign * p['vds_v']:g}"]
+        saves += [f"v(g{pi})", f"v(d{pi})"]
+        for k in range(2 * pairs):
+            name = f"xs{pi}_{k}"
+            lines.append(f"{name} d{pi} g{pi} 0 0 {DEVICES[p['dev']]} w={p['w_um']:g}u l={p['l_um']:g}u ng=1")
+            saves += [f"@n.{name}.n{DEVICES[p['dev']]}[{q}]" for q in SAT_VECTORS]
+    lines += [".control", f"pre_osdi {kit['psp']}", "set num_threads=1"]
+    lines += ["save " + " ".join(saves[i:i + 16]) for i in range(0, len(saves), 16)]
+    lines += ["op", "set filetype=binary", "write pairs.raw", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sat_sigmas(raw_path, points, pairs=PAIRS, seed=SAT_SEED):
+    """sigma of dID/ID (%) of the pairs of each point, sample standard
+    deviation, with the pairs' mean gm/ID and current. A run at another
+    bias, or a pair with a device less than SAT_MARGIN_V past its vdss,
+    fails."""
+    fields, names, data = read_raw(raw_path)
+    title = fields.get("Title", "").split()
+    want = [f"seed={seed}", f"pairs={pairs}", f"points={len(points)}"]
+    if title[:3] != ["batlad", "saturated", "pairs:"] or title[3:] != want:
+        raise TableError(f"{raw_path}: title {fields.get('Title', '')!r} is not a run of "
+                         f"{' '.join(want)}")
+    expected = len(points) * (2 + len(SAT_VECTORS) * 2 * pairs)
+    if len(names) != expected or data.shape[0] != 1:
+        raise TableError(f"{raw_path}: {len(names)} vectors and {data.shape[0]} points, expected {expected} and 1")
+    col = {n: i for i, n in enumerate(names)}
+    row = data[0]
+
+    def column(base):
+        found = [c for c in (base, f"i({base})", f"v({base})") if c in col]
+        if not found:
+            raise TableError(f"{raw_path}: {base} missing")
+        return col[found[0]]
+
+    out = []
+    for pi, p in enumerate(points):
+        sign = 1 if p["dev"] == "nmos" else -1
+        for node, v in ((f"v(g{pi})", p["vgs_v"]), (f"v(d{pi})", p["vds_v"])):
+            if node not in col or abs(row[col[node]] - sign * v) > 1e-6:
+                raise TableError(f"{raw_path}: {node} is not {sign * v:g} V")
+        q = {}
+        for what in SAT_VECTORS:
+            cols = [column(f"@n.xs{pi}_{k}.n{DEVICES[p['dev']]}[{what}]") for k in range(2 * pairs)]
+            q[what] = np.abs(row[cols]).reshape(pairs, 2)
+        if not (q["ids"] > 0).all():
+            raise TableError(f"{raw_path}: point {p['tag']} has a device without current")
+        margin = p["vds_v"] - q["vdss"].min()
+        if margin < SAT_MARGIN_V:
+            raise TableError(f"{raw_path}: point {p['tag']} has a device {1e3 * margin:.1f} mV past its "
+                             f"vdss, under {1e3 * SAT_MARGIN_V:g} mV: not saturated")
+        ids_sum = q["ids"].sum(axis=1)
+        did = 2 * (q["ids"][:, 0] - q["ids"][:, 1]) / ids_sum
+        out.append(dict(p, pairs=pairs, id_ua=float(q["ids"].mean() * 1e6),
+                        gm_id=float((q["gm"].sum(axis=1) / ids_sum).mean()),
+                        sigma_id_pct=float(np.std(did, ddof=1) * 100), margin_mv=float(1e3 * margin)))
+    return out
+
+
+def sat_sigma_fit_pct(constants, dev, w_um, l_um, gm_id):
+    """The fit's sigma of dID/ID in saturation (%): gm/ID sigma_VT and
+    sigma_beta added in quadrature."""
+    svt = sigma_vt_mv(constants, dev, w_um, l_um) * 1e-3
+    sb = sigma_beta_pct(constants, dev, w_um, l_um) * 1e-2
+    return 100 * math.hypot(gm_id * svt, sb)
 
 
 # NOTE FIGURES

@@ -25,12 +25,12 @@ F_THD_HZ = 25e6
 THD_HARMONICS = 9
 VSB_MAX = tables.VSB_V[-1]                          # the tables' last VSB
 
-# The reference current spreads 1.4x between corners until the bias block
-# is chosen (design review R4, R5): at each extreme (fastest or slowest
-# sign-off corner, tune end) it sits sqrt(1.4) off nominal, on the side
-# worse for the row judged there.
-BIAS_SPREAD = 1.4
-BIAS_BUDGET_A = 50e-6                               # reference and start-up branches
+# The bias reference's current at each corner over its typical current
+# comes from its model (batlad/reference.py), with its random part at
+# REFERENCE_SIGMAS on either side. At each extreme (fastest or slowest
+# sign-off corner, tune end) the end worse for the row judged there is taken.
+REFERENCE_SIGMAS = 3.0
+STARTUP_BUDGET_A = 2e-6                             # start-up branch, stated until it is built
 EXTREMES = {
     ("fast", 0): ("f3db_low", +1),
     ("fast", 1): ("power", +1),
@@ -57,9 +57,12 @@ def cmim_f(w_um, l_um, cap="typ", temp_c=27.0):
 # INTEGRATOR OPERATING POINT
 # The half circuit at DC with both outputs held at V(IN), as in the benches.
 # Every signal branch is built from unit fingers, so each is solved per unit.
-# The model covers the NMOS form with uncascoded PMOS bias devices.
+# Both forms are solved in one frame: u is a node's distance from the
+# signal devices' source rail (V in the NMOS form, VDD - V in the PMOS
+# form), so the signal devices see u as an NMOS sees V, and the bias devices
+# see VDD - u.
 
-ENTRY = "integ_nmos"                                # the design entry the model covers
+ENTRY = "integ"                                     # the design entry predicted by default
 
 
 @dataclass
@@ -76,31 +79,32 @@ class IntegSizes:
     vb_triode: tuple
     cint: tuple
     signal: str = "nmos"
+    unit_bias_cascode: tuple = None     # the bias devices' cascode, None without one
+    bias_triode: tuple = None           # the triode of its line
 
     @property
     def k(self):
         return self.main_units / self.output_units
 
+    @property
+    def cascoded(self):
+        return self.unit_bias_cascode is not None
+
     @classmethod
     def from_design(cls, design, ibias_ua=None, name="integ"):
         d = design_mod.integ(design, name)
-        if d["signal"] != "nmos":
-            raise ModelError(f"{name} is the {d['signal'].upper()} form; the integrator model covers "
-                             "the NMOS form only")
-        if design_mod.bias_cascoded(d):
-            raise ModelError(f"{name} has cascoded bias devices; the integrator model covers "
-                             "uncascoded PMOS bias devices only")
         main, fb = d["main_units"], design_mod.feedback_units(d)
 
         def unit(part):
-            return (d[part]["w_um"], d[part]["l_um"])
+            return (d[part]["w_um"], d[part]["l_um"]) if part in d else None
 
         return cls(main_units=main, feedback_units=fb, bias_units=main + fb,
                    output_units=d["output_units"], outputs=d["outputs"],
                    ibias_a=(d["ibias_ua"] if ibias_ua is None else ibias_ua) * 1e-6,
                    unit_main=unit("unit_main"), unit_cascode=unit("unit_cascode"),
                    unit_bias=unit("unit_bias"), vb_triode=unit("vb_triode"), cint=unit("cint"),
-                   signal=d["signal"])
+                   signal=d["signal"], unit_bias_cascode=unit("unit_bias_cascode"),
+                   bias_triode=unit("bias_triode"))
 
 
 def _root(f, lo, hi, what):
@@ -137,65 +141,128 @@ def _stack(n, c, vg_main, vg_casc, vd):
     return vg_main, vx, n.id_a(vg_main, vx)
 
 
+def _copy(t, c, vg, vd):
+    """A triode unit t under a cascode unit c, both gates at vg, drain at
+    vd: the current of a replica's copy (a diode-connected replica when
+    vd = vg)."""
+    v2 = _root(lambda v: t.id_a(vg, v) - c.id_a(vg - v, vd - v, v), 0.002,
+               min(vg - 0.01, vd - 0.002, VSB_MAX), "copy's lower node")
+    return t.id_a(vg, v2)
+
+
+def _replica(t, c, i_a, vdd):
+    """Gate and lower node of a diode-connected cascode unit c over a triode
+    unit t whose gate is on the same line, carrying i_a."""
+    def diode_gate(vtr):
+        return vtr + _root(lambda v: c.id_a(v, v, vtr) - i_a, 0.1, vdd - vtr, "replica diode")
+
+    vtr = _scan_root(lambda v: t.id_a(diode_gate(v), v) - i_a, 0.005, VSB_MAX, 0.025, "replica's lower node")
+    return diode_gate(vtr), vtr
+
+
+def _line(f, what, vdd):
+    """A bias line where a branch's two devices carry one current: f(u) is
+    zero there, u from the signal rail."""
+    return _scan_root(f, 0.05, vdd - 0.15, 0.025, what)
+
+
+def bias_lines(sizes, devices, vdd):
+    """V_B and the bias devices' lines of either form, in u from the signal
+    rail, and the current each bias branch draws from the supply."""
+    s, ib = sizes, sizes.ibias_a
+    n, c, t, p, pc, pt = devices
+    if s.signal == "nmos":
+        # IBIAS into the V_B replica mcr over mtr; copies feed the bias lines
+        vb, vtr = _replica(t, c, ib, vdd)
+        if not s.cascoded:
+            # BG: mcr2 over mtr2 into the diode mbr
+            u_bg = _line(lambda u: p.id_a(vdd - u, vdd - u) - _copy(t, c, vb, u), "BG line", vdd)
+            return {"u_vb": vb, "u_tr": vtr, "u_bg": u_bg, "u_bc": None,
+                    "branches_a": [ib, _copy(t, c, vb, u_bg)]}
+        # BC: mcr2 over mtr2 into mbcd over mbt; BG: mcr3 over mtr3 into mbcr over mbr
+        u_bc = _line(lambda u: _copy(pt, pc, vdd - u, vdd - u) - _copy(t, c, vb, u), "BC line", vdd)
+        w_bc = vdd - u_bc
+        u_bg = _line(lambda u: _stack(p, pc, vdd - u, w_bc, vdd - u)[2] - _copy(t, c, vb, u), "BG line", vdd)
+        return {"u_vb": vb, "u_tr": vtr, "u_bg": u_bg, "u_bc": u_bc,
+                "branches_a": [ib, _copy(t, c, vb, u_bc), _copy(t, c, vb, u_bg)]}
+    if not s.cascoded:
+        # IBIAS into the diode mbr (BG); mbr2 draws the V_B replica's current
+        w_bg = _root(lambda w: p.id_a(w, w) - ib, 0.05, vdd - 0.05, "BG diode")
+        vb = _line(lambda u: _copy(t, c, u, u) - p.id_a(w_bg, vdd - u), "V_B line", vdd)
+        return {"u_vb": vb, "u_tr": None, "u_bg": vdd - w_bg, "u_bc": None,
+                "branches_a": [ib, _copy(t, c, vb, vb)]}
+    # IBIAS into mbcd over mbt (BC); mbcd2 over mbt2 draws the V_B replica's
+    # current; mcr2 over mtr2 feed mbcr over mbr (BG)
+    w_bc, _ = _replica(pt, pc, ib, vdd)
+    vb = _line(lambda u: _copy(t, c, u, u) - _copy(pt, pc, w_bc, vdd - u), "V_B line", vdd)
+    u_bg = _line(lambda u: _stack(p, pc, vdd - u, w_bc, vdd - u)[2] - _copy(t, c, vb, u), "BG line", vdd)
+    return {"u_vb": vb, "u_tr": None, "u_bg": u_bg, "u_bc": vdd - w_bc,
+            "branches_a": [ib, _copy(t, c, vb, vb), _copy(t, c, vb, u_bg)]}
+
+
 def integ_op(table, sizes, vdd=1.2):
     s = sizes
-    if s.signal != "nmos":
-        raise ModelError(f"the integrator model covers the NMOS form only, not the {s.signal.upper()} form")
-    n = tables.device(table, "nmos", *s.unit_main)
-    c = tables.device(table, "nmos", *s.unit_cascode)
-    p = tables.device(table, "pmos", *s.unit_bias)
-    t = tables.device(table, "nmos", *s.vb_triode)
-    ib = s.ibias_a
+    sig, bia = ("nmos", "pmos") if s.signal == "nmos" else ("pmos", "nmos")
+    n = tables.device(table, sig, *s.unit_main)
+    c = tables.device(table, sig, *s.unit_cascode)
+    t = tables.device(table, sig, *s.vb_triode)
+    p = tables.device(table, bia, *s.unit_bias)
+    pc = tables.device(table, bia, *s.unit_bias_cascode) if s.cascoded else None
+    pt = tables.device(table, bia, *s.bias_triode) if s.cascoded else None
+    lines = bias_lines(s, (n, c, t, p, pc, pt), vdd)
+    vb, w_bg = lines["u_vb"], vdd - lines["u_bg"]
+    w_bc = None if lines["u_bc"] is None else vdd - lines["u_bc"]
 
-    # V_B replica: mcr (diode) over mtr (gate at V_B)
-    def diode_gate(vtr):
-        return vtr + _root(lambda v: c.id_a(v, v, vtr) - ib, 0.1, vdd - vtr, "replica diode")
-
-    vtr = _scan_root(lambda v: t.id_a(diode_gate(v), v) - ib, 0.005, VSB_MAX, 0.025, "replica's lower node")
-    vb = diode_gate(vtr)
-
-    # BG line: mcr2 over mtr2 into the diode mbr
-    def copy_current(vbg):
-        v2 = _root(lambda v: t.id_a(vb, v) - c.id_a(vb - v, vbg - v, v), 0.002,
-                   min(vb - 0.01, vbg - 0.002, VSB_MAX), "copy's lower node")
-        return t.id_a(vb, v2)
-
-    vbg = _scan_root(lambda v: p.id_a(vdd - v, vdd - v) - copy_current(v), 0.05, vdd - 0.15, 0.025,
-                     "BG line")
-    i_bg = copy_current(vbg)
-    vsg = vdd - vbg
+    def bias_unit(u):
+        """Current of one bias unit into a node at u, its middle node."""
+        if not s.cascoded:
+            return p.id_a(w_bg, vdd - u), None
+        _, ws, i = _stack(p, pc, w_bg, w_bc, vdd - u)
+        return i, ws
 
     # input node: bias units mb feed the main and feedback stacks
-    def excess(vin):
-        _, _, i_m = _stack(n, c, vin, vb, vin)
-        return s.bias_units * p.id_a(vsg, vdd - vin) - (s.main_units + s.feedback_units) * i_m
+    def excess(u):
+        _, _, i_m = _stack(n, c, u, vb, u)
+        return s.bias_units * bias_unit(u)[0] - (s.main_units + s.feedback_units) * i_m
 
     vin = _scan_root(excess, 0.15, vdd - 0.05, 0.025, "input node")
     _, vx, i_m = _stack(n, c, vin, vb, vin)
 
     # output copy under its cascode: its drain is held at V(IN), as the main
-    # device's cascode drain is, so the two stacks sit alike
+    # device's cascode drain is, so the two stacks sit alike; so do the
+    # output replicas and the bias units
     vy = vx
-    i_b = p.id_a(vsg, vdd - vin)
+    i_b, ws = bias_unit(vin)
     i_o, i_bo = s.output_units * i_m, s.output_units * i_b
+    w_in = vdd - vin
 
     ops = {
         "mm": n.op(vin, vx), "mc": c.op(vb - vx, vin - vx, vx),
         "mo": n.op(vin, vy), "moc": c.op(vb - vy, vin - vy, vy),
-        "mb": p.op(vsg, vdd - vin), "mbo": p.op(vsg, vdd - vin),
     }
     ops["mf"], ops["mfc"] = ops["mm"], ops["mc"]
-    vds = {"mm": vx, "mf": vx, "mc": vin - vx, "mfc": vin - vx, "mo": vy, "moc": vin - vy,
-           "mb": vdd - vin, "mbo": vdd - vin}
+    vds = {"mm": vx, "mf": vx, "mc": vin - vx, "mfc": vin - vx, "mo": vy, "moc": vin - vy}
+    if s.cascoded:
+        ops["mb"] = ops["mbo"] = p.op(w_bg, ws)
+        ops["mbc"] = ops["mboc"] = pc.op(w_bc - ws, w_in - ws, ws)
+        vds.update({"mb": ws, "mbo": ws, "mbc": w_in - ws, "mboc": w_in - ws})
+    else:
+        ops["mb"] = ops["mbo"] = p.op(w_bg, w_in)
+        vds.update({"mb": w_in, "mbo": w_in})
     margins_mv = {d: 1e3 * (vds[d] - ops[d]["vdss"]) for d in vds}
-    supply = ib + i_bg + 2 * (s.bias_units * i_b + s.outputs * i_bo)
+    supply = sum(lines["branches_a"]) + 2 * (s.bias_units * i_b + s.outputs * i_bo)
     gm_o = s.output_units * stack_gm(ops["mo"], ops["moc"])[0]
+
+    def volts(u):
+        return u if s.signal == "nmos" else vdd - u
+
     return {
-        "vb_v": vb, "vtr_v": vtr, "vbg_v": vbg, "vsg_v": vsg, "vdd_v": vdd, "gm_o": gm_o,
-        "vin_v": vin, "vx_v": vx, "vy_v": vy,
+        "vb_v": volts(vb), "vbg_v": volts(lines["u_bg"]), "vdd_v": vdd, "gm_o": gm_o,
+        "vbc_v": None if lines["u_bc"] is None else volts(lines["u_bc"]),
+        "vin_v": volts(vin), "u_in": vin, "u_vb": vb, "vx_u": vx, "vy_u": vy,
         "i_main_a": i_m, "i_bias_a": i_b, "i_out_a": i_o, "i_replica_a": i_bo,
-        "iout_dc_a": i_bo - i_o, "power_w": vdd * supply,
-        "ops": ops, "margins_mv": margins_mv, "devices": (n, p, t, c),
+        "iout_dc_a": i_bo - i_o, "power_w": vdd * supply, "branches_a": lines["branches_a"],
+        "ops": ops, "margins_mv": margins_mv, "devices": (n, c), "bias_unit": lambda u: bias_unit(u)[0],
     }
 
 
@@ -213,18 +280,33 @@ def integ_small_signal(op, sizes, cap="typ", temp_c=27.0):
     stacks = s.main_units + s.feedback_units
     gm_m, g_stack = stack_gm(o["mm"], o["mc"])
     gm_o = s.output_units * stack_gm(o["mo"], o["moc"])[0]
-    g_out = stacks * g_stack + s.bias_units * o["mb"]["gds"]
+    g_bias = stack_gm(o["mb"], o["mbc"])[1] if s.cascoded else o["mb"]["gds"]
+    g_out = stacks * g_stack + s.bias_units * g_bias
     g_dm = (s.main_units - s.feedback_units) * gm_m + g_out
     g_cm = stacks * gm_m + g_out
     c_mim = cmim_f(*s.cint, cap=cap, temp_c=temp_c)
     c_dev = (stacks * o["mm"]["cgg"] + s.outputs * s.output_units * o["mo"]["cgg"]
-             + stacks * o["mc"]["cdd"] + s.bias_units * o["mb"]["cdd"])
+             + stacks * o["mc"]["cdd"] + s.bias_units * o["mbc" if s.cascoded else "mb"]["cdd"])
     c_in = c_mim + c_dev
     # per unit of the output copy, which has as many units of each device
     c_y = o["mo"]["cdd"] + o["moc"]["cgs"] + o["moc"]["cdd"]
     fp_hz = (o["moc"]["gm"] + o["moc"]["gmb"]) / (2 * math.pi * c_y)
     return {"gm_o": gm_o, "gm_m": gm_m, "g_dm": g_dm, "g_cm": g_cm, "c_mim_f": c_mim,
-            "c_dev_f": c_dev, "c_in_f": c_in, "fp_hz": fp_hz}
+            "c_dev_f": c_dev, "c_in_f": c_in, "fp_hz": fp_hz,
+            "g_stacks": stacks * g_stack, "g_bias": s.bias_units * g_bias}
+
+
+def arriving_load(op, sizes):
+    """Conductance and capacitance that one arriving output pair puts on each
+    half of a receiving node in the filter: the sender's output copy under
+    its cascode and the replica that carries its DC, output_units units
+    each, with their drains at the node. The lone integ's benches hold the
+    outputs, so int_ac does not see them."""
+    s, o = sizes, op["ops"]
+    g_copy = stack_gm(o["mo"], o["moc"])[1]
+    g_replica = stack_gm(o["mbo"], o["mboc"])[1] if s.cascoded else o["mbo"]["gds"]
+    c_drains = o["moc"]["cdd"] + o["mboc" if s.cascoded else "mbo"]["cdd"]
+    return s.output_units * (g_copy + g_replica), s.output_units * c_drains
 
 
 def h_dm(ss, f_hz):
@@ -259,19 +341,19 @@ THD_STEP_V = 0.005
 def _stack_grid(op, span_v=THD_SPAN_V):
     from scipy.interpolate import CubicSpline, RectBivariateSpline
 
-    n, p, c = op["devices"][0], op["devices"][1], op["devices"][-1]
-    vin, vb, vsg, vdd = op["vin_v"], op["vb_v"], op["vsg_v"], op["vdd_v"]
+    n, c = op["devices"]
+    vin, vb = op["u_in"], op["u_vb"]
     axis = vin + np.arange(-span_v, span_v + THD_STEP_V / 2, THD_STEP_V)
     grid = np.array([[_stack(n, c, g, vb, d)[2] for d in axis] for g in axis])
     stack = RectBivariateSpline(axis, axis, grid, kx=3, ky=3)
-    source = CubicSpline(axis, [p.id_a(vsg, vdd - v) for v in axis])
+    source = CubicSpline(axis, [op["bias_unit"](v) for v in axis])
     return stack, source, (axis[0], axis[-1])
 
 
 def thd_pct(op, sizes, swing, points=THD_POINTS, f_hz=1e6, c_in_f=None, h_abs=None):
     s = sizes
     km, kf, kb = s.main_units, s.feedback_units, s.bias_units
-    vin = op["vin_v"]
+    vin = op["u_in"]
     # the grid spans twice the linear swing and its common-mode shift
     span = max(THD_SPAN_V, 2 * swing * op["i_main_a"] / op["gm_o"] + 0.03)
     stack, source, (lo, hi) = _stack_grid(op, span)
@@ -337,18 +419,23 @@ def integ_noise_a2hz(op, sizes):
 
 # BIAS REFERENCE
 
-def reference_factor(role, tune):
-    """Reference current over nominal at one of the four extremes (role
-    "fast" or "slow" corner, tune 0 or 1), and the row that sets its side."""
+def reference_ends(ratio, sigma_rel, sigmas=REFERENCE_SIGMAS):
+    """Lowest and highest reference current over its typical current at
+    one corner: the modelled ratio with the random part on either side."""
+    if not (ratio > 0 and sigma_rel >= 0 and sigmas * sigma_rel < 1):
+        raise ModelError(f"reference ratio {ratio!r} with sigma {sigma_rel!r} gives no current range")
+    return ratio * (1 - sigmas * sigma_rel), ratio * (1 + sigmas * sigma_rel)
+
+
+def reference_factor(role, tune, ends):
+    """Reference current over typical at one of the four extremes (role
+    "fast" or "slow" corner, tune 0 or 1), and the row that sets its side:
+    the higher of that corner's two ends where more current is worse for
+    the row, the lower elsewhere."""
     if (role, tune) not in EXTREMES:
         raise ModelError(f"({role}, tune {tune}) is not one of the four extremes")
     row, side = EXTREMES[(role, tune)]
-    return math.sqrt(BIAS_SPREAD) ** side, row
-
-
-def spread_ends():
-    """Lowest and highest reference current over nominal at any corner."""
-    return 1 / math.sqrt(BIAS_SPREAD), math.sqrt(BIAS_SPREAD)
+    return (max(ends) if side > 0 else min(ends)), row
 
 
 # FILTER FLOOR ON A0

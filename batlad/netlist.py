@@ -32,6 +32,18 @@ def write_all(outdir="cells", design=None, entry="integ"):
     return [path]
 
 
+def write_reference(outdir="build/reference", design=None, entry="reference"):
+    """Writes reference.spice from the design's entry of that name. The
+    reference is not a signed-off cell, so it is written to build/ only and
+    never copied to cells/."""
+    out = Path(outdir)
+    out.mkdir(parents=True, exist_ok=True)
+    ports, devs, caps = circuits.reference(design, entry)
+    path = out / "reference.spice"
+    path.write_text(subckt("reference", ports, devs, caps))
+    return path
+
+
 if __name__ == "__main__":
     for p in write_all(*(sys.argv[1:2])):
         print(p)

@@ -32,11 +32,22 @@ THD_POINTS = (("typical", 10.0, 25e6, False), ("typical", 10.0, 25e6, True),
               ("typical", 10.0, 1e6, False), ("typical", 10.0, 1e6, True))
 SWEEP_UA = (3.0, 4.0, 5.0, 6.0, 8.0, 10.0, 12.0, 15.0, 20.0, 25.0, 30.0)
 
+# tau at half and twice the bias, from the tables' gm at that current
+# (design review V4): fu and its ratio to the base point's
+TAU_POINT = ("typical", 10.0, (5.0, 20.0))
+TAU_RATIO_PCT = 5.0
+
+# The node's loss split by stack at one point, against the devices' .op
+# figures (int_loss, PMOS form)
+LOSS_POINT = ("typical", 10.0)
+LOSS_PCT = 10.0
+LOSS_FORMS = ("pmos",)
+
 # Cases that fail and stay in, each a row of tests/misses.md: printed as
 # MISS, they do not set the exit status.
 LISTED_MISSES = {
-    "typical.ibias10u.f1MHz.extracted.thd_ratio",
-    "typical.ibias10u.f1MHz.schematic.thd_ratio",
+    "integ_nmos.typical.ibias10u.f1MHz.extracted.thd_ratio",
+    "integ_nmos.typical.ibias10u.f1MHz.schematic.thd_ratio",
 }
 
 
@@ -50,7 +61,7 @@ def judge(name, value, lo, hi, unit):
     if not math.isfinite(value):
         raise CheckError(f"{name}: not a number ({value!r})")
     return {"name": name, "value": float(value), "lo": lo, "hi": hi, "unit": unit,
-            "pass": lo <= value <= hi}
+            "pass": bool(lo <= value <= hi)}
 
 
 def compare(where, pred, meas):
@@ -83,6 +94,36 @@ def compare(where, pred, meas):
     return items
 
 
+def compare_loss(where, ss, op, sizes, meas):
+    """The node's loss split (signal stacks, sinks), each device's gds and
+    the conductance of an output pair (the load it puts on a receiving
+    node), model against int_loss."""
+    for key in ("g_stacks_us", "g_sinks_us", "g_node_us", "gds_mm_us", "gds_mc_us", "gds_mb_us", "gds_mbc_us",
+                "g_output_us"):
+        if key not in meas:
+            raise CheckError(f"{where}: int_loss printed no {key}")
+    o, s = op["ops"], sizes
+    pred = {"g_stacks_us": 1e6 * ss["g_stacks"], "g_sinks_us": 1e6 * ss["g_bias"],
+            "gds_mm_us": 1e6 * s.main_units * o["mm"]["gds"], "gds_mc_us": 1e6 * s.main_units * o["mc"]["gds"],
+            "gds_mb_us": 1e6 * s.bias_units * o["mb"]["gds"], "gds_mbc_us": 1e6 * s.bias_units * o["mbc"]["gds"]}
+    pred["g_node_us"] = pred["g_stacks_us"] + pred["g_sinks_us"]
+    pred["g_output_us"] = 1e6 * models.arriving_load(op, sizes)[0]
+    return [judge(f"{where}.{key[:-3]}_err_pct", 100 * (pred[key] - meas[key]) / meas[key],
+                  -LOSS_PCT, LOSS_PCT, "%") for key in pred]
+
+
+def compare_tau(where, pred_base, meas_base, pred, meas):
+    """fu at another bias, and its ratio to the base point's."""
+    if meas.get("fu_mhz", 0) <= 0 or meas_base.get("fu_mhz", 0) <= 0:
+        raise CheckError(f"{where}: int_ac printed no usable fu_mhz")
+    ratio_pred = pred["fu_mhz"] / pred_base["fu_mhz"]
+    ratio_meas = meas["fu_mhz"] / meas_base["fu_mhz"]
+    return [judge(f"{where}.fu_err_pct", 100 * (pred["fu_mhz"] - meas["fu_mhz"]) / meas["fu_mhz"],
+                  -FU_PCT, FU_PCT, "%"),
+            judge(f"{where}.fu_ratio_err_pct", 100 * (ratio_pred - ratio_meas) / ratio_meas,
+                  -TAU_RATIO_PCT, TAU_RATIO_PCT, "%")]
+
+
 def compare_thd(where, pred, meas):
     if "thd_pct" not in meas or meas["thd_pct"] <= 0:
         raise CheckError(f"{where}: int_thd printed no usable thd_pct")
@@ -112,10 +153,10 @@ def report(items, listed=LISTED_MISSES):
 
 # RUNS
 
-def measure(config, corner, ibias_ua):
+def measure(config, corner, ibias_ua, schematic_only=False):
     params = {"ibias": f"{ibias_ua:g}u"}
     meas = {}
-    for bench, schematic in (("int_ac", False), ("int_cm", False), ("int_op", True)):
+    for bench, schematic in (("int_ac", schematic_only), ("int_cm", schematic_only), ("int_op", True)):
         figures = crossings.sim(config, bench, corner, None, schematic, params)
         if bench == "int_cm":
             figures = {"cm_gain_db": figures["gain_db"], "power_uw": figures["power_uw"]}
@@ -130,21 +171,51 @@ def predict(spec, corner, ibias_ua, design, entry=models.ENTRY, swing=None, f_th
     return models.predict_integ(tables.load(corner.name), sizes, corner.cap, spec.vdd, swing, f_thd_hz)
 
 
-def run(spec, config, design, entry=models.ENTRY):
+def run(spec, config, design, entry=models.ENTRY, schematic_only=False):
+    """Every item of one entry, named after it. schematic_only runs every
+    bench on the schematic, as the model leaves the wiring out."""
     items = []
     for name, biases in POINTS_UA.items():
         corner = models.corner_of(spec, name)
         for ibias in biases:
-            where = f"{name}.ibias{ibias:g}u"
+            where = f"{entry}.{name}.ibias{ibias:g}u"
             items += compare(where, predict(spec, corner, ibias, design, entry),
-                             measure(config, corner, ibias))
+                             measure(config, corner, ibias, schematic_only))
             print(f"{where}: compared", flush=True)
     for name, ibias, f_hz, schematic in THD_POINTS:
+        if schematic_only and not schematic:
+            continue
         corner = models.corner_of(spec, name)
         meas = crossings.sim(config, "int_thd", corner, None, schematic,
                              {"ibias": f"{ibias:g}u", "f_sig": f"{f_hz:g}"})
-        where = f"{name}.ibias{ibias:g}u.f{f_hz / 1e6:g}MHz.{'schematic' if schematic else 'extracted'}"
+        where = f"{entry}.{name}.ibias{ibias:g}u.f{f_hz / 1e6:g}MHz.{'schematic' if schematic else 'extracted'}"
         items += compare_thd(where, predict(spec, corner, ibias, design, entry, spec.swing, f_hz), meas)
+        print(f"{where}: compared", flush=True)
+
+    # tau at other biases
+    name, base, others = TAU_POINT
+    corner = models.corner_of(spec, name)
+
+    def fu_meas(ib):
+        return crossings.sim(config, "int_ac", corner, None, schematic_only, {"ibias": f"{ib:g}u"})
+
+    pred_base, meas_base = predict(spec, corner, base, design, entry), fu_meas(base)
+    for ib in others:
+        where = f"{entry}.{name}.tau.ibias{ib:g}u"
+        items += compare_tau(where, pred_base, meas_base, predict(spec, corner, ib, design, entry), fu_meas(ib))
+        print(f"{where}: compared", flush=True)
+
+    # the node's loss split
+    sizes = models.IntegSizes.from_design(design, None, entry)
+    if sizes.signal in LOSS_FORMS:
+        name, ib = LOSS_POINT
+        corner = models.corner_of(spec, name)
+        sizes = models.IntegSizes.from_design(design, ib, entry)
+        op = models.integ_op(tables.load(corner.name), sizes, spec.vdd)
+        ss = models.integ_small_signal(op, sizes, corner.cap, corner.temp_c)
+        meas = crossings.sim(config, "int_loss", corner, None, True, {"ibias": f"{ib:g}u"})
+        where = f"{entry}.{name}.ibias{ib:g}u.loss"
+        items += compare_loss(where, ss, op, sizes, meas)
         print(f"{where}: compared", flush=True)
     return items
 
@@ -159,17 +230,17 @@ def window(rows, key):
     return models.widest_run([r["ibias_ua"] for r in rows], ok)
 
 
-def sweep(spec, config, design, entry=models.ENTRY, out=BUILD):
+def sweep(spec, config, design, entry=models.ENTRY, out=BUILD, schematic_only=False):
     out.mkdir(parents=True, exist_ok=True)
     rows = []
     for corner in spec.signoff_corners():
         for ibias in SWEEP_UA:
             try:
                 pred = predict(spec, corner, ibias, design, entry)
-            except models.ModelError as e:
+            except (models.ModelError, tables.TableError) as e:
                 print(f"{corner.name} {ibias:g} uA: model has no operating point: {e}", flush=True)
                 pred = {"fu_mhz": math.nan, "a0_db": math.nan, "sat_none_mv": math.nan}
-            ac = crossings.sim(config, "int_ac", corner, None, False, {"ibias": f"{ibias:g}u"})
+            ac = crossings.sim(config, "int_ac", corner, None, schematic_only, {"ibias": f"{ibias:g}u"})
             op = crossings.sim(config, "int_op", corner, None, True, {"ibias": f"{ibias:g}u"})
             rows.append({
                 "corner": corner.name, "ibias_ua": ibias,
@@ -180,7 +251,7 @@ def sweep(spec, config, design, entry=models.ENTRY, out=BUILD):
             })
             print(f"{corner.name} {ibias:g} uA: fu {pred['fu_mhz']:.2f} model, {ac['fu_mhz']:.2f} ngspice",
                   flush=True)
-    with open(out / "sweep.csv", "w", newline="") as f:
+    with open(out / f"sweep_{entry}.csv", "w", newline="") as f:
         w = csv.writer(f)
         w.writerow(["corner", "ibias_ua", "fu_mhz_model", "fu_mhz_sim", "a0_db_model", "a0_db_sim",
                     "min_margin_mv_model", "min_margin_mv_sim"])
@@ -195,7 +266,7 @@ def sweep(spec, config, design, entry=models.ENTRY, out=BUILD):
     return rows
 
 
-def plot(rows, path):
+def plot(rows, path, entry=models.ENTRY):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -211,7 +282,7 @@ def plot(rows, path):
     ax.set_yscale("log")
     ax.set_xlabel("IBIAS (uA)")
     ax.set_ylabel("fu (MHz)")
-    ax.set_title("integ: unity-gain frequency against bias")
+    ax.set_title(f"{entry}: unity-gain frequency against bias")
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=7)
     fig.tight_layout()
@@ -232,6 +303,8 @@ def main(argv=None):
     parser.add_argument("--entry", default=models.ENTRY,
                         help="the design file's integrator entry that CONFIG builds "
                              f"(default {models.ENTRY})")
+    parser.add_argument("--schematic", action="store_true",
+                        help="run every bench on the schematic (default: int_ac and int_cm extracted)")
     parser.add_argument("--plot", help="sweep: write the fu plot here (SVG)")
     args = parser.parse_args(argv)
     try:
@@ -242,11 +315,11 @@ def main(argv=None):
         # would otherwise read the refusal as no operating point
         models.IntegSizes.from_design(design, None, args.entry)
         if args.what == "sweep":
-            rows = sweep(spec, args.config, design, args.entry)
+            rows = sweep(spec, args.config, design, args.entry, schematic_only=args.schematic)
             if args.plot:
-                plot(rows, args.plot)
+                plot(rows, args.plot, args.entry)
             return 0
-        items = run(spec, args.config, design, args.entry)
+        items = run(spec, args.config, design, args.entry, args.schematic)
         text = report(items)
     except (CheckError, crossings.CrossingError, models.ModelError, specfile.SpecError,
             tables.TableError, design_mod.DesignError) as e:
@@ -254,7 +327,7 @@ def main(argv=None):
         return 1
     print(text)
     BUILD.mkdir(parents=True, exist_ok=True)
-    (BUILD / "check.txt").write_text(text + "\n")
+    (BUILD / f"check_{args.entry}.txt").write_text(text + "\n")
     return 1 if failed(items) else 0
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq, differential_evolution
 
-from . import area, filtermodel, ladder, mismatch, models, tables
+from . import area, filtermodel, ladder, mismatch, models, reference, tables
 from . import design as design_mod
 from . import spec as specfile
 
@@ -139,12 +139,13 @@ class Filter:
         self.kf = [design_mod.feedback_units({"main_units": point["main_units"], "output_units": OUTPUT_UNITS,
                                               "feedback": fb}) for fb in self.feedback]
         self.outputs = filtermodel.output_pairs(n)
+        self.arriving = filtermodel.arriving_pairs(n)
         self._ops = {}
         self.sides = [cint_side_um(point["c1_pf"] * 1e-12)] * n
         corner = spec.corners["typical"] if "typical" in spec.corners else spec.signoff_corners()[0]
         op = self.op(corner, 10e-6)
         c_dev = [models.integ_small_signal(op, self.sizes(i, 10e-6), corner.cap, corner.temp_c)["c_dev_f"]
-                 for i in range(n)]
+                 + self.arriving[i] * models.arriving_load(op, self.sizes(i, 10e-6))[1] for i in range(n)]
         c_in1 = point["c1_pf"] * 1e-12 + c_dev[0]
         for i in range(1, n):
             c_mim = self.c_ratio[i] * c_in1 - c_dev[i]
@@ -175,8 +176,10 @@ class Filter:
         for i in range(self.n):
             s = self.sizes(i, op["i_main_a"])
             ss = models.integ_small_signal(op, s, corner.cap, corner.temp_c)
-            taus.append(ss["c_in_f"] / ss["gm_o"])
-            extra = ss["g_dm"] - (s.main_units - s.feedback_units) * ss["gm_m"]
+            # the outputs that arrive at the node load it too
+            g_arrive, c_arrive = models.arriving_load(op, s)
+            taus.append((ss["c_in_f"] + self.arriving[i] * c_arrive) / ss["gm_o"])
+            extra = ss["g_dm"] - (s.main_units - s.feedback_units) * ss["gm_m"] + self.arriving[i] * g_arrive
             a0s.append(ss["gm_o"] / max(extra, 1e-15))
             fps.append(ss["fp_hz"])
         return taus, a0s, fps
@@ -195,12 +198,14 @@ class Filter:
         fig["op"], fig["taus"], fig["a0s"] = op, taus, a0s
         return fig
 
-    def power_w(self, corner, ib_a):
+    def power_w(self, corner, ib_a, reference_a):
+        """Supply power of the core at a bias per unit, the reference's own
+        branches drawing reference_a, and the stated start-up branch."""
         op = self.op(corner, ib_a)
         per_unit = op["i_bias_a"]
         main = self.point["main_units"]
         units = sum(2 * (main + kf) + 2 * o * OUTPUT_UNITS + 2 for kf, o in zip(self.kf, self.outputs))
-        return self.spec.vdd * (units * per_unit + models.BIAS_BUDGET_A)
+        return self.spec.vdd * (units * per_unit + reference_a + models.STARTUP_BUDGET_A)
 
     def area_parts_um2(self):
         """Each integrator as the layout places it, from its own design
@@ -227,6 +232,16 @@ class Filter:
                 "cint": {"w_um": self.sides[i], "l_um": self.sides[i]}}
 
 
+# BIAS REFERENCE
+
+def reference_figures(spec, constants):
+    """The bias reference of the design file at every corner of the spec
+    file: its current, its supply current, its current over the typical
+    corner's and sigma of its current over its value."""
+    figs = reference.corner_figures(spec, constants=constants)
+    return {name: {k: f[k] for k in ("i_ref_a", "supply_a", "ratio", "sigma_rel")} for name, f in figs.items()}
+
+
 # CONSTRAINTS
 # Each is (name, value, limit, sense, unit, note): sense "max" holds value
 # <= limit, "min" value >= limit. The limits already carry their margins.
@@ -238,27 +253,40 @@ def extremes(f, spec):
     return ranked[-1], ranked[0]
 
 
-def bias_at(roles, corner, tune, ib0, ib1):
-    """Bias per unit at a corner and tune end: the reference's spread on
-    the worse side at the four extremes, nominal elsewhere."""
-    nominal = ib0 if tune == 0 else ib1
+def reference_ends(ref, corner):
+    fig = ref[corner.name]
+    return models.reference_ends(fig["ratio"], fig["sigma_rel"])
+
+
+def reference_at(roles, corner, tune, ref):
+    """The reference current over its typical current at a corner and tune
+    end: at the four extremes the end of its range worse for the row judged
+    there, elsewhere the modelled ratio."""
     for role, c in roles.items():
         if c.name == corner.name:
-            return nominal * models.reference_factor(role, tune)[0]
-    return nominal
+            return models.reference_factor(role, tune, reference_ends(ref, corner))[0]
+    return ref[corner.name]["ratio"]
 
 
-def solve_bias(f, spec, roles):
+def bias_at(roles, corner, tune, ib0, ib1, ref):
+    """Bias per unit at a corner and tune end, and the reference's own
+    supply current there: both follow the reference current."""
+    factor = reference_at(roles, corner, tune, ref)
+    fig = ref[corner.name]
+    return (ib0 if tune == 0 else ib1) * factor, fig["supply_a"] * factor / fig["ratio"]
+
+
+def solve_bias(f, spec, roles, ref):
     """Bias per unit at tune 0 and 1: f3db_low at (fastest corner, tune 0)
     and f3db_high at (slowest corner, tune 1) met with their margins, the
-    reference's spread on the worse side."""
+    reference current at the end of its range worse for each."""
     # aimed 0.2 % inside the margins, as the root is found to 0.1 % in bias
     lo_hz = spec.f3db_low_mhz * 1e6 * (1 - F3DB_MARGIN) * 0.998
     hi_hz = spec.f3db_high_mhz * 1e6 * (1 + F3DB_MARGIN) * 1.002
 
     def at(role, tune, target):
         corner = roles[role]
-        factor = models.reference_factor(role, tune)[0]
+        factor = models.reference_factor(role, tune, reference_ends(ref, corner))[0]
 
         def excess(log_ib):
             return math.log(f.f3db_ideal_hz(corner, math.exp(log_ib) * factor) / target)
@@ -319,13 +347,13 @@ def unit_sigma(op, point, constants):
     return math.hypot(gm_id * svt, sb)
 
 
-def evaluate(spec, point, constants, limits, with_thd=False):
+def evaluate(spec, point, constants, limits, ref, with_thd=False):
     items = []
     try:
         f = Filter(spec, point)
         filtermodel.check_cm_loop([f.k] * f.n)
         roles = dict(zip(("fast", "slow"), extremes(f, spec)))
-        ib0, ib1, notes = solve_bias(f, spec, roles)
+        ib0, ib1, notes = solve_bias(f, spec, roles, ref)
     except (SizeError, filtermodel.ModelError, models.ModelError, tables.TableError) as e:
         return {"point": point, "items": [("operating point", -100.0, 0.0, "min", "", str(e))],
                 "area_um2": math.inf}
@@ -333,7 +361,7 @@ def evaluate(spec, point, constants, limits, with_thd=False):
     # ROWS AT THE SIGN-OFF CORNERS AND BOTH TUNE ENDS
     for corner in spec.signoff_corners():
         for tune in (0, 1):
-            ib = bias_at(roles, corner, tune, ib0, ib1)
+            ib, ref_a = bias_at(roles, corner, tune, ib0, ib1, ref)
             where = f"{corner.name}.tune{tune}"
             try:
                 fig = f.figures(corner, ib)
@@ -346,7 +374,7 @@ def evaluate(spec, point, constants, limits, with_thd=False):
             else:
                 items.append((f"{where}.f3db_mhz", fig["f3db_mhz"],
                               limits["f3db_high.min"] * (1 + F3DB_MARGIN), "min", "MHz", "f3db_high"))
-            items.append((f"{where}.power_mw", f.power_w(corner, ib) * 1e3,
+            items.append((f"{where}.power_mw", f.power_w(corner, ib, ref_a) * 1e3,
                           limits["power.max"] * (1 - POWER_MARGIN), "max", "mW", "power"))
             sg = {"gain_db": 0.0, "atten3x_db": 0.0}
             note = ""
@@ -362,10 +390,10 @@ def evaluate(spec, point, constants, limits, with_thd=False):
                           limits["attenuation.min"] + ATTEN_MARGIN_DB, "min", "dB", "attenuation" + note))
 
     # SATURATION AT EVERY CORNER OF THE SPEC FILE
-    # The reference may sit anywhere in its spread at any corner, so both
-    # ends of the tuning range are taken at the far ends of the spread.
-    lo_f, hi_f = models.spread_ends()
+    # The reference may sit anywhere in its range at a corner, so the tune
+    # ends are taken at the far ends of that corner's range.
     for corner in spec.corners.values():
+        lo_f, hi_f = reference_ends(ref, corner)
         for tune, ib in ((0, ib0 * lo_f), (1, ib1 * hi_f)):
             where = f"{corner.name}.tune{tune}"
             try:
@@ -398,7 +426,7 @@ def evaluate(spec, point, constants, limits, with_thd=False):
     total = sum(v for k, v in parts.items() if not k.endswith(".mim"))
     items.append(("area_um2", total, limits["area.max"] * (1 - AREA_MARGIN), "max", "um2", "area"))
     return {"point": point, "items": items, "area_um2": total, "parts": parts, "notes": notes,
-            "ib_ua": (ib0 * 1e6, ib1 * 1e6), "roles": {r: c.name for r, c in roles.items()}}
+            "ib_ua": (ib0 * 1e6, ib1 * 1e6), "roles": {r: c.name for r, c in roles.items()}, "reference": ref}
 
 
 def violation(items):
@@ -416,9 +444,9 @@ def violation(items):
 _CTX = {}
 
 
-def _init(spec_path):
+def _init(spec_path, ref):
     spec = specfile.load(spec_path)
-    _CTX.update(spec=spec, constants=mismatch.load_constants(), limits=row_limits(spec))
+    _CTX.update(spec=spec, constants=mismatch.load_constants(), limits=row_limits(spec), ref=ref)
 
 
 class Cost:
@@ -429,16 +457,16 @@ class Cost:
         self.k = k
 
     def __call__(self, x):
-        r = evaluate(_CTX["spec"], decode(x, self.k), _CTX["constants"], _CTX["limits"])
+        r = evaluate(_CTX["spec"], decode(x, self.k), _CTX["constants"], _CTX["limits"], _CTX["ref"])
         v = violation(r["items"])
         return 1e9 * (1 + v) if v > 0 else r["area_um2"]
 
 
-def search(spec_path, popsize=POPSIZE, generations=GENERATIONS, workers=WORKERS, ks=K_CHOICES):
+def search(spec_path, ref, popsize=POPSIZE, generations=GENERATIONS, workers=WORKERS, ks=K_CHOICES):
     """Best (cost, x, k) over the k choices; evaluations: for each k,
     popsize x variables x (generations + 1)."""
     best = None
-    with ProcessPoolExecutor(workers, initializer=_init, initargs=(spec_path,)) as pool:
+    with ProcessPoolExecutor(workers, initializer=_init, initargs=(spec_path, ref)) as pool:
         for k in ks:
             res = differential_evolution(
                 Cost(k), [(0.0, 1.0)] * len(VARIABLES), seed=SEED, popsize=popsize,
@@ -496,6 +524,23 @@ def report_lines(spec, result, command, evaluations, feasible):
         lines.append(f"| fastest, slowest corner | {result['roles']['fast']}, {result['roles']['slow']} |")
     if result.get("notes"):
         lines += ["", "Bias: " + " ".join(n + "." for n in result["notes"])]
+    if "reference" in result:
+        ref = result["reference"]
+        lines += ["", "## Bias reference", "",
+                  f"The design's reference at each corner (batlad/reference.py), its random part at "
+                  f"{models.REFERENCE_SIGMAS:g} sigma on either side.", "",
+                  "| corner | I_ref (uA) | over typical | sigma (%) | low end | high end | supply (uA) |",
+                  "|---|---|---|---|---|---|---|"]
+        for name, fig in ref.items():
+            lo, hi = models.reference_ends(fig["ratio"], fig["sigma_rel"])
+            lines.append(f"| {name} | {fig['i_ref_a'] * 1e6:.4g} | {fig['ratio']:.4f} | {fig['sigma_rel'] * 100:.3g} "
+                         f"| {lo:.4f} | {hi:.4f} | {fig['supply_a'] * 1e6:.4g} |")
+        lines += ["", "| extreme | row | reference over typical |", "|---|---|---|"]
+        corners = {c.name: c for c in spec.corners.values()}
+        for (role, tune) in models.EXTREMES:
+            c = corners[result["roles"][role]]
+            factor, row = models.reference_factor(role, tune, reference_ends(ref, c))
+            lines.append(f"| {c.name}, tune {tune} | {row} | {factor:.4f} |")
     lines += ["", "## Constraints", "",
               "Limits carry their margins (batlad/sizer.py). Slack is positive when met.", "",
               "| constraint | predicted | limit | slack | state | row |", "|---|---|---|---|---|---|"]
@@ -567,11 +612,13 @@ def main(argv=None):
         constants = mismatch.load_constants()
         for c in spec.corners:
             tables.load(c)
+        ref = reference_figures(spec, constants)
         ks = tuple(args.k) if args.k else K_CHOICES
-        cost, x, k = search(str(spec.path), args.popsize, args.generations, args.workers, ks)
-        best = evaluate(spec, decode(x, k), constants, limits, with_thd=True)
+        cost, x, k = search(str(spec.path), ref, args.popsize, args.generations, args.workers, ks)
+        best = evaluate(spec, decode(x, k), constants, limits, ref, with_thd=True)
         best["window"] = saturation_window(spec, best["point"])
-    except (SizeError, specfile.SpecError, tables.TableError) as e:
+    except (SizeError, specfile.SpecError, tables.TableError, reference.ReferenceModelError,
+            design_mod.DesignError) as e:
         sys.stderr.write(f"error: {e}\n")
         return 1
     evaluations = len(ks) * args.popsize * len(VARIABLES) * (args.generations + 1)

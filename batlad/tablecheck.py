@@ -187,9 +187,42 @@ def mismatch_items(constants):
     return out
 
 
+# SATURATED PAIRS
+
+def pair_sat_run(table, entry, folder=BUILD):
+    """The integ's units in saturation on the kit's mismatch library, one
+    run in its own folder."""
+    points = mismatch.sat_points(table, entry)
+    run_folder = Path(folder) / "check" / "pair_sat"
+    tables.run_ngspice(mismatch.sat_deck(points), run_folder)
+    return mismatch.sat_sigmas(run_folder / "pairs.raw", points)
+
+
+def pair_sat_items(constants, rows):
+    """The fit's sigma of dID/ID at each pair's own mean gm/ID against the
+    pairs' measured sigma."""
+    if not rows:
+        raise TableError("saturated pairs: no point measured")
+    out = []
+    for r in rows:
+        fit = mismatch.sat_sigma_fit_pct(constants, r["dev"], r["w_um"], r["l_um"], r["gm_id"])
+        out.append(item(f"pair_sat.{r['tag']}.sigma_id_err_pct", error_pct(fit, r["sigma_id_pct"]),
+                        MISMATCH_PCT, "%"))
+        out[-1]["figures"] = {"vgs_v": r["vgs_v"], "vds_v": r["vds_v"], "id_ua": r["id_ua"],
+                              "gm_id": r["gm_id"], "sigma_id_pct": r["sigma_id_pct"],
+                              "fit_sigma_id_pct": fit, "sat_margin_mv": r["margin_mv"]}
+    return out
+
+
+def figure_lines(items):
+    """Figures that items carry beside their judged value, as name = value."""
+    return [f"{it['name'].rsplit('.', 1)[0]}.{k} = {v:.4g}"
+            for it in items for k, v in it.get("figures", {}).items()]
+
+
 # RUN ALL
 
-def run(spec, folder=BUILD):
+def run(spec, folder=BUILD, design_path=None):
     corners = spec.signoff_corners()
     if not corners:
         raise TableError(f"{spec.path}: no sign-off corner to check")
@@ -199,11 +232,20 @@ def run(spec, folder=BUILD):
         if (t.process, t.temp_c) != (c.process, c.temp_c):
             raise TableError(f"{t.path}: built at {t.process} {t.temp_c:g} C, the spec file's {c.name} is "
                              f"{c.process} {c.temp_c:g} C; run make tables")
-    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+    constants = mismatch.load_constants(Path(folder) / "mismatch.json")
+    sat_table = tables.load(mismatch.SAT_CORNER, folder)
+    if (sat_table.process, sat_table.temp_c) != ("tt", 27.0):
+        raise TableError(f"{sat_table.path}: built at {sat_table.process} {sat_table.temp_c:g} C, the "
+                         f"mismatch library is tt 27 C")
+    entry = mismatch.integ_entry(design_path)
+    with ThreadPoolExecutor(max_workers=len(corners) + 1) as pool:
+        sat = pool.submit(pair_sat_run, sat_table, entry, folder)
         direct = list(pool.map(lambda c: direct_items(c, loaded[c.name], folder), corners))
+        sat_rows = sat.result()
     items = [it for d in direct for it in d]
     items += weak_inversion_items(corners, loaded)
-    items += mismatch_items(mismatch.load_constants(Path(folder) / "mismatch.json"))
+    items += mismatch_items(constants)
+    items += pair_sat_items(constants, sat_rows)
     return items
 
 
@@ -221,7 +263,7 @@ def report(items, listed=LISTED_MISSES):
 
 def main(spec):
     items = run(spec)
-    text = report(items)
+    text = "\n".join(figure_lines(items) + [report(items)])
     print(text)
     (BUILD / "check.txt").write_text(text + "\n")
     return 1 if failed(items, LISTED_MISSES) else 0

@@ -14,9 +14,10 @@ CONFIG = Path("signoff/lpf3.toml")
 CHECKS = "drc,lvs,pex"
 WORKERS = 8
 
-# The benches read device quantities by instance and model name, which
-# differ between the forms; every other bench serves both.
-FORM_DECKS = {"nmos": {"int_op": "benches/int_op_nmos.sp"}}
+# The benches that read device quantities by instance and model name
+# differ between the forms (None: the form has no such bench); every other
+# bench serves both.
+FORM_DECKS = {"nmos": {"int_op": "benches/int_op_nmos.sp", "int_loss": None}}
 
 
 class VariantError(RuntimeError):
@@ -52,6 +53,7 @@ def build(design_path, entry, folder=None, config=CONFIG):
     cells.write(folder, ["integ"], design, entry)
     decks = dict(project_benches(config))
     decks.update(FORM_DECKS.get(d["signal"], {}))
+    decks = {name: deck for name, deck in decks.items() if deck is not None}
     lines = [
         "# Written by python3 -m batlad variant from " + f"{design_path} ({entry}); not committed.",
         f"include = {_quoted('signoff/lpf3.limits.toml')}",

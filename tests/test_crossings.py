@@ -163,3 +163,25 @@ def test_command_schematic_bench_not_run_fails(tmp_path):
     assert crossings.main([SPEC, "signoff/lpf3.toml", "int_ac", "--schematic", "int_op",
                            "--out", str(out)]) == 1
     assert not out.exists()
+
+
+# A ROW MISSED AWAY FROM ITS BIAS
+
+MISSED = ("int_ac typical ibias=25u: vin_v=0.58434, a0_db=19.681, fu_mhz=25.028\n"
+          "row integ_a0, missed on the schematic: 19.68051 dB (at least 28.66) at typical ibias=25u\n"
+          "Not a sign-off. Schematic of integ; runs in build/signoff/lpf3.sim.int_ac/spec\n")
+
+
+def test_missed_row_keeps_the_figures():
+    assert crossings.rows_missed_only(1, MISSED, "")
+    assert crossings.parse_sim(MISSED, "int_ac", "typical")["a0_db"] == 19.681
+
+
+@pytest.mark.parametrize("rc,out,err", [
+    (1, MISSED.replace(", missed", ", met"), ""),          # a row line of another kind
+    (1, "int_ac typical: ngspice: vector vin_v is not available\n", ""),
+    (2, MISSED, ""),                                        # a configuration error
+    (1, MISSED, "Traceback (most recent call last)"),
+])
+def test_other_failures_are_not_a_missed_row(rc, out, err):
+    assert not crossings.rows_missed_only(rc, out, err)

@@ -1,6 +1,8 @@
 import copy
 import json
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -243,3 +245,338 @@ def test_pair_sigmas_extra_vector_fails(tmp_path):
     path = write_pairs_raw(tmp_path / "pairs.raw", "nmos", values)
     with pytest.raises(TableError, match="vectors"):
         mismatch.pair_sigmas(path, "nmos", SHAPES, pairs=PAIRS)
+
+
+# SATURATED PAIRS
+
+SAT_POINTS = [
+    {"tag": "pmos.w2_l0.5.gm_id8", "dev": "pmos", "w_um": 2.0, "l_um": 0.5, "vgs_v": 0.5888, "vds_v": 0.3,
+     "vdsat_v": 0.2192},
+    {"tag": "nmos.w4_l2.id10ua", "dev": "nmos", "w_um": 4.0, "l_um": 2.0, "vgs_v": 0.3882, "vds_v": 0.3438,
+     "vdsat_v": 0.1844},
+]
+SAT_PAIRS = 4
+# currents (uA) of the four pairs of each point; dID/ID of the PMOS pairs
+# is 2 (a - b) / (a + b) = 0.02, 0.04, -0.02, 0: mean 0.01, squares of the
+# deviations 1, 9, 9, 1 (x 1e-4), sample variance 20e-4 / 3, sigma 2.582 %;
+# of the NMOS pairs 0.01, -0.01, 0.03, -0.03: mean 0, variance 20e-4 / 3
+SAT_IDS_UA = [[(10.1, 9.9), (10.2, 9.8), (9.9, 10.1), (10.0, 10.0)],
+              [(10.05, 9.95), (9.95, 10.05), (10.15, 9.85), (9.85, 10.15)]]
+SAT_GM_ID = (8.0, 10.0)
+SAT_SIGMA_PCT = 100 * math.sqrt(20e-4 / 3)
+
+
+def sat_values(vdss=(0.2, 0.18), ids=SAT_IDS_UA):
+    """Vectors of a run as ngspice names them, PMOS lines negative and
+    PMOS ids, gm and vdss as the kit gives them (magnitudes are taken)."""
+    out = {}
+    for pi, p in enumerate(SAT_POINTS):
+        sign = 1.0 if p["dev"] == "nmos" else -1.0
+        model = DEVICES[p["dev"]]
+        out[(f"v(g{pi})", "voltage")] = sign * p["vgs_v"]
+        out[(f"v(d{pi})", "voltage")] = sign * p["vds_v"]
+        for j, pair in enumerate(ids[pi]):
+            for h, i_ua in enumerate(pair):
+                base = f"@n.xs{pi}_{2 * j + h}.n{model}"
+                out[(f"i({base}[ids])", "current")] = sign * i_ua * 1e-6
+                out[(f"{base}[gm]", "admittance")] = SAT_GM_ID[pi] * i_ua * 1e-6
+                out[(f"v({base}[vdss])", "voltage")] = vdss[pi]
+    return out
+
+
+def write_sat_raw(path, values, title=None, drop=None, truncate=0):
+    cols = [(n, k, v) for (n, k), v in values.items() if n != drop]
+    title = title or f"batlad saturated pairs: seed={mismatch.SAT_SEED} pairs={SAT_PAIRS} points={len(SAT_POINTS)}"
+    head = [f"Title: {title}", "Plotname: Operating Point", "Flags: real",
+            f"No. Variables: {len(cols)}", "No. Points: 1", "Variables:"]
+    head += [f"\t{i}\t{n}\t{k}" for i, (n, k, _) in enumerate(cols)]
+    data = np.array([[v for _, _, v in cols]], dtype="<f8").tobytes()
+    path.write_bytes(("\n".join(head) + "\n").encode() + b"Binary:\n" + data[:len(data) - truncate])
+    return path
+
+
+def test_sat_sigmas_hand_calculation(tmp_path):
+    rows = mismatch.sat_sigmas(write_sat_raw(tmp_path / "pairs.raw", sat_values()), SAT_POINTS, pairs=SAT_PAIRS)
+    assert [r["tag"] for r in rows] == [p["tag"] for p in SAT_POINTS]
+    for r, gm_id, vdss in zip(rows, SAT_GM_ID, (0.2, 0.18)):
+        assert r["sigma_id_pct"] == pytest.approx(SAT_SIGMA_PCT, rel=1e-9)
+        assert r["sigma_id_pct"] == pytest.approx(2.5820, abs=1e-4)
+        assert r["gm_id"] == pytest.approx(gm_id, rel=1e-12)
+        assert r["id_ua"] == pytest.approx(10.0, rel=1e-12)
+        assert r["margin_mv"] == pytest.approx(1e3 * (r["vds_v"] - vdss), rel=1e-9)
+        assert r["pairs"] == SAT_PAIRS
+
+
+def test_sat_sigma_is_of_pairs_not_of_all_devices(tmp_path):
+    # the same eight currents paired otherwise: (10.1, 10.2), (9.9, 9.8), ...
+    # gives dID/ID 0.0099, 0.0102, -0.0101, 0, another sigma
+    ids = [[(10.1, 10.2), (9.9, 9.8), (9.9, 10.0), (10.1, 10.0)], SAT_IDS_UA[1]]
+    rows = mismatch.sat_sigmas(write_sat_raw(tmp_path / "pairs.raw", sat_values(ids=ids)), SAT_POINTS,
+                               pairs=SAT_PAIRS)
+    d = [2 * (a - b) / (a + b) for a, b in ids[0]]
+    assert rows[0]["sigma_id_pct"] == pytest.approx(100 * np.std(d, ddof=1), rel=1e-9)
+    assert rows[0]["sigma_id_pct"] < 0.5 * SAT_SIGMA_PCT
+
+
+def test_sat_fit_hand_figure():
+    # W 2, L 0.5: sigma_VT^2 = 25 + 0.25^2 + 0.8^2 = 25.7025 mV^2,
+    # sigma_beta^2 = 1.44 + 0.15^2 + 0.4^2 = 1.6225 %^2; at gm/ID 8:
+    # (8 x 5.06976 mV)^2 = 16.4496 %^2, with beta 18.0721 %^2, 4.25113 %
+    got = mismatch.sat_sigma_fit_pct(CONSTANTS, "pmos", 2.0, 0.5, 8.0)
+    assert got == pytest.approx(math.sqrt((8 * math.sqrt(25.7025) / 10) ** 2 + 1.6225), rel=1e-12)
+    assert got == pytest.approx(4.25113, abs=1e-5)
+
+
+def sat_row(measured_over_fit):
+    p = SAT_POINTS[0]
+    fit = mismatch.sat_sigma_fit_pct(CONSTANTS, p["dev"], p["w_um"], p["l_um"], 8.0)
+    return dict(p, pairs=200, id_ua=10.0, gm_id=8.0, margin_mv=80.0, sigma_id_pct=fit * measured_over_fit)
+
+
+# the item is (fit - measured) / measured: measured = fit / 1.201 reads
+# +20.1 %, fit / 0.799 reads -20.1 %
+@pytest.mark.parametrize("err_pct, passes", [(20.1, False), (19.9, True), (-20.1, False), (-19.9, True)])
+def test_pair_sat_item_just_past_limit(err_pct, passes):
+    it, = tablecheck.pair_sat_items(CONSTANTS, [sat_row(1 / (1 + err_pct / 100))])
+    assert it["name"] == "pair_sat.pmos.w2_l0.5.gm_id8.sigma_id_err_pct"
+    assert it["value"] == pytest.approx(err_pct, rel=1e-9)
+    assert it["limit"] == tablecheck.MISMATCH_PCT == 20.0
+    assert it["pass"] is passes
+    assert it["figures"]["fit_sigma_id_pct"] == pytest.approx(4.25113, abs=1e-5)
+
+
+def test_pair_sat_items_without_rows_fail():
+    with pytest.raises(TableError, match="no point"):
+        tablecheck.pair_sat_items(CONSTANTS, [])
+
+
+def test_pair_sat_figure_lines():
+    items = tablecheck.pair_sat_items(CONSTANTS, [sat_row(1.0)])
+    lines = tablecheck.figure_lines(items)
+    assert "pair_sat.pmos.w2_l0.5.gm_id8.gm_id = 8" in lines
+    assert "pair_sat.pmos.w2_l0.5.gm_id8.sigma_id_pct = 4.251" in lines
+    assert len(lines) == len(items[0]["figures"])
+
+
+def test_sat_sigmas_missing_file_fails(tmp_path):
+    with pytest.raises(TableError, match="cannot read"):
+        mismatch.sat_sigmas(tmp_path / "pairs.raw", SAT_POINTS, pairs=SAT_PAIRS)
+
+
+@pytest.mark.parametrize("case, match", [
+    ({"truncate": 8}, "truncated"),
+    ({"drop": "v(@n.xs1_5.nsg13_lv_nmos[vdss])"}, "vectors"),
+    ({"title": f"batlad saturated pairs: seed={mismatch.SEEDS['pmos']} pairs={SAT_PAIRS} points=2"}, "title"),
+    ({"title": f"batlad saturated pairs: seed={mismatch.SAT_SEED} pairs={SAT_PAIRS + 1} points=2"}, "title"),
+    ({"title": f"batlad mismatch pairs: seed={mismatch.SAT_SEED} pairs={SAT_PAIRS} points=2"}, "title"),
+], ids=["truncated", "vector_missing", "fit_seed", "other_pairs", "other_run"])
+def test_sat_sigmas_garbled_file_fails(tmp_path, case, match):
+    path = write_sat_raw(tmp_path / "pairs.raw", sat_values(), **case)
+    with pytest.raises(TableError, match=match):
+        mismatch.sat_sigmas(path, SAT_POINTS, pairs=SAT_PAIRS)
+
+
+def test_sat_sigmas_vector_renamed_fails(tmp_path):
+    values = sat_values()
+    values[("i(@n.xs0_9.nsg13_lv_pmos[ids])", "current")] = values.pop(("i(@n.xs0_3.nsg13_lv_pmos[ids])", "current"))
+    with pytest.raises(TableError, match=r"@n\.xs0_3\.nsg13_lv_pmos\[ids\] missing"):
+        mismatch.sat_sigmas(write_sat_raw(tmp_path / "pairs.raw", values), SAT_POINTS, pairs=SAT_PAIRS)
+
+
+@pytest.mark.parametrize("node, value", [("v(d0)", -0.25), ("v(g1)", 0.40), ("v(d1)", -0.3438)])
+def test_sat_sigmas_run_at_other_bias_fails(tmp_path, node, value):
+    values = sat_values()
+    values[(node, "voltage")] = value
+    with pytest.raises(TableError, match=rf"{re.escape(node)} is not"):
+        mismatch.sat_sigmas(write_sat_raw(tmp_path / "pairs.raw", values), SAT_POINTS, pairs=SAT_PAIRS)
+
+
+# PMOS |VDS| 0.3 V: vdss 0.2905 V leaves 9.5 mV, under the 10 mV margin;
+# 0.2895 V leaves 10.5 mV
+@pytest.mark.parametrize("vdss, ok", [(0.2905, False), (0.2895, True)])
+def test_sat_sigmas_pair_out_of_saturation_fails(tmp_path, vdss, ok):
+    path = write_sat_raw(tmp_path / "pairs.raw", sat_values(vdss=(vdss, 0.18)))
+    if ok:
+        assert mismatch.sat_sigmas(path, SAT_POINTS, pairs=SAT_PAIRS)[0]["margin_mv"] == pytest.approx(10.5)
+    else:
+        with pytest.raises(TableError, match="not saturated"):
+            mismatch.sat_sigmas(path, SAT_POINTS, pairs=SAT_PAIRS)
+
+
+def test_sat_sigmas_device_without_current_fails(tmp_path):
+    values = sat_values()
+    values[("i(@n.xs1_2.nsg13_lv_nmos[ids])", "current")] = 0.0
+    with pytest.raises(TableError, match="without current"):
+        mismatch.sat_sigmas(write_sat_raw(tmp_path / "pairs.raw", values), SAT_POINTS, pairs=SAT_PAIRS)
+
+
+# SATURATED PAIRS DECK
+
+def deck_lines(monkeypatch):
+    monkeypatch.setattr(mismatch, "deck_head",
+                        lambda title, process, temp_c, lib_suffix="": (
+                            [title, f".lib cornerMOSlv.lib mos_{process}{lib_suffix}", f".temp {temp_c:g}"],
+                            {"psp": "psp103.osdi"}))
+    return mismatch.sat_deck(SAT_POINTS, pairs=SAT_PAIRS).splitlines()
+
+
+def test_sat_deck_pairs_share_gate_and_source(monkeypatch):
+    lines = deck_lines(monkeypatch)
+    for pi, p in enumerate(SAT_POINTS):
+        inst = [ln.split() for ln in lines if ln.startswith(f"xs{pi}_")]
+        assert [f[0] for f in inst] == [f"xs{pi}_{k}" for k in range(2 * SAT_PAIRS)]
+        for f in inst:
+            # drain, gate, source, bulk, model
+            assert f[1:6] == [f"d{pi}", f"g{pi}", "0", "0", DEVICES[p["dev"]]]
+            assert f[6:] == [f"w={p['w_um']:g}u", f"l={p['l_um']:g}u", "ng=1"]
+
+
+def test_sat_deck_drains_at_stated_vds_in_saturation(monkeypatch):
+    lines = deck_lines(monkeypatch)
+    for pi, p in enumerate(SAT_POINTS):
+        sign = 1 if p["dev"] == "nmos" else -1
+        vg, = [float(ln.split()[3]) for ln in lines if ln.startswith(f"Vg{pi} ")]
+        vd, = [float(ln.split()[3]) for ln in lines if ln.startswith(f"Vd{pi} ")]
+        assert vd == pytest.approx(sign * p["vds_v"], abs=1e-12)
+        assert vg == pytest.approx(sign * p["vgs_v"], abs=1e-12)
+        note, = [ln for ln in lines if ln.startswith(f"* {p['tag']}: ")]
+        vdsat = float(re.search(r"vdsat (\S+) V", note).group(1))
+        assert vd * vg > 0 and abs(vd) - vdsat >= mismatch.SAT_MARGIN_V
+
+
+def test_sat_deck_seed_library_and_thread(monkeypatch):
+    lines = deck_lines(monkeypatch)
+    assert lines[0] == f"batlad saturated pairs: seed={mismatch.SAT_SEED} pairs={SAT_PAIRS} points=2"
+    assert lines[1] == f".option seed={mismatch.SAT_SEED}"
+    assert mismatch.SAT_SEED not in mismatch.SEEDS.values()
+    assert ".lib cornerMOSlv.lib mos_tt_mismatch" in lines and ".temp 27" in lines
+    assert "set num_threads=1" in lines and "op" in lines and "write pairs.raw" in lines
+    saved = " ".join(ln for ln in lines if ln.startswith("save "))
+    for q in mismatch.SAT_VECTORS:
+        assert saved.count(f"[{q}]") == 2 * SAT_PAIRS * len(SAT_POINTS)
+    assert all(f"v({n}{pi})" in saved.split() for n in "gd" for pi in range(len(SAT_POINTS)))
+
+
+# SINK BIAS AND POINTS
+
+class SquareLaw:
+    """id = K/2 (VGS - VT)^2 in saturation, K ((VGS - VT) VDS - VDS^2/2)
+    under it, no body effect and no channel-length modulation."""
+
+    def __init__(self, k_a_v2, vt_v=0.3):
+        self.k, self.vt = k_a_v2, vt_v
+
+    def id_a(self, vgs, vds, vsb=0.0):
+        vov = max(vgs - self.vt, 0.0)
+        return self.k * (vov * vds - vds ** 2 / 2) if vds < vov else self.k / 2 * vov ** 2
+
+    def op(self, vgs, vds, vsb=0.0):
+        return {"vdss": max(vgs - self.vt, 0.0)}
+
+
+class StubTable:
+    grid = {"vgs_v": np.arange(0, 1.2001, 0.025)}
+
+    def __init__(self, vdsat_extra_v=0.0):
+        self.vdsat_extra_v = vdsat_extra_v
+
+    def point(self, dev, w_um, l_um, vds, vsb=0.0, vgs=None, gm_id=None):
+        assert (dev, vds, vsb, vgs) == ("pmos", mismatch.SAT_PMOS_VDS_V, 0.0, None)
+        vov = 2 / gm_id                                  # square law: gm/ID = 2 / overdrive
+        return {"vgs_v": 0.3 + vov + 0.00004, "vdsat_v": vov + self.vdsat_extra_v}
+
+
+ENTRY = json.loads((Path(__file__).resolve().parent.parent / "design" / "lpf3.json").read_text())["integ"]
+# the line's triode K 1e-4, the cascode unit 2e-4, the sink 5e-4 A/V^2
+STUBS = {("nmos", ENTRY["bias_triode"]["w_um"], ENTRY["bias_triode"]["l_um"]): SquareLaw(1e-4),
+         ("nmos", ENTRY["unit_bias_cascode"]["w_um"], ENTRY["unit_bias_cascode"]["l_um"]): SquareLaw(2e-4),
+         ("nmos", ENTRY["unit_bias"]["w_um"], ENTRY["unit_bias"]["l_um"]): SquareLaw(5e-4)}
+
+
+def stub_entry(**change):
+    d = copy.deepcopy(ENTRY)
+    d.update(change)
+    return d
+
+
+def test_sink_bias_hand_figures(monkeypatch):
+    # at 10 uA: the cascode unit's overdrive sqrt(2 I / K) = sqrt(0.1) V;
+    # the triode at VGS = V(BT) + VT + vov carries I = K_t (V(BT) vov +
+    # V(BT)^2 / 2): V(BT) = sqrt(vov^2 + 2 I / K_t) - vov = 0.23149 V; the
+    # sink's VGS = VT + sqrt(2 I / K_s) = 0.5 V
+    assert len(STUBS) == 3
+    monkeypatch.setattr(mismatch, "device", lambda table, dev, w, l: STUBS[(dev, w, l)])
+    vgs, vds, vdsat = mismatch.sink_bias(StubTable(), stub_entry(ibias_ua=10.0))
+    assert vgs == pytest.approx(0.5, abs=1e-6)
+    assert vdsat == pytest.approx(0.2, abs=1e-6)
+    assert vds == pytest.approx(math.sqrt(0.3) - math.sqrt(0.1), abs=1e-6)
+    assert vds == pytest.approx(0.23149, abs=1e-5)
+
+
+def test_sink_bias_without_solution_fails(monkeypatch):
+    # 2 mA asks the line's diode (2e-4 A/V^2) for an overdrive of 4.5 V,
+    # beyond the table's gate range
+    monkeypatch.setattr(mismatch, "device", lambda table, dev, w, l: STUBS[(dev, w, l)])
+    with pytest.raises(TableError, match="no solution"):
+        mismatch.sink_bias(StubTable(), stub_entry(ibias_ua=2000.0))
+
+
+def test_sat_points_from_design_sizes(monkeypatch):
+    monkeypatch.setattr(mismatch, "device", lambda table, dev, w, l: STUBS[(dev, w, l)])
+    d = stub_entry(ibias_ua=10.0)
+    points = mismatch.sat_points(StubTable(), d)
+    main, sink = d["unit_main"], d["unit_bias"]
+    assert [p["tag"] for p in points] == [f"pmos.w{main['w_um']:g}_l{main['l_um']:g}.gm_id8",
+                                          f"pmos.w{main['w_um']:g}_l{main['l_um']:g}.gm_id20",
+                                          f"nmos.w{sink['w_um']:g}_l{sink['l_um']:g}.id10ua"]
+    assert [(p["w_um"], p["l_um"]) for p in points] == [(main["w_um"], main["l_um"])] * 2 + \
+        [(sink["w_um"], sink["l_um"])]
+    # voltages to 0.1 mV: 0.3 + 2/8 + 0.00004 is written 0.55
+    assert [p["vgs_v"] for p in points] == [0.55, 0.4, 0.5]
+    assert [p["vds_v"] for p in points] == [0.3, 0.3, 0.2315]
+    assert [p["vdsat_v"] for p in points] == [0.25, 0.1, 0.2]
+
+
+# overdrive 0.25 V at gm/ID 8: a vdsat 0.0405 V above it leaves the 0.3 V
+# drain 9.5 mV past it, 0.0395 V leaves 10.5 mV
+@pytest.mark.parametrize("extra_v, ok", [(0.0405, False), (0.0395, True)])
+def test_sat_points_past_tables_vdsat_only(monkeypatch, extra_v, ok):
+    monkeypatch.setattr(mismatch, "device", lambda table, dev, w, l: STUBS[(dev, w, l)])
+    d = stub_entry(ibias_ua=10.0)
+    if ok:
+        assert mismatch.sat_points(StubTable(extra_v), d)[0]["vdsat_v"] == 0.2895
+    else:
+        with pytest.raises(TableError, match="less than 10 mV past"):
+            mismatch.sat_points(StubTable(extra_v), d)
+
+
+def write_design(tmp_path, entry):
+    path = tmp_path / "lpf3.json"
+    path.write_text(json.dumps({"integ": entry}))
+    return path
+
+
+def test_integ_entry_reads_design(tmp_path):
+    assert mismatch.integ_entry(write_design(tmp_path, ENTRY)) == ENTRY
+
+
+def test_integ_entry_nmos_form_fails(tmp_path):
+    with pytest.raises(TableError, match="not the PMOS form"):
+        mismatch.integ_entry(write_design(tmp_path, stub_entry(signal="nmos")))
+
+
+def test_integ_entry_uncascoded_sinks_fail(tmp_path):
+    d = stub_entry()
+    del d["unit_bias_cascode"], d["bias_triode"]
+    with pytest.raises(TableError, match="not the PMOS form with cascoded NMOS sinks"):
+        mismatch.integ_entry(write_design(tmp_path, d))
+
+
+def test_integ_entry_garbled_size_fails(tmp_path):
+    with pytest.raises(TableError, match=r"integ\.unit_bias: missing 'l_um'"):
+        mismatch.integ_entry(write_design(tmp_path, stub_entry(unit_bias={"w_um": 4.0})))
+
+
+def test_integ_entry_missing_design_fails(tmp_path):
+    with pytest.raises(TableError, match="cannot read"):
+        mismatch.integ_entry(tmp_path / "none.json")

@@ -17,7 +17,7 @@ def typical():
 
 @pytest.fixture(scope="module")
 def sizes():
-    return models.IntegSizes.from_design(design_mod.load(), name=models.ENTRY)
+    return models.IntegSizes.from_design(design_mod.load(), name="integ_nmos")
 
 
 @pytest.fixture(scope="module")
@@ -80,21 +80,21 @@ def test_cm_gain_near_one_over_2k(integ_typical, sizes):
 def test_margins_are_vds_minus_vdsat(integ_typical):
     op, _ = integ_typical
     o = op["ops"]
-    assert op["margins_mv"]["mm"] == pytest.approx(1e3 * (op["vx_v"] - o["mm"]["vdss"]))
-    assert op["margins_mv"]["mc"] == pytest.approx(1e3 * (op["vin_v"] - op["vx_v"] - o["mc"]["vdss"]))
+    assert op["margins_mv"]["mm"] == pytest.approx(1e3 * (op["vx_u"] - o["mm"]["vdss"]))
+    assert op["margins_mv"]["mc"] == pytest.approx(1e3 * (op["vin_v"] - op["vx_u"] - o["mc"]["vdss"]))
     assert op["margins_mv"]["mb"] == pytest.approx(1e3 * (1.2 - op["vin_v"] - o["mb"]["vdss"]))
     assert op["margins_mv"]["mbo"] == op["margins_mv"]["mb"]
 
 
 def test_low_bias_puts_main_device_in_triode(typical):
-    low = models.IntegSizes.from_design(design_mod.load(), ibias_ua=3.0, name=models.ENTRY)
+    low = models.IntegSizes.from_design(design_mod.load(), ibias_ua=3.0, name="integ_nmos")
     op = models.integ_op(typical, low)
     assert op["margins_mv"]["mm"] < 0
     assert op["margins_mv"]["mc"] > 0
 
 
 def test_high_bias_puts_cascode_in_triode(typical):
-    high = models.IntegSizes.from_design(design_mod.load(), ibias_ua=30.0, name=models.ENTRY)
+    high = models.IntegSizes.from_design(design_mod.load(), ibias_ua=30.0, name="integ_nmos")
     op = models.integ_op(typical, high)
     assert op["margins_mv"]["mc"] < 0
     assert op["margins_mv"]["mm"] > 0
@@ -106,25 +106,71 @@ def entry_of(path, name="integ"):
     return models.IntegSizes.from_design(design_mod.load(path), name=name)
 
 
-def test_model_refuses_the_pmos_entry():
-    with pytest.raises(models.ModelError, match="PMOS form; the integrator model covers the NMOS form only"):
-        models.IntegSizes.from_design(design_mod.load(), name="integ")
+@pytest.fixture(scope="module")
+def pmos(typical):
+    sizes = models.IntegSizes.from_design(design_mod.load(), name="integ")
+    op = models.integ_op(typical, sizes)
+    return sizes, op, models.integ_small_signal(op, sizes, "typ", typical.temp_c)
 
 
-@pytest.mark.parametrize("case,match", [
-    ("nmos_k3_cascoded", "cascoded bias devices"),
-    ("pmos_k3", "PMOS form"),
-    ("pmos_k3_uncascoded", "PMOS form"),
-])
-def test_model_refuses_forms_it_does_not_cover(case, match):
-    with pytest.raises(models.ModelError, match=match):
-        entry_of(f"{CASES}/{case}.json")
+@pytest.mark.parametrize("case", ["nmos_k3", "nmos_k3_cascoded", "pmos_k3", "pmos_k3_uncascoded"])
+def test_every_form_solves(typical, case):
+    sizes = entry_of(f"{CASES}/{case}.json")
+    op = models.integ_op(typical, sizes)
+    if case == "pmos_k3_uncascoded":
+        # the plain sinks' drains sit at V(IN), above the diode mbr whose
+        # drain is at its own gate, so each unit carries more than IBIAS
+        assert sizes.ibias_a < op["i_bias_a"] < 1.15 * sizes.ibias_a
+    else:
+        assert op["i_bias_a"] == pytest.approx(sizes.ibias_a, rel=0.05)
+    assert op["i_main_a"] == pytest.approx(op["i_bias_a"], rel=1e-6)
+    cascoded = {"mbc", "mboc"} <= set(op["margins_mv"])
+    assert cascoded is sizes.cascoded
 
 
-def test_op_refuses_pmos_sizes(typical, sizes):
-    flipped = models.IntegSizes(**{**sizes.__dict__, "signal": "pmos"})
-    with pytest.raises(models.ModelError, match="NMOS form only"):
-        models.integ_op(typical, flipped)
+def test_pmos_node_sits_below_vdd_by_its_stack(pmos):
+    # u is the distance from VDD in the PMOS form: V(IN) = VDD - u
+    sizes, op, _ = pmos
+    assert op["vin_v"] == pytest.approx(op["vdd_v"] - op["u_in"])
+    o = op["ops"]
+    assert op["margins_mv"]["mm"] == pytest.approx(1e3 * (op["vx_u"] - o["mm"]["vdss"]))
+    # the sink stack's drain is at V(IN) from VSS
+    assert op["margins_mv"]["mbc"] + 1e3 * o["mbc"]["vdss"] + op["margins_mv"]["mb"] + 1e3 * o["mb"]["vdss"] \
+        == pytest.approx(1e3 * op["vin_v"])
+
+
+def test_pmos_power_by_hand(pmos):
+    sizes, op, _ = pmos
+    # IBIAS, the V_B and BG branches and 2 x (2k + 1) sink units, each about IBIAS
+    units = 3 + 2 * (sizes.bias_units + sizes.outputs * sizes.output_units)
+    assert len(op["branches_a"]) == 3
+    assert op["power_w"] == pytest.approx(1.2 * units * sizes.ibias_a, rel=0.03)
+
+
+def test_sink_cascode_divides_the_sinks_loss(typical, pmos):
+    sizes, op, ss = pmos
+    o = op["ops"]
+    gc = o["mbc"]["gm"] + o["mbc"]["gmb"] + o["mbc"]["gds"]
+    one = o["mb"]["gds"] * o["mbc"]["gds"] / (gc + o["mb"]["gds"])
+    assert ss["g_bias"] == pytest.approx(sizes.bias_units * one, rel=1e-12)
+    plain = entry_of(f"{CASES}/pmos_k3_uncascoded.json")
+    op_plain = models.integ_op(typical, plain)
+    ss_plain = models.integ_small_signal(op_plain, plain, "typ", typical.temp_c)
+    # the cascode's gain, about gm/gds, divides it
+    assert ss_plain["g_bias"] / ss["g_bias"] > 10
+    assert ss["g_dm"] < ss_plain["g_dm"]
+
+
+def test_arriving_load_by_hand(pmos):
+    sizes, op, _ = pmos
+    o = op["ops"]
+
+    def stack(m, c):
+        return o[m]["gds"] * o[c]["gds"] / (o[c]["gm"] + o[c]["gmb"] + o[c]["gds"] + o[m]["gds"])
+
+    g, c = models.arriving_load(op, sizes)
+    assert g == pytest.approx(stack("mo", "moc") + stack("mbo", "mboc"), rel=1e-12)
+    assert c == pytest.approx(o["moc"]["cdd"] + o["mboc"]["cdd"], rel=1e-12)
 
 
 def test_entry_units(sizes):
@@ -144,7 +190,7 @@ def test_lossy_feedback_leaves_one_unit_of_loss(typical):
 
 def test_two_unit_copies_are_twice_a_one_unit_copy(typical, sizes):
     design = design_mod.load()
-    two = dict(design[models.ENTRY], main_units=6, output_units=2)
+    two = dict(design["integ_nmos"], main_units=6, output_units=2)
     double = models.IntegSizes.from_design({"two": two}, name="two")
     assert (double.main_units, double.feedback_units, double.bias_units, double.k) == (6, 6, 12, 3.0)
     op1, op2 = models.integ_op(typical, sizes), models.integ_op(typical, double)
@@ -195,8 +241,9 @@ def test_thd_of_square_law_by_hand():
     sizes = models.IntegSizes(main_units=3, feedback_units=3, bias_units=6, output_units=1, outputs=1,
                               ibias_a=i0, unit_main=(2, 0.5), unit_cascode=(2, 0.5), unit_bias=(4, 2),
                               vb_triode=(2, 4), cint=(20, 20))
-    op = {"devices": (SquareLaw(), FixedSource(i0), None, SquareLaw()), "vin_v": SquareLaw.VT + vov, "vb_v": 0.7,
-          "vsg_v": 0.6, "vdd_v": 1.2, "i_main_a": i0, "gm_o": gm}
+    source = FixedSource(i0)
+    op = {"devices": (SquareLaw(), SquareLaw()), "u_in": SquareLaw.VT + vov, "u_vb": 0.7, "vdd_v": 1.2,
+          "bias_unit": lambda u: source.id_a(0.6, 1.2 - u), "i_main_a": i0, "gm_o": gm}
     c, f = 1e-12, 1e6
     got = models.thd_pct(op, sizes, 0.3, points=128, f_hz=f, c_in_f=c, h_abs=gm / (2 * math.pi * f * c))
     v1 = 0.3 * i0 / gm
@@ -232,16 +279,42 @@ def test_node_noise_by_hand(integ_typical, sizes):
 
 
 def test_reference_spread_sides():
-    hi, row = models.reference_factor("fast", 1)
-    lo, row_lo = models.reference_factor("slow", 1)
+    # a corner at 1.05x typical with 2 % sigma: 0.987 to 1.113 at 3 sigma
+    ends = models.reference_ends(1.05, 0.02)
+    assert ends == pytest.approx((1.05 * 0.94, 1.05 * 1.06))
+    hi, row = models.reference_factor("fast", 1, ends)
+    lo, row_lo = models.reference_factor("slow", 1, ends)
     assert (row, row_lo) == ("power", "f3db_high")
-    assert hi == pytest.approx(math.sqrt(1.4)) and lo == pytest.approx(1 / math.sqrt(1.4))
-    assert hi / lo == pytest.approx(1.4)
+    assert hi == pytest.approx(1.113) and lo == pytest.approx(0.987)
+    assert hi / lo == pytest.approx(1.06 / 0.94)
 
 
 def test_reference_not_an_extreme_fails():
     with pytest.raises(models.ModelError, match="extremes"):
-        models.reference_factor("typical", 1)
+        models.reference_factor("typical", 1, (0.9, 1.1))
+
+
+@pytest.mark.parametrize("role,tune,row,want", [
+    ("fast", 0, "f3db_low", 1.2), ("fast", 1, "power", 1.2),
+    ("slow", 0, "saturation", 0.9), ("slow", 1, "f3db_high", 0.9),
+])
+@pytest.mark.parametrize("ends", [(0.9, 1.2), (1.2, 0.9)])
+def test_reference_worse_end_at_each_extreme_in_either_order(role, tune, row, want, ends):
+    assert models.reference_factor(role, tune, ends) == (want, row)
+
+
+@pytest.mark.parametrize("sigma_rel,ok", [(0.3333, True), (0.3334, False)])
+def test_reference_ends_just_past_no_current(sigma_rel, ok):
+    if ok:
+        assert models.reference_ends(1.0, sigma_rel)[0] > 0
+    else:
+        with pytest.raises(models.ModelError, match="no current range"):
+            models.reference_ends(1.0, sigma_rel)
+
+
+def test_reference_ends_without_a_current_fail():
+    with pytest.raises(models.ModelError):
+        models.reference_ends(0.0, 0.01)
 
 
 def test_a0_floor_for_the_gain_row():
@@ -265,17 +338,18 @@ def test_predict_prints_bench_names(capsys):
     assert 15 < float(out["fu_mhz"]) < 40
 
 
-def test_predict_default_entry_is_the_nmos_one(capsys):
+def test_predict_default_entry_is_the_signed_off_integ(capsys):
     assert batlad_main(["predict", "integ"]) == 0
     default = capsys.readouterr().out
-    assert batlad_main(["predict", "integ", "--entry", "integ_nmos"]) == 0
+    assert batlad_main(["predict", "integ", "--entry", "integ"]) == 0
     assert capsys.readouterr().out == default
+    assert "sat_mbc_mv" in default
 
 
-def test_predict_refuses_the_pmos_entry(capsys):
-    assert batlad_main(["predict", "integ", "--entry", "integ"]) == 1
-    captured = capsys.readouterr()
-    assert "NMOS form only" in captured.err and captured.out == ""
+def test_predict_nmos_entry(capsys):
+    assert batlad_main(["predict", "integ", "--entry", "integ_nmos"]) == 0
+    out = capsys.readouterr().out
+    assert "sat_mb_mv" in out and "sat_mbc_mv" not in out
 
 
 def test_predict_unknown_entry_fails(capsys):

@@ -111,34 +111,123 @@ def test_bias_cascode_margin_of_the_pmos_deck_fails():
         pc.compare("p", pred(), dict(MEAS, sat_mbc_mv=120.0))
 
 
-def test_model_margins_under_the_decks_names():
+@pytest.mark.parametrize("entry,devices", [
+    ("integ_nmos", ("mm", "mc", "mf", "mfc", "mo", "moc", "mb", "mbo")),
+    ("integ", ("mm", "mc", "mf", "mfc", "mo", "moc", "mb", "mbo", "mbc", "mboc")),
+])
+def test_model_margins_under_the_decks_names(entry, devices):
     spec = specfile.load(SPEC)
-    got = pc.predict(spec, spec.corners["typical"], 10.0, design_mod.load())
+    got = pc.predict(spec, spec.corners["typical"], 10.0, design_mod.load(), entry)
     margins = sorted(k for k in got if k.startswith("sat_"))
-    assert margins == sorted(f"sat_{d}_mv" for d in ("mm", "mc", "mf", "mfc", "mo", "moc", "mb", "mbo"))
+    assert margins == sorted(f"sat_{d}_mv" for d in devices)
 
 
 # ENTRY
 
 @pytest.mark.parametrize("what", ["check", "sweep"])
-def test_default_entry_is_the_nmos_one(monkeypatch, tmp_path, what):
+def test_default_entry_is_the_signed_off_integ(monkeypatch, tmp_path, what):
     seen = []
     monkeypatch.setattr(pc, "BUILD", tmp_path)
-    monkeypatch.setattr(pc, "run", lambda spec, config, design, entry: seen.append(entry) or [])
-    monkeypatch.setattr(pc, "sweep", lambda spec, config, design, entry: seen.append(entry) or [])
+    monkeypatch.setattr(pc, "run", lambda spec, config, design, entry, schematic: seen.append((entry, schematic)) or [])
+    monkeypatch.setattr(pc, "sweep", lambda spec, config, design, entry, schematic_only: seen.append(
+        (entry, schematic_only)) or [])
     monkeypatch.setattr(pc, "report", lambda items: "")
     pc.main([what, SPEC, CONFIG])
-    assert seen == [models.ENTRY] == ["integ_nmos"]
+    pc.main([what, SPEC, CONFIG, "--entry", "integ_nmos", "--schematic"])
+    assert seen == [("integ", False), ("integ_nmos", True)]
+    assert models.ENTRY == "integ"
 
 
 @pytest.mark.parametrize("what", ["check", "sweep"])
-@pytest.mark.parametrize("entry,match", [("integ", "NMOS form only"), ("integ_noentry", "integ_noentry")])
-def test_refused_entry_fails_before_any_run(monkeypatch, capsys, what, entry, match):
+def test_unknown_entry_fails_before_any_run(monkeypatch, capsys, what):
     def sim(*args, **kwargs):
         raise AssertionError("signoff sim was run")
     monkeypatch.setattr(crossings, "sim", sim)
-    assert pc.main([what, SPEC, CONFIG, "--entry", entry]) == 1
-    assert match in capsys.readouterr().err
+    assert pc.main([what, SPEC, CONFIG, "--entry", "integ_noentry"]) == 1
+    assert "integ_noentry" in capsys.readouterr().err
+
+
+def test_items_named_after_their_entry(monkeypatch):
+    # every item carries its entry, so the two forms' listed misses differ
+    monkeypatch.setattr(pc, "POINTS_UA", {"typical": (10.0,)})
+    monkeypatch.setattr(pc, "THD_POINTS", ())
+    monkeypatch.setattr(pc, "TAU_POINT", ("typical", 10.0, ()))
+    monkeypatch.setattr(pc, "LOSS_FORMS", ())
+    spec = specfile.load(SPEC)
+    pred = pc.predict(spec, spec.corners["typical"], 10.0, design_mod.load(), "integ")
+    meas = {k: v for k, v in pred.items() if k in MEAS or k.startswith("sat_")}
+    monkeypatch.setattr(pc, "measure", lambda config, corner, ib, schematic_only: meas)
+    items = pc.run(spec, CONFIG, design_mod.load(), "integ", True)
+    assert items and all(it["name"].startswith("integ.typical.ibias10u.") for it in items)
+    assert all(name.startswith("integ_nmos.") for name in pc.LISTED_MISSES)
+
+
+# TAU AT ANOTHER BIAS
+
+@pytest.mark.parametrize("ratio,ok", [(1.0499, True), (1.0501, False), (0.9501, True), (0.9499, False)])
+def test_tau_ratio_limit_both_senses(ratio, ok):
+    base, meas_base = {"fu_mhz": 18.0}, {"fu_mhz": 18.0}
+    meas = {"fu_mhz": 25.0}
+    items = pc.compare_tau("t", base, meas_base, {"fu_mhz": 25.0 * ratio}, meas)
+    assert by_name(items, "fu_ratio_err_pct")["pass"] is ok
+
+
+def test_tau_proportional_to_bias_fails():
+    # gm taken proportional to bias: twice the bias, twice fu, where the
+    # integ measures 1.36x (int_ac, typical, 10 and 20 uA)
+    items = pc.compare_tau("t", {"fu_mhz": 18.6}, {"fu_mhz": 18.64}, {"fu_mhz": 2 * 18.6}, {"fu_mhz": 25.30})
+    assert not by_name(items, "fu_ratio_err_pct")["pass"]
+    assert not by_name(items, "fu_err_pct")["pass"]
+
+
+def test_tau_without_fu_fails():
+    with pytest.raises(pc.CheckError, match="fu_mhz"):
+        pc.compare_tau("t", {"fu_mhz": 18.0}, {"fu_mhz": 18.0}, {"fu_mhz": 25.0}, {})
+
+
+# LOSS SPLIT
+
+@pytest.fixture(scope="module")
+def pmos_point():
+    spec = specfile.load(SPEC)
+    sizes = models.IntegSizes.from_design(design_mod.load(), 10.0, "integ")
+    from batlad import tables
+    op = models.integ_op(tables.load("typical"), sizes, spec.vdd)
+    return sizes, op, models.integ_small_signal(op, sizes)
+
+
+def loss_meas(sizes, op, ss, scale=None):
+    o = op["ops"]
+    m = {"g_stacks_us": 1e6 * ss["g_stacks"], "g_sinks_us": 1e6 * ss["g_bias"],
+         "gds_mm_us": 1e6 * 3 * o["mm"]["gds"], "gds_mc_us": 1e6 * 3 * o["mc"]["gds"],
+         "gds_mb_us": 1e6 * 6 * o["mb"]["gds"], "gds_mbc_us": 1e6 * 6 * o["mbc"]["gds"],
+         "g_output_us": 1e6 * models.arriving_load(op, sizes)[0]}
+    m["g_node_us"] = m["g_stacks_us"] + m["g_sinks_us"]
+    for key, f in (scale or {}).items():
+        m[key] *= f
+    return m
+
+
+def test_loss_split_of_the_model_itself_passes(pmos_point):
+    items = pc.compare_loss("l", pmos_point[2], pmos_point[1], pmos_point[0], loss_meas(*pmos_point))
+    assert len(items) == 8 and all(it["pass"] for it in items)
+    assert all(abs(it["value"]) < 1e-9 for it in items)
+
+
+@pytest.mark.parametrize("key", ["g_sinks_us", "gds_mbc_us", "g_output_us"])
+@pytest.mark.parametrize("factor,ok", [(1 / 1.0999, True), (1 / 1.1001, False), (1 / 0.9001, True),
+                                       (1 / 0.8999, False)])
+def test_loss_split_limits_both_senses(pmos_point, key, factor, ok):
+    items = pc.compare_loss("l", pmos_point[2], pmos_point[1], pmos_point[0],
+                            loss_meas(*pmos_point, scale={key: factor}))
+    assert by_name(items, f"{key[:-3]}_err_pct")["pass"] is ok
+
+
+def test_loss_split_missing_figure_fails(pmos_point):
+    meas = loss_meas(*pmos_point)
+    del meas["g_output_us"]
+    with pytest.raises(pc.CheckError, match="g_output_us"):
+        pc.compare_loss("l", pmos_point[2], pmos_point[1], pmos_point[0], meas)
 
 
 def test_nan_fails():

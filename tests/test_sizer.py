@@ -180,3 +180,42 @@ def test_extremes_both_orders(values):
     names = ["slow_hot", "fast_cold", "typical"] if values[0] == 20.5 else ["fast_cold", "typical", "slow_hot"]
     fast, slow = sizer.extremes(FakeFilter(dict(zip(names, values))), spec)
     assert (fast.name, slow.name) == ("fast_cold", "slow_hot")
+
+
+# BIAS REFERENCE AT THE EXTREMES
+
+class Corner:
+    def __init__(self, name):
+        self.name = name
+
+
+REF = {"fast_cold": {"ratio": 1.2, "sigma_rel": 0.02, "supply_a": 4.0e-6},
+       "slow_hot": {"ratio": 0.8, "sigma_rel": 0.01, "supply_a": 2.5e-6},
+       "typical": {"ratio": 1.0, "sigma_rel": 0.015, "supply_a": 3.0e-6}}
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_reference_at_each_extreme_takes_the_worse_end(swap):
+    # fast_cold spans 1.128-1.272, slow_hot 0.776-0.824; the roles swapped
+    # swap the ends each extreme takes
+    fast, slow = ("slow_hot", "fast_cold") if swap else ("fast_cold", "slow_hot")
+    roles = {"fast": Corner(fast), "slow": Corner(slow)}
+    ends = {"fast_cold": (1.128, 1.272), "slow_hot": (0.776, 0.824)}
+    want = {(fast, 0): max(ends[fast]), (fast, 1): max(ends[fast]),
+            (slow, 0): min(ends[slow]), (slow, 1): min(ends[slow])}
+    for (name, tune), w in want.items():
+        assert sizer.reference_at(roles, Corner(name), tune, REF) == pytest.approx(w)
+
+
+def test_reference_elsewhere_is_its_ratio():
+    roles = {"fast": Corner("fast_cold"), "slow": Corner("slow_hot")}
+    assert sizer.reference_at(roles, Corner("typical"), 1, REF) == 1.0
+
+
+def test_bias_and_reference_supply_follow_the_reference():
+    roles = {"fast": Corner("fast_cold"), "slow": Corner("slow_hot")}
+    ib, supply = sizer.bias_at(roles, Corner("fast_cold"), 1, 5e-6, 20e-6, REF)
+    assert ib == pytest.approx(20e-6 * 1.272)
+    assert supply == pytest.approx(4.0e-6 * 1.272 / 1.2)
+    ib, supply = sizer.bias_at(roles, Corner("slow_hot"), 0, 5e-6, 20e-6, REF)
+    assert ib == pytest.approx(5e-6 * 0.776) and supply == pytest.approx(2.5e-6 * 0.776 / 0.8)

@@ -245,3 +245,32 @@ def test_table_of_other_temperature_than_spec_fails(tmp_path, monkeypatch):
 
     with pytest.raises(TableError, match="run make tables"):
         tablecheck.run(OneCorner(), folder=tmp_path)
+
+
+# SATURATED PAIRS RUN
+
+POINT = {"tag": "pmos.w4_l0.5.gm_id8", "dev": "pmos", "w_um": 4.0, "l_um": 0.5, "vgs_v": 0.5888,
+         "vds_v": 0.3, "vdsat_v": 0.2192}
+
+
+def test_pair_sat_run_without_raw_file_fails(tmp_path, monkeypatch):
+    # ngspice that ends without writing pairs.raw
+    runs = []
+    monkeypatch.setattr(mismatch, "sat_points", lambda table, entry: [POINT])
+    monkeypatch.setattr(tables, "run_ngspice", lambda deck, folder: runs.append(Path(folder)) or "")
+    with pytest.raises(TableError, match="cannot read"):
+        tablecheck.pair_sat_run(None, {}, folder=tmp_path)
+    assert runs == [tmp_path / "check" / "pair_sat"]
+
+
+def test_pair_sat_run_garbled_raw_file_fails(tmp_path, monkeypatch):
+    def run(deck, folder):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "pairs.raw").write_text("Title: batlad saturated pairs: seed=1003 pairs=200 points=1\n"
+                                                "No. Variables: 1203\nBinary:\n")
+        return ""
+
+    monkeypatch.setattr(mismatch, "sat_points", lambda table, entry: [POINT])
+    monkeypatch.setattr(tables, "run_ngspice", run)
+    with pytest.raises(TableError, match="header lacks"):
+        tablecheck.pair_sat_run(None, {}, folder=tmp_path)
