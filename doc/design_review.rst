@@ -261,9 +261,12 @@ Severity:
        extracted) reads 35.33 dB (PMOS, cascoded sinks), 15.84 dB (PMOS,
        plain sinks), 28.04 dB (NMOS, plain sources) and 31.62 dB (NMOS,
        cascoded sources); the ``signoff run`` of 2026-12-23 meets integ_a0
-       at 34.71-35.66 dB on the three sign-off corners (doc/integ.md). The
-       model's split of the loss against ``.op`` gds is open with the PMOS
-       model (step 5c).
+       at 34.71-35.66 dB on the three sign-off corners. The model's split of
+       the node's loss against each device's ``.op`` figures
+       (``benches/int_loss.sp``, typical, 10 uA) agrees within 3.7 %: 0.478
+       uS in the signal stacks, 0.995 uS in the cascoded sinks, and an
+       arriving output pair adds 0.246 uS (``make check-predictions``,
+       2026-12-23, doc/integ.md).
    * - V2
      - Matching at tune 0 fights speed at tune 1: units at gm/ID 19-28 at
        tune 0 match to 3.3-5.7 %, against about 1.4 % that the dc_gain row
@@ -272,10 +275,16 @@ Severity:
      - The sizer reports gm/ID and sigma at both tune ends and searches
        k = 1.5 with two-unit output copies; the core's 30-sample run
        decides.
-     - Open: the generator draws k = 1.5 with two-unit copies
+     - Partly: the generator draws k = 1.5 with two-unit copies
        (``tests/cases/design/pmos_k1p5_two_outputs_lossy.json`` passes drc,
-       lvs and pex in ``make check-layouts``); the pair-matching run and the
-       sizer's report come with steps 5c and 5d.
+       lvs and pex in ``make check-layouts``). A saturated pair of the PMOS
+       main unit (4/0.5 um, 200 pairs, typical) matches to 1.89 % at
+       gm/ID 8 and 4.51 % at gm/ID 20, and the mismatch fit predicts 1.82 %
+       and 4.30 % (-3.7 % and -4.5 %); the NMOS sink unit (4/2 um, 10 uA)
+       1.85 % against 1.97 % (``make check-tables``, 2026-12-23,
+       doc/models.md). At gm/ID 20 this unit's 4.51 % is three times the
+       1.4 % that the dc_gain row needs. Open: the sizer's report at both tune ends and
+       the core's 30-sample run (steps 5d and 6).
    * - V3
      - The stated 1.4x reference spread is not what a MOS-only reference
        gives: a beta multiplier solved from the tables spreads +40 % /
@@ -283,14 +292,33 @@ Severity:
      - high
      - Choose and model the reference now, and size against its current
        at each corner.
-     - Open: step 5c (``signoff/pending`` row scope:cell:lpf3_bias).
+     - Partly: of four MOS-only beta multipliers solved from the tables
+       (``python3 -m batlad reference compare specs/lpf3.toml``,
+       2026-12-23), the PMOS pair in weak inversion with a triode PMOS is
+       chosen. It gives 1.5592 uA at typical, +1.4 % at fast_cold and
+       -3.9 % at slow_hot (fast_cold / slow_hot 1.054), with sigma 1.09 %.
+       The review's form reads +38.1 % and -23.6 % there (1.81).
+       ``python3 -m batlad reference check specs/lpf3.toml`` holds the model
+       within 5 % of ngspice's ``.op`` at five corners, and the run of
+       2026-12-23 reads +0.13 % at worst (doc/models.md). The sizer takes
+       1.0543 at fast_cold and 0.9340 at slow_hot with 3 sigma, and its run
+       of 2026-12-23 on the NMOS form still finds no design (bias per unit
+       2.038-11.29 uA). Open: the start-up, DAC and bench (step 8,
+       ``signoff/pending`` row scope:cell:lpf3_bias) and the sizer's four
+       extremes on a found design (step 5d).
    * - V4
      - Bench predictions at another bias took gm proportional to bias:
        "tau2 halved" predicts 76.1 MHz where 64.9 MHz is right.
      - medium
      - Predictions at another bias take gm from the tables at that
        current.
-     - Open: step 5c, compared with int_ac's fu at half and twice the bias.
+     - Covered on integ: the model takes gm_o from the tables at each
+       current; int_ac on the PMOS integ (typical, schematic) reads fu
+       ratios 0.665 and 1.357 at half and twice 10 uA, the model 0.662 and
+       1.380, and ``make check-predictions`` holds them within 5 %; a
+       prediction with gm in proportion to the bias (0.5 and 2) fails it
+       (``tests/test_predictcheck.py``). Open: the independent-tuning bench
+       on the core (step 6).
    * - V5
      - The PMOS and core issues each bundled several three-hour issues.
      - low

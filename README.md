@@ -18,7 +18,8 @@ CI (`.ci/run`) also runs `make check-area` after `make check`: it compares
 the area model with the integ box that `signoff run` measured. `make
 check` runs, besides pytest and the sign-off, the tables' check against
 ngspice (`check-tables`), the integrator model's check against ngspice on
-the NMOS integ (`check-predictions`), and the layout generator's shapes in
+both forms of integ (`check-predictions`), the bias reference's model
+against ngspice at every corner (`check-reference`), and the layout generator's shapes in
 `tests/cases/design/` through signoff's drc, lvs and pex
 (`check-layouts`).
 
@@ -29,8 +30,8 @@ of `make`: for `specs/lpf3.toml` it finds no design yet, doc/sizer.md).
 `make crossings` (not part of `make check`) runs the shortest benches of
 `integ` at every corner of the spec file, the crossing corners included,
 and writes `build/crossings/report.md`. `make integ-study` (not part of
-`make check`) sweeps the NMOS integ's bias against the model and redraws
-`doc/integ_fu_ibias.svg`. `make polarity-study` (not part of `make check`)
+`make check`) sweeps the bias of both forms against the model and redraws
+`doc/integ_pmos_fu_ibias.svg` and `doc/integ_fu_ibias.svg`. `make polarity-study` (not part of `make check`)
 prints int_ac at typical for both forms of integ, with and without the
 bias devices' cascodes.
 
@@ -45,10 +46,12 @@ The tool's commands:
     python3 -m batlad ladder 3 butterworth            # prototype element values, DC gain, -3 dB point, attenuation at 3x
     python3 -m batlad ladder 3 chebyshev --ripple-db 1 --f3db-mhz 40   # ... and the integrators' time constants
     python3 -m batlad crossings specs/lpf3.toml signoff/lpf3.toml int_ac int_cm   # benches at every corner (make crossings)
-    python3 -m batlad predict integ --corner typical  # the model's figures under the benches' names (NMOS form, entry integ_nmos)
+    python3 -m batlad predict integ --corner typical  # the model's figures under the benches' names (--entry integ_nmos: the NMOS form)
+    python3 -m batlad reference compare specs/lpf3.toml  # the candidate bias references' currents at every corner
+    python3 -m batlad reference check specs/lpf3.toml    # the chosen reference's model against ngspice (make check-reference)
     python3 -m batlad variant build design/lpf3.json integ_nmos   # one design entry as the cell integ, with its own sign-off configuration
     python3 -m batlad variant check tests/cases/design/*.json     # signoff's drc, lvs and pex on each (make check-layouts)
-    python3 -m batlad predictcheck check specs/lpf3.toml build/variants/lpf3.integ_nmos/signoff.toml --entry integ_nmos   # the model against signoff sim (make check-predictions)
+    python3 -m batlad predictcheck check specs/lpf3.toml signoff/lpf3.toml --entry integ --schematic   # the model against signoff sim (make check-predictions; also on the NMOS cell)
     python3 -m batlad size specs/lpf3.toml            # area-minimising sizing: design/lpf3.json and build/size/lpf3.md (make size)
     python3 -m batlad area check specs/lpf3.toml build/signoff/lpf3/report.json   # area model against the drawn integ (make check-area)
     python3 -m batlad.xschem build/xschem             # xschem schematic, symbol and int_cm testbench of integ (make schematics; --design, --entry)
@@ -70,7 +73,7 @@ The tool's commands:
 | path | what |
 |---|---|
 | `specs/lpf3.toml` | the spec file the tool sizes to: order, response, cut-off range, swing, kit, limits file, corners |
-| `design/lpf3.json` | the one source of sizes: `integ` in the PMOS form (hand-started so far) and `integ_nmos`, the NMOS form kept for the model's check |
+| `design/lpf3.json` | the one source of sizes: `integ` in the PMOS form (hand-started so far), `integ_nmos`, the NMOS form kept for the model's check, and `reference`, the chosen bias reference |
 | `batlad/` | spec reader, device tables and mismatch fit, ladder prototype, integrator and filter models and their check, the sizer and the area model, circuit descriptions, netlist writer, layout primitives and cells, crossing-corner runs |
 | `cells/*.spice` | schematic netlists, written by `batlad.netlist` |
 | `xschem/` | xschem schematic and symbol of integ and an int_cm testbench, written by `batlad.xschem` |
@@ -93,10 +96,13 @@ row integ_a0) are met on its extracted netlist at all three corners; at
 (doc/integ.md names the runs). The layout generator draws either form, one
 or two output pairs, k down to 1.5 and lossy feedback, and six such shapes
 pass drc, lvs and pex. The ladder's prototype matches scipy.signal's for
-every odd order 1 to 9. The integrator model covers the NMOS form only; it
-agrees with ngspice on the NMOS integ (entry `integ_nmos`) within 3.1 % in
-fu and 0.41 dB in A0 at nine bias points (doc/integ.md). The sizer
-searches the NMOS form only and finds no design for `specs/lpf3.toml`
+every odd order 1 to 9. The integrator model solves both forms; on the
+PMOS integ's schematic it agrees with ngspice within 2.5 % in fu, 0.51 dB
+in A0 and 1.2 mV in every saturation margin, and on the NMOS cell within
+3.1 % and 0.41 dB, at nine bias points each (doc/integ.md). The sizer
+takes the chosen bias reference's modelled current at each corner
+(doc/models.md); it searches the NMOS form only and finds no design for
+`specs/lpf3.toml`
 (doc/sizer.md, tests/misses.md row 18), so `integ` keeps hand-started sizes.
 The device tables and mismatch constants are built from the kit at the
 five corners of the spec file and pass their checks (doc/tables.md). Every

@@ -219,53 +219,134 @@ T1 stays listed (tests/misses.md row 12) until the sizer's integ keeps
 every signal device saturated at the crossing corners over its whole
 tuning range; this integ is measured at one bias only.
 
-## The integrator model (NMOS form)
+## The integrator model
 
-`batlad/models.py` predicts the NMOS integ's figures from the device tables
-of a corner (`python3 -m batlad predict integ --corner C [--ibias-ua I]
-[--entry integ_nmos]`, under the benches' names). It models the NMOS form
-with plain PMOS sources only and refuses any other entry; the PMOS form's
-model is the next step of the plan (architecture step 5c), so this section
-and the next two are about `integ_nmos`.
+`batlad/models.py` predicts integ's figures from the device tables of a
+corner (`python3 -m batlad predict integ --corner C [--ibias-ua I]
+[--entry integ|integ_nmos]`, under the benches' names), in either form,
+with or without the bias devices' cascodes. Both forms are solved in one
+frame: a node's distance u from the signal devices' source rail (V in the
+NMOS form, VDD - V in the PMOS form), in which the signal devices behave as
+an NMOS does and the bias devices see VDD - u.
 
-- Operating point: V_B from the replica (`mcr` over `mtr`), the PMOS gate
-  line from `mcr2`/`mtr2` into `mbr`, and the input node where the 2k PMOS
-  units balance the k main and k feedback stacks. Each stack is a unit main
-  device under its cascode, solved for its middle node. The outputs are held
-  at V(IN) as in the benches.
+- Bias lines: V_B from the replica (`mcr` over `mtr`), and the bias
+  devices' lines as the form makes them (the table of the circuit section
+  for the PMOS form; `mcr2`/`mtr2` into the diode `mbr` in the NMOS form).
+  Each branch is solved where its two stacks carry one current.
+- Operating point: the input node where the bias units (cascoded or not)
+  balance the main and feedback stacks. Each stack is a unit main device
+  under its cascode, solved for its middle node. The outputs are held at
+  V(IN) as in the benches.
 - Small signal: each stack's transconductance into its cascode's drain and
-  its output conductance. The differential loss is (k - k_f) Gm plus the
-  output conductances on the node, the common-mode loss (k + k_f) Gm plus
-  the same. C is the kit's cap_cmim (area and edge terms, cap corner,
-  temperature coefficient) plus the gate and drain capacitances on the node.
-  H = -Gm_o / (G + sC) / (1 + s/wp), wp the output cascode's source node.
+  its output conductance. The node's loss counts every device on it: the
+  main and feedback stacks and the bias stacks (a sink under its cascode,
+  or a plain bias device). The differential loss is (k - k_f) Gm plus
+  those, the common-mode loss (k + k_f) Gm plus the same. C is the kit's
+  cap_cmim (area and edge terms, cap corner, temperature coefficient) plus
+  the gate and drain capacitances on the node. H = -Gm_o / (G + sC) / (1 +
+  s/wp), wp the output cascode's source node.
+- In the filter an arriving output pair loads the receiving node with its
+  output copy's stack and the replica that carries its DC
+  (`models.arriving_load`); the sizer's filter counts the pairs that arrive
+  at each node (one at the ends, two in the middle of the third-order
+  ladder). The lone integ's benches hold the outputs, so int_ac does not
+  see that load.
 - Saturation margins: |VDS| - VDSsat (PSP's vdss from the tables) of each
-  signal device at the operating point.
-- Power: IBIAS, the gate line, and the PMOS units of both halves.
+  signal and bias device at the operating point.
+- Power: IBIAS, the bias lines' branches, and the bias units of both
+  halves.
 - THD: harmonic balance of the two input nodes over one period, with the
   stacks tabulated against gate and drain voltage. The drive is the bench's
   (swing x IBIAS / |H| per side).
+- tau at any bias is C / gm_o with gm_o from the tables at that current,
+  never gm taken in proportion to the bias (design review V4).
 
 ## Model against ngspice
 
-`make check-predictions` (in `make check`) builds the NMOS cell from
-`integ_nmos` and runs `python3 -m batlad predictcheck check` on it. It
-compares the model with int_ac and int_cm on the
-extracted netlist, and with int_op on the schematic (device quantities are
-read by name), at the three sign-off corners and three biases each. The
-biases lie inside each corner's saturation window (next section): 9, 10
-and 18 uA at typical, 8, 10 and 12 uA at slow_hot, 10, 12 and 28 uA at
-fast_cold. THD is compared with int_thd at typical. Limits: fu and power
-10 %, V(IN) 20 mV, A0 and common-mode gain 1 dB, each margin 10 mV, the
-saturation verdict wherever the measured margin exceeds 10 mV, THD within a
-factor of 1.5.
+`make check-predictions` (in `make check`) runs `python3 -m batlad
+predictcheck check` on both forms. Each compares the model with int_ac,
+int_cm and int_op at the three sign-off corners and three biases each: 9,
+10 and 18 uA at typical, 8, 10 and 12 uA at slow_hot, 10, 12 and 28 uA at
+fast_cold, chosen inside the NMOS integ's saturation window and used for
+both forms. THD is compared with int_thd at typical, fu and its ratio to
+the 10 uA point at 5 and 20 uA, and on the PMOS integ the node's loss at
+typical, 10 uA. Limits: fu and power 10 %, V(IN) 20 mV, A0 and
+common-mode gain 1 dB, each margin 10 mV, the saturation verdict wherever
+the measured margin exceeds 10 mV, THD within a factor of 1.5, the fu
+ratio 5 %, each conductance 10 %. Items carry their entry's name.
+
+### The PMOS integ
+
+Every bench runs on the schematic (`python3 -m batlad predictcheck check
+specs/lpf3.toml signoff/lpf3.toml --entry integ --schematic`), since the
+model leaves the wiring out. The run of 2026-12-23 (1.6 minutes) passed
+234 of 234 items. The largest errors were:
+
+| figure | largest error | where |
+|---|---|---|
+| fu | -2.5 % | typical, 5 uA |
+| power | -0.30 % | slow_hot, 10 uA |
+| V(IN) | -0.6 mV | slow_hot, 8 uA |
+| A0 | -0.51 dB | slow_hot, 12 uA |
+| common-mode gain | -0.002 dB | slow_hot, 12 uA |
+| saturation margin | -1.2 mV (mbc) | slow_hot, 8 uA |
+| saturation verdict | none differs in 86 judged | |
+| fu ratio to 10 uA | +1.7 % | typical, 20 uA |
+| THD ratio | 0.94 | typical, 10 uA, 1 MHz |
+
+THD at typical, 10 uA: the model gives 0.34 % at 25 MHz and 0.40 % at
+1 MHz, int_thd 0.36 % and 0.42 % on the schematic (`signoff sim
+signoff/lpf3.toml int_thd --corner typical --schematic --at f_sig=...`,
+2026-12-23). Unlike the NMOS form's, the PMOS integ's THD at 1 MHz agrees:
+its residual loss is 1.5 uS against 4.8 uS, so the capacitor's admittance
+holds the node as it does near fu.
+
+### tau at another bias (design review V4)
+
+int_ac on the PMOS integ's schematic at typical (`signoff sim
+signoff/lpf3.toml int_ac --corner typical --schematic --at ibias=...`,
+2026-12-23) reads fu 12.40, 18.64 and 25.30 MHz at 5, 10 and 20 uA: ratios
+0.665 and 1.357 to the 10 uA point. The model, which takes gm_o from the
+tables at each current, gives 12.09, 18.25 and 25.19 MHz, ratios 0.662
+and 1.380, within 1.7 %. gm in proportion to the bias would give 0.5 and 2,
+25 % and 47 % off; `tests/test_predictcheck.py` holds that such a
+prediction fails the check.
+
+### The node's loss (design review V1)
+
+`benches/int_loss.sp` reads each device's gds, gm and gmb on INP at the
+operating point (schematic) and sums the conductance into each stack's
+drain. At typical, 10 uA (the same check run):
+
+| part | int_loss (uS) | model (uS) | error |
+|---|---|---|---|
+| main and feedback stacks, 6 units | 0.478 | 0.493 | +3.3 % |
+| cascoded sinks, 6 units | 0.995 | 0.995 | -0.03 % |
+| node, DC | 1.473 | 1.488 | +1.0 % |
+| gds of mm, 3 units | 14.59 | 15.13 | +3.7 % |
+| gds of mc | 11.24 | 11.21 | -0.3 % |
+| gds of mb, 6 units | 21.11 | 21.13 | +0.1 % |
+| gds of mbc | 54.61 | 54.52 | -0.2 % |
+| an output pair (AC on OUTP) | 0.2455 | 0.2481 | +1.0 % |
+
+With their cascode the sinks still carry two thirds of the node's loss.
+An arriving output pair adds 0.25 uS, a sixth of the node's own; the
+middle integrator of the filter receives two.
+
+### The NMOS form
+
+`make check-predictions` also builds the NMOS cell from `integ_nmos` and
+compares the model with int_ac and int_cm on its extracted netlist and
+with int_op (`benches/int_op_nmos.sp`) on its schematic, as before the
+flip.
 
 The run of 2026-12-23 on the NMOS cell built from `integ_nmos`
 (`python3 -m batlad predictcheck check specs/lpf3.toml
-build/variants/lpf3.integ_nmos/signoff.toml --entry integ_nmos`, 3.6
-minutes) passed 182 of 184 items, with 2 listed misses, and gave the same
-figures as the run of 2026-12-22 on the same circuit and layout. The
-largest errors were:
+build/variants/lpf3.integ_nmos/signoff.toml --entry integ_nmos`, 4
+minutes) passed 186 of 188 items, with 2 listed misses. Its 184 items of
+the run of 2026-12-22 gave the same figures on the same circuit and
+layout; the four new ones are fu at 5 and 20 uA and its ratio to 10 uA
+(extracted), within 2.9 % and 1.0 %. The largest errors were:
 
 | figure | largest error | where |
 |---|---|---|
@@ -323,6 +404,31 @@ finger carries 27 % more current per um than a 2 um finger at the same
 bias (typical, L 0.5 um, VGS 0.41 V, VDS 0.2 V), which is why integ counts
 equal units. The reference does not say how its 3x devices were drawn, and
 its process is another, so the cause there is not settled.
+
+## fu against bias (PMOS form)
+
+`make integ-study` (`python3 -m batlad predictcheck sweep ... --entry integ
+--schematic`, 2026-12-23) sweeps IBIAS from 3 to 30 uA at the sign-off
+corners, model against int_ac and int_op on the PMOS integ's schematic. It
+writes `doc/integ_pmos_fu_ibias.svg` (generated, lines: model, dots:
+ngspice) and `build/predict/sweep_integ.csv`.
+
+![fu against IBIAS, PMOS integ](integ_pmos_fu_ibias.svg)
+
+| corner | every device saturated from | to | limited above by | fu at 3 uA, at the window's top (ngspice) |
+|---|---|---|---|---|
+| typical | 3 uA (the sweep's start) | 15 uA | mbc, mboc | 9.03, 23.12 MHz |
+| slow_hot | 3 uA | 12 uA | mbc, mboc | 7.45, 16.90 MHz |
+| fast_cold | 3 uA | 25 uA | mbc, mboc | 11.31, 36.56 MHz |
+
+The model finds the same windows. Inside them it reads fu 1-4 % low and A0
+within 0.51 dB; the margins agree within 1.2 mV. Above each window the
+sinks' cascodes leave saturation: V(IN) falls as the PMOS stacks' VSG
+grows, while the sinks' cascode line stays where `mbcd` over `mbt` holds
+it, and A0 drops (19.7 dB at typical, 25 uA). Past the tables' first VDS
+step the model has no operating point (typical at 30 uA, slow_hot at 25
+and 30 uA). With these hand-started sizes the common window is 3-12 uA; the
+sizer sizes the sinks' cascode line for the whole tuning range.
 
 ## fu against bias (NMOS form)
 

@@ -13,8 +13,8 @@ in both cases.
   replicas, of the PMOS sources, and of the V_B replica's triode device
   `mtr`.
 - The mirror ratio k, 2, 3 or 4 main units per one-unit output copy (k
-  of at least 1.5, design review R2). k = 1.5 would need output copies of
-  two units, which the cell does not draw yet.
+  of at least 1.5, design review R2). The cell draws k = 1.5 as two-unit
+  copies now; the sizer does not search it yet.
 - C1, the first integrator's capacitor. The others follow from the ladder:
   each is chosen so that its input node's whole capacitance, devices
   included, stands to the first one's as the g-values do (at typical,
@@ -22,7 +22,7 @@ in both cases.
   unit, so every tau ratio holds at every corner and tune setting.
 - The bias per unit at tune 0 and tune 1 is not searched. It is solved for
   the cut-off rows: f3db_low at (fastest corner, tune 0) and f3db_high at
-  (slowest corner, tune 1), with the reference's spread on the worse side,
+  (slowest corner, tune 1), with the reference's current on the worse side,
   first from the ideal ladder and then from the whole filter model.
 
 W and L snap to 0.01 um, MIM sides to 0.1 um. The search is scipy's
@@ -40,18 +40,23 @@ the bytes. Candidates are evaluated on 8 worker processes.
 | f3db_high | every sign-off corner, tune 1 | 5 % over the row | the same |
 | DC gain | every sign-off corner, both tune ends | 0.1 dB inside the row; at typical also 3 sigma of mismatch | filter model with each integrator's A0 and pole; sigma from the mismatch constants |
 | attenuation at 3x | the same | 0.5 dB over the row; at typical also 3 sigma | the same |
-| power | every sign-off corner, both tune ends | 5 % under the row | integrator model's supply currents, 50 uA of bias block |
+| power | every sign-off corner, both tune ends | 5 % under the row | integrator model's supply currents, the reference's modelled branches and a stated 2 uA of start-up |
 | saturation | every corner of the spec file, crossings included, tune 0 at the spread's low end and tune 1 at its high end | every signal device 10 mV past VDSsat | integrator model |
 | common-mode loop | once | every leading minor positive | filter model |
 | THD | typical, both tune ends | 0.2 % under the row | the first integrator alone near gm_o / (2 pi C) at the spec's swing, checked on the final point only |
 | area | once | 10 % under the row | area model, with a stated 3000 um2 for the bias block |
 
-The reference's spread follows `batlad/models.py`: sqrt(1.4) off nominal on
-the side worse for the row at each of the four extremes. The saturation
-constraint takes both ends of the spread at every corner, because the
-reference may sit anywhere in it. The integrator model was compared with
-ngspice on integ (doc/integ.md); the filter-level figures are not compared
-yet, and the report says so beside them.
+The reference's current at each corner comes from its model
+(`batlad/reference.py`, doc/models.md): the modelled current over its
+typical one, with 3 sigma of its random part on the side worse for the row
+at each of the four extremes. The saturation constraint takes both ends of
+that range at every corner. The runs of 2026-12-22 below took a stated
+1.4x spread instead (sqrt(1.4) off nominal at each extreme); the chosen
+reference spreads 1.129x between fast_cold and slow_hot with its random
+part. The integrator model was compared with ngspice on integ
+(doc/integ.md); the filter-level figures are not compared yet, and the
+report says so beside them. In the filter each node also carries the
+output pairs that arrive at it (`models.arriving_load`, doc/integ.md).
 
 ## Result for specs/lpf3.toml
 

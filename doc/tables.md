@@ -18,7 +18,7 @@ their quantities are stored as magnitudes.
 | axis | values |
 |---|---|
 | device | `sg13_lv_nmos`, `sg13_lv_pmos`, one finger (`ng=1`) |
-| finger width W | 0.5, 1, 2, 4, 8 um |
+| finger width W | 0.5, 1, 2, 4, 8, 16 um |
 | length L | 0.13, 0.15, 0.18, 0.22, 0.28, 0.35, 0.45, 0.6, 0.8, 1, 1.3, 1.7, 2.2, 3, 4, 5.5, 7.5, 10 um |
 | VSB | 0, 0.3, 0.6, 0.9 V |
 | VGS | 0 to 1.2 V in 25 mV steps |
@@ -202,6 +202,11 @@ lengths the (sL/L)^2 term does not follow the kit, and short, wide PMOS
 devices match worse in beta than the fit says. Both 8/0.13 um beta items
 stay in the check as listed misses (`tests/misses.md`, row 8): they are
 printed as MISS and do not fail `make check-tables`.
+
+The check also runs pairs of integ's own units in saturation on the
+mismatch library, in `build/tables/check/pair_sat/`, and holds the fit's
+sigma of dID/ID within 20 % of theirs (items `pair_sat.*`, doc/models.md,
+"Matching of a saturated pair").
 
 ## Device figures per corner
 
