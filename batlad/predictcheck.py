@@ -199,7 +199,8 @@ def run(spec, config, design, entry=models.ENTRY, schematic_only=False):
     def fu_meas(ib):
         return crossings.sim(config, "int_ac", corner, None, schematic_only, {"ibias": f"{ib:g}u"})
 
-    pred_base, meas_base = predict(spec, corner, base, design, entry), fu_meas(base)
+    if others:
+        pred_base, meas_base = predict(spec, corner, base, design, entry), fu_meas(base)
     for ib in others:
         where = f"{entry}.{name}.tau.ibias{ib:g}u"
         items += compare_tau(where, pred_base, meas_base, predict(spec, corner, ib, design, entry), fu_meas(ib))

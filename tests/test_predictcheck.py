@@ -157,6 +157,10 @@ def test_items_named_after_their_entry(monkeypatch):
     pred = pc.predict(spec, spec.corners["typical"], 10.0, design_mod.load(), "integ")
     meas = {k: v for k, v in pred.items() if k in MEAS or k.startswith("sat_")}
     monkeypatch.setattr(pc, "measure", lambda config, corner, ib, schematic_only: meas)
+
+    def sim(*args, **kwargs):
+        raise AssertionError("signoff sim was run")
+    monkeypatch.setattr(crossings, "sim", sim)
     items = pc.run(spec, CONFIG, design_mod.load(), "integ", True)
     assert items and all(it["name"].startswith("integ.typical.ibias10u.") for it in items)
     assert all(name.startswith("integ_nmos.") for name in pc.LISTED_MISSES)
