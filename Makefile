@@ -30,13 +30,14 @@ check-tables: tables
 # to build/xschem/, committed in xschem/ under the same check. After a
 # change of sizes: make views.
 netlists:
-	$(PYTHON) -m batlad.netlist build/cells
+	$(PYTHON) -m batlad.netlist build/cells build/benches
 
 schematics:
 	$(PYTHON) -m batlad.xschem build/xschem
 
 views: netlists schematics
 	cp build/cells/*.spice cells/
+	cp build/benches/integ_bias.inc benches/
 	mkdir -p xschem
 	cp build/xschem/* xschem/
 
@@ -92,24 +93,25 @@ crossings: gds netlists
 	$(PYTHON) -m batlad crossings $(SPEC) signoff/lpf3.toml int_ac int_cm int_op --schematic int_op
 
 # A0 of integ in both forms, with and without the bias devices' cascodes
-# (design review V1): int_ac at typical on each form's extracted layout.
+# (design review V1): int_ac at typical, 10 uA, on each form's extracted
+# layout.
 # Not part of make check.
 POLARITY_CASES := pmos_k3 pmos_k3_uncascoded nmos_k3 nmos_k3_cascoded
 
 polarity-study: deps
 	@for c in $(POLARITY_CASES); do \
 	  config=$$($(PYTHON) -m batlad variant build tests/cases/design/$$c.json integ) || exit 1; \
-	  out=$$(signoff sim $$config int_ac --corner typical) || exit 1; \
+	  out=$$(signoff sim $$config int_ac --corner typical --at ibias=10u) || exit 1; \
 	  printf '%s: %s\n' $$c "$$(echo "$$out" | head -n 1)"; \
 	done
 
 # SIZING
-# Not part of make: for specs/lpf3.toml the sizer finds no design yet, and a
-# run ends with exit 1 and writes nothing to design/ (doc/sizer.md).
-size: design/lpf3.json
-
-design/lpf3.json: $(SPEC) $(TABLES) batlad/sizer.py batlad/models.py batlad/filtermodel.py batlad/area.py
-	$(PYTHON) -m batlad size $(SPEC)
+# Not part of make (about an hour on 8 cores). For specs/lpf3.toml no point
+# meets every constraint, so the run writes its best point with the missed
+# constraints into design/lpf3.json and ends with exit 1 (doc/sizer.md);
+# then make views.
+size:
+	$(PYTHON) -m batlad size $(SPEC) --best
 
 # fu and the saturation margins of both forms against IBIAS (0.3x to 3x) at
 # the sign-off corners, model and ngspice; writes doc/integ_pmos_fu_ibias.svg

@@ -108,7 +108,7 @@ def triode(figures):
             if k.startswith("sat_") and k.endswith("_mv") and v < 0]
 
 
-def report(spec, table, benches, names, schematic=()):
+def report(spec, table, benches, names, schematic=(), ibias=None):
     lines = [
         "# Benches at the crossing corners",
         "",
@@ -116,7 +116,8 @@ def report(spec, table, benches, names, schematic=()):
         f"extracted netlists, spec file `{spec.path}`. Crossing corners are run as the "
         "sign-off corner of the same process and cap at the crossing's temperature. "
         "A figure outside the range of the sign-off corners is marked low or high. "
-        "Benches run on the schematic: " + (", ".join(schematic) or "none") + ".",
+        "Benches run on the schematic: " + (", ".join(schematic) or "none") + ". "
+        + (f"IBIAS {ibias} at every run." if ibias else "IBIAS at each deck's default."),
         "",
     ]
     signoff = [c.name for c in spec.signoff_corners()]
@@ -156,8 +157,10 @@ def main(argv=None):
     parser.add_argument("benches", nargs="+")
     parser.add_argument("--schematic", action="append", default=[], metavar="BENCH",
                         help="run this bench on the schematic (device quantities by name)")
+    parser.add_argument("--ibias", metavar="VALUE", help="bench parameter ibias at every run, as 12.5u")
     parser.add_argument("--out", default=str(REPORT))
     args = parser.parse_args(argv)
+    params = {"ibias": args.ibias} if args.ibias else None
     try:
         spec = specfile.load(args.spec)
         plan = runs(spec)
@@ -168,7 +171,7 @@ def main(argv=None):
         for bench in args.benches:
             table[bench] = {}
             for corner, host, temp in plan:
-                figures = sim(args.config, bench, host, temp, bench in args.schematic)
+                figures = sim(args.config, bench, host, temp, bench in args.schematic, params)
                 table[bench][corner.name] = figures
                 print(f"{bench} {corner.name}: " + ", ".join(f"{k}={v:.5g}" for k, v in figures.items()), flush=True)
             names[bench] = list(table[bench][plan[0][0].name])
@@ -178,7 +181,7 @@ def main(argv=None):
     except (specfile.SpecError, CrossingError) as e:
         sys.stderr.write(f"error: {e}\n")
         return 1
-    text = report(spec, table, args.benches, names, args.schematic)
+    text = report(spec, table, args.benches, names, args.schematic, args.ibias)
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text + "\n", encoding="utf-8")

@@ -266,6 +266,56 @@ def integ_op(table, sizes, vdd=1.2):
     }
 
 
+# IDEAL CASCODE BIAS
+# The window a perfect cascode line would keep: each stack's middle node at
+# its lower device's vdsat + 10 mV, whatever the bias. Against it the
+# replicas' window shows what the bias lines of the cell give away.
+
+IDEAL_MARGIN_V = 0.01
+
+
+def _at_vdsat(dev, i_a, vdd, vsb=0.0):
+    """Gate-source voltage at which dev carries i_a with its drain
+    IDEAL_MARGIN_V past its own vdsat, and that drain voltage."""
+    def vds_of(vgs):
+        vds = 0.2
+        for _ in range(20):
+            nxt = dev.op(vgs, vds, vsb)["vdss"] + IDEAL_MARGIN_V
+            if abs(nxt - vds) < 1e-6:
+                break
+            vds = nxt
+        return vds
+
+    vgs = _root(lambda v: dev.id_a(v, vds_of(v), vsb) - i_a, 0.1, vdd - 0.05, "ideal stack's gate")
+    return vgs, vds_of(vgs)
+
+
+def ideal_margins(table, sizes, vdd=1.2):
+    """Margins (mV) of the cascodes when every stack's lower device sits
+    IDEAL_MARGIN_V past its vdsat: the main stack and the bias stack into
+    the node, both carrying one unit's current."""
+    s = sizes
+    if not s.cascoded:
+        raise ModelError("the ideal window is for stacks on both sides; the bias devices have no cascode")
+    sig, bia = ("nmos", "pmos") if s.signal == "nmos" else ("pmos", "nmos")
+    n = tables.device(table, sig, *s.unit_main)
+    c = tables.device(table, sig, *s.unit_cascode)
+    p = tables.device(table, bia, *s.unit_bias)
+    pc = tables.device(table, bia, *s.unit_bias_cascode)
+    ib = s.ibias_a
+    u_in, vx = _at_vdsat(n, ib, vdd)
+    w_in = vdd - u_in
+    _, ws = _at_vdsat(p, ib, vdd)
+    out = {"mm": 1e3 * IDEAL_MARGIN_V, "mb": 1e3 * IDEAL_MARGIN_V}
+    for name, dev, vs, vd in (("mc", c, vx, u_in), ("mbc", pc, ws, w_in)):
+        if vd - vs <= 0:
+            out[name] = 1e3 * (vd - vs)
+            continue
+        vgs = _root(lambda v: dev.id_a(v, vd - vs, vs) - ib, 0.05, vdd, "ideal cascode's gate")
+        out[name] = 1e3 * (vd - vs - dev.op(vgs, vd - vs, vs)["vdss"])
+    return out
+
+
 # INTEGRATOR SMALL SIGNAL
 
 def stack_gm(main, casc):

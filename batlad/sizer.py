@@ -20,17 +20,21 @@ POPSIZE = 8               # candidates a variable
 GENERATIONS = 12
 WORKERS = 8
 
-# Variables: (name, low, high); W, L and C searched on a log scale.
+# Variables: (name, low, high); W, L and C searched on a log scale. The
+# bias devices are cascoded in both forms (design review V1).
 VARIABLES = (
-    ("unit_main.w_um", 0.5, 8.0), ("unit_main.l_um", 0.13, 4.0),
-    ("unit_cascode.w_um", 0.5, 8.0), ("unit_cascode.l_um", 0.13, 2.0),
-    ("unit_bias.w_um", 0.5, 8.0), ("unit_bias.l_um", 0.13, 4.0),
-    ("vb_triode.w_um", 0.5, 8.0), ("vb_triode.l_um", 0.5, 10.0),
+    ("unit_main.w_um", 0.5, 16.0), ("unit_main.l_um", 0.13, 4.0),
+    ("unit_cascode.w_um", 0.5, 16.0), ("unit_cascode.l_um", 0.13, 2.0),
+    ("unit_bias.w_um", 0.5, 16.0), ("unit_bias.l_um", 0.13, 4.0),
+    ("unit_bias_cascode.w_um", 0.5, 16.0), ("unit_bias_cascode.l_um", 0.13, 2.0),
+    ("vb_triode.w_um", 0.5, 8.0), ("vb_triode.l_um", 0.13, 10.0),
+    ("bias_triode.w_um", 0.5, 8.0), ("bias_triode.l_um", 0.13, 10.0),
     ("c1_pf", 0.05, 2.0),
 )
-K_CHOICES = (2, 3, 4)     # main units a one-unit output copy (k >= 1.5, design review R2)
-SIGNAL = "nmos"
-OUTPUT_UNITS = 1
+FORMS = ("pmos", "nmos")
+# k as (main units, units of each output copy): 1.5, 2 and 3 (k >= 1.5,
+# design review R2); k = 1.5 is three main units over two-unit copies
+K_SHAPES = {"1.5": (3, 2), "2": (2, 1), "3": (3, 1)}
 # An integrator's feedback by the termination loss it carries, in output
 # copies: the lossless middle and the lossy ends. A lone integrator carries
 # both terminations, which no design entry describes.
@@ -43,7 +47,7 @@ F3DB_MARGIN = 0.05        # f3db inside its row by 5 % (model fu within 3.1 % of
 POWER_MARGIN = 0.05
 GAIN_MARGIN_DB = 0.1      # beyond 3 sigma of mismatch
 ATTEN_MARGIN_DB = 0.5
-SIGMAS = 3.0              # the two 30-sample rows (design review R6)
+SIGMAS = 2.9              # the two 30-sample rows: all 30 pass with 90 % probability
 SAT_MARGIN_MV = 10.0      # every signal device, both tune ends, every corner
 THD_MARGIN_PCT = 0.2
 AREA_MARGIN = 0.10
@@ -87,15 +91,16 @@ def row_limits(spec):
 
 # DESIGN POINT
 
-def decode(x, main_units):
-    """The design point of a search vector."""
+def decode(x, shape):
+    """The design point of a search vector; shape is (form, main units,
+    units of each output copy)."""
     out = {}
     for (name, lo, hi), v in zip(VARIABLES, x):
         val = math.exp(math.log(lo) + v * (math.log(hi) - math.log(lo)))
         if name.endswith("_um"):
             val = max(lo, round(val / GRID_UM) * GRID_UM)
         out[name] = round(val, 6)
-    out["main_units"] = main_units
+    out["signal"], out["main_units"], out["output_units"] = shape
     return out
 
 
@@ -134,10 +139,11 @@ class Filter:
         self.n = n
         g = ladder.taus_norm(n, spec.response, spec.ripple_db)
         self.c_ratio = [gi / g[0] for gi in g]
-        self.k = point["main_units"] / OUTPUT_UNITS
+        self.k = point["main_units"] / point["output_units"]
         self.feedback = feedback_kinds(n)
-        self.kf = [design_mod.feedback_units({"main_units": point["main_units"], "output_units": OUTPUT_UNITS,
-                                              "feedback": fb}) for fb in self.feedback]
+        self.kf = [design_mod.feedback_units({"main_units": point["main_units"],
+                                              "output_units": point["output_units"], "feedback": fb})
+                   for fb in self.feedback]
         self.outputs = filtermodel.output_pairs(n)
         self.arriving = filtermodel.arriving_pairs(n)
         self._ops = {}
@@ -157,10 +163,12 @@ class Filter:
         p = self.point
         main = p["main_units"]
         return models.IntegSizes(main_units=main, feedback_units=self.kf[i], bias_units=main + self.kf[i],
-                                 output_units=OUTPUT_UNITS, outputs=self.outputs[i], ibias_a=ib_a,
+                                 output_units=p["output_units"], outputs=self.outputs[i], ibias_a=ib_a,
                                  unit_main=unit(p, "unit_main"), unit_cascode=unit(p, "unit_cascode"),
                                  unit_bias=unit(p, "unit_bias"), vb_triode=unit(p, "vb_triode"),
-                                 cint=(self.sides[i], self.sides[i]), signal=SIGNAL)
+                                 cint=(self.sides[i], self.sides[i]), signal=p["signal"],
+                                 unit_bias_cascode=unit(p, "unit_bias_cascode"),
+                                 bias_triode=unit(p, "bias_triode"))
 
     def op(self, corner, ib_a):
         """The operating point of a unit branch: the same in every integrator,
@@ -202,10 +210,10 @@ class Filter:
         """Supply power of the core at a bias per unit, the reference's own
         branches drawing reference_a, and the stated start-up branch."""
         op = self.op(corner, ib_a)
-        per_unit = op["i_bias_a"]
-        main = self.point["main_units"]
-        units = sum(2 * (main + kf) + 2 * o * OUTPUT_UNITS + 2 for kf, o in zip(self.kf, self.outputs))
-        return self.spec.vdd * (units * per_unit + reference_a + models.STARTUP_BUDGET_A)
+        main, out_u = self.point["main_units"], self.point["output_units"]
+        core = sum(op["i_bias_a"] * (2 * (main + kf) + 2 * o * out_u) + sum(op["branches_a"])
+                   for kf, o in zip(self.kf, self.outputs))
+        return self.spec.vdd * (core + reference_a + models.STARTUP_BUDGET_A)
 
     def area_parts_um2(self):
         """Each integrator as the layout places it, from its own design
@@ -225,10 +233,11 @@ class Filter:
         def size(part):
             return {"w_um": p[f"{part}.w_um"], "l_um": p[f"{part}.l_um"]}
 
-        return {"signal": SIGNAL, "main_units": p["main_units"], "output_units": OUTPUT_UNITS,
+        return {"signal": p["signal"], "main_units": p["main_units"], "output_units": p["output_units"],
                 "outputs": self.outputs[i], "feedback": self.feedback[i], "ibias_ua": round(ibias_ua, 4),
                 "unit_main": size("unit_main"), "unit_cascode": size("unit_cascode"),
-                "unit_bias": size("unit_bias"), "vb_triode": size("vb_triode"),
+                "unit_bias": size("unit_bias"), "unit_bias_cascode": size("unit_bias_cascode"),
+                "vb_triode": size("vb_triode"), "bias_triode": size("bias_triode"),
                 "cint": {"w_um": self.sides[i], "l_um": self.sides[i]}}
 
 
@@ -339,15 +348,19 @@ def solve_bias(f, spec, roles, ref):
 
 
 def unit_sigma(op, point, constants):
-    """Pair sigma of a main unit's current: gm/ID sigma_VT and sigma_beta."""
+    """Pair sigma of a main unit's current, gm/ID sigma_VT and sigma_beta,
+    and the unit's gm/ID."""
     w, l = unit(point, "unit_main")
     gm_id = op["ops"]["mm"]["gm"] / op["ops"]["mm"]["id"]
-    svt = mismatch.sigma_vt_mv(constants, SIGNAL, w, l) * 1e-3
-    sb = mismatch.sigma_beta_pct(constants, SIGNAL, w, l) * 1e-2
-    return math.hypot(gm_id * svt, sb)
+    svt = mismatch.sigma_vt_mv(constants, point["signal"], w, l) * 1e-3
+    sb = mismatch.sigma_beta_pct(constants, point["signal"], w, l) * 1e-2
+    return math.hypot(gm_id * svt, sb), gm_id
 
 
-def evaluate(spec, point, constants, limits, ref, with_thd=False):
+CROSSING = "crossing corner"
+
+
+def evaluate(spec, point, constants, limits, ref, with_thd=False, with_crossings=True):
     items = []
     try:
         f = Filter(spec, point)
@@ -359,6 +372,7 @@ def evaluate(spec, point, constants, limits, ref, with_thd=False):
                 "area_um2": math.inf}
 
     # ROWS AT THE SIGN-OFF CORNERS AND BOTH TUNE ENDS
+    matching = {}
     for corner in spec.signoff_corners():
         for tune in (0, 1):
             ib, ref_a = bias_at(roles, corner, tune, ib0, ib1, ref)
@@ -379,9 +393,14 @@ def evaluate(spec, point, constants, limits, ref, with_thd=False):
             sg = {"gain_db": 0.0, "atten3x_db": 0.0}
             note = ""
             if corner.name == "typical":
-                sigma_main = unit_sigma(fig["op"], point, constants)
-                sg = filtermodel.gain_sigmas(fig["taus"], [f.k] * f.n, [sigma_main] * f.n, fig["a0s"])
-                note = " with 3 sigma of mismatch (not yet compared with ngspice)"
+                # the mismatch basis counts in output-copy units, each of
+                # output_units fingers
+                sigma_finger, gm_id = unit_sigma(fig["op"], point, constants)
+                sigma_copy = sigma_finger / math.sqrt(point["output_units"])
+                sg = filtermodel.gain_sigmas(fig["taus"], [f.k] * f.n, [sigma_copy] * f.n, fig["a0s"])
+                matching[tune] = {"gm_id": gm_id, "sigma_unit_pct": 100 * sigma_finger,
+                                  "gain_sigma_db": sg["gain_db"], "atten_sigma_db": sg["atten3x_db"]}
+                note = f" with {SIGMAS:g} sigma of mismatch (not yet compared with ngspice)"
             items.append((f"{where}.gain_db_lo", fig["gain_db"] - SIGMAS * sg["gain_db"],
                           limits["dc_gain.min"] + GAIN_MARGIN_DB, "min", "dB", "dc_gain" + note))
             items.append((f"{where}.gain_db_hi", fig["gain_db"] + SIGMAS * sg["gain_db"],
@@ -391,19 +410,28 @@ def evaluate(spec, point, constants, limits, ref, with_thd=False):
 
     # SATURATION AT EVERY CORNER OF THE SPEC FILE
     # The reference may sit anywhere in its range at a corner, so the tune
-    # ends are taken at the far ends of that corner's range.
+    # ends are taken at the far ends of that corner's range. The crossing
+    # corners' items say so, and are dropped only when they alone leave no
+    # design (search's second pass).
+    signoff = {c.name for c in spec.signoff_corners()}
+    crossing_a0 = {}
     for corner in spec.corners.values():
+        if corner.name not in signoff and not with_crossings:
+            continue
         lo_f, hi_f = reference_ends(ref, corner)
+        kind = "sign-off corner" if corner.name in signoff else CROSSING
         for tune, ib in ((0, ib0 * lo_f), (1, ib1 * hi_f)):
             where = f"{corner.name}.tune{tune}"
             try:
                 op = f.op(corner, ib)
                 dev = min(op["margins_mv"], key=op["margins_mv"].get)
                 items.append((f"{where}.sat_{dev}_mv", op["margins_mv"][dev], SAT_MARGIN_MV, "min", "mV",
-                              "saturation of every signal device"))
+                              f"saturation of every device, {kind}"))
+                if corner.name not in signoff:
+                    crossing_a0[where] = min(f.small_signal(corner, op)[1])
             except (models.ModelError, tables.TableError) as e:
                 items.append((f"{where}.sat_mv", -1000.0, SAT_MARGIN_MV, "min", "mV",
-                              f"no operating point: {e}"))
+                              f"no operating point, {kind}: {e}"))
 
     # THD
     if with_thd:
@@ -426,7 +454,8 @@ def evaluate(spec, point, constants, limits, ref, with_thd=False):
     total = sum(v for k, v in parts.items() if not k.endswith(".mim"))
     items.append(("area_um2", total, limits["area.max"] * (1 - AREA_MARGIN), "max", "um2", "area"))
     return {"point": point, "items": items, "area_um2": total, "parts": parts, "notes": notes,
-            "ib_ua": (ib0 * 1e6, ib1 * 1e6), "roles": {r: c.name for r, c in roles.items()}, "reference": ref}
+            "ib_ua": (ib0 * 1e6, ib1 * 1e6), "roles": {r: c.name for r, c in roles.items()}, "reference": ref,
+            "matching": matching, "crossing_a0": crossing_a0, "with_crossings": with_crossings}
 
 
 def violation(items):
@@ -453,29 +482,44 @@ class Cost:
     """Area of a feasible point; above every feasible area, the summed
     relative violation of an infeasible one."""
 
-    def __init__(self, k):
-        self.k = k
+    def __init__(self, shape, with_crossings=True):
+        self.shape, self.with_crossings = shape, with_crossings
 
     def __call__(self, x):
-        r = evaluate(_CTX["spec"], decode(x, self.k), _CTX["constants"], _CTX["limits"], _CTX["ref"])
+        r = evaluate(_CTX["spec"], decode(x, self.shape), _CTX["constants"], _CTX["limits"], _CTX["ref"],
+                     with_crossings=self.with_crossings)
         v = violation(r["items"])
         return 1e9 * (1 + v) if v > 0 else r["area_um2"]
 
 
-def search(spec_path, ref, popsize=POPSIZE, generations=GENERATIONS, workers=WORKERS, ks=K_CHOICES):
-    """Best (cost, x, k) over the k choices; evaluations: for each k,
-    popsize x variables x (generations + 1)."""
-    best = None
+def shapes_of(forms=FORMS, ks=tuple(K_SHAPES)):
+    """(form, main units, output-copy units) of every searched shape."""
+    return [(form, *K_SHAPES[k]) for form in forms for k in ks]
+
+
+def search(spec_path, ref, popsize=POPSIZE, generations=GENERATIONS, workers=WORKERS, shapes=None,
+           with_crossings=True):
+    """The best (cost, x) of each shape, in the order given; evaluations:
+    for each shape, popsize x variables x (generations + 1)."""
+    out = []
     with ProcessPoolExecutor(workers, initializer=_init, initargs=(spec_path, ref)) as pool:
-        for k in ks:
+        for shape in shapes or shapes_of():
             res = differential_evolution(
-                Cost(k), [(0.0, 1.0)] * len(VARIABLES), seed=SEED, popsize=popsize,
+                Cost(shape, with_crossings), [(0.0, 1.0)] * len(VARIABLES), seed=SEED, popsize=popsize,
                 maxiter=generations, polish=False, updating="deferred",
                 workers=lambda fn, xs: list(pool.map(fn, xs)),
                 tol=0.0, init="sobol")
-            if best is None or res.fun < best[0]:
-                best = (float(res.fun), [float(v) for v in res.x], k)
-    return best
+            out.append((shape, float(res.fun), [float(v) for v in res.x]))
+            state = "area" if res.fun < 1e9 else "violation"
+            value = res.fun if res.fun < 1e9 else res.fun / 1e9 - 1
+            print(f"searched {shape[0]} k = {shape[1] / shape[2]:g}"
+                  f"{'' if with_crossings else ' (crossings not held)'}: best {state} {value:.4g}",
+                  file=sys.stderr, flush=True)
+    return out
+
+
+def best_of(results):
+    return min(results, key=lambda r: r[1])
 
 
 # SATURATION WINDOW
@@ -486,16 +530,29 @@ WINDOW_UA = np.geomspace(0.5, 80.0, 31)
 
 
 def saturation_window(spec, point):
-    f = Filter(spec, point)
+    """At each corner: the window the cell's replicas keep (every device of
+    a unit branch SAT_MARGIN_MV past its vdsat), and the ideal window, with
+    each stack's middle node at its lower device's vdsat + 10 mV."""
+    try:
+        f = Filter(spec, point)
+    except SizeError:
+        return {c: {"replicas": None, "ideal": None} for c in spec.corners}
     out = {}
     for corner in spec.corners.values():
-        ok = []
+        table = tables.load(corner.name)
+        real, ideal = [], []
         for ib in WINDOW_UA:
             try:
-                ok.append(min(f.op(corner, ib * 1e-6)["margins_mv"].values()) >= SAT_MARGIN_MV)
+                real.append(min(f.op(corner, ib * 1e-6)["margins_mv"].values()) >= SAT_MARGIN_MV)
             except (models.ModelError, tables.TableError):
-                ok.append(False)
-        out[corner.name] = models.widest_run(WINDOW_UA, ok)
+                real.append(False)
+            try:
+                m = models.ideal_margins(table, f.sizes(f.n // 2, ib * 1e-6), spec.vdd)
+                ideal.append(min(m.values()) >= SAT_MARGIN_MV)
+            except (models.ModelError, tables.TableError):
+                ideal.append(False)
+        out[corner.name] = {"replicas": models.widest_run(WINDOW_UA, real),
+                            "ideal": models.widest_run(WINDOW_UA, ideal)}
     return out
 
 
@@ -517,7 +574,7 @@ def report_lines(spec, result, command, evaluations, feasible):
                                "no design met every constraint; the best point found is below."))
     lines += ["", "## Point", "", "| variable | value |", "|---|---|"]
     for key, v in result["point"].items():
-        lines.append(f"| {key} | {v:g} |")
+        lines.append(f"| {key} | {v if isinstance(v, str) else format(v, 'g')} |")
     if "ib_ua" in result:
         lines.append(f"| IBIAS per unit at tune 0, tune 1 (uA) | {result['ib_ua'][0]:.4g}, "
                      f"{result['ib_ua'][1]:.4g} |")
@@ -548,14 +605,53 @@ def report_lines(spec, result, command, evaluations, feasible):
         sl = slack(it)
         state = "MISSED" if sl < 0 else ("active" if abs(sl) <= ACTIVE_REL * max(abs(it[2]), 1.0) else "")
         lines.append(f"| {it[0]} | {it[1]:.4g} {it[4]} | {it[3]} {it[2]:.4g} | {sl:+.4g} | {state} | {it[5]} |")
+    if result.get("crossings_dropped"):
+        lines += ["", "The crossing corners alone left no design: the first pass, which held them, found "
+                  "none, so this point comes from a second pass without them. Their saturation items "
+                  "above are measured, not held."]
+    elif result.get("second_pass"):
+        lines += ["", "Neither pass found a design, so the crossing corners stay held. This point comes "
+                  "from the second pass, without the crossings, and has the least violation of the two "
+                  "passes' best points with them held."]
+    if result.get("crossing_a0"):
+        lines += ["", "## At the crossing corners", "",
+                  "Least A0 of the three integrators, with the arriving outputs' load, at the tune ends "
+                  "taken for saturation.", "", "| where | least A0 (dB) |", "|---|---|"]
+        for where, a0 in result["crossing_a0"].items():
+            lines.append(f"| {where} | {20 * math.log10(a0):.2f} |")
+    if result.get("matching"):
+        lines += ["", "## Matching at the tune ends (typical)", "",
+                  "| tune | main unit gm/ID (1/V) | sigma of a unit pair (%) | sigma of gain (dB) | "
+                  "sigma of attenuation (dB) |", "|---|---|---|---|---|"]
+        for tune, m in sorted(result["matching"].items()):
+            lines.append(f"| {tune} | {m['gm_id']:.2f} | {m['sigma_unit_pct']:.3f} | {m['gain_sigma_db']:.4f} "
+                         f"| {m['atten_sigma_db']:.4f} |")
     if "window" in result:
         lines += ["", "## Saturation window", "",
-                  f"Bias per unit over which every signal device keeps {SAT_MARGIN_MV:g} mV, on a grid of "
-                  f"{len(WINDOW_UA)} points from {WINDOW_UA[0]:g} to {WINDOW_UA[-1]:g} uA.", "",
-                  "| corner | from (uA) | to (uA) | ratio |", "|---|---|---|---|"]
+                  f"Bias per unit over which every device of a unit branch keeps {SAT_MARGIN_MV:g} mV, on a "
+                  f"grid of {len(WINDOW_UA)} points from {WINDOW_UA[0]:g} to {WINDOW_UA[-1]:g} uA: with the "
+                  "cell's replicas making the cascode lines, and with ideal lines that put every stack's "
+                  "middle node at its lower device's vdsat + 10 mV.", "",
+                  "| corner | replicas from (uA) | to | ratio | ideal from (uA) | to | ratio |",
+                  "|---|---|---|---|---|---|---|"]
+
+        def cells(w):
+            return f"{w[0]:.3g} | {w[1]:.3g} | {w[1] / w[0]:.2f}" if w else "none | none | 0"
+
         for name, w in result["window"].items():
-            lines.append(f"| {name} | {w[0]:.3g} | {w[1]:.3g} | {w[1] / w[0]:.2f} |" if w else
-                         f"| {name} | none | none | 0 |")
+            lines.append(f"| {name} | {cells(w['replicas'])} | {cells(w['ideal'])} |")
+    if result.get("shapes"):
+        lines += ["", "## Best point of each form and k", "",
+                  "| form | k | area (um2) | most power (mW) | missed | worst constraint | slack |",
+                  "|---|---|---|---|---|---|---|"]
+        for r in result["shapes"]:
+            form, main, out_u = r["shape"]
+            missed = [it for it in r["items"] if slack(it) < 0]
+            powers = [it[1] for it in r["items"] if it[0].endswith("power_mw")]
+            worst = min(r["items"], key=lambda it: slack(it) / max(abs(it[2]), 1.0))
+            lines.append(f"| {form} | {main / out_u:g} | {r['area_um2']:.0f} | "
+                         f"{max(powers) if powers else math.nan:.3f} | {len(missed)} | {worst[0]} | "
+                         f"{slack(worst):+.4g} |")
     if "parts" in result:
         lines += ["", "## Area", "", "| part | um2 |", "|---|---|"]
         for k, v in result["parts"].items():
@@ -565,7 +661,36 @@ def report_lines(spec, result, command, evaluations, feasible):
     return lines
 
 
-def design_file(spec, result, command):
+def write_search(path, passes, results, second):
+    """The searches' results: each shape's best cost and vector, per pass."""
+    def rows(rs):
+        return None if rs is None else [{"shape": list(sh), "cost": c, "x": x} for sh, c, x in rs]
+    Path(path).write_text(json.dumps({"passes": passes, "crossings_held": rows(results),
+                                      "crossings_dropped": rows(second)}, indent=1) + "\n")
+
+
+def read_search(path, shapes):
+    """What write_search wrote, for the shapes asked; a missing file, a
+    garbled one or one of other shapes fails."""
+    try:
+        data = json.loads(Path(path).read_text())
+        passes = int(data["passes"])
+
+        def rows(rs):
+            return None if rs is None else [(tuple(r["shape"]), float(r["cost"]), [float(v) for v in r["x"]])
+                                            for r in rs]
+        results, second = rows(data["crossings_held"]), rows(data["crossings_dropped"])
+    except (OSError, ValueError, KeyError, TypeError) as e:
+        raise SizeError(f"{path}: no search results to reuse: {e}") from None
+    if [r[0] for r in results] != [tuple(sh) for sh in shapes] or any(len(r[2]) != len(VARIABLES) for r in results):
+        raise SizeError(f"{path}: its searches are of other shapes or variables than asked")
+    return passes, results, second
+
+
+def design_file(spec, result, command, kept=None, missed=()):
+    """The design file: lpf3's integrators and the lone integ from the
+    point, the entries kept from the file it replaces, and each missed
+    constraint with its predicted value."""
     f = Filter(spec, result["point"])
     ib0, ib1 = result["ib_ua"]
     first = f.integ_dict(0, math.sqrt(ib0 * ib1))
@@ -579,17 +704,26 @@ def design_file(spec, result, command):
             design_mod.integ({name: entry}, name)
         except design_mod.DesignError as e:
             raise SizeError(f"the design file would not be read back: {e}") from None
-    return {
-        "_about": f"Written by `{command}` (batlad.sizer) from {spec.path}; do not edit. The lone integ keeps "
-                  "k = 3 (lossless) for eq. 3.90 with the first integrator's units, capacitor and the "
-                  "geometric mean of its bias at the two tune ends.",
-        "lpf3": {
-            "main_units": result["point"]["main_units"],
-            "ibias_ua": {"tune0": round(ib0, 4), "tune1": round(ib1, 4)},
-            "integrators": integrators,
-        },
-        "integ": first,
-    }
+    kept = {k: v for k, v in (kept or {}).items() if k not in ("_about", "lpf3", "integ", "missed")}
+    about = (f"integ and lpf3 written by `{command}` (batlad.sizer) from {spec.path}; do not edit them. The "
+             "lone integ keeps k = 3 (lossless) for eq. 3.90 with the first integrator's units, capacitor and "
+             "the geometric mean of its bias at the two tune ends.")
+    if kept:
+        about += " Kept as they were: " + ", ".join(sorted(kept)) + "."
+    if missed:
+        about += (" No point met every constraint; this is the best point found, and 'missed' lists the "
+                  "constraints it is predicted to miss.")
+    out = {"_about": about,
+           "lpf3": {"signal": result["point"]["signal"], "main_units": result["point"]["main_units"],
+                    "output_units": result["point"]["output_units"],
+                    "ibias_ua": {"tune0": round(ib0, 4), "tune1": round(ib1, 4)},
+                    "integrators": integrators},
+           "integ": first}
+    out.update(kept)
+    if missed:
+        out["missed"] = [{"constraint": it[0], "predicted": round(float(it[1]), 6), "limit": it[2],
+                          "sense": it[3], "unit": it[4], "row": it[5]} for it in missed]
+    return out
 
 
 def main(argv=None):
@@ -600,11 +734,18 @@ def main(argv=None):
     parser.add_argument("--generations", type=int, default=GENERATIONS)
     parser.add_argument("--popsize", type=int, default=POPSIZE)
     parser.add_argument("--workers", type=int, default=WORKERS)
-    parser.add_argument("--k", type=int, action="append", choices=K_CHOICES,
-                        help="search only these mirror ratios")
+    parser.add_argument("--form", action="append", choices=FORMS, help="search only these forms")
+    parser.add_argument("--k", action="append", choices=list(K_SHAPES), help="search only these mirror ratios")
+    parser.add_argument("--best", action="store_true",
+                        help="when no point meets every constraint, write the best one with its misses "
+                             "(exit 1 all the same)")
     parser.add_argument("--report-dir", default=str(REPORT_DIR))
+    parser.add_argument("--reuse", action="store_true",
+                        help="take the searches' results from the report folder's NAME.search.json, which "
+                             "every search writes, and search nothing")
     args = parser.parse_args(argv)
     command = "python3 -m batlad size " + " ".join(argv if argv is not None else sys.argv[1:])
+    out = Path(args.out) if args.out else Path("design") / f"{Path(args.spec).stem}.json"
     try:
         spec = specfile.load(args.spec)
         feedback_kinds(spec.order)
@@ -613,38 +754,71 @@ def main(argv=None):
         for c in spec.corners:
             tables.load(c)
         ref = reference_figures(spec, constants)
-        ks = tuple(args.k) if args.k else K_CHOICES
-        cost, x, k = search(str(spec.path), ref, args.popsize, args.generations, args.workers, ks)
-        best = evaluate(spec, decode(x, k), constants, limits, ref, with_thd=True)
+        kept = design_mod.load(out) if out.exists() else {}
+        shapes = shapes_of(tuple(args.form or FORMS), tuple(args.k or K_SHAPES))
+        report_dir = Path(args.report_dir)
+        report_dir.mkdir(parents=True, exist_ok=True)
+        found = report_dir / f"{spec.path.stem}.search.json"
+        if args.reuse:
+            passes, results, second = read_search(found, shapes)
+        else:
+            results = search(str(spec.path), ref, args.popsize, args.generations, args.workers, shapes)
+            passes, second = 1, None
+            if best_of(results)[1] >= 1e9 and len(spec.corners) > len(spec.signoff_corners()):
+                # the crossings held as well unless they alone leave no design
+                second = search(str(spec.path), ref, args.popsize, args.generations, args.workers, shapes,
+                                with_crossings=False)
+                passes = 2
+            write_search(found, passes, results, second)
+        dropped = False
+        if second is not None and best_of(second)[1] < 1e9:
+            results, dropped = second, True
+        elif second is not None:
+            # neither pass found a design, so the crossings stay held: the
+            # best point is the one with the least violation, crossings included
+            def held(r):
+                return violation(evaluate(spec, decode(r[2], r[0]), constants, limits, ref)["items"])
+            if held(best_of(second)) < held(best_of(results)):
+                results = second
+        shape, _, x = best_of(results)
+        best = evaluate(spec, decode(x, shape), constants, limits, ref, with_thd=True)
+        best["second_pass"] = second is not None and results is second
         best["window"] = saturation_window(spec, best["point"])
+        best["crossings_dropped"] = dropped
+        best["shapes"] = [evaluate(spec, decode(xx, sh), constants, limits, ref) for sh, _, xx in results]
+        for r, (sh, _, _) in zip(best["shapes"], results):
+            r["shape"] = sh
     except (SizeError, specfile.SpecError, tables.TableError, reference.ReferenceModelError,
             design_mod.DesignError) as e:
         sys.stderr.write(f"error: {e}\n")
         return 1
-    evaluations = len(ks) * args.popsize * len(VARIABLES) * (args.generations + 1)
-    missed = [it for it in best["items"] if slack(it) < 0]
-    report_dir = Path(args.report_dir)
-    report_dir.mkdir(parents=True, exist_ok=True)
+    evaluations = passes * len(shapes) * args.popsize * len(VARIABLES) * (args.generations + 1)
+    missed = [it for it in best["items"] if slack(it) < 0 and not (dropped and CROSSING in it[5])]
     report = report_dir / f"{spec.path.stem}.md"
     report.write_text("\n".join(report_lines(spec, best, command, evaluations, not missed)) + "\n")
-    if missed:
+    if missed and not args.best:
         worst = sorted(missed, key=slack)[:8]
         sys.stderr.write(
             f"error: no design meets {spec.path} after {evaluations} evaluations; nothing written to "
             f"design/. Missed at the best point found (area {best['area_um2']:.0f} um2):\n"
             + "".join(f"  {it[0]} = {it[1]:.4g} {it[4]}, limit {it[3]} {it[2]:.4g} ({it[5]})\n" for it in worst)
-            + f"best point: " + ", ".join(f"{k}={v:g}" for k, v in best["point"].items())
+            + "best point: " + ", ".join(f"{k}={v}" for k, v in best["point"].items())
             + f"\nreport: {report}\n")
         return 1
     try:
-        design = design_file(spec, best, command)
+        design = design_file(spec, best, command, kept, missed)
     except SizeError as e:
         sys.stderr.write(f"error: {e}\n")
         return 1
-    out = Path(args.out) if args.out else Path("design") / f"{spec.path.stem}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(design, indent=2) + "\n")
     print(f"design: {out}\nreport: {report}\narea: {best['area_um2']:.0f} um2")
+    if missed:
+        sys.stderr.write(f"error: no design meets {spec.path} after {evaluations} evaluations; the best point "
+                         f"is written to {out} with {len(missed)} missed constraints:\n"
+                         + "".join(f"  {it[0]} = {it[1]:.4g} {it[4]}, limit {it[3]} {it[2]:.4g} ({it[5]})\n"
+                                   for it in missed))
+        return 1
     return 0
 
 

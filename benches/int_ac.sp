@@ -8,7 +8,8 @@
 * 90 for an ideal integrator, above 90 with a finite A0, below with a
 * parasitic pole) and vin_v (input node DC level); meas also prints fu_hz.
 .param vdd = 1.2
-.param ibias = 10u
+* ibias: the lone integ's design bias, written from design/lpf3.json
+.include $ROOT/benches/integ_bias.inc
 .param f_dc = 1k
 .csparam f_dc = {f_dc}
 

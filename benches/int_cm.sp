@@ -9,7 +9,8 @@
 * current only, so about zero), iout_dm_dc_ua (their difference over 2),
 * vin_v (input-node DC level) and power_uw (supply power, bias included).
 .param vdd = 1.2
-.param ibias = 10u
+* ibias: the lone integ's design bias, written from design/lpf3.json
+.include $ROOT/benches/integ_bias.inc
 .param f_meas = 10k
 .csparam f_meas = {f_meas}
 

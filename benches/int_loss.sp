@@ -12,7 +12,8 @@
 * output copy's stack and its replica's, which loads the receiving node
 * in the filter; INP and INN are fed by ideal current sources, open for AC.
 .param vdd = 1.2
-.param ibias = 10u
+* ibias: the lone integ's design bias, written from design/lpf3.json
+.include $ROOT/benches/integ_bias.inc
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0

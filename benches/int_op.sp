@@ -8,7 +8,8 @@
 * only (signoff sim ... --schematic); benches/int_op_nmos.sp serves the
 * NMOS form.
 .param vdd = 1.2
-.param ibias = 10u
+* ibias: the lone integ's design bias, written from design/lpf3.json
+.include $ROOT/benches/integ_bias.inc
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0

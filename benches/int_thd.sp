@@ -10,7 +10,8 @@
 * output, half the differential one), a_in_ua (input amplitude of each side)
 * and vin_v (input node DC level).
 .param vdd = 1.2
-.param ibias = 10u
+* ibias: the lone integ's design bias, written from design/lpf3.json
+.include $ROOT/benches/integ_bias.inc
 .param swing = 0.3
 .param f_sig = 1meg
 .param t_settle = 5u

@@ -81,7 +81,7 @@ A0_DB = {("typical", None): 28.0, ("slow_hot", None): 26.5, ("fast_cold", None):
          ("slow_hot", -40): 28.4, ("fast_cold", 85): 18.2}
 
 
-def fake_sim(config, bench, host, temp_c, schematic=False):
+def fake_sim(config, bench, host, temp_c, schematic=False, params=None):
     return {"vin_v": 0.4, "a0_db": A0_DB[(host.name, temp_c)]}
 
 
@@ -95,7 +95,7 @@ def test_command_writes_report(monkeypatch, tmp_path):
 
 
 def test_command_fails_when_a_run_fails(monkeypatch, tmp_path):
-    def broken(config, bench, host, temp_c, schematic=False):
+    def broken(config, bench, host, temp_c, schematic=False, params=None):
         raise crossings.CrossingError("signoff sim failed (1)")
     monkeypatch.setattr(crossings, "sim", broken)
     out = tmp_path / "report.md"
@@ -104,7 +104,7 @@ def test_command_fails_when_a_run_fails(monkeypatch, tmp_path):
 
 
 def test_command_fails_when_corners_print_other_figures(monkeypatch, tmp_path):
-    def uneven(config, bench, host, temp_c, schematic=False):
+    def uneven(config, bench, host, temp_c, schematic=False, params=None):
         return {"vin_v": 0.4} if temp_c is None else {"vin_v": 0.4, "a0_db": 18.0}
     monkeypatch.setattr(crossings, "sim", uneven)
     out = tmp_path / "report.md"
@@ -145,7 +145,7 @@ def test_missing_signoff_fails(monkeypatch, spec):
 def test_command_reports_devices_out_of_saturation(monkeypatch, tmp_path):
     seen = []
 
-    def op(config, bench, host, temp_c, schematic=False):
+    def op(config, bench, host, temp_c, schematic=False, params=None):
         seen.append(schematic)
         return {"sat_mm_mv": 23.0, "sat_mc_mv": -70.6 if temp_c == 85 else 31.5}
     monkeypatch.setattr(crossings, "sim", op)
@@ -185,3 +185,16 @@ def test_missed_row_keeps_the_figures():
 ])
 def test_other_failures_are_not_a_missed_row(rc, out, err):
     assert not crossings.rows_missed_only(rc, out, err)
+
+
+def test_command_passes_the_bias_to_every_run(monkeypatch, tmp_path):
+    seen = []
+
+    def sim(config, bench, host, temp_c, schematic=False, params=None):
+        seen.append(params)
+        return fake_sim(config, bench, host, temp_c, schematic)
+    monkeypatch.setattr(crossings, "sim", sim)
+    out = tmp_path / "report.md"
+    assert crossings.main([SPEC, "signoff/lpf3.toml", "int_ac", "--ibias", "12.5u", "--out", str(out)]) == 0
+    assert seen and all(p == {"ibias": "12.5u"} for p in seen)
+    assert "IBIAS 12.5u at every run." in out.read_text()

@@ -392,3 +392,28 @@ def test_cascode_above_old_vsb_limit(typical):
     # a cascode source at 0.75 V, beyond the 0.6 V the grid once ended at
     d = tables.Device(typical, "nmos", 5.8, 0.86)
     assert d.op(1.0, 0.3, 0.75)["id"] > 0
+
+
+# IDEAL CASCODE BIAS
+
+def test_ideal_margins_put_the_lower_devices_ten_mv_past(typical):
+    sizes = models.IntegSizes.from_design(design_mod.load(), 10.0, "integ")
+    m = models.ideal_margins(typical, sizes)
+    assert m["mm"] == m["mb"] == pytest.approx(1e3 * models.IDEAL_MARGIN_V)
+    # the cell's own lines leave the cascodes less than the ideal ones at
+    # this bias, and both positive
+    op = models.integ_op(typical, sizes)
+    assert 0 < op["margins_mv"]["mc"] < m["mc"]
+    assert m["mbc"] > 0
+
+
+def test_ideal_margin_of_a_stack_at_vdsat(typical):
+    n = tables.device(typical, "pmos", 4.0, 0.5)
+    vgs, vds = models._at_vdsat(n, 10e-6, 1.2)
+    assert n.id_a(vgs, vds) == pytest.approx(10e-6, rel=1e-6)
+    assert vds - n.op(vgs, vds)["vdss"] == pytest.approx(models.IDEAL_MARGIN_V, abs=1e-5)
+
+
+def test_ideal_margins_refuse_plain_bias_devices(typical):
+    with pytest.raises(models.ModelError, match="no cascode"):
+        models.ideal_margins(typical, entry_of(f"{CASES}/pmos_k3_uncascoded.json"))

@@ -161,9 +161,9 @@ def test_items_named_after_their_entry(monkeypatch):
     def sim(*args, **kwargs):
         raise AssertionError("signoff sim was run")
     monkeypatch.setattr(crossings, "sim", sim)
-    items = pc.run(spec, CONFIG, design_mod.load(), "integ", True)
+    items = pc.run(spec, CONFIG, unsized(), "integ", True)
     assert items and all(it["name"].startswith("integ.typical.ibias10u.") for it in items)
-    assert all(name.startswith("integ_nmos.") for name in pc.LISTED_MISSES)
+    assert all(name.split(".")[0] in ("integ", "integ_nmos") for name in pc.LISTED_MISSES)
 
 
 # TAU AT ANOTHER BIAS
@@ -272,3 +272,42 @@ def test_window_takes_one_contiguous_run():
     # saturated at 6 and at 10-15 uA, not at 8: the window is 10-15
     rows = [{"ibias_ua": b, "m": {"sat_mm_mv": v}} for b, v in ((6, 2.0), (8, -1.0), (10, 5.0), (15, 9.0))]
     assert pc.window(rows, "m") == (10, 15)
+
+
+# POINTS OF A SIZED DESIGN
+
+def unsized():
+    """The design file without the sizer's lpf3 block, as a hand-started one."""
+    return {k: v for k, v in design_mod.load().items() if k != "lpf3"}
+
+
+def test_points_of_a_hand_started_entry_are_the_fixed_ones():
+    assert pc.points_of(unsized(), "integ") == (pc.POINTS_UA, pc.THD_POINTS, pc.TAU_POINT, pc.LOSS_POINT)
+
+
+def test_points_of_the_committed_design_follow_its_tune_ends():
+    d = design_mod.load()
+    points = pc.points_of(d, "integ")[0]
+    t0, t1 = d["lpf3"]["ibias_ua"]["tune0"], d["lpf3"]["ibias_ua"]["tune1"]
+    assert all(v[0] == pytest.approx(t0, abs=1e-3) and v[2] == pytest.approx(t1, abs=1e-3)
+               for v in points.values())
+
+
+def test_points_of_a_sized_design():
+    d = dict(design_mod.load())
+    d["lpf3"] = {"ibias_ua": {"tune0": 4.0, "tune1": 25.0}}
+    d["integ"] = dict(d["integ"], ibias_ua=10.0)
+    points, thd, tau, loss = pc.points_of(d, "integ")
+    assert set(points) == set(pc.POINTS_UA) and all(v == (4.0, 10.0, 25.0) for v in points.values())
+    assert tau == ("typical", 10.0, (5.0, 20.0)) and loss == ("typical", 10.0)
+    assert all(t[1] == 10.0 for t in thd)
+    # the NMOS entry keeps the fixed points
+    assert pc.points_of(d, "integ_nmos")[0] == pc.POINTS_UA
+
+
+@pytest.mark.parametrize("ibias", [{"tune0": 25.0, "tune1": 4.0}, {"tune0": 4.0}, {"tune0": "x", "tune1": 2.0}])
+def test_points_of_a_garbled_range_fail(ibias):
+    d = dict(design_mod.load())
+    d["lpf3"] = {"ibias_ua": ibias}
+    with pytest.raises(pc.CheckError):
+        pc.points_of(d, "integ")

@@ -9,11 +9,11 @@ from batlad import spec as specfile
 from batlad.__main__ import main as batlad_main
 
 CASES = "tests/cases/size"
-QUICK = ["--popsize", "4", "--generations", "3", "--k", "2", "--workers", "2"]
+QUICK = ["--popsize", "4", "--generations", "3", "--form", "nmos", "--k", "2", "--workers", "2"]
 
 
-def run(capsys, spec, out, report_dir):
-    code = batlad_main(["size", spec, *QUICK, "--out", str(out), "--report-dir", str(report_dir)])
+def run(capsys, spec, out, report_dir, *more):
+    code = batlad_main(["size", spec, *QUICK, "--out", str(out), "--report-dir", str(report_dir), *more])
     captured = capsys.readouterr()
     return code, captured.out, captured.err
 
@@ -36,6 +36,9 @@ def test_narrow_case_writes_design_and_report_the_same_twice(capsys, tmp_path):
     entries = design["lpf3"]["integrators"]
     shapes = [(e["signal"], e["output_units"], e["outputs"], e["feedback"]) for e in entries]
     assert shapes == [("nmos", 1, 1, "lossy"), ("nmos", 1, 2, "lossless"), ("nmos", 1, 2, "lossy")]
+    assert all(design_mod.bias_cascoded(e) for e in entries) and "missed" not in design
+    assert "## Best point of each form and k" in report and "## Matching at the tune ends" in report
+    assert "| typical | " in report.split("## Saturation window")[1]
     main = design["lpf3"]["main_units"]
     checked = [design_mod.integ({"e": e}, "e") for e in entries]
     assert [design_mod.feedback_units(e) for e in checked] == [main - 1, main, main - 1]
@@ -60,6 +63,32 @@ def test_infeasible_case_fails_and_writes_no_design(capsys, tmp_path, case, bind
     assert binding in err
     assert "best point:" in err
     assert not out.exists()
+
+
+def test_best_point_written_with_its_misses(capsys, tmp_path):
+    # an infeasible case with --best: the design file holds the best point
+    # and each missed constraint, the entries it does not size are kept,
+    # and the command still fails
+    out = tmp_path / "power_tiny.json"
+    kept = {"integ_nmos": {"signal": "nmos"}, "reference": {"pair": "pmos"}}
+    out.write_text(json.dumps(dict(kept, integ={"signal": "pmos"})))
+    code, stdout, err = run(capsys, f"{CASES}/power_tiny.toml", out, tmp_path, "--best")
+    assert code == 1
+    design = json.loads(out.read_text())
+    assert design["missed"] and all(set(m) == {"constraint", "predicted", "limit", "sense", "unit", "row"}
+                                    for m in design["missed"])
+    assert any(m["constraint"].endswith("power_mw") for m in design["missed"])
+    assert any(m["constraint"] in err for m in design["missed"]) and "best point is written" in err
+    assert design["integ_nmos"] == kept["integ_nmos"] and design["reference"] == kept["reference"]
+    assert design["integ"]["signal"] == "nmos" and "Kept as they were" in design["_about"]
+    design_mod.integ(design, "integ")
+
+
+def test_without_best_an_infeasible_case_leaves_the_file(capsys, tmp_path):
+    out = tmp_path / "power_tiny.json"
+    out.write_text('{"integ_nmos": {}}')
+    code, _, _ = run(capsys, f"{CASES}/power_tiny.toml", out, tmp_path)
+    assert code == 1 and out.read_text() == '{"integ_nmos": {}}'
 
 
 def test_order_one_fails_before_the_search(capsys, tmp_path):
@@ -139,14 +168,27 @@ def test_cint_side_by_hand():
 
 
 def test_decode_snaps_and_holds_bounds():
-    low = sizer.decode([0.0] * len(sizer.VARIABLES), 2)
-    high = sizer.decode([1.0] * len(sizer.VARIABLES), 3)
+    low = sizer.decode([0.0] * len(sizer.VARIABLES), ("nmos", 2, 1))
+    high = sizer.decode([1.0] * len(sizer.VARIABLES), ("pmos", 3, 2))
     for name, lo, hi in sizer.VARIABLES:
         assert low[name] == pytest.approx(lo, abs=sizer.GRID_UM)
         assert high[name] == pytest.approx(hi, abs=sizer.GRID_UM)
-    mid = sizer.decode([0.5] * len(sizer.VARIABLES), 2)
-    assert mid["unit_main.w_um"] == pytest.approx(round(math.sqrt(0.5 * 8.0), 2))
-    assert (low["main_units"], high["main_units"]) == (2, 3)
+    mid = sizer.decode([0.5] * len(sizer.VARIABLES), ("nmos", 2, 1))
+    assert mid["unit_main.w_um"] == pytest.approx(round(math.sqrt(0.5 * 16.0), 2))
+    assert (low["main_units"], high["main_units"], high["output_units"], high["signal"]) == (2, 3, 2, "pmos")
+
+
+def test_shapes_both_forms_and_three_ratios():
+    shapes = sizer.shapes_of()
+    assert len(shapes) == 6 and {f for f, _, _ in shapes} == {"pmos", "nmos"}
+    assert sorted({m / o for _, m, o in shapes}) == [1.5, 2.0, 3.0]
+    assert ("pmos", 3, 2) in shapes      # k = 1.5: three main units over two-unit copies
+    assert sizer.shapes_of(("nmos",), ("3",)) == [("nmos", 3, 1)]
+
+
+def test_best_of_takes_the_least_cost_in_any_order():
+    a, b = (("pmos", 3, 2), 5000.0, [0.1]), (("nmos", 2, 1), 1e9 * 1.2, [0.2])
+    assert sizer.best_of([a, b]) == a and sizer.best_of([b, a]) == a
 
 
 # PICKS
@@ -219,3 +261,33 @@ def test_bias_and_reference_supply_follow_the_reference():
     assert supply == pytest.approx(4.0e-6 * 1.272 / 1.2)
     ib, supply = sizer.bias_at(roles, Corner("slow_hot"), 0, 5e-6, 20e-6, REF)
     assert ib == pytest.approx(5e-6 * 0.776) and supply == pytest.approx(2.5e-6 * 0.776 / 0.8)
+
+
+# SEARCH RESULTS KEPT FOR A REPORT
+
+def test_search_results_round_trip(tmp_path):
+    shapes = [("pmos", 3, 2), ("nmos", 2, 1)]
+    x = [0.5] * len(sizer.VARIABLES)
+    first = [(shapes[0], 1.3e9, x), (shapes[1], 2.0e9, x)]
+    second = [(shapes[0], 9000.0, x), (shapes[1], 1.1e9, x)]
+    path = tmp_path / "lpf3.search.json"
+    sizer.write_search(path, 2, first, second)
+    assert sizer.read_search(path, shapes) == (2, first, second)
+    sizer.write_search(path, 1, first, None)
+    assert sizer.read_search(path, shapes) == (1, first, None)
+
+
+def test_search_results_of_other_shapes_or_garbled_fail(tmp_path):
+    path = tmp_path / "lpf3.search.json"
+    x = [0.5] * len(sizer.VARIABLES)
+    sizer.write_search(path, 1, [(("pmos", 3, 2), 1.0, x)], None)
+    with pytest.raises(sizer.SizeError, match="other shapes"):
+        sizer.read_search(path, [("nmos", 3, 2)])
+    sizer.write_search(path, 1, [(("pmos", 3, 2), 1.0, x[:-1])], None)
+    with pytest.raises(sizer.SizeError, match="other shapes or variables"):
+        sizer.read_search(path, [("pmos", 3, 2)])
+    path.write_text("{ not json")
+    with pytest.raises(sizer.SizeError, match="no search results"):
+        sizer.read_search(path, [("pmos", 3, 2)])
+    with pytest.raises(sizer.SizeError, match="no search results"):
+        sizer.read_search(tmp_path / "none.json", [("pmos", 3, 2)])

@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} 120 20 0 1 {name=l20 sig_type=std_logic lab=outn}
 N -100 40 -120 40 {lab=ibias}
 C {devices/lab_pin.sym} -120 40 0 0 {name=l21 sig_type=std_logic lab=ibias}
 C {devices/code_shown.sym} 840 -120 0 0 {name=BENCH only_toplevel=false value=".param vdd = 1.2
-.param ibias = 10u
+.include $ROOT/benches/integ_bias.inc
 .param f_meas = 10k
 .csparam f_meas = \{f_meas\}
 .control

@@ -16,23 +16,26 @@ reasoning, kept here instead of being dropped. None of them fails CI.
 | 9 | dbeta/beta is extracted at a drain-source voltage of 0.1 V, in the linear region, while the mirrors work in saturation; the current mismatch of a saturated pair at the sizer's gm/ID was not compared with the fit | reasoning | closed: `make check-tables` runs 200 saturated pairs a point (seed 1003) of integ's PMOS main unit 4/0.5 um at gm/ID 8 and 20 (drain-source voltage 0.3 V) and of its NMOS sink unit 4/2 um at its 10 uA operating point, and holds the fit's sqrt((gm/ID sigma_VT)^2 + sigma_beta^2) within 20 % of the measured sigma of dID/ID: -3.7 % (1.822 against 1.893 %), -4.5 % (4.304 against 4.505 %) and +6.6 % (1.968 against 1.845 %), all pass (`python3 -m batlad tables check`, 2026-12-23, doc/models.md); what it leaves out is row 27 |
 | 10 | the table check compares one off-grid point per device and corner; the interpolation error elsewhere (near L = 0.13 um, deep weak inversion, VSB near 0.6 V) is not measured, and the crossing corners' tables are not compared with ngspice at all | reasoning | open |
 | 11 | a table's W, L and VSB values are read from the raw file's title only; a title edited after the run maps the vectors to the wrong sizes without an error (VGS and VDS are compared with the sweep vectors) | a probe of the reader with a changed title | open |
-| 12 | T1: at the crossing corner fast_hot (ff, 85 C, cap bcs) the NMOS integ's cascodes mc, mfc and moc are 70.6 mV into triode, V(IN) is 0.333 V and A0 falls to 18.2 dB. The PMOS integ at 10 uA keeps every device at least 30.8 mV past its saturation voltage at all five corners (mm 30.8 mV and mc 71.6 mV at fast_hot, mm 50.8 mV at slow_cold) and A0 at 34.3-35.7 dB; it is measured at one bias only, not over a tuning range | `make crossings` on both forms, 2026-12-23 (doc/integ.md) | open: closed when the sizer's integ keeps every signal device saturated at the crossing corners at both tune ends |
+| 12 | T1: at the crossing corner fast_hot (ff, 85 C, cap bcs) the NMOS integ's cascodes mc, mfc and moc are 70.6 mV into triode, V(IN) is 0.333 V and A0 falls to 18.2 dB. The sized PMOS integ keeps every device saturated at slow_cold at both tune ends and at fast_hot at tune 1, but at fast_hot, tune 0 (1.78 uA a unit) its main devices are 1.3 mV into triode (the sizer predicted -2.6 mV at the low end of the reference's range), where A0 is still 33.9 dB | `make crossings` on both forms and `python3 -m batlad crossings ... --ibias` at the tune ends, 2026-12-23 (doc/integ.md) | open: closed when every signal device keeps 10 mV at both crossing corners and both tune ends |
 | 13 | with wire resistance in the extraction, the PMOS integ's outputs carry a differential DC current of 0.08-0.20 uA at the five corners (0.8-2 % of the output copy's bias; the NMOS integ 0.34-0.68 uA); without resistance, and on the schematic, the NMOS integ read under 1e-7 uA. The halves of the layout differ in their wiring; no row judges the output offset of integ | `make crossings` on both forms, 2026-12-23; `signoff sim ... int_cm` with the default extraction on the NMOS integ, 2026-12-22 (doc/integ.md) | open: symmetric layout of the halves with the common-centroid mirrors (architecture step 10); the offset row of lpf3 (stretch) when the core lands |
 | 14 | the model's THD of the NMOS integ at 1 MHz, typical, 10 uA reads 0.46 % against int_thd's 1.08 % on the schematic and 1.92 % extracted (ratios 0.42 and 0.24, limit a factor of 1.5); at 1 MHz the distortion comes from the residual differential loss, a difference of nearly equal stack currents finer than the tables resolve. Listed in `batlad/predictcheck.py` as the items integ_nmos.typical.ibias10u.f1MHz.* (printed as MISS). On the PMOS integ, whose residual loss is 1.5 uS, the model reads 0.40 % against 0.42 % on the schematic at 1 MHz (ratio 0.94, `make check-predictions`, 2026-12-23). At fast_cold and 25 MHz the model reads 0.23 % against 0.50 % on the schematic (not a judged point) | `python3 -m batlad predictcheck check`, 2026-12-22; a scratch run of the model at fast_cold | open: the THD row is judged on the filter (architecture step 7), whose nodes are loaded by couplings of order gm_o; the model's figure there is compared when the core lands |
 | 15 | int_thd sets its drive from the small-signal gain, so each output's fundamental reads 2.81-2.85 uA at 1 MHz against the 3.0 uA meant (compression of 5-6 %); on the extracted netlist 1.0-2.8 % of its THD is second harmonic from the unequal halves (row 13), under 1e-6 % on the schematic | `signoff sim ... int_thd` at the three corners, 2026-12-22 | open: the filter's thd bench (architecture step 7) sets its drive at the input, as the row defines it |
 | 16 | the filter model's sigma of attenuation assumes the main devices' gate settles where their k units carry the bias; a model holding the gate voltage instead reads 1.5-7 % different, and the PMOS sources' mismatch reaches no tau in either. sigma of gain, of attenuation and of offset, and the input noise, are not compared with ngspice | a second, independent implementation of the filter model (not kept) | open: the 30-sample run and the noise bench on the core (architecture steps 6 and 7) |
-| 17 | the PMOS integ's A0 (34.71-35.66 dB at the sign-off corners) meets the 28.66 dB floor but not the 37.7 dB that 2.9 sigma of gain mismatch asks at a 1 % unit mismatch; its common saturation window is 3-12 uA (typical 3-15, slow_hot 3-12, fast_cold 3-25 uA, 3 uA being the sweep's start), closed above by the sinks' cascodes mbc and mboc, against the tuning range of about 9x that the cut-off rows need | the filter model, `make crossings` and `make integ-study`, 2026-12-23 (doc/integ.md) | open: the sizer sizes the sinks' cascode line and the units (architecture step 5d) |
-| 18 | the sizer finds no design for specs/lpf3.toml: the cut-off rows need each corner's bias to tune about 8.8x (10.3x with its margins), which small, short main devices allow at four corners (3.3-7.6x at fast_hot), while the two mismatch rows need units of about 5-13 um2, which leave the cascodes no room at fast_hot; best points miss fast_hot and fast_cold saturation by 1-27 mV and the DC gain with 3 sigma of mismatch by several dB. A 25-26 MHz scratch spec misses the same way | `python3 -m batlad size specs/lpf3.toml` (two budgets), a scratch spec and a scratch local search, 2026-12-22 (doc/sizer.md) | open: a design decision beyond sizes (doc/sizer.md), after the mismatch model is compared with the 30-sample run; T1 (row 12) stays open with it |
+| 17 | the sized PMOS integ's A0 (31.20-34.49 dB at its design bias at the sign-off corners, 28.70 dB at slow_hot and 28.18 dB at fast_hot at the tune-1 bias) meets the 28.66 dB floor but not the 37.7 dB that 2.9 sigma of gain mismatch asks at a 1 % unit mismatch; at (slow_hot, tune 1) it clears the floor by 0.04 dB, and integ_a0 is judged at the design bias only | `signoff run` and `make crossings` at the tune ends, 2026-12-23 (doc/integ.md) | open: the core's rows judge the filter at both tune ends (architecture step 6) |
+| 18 | no design meets specs/lpf3.toml after five attempts (doc/sizer.md). The design taken, attempt 5's best point (PMOS, k = 1.5, 14451 um2), is predicted to miss the DC gain with 2.9 sigma of mismatch at typical (-7.19 to -5.13 dB at tune 0, -6.78 dB at tune 1, against -6.4 to -5.6 with the margins) and saturation at fast_hot, tune 0 (-2.6 mV against 10 mV); a unit pair of its main units matches to 6 % at tune 0, where about 1.4 % is needed | `python3 -m batlad size specs/lpf3.toml --best`, attempts 1 to 5, 2026-12-22 and 2026-12-23 | open: a design decision beyond sizes (doc/sizer.md); the mismatch model is to be compared with the core's 30-sample run first (row 16) |
 | 19 | the layout code placed one output pair per half only, so an integ with two output pairs could not be drawn, and the sizer estimated those integrators' area by adding the extra devices' areas | a probe of the area model with k = 4 and two outputs | closed: the layout plan draws one or two output pairs, two-unit copies and lossy feedback in either form; the area model measures the same plan, and `make check-layouts` runs those shapes through drc, lvs and pex (2026-12-23) |
 | 20 | the sizer's THD constraint is the first integrator alone near gm_o / (2 pi C) at the spec's swing, not the filter at 1 MHz; its sigma of gain and attenuation are not compared with ngspice; the bias block's area is a stated 3000 um2 | reasoning | open: the thd bench and the 30-sample runs on the core (architecture steps 6 and 7), the bias block (step 8) |
 | 21 | netgen compares the xschem netlist of integ with the netlist `batlad/netlist.py` writes for the same design entry, at a tolerance of 0.1 % on W and L; a size edit under 0.1 % is not caught (a 0.05 % edit still matches) | `tests/test_xschem.py` | open |
 | 22 | the integrator model covered the NMOS form only, so no model figure of the signed-off PMOS integ was compared with ngspice | reasoning | closed: the model solves both forms with or without bias cascodes, and `make check-predictions` compares it with the PMOS integ's schematic (234 of 234 items on 2026-12-23) and with the NMOS cell as before (doc/integ.md) |
 | 23 | `make check-layouts` takes the layout generator's six shapes (two output pairs, two-unit copies, lossy feedback, bias cascodes in either form) through drc, lvs and pex only; no bench runs on the shapes other than the lone integ's two forms, so a shape that is drawn and connected right but biased wrong (an output replica of the wrong unit count) is not caught there | reasoning | open: the core's benches run the filter's integrators (architecture step 6) |
-| 24 | the PMOS integ's sink cascode unit (4/0.5 um) and the triode of its line (1/4 um) were set once and not swept; at slow_hot the sinks' cascodes keep 70.8 mV, the thinnest bias-device margin at 10 uA, and their margin over a tuning range is not known | `make crossings`, 2026-12-23 | open: the sizer sizes them (architecture step 5d) |
-| 25 | the sizer writes the whole design file from its result: a found design would replace the entries it does not size, `integ_nmos` among them, and `make check-predictions` would then have no NMOS cell to compare; today it finds no design for specs/lpf3.toml and writes nothing | reading `batlad/sizer.py`'s design writer | open: the sizer over both forms (architecture step 5d) |
+| 24 | the hand-started PMOS integ's sink cascode unit and the triode of its line were set once and not swept | `make crossings`, 2026-12-23 | closed: the sizer sizes both (unit_bias_cascode, bias_triode) with every other unit; the sized integ keeps its sinks' cascodes at least 122 mV past their saturation voltage at the five corners and both tune ends (doc/integ.md) |
+| 25 | the sizer wrote the whole design file from its result: a found design would have replaced the entries it does not size, `integ_nmos` among them | reading `batlad/sizer.py`'s design writer | closed: the writer keeps every entry it does not size (`tests/test_sizer.py`, the best-point case); design/lpf3.json keeps integ_nmos and reference |
 | 26 | the model compares a lone integ whose outputs are held; the load an arriving output pair puts on a filter node (`models.arriving_load`) is checked against int_loss's AC conductance on OUTP of the lone integ at one point (+1.0 %), not on a node of the filter, and the capacitance it adds is not measured | `make check-predictions`, 2026-12-23 | open: the core's ac bench (architecture step 6) |
 | 27 | the saturated-pair items (row 9) are judged at typical only, at three points, at one drain-source voltage for the PMOS unit and at the sizes of the lone integ; at gm/ID 20 the fit reads under the measurement at all five seeds tried (1003 to 1007: -1.7 to -12.2 %, -5.6 % on average), so it may read the tune-0 units about 5 % optimistic; a 200-pair sigma scatters by about 5 %, so an error under about 10 % is not resolved | `python3 -m batlad tables check` and the same deck at seeds 1004 to 1007 run outside the check, 2026-12-23 (doc/models.md) | open: the sizer's units at its own gm/ID when it finds a design (architecture step 5d); the core's 30-sample run |
 | 28 | the bias reference's random part (sigma of its current 0.93-1.37 % over the five corners, 1.09 % at typical) comes from the pair constants fitted at tt, 27 C in the linear region and is used at every corner, while its devices run in weak inversion; no Monte Carlo run of the reference cell compares it, and the tuning DAC's own mismatch, which copies the 1.56 uA up to the integrators' bias, is in no model yet | `python3 -m batlad reference check specs/lpf3.toml`, 2026-12-23; reasoning | open: a mismatch run of the reference and the DAC with the bias block (architecture step 8) |
 | 29 | the reference current follows the supply, as its triode's gate sits on the rail: at VDD 1.1 V the model reads -10.1 % at typical, -11.4 % at slow_hot and -8.7 % at fast_cold; the spec holds VDD at 1.2 V at every corner, so no row sees it, and ngspice has not been run at another supply | a scratch run of `reference.solve` at vdd = 1.1 V, 2026-12-23 (not kept) | open: the supply's tolerance is not in the spec; the bias block's bench decides (architecture step 8) |
-| 30 | the sizer's design writer knows nothing of the `reference` entry: a found design written to design/lpf3.json would drop it, and the sizer and `python3 -m batlad reference check` would then stop with "design: missing 'reference'" (as row 25 for `integ_nmos`); today the sizer finds no design for specs/lpf3.toml and writes nothing | reading `batlad/sizer.py`'s design writer | open: the sizer over both forms (architecture step 5d) |
+| 30 | the sizer's design writer knew nothing of the `reference` entry and would have dropped it | reading `batlad/sizer.py`'s design writer | closed as row 25 |
 | 31 | the start-up branch is a stated 2 uA in the sizer's power model (`models.STARTUP_BUDGET_A`), not a modelled current, and the reference's ngspice `.op` finds the operating point without a start-up; how the cell leaves its state with no current is not simulated | reasoning; `python3 -m batlad reference check specs/lpf3.toml`, 2026-12-23 | open: Mst1/Mst2 and the startup bench (architecture step 8) |
+| 32 | the integrator model reads fu 4-5.5 % low at the sized integ's tune-0 bias (1.78 uA, gm/ID about 17) and, on attempt 4's point at 2.05 uA, 10.2-10.9 % low, past the check's 10 % (its main units' gate capacitance read 22 % over ngspice's there); the sizer's f3db_low at (fast_cold, tune 0) is active at 23.71 MHz against 23.75 with its 5 % margin, so the real filter may reach the row's 25 MHz there | `make check-predictions` and a scratch ngspice run of the device figures, 2026-12-23 | open: the core's ac bench at tune 0 (architecture step 6) |
+| 33 | the model's THD of the sized PMOS integ at 1 MHz, typical, 5.137 uA reads 0.66 % against int_thd's 0.39 % on the schematic (ratio 1.69, limit a factor of 1.5); at 25 MHz 0.38 % against 0.33 %. Listed in `batlad/predictcheck.py` (printed as MISS); the model errs on the side that is safe for the THD row | `make check-predictions`, 2026-12-23 | open: the filter's thd bench (architecture step 7) |
+| 34 | the benches of integ take its design bias from `benches/integ_bias.inc`, written from design/lpf3.json; `make crossings` and the polarity study on the NMOS cell and the test designs pass their own bias (`--ibias 10u`, `--at ibias=10u`), so a run of those without it measures the NMOS cell at the PMOS integ's bias | reasoning | open |
