@@ -177,10 +177,11 @@ Severity:
        saturation margin of every signal device at every corner of the spec
        file, crossings included.
      - Partly: ``make crossings`` (2026-12-23) reproduces T1 on the NMOS
-       cell and finds the PMOS ``integ`` saturated at all five corners at
-       10 uA, mm keeping 30.8 mV at fast_hot, A0 34.3-35.7 dB
-       (doc/integ.md). Open until the sizer's integ holds every margin at
-       the crossings at both tune ends (tests/misses.md row 12, step 5d).
+       cell. The sizer holds every margin at the crossings too; its best
+       point (doc/sizer.md, attempt 5) still misses fast_hot at tune 0,
+       and the sized PMOS ``integ`` run there reads its main devices 1.3 mV
+       into triode (A0 33.9 dB), every device saturated elsewhere at both
+       tune ends (doc/integ.md). Open (tests/misses.md row 12).
    * - U1
      - Mismatch constants fitted on gate area alone miss the kit's fixed W
        and L sigmas; a sizer picking 8/0.13 um holds 1.5 sigma where it
@@ -283,8 +284,12 @@ Severity:
        and 4.30 % (-3.7 % and -4.5 %); the NMOS sink unit (4/2 um, 10 uA)
        1.85 % against 1.97 % (``make check-tables``, 2026-12-23,
        doc/models.md). At gm/ID 20 this unit's 4.51 % is three times the
-       1.4 % that the dc_gain row needs. Open: the sizer's report at both tune ends and
-       the core's 30-sample run (steps 5d and 6).
+       1.4 % that the dc_gain row needs. The sizer now searches k = 1.5 and
+       reports gm/ID and sigma at both tune ends; its best point (PMOS,
+       k = 1.5) runs its units at gm/ID 16.8 and 8.0, a pair matching to
+       5.97 % and 2.97 %, and misses the DC gain with 2.9 sigma at typical
+       (doc/sizer.md, attempt 5). Open: the core's 30-sample run decides
+       (step 6).
    * - V3
      - The stated 1.4x reference spread is not what a MOS-only reference
        gives: a beta multiplier solved from the tables spreads +40 % /

@@ -26,7 +26,9 @@ against ngspice at every corner (`check-reference`), and the layout generator's 
 `make views` copies freshly written schematic netlists and xschem views
 over the committed ones in `cells/` and `xschem/` after a change of sizes
 in `design/lpf3.json`. `make size` runs the sizer on the spec file (not part
-of `make`: for `specs/lpf3.toml` it finds no design yet, doc/sizer.md).
+of `make`; for `specs/lpf3.toml` no point meets every constraint, so it
+writes its best point with the missed constraints and ends with exit 1,
+doc/sizer.md).
 `make crossings` (not part of `make check`) runs the shortest benches of
 `integ` at every corner of the spec file, the crossing corners included,
 and writes `build/crossings/report.md`. `make integ-study` (not part of
@@ -52,7 +54,7 @@ The tool's commands:
     python3 -m batlad variant build design/lpf3.json integ_nmos   # one design entry as the cell integ, with its own sign-off configuration
     python3 -m batlad variant check tests/cases/design/*.json     # signoff's drc, lvs and pex on each (make check-layouts)
     python3 -m batlad predictcheck check specs/lpf3.toml signoff/lpf3.toml --entry integ --schematic   # the model against signoff sim (make check-predictions; also on the NMOS cell)
-    python3 -m batlad size specs/lpf3.toml            # area-minimising sizing: design/lpf3.json and build/size/lpf3.md (make size)
+    python3 -m batlad size specs/lpf3.toml --best     # area-minimising sizing over both forms and k: design/lpf3.json and build/size/lpf3.md (make size; --form, --k, --reuse)
     python3 -m batlad area check specs/lpf3.toml build/signoff/lpf3/report.json   # area model against the drawn integ (make check-area)
     python3 -m batlad.xschem build/xschem             # xschem schematic, symbol and int_cm testbench of integ (make schematics; --design, --entry)
 
@@ -73,7 +75,7 @@ The tool's commands:
 | path | what |
 |---|---|
 | `specs/lpf3.toml` | the spec file the tool sizes to: order, response, cut-off range, swing, kit, limits file, corners |
-| `design/lpf3.json` | the one source of sizes: `integ` in the PMOS form (hand-started so far), `integ_nmos`, the NMOS form kept for the model's check, and `reference`, the chosen bias reference |
+| `design/lpf3.json` | the one source of sizes: the sizer's `lpf3` integrators and `integ` (PMOS form) with its missed constraints, `integ_nmos`, the NMOS form kept for the model's check, and `reference`, the chosen bias reference |
 | `batlad/` | spec reader, device tables and mismatch fit, ladder prototype, integrator and filter models and their check, the sizer and the area model, circuit descriptions, netlist writer, layout primitives and cells, crossing-corner runs |
 | `cells/*.spice` | schematic netlists, written by `batlad.netlist` |
 | `xschem/` | xschem schematic and symbol of integ and an int_cm testbench, written by `batlad.xschem` |
@@ -88,23 +90,22 @@ The tool's commands:
 ## State
 
 `make check` ends in `SIGNOFF OPEN`. `integ` has its signal path in PMOS,
-with cascoded NMOS sinks (architecture, section 2). It passes the kit's
-DRC, LVS and extraction with wire resistance through `signoff`, and the
-rows judged on it (integrator_cm_gain, integ_out_dc and the project's A0
-row integ_a0) are met on its extracted netlist at all three corners; at
-10 uA it keeps every device saturated at the two crossing corners as well
-(doc/integ.md names the runs). The layout generator draws either form, one
-or two output pairs, k down to 1.5 and lossy feedback, and six such shapes
-pass drc, lvs and pex. The ladder's prototype matches scipy.signal's for
-every odd order 1 to 9. The integrator model solves both forms; on the
-PMOS integ's schematic it agrees with ngspice within 2.5 % in fu, 0.51 dB
-in A0 and 1.2 mV in every saturation margin, and on the NMOS cell within
-3.1 % and 0.41 dB, at nine bias points each (doc/integ.md). The sizer
-takes the chosen bias reference's modelled current at each corner
-(doc/models.md); it searches the NMOS form only and finds no design for
-`specs/lpf3.toml`
-(doc/sizer.md, tests/misses.md row 18), so `integ` keeps hand-started sizes.
-The device tables and mismatch constants are built from the kit at the
-five corners of the spec file and pass their checks (doc/tables.md). Every
-other row, cell and fault of the specification stands in `signoff/pending`
-with its reason.
+with cascoded NMOS sinks (architecture, section 2), and the sizer's units
+(doc/sizer.md). It passes the kit's DRC, LVS and extraction with wire
+resistance through `signoff`, and the rows judged on it (integrator_cm_gain,
+integ_out_dc and the project's A0 row integ_a0) are met on its extracted
+netlist at all three corners at its design bias (doc/integ.md names the
+runs). The layout generator draws either form, one or two output pairs, k
+down to 1.5 and lossy feedback, and six such shapes pass drc, lvs and pex.
+The ladder's prototype matches scipy.signal's for every odd order 1 to 9.
+The integrator model solves both forms and is compared with ngspice on the
+PMOS integ's schematic and on the NMOS cell (doc/integ.md); the bias
+reference is chosen and modelled (doc/models.md). The sizer searches both
+forms and k = 1.5, 2 and 3 with the reference's modelled current; no point
+meets every constraint of `specs/lpf3.toml` after five attempts, and
+`design/lpf3.json` holds the best one, predicted to miss the DC gain with
+2.9 sigma of mismatch at typical and saturation at fast_hot, tune 0
+(doc/sizer.md, tests/misses.md row 18). The device tables and mismatch
+constants are built from the kit at the five corners of the spec file and
+pass their checks (doc/tables.md). Every other row, cell and fault of the
+specification stands in `signoff/pending` with its reason.

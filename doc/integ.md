@@ -4,8 +4,13 @@ The central cell of lpf3, after "A Low Voltage Tunable CMOS Current Mode
 Filter", section 3.2 (differential integrator, eq. 3.51 and 3.62-3.66) with
 the 3x mirror ratio of eq. 3.90. Since the third review of the plan its
 signal path is in PMOS (architecture, section 2). Circuit and device names:
-`batlad/circuits.py`; sizes: `design/lpf3.json`, entry `integ` (hand-started
-at the PMOS probe's sizes, design review R11; the sizer replaces them).
+`batlad/circuits.py`; sizes: `design/lpf3.json`, entry `integ`, written by
+the sizer (doc/sizer.md, attempt 5): the units of the filter's integrators
+with k = 3 for eq. 3.90, the first integrator's capacitor, and the
+geometric mean of the filter's bias at its two tune ends, 5.137 uA. The
+benches take that bias by default (`benches/integ_bias.inc`, written from
+the design file), so the rows of integ are judged inside the filter's
+tuning range.
 
 The same description builds the NMOS form from the design's `signal` key.
 The entry `integ_nmos` holds the NMOS integ that was signed off before the
@@ -17,25 +22,26 @@ beside the PMOS integ's.
 
 ## Circuit
 
-Per half, in the PMOS form: main device `mm` (3 unit fingers of 4/0.5 um)
-with its gate at the integrating node IN (which is also the input, the port
-INP or INN) and `cint` (cap_cmim 20 x 20 um, top plate on IN) to VDD, the
-main device's source rail; cascode `mc` (16/0.3 um a finger) at V_B;
-cross-coupled feedback copy `mf` (3 fingers, gate on the other half's IN,
-drain through cascode `mfc` on this half's IN), which cancels mm's loss in
-differential mode; output copy `mo` (one finger) with cascode `moc` to OUT,
-the gm device (tau = C/gm_o). The NMOS sink `mb` (6 fingers of 4/2 um)
-under its cascode `mbc` (4/0.5 um a finger) draws the bias of mm and mf
-from IN, and the output replica `mbo` under `mboc` draws the output copy's
-bias from OUT, so that OUT carries signal current only.
+Per half, in the PMOS form: main device `mm` (3 unit fingers of
+2.32/0.32 um) with its gate at the integrating node IN (which is also the
+input, the port INP or INN) and `cint` (cap_cmim 17.3 x 17.3 um, top plate
+on IN) to VDD, the main device's source rail; cascode `mc` (12.5/0.53 um a
+finger) at V_B; cross-coupled feedback copy `mf` (3 fingers, gate on the
+other half's IN, drain through cascode `mfc` on this half's IN), which
+cancels mm's loss in differential mode; output copy `mo` (one finger) with
+cascode `moc` to OUT, the gm device (tau = C/gm_o). The NMOS sink `mb` (6
+fingers of 2.2/0.52 um) under its cascode `mbc` (9.01/0.34 um a finger)
+draws the bias of mm and mf from IN, and the output replica `mbo` under
+`mboc` draws the output copy's bias from OUT, so that OUT carries signal
+current only.
 
 Bias lines, all made on the cell from the current into IBIAS (no bias
 voltage pin, no ideal element; ideal sources live in the benches only):
 
 | line | made by | sets |
 |---|---|---|
-| IBIAS (sink cascode line) | IBIAS into `mbcd`, a diode-connected sink cascode unit, over `mbt` (1/4 um, gate on the same line) | gates of `mbc`, `mboc`, `mbcr` |
-| VB | `mbcd2`/`mbt2` copy the current out of `mcr`, a diode-connected replica of the cascode unit, over `mtr` (0.8/0.3 um, gate at V_B) | gates of `mc`, `mfc`, `moc` |
+| IBIAS (sink cascode line) | IBIAS into `mbcd`, a diode-connected sink cascode unit, over `mbt` (0.68/0.69 um, gate on the same line) | gates of `mbc`, `mboc`, `mbcr` |
+| VB | `mbcd2`/`mbt2` copy the current out of `mcr`, a diode-connected replica of the cascode unit, over `mtr` (0.5/0.29 um, gate at V_B) | gates of `mc`, `mfc`, `moc` |
 | BG (sink gate line) | `mcr2`/`mtr2` copy the current into `mbcr` over `mbr`, a low-voltage cascode reference whose gate is its cascode's drain | gates of `mb`, `mbo` |
 
 `mtr` holds the replica's lower node where mm's drain sits in the signal
@@ -47,10 +53,12 @@ output replica.
 
 The sink cascodes answer design review V1: the probe's PMOS integ with
 plain sinks of 24/2 um read 14-17 dB of DC gain, because the sinks' output
-conductance sits on the integrating node. The sink cascode unit (4/0.5 um)
-and the line's triode (1/4 um) were set once, not swept: they keep the
-sinks and their cascodes 71-314 mV above their saturation voltage at the
-five corners (int_op below).
+conductance sits on the integrating node. Before the sizer ran, integ had
+the probe's hand-started sizes (main units 4/0.5 um, cascodes 16/0.3 um,
+sinks 4/2 um under 4/0.5 um cascodes, 20 x 20 um capacitors, 10 uA); its
+figures of 2026-12-23 at 10 uA were A0 34.3-35.7 dB, fu 15.3-22.6 MHz and
+every device at least 30.8 mV past its saturation voltage at the five
+corners (`make crossings` before the re-size).
 
 The NMOS form (`integ_nmos`) is the mirror image with one difference in the
 bias: the current into IBIAS flows into `mcr` (a diode-connected cascode
@@ -94,90 +102,102 @@ tests/cases/design/*.json`, 20 s on 8 cores).
 
 `signoff` extracts `integ` with wire resistance (`parasitics = "rc"` in
 `signoff/lpf3.toml`). The run `signoff run signoff/lpf3.toml` (signoff 1.6c,
-2026-12-23, 14 s) gave 212 fF and 322 resistors of wiring, a drawn area of
-3986.1 um2 (132.96 x 29.98 um; the NMOS integ drew 2495.3 um2), and clean
-drc and lvs (32 devices, 7 ports). All figures below are from netlists
-extracted this way, except the margins, which are read on the schematic.
+2026-12-23, on the sized integ) gave 175 fF and 324 resistors of wiring, a
+drawn area of 3373.1 um2 (105.54 x 31.96 um), and clean drc and lvs (32
+devices, 7 ports). All figures below are from netlists extracted this way,
+except the margins, which are read on the schematic.
 
-## Common-mode gain (int_cm)
+## Rows on integ
 
-`benches/int_cm.sp`: common-mode AC current into both inputs, both outputs
-held at the input node's own DC level, gain = (i_outp + i_outn) / (i_inp +
-i_inn) at 10 kHz. Run: `make crossings` (2026-12-23); the sign-off corners'
-rows are the figures the same day's `signoff run` judged.
+The same run judged the rows of integ at its design bias, 5.137 uA:
 
-| corner | gain_db | iout_dc_ua | iout_dm_dc_ua | power_uw | vin_v |
-|---|---|---|---|---|---|
-| typical (tt, 27 C, cap typ) | -15.55 | -0.0057 | 0.132 | 203.3 | 0.663 |
-| slow_hot (ss, 85 C, cap wcs) | -15.56 | -0.0033 | 0.084 | 200.9 | 0.638 |
-| fast_cold (ff, -40 C, cap bcs) | -15.55 | -0.0091 | 0.198 | 204.5 | 0.694 |
-| slow_cold (ss, -40 C, cap wcs), crossing | -15.55 | -0.0087 | 0.193 | 201.3 | 0.601 |
-| fast_hot (ff, 85 C, cap bcs), crossing | -15.56 | -0.0031 | 0.077 | 208.5 | 0.735 |
+| row | bound | typical, slow_hot, fast_cold |
+|---|---|---|
+| integrator_cm_gain (int_cm) | -15.56 +- 1 dB (eq. 3.90: 1/6) | -15.57 to -15.59 dB |
+| integ_out_dc (int_cm) | +-0.5 uA | -0.0044 to -0.0060 uA |
+| integ_a0 (int_ac) | at least 28.66 dB | 31.20 to 34.49 dB |
 
-Row integrator_cm_gain (-15.56 +- 1 dB, eq. 3.90: 1/6) is met at all three
-sign-off corners, within 0.02 dB of 1/6. The reference's own simulation
-prints -16.07 dB for the 3x integrator (section 3.2.4, its common-mode
-frequency response figure) and -16.17 dB in the text beside eq. 3.90; these
-are quoted for comparison only and are never a pass mark.
+The reference's own simulation prints -16.07 dB for the 3x integrator
+(section 3.2.4, its common-mode frequency response figure) and -16.17 dB in
+the text beside eq. 3.90; these are quoted for comparison only and are never
+a pass mark. With the output replicas `mbo` and their cascodes left out
+(fault output_replica_missing, the same run) the outputs carry 5.22 to 5.27
+uA and integ_out_dc fails; with one capacitor's top plate open (fault
+cmim_plate_open) lvs fails.
 
-Row integ_out_dc (the project's own, second review case S2): the
-common-mode DC current in each output stays under 0.01 uA at every corner
-against +-0.5 uA. With the output replicas `mbo` and their cascodes left
-out (fault output_replica_missing, the same `signoff run`), the outputs
-carry 9.87 to 10.05 uA and the row fails.
+## At the design bias and the tune ends
 
-Wire resistance leaves a differential DC current of 0.08-0.20 uA in the
-outputs (0.8-2 % of the output copy's 10 uA), against 0.34-0.68 uA in the
-NMOS integ. No row judges it yet (tests/misses.md row 13).
+`make crossings` runs int_ac, int_cm and int_op at every corner of the spec
+file, int_op on the schematic; a crossing corner is run as the sign-off
+corner of the same process and capacitor corner at the crossing's
+temperature. `python3 -m batlad crossings specs/lpf3.toml signoff/lpf3.toml
+int_ac int_cm int_op --schematic int_op --ibias I` (2026-12-23) ran them at
+the filter's tune-0 bias (1.7781 uA a unit), at the design bias (5.137 uA)
+and at the tune-1 bias (14.8411 uA), the reference's nominal current at
+each corner.
 
-## Differential gain (int_ac)
+| corner | A0 (dB) at 1.78, 5.14, 14.84 uA | fu (MHz) | V(IN) (V) | power (uW) |
+|---|---|---|---|---|
+| typical | 35.33, 32.70, 29.80 | 8.13, 16.07, 29.50 | 0.768, 0.696, 0.598 | 37.8, 106.6, 299.1 |
+| slow_hot | 33.59, 31.20, 28.70 | 6.72, 13.40, 24.33 | 0.757, 0.678, 0.572 | 37.7, 106.1, 288.9 |
+| fast_cold | 37.47, 34.49, 31.26 | 10.22, 19.88, 36.27 | 0.783, 0.720, 0.635 | 37.8, 107.1, 301.9 |
+| slow_cold, crossing | 37.08, 33.97, 30.99 | 8.71, 16.84, 30.64 | 0.689, 0.626, 0.540 | 36.9, 105.1, 297.2 |
+| fast_hot, crossing | 33.89, 31.68, 28.18 | 7.96, 15.99, 29.21 | 0.855, 0.776, 0.670 | 38.8, 108.6, 303.2 |
 
-`benches/int_ac.sp`: differential AC current (0.5 and -0.5) into INP and
-INN, both outputs held at V(INP), H = (i_outp - i_outn) / (i_inp - i_inn)
-with each output current taken as it leaves the cell. It prints A0 (|H| at
-1 kHz), fu (|H| = 1), the phase of H at fu (90 degrees for an ideal
-integrator, higher with a finite A0, lower with a parasitic pole) and
-V(IN). Runs: `make crossings` for the PMOS integ, and the same command on
-the NMOS cell, `python3 -m batlad crossings specs/lpf3.toml
+Saturation margins (`benches/int_op.sp`, |VDS| - VDSsat, mV) of the INP
+half; the main devices and their copies share one margin, and so do the
+three cascodes:
+
+| corner | mm, mf, mo at 1.78, 5.14, 14.84 uA | mc, mfc, moc | mb, mbo | mbc, mboc |
+|---|---|---|---|---|
+| typical | 16.5, 47.7, 100.2 | 165.8, 159.4, 120.7 | 21.3, 46.2, 86.3 | 511.2, 397.3, 214.4 |
+| slow_hot | 15.4, 49.0, 104.8 | 140.3, 136.8, 99.4 | 28.5, 58.4, 109.4 | 457.7, 328.0, 122.5 |
+| fast_cold | 18.6, 47.0, 93.3 | 193.2, 183.2, 145.7 | 14.1, 34.7, 67.3 | 577.1, 478.5, 319.9 |
+| slow_cold, crossing | 31.3, 60.3, 108.9 | 278.9, 267.6, 227.6 | 24.0, 45.6, 79.9 | 479.4, 378.7, 214.8 |
+| fast_hot, crossing | -1.3, 31.0, 84.5 | 55.0, 53.8, 19.6 | 19.2, 48.5, 95.9 | 558.8, 431.9, 229.8 |
+
+int_cm reads -15.57 to -15.59 dB at every corner and bias, and the outputs'
+common-mode DC current stays under 0.036 uA. Wire resistance leaves a
+differential DC current of 0.11-0.20 uA in the outputs at 5.14 uA (2-4 % of
+the output copy's bias; no row judges it, tests/misses.md row 13).
+
+At the three sign-off corners every device keeps at least 14.1 mV at both
+tune ends. A0 falls with the bias and reaches 28.70 dB at (slow_hot, tune
+1), 0.04 dB over the floor of 28.66 dB; at fast_hot it is 28.18 dB there.
+At fast_hot and tune 0 the main devices are 1.3 mV into triode, where the
+sizer predicted -2.6 mV at the low end of the reference's range, so T1
+stays open (tests/misses.md row 12).
+
+### The NMOS form
+
+The NMOS cell built from `integ_nmos` (hand-started, 10 uA), run the same
+way on its own configuration (`python3 -m batlad crossings specs/lpf3.toml
 build/variants/lpf3.integ_nmos/signoff.toml int_ac int_cm int_op
---schematic int_op` (both 2026-12-23), 10 uA:
+--schematic int_op`, 2026-12-23, before the benches took the design's bias;
+the same command now needs `--ibias 10u`):
 
-| corner | PMOS a0_db | PMOS fu_mhz | PMOS phase | PMOS vin_v | NMOS a0_db | NMOS fu_mhz | NMOS phase | NMOS vin_v |
-|---|---|---|---|---|---|---|---|---|
-| typical | 35.33 | 18.33 | 89.7 | 0.663 | 28.04 | 26.20 | 91.6 | 0.413 |
-| slow_hot | 34.71 | 15.25 | 89.9 | 0.638 | 26.49 | 20.55 | 92.1 | 0.437 |
-| fast_cold | 35.66 | 22.59 | 89.5 | 0.694 | 28.69 | 34.10 | 91.4 | 0.394 |
-| slow_cold, crossing | 35.72 | 19.30 | 89.7 | 0.601 | 28.45 | 27.57 | 91.6 | 0.494 |
-| fast_hot, crossing | 34.30 | 18.33 | 89.7 | 0.735 | 18.18 | 24.50 | 96.4 | 0.333 |
-
-The project's row integ_a0 (at least 28.66 dB, the floor below) holds on
-the PMOS integ at the three sign-off corners: 34.71 to 35.66 dB in the
-`signoff run` of 2026-12-23. fu spreads 1.48x between slow_hot and
-fast_cold at a fixed bias current, against 1.66x in the NMOS form. At one
-bias the PMOS integ's fu is 0.66-0.74 of the NMOS integ's at the five
-corners.
-
-## Saturation margins (int_op)
-
-`benches/int_op.sp` prints |VDS| - VDSsat (PSP's vdss) of each device of the
-INP half at the operating point of int_cm and int_ac, for the PMOS form;
-`benches/int_op_nmos.sp` does the same for the NMOS form. Both read device
-quantities by instance name, so they run on the schematic (`signoff sim
-... --schematic`). Runs: as for int_ac above, margins in mV at 10 uA:
-
-| corner | PMOS mm, mf, mo | PMOS mc, mfc, moc | mb, mbo | mbc, mboc | NMOS mm, mf, mo | NMOS mc, mfc, moc | NMOS mb, mbo |
+| corner | A0 (dB) | fu (MHz) | V(IN) (V) | power (uW) | mm | mc | mb |
 |---|---|---|---|---|---|---|---|
-| typical | +43.6 | +174.8 | +156.8 | +186.1 | +15.9 | +70.4 | +498.6 |
-| slow_hot | +43.4 | +157.9 | +191.4 | +70.8 | +30.9 | +31.5 | +439.9 |
-| fast_cold | +42.1 | +193.5 | +122.0 | +313.5 | +1.8 | +117.2 | +558.3 |
-| slow_cold, crossing | +50.8 | +282.2 | +117.8 | +222.1 | +1.2 | +222.8 | +458.7 |
-| fast_hot, crossing | +30.8 | +71.6 | +193.3 | +166.7 | +23.0 | -70.6 | +546.4 |
+| typical | 28.04 | 26.20 | 0.413 | 190.3 | +15.9 | +70.4 | +498.6 |
+| slow_hot | 26.49 | 20.55 | 0.437 | 187.7 | +30.9 | +31.5 | +439.9 |
+| fast_cold | 28.69 | 34.10 | 0.394 | 193.5 | +1.8 | +117.2 | +558.3 |
+| slow_cold, crossing | 28.45 | 27.57 | 0.494 | 187.8 | +1.2 | +222.8 | +458.7 |
+| fast_hot, crossing | 18.18 | 24.50 | 0.333 | 192.6 | +23.0 | -70.6 | +546.4 |
 
-The main devices and their copies share one gate and one drain level, and
-so do the three cascodes, so each group reads one margin. The PMOS integ
-keeps every device at least 30.8 mV past its saturation voltage at all
-five corners at 10 uA; the NMOS integ's cascodes leave saturation at
-fast_hot.
+At fast_hot the NMOS integ's cascodes go 70.6 mV into triode and A0 drops to
+18.2 dB, while int_cm still reads -15.73 dB: T1 as first found.
+
+## The sizer's figures beside signoff's
+
+The model that the sizer uses, run on the lone integ at its design bias
+(`python3 -m batlad predict integ --corner C`, 2026-12-23), beside the
+`signoff run` and `make crossings` figures above (extracted):
+
+| corner | fu model, signoff (MHz) | A0 model, signoff (dB) | power model, signoff (uW) |
+|---|---|---|---|
+| typical | 15.92, 16.07 | 32.78, 32.70 | 106.9, 106.6 |
+| slow_hot | 13.27, 13.40 | 31.31, 31.20 | 106.2, 106.1 |
+| fast_cold | 19.75, 19.88 | 34.78, 34.49 | 108.2, 107.1 |
 
 ## A0 and the sinks' cascode (design review V1)
 
@@ -201,23 +221,16 @@ its main stacks.
 
 ## At the crossing corners (T1)
 
-`make crossings` runs int_ac, int_cm and int_op at every corner of the spec
-file. `signoff sim` runs only the limits file's corners, so a crossing corner
-is run as the sign-off corner of the same process and capacitor corner at
-the crossing's temperature (`--at temp=T`); the report goes to
-`build/crossings/report.md`.
-
-At 10 uA the PMOS integ keeps every device saturated at the crossing
-corners too (tables above), and A0 stays at 34.3-35.7 dB at all five
-corners, with the phase at fu within 0.6 degrees of 90. T1 was the NMOS
-integ's: at fast_hot its V(IN) falls to 0.333 V, its cascodes `mc`, `mfc`
-and `moc` go 70.6 mV into triode and A0 drops to 18.2 dB, while int_cm
-still reads -15.73 dB. That is unchanged in the NMOS cell built from
-`integ_nmos`.
-
-T1 stays listed (tests/misses.md row 12) until the sizer's integ keeps
-every signal device saturated at the crossing corners over its whole
-tuning range; this integ is measured at one bias only.
+`signoff sim` runs only the limits file's corners, so `make crossings` runs
+a crossing corner as the sign-off corner of the same process and capacitor
+corner at the crossing's temperature (`--at temp=T`); the report goes to
+`build/crossings/report.md`. T1 was the NMOS integ's loss of gain at
+fast_hot (above). The sized PMOS integ keeps every device saturated at
+slow_cold at both tune ends, and at fast_hot at tune 1, but its main
+devices are 1.3 mV into triode at fast_hot, tune 0, against the 10 mV the
+sizer holds. A0 there is still 33.9 dB. T1 stays listed (tests/misses.md
+row 12) until every signal device keeps 10 mV at both crossing corners and
+both tune ends.
 
 ## The integrator model
 
@@ -265,12 +278,13 @@ an NMOS does and the bias devices see VDD - u.
 
 `make check-predictions` (in `make check`) runs `python3 -m batlad
 predictcheck check` on both forms. Each compares the model with int_ac,
-int_cm and int_op at the three sign-off corners and three biases each: 9,
-10 and 18 uA at typical, 8, 10 and 12 uA at slow_hot, 10, 12 and 28 uA at
-fast_cold, chosen inside the NMOS integ's saturation window and used for
-both forms. THD is compared with int_thd at typical, fu and its ratio to
-the 10 uA point at 5 and 20 uA, and on the PMOS integ the node's loss at
-typical, 10 uA. Limits: fu and power 10 %, V(IN) 20 mV, A0 and
+int_cm and int_op at the three sign-off corners and three biases each, THD
+with int_thd at typical, fu and its ratio to a base point at half and
+twice its bias, and on the PMOS integ the node's loss at typical. For the
+NMOS form the biases are fixed: 9, 10 and 18 uA at typical, 8, 10 and
+12 uA at slow_hot, 10, 12 and 28 uA at fast_cold, chosen inside its
+saturation window, with THD at 10 uA and tau at 5 and 20 uA. The PMOS
+integ's come from the sized design (below). Limits: fu and power 10 %, V(IN) 20 mV, A0 and
 common-mode gain 1 dB, each margin 10 mV, the saturation verdict wherever
 the measured margin exceeds 10 mV, THD within a factor of 1.5, the fu
 ratio 5 %, each conductance 10 %. Items carry their entry's name.
@@ -279,59 +293,68 @@ ratio 5 %, each conductance 10 %. Items carry their entry's name.
 
 Every bench runs on the schematic (`python3 -m batlad predictcheck check
 specs/lpf3.toml signoff/lpf3.toml --entry integ --schematic`), since the
-model leaves the wiring out. The run of 2026-12-23 (1.6 minutes) passed
-234 of 234 items. The largest errors were:
+model leaves the wiring out. For a sized design its bias points are the
+filter's two tune ends and their geometric mean (1.778, 5.137 and
+14.841 uA at every sign-off corner), and THD, the node's loss and tau are
+taken at the integ's own 5.137 uA. The run of 2026-12-23 on the sized integ
+(2 minutes) passed 238 of 239 items, with 1 listed miss. The largest errors
+were:
 
 | figure | largest error | where |
 |---|---|---|
-| fu | -2.5 % | typical, 5 uA |
-| power | -0.30 % | slow_hot, 10 uA |
-| V(IN) | -0.6 mV | slow_hot, 8 uA |
-| A0 | -0.51 dB | slow_hot, 12 uA |
-| common-mode gain | -0.002 dB | slow_hot, 12 uA |
-| saturation margin | -1.2 mV (mbc) | slow_hot, 8 uA |
-| saturation verdict | none differs in 86 judged | |
-| fu ratio to 10 uA | +1.7 % | typical, 20 uA |
-| THD ratio | 0.94 | typical, 10 uA, 1 MHz |
+| fu | -5.5 % | fast_cold, 1.778 uA |
+| power | +0.89 % | fast_cold, 5.137 uA |
+| V(IN) | -1.1 mV | fast_cold, 5.137 uA |
+| A0 | -0.76 dB | fast_cold, 1.778 uA |
+| common-mode gain | -0.001 dB | typical, 1.778 uA |
+| saturation margin | -2.7 mV (mm) | typical, 1.778 uA |
+| saturation verdict | none differs in 90 judged | |
+| fu ratio to 5.137 uA | +0.56 % | typical, 10.274 uA |
+| THD ratio | 1.69 (listed miss) | typical, 5.137 uA, 1 MHz |
 
-THD at typical, 10 uA: the model gives 0.34 % at 25 MHz and 0.40 % at
-1 MHz, int_thd 0.36 % and 0.42 % on the schematic (`signoff sim
+The model reads fu 4-5.5 % low at the tune-0 end, where the units run at
+gm/ID about 17; the sizer's 5 % margin on f3db_low at (fast_cold, tune 0)
+is about used up by it (tests/misses.md row 32).
+
+THD at typical, 5.137 uA: the model gives 0.38 % at 25 MHz and 0.66 % at
+1 MHz, int_thd 0.33 % and 0.39 % on the schematic (`signoff sim
 signoff/lpf3.toml int_thd --corner typical --schematic --at f_sig=...`,
-2026-12-23). Unlike the NMOS form's, the PMOS integ's THD at 1 MHz agrees:
-its residual loss is 1.5 uS against 4.8 uS, so the capacitor's admittance
-holds the node as it does near fu.
+2026-12-23). The ratio at 1 MHz, 1.69, is past the factor of 1.5 and
+listed (tests/misses.md row 33); it is on the safe side for the THD row.
+The hand-started integ at 10 uA had read 0.40 % against 0.42 % there.
 
 ### tau at another bias (design review V4)
 
 int_ac on the PMOS integ's schematic at typical (`signoff sim
 signoff/lpf3.toml int_ac --corner typical --schematic --at ibias=...`,
-2026-12-23) reads fu 12.40, 18.64 and 25.30 MHz at 5, 10 and 20 uA: ratios
-0.665 and 1.357 to the 10 uA point. The model, which takes gm_o from the
-tables at each current, gives 12.09, 18.25 and 25.19 MHz, ratios 0.662
-and 1.380, within 1.7 %. gm in proportion to the bias would give 0.5 and 2,
-25 % and 47 % off; `tests/test_predictcheck.py` holds that such a
-prediction fails the check.
+2026-12-23) reads fu 10.71, 16.56 and 24.82 MHz at 2.57, 5.14 and
+10.27 uA: ratios 0.647 and 1.499 to the design bias. The model, which
+takes gm_o from the tables at each current, gives 10.30, 15.92 and
+24.00 MHz, ratios 0.647 and 1.508, within 0.6 %. gm in proportion to the
+bias would give 0.5 and 2, 23 % and 33 % off; `tests/test_predictcheck.py`
+holds that such a prediction fails the check.
 
 ### The node's loss (design review V1)
 
 `benches/int_loss.sp` reads each device's gds, gm and gmb on INP at the
 operating point (schematic) and sums the conductance into each stack's
-drain. At typical, 10 uA (the same check run):
+drain. At typical, 5.137 uA (the same check run):
 
 | part | int_loss (uS) | model (uS) | error |
 |---|---|---|---|
-| main and feedback stacks, 6 units | 0.478 | 0.493 | +3.3 % |
-| cascoded sinks, 6 units | 0.995 | 0.995 | -0.03 % |
-| node, DC | 1.473 | 1.488 | +1.0 % |
-| gds of mm, 3 units | 14.59 | 15.13 | +3.7 % |
-| gds of mc | 11.24 | 11.21 | -0.3 % |
-| gds of mb, 6 units | 21.11 | 21.13 | +0.1 % |
-| gds of mbc | 54.61 | 54.52 | -0.2 % |
-| an output pair (AC on OUTP) | 0.2455 | 0.2481 | +1.0 % |
+| main and feedback stacks, 6 units | 0.217 | 0.223 | +2.7 % |
+| cascoded sinks, 6 units | 1.155 | 1.179 | +2.1 % |
+| node, DC | 1.372 | 1.402 | +2.2 % |
+| gds of mm, 3 units | 9.57 | 9.98 | +4.2 % |
+| gds of mc | 4.03 | 3.98 | -1.2 % |
+| gds of mb, 6 units | 31.57 | 32.44 | +2.8 % |
+| gds of mbc | 35.10 | 34.68 | -1.2 % |
+| an output pair (AC on OUTP) | 0.2287 | 0.2337 | +2.2 % |
 
-With their cascode the sinks still carry two thirds of the node's loss.
-An arriving output pair adds 0.25 uS, a sixth of the node's own; the
-middle integrator of the filter receives two.
+With their cascode the sinks still carry five sixths of the node's loss.
+An arriving output pair adds 0.23 uS, a sixth of the node's own; the
+middle integrator of the filter receives two. The hand-started integ at
+10 uA had read 0.478 and 0.995 uS for the stacks and the sinks.
 
 ### The NMOS form
 
@@ -415,20 +438,22 @@ ngspice) and `build/predict/sweep_integ.csv`.
 
 ![fu against IBIAS, PMOS integ](integ_pmos_fu_ibias.svg)
 
-| corner | every device saturated from | to | limited above by | fu at 3 uA, at the window's top (ngspice) |
-|---|---|---|---|---|
-| typical | 3 uA (the sweep's start) | 15 uA | mbc, mboc | 9.03, 23.12 MHz |
-| slow_hot | 3 uA | 12 uA | mbc, mboc | 7.45, 16.90 MHz |
-| fast_cold | 3 uA | 25 uA | mbc, mboc | 11.31, 36.56 MHz |
+| corner | every device saturated from | to | fu at 3 uA, at the window's top (ngspice) |
+|---|---|---|---|
+| typical | 3 uA (the sweep's start) | 30 uA (its end) | 11.84, 39.08 MHz |
+| slow_hot | 3 uA | 20 uA | 9.83, 27.71 MHz |
+| fast_cold | 3 uA | 30 uA | 14.76, 52.15 MHz |
 
-The model finds the same windows. Inside them it reads fu 1-4 % low and A0
-within 0.51 dB; the margins agree within 1.2 mV. Above each window the
-sinks' cascodes leave saturation: V(IN) falls as the PMOS stacks' VSG
-grows, while the sinks' cascode line stays where `mbcd` over `mbt` holds
-it, and A0 drops (19.7 dB at typical, 25 uA). Past the tables' first VDS
-step the model has no operating point (typical at 30 uA, slow_hot at 25
-and 30 uA). With these hand-started sizes the common window is 3-12 uA; the
-sizer sizes the sinks' cascode line for the whole tuning range.
+The model finds the same windows and reads fu 2-5 % low over the sweep; A0
+agrees within 0.3 dB and the least margin within 2.6 mV. At slow_hot,
+25 uA, the sinks' cascodes are 2.4 mV into triode (model -3.0 mV) and A0
+falls to 26.9 dB. The filter's tune-1 bias, 14.84 uA a unit, sits inside
+every window; its tune-0 bias, 1.78 uA, lies under the sweep's start (see
+the tune ends above).
+
+The hand-started integ, swept the same way before the re-size, was
+saturated from 3 uA to 15, 12 and 25 uA at typical, slow_hot and
+fast_cold, limited above by the same sink cascodes.
 
 ## fu against bias (NMOS form)
 
@@ -487,9 +512,13 @@ typical its residual loss is 4.8 uS: 3.2 uS from the six cascoded NMOS
 stacks on each input node (units of L 0.5 um, gm/gds about 15) and 1.6 uS
 from the six PMOS sources.
 
-The PMOS integ reads 34.71-35.66 dB at the sign-off corners and 34.30 dB
-at fast_hot, the lowest of the five. The project's row integ_a0 in
-`signoff/lpf3.toml` holds it at the floor of 28.66 dB at the three
-sign-off corners, so int_ac runs in every `signoff run`. It does not yet
-reach the 37.7 dB that the mismatch margin asks; that figure belongs to the
-filter's mismatch rows, which the core's 30-sample run decides.
+The sized PMOS integ reads 31.20-34.49 dB at its design bias at the
+sign-off corners, and 28.70-31.26 dB at the tune-1 bias (28.18 dB at
+fast_hot). The project's row integ_a0 in `signoff/lpf3.toml` holds it at
+the floor of 28.66 dB at the three sign-off corners at the design bias, so
+int_ac runs in every `signoff run`; at (slow_hot, tune 1) it clears the
+floor by 0.04 dB, which no row judges. It does not reach the 37.7 dB that
+the mismatch margin asks; that figure belongs to the filter's mismatch
+rows, which the core's 30-sample run decides. In the filter each node also
+carries the arriving outputs, which the sizer counts (about 0.23 uS each at
+typical, 5.14 uA, against 1.40 uS of the node's own).

@@ -3,34 +3,45 @@
 `python3 -m batlad size SPEC` sizes the filter of a spec file for the
 smallest modelled area (`batlad/sizer.py`). It writes `design/NAME.json`
 (or `--out FILE`) and a report in `build/size/NAME.md`. When no point meets
-every constraint it ends with exit 1, names the constraints missed at the
-best point found, and writes nothing to `design/`. The report is written
-in both cases.
+every constraint it ends with exit 1 and names the constraints missed at
+the best point found; without `--best` it writes no design file, and with
+`--best` it writes the best point, each missed constraint with its
+predicted value under the design file's `missed` key, and still exits 1.
+The report is written in every case. Entries of the design file that the
+sizer does not size (`integ_nmos`, `reference`) are kept as they were.
 
 ## Variables and search
 
+- The form of the signal path, PMOS or NMOS (the design's `signal`), and
+  the mirror ratio k = 1.5, 2 or 3 (k of at least 1.5, design review R2);
+  k = 1.5 is three main units over two-unit output copies. Each form and
+  k is one search, six in all (`--form`, `--k` choose fewer).
 - Unit W and L of the main devices and copies, of the cascodes and their
-  replicas, of the PMOS sources, and of the V_B replica's triode device
-  `mtr`.
-- The mirror ratio k, 2, 3 or 4 main units per one-unit output copy (k
-  of at least 1.5, design review R2). The cell draws k = 1.5 as two-unit
-  copies now; the sizer does not search it yet.
+  replicas, of the bias devices (the sinks in the PMOS form, the sources in
+  the NMOS form) and of their cascodes, of the V_B replica's triode device
+  `mtr`, and of the triode of the bias devices' cascode line. The bias
+  devices are cascoded in both forms (design review V1).
 - C1, the first integrator's capacitor. The others follow from the ladder:
-  each is chosen so that its input node's whole capacitance, devices
-  included, stands to the first one's as the g-values do (at typical,
-  10 uA a unit). All integrators share the unit devices and the bias per
-  unit, so every tau ratio holds at every corner and tune setting.
+  each is chosen so that its input node's whole capacitance, devices and
+  arriving outputs included, stands to the first one's as the g-values do
+  (at typical, 10 uA a unit). All integrators share the unit devices and
+  the bias per unit, so every tau ratio holds at every corner and tune
+  setting.
 - The bias per unit at tune 0 and tune 1 is not searched. It is solved for
   the cut-off rows: f3db_low at (fastest corner, tune 0) and f3db_high at
   (slowest corner, tune 1), with the reference's current on the worse side,
   first from the ideal ladder and then from the whole filter model.
 
-W and L snap to 0.01 um, MIM sides to 0.1 um. The search is scipy's
+W and L snap to 0.01 um, MIM sides to 0.1 um. Each search is scipy's
 differential evolution with seed 1, popsize 8 a variable and 12
-generations for each k, 2808 evaluations in all (`--popsize`,
-`--generations`, `--k` change the count). The same spec and tables give the
-same design file; `tests/test_sizer.py` runs the command twice and compares
-the bytes. Candidates are evaluated on 8 worker processes.
+generations, 1352 evaluations for each of the six (`--popsize`,
+`--generations` change the count). The crossing corners' saturation is
+held as well; when no shape then meets every constraint, the six searches
+run again without the crossings, and if that finds a design, the report
+says that the crossings alone left none and gives their least margin and
+A0. The same spec and tables give the same design file;
+`tests/test_sizer.py` runs the command twice and compares the bytes.
+Candidates are evaluated on 8 worker processes.
 
 ## Constraints and their margins
 
@@ -38,10 +49,10 @@ the bytes. Candidates are evaluated on 8 worker processes.
 |---|---|---|---|
 | f3db_low | every sign-off corner, tune 0 | 5 % under the row | integrator model, filter model |
 | f3db_high | every sign-off corner, tune 1 | 5 % over the row | the same |
-| DC gain | every sign-off corner, both tune ends | 0.1 dB inside the row; at typical also 3 sigma of mismatch | filter model with each integrator's A0 and pole; sigma from the mismatch constants |
-| attenuation at 3x | the same | 0.5 dB over the row; at typical also 3 sigma | the same |
+| DC gain | every sign-off corner, both tune ends | 0.1 dB inside the row; at typical also 2.9 sigma of mismatch | filter model with each integrator's A0 and pole; sigma from the mismatch constants |
+| attenuation at 3x | the same | 0.5 dB over the row; at typical also 2.9 sigma | the same |
 | power | every sign-off corner, both tune ends | 5 % under the row | integrator model's supply currents, the reference's modelled branches and a stated 2 uA of start-up |
-| saturation | every corner of the spec file, crossings included, tune 0 at the spread's low end and tune 1 at its high end | every signal device 10 mV past VDSsat | integrator model |
+| saturation | every corner of the spec file, crossings included (second pass without them, above), tune 0 at the low end of the reference's range and tune 1 at its high end | every device of a unit branch, signal and bias, 10 mV past VDSsat | integrator model |
 | common-mode loop | once | every leading minor positive | filter model |
 | THD | typical, both tune ends | 0.2 % under the row | the first integrator alone near gm_o / (2 pi C) at the spec's swing, checked on the final point only |
 | area | once | 10 % under the row | area model, with a stated 3000 um2 for the bias block |
@@ -58,10 +69,26 @@ part. The integrator model was compared with ngspice on integ
 report says so beside them. In the filter each node also carries the
 output pairs that arrive at it (`models.arriving_load`, doc/integ.md).
 
-## Result for specs/lpf3.toml
+## Attempts for specs/lpf3.toml
 
-No design. The runs below (2026-12-22, 8 cores) use the integrator model
-after two corrections made while they were analysed:
+No run has found a design. Each run for `specs/lpf3.toml` that ended
+without one is an attempt:
+
+| attempt | date | what changed | evaluations, time (8 cores) | best point | what bound, by how much |
+|---|---|---|---|---|---|
+| 1 | 2026-12-22 | the first sizer: NMOS form, plain PMOS sources, k = 2, 3, 4, stated 1.4x reference spread | 2808, 5.4 min | k = 2, 7688 um2 | saturation at fast_hot, tune 0 (-16.9 mV) and fast_cold (0.7 mV) against 10 mV; DC gain with 3 sigma of mismatch -13.9 to +1.3 dB against -6.4 to -5.6 |
+| 2 | 2026-12-22 | popsize 16, 24 generations, k = 2 and 3 | 7200, 13.6 min | k = 2, 10082 um2 | saturation at fast_hot (5.5, 9.2 mV) and fast_cold (7.2 mV); DC gain with mismatch -13.4 to +0.4 dB |
+| 3 | 2026-12-23 | the bias reference's modelled current at each corner in place of the 1.4x spread (doc/models.md) | 2808, 10.7 min | NMOS, 2.04-11.3 uA a unit | 12 constraints: DC gain at every sign-off corner, attenuation with 3 sigma at typical, saturation at fast_hot and fast_cold, tune 0 |
+| 4 | 2026-12-23 | both forms and k = 1.5, 2, 3, cascoded bias devices in both forms, the model of either form, arriving outputs on each node, 2.9 sigma | 16224 (two passes), 41 min | PMOS, k = 2, 12473 um2 | f3db_high at tune 1 (32.4 MHz at slow_hot, 40.1 at typical, 49.7 at fast_cold against 52.5); DC gain with 2.9 sigma at typical (-7.07 to -5.30 dB at tune 0); saturation at fast_cold, tune 0 (4.3 mV) and at the crossings, tune 0 (9.6, 9.8 mV) |
+| 5 | 2026-12-23 | the PMOS form at k = 1.5 alone, popsize 12 and 24 generations | 7800 (two passes), 30 min | PMOS, k = 1.5, 14451 um2, the design | DC gain with 2.9 sigma at typical (-7.19 to -5.13 dB at tune 0, -6.78 dB at tune 1, against -6.4 to -5.6); saturation at fast_hot, tune 0 (-2.6 mV) |
+
+Attempts 1 to 3 are discussed below; attempts 4 and 5 have their own
+section after them.
+
+### Attempts 1 and 2: the NMOS form
+
+The runs below (2026-12-22, 8 cores) use the integrator model after two
+corrections made while they were analysed:
 
 - The tables end at VSB 0.6 V and at a first non-zero VDS of 50 mV. The
   model therefore found no operating point at high bias, where the cascodes
@@ -79,21 +106,21 @@ after two corrections made while they were analysed:
 
 The runs:
 
-1. `python3 -m batlad size specs/lpf3.toml` (2808 evaluations, 5.4
-   minutes). Best point: k = 2, unit NMOS 0.91/0.19 um, cascode 7.72/0.69
+1. Attempt 1, `python3 -m batlad size specs/lpf3.toml` (2808 evaluations,
+   5.4 minutes). Best point: k = 2, unit NMOS 0.91/0.19 um, cascode 7.72/0.69
    um, PMOS 0.68/1.11 um, mtr 0.58/0.5 um, C1 0.22 pF, 7688 um2. The cut-off
    rows are met. It misses the main devices' saturation at tune 0 at
    fast_hot (-16.9 mV) and fast_cold (0.7 mV, against 10 mV). The DC gain
    with 3 sigma of mismatch spans -13.9 to +1.3 dB at typical against -6.4
    to -5.6 dB.
-2. The same with popsize 16 and 24 generations for k = 2 and 3 (7200
+2. Attempt 2, the same with popsize 16 and 24 generations for k = 2 and 3 (7200
    evaluations, 13.6 minutes, report kept out of the tree). Best point:
    k = 2, unit NMOS 1.07/0.13 um, cascode 7.54/0.57 um, PMOS 2.64/0.53 um,
    mtr 0.55/0.53 um, C1 0.52 pF, 10082 um2, IBIAS 3.6 and 26.7 uA a unit at
    tune 0 and 1. It misses saturation at fast_hot (5.5 mV at tune 0, 9.2 mV
    at tune 1) and fast_cold (7.2 mV), and the DC gain with mismatch (-13.4 to
    +0.4 dB).
-3. Around the second point, larger main units (2-8 um by 0.13-0.5 um) with
+3. A probe around the second point: larger main units (2-8 um by 0.13-0.5 um) with
    two mtr sizes (21 points evaluated in a scratch script, not kept) bring
    the gain's spread down only slightly. Every one of them drives the
    cascodes at fast_hot 25-160 mV into triode.
@@ -105,7 +132,7 @@ every signal device):
 |---|---|---|---|---|---|
 | attempt 1 | 1.4-34.3 uA | 0.5-20.7 | 2.7-48.2 | 0.5-57.0 | 4.5-14.7 |
 | attempt 2 | 1.6-67.5 | 0.6-40.7 | 3.8-80.0 | 0.5-67.5 | 3.8-29.0 |
-| hand-started integ | 10.5-17.5 | 7.5-12.4 | 12.4-29.0 | 12.4-48.2 | none |
+| hand-started NMOS integ | 10.5-17.5 | 7.5-12.4 | 12.4-29.0 | 12.4-48.2 | none |
 
 The cut-off rows need the bias of each corner to tune by about 8.8x.
 - fu spreads 1.66x between slow_hot and fast_cold at one bias.
@@ -146,9 +173,91 @@ sizes:
 
 The mismatch model has not been compared with ngspice yet (tests/misses.md
 row 16). A factor of 2 in it would move the unit area by 4x, so the 30-sample
-run on the core should come first. Until then `integ` keeps its
-hand-started sizes, T1 stays open (tests/misses.md rows 12 and 18), and the
-pending row `scope:step:sizing` says why.
+run on the core should come first.
+
+### Attempt 3: the modelled reference
+
+The same search and budget as attempt 1, with the chosen bias reference's
+current at each corner from its model (doc/models.md): 1.054 at fast_cold
+and 0.934 at slow_hot over typical with its random part, where the stated
+spread gave 1.4 between them. The run (2026-12-23, 10.7 minutes, output
+kept out of the tree) still found no design in the NMOS form. Its best
+point tuned 2.04 to 11.3 uA a unit (5.5x) and missed 12 constraints: the DC
+gain at every sign-off corner (at typical with 3 sigma of mismatch), the
+attenuation with 3 sigma at typical, and saturation at fast_hot and
+fast_cold, tune 0. Other changes to the sizer's filter model (the load of
+arriving outputs) landed while it ran, so its figures are not due to the
+reference alone.
+
+### Attempts 4 and 5: both forms, k = 1.5 to 3
+
+Attempt 4 ran the six shapes with the default budget (`python3 -m batlad
+size specs/lpf3.toml --best`, report and design kept out of the tree).
+With the crossings held, the best violations were 4.43, 1.52 and 2.29 for
+PMOS at k = 1.5, 2 and 3, and 2.12, 4.21 and 4.53 for NMOS. The second
+pass, without the crossings, found 0.113 for PMOS at k = 1.5 and 0.81-2.29
+for the others, so the crossings did not alone leave no design, and the
+point with the least violation with them held was taken: PMOS, k = 2. It
+missed the f3db_high row at tune 1 by up to 20 MHz: with the cell's own
+cascode lines its saturation window ends at 7.5 uA at slow_hot, where
+52.6 MHz needs more bias. The second pass's PMOS point at k = 1.5 met the
+cut-off and power rows and missed only the DC gain with mismatch at typical
+and the saturation at fast_hot, where it had no operating point at tune 0.
+
+Attempt 5 gave the PMOS form at k = 1.5 a larger budget (`python3 -m
+batlad size specs/lpf3.toml --best --form pmos --k 1.5 --popsize 12
+--generations 24`). Its first pass, with the crossings held, reached a
+violation of 1.53; the second, without them, 0.107; the first pass's point
+has the least violation with the crossings held and is the design now in
+`design/lpf3.json`, written by the same command with `--reuse` from the
+run's search results:
+
+| item | value |
+|---|---|
+| form, k | PMOS, 1.5 (three main units over two-unit output copies) |
+| main unit, cascode unit | 2.32/0.32 um, 12.5/0.53 um |
+| sink unit, its cascode | 2.2/0.52 um, 9.01/0.34 um |
+| mtr, the sink cascode line's triode | 0.5/0.29 um, 0.68/0.69 um |
+| C1, integ2, integ3 (cint sides) | 17.3, 25.2, 17.0 um |
+| bias a unit at tune 0, tune 1 (typical reference) | 1.778, 14.84 uA (8.3x) |
+| saturation window, cell's lines (ideal lines) | typical 1.63-34.3 uA (0.5-40.7), slow_hot 1.63-20.7 (0.5-29), fast_cold 1.63-48.2 (0.5-57), slow_cold 0.70-34.3 (0.5-40.7), fast_hot 3.21-17.5 (0.83-40.7) |
+| main unit at typical, tune 0 and 1 | gm/ID 16.8 and 8.0, a unit pair's sigma 5.97 % and 2.97 % |
+| sigma of the DC gain at typical, tune 0 and 1 | 0.356, 0.177 dB |
+| most power | 1.077 mW (fast_cold, tune 1), against 1.14 with the 5 % margin |
+| area | 14451 um2 with the stated 3000 um2 of bias block |
+
+It misses four constraints, listed in the design file's `missed` key:
+
+| constraint | predicted | limit with its margin |
+|---|---|---|
+| DC gain, typical, tune 0, low side with 2.9 sigma | -7.19 dB | at least -6.4 |
+| DC gain, typical, tune 0, high side with 2.9 sigma | -5.13 dB | at most -5.6 |
+| DC gain, typical, tune 1, low side with 2.9 sigma | -6.78 dB | at least -6.4 |
+| saturation, fast_hot (crossing), tune 0 | -2.6 mV (mm) | at least 10 mV |
+
+Two constraints are active: the DC gain at (slow_hot, tune 1), 0.10 dB
+inside its margin, and f3db_low at (fast_cold, tune 0), 23.71 MHz against
+23.75. The matching binds: a unit pair of 2.32/0.32 um at gm/ID 17 matches
+to 6 %, and the DC gain of the filter needs about 1.4 % at tune 0 (design
+review V2). Larger units would match better; the search found none that
+also reach the tune-1 cut-off at slow_hot with every device saturated, as
+their capacitance lowers fu at a given bias. What would close it is again
+a design decision:
+matching better than the gate area gives (common-centroid arrays, a trim),
+or a tuning that does not take the units to gm/ID 17 at tune 0.
+
+## The report
+
+Beside the point and every constraint with its slack, the report gives
+the bias reference at each corner and the factor taken at each extreme;
+the least A0 at the crossing corners; gm/ID, a unit pair's sigma and the
+sigma of gain and attenuation at both tune ends (design review V2); the
+saturation window at each corner, with the cell's replicas making the
+cascode lines and with ideal lines (every stack's middle node at its
+lower device's vdsat + 10 mV); the best point of each form and k side by
+side (area, most power, missed constraints, the worst one); and the area
+of each part. `--reuse` takes the searches' results that the last run
+wrote (`build/size/NAME.search.json`) and searches nothing.
 
 ## The sizer on a reachable spec
 
