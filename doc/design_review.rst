@@ -278,13 +278,14 @@ Severity:
        decides.
      - Partly: the generator draws k = 1.5 with two-unit copies
        (``tests/cases/design/pmos_k1p5_two_outputs_lossy.json`` passes drc,
-       lvs and pex in ``make check-layouts``). A saturated pair of the PMOS
-       main unit (4/0.5 um, 200 pairs, typical) matches to 1.89 % at
-       gm/ID 8 and 4.51 % at gm/ID 20, and the mismatch fit predicts 1.82 %
-       and 4.30 % (-3.7 % and -4.5 %); the NMOS sink unit (4/2 um, 10 uA)
-       1.85 % against 1.97 % (``make check-tables``, 2026-12-23,
-       doc/models.md). At gm/ID 20 this unit's 4.51 % is three times the
-       1.4 % that the dc_gain row needs. The sizer now searches k = 1.5 and
+       lvs and pex in ``make check-layouts``). A saturated pair of the sized
+       PMOS main unit (2.32/0.32 um, 200 pairs, typical) matches to 3.09 %
+       at gm/ID 8 and 7.38 % at gm/ID 20, and the mismatch fit predicts
+       2.98 % and 7.05 % (-3.6 % and -4.4 %); the NMOS sink unit (2.2/0.52
+       um, 5.137 uA) 7.63 % against 8.15 % (``make check-tables``, CI run of
+       2026-12-23, doc/models.md; the hand-started 4/0.5 um unit read 1.89 %
+       and 4.51 %, within 4.5 % of the fit). At gm/ID 20 the sized unit's
+       7.38 % is five times the 1.4 % that the dc_gain row needs. The sizer now searches k = 1.5 and
        reports gm/ID and sigma at both tune ends; its best point (PMOS,
        k = 1.5) runs its units at gm/ID 16.8 and 8.0, a pair matching to
        5.97 % and 2.97 %, and misses the DC gain with 2.9 sigma at typical

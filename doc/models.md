@@ -72,34 +72,46 @@ the sample standard deviation of dID/ID over the pairs.
 - PMOS main unit: |VDS| 0.3 V, at the |VGS| that the typical table gives
   for gm/ID 8 and 20, the tune-1 and tune-0 ends of the signal units
   (design review V2).
-- NMOS sink unit at its operating point in the PMOS integ at 10 uA,
-  typical, computed from the tables: the triode and the diode of the
-  cascode line put V(IBIAS) at 0.724 V and the diode's source at 0.344 V.
-  The sink's cascode is the diode's unit at the same gate and current, so
-  we hold the sink's drain at 0.344 V and its gate where it carries 10 uA
-  there, 0.388 V. `benches/int_op.sp` on the schematic at typical, run in
-  ngspice with the sink's node voltages printed as well, read 0.388 V at
-  its gate and 0.341 V at its drain.
+- NMOS sink unit at its operating point in the PMOS integ at its design
+  bias, typical, computed from the tables: the triode and the diode of the
+  cascode line set V(IBIAS) and the diode's source. The sink's cascode is
+  the diode's unit at the same gate and current, so we hold the sink's
+  drain at the diode's source and its gate where it carries the unit
+  current there. On the hand-started integ (10 uA) that gave 0.388 V at the
+  gate and 0.344 V at the drain, where `benches/int_op.sp` on the schematic
+  at typical, run in ngspice with the sink's node voltages printed as well,
+  read 0.388 V and 0.341 V.
 
 Before the run every point must be 10 mV past the tables' vdsat, and in the
-run every device 10 mV past PSP's vdss, or the check fails. Figures from
-`python3 -m batlad tables check specs/lpf3.toml` (2026-12-23); the error is
+run every device 10 mV past PSP's vdss, or the check fails. The error is
 (fit - measured) / measured, held within 20 % as items
-`pair_sat.*.sigma_id_err_pct` of `make check-tables`:
+`pair_sat.*.sigma_id_err_pct` of `make check-tables`. The units follow the
+design file, so the items follow the sizer's design. Figures of the sized
+integ from `python3 -m batlad tables check specs/lpf3.toml` (the CI run of
+2026-12-23 on a clean clone):
 
 | unit | W/L (um) | \|VGS\| (V) | \|VDS\| (V) | ID (uA) | gm/ID measured (1/V) | sigma dID/ID measured (%) | fit (%) | error | least margin past vdss (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| PMOS main, gm/ID 8 | 4/0.5 | 0.5888 | 0.3 | 16.42 | 7.99 | 1.893 | 1.822 | -3.7 % | 83.6 |
-| PMOS main, gm/ID 20 | 4/0.5 | 0.3954 | 0.3 | 1.417 | 19.98 | 4.505 | 4.304 | -4.5 % | 178.3 |
-| NMOS sink, 10 uA | 4/2 | 0.3882 | 0.3438 | 10.00 | 10.37 | 1.845 | 1.968 | +6.6 % | 161.6 |
+| PMOS main, gm/ID 8 | 2.32/0.32 | 0.5998 | 0.3 | 14.38 | 7.99 | 3.087 | 2.977 | -3.6 % | 82.9 |
+| PMOS main, gm/ID 20 | 2.32/0.32 | 0.4031 | 0.3 | 1.185 | 19.98 | 7.378 | 7.054 | -4.4 % | 176.8 |
+| NMOS sink, 5.137 uA | 2.2/0.52 | 0.3554 | 0.1762 | 5.164 | 16.24 | 7.630 | 8.151 | +6.8 % | 40.6 |
 
-All three pass. With 200 pairs the measured sigma itself scatters by about
-5 % (1 / sqrt(2 x 199)). The same deck with seeds 1004 to 1007, run once
-each outside the check on the same day, read -3.6 to +2.5 % at gm/ID 8,
--12.2 to -1.7 % at gm/ID 20 and -13.4 to +12.7 % for the sink. At gm/ID 20
-all five seeds read the fit under the measurement, by 5.6 % on average, so
-the fit may read the tune-0 units about 5 % optimistic. The comparison is
-at typical and at these three points only.
+The same check on the hand-started units (the same day, before the
+re-size) read:
+
+| unit | W/L (um) | gm/ID measured (1/V) | sigma dID/ID measured (%) | fit (%) | error |
+|---|---|---|---|---|---|
+| PMOS main, gm/ID 8 | 4/0.5 | 7.99 | 1.893 | 1.822 | -3.7 % |
+| PMOS main, gm/ID 20 | 4/0.5 | 19.98 | 4.505 | 4.304 | -4.5 % |
+| NMOS sink, 10 uA | 4/2 | 10.37 | 1.845 | 1.968 | +6.6 % |
+
+All pass. With 200 pairs the measured sigma itself scatters by about
+5 % (1 / sqrt(2 x 199)). On the hand-started units the same deck with
+seeds 1004 to 1007, run once each outside the check, read -3.6 to +2.5 %
+at gm/ID 8, -12.2 to -1.7 % at gm/ID 20 and -13.4 to +12.7 % for the sink.
+At gm/ID 20 all five seeds read the fit under the measurement, by 5.6 % on
+average, so the fit may read the tune-0 units about 5 % optimistic. The
+comparison is at typical and at these three points only.
 
 ## Power and bias
 

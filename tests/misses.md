@@ -13,7 +13,7 @@ reasoning, kept here instead of being dropped. None of them fails CI.
 | 6 | integ's mirrors are single multi-finger devices placed side by side, not common-centroid, no dummies, no guard ring; mismatch is not run on integ | reasoning | open: architecture step 10, mismatch runs step 7 |
 | 7 | the weak-inversion hand figure q/(n k T) with n = 1 + gmb/gm, held at 5 % in its first form, failed the NMOS at typical (-6.0 %) and fast_cold (-7.5 %): the kit's NMOS card sets PSP's interface-state factor (CTO = 0.055), which steepens the slope with no body term. The check now holds each corner at 10 % and the ratio between temperatures at 3 % (doc/tables.md). A model that takes n from gmb/gm reads the NMOS slope factor about 6 % low | `python3 -m batlad tables check`, 2026-12-22 | open: the models must take the NMOS slope from the table's gm/ID, not from gmb/gm |
 | 8 | the mismatch fit sigma^2 = A^2/(WL) + (sW/W)^2 + (sL/L)^2 misses dbeta/beta at the shortest lengths: the check shape 8/0.13 um reads +31.6 % (NMOS) and -43.8 % (PMOS) against the 20 % limit, listed as misses in `batlad/tablecheck.py` and printed as MISS; among the fit shapes the PMOS at 4.245/0.14 um reads 2.72 % against 1.99 % from the fit | the check shape in `make check-tables`; the fit's own residuals (doc/tables.md) | open: the sizer must keep matched devices off L = 0.13-0.14 um or hold margin there |
-| 9 | dbeta/beta is extracted at a drain-source voltage of 0.1 V, in the linear region, while the mirrors work in saturation; the current mismatch of a saturated pair at the sizer's gm/ID was not compared with the fit | reasoning | closed: `make check-tables` runs 200 saturated pairs a point (seed 1003) of integ's PMOS main unit 4/0.5 um at gm/ID 8 and 20 (drain-source voltage 0.3 V) and of its NMOS sink unit 4/2 um at its 10 uA operating point, and holds the fit's sqrt((gm/ID sigma_VT)^2 + sigma_beta^2) within 20 % of the measured sigma of dID/ID: -3.7 % (1.822 against 1.893 %), -4.5 % (4.304 against 4.505 %) and +6.6 % (1.968 against 1.845 %), all pass (`python3 -m batlad tables check`, 2026-12-23, doc/models.md); what it leaves out is row 27 |
+| 9 | dbeta/beta is extracted at a drain-source voltage of 0.1 V, in the linear region, while the mirrors work in saturation; the current mismatch of a saturated pair at the sizer's gm/ID was not compared with the fit | reasoning | closed: `make check-tables` runs 200 saturated pairs a point (seed 1003) of integ's PMOS main unit at gm/ID 8 and 20 (drain-source voltage 0.3 V) and of its NMOS sink unit at its operating point, at the design file's sizes, and holds the fit's sqrt((gm/ID sigma_VT)^2 + sigma_beta^2) within 20 % of the measured sigma of dID/ID: on the sized units (2.32/0.32 um, 2.2/0.52 um at 5.137 uA) -3.6 %, -4.4 % and +6.8 %, on the hand-started ones -3.7 %, -4.5 % and +6.6 % (doc/models.md) |
 | 10 | the table check compares one off-grid point per device and corner; the interpolation error elsewhere (near L = 0.13 um, deep weak inversion, VSB near 0.6 V) is not measured, and the crossing corners' tables are not compared with ngspice at all | reasoning | open |
 | 11 | a table's W, L and VSB values are read from the raw file's title only; a title edited after the run maps the vectors to the wrong sizes without an error (VGS and VDS are compared with the sweep vectors) | a probe of the reader with a changed title | open |
 | 12 | T1: at the crossing corner fast_hot (ff, 85 C, cap bcs) the NMOS integ's cascodes mc, mfc and moc are 70.6 mV into triode, V(IN) is 0.333 V and A0 falls to 18.2 dB. The sized PMOS integ keeps every device saturated at slow_cold at both tune ends and at fast_hot at tune 1, but at fast_hot, tune 0 (1.78 uA a unit) its main devices are 1.3 mV into triode (the sizer predicted -2.6 mV at the low end of the reference's range), where A0 is still 33.9 dB | `make crossings` on both forms and `python3 -m batlad crossings ... --ibias` at the tune ends, 2026-12-23 (doc/integ.md) | open: closed when every signal device keeps 10 mV at both crossing corners and both tune ends |
@@ -31,7 +31,7 @@ reasoning, kept here instead of being dropped. None of them fails CI.
 | 24 | the hand-started PMOS integ's sink cascode unit and the triode of its line were set once and not swept | `make crossings`, 2026-12-23 | closed: the sizer sizes both (unit_bias_cascode, bias_triode) with every other unit; the sized integ keeps its sinks' cascodes at least 122 mV past their saturation voltage at the five corners and both tune ends (doc/integ.md) |
 | 25 | the sizer wrote the whole design file from its result: a found design would have replaced the entries it does not size, `integ_nmos` among them | reading `batlad/sizer.py`'s design writer | closed: the writer keeps every entry it does not size (`tests/test_sizer.py`, the best-point case); design/lpf3.json keeps integ_nmos and reference |
 | 26 | the model compares a lone integ whose outputs are held; the load an arriving output pair puts on a filter node (`models.arriving_load`) is checked against int_loss's AC conductance on OUTP of the lone integ at one point (+1.0 %), not on a node of the filter, and the capacitance it adds is not measured | `make check-predictions`, 2026-12-23 | open: the core's ac bench (architecture step 6) |
-| 27 | the saturated-pair items (row 9) are judged at typical only, at three points, at one drain-source voltage for the PMOS unit and at the sizes of the lone integ; at gm/ID 20 the fit reads under the measurement at all five seeds tried (1003 to 1007: -1.7 to -12.2 %, -5.6 % on average), so it may read the tune-0 units about 5 % optimistic; a 200-pair sigma scatters by about 5 %, so an error under about 10 % is not resolved | `python3 -m batlad tables check` and the same deck at seeds 1004 to 1007 run outside the check, 2026-12-23 (doc/models.md) | open: the sizer's units at its own gm/ID when it finds a design (architecture step 5d); the core's 30-sample run |
+| 27 | the saturated-pair items (row 9) are judged at typical only, at three points, at one drain-source voltage for the PMOS unit and at the sizes of the lone integ, which follow the design file; on the hand-started units, at gm/ID 20, the fit read under the measurement at all five seeds tried (1003 to 1007: -1.7 to -12.2 %, -5.6 % on average), so it may read the tune-0 units about 5 % optimistic; a 200-pair sigma scatters by about 5 %, so an error under about 10 % is not resolved | `python3 -m batlad tables check` and the same deck at seeds 1004 to 1007 run outside the check, 2026-12-23 (doc/models.md) | open: the sizer's units at its own gm/ID when it finds a design (architecture step 5d); the core's 30-sample run |
 | 28 | the bias reference's random part (sigma of its current 0.93-1.37 % over the five corners, 1.09 % at typical) comes from the pair constants fitted at tt, 27 C in the linear region and is used at every corner, while its devices run in weak inversion; no Monte Carlo run of the reference cell compares it, and the tuning DAC's own mismatch, which copies the 1.56 uA up to the integrators' bias, is in no model yet | `python3 -m batlad reference check specs/lpf3.toml`, 2026-12-23; reasoning | open: a mismatch run of the reference and the DAC with the bias block (architecture step 8) |
 | 29 | the reference current follows the supply, as its triode's gate sits on the rail: at VDD 1.1 V the model reads -10.1 % at typical, -11.4 % at slow_hot and -8.7 % at fast_cold; the spec holds VDD at 1.2 V at every corner, so no row sees it, and ngspice has not been run at another supply | a scratch run of `reference.solve` at vdd = 1.1 V, 2026-12-23 (not kept) | open: the supply's tolerance is not in the spec; the bias block's bench decides (architecture step 8) |
 | 30 | the sizer's design writer knew nothing of the `reference` entry and would have dropped it | reading `batlad/sizer.py`'s design writer | closed as row 25 |
