@@ -3,7 +3,7 @@ SPEC   := specs/lpf3.toml
 CELLS  := integ
 TABLES := build/tables/mismatch.json
 
-.PHONY: all deps tables netlists schematics views gds check test check-tables check-predictions check-reference check-layouts signoff check-area crossings integ-study polarity-study size clean
+.PHONY: all deps tables netlists schematics views gds check test check-tables check-predictions check-reference check-layouts signoff check-area crossings integ-study core-study polarity-study size clean
 
 all: deps tables netlists schematics gds
 
@@ -26,9 +26,11 @@ check-tables: tables
 # VIEWS
 # Schematic netlists go to build/cells/; the committed copies in cells/
 # are what signoff's LVS and benches read, and its rebuilt check fails
-# when they differ. The xschem schematic, symbol and testbench of integ go
-# to build/xschem/, committed in xschem/ under the same check. After a
-# change of sizes: make views.
+# when they differ. The bench includes and the core's op bench, written
+# from the design file, go to build/benches/ and are held to benches/ the
+# same way. The xschem schematic, symbol and testbench of integ go to
+# build/xschem/, committed in xschem/ under the same check. After a change
+# of sizes: make views.
 netlists:
 	$(PYTHON) -m batlad.netlist build/cells build/benches
 
@@ -37,7 +39,7 @@ schematics:
 
 views: netlists schematics
 	cp build/cells/*.spice cells/
-	cp build/benches/integ_bias.inc benches/
+	cp build/benches/integ_bias.inc build/benches/core_bias.inc build/benches/core_op.sp benches/
 	mkdir -p xschem
 	cp build/xschem/* xschem/
 
@@ -57,11 +59,13 @@ signoff: all
 # PMOS integ is compared on its schematic, as the model leaves the wiring
 # out; the NMOS form, built from the design's integ_nmos entry as a cell of
 # its own in build/variants/, with int_ac and int_cm on its extracted
-# netlist, as before the flip.
+# netlist, as before the flip. The filter model of the core against
+# core_ac on the core's schematic at the sign-off corners and tune ends.
 NMOS_VARIANT := build/variants/lpf3.integ_nmos/signoff.toml
 
 check-predictions: all
 	$(PYTHON) -m batlad predictcheck check $(SPEC) signoff/lpf3.toml --entry integ --schematic
+	$(PYTHON) -m batlad core check $(SPEC) signoff/lpf3.toml
 	$(PYTHON) -m batlad variant build design/lpf3.json integ_nmos
 	$(PYTHON) -m batlad predictcheck check $(SPEC) $(NMOS_VARIANT) --entry integ_nmos
 
@@ -120,6 +124,14 @@ integ-study: gds netlists
 	$(PYTHON) -m batlad predictcheck sweep $(SPEC) signoff/lpf3.toml --entry integ --schematic --plot doc/integ_pmos_fu_ibias.svg
 	$(PYTHON) -m batlad variant build design/lpf3.json integ_nmos
 	$(PYTHON) -m batlad predictcheck sweep $(SPEC) $(NMOS_VARIANT) --entry integ_nmos --plot doc/integ_fu_ibias.svg
+
+# The filter core on its schematic beside the filter model: core_ac and
+# core_op at the sign-off corners and tune ends, 30 mismatch samples at
+# typical, and the cut-off rows at the bias reference's modelled current.
+# Writes build/core/report.md, whose tables doc/core.md quotes. Not part
+# of make check (about a minute on 8 cores).
+core-study: all
+	$(PYTHON) -m batlad core study $(SPEC) signoff/lpf3.toml
 
 clean:
 	rm -rf build

@@ -12,6 +12,7 @@ COMMANDS = {
     "size": "batlad.sizer",
     "reference": "batlad.reference",
     "variant": "batlad.variants",
+    "core": "batlad.core",
 }
 USAGE = """usage: python3 -m batlad COMMAND ...
   spec FILE                      read a spec file and print what it holds
@@ -29,6 +30,9 @@ USAGE = """usage: python3 -m batlad COMMAND ...
   area check SPEC REPORT         the area model of integ against signoff's drawn area
   variant build DESIGN ENTRY     one integrator entry as the cell integ with its own sign-off configuration
   variant check DESIGN...        signoff's drc, lvs and pex on the integ entry of each design file
+  core predict SPEC              the filter model of the core at the sign-off corners and tune ends
+  core check SPEC CONFIG         the model's nominal figures against core_ac on the schematic
+  core study SPEC CONFIG         model and benches side by side, 30 samples, core_op, reference ratio
 """
 
 

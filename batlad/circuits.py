@@ -2,6 +2,7 @@ import re
 from dataclasses import dataclass
 
 from . import design as design_mod
+from . import ladder
 
 
 @dataclass(frozen=True)
@@ -196,3 +197,60 @@ def reference(design=None, name="reference"):
             mos(f"m{q}d", q, gq, gq, RAIL[q], "mirror_diode"),
             mos(f"m{q}c", q, gp, gq, RAIL[q], "mirror_copy")]
     return list(REFERENCE_PORTS), devs, []
+
+
+# FILTER CORE
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    cell: str
+    nodes: tuple
+
+
+def node_of(i):
+    """The input node pair of integrator i (0-based): integ1's are the
+    core's inputs."""
+    return ("INP", "INN") if i == 0 else (f"N{i + 1}P", f"N{i + 1}N")
+
+
+def core_signs(n):
+    """Whether each coupling of the leapfrog graph is wired straight (+1) or
+    crossed (-1), and the output's. Each integrator inverts, so with I_i =
+    sign_i x (its output current) the coupling a_ij of the graph needs
+    -sign_i sign_j a_ij; the input enters integ1 straight, which makes
+    sign_1 = -1, and the rest are +1. Every loop then closes negative."""
+    a, _ = ladder.graph(n)
+    sign = [-1] + [1] * (n - 1)
+    wire = {(j, i): int(-sign[i] * sign[j] * a[i, j]) for j in range(n) for i in range(n)
+            if i != j and a[i, j] != 0}
+    wire[(n - 1, n)] = sign[n - 1]
+    return wire
+
+
+CORE_PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN"]
+
+
+def lpf3_core(design=None, name="lpf3"):
+    """The leapfrog core of "A Low Voltage Tunable CMOS Current Mode Filter",
+    section 4.2.1: integrator i of the design's list is the cell integ<i>,
+    its output pairs wired to its neighbours' input nodes (the lower one
+    first) and the last one's second pair to OUTP and OUTN. Each integrator
+    has its own bias port IB<i>. Returns the ports, each cell's (ports,
+    devices, capacitors) and the instances."""
+    if design is None:
+        design = design_mod.load()
+    entries = design_mod.core(design, name)
+    n = len(entries)
+    wire = core_signs(n)
+    cells, insts = {}, []
+    for j, cell in enumerate(entries):
+        cells[cell] = integ(entries, cell)
+        pairs = sorted(i for jj, i in wire if jj == j)
+        outs = []
+        for i in pairs:
+            p, q = ("OUTP", "OUTN") if i == n else node_of(i)
+            outs += [p, q] if wire[(j, i)] > 0 else [q, p]
+        insts.append(Instance("X" + cell, cell, ("VDD", "VSS") + node_of(j) + tuple(outs) + (f"IB{j + 1}",)))
+    ports = CORE_PORTS + [f"IB{i + 1}" for i in range(n)]
+    return ports, cells, insts

@@ -97,3 +97,31 @@ def feedback_units(d):
 
 def bias_cascoded(d):
     return BIAS_CASCODE[0] in d
+
+
+def core(design, name="lpf3"):
+    """The filter core's integrators, checked, as entries integ1 to integN
+    that `integ` reads. The ends are lossy and the middle lossless; the
+    first has one output pair and every other two (one to each neighbour,
+    the last's second to the filter output)."""
+    if not isinstance(design, dict) or name not in design:
+        raise DesignError(f"design: missing '{name}'")
+    block = design[name]
+    if not isinstance(block, dict) or not isinstance(block.get("integrators"), list):
+        raise DesignError(f"{name}: no list 'integrators'")
+    entries = {f"integ{i}": d for i, d in enumerate(block["integrators"], 1)}
+    n = len(entries)
+    if n < 3 or n % 2 == 0:
+        raise DesignError(f"{name}: {n} integrators; the leapfrog core takes an odd count of 3 or more")
+    signals = set()
+    for i, key in enumerate(entries, 1):
+        d = integ(entries, key)
+        end = i in (1, n)
+        want = ("lossy" if end else "lossless", 1 if i == 1 else 2)
+        if (d["feedback"], d["outputs"]) != want:
+            raise DesignError(f"{name}.integrators[{i - 1}]: feedback {d['feedback']!r} with "
+                              f"{d['outputs']} output pairs, the ladder needs {want[0]!r} with {want[1]}")
+        signals.add(d["signal"])
+    if len(signals) != 1:
+        raise DesignError(f"{name}: integrators of both forms ({', '.join(sorted(signals))})")
+    return entries

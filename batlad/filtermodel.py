@@ -207,6 +207,16 @@ def check_stable(taus, a0s=None, fps_hz=None):
         raise ModelError(f"the filter is unstable: pole at {listed}")
 
 
+def peaking_db(taus, a0s=None, fps_hz=None, f_stop_hz=F_STOP_HZ):
+    """Highest gain over the 10 kHz gain on the log grid of ac_figures, 0
+    for a response that never rises; read as the ac bench reads it."""
+    f_stop_hz = check_number("f_stop_hz", f_stop_hz, low=F_REF_HZ)
+    count = int(math.ceil(POINTS_PER_DECADE * math.log10(f_stop_hz / F_REF_HZ))) + 1
+    f = np.logspace(math.log10(F_REF_HZ), math.log10(f_stop_hz), count)
+    mag_db = level_db(lambda x: filter_response(taus, x, a0s, fps_hz), f)
+    return float(np.max(mag_db) - mag_db[0])
+
+
 def filter_figures(taus, a0s=None, fps_hz=None, f_stop_hz=F_STOP_HZ):
     check_stable(taus, a0s, fps_hz)
     return ac_figures(lambda f: filter_response(taus, f, a0s, fps_hz), f_stop_hz)
@@ -349,12 +359,13 @@ def perturbed_figures(integ, d_a, d_c, f_stop_hz=F_STOP_HZ):
 
 
 def gain_sigmas(taus, ks, sigma_main, a0s=None, fps_hz=None, f_stop_hz=F_STOP_HZ):
-    """First-order sigma of gain_db and atten3x_db: central differences of
-    each figure against each variable of mismatch_basis, summed in power."""
+    """First-order sigma of gain_db, atten3x_db and f3db_mhz: central
+    differences of each figure against each variable of mismatch_basis,
+    summed in power."""
     integ = real_integrators(taus, a0s, fps_hz)
     if len(ks) != len(taus):
         raise ModelError(f"ks has {len(ks)} values, the ladder has {len(taus)} integrators")
-    var = {"gain_db": 0.0, "atten3x_db": 0.0}
+    var = {"gain_db": 0.0, "atten3x_db": 0.0, "f3db_mhz": 0.0}
     for sigma, d_a, d_c in mismatch_basis(ks, sigma_main):
         up = perturbed_figures(integ, FD_STEP * d_a, FD_STEP * d_c, f_stop_hz)
         down = perturbed_figures(integ, -FD_STEP * d_a, -FD_STEP * d_c, f_stop_hz)

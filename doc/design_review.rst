@@ -3,8 +3,9 @@ Design review table
 
 Each finding of the design review of the lpf3 plan (R1-R12), each case of
 its second review (S1 and S2, in our words), the crossing-corner finding T1,
-each finding of the review of the sizing engine (U1-U6) and of the review
-of the signal path in PMOS (V1-V5), with its
+each finding of the review of the sizing engine (U1-U6), of the review
+of the signal path in PMOS (V1-V5) and of the review of the filter core
+(W1-W4, P1-P5), with its
 failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. Where that test belongs to a later step of the plan
 (architecture, section 8), the row names the step, and the item also stands
@@ -289,8 +290,12 @@ Severity:
        reports gm/ID and sigma at both tune ends; its best point (PMOS,
        k = 1.5) runs its units at gm/ID 16.8 and 8.0, a pair matching to
        5.97 % and 2.97 %, and misses the DC gain with 2.9 sigma at typical
-       (doc/sizer.md, attempt 5). Open: the core's 30-sample run decides
-       (step 6).
+       (doc/sizer.md, attempt 5). The core's 30-sample run at typical
+       (``make core-study``, 2026-12-23, doc/core.md) reads sigma of gain
+       0.262 dB at tune 0 and 0.103 dB at tune 1, 0.74x and 0.58x of the
+       model, and misses core_dc_gain_mismatch at tune 0 in 3 of 30 samples
+       (-6.668 dB at worst). Open: the model's repair and a new sizing
+       (step 6b).
    * - V3
      - The stated 1.4x reference spread is not what a MOS-only reference
        gives: a beta multiplier solved from the tables spreads +40 % /
@@ -332,3 +337,96 @@ Severity:
        reference; sizer and re-sized integ).
      - Partly: the cells and views (step 5b) have landed; the models and
        the reference (5c) and the sizer (5d) follow.
+   * - W1
+     - gm_half_width cannot be planted as the plan writes it: ``mo``,
+       ``mf`` and ``mm`` all take ``unit_main``, and halving the whole
+       mirror leaves attenuation at 26.1-26.8 dB (row passes).
+     - high
+     - A design key ``unit_output`` for the output copies through
+       circuit, netlist, layout, area and models; the patch halves
+       integ2's ``unit_output`` W with the replicas kept (about 19 dB by
+       the review's node balance).
+     - Open: step 6c, with the core's layout; ``signoff/pending`` row
+       scope:fault:gm_half_width.
+   * - W2
+     - The Chebyshev setting drives integ2's output cascodes ``moc`` into
+       triode (about -49 mV typical, -86 mV slow_hot at gm2/gm1 = 4.07).
+     - medium
+     - Judge the output stacks at the receiving node's V(IN) at every bias
+       ratio a bench uses; the cheb bench prints the ``moc`` margins.
+     - Open: the cheb bench, step 6e. At the Butterworth setting every
+       node sits at one level and ``moc`` keeps 99-193 mV (``core_op``,
+       ``make core-study``, 2026-12-23).
+   * - W3
+     - The THD row's drive was one unit's current, a quarter of integ1's
+       input-node sink.
+     - high
+     - I_B1 is the DC current of integ1's input-node sink, read in the
+       deck's operating point; 0.3 x I_B1 on each input, in the bench, the
+       sizer and the datasheet alike.
+     - Open: the thd bench, step 6e; the sizer's constraint, step 6b.
+   * - W4
+     - The core's layout came before the run that may change the design.
+     - low
+     - Order: the core's netlist and benches on the schematic with 30
+       samples and the model beside them first, then the model's repair
+       and a new sizing, then the layout.
+     - Covered: ``lpf3_core`` is built from the design file and measured
+       on its schematic with ``core_ac`` and ``core_op`` at three corners,
+       both tune ends and 30 samples before any layout (``signoff run``
+       and ``make core-study``, 2026-12-23, doc/core.md).
+   * - P1
+     - The model spreads the DC gain by the units' current mismatch, while
+       the gain follows their gm.
+     - medium
+     - The gain and attenuation sigmas take each unit's gm sigma at its
+       bias.
+     - Confirmed, open: the model reads sigma of gain 1.36x (tune 0) and
+       1.72x (tune 1) of the 30-sample run at typical (``make
+       core-study``, 2026-12-23); tests/misses.md row 36. The repair is
+       step 6b.
+   * - P2
+     - The bias lines' mismatch is missing from the model; with it the
+       attenuation and f3db spread far more, and at (fast_cold, tune 0)
+       some samples pass 25 MHz.
+     - high
+     - The model counts the bias-line devices, the sizer sizes them and
+       holds the cut-off rows under mismatch; project rows hold f3db at
+       tune 0 (fast_cold) and tune 1 (slow_hot) in 30 samples.
+     - Confirmed, open: core_f3db_low_mismatch misses at fast_cold, 8 of
+       30 samples above 25 MHz (29.15 MHz at worst); core_f3db_high_mismatch
+       is met at slow_hot (55.01 MHz at worst) (``signoff run``,
+       2026-12-23). The model's sigma of f3db reads 0.27x and 0.39x, of
+       attenuation 0.45x and 0.66x of the samples' (``make core-study``);
+       tests/misses.md rows 35 and 36. The rows print as stretch rows
+       until the core is drawn (doc/core.md). The repair is step 6b.
+   * - P3
+     - Bias-line devices leave saturation and nothing looked at them.
+     - high
+     - Every device of the cell, bias lines included, in the model's
+       margins, the sizer's saturation constraint and the op bench.
+     - Partly: ``core_op`` prints every device kind's least margin at
+       three corners and both tune ends. ``mbcd2`` reads -27.6 mV
+       (typical) and -123.4 mV (slow_hot) at tune 1, ``mbr`` -1.2 mV at
+       (fast_cold, tune 0), and the unit bias sits 4.5 % under IB at
+       (slow_hot, tune 1) (``make core-study``, 2026-12-23);
+       tests/misses.md row 37. Open: the model and the sizer, step 6b.
+   * - P4
+     - The DC gain is centred low by the finite A0, so the low side of the
+       samples carries the whole spread.
+     - medium
+     - The gain's centre is a sizer figure, moved by a design variable.
+     - Confirmed, open: nominal gain -6.124 to -6.302 dB on the schematic
+       over the three corners and tune ends, the model within 0.01 dB of
+       each (``make core-study``, 2026-12-23; held by ``make
+       check-predictions``). The sizer's variable is step 6b.
+   * - P5
+     - The output offset lies far over its stretch row.
+     - low
+     - No fix asked now (stretch row); the model's offset sigma counts the
+       bias lines.
+     - Measured: sigma of the differential output DC current 0.601 uA at
+       tune 0 and 2.42 uA at tune 1 over 30 samples (3 sigma 1.8 and
+       7.3 uA against 1 uA); the model reads 0.627 and 2.56 uA, within 6 %
+       (``make core-study``, 2026-12-23). The stretch row offset needs the
+       mc bench of the whole block.

@@ -1,0 +1,331 @@
+import argparse
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import crossings, filtermodel, mismatch, models, predictcheck, reference, tables
+from . import design as design_mod
+from . import spec as specfile
+
+ENTRY = "lpf3"
+TUNES = (0, 1)
+SAMPLES = 30
+BUILD = Path("build/core")
+
+# LIMITS of the nominal figures against core_ac on the schematic. Each is
+# well under what a factor of 2 in a gain or frequency (6 dB, 100 %) or a
+# swapped sense of attenuation or peaking would move.
+GAIN_DB = 0.5
+F3DB_PCT = 15.0
+ATTEN_DB = 3.0
+PEAKING_DB = 0.5
+POWER_PCT = 10.0
+SIGMA_PCT = 30.0          # the note's bar for a model sigma
+
+# Cases that fail and stay in, each a row of tests/misses.md
+LISTED_MISSES = set()
+
+SIGMA_KEYS = {"gain_db": "gain_db", "atten3x_db": "atten3x_db", "f3db_mhz": "f3db_mhz", "offset_ua": "offset_ua"}
+
+
+class CoreError(RuntimeError):
+    pass
+
+
+# DESIGN
+
+def bias_ua(design, tune, entry=ENTRY, scale=1.0):
+    """One unit's bias at a tune setting, linear between the design's ends
+    as core_ac reads it."""
+    ib = design[entry].get("ibias_ua") if isinstance(design.get(entry), dict) else None
+    if not isinstance(ib, dict) or not all(isinstance(ib.get(t), (int, float)) and ib[t] > 0
+                                           for t in ("tune0", "tune1")):
+        raise CoreError(f"{entry}.ibias_ua: needs positive tune0 and tune1 values, got {ib!r}")
+    if not 0 <= tune <= 1:
+        raise CoreError(f"tune must lie in [0, 1], got {tune!r}")
+    return scale * (ib["tune0"] + tune * (ib["tune1"] - ib["tune0"]))
+
+
+def integ_sizes(design, ib_ua, entry=ENTRY):
+    """Each integrator's sizes at a unit bias of ib_ua on integ1, the others
+    at their design ratio to it."""
+    entries = design_mod.core(design, entry)
+    first = entries["integ1"]["ibias_ua"]
+    return [models.IntegSizes.from_design(entries, ib_ua * d["ibias_ua"] / first, key)
+            for key, d in entries.items()]
+
+
+# MODEL
+
+def predict(spec, corner, design, tune, entry=ENTRY, scale=1.0):
+    """The filter model at one corner and tune setting: each integrator's
+    operating point and small signal from the tables, the load of the
+    output pairs arriving at its node from their senders, and the ladder's
+    figures with these real integrators."""
+    table = tables.load(corner.name)
+    sizes = integ_sizes(design, bias_ua(design, tune, entry, scale), entry)
+    n = len(sizes)
+    ops = [models.integ_op(table, s, spec.vdd) for s in sizes]
+    sss = [models.integ_small_signal(op, s, corner.cap, corner.temp_c) for op, s in zip(ops, sizes)]
+    g_arrive, c_arrive = [0.0] * n, [0.0] * n
+    for j, i in filtermodel.output_copies(n):
+        if i < n:
+            g, c = models.arriving_load(ops[j], sizes[j])
+            g_arrive[i] += g
+            c_arrive[i] += c
+    taus, a0s, fps = [], [], []
+    for i, (s, ss) in enumerate(zip(sizes, sss)):
+        taus.append((ss["c_in_f"] + c_arrive[i]) / ss["gm_o"])
+        extra = ss["g_dm"] - (s.main_units - s.feedback_units) * ss["gm_m"] + g_arrive[i]
+        a0s.append(ss["gm_o"] / max(extra, 1e-15))
+        fps.append(ss["fp_hz"])
+    fig = filtermodel.filter_figures(taus, a0s, fps)
+    fig["peaking_db"] = filtermodel.peaking_db(taus, a0s, fps)
+    fig["power_mw"] = 1e3 * sum(op["power_w"] for op in ops)
+    fig["vin_v"] = ops[0]["vin_v"]
+    fig.update(taus=taus, a0s=a0s, fps=fps, ops=ops, sizes=sizes)
+    return fig
+
+
+def unit_sigma(constants, dev, size, gm_id):
+    """Pair sigma of one unit's current in saturation (the fit's gm/ID
+    sigma_VT and sigma_beta in quadrature), as a fraction."""
+    return mismatch.sat_sigma_fit_pct(constants, dev, size[0], size[1], gm_id) / 100
+
+
+def sigmas(fig, constants):
+    """The model's sigma of gain, attenuation and f3db (first order in the
+    units' current mismatch, output-copy units) and of the differential
+    output offset (uA), from the figures of predict."""
+    sizes, ops = fig["sizes"], fig["ops"]
+    n = len(sizes)
+    ks, sig_main, sig_bias, ib_copy = [], [], [], []
+    for s, op in zip(sizes, ops):
+        o = op["ops"]
+        bia = "nmos" if s.signal == "pmos" else "pmos"
+        main = unit_sigma(constants, s.signal, s.unit_main, o["mm"]["gm"] / o["mm"]["id"])
+        bias = unit_sigma(constants, bia, s.unit_bias, o["mb"]["gm"] / o["mb"]["id"])
+        ks.append(s.k)
+        sig_main.append(main / math.sqrt(s.output_units))
+        sig_bias.append(bias / math.sqrt(s.output_units))
+        ib_copy.append(s.output_units * op["i_bias_a"])
+    out = filtermodel.gain_sigmas(fig["taus"], ks, sig_main, fig["a0s"], fig["fps"])
+    out["offset_ua"] = filtermodel.offset_sigma_ua(ks, sig_main, sig_bias, ib_copy, fig["a0s"])
+    if len(out) != len(SIGMA_KEYS) or n != len(ks):
+        raise CoreError(f"the model gave sigmas of {sorted(out)}")
+    return out
+
+
+# SIMULATION
+
+MISMATCH = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=(\S+?)\.\.(\S+?)\(sigma (\S+)\)$")
+
+
+def run_sim(config, bench, corner, params, samples=0):
+    cmd = ["signoff", "sim", str(config), bench, "--corner", corner, "--schematic"]
+    for k, v in params.items():
+        cmd += ["--at", f"{k}={v}"]
+    if samples:
+        cmd += ["--samples", str(samples)]
+    try:
+        p = subprocess.run(cmd, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise CoreError("signoff is not on PATH") from None
+    if p.returncode != 0 and not crossings.rows_missed_only(p.returncode, p.stdout, p.stderr):
+        raise CoreError(f"{' '.join(cmd)} failed ({p.returncode}): {(p.stderr or p.stdout).strip()[-400:]}")
+    return p.stdout
+
+
+def parse_samples(text, bench, corner):
+    """Sigma of each figure from signoff sim's mismatch line."""
+    lines = [ln for ln in text.splitlines() if ln.startswith(f"{bench} {corner}") and " mismatch: " in ln]
+    if len(lines) != 1:
+        raise CoreError(f"{bench} at {corner}: {len(lines)} mismatch lines in signoff sim's output")
+    out = {}
+    for item in lines[0].split(" mismatch: ", 1)[1].split(", "):
+        item = item.strip()
+        m = MISMATCH.match(item)
+        if m:
+            try:
+                lo, hi, sigma = float(m.group(2)), float(m.group(3)), float(m.group(4))
+            except ValueError:
+                raise CoreError(f"{bench} at {corner}: unparsed figure {item!r}") from None
+            if not all(math.isfinite(v) for v in (lo, hi, sigma)) or sigma < 0 or lo > hi:
+                raise CoreError(f"{bench} at {corner}: unparsed figure {item!r}")
+            out[m.group(1)] = {"lo": lo, "hi": hi, "sigma": sigma}
+        elif not re.match(r"^[A-Za-z_][A-Za-z0-9_]*=\S+$", item):
+            raise CoreError(f"{bench} at {corner}: unparsed figure {item!r}")
+    if not out:
+        raise CoreError(f"{bench} at {corner}: no spread in the mismatch line")
+    return out
+
+
+def measure(config, corner, tune, scale=None):
+    params = {"tune": tune} if scale is None else {"tune": tune, "ib_scale": f"{scale:.6g}"}
+    return crossings.parse_sim(run_sim(config, "core_ac", corner, params), "core_ac", corner)
+
+
+def measure_op(config, corner, tune):
+    return crossings.parse_sim(run_sim(config, "core_op", corner, {"tune": tune}), "core_op", corner)
+
+
+def measure_samples(config, corner, tune, samples=SAMPLES):
+    return parse_samples(run_sim(config, "core_ac", corner, {"tune": tune}, samples), "core_ac", corner)
+
+
+# COMPARISON
+
+def compare(where, pred, meas):
+    for key in ("gain_db", "f3db_mhz", "atten3x_db", "peaking_db", "power_mw"):
+        if key not in meas:
+            raise CoreError(f"{where}: core_ac printed no {key}")
+    if meas["f3db_mhz"] <= 0 or meas["power_mw"] <= 0:
+        raise CoreError(f"{where}: core_ac found no cut-off or no supply current")
+    judge = predictcheck.judge
+    return [
+        judge(f"{where}.gain_err_db", pred["gain_db"] - meas["gain_db"], -GAIN_DB, GAIN_DB, "dB"),
+        judge(f"{where}.f3db_err_pct", 100 * (pred["f3db_mhz"] - meas["f3db_mhz"]) / meas["f3db_mhz"],
+              -F3DB_PCT, F3DB_PCT, "%"),
+        judge(f"{where}.atten_err_db", pred["atten3x_db"] - meas["atten3x_db"], -ATTEN_DB, ATTEN_DB, "dB"),
+        judge(f"{where}.peaking_err_db", pred["peaking_db"] - meas["peaking_db"], -PEAKING_DB, PEAKING_DB,
+              "dB"),
+        judge(f"{where}.power_err_pct", 100 * (pred["power_mw"] - meas["power_mw"]) / meas["power_mw"],
+              -POWER_PCT, POWER_PCT, "%"),
+    ]
+
+
+def sigma_ratio(model, measured):
+    """Model sigma over the samples' sigma, and whether it lies within
+    SIGMA_PCT of it."""
+    if not (math.isfinite(model) and math.isfinite(measured)) or measured <= 0:
+        raise CoreError(f"no sigma to compare: model {model!r}, samples {measured!r}")
+    ratio = model / measured
+    return ratio, abs(ratio - 1) <= SIGMA_PCT / 100
+
+
+def check(spec, config, design, entry=ENTRY):
+    items = []
+    for corner in spec.signoff_corners():
+        for tune in TUNES:
+            where = f"{entry}.{corner.name}.tune{tune}"
+            items += compare(where, predict(spec, corner, design, tune, entry), measure(config, corner.name, tune))
+    return items
+
+
+# STUDY
+
+def study(spec, config, design, entry=ENTRY, samples=SAMPLES):
+    """Everything doc/core.md gives: model and core_ac at the sign-off
+    corners and tune ends, the sigmas at typical against the samples,
+    core_op at the same points, and the cut-off rows at the reference's
+    modelled ratio."""
+    constants = mismatch.load_constants()
+    out = {"nominal": [], "sigmas": [], "op": [], "reference": []}
+    for corner in spec.signoff_corners():
+        for tune in TUNES:
+            pred = predict(spec, corner, design, tune, entry)
+            meas = measure(config, corner.name, tune)
+            out["nominal"].append({"corner": corner.name, "tune": tune, "model": pred, "core_ac": meas})
+            out["op"].append({"corner": corner.name, "tune": tune, "core_op": measure_op(config, corner.name, tune)})
+    typ = reference.typical_corner(spec)
+    for tune in TUNES:
+        pred = predict(spec, typ, design, tune, entry)
+        model = sigmas(pred, constants)
+        meas = measure_samples(config, typ.name, tune, samples)
+        for key, name in SIGMA_KEYS.items():
+            if name not in meas:
+                raise CoreError(f"core_ac's {samples} samples give no spread of {name}")
+        out["sigmas"].append({"tune": tune, "model": model, "samples": {k: meas[k] for k in SIGMA_KEYS}})
+    ref = reference.corner_figures(spec, design)
+    rows = (("core_f3db_low", "fast_cold", 0, "max", spec.f3db_low_mhz),
+            ("core_f3db_high", "slow_hot", 1, "min", spec.f3db_high_mhz))
+    for row, corner, tune, sense, bound in rows:
+        fig = ref[corner]
+        low, high = models.reference_ends(fig["ratio"], fig["sigma_rel"])
+        for label, scale in (("ratio", fig["ratio"]), ("3 sigma", high if sense == "max" else low)):
+            meas = measure(config, corner, tune, scale)
+            margin = bound - meas["f3db_mhz"] if sense == "max" else meas["f3db_mhz"] - bound
+            out["reference"].append({"row": row, "corner": corner, "tune": tune, "at": label, "scale": scale,
+                                     "f3db_mhz": meas["f3db_mhz"], "margin_mhz": margin,
+                                     "margin_pct": 100 * margin / bound})
+    return out
+
+
+def _f(v, digits=3):
+    return f"{v:.{digits}g}" if abs(v) < 1e4 else f"{v:.0f}"
+
+
+def report(result, command):
+    """Markdown tables of a study."""
+    lines = [f"Made by `{command}`.", "", "## Model and core_ac (schematic)", "",
+             "| corner | tune | gain dB model / sim | f3db MHz | atten3x dB | peaking dB | power mW |",
+             "|---|---|---|---|---|---|---|"]
+    for r in result["nominal"]:
+        m, s = r["model"], r["core_ac"]
+        cells = [f"{m[k]:.3f} / {s[k]:.3f}" if k in ("gain_db", "peaking_db", "power_mw")
+                 else f"{m[k]:.2f} / {s[k]:.2f}"
+                 for k in ("gain_db", "f3db_mhz", "atten3x_db", "peaking_db", "power_mw")]
+        lines.append(f"| {r['corner']} | {r['tune']} | " + " | ".join(cells) + " |")
+    lines += ["", f"## Sigma at typical: model and {SAMPLES} samples", "",
+              "| tune | figure | model | samples | model / samples |", "|---|---|---|---|---|"]
+    for r in result["sigmas"]:
+        for key in SIGMA_KEYS:
+            ratio, ok = sigma_ratio(r["model"][key], r["samples"][key]["sigma"])
+            lines.append(f"| {r['tune']} | {key} | {_f(r['model'][key])} | {_f(r['samples'][key]['sigma'])} | "
+                         f"{ratio:.2f}{'' if ok else ' (off by more than 30 %)'} |")
+    lines += ["", "## core_op (schematic): least margin past vdss, mV", ""]
+    points = [f"{r['corner']} t{r['tune']}" for r in result["op"]]
+    lines += ["| figure | " + " | ".join(points) + " |", "|---|" + "---|" * len(points)]
+    keys = list(result["op"][0]["core_op"])
+    for key in keys:
+        lines.append(f"| {key} | " + " | ".join(_f(r["core_op"][key], 4) for r in result["op"]) + " |")
+    lines += ["", "## Cut-off rows at the reference's modelled current", "",
+              "| row | corner | tune | bias over design | f3db MHz | margin MHz | margin % |",
+              "|---|---|---|---|---|---|---|"]
+    for r in result["reference"]:
+        lines.append(f"| {r['row']} | {r['corner']} | {r['tune']} | {r['scale']:.4f} ({r['at']}) | "
+                     f"{r['f3db_mhz']:.2f} | {r['margin_mhz']:.2f} | {r['margin_pct']:.1f} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="batlad core",
+                                 description="the filter core's model against its benches on the schematic")
+    ap.add_argument("action", choices=("check", "study", "predict"))
+    ap.add_argument("spec")
+    ap.add_argument("config", nargs="?")
+    ap.add_argument("--design", default=None)
+    ap.add_argument("--entry", default=ENTRY)
+    ap.add_argument("--out", default=str(BUILD / "report.md"))
+    args = ap.parse_args(argv)
+    try:
+        spec = specfile.load(args.spec)
+        design = design_mod.load(args.design) if args.design else design_mod.load()
+        if args.action == "predict":
+            for corner in spec.signoff_corners():
+                for tune in TUNES:
+                    f = predict(spec, corner, design, tune, args.entry)
+                    print(f"{corner.name} tune={tune}: " + ", ".join(
+                        f"{k}={f[k]:.5g}" for k in ("gain_db", "f3db_mhz", "atten3x_db", "peaking_db",
+                                                    "power_mw", "vin_v")))
+            return 0
+        if not args.config:
+            raise CoreError(f"core {args.action} needs the sign-off configuration")
+        if args.action == "check":
+            items = check(spec, args.config, design, args.entry)
+            print(predictcheck.report(items, LISTED_MISSES))
+            return 1 if predictcheck.failed(items, LISTED_MISSES) else 0
+        result = study(spec, args.config, design, args.entry)
+        text = report(result, f"python3 -m batlad core study {args.spec} {args.config}")
+        out = Path(args.out)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text)
+        print(text, end="")
+        return 0
+    except (CoreError, specfile.SpecError, design_mod.DesignError, filtermodel.ModelError, models.ModelError,
+            tables.TableError, crossings.CrossingError, predictcheck.CheckError,
+            reference.ReferenceModelError) as e:
+        print(f"batlad core: {e}", file=sys.stderr)
+        return 1

@@ -1,0 +1,258 @@
+import copy
+import math
+import re
+
+import numpy as np
+import pytest
+
+from batlad import circuits, core, filtermodel, ladder, netlist
+from batlad import design as design_mod
+
+DESIGN = design_mod.load()
+
+
+def with_change(change):
+    d = copy.deepcopy(DESIGN)
+    change(d)
+    return d
+
+
+# THE CORE'S ENTRIES
+
+def test_core_entries_of_the_design():
+    entries = design_mod.core(DESIGN)
+    assert list(entries) == ["integ1", "integ2", "integ3"]
+    assert [e["feedback"] for e in entries.values()] == ["lossy", "lossless", "lossy"]
+    assert [e["outputs"] for e in entries.values()] == [1, 2, 2]
+
+
+@pytest.mark.parametrize("change,says", [
+    (lambda d: d.pop("lpf3"), "missing 'lpf3'"),
+    (lambda d: d["lpf3"].pop("integrators"), "no list 'integrators'"),
+    (lambda d: d["lpf3"].update(integrators="three"), "no list 'integrators'"),
+    (lambda d: d["lpf3"]["integrators"].pop(), "2 integrators"),
+    (lambda d: d["lpf3"].update(integrators=d["lpf3"]["integrators"][:1]), "1 integrators"),
+    (lambda d: d["lpf3"]["integrators"][1].update(feedback="lossy"), "the ladder needs 'lossless' with 2"),
+    (lambda d: d["lpf3"]["integrators"][0].update(feedback="lossless"), "the ladder needs 'lossy' with 1"),
+    (lambda d: d["lpf3"]["integrators"][0].update(outputs=2), "the ladder needs 'lossy' with 1"),
+    (lambda d: d["lpf3"]["integrators"][2].update(outputs=1), "the ladder needs 'lossy' with 2"),
+    (lambda d: d["lpf3"]["integrators"][2].update(signal="nmos"), "both forms"),
+    (lambda d: d["lpf3"]["integrators"][1].pop("cint"), "missing 'cint'"),
+    (lambda d: d["lpf3"]["integrators"][1]["unit_main"].update(w_um="wide"), "unit_main"),
+])
+def test_bad_core_fails(change, says):
+    with pytest.raises(design_mod.DesignError, match=re.escape(says)):
+        design_mod.core(with_change(change))
+
+
+def test_five_integrators_are_taken():
+    def five(d):
+        m = d["lpf3"]["integrators"]
+        d["lpf3"]["integrators"] = [m[0], m[1], copy.deepcopy(m[2]), m[1], m[2]]
+        d["lpf3"]["integrators"][2].update(feedback="lossless")
+    assert len(design_mod.core(with_change(five))) == 5
+
+
+# SIGNS AND WIRING
+
+def test_signs_by_hand():
+    # integ1's output into node 2 straight, integ2's back into node 1
+    # crossed and on into node 3 crossed, integ3's back into node 2 and out
+    # straight: each loop of neighbours has one crossed pair
+    wire = circuits.core_signs(3)
+    assert wire == {(0, 1): 1, (1, 0): -1, (1, 2): -1, (2, 1): 1, (2, 3): 1}
+    for j, i in ((0, 1), (1, 2)):
+        assert wire[(j, i)] * wire[(i, j)] == -1
+
+
+def test_every_loop_negative_at_order_five():
+    wire = circuits.core_signs(5)
+    a, _ = ladder.graph(5)
+    for j in range(4):
+        assert wire[(j, j + 1)] * wire[(j + 1, j)] == -1
+        assert a[j + 1, j] * a[j, j + 1] < 0
+
+
+def test_core_instances():
+    ports, cells, insts = circuits.lpf3_core(DESIGN)
+    assert ports == ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "IB1", "IB2", "IB3"]
+    assert sorted(cells) == ["integ1", "integ2", "integ3"]
+    nodes = {x.name: x.nodes for x in insts}
+    assert nodes["Xinteg1"] == ("VDD", "VSS", "INP", "INN", "N2P", "N2N", "IB1")
+    assert nodes["Xinteg2"] == ("VDD", "VSS", "N2P", "N2N", "INN", "INP", "N3N", "N3P", "IB2")
+    assert nodes["Xinteg3"] == ("VDD", "VSS", "N3P", "N3N", "N2P", "N2N", "OUTP", "OUTN", "IB3")
+    assert [x.cell for x in insts] == ["integ1", "integ2", "integ3"]
+
+
+def test_each_node_gets_its_arriving_pairs():
+    _, cells, insts = circuits.lpf3_core(DESIGN)
+    driven = {}
+    for x in insts:
+        ports = cells[x.cell][0]
+        for port, node in zip(ports, x.nodes):
+            if port.startswith("OUT"):
+                driven[node] = driven.get(node, 0) + 1
+    assert driven == {"INP": 1, "INN": 1, "N2P": 2, "N2N": 2, "N3P": 1, "N3N": 1, "OUTP": 1, "OUTN": 1}
+
+
+# NETLIST AND BIAS INCLUDE
+
+def test_core_netlist(tmp_path):
+    text = netlist.write_core(tmp_path, DESIGN).read_text()
+    subckts = re.findall(r"^\.subckt (\S+)", text, re.M)
+    assert subckts == ["integ1", "integ2", "integ3", "lpf3_core"]
+    assert re.search(r"^\.subckt lpf3_core VDD VSS INP INN OUTP OUTN IB1 IB2 IB3$", text, re.M)
+    # integ2's capacitor is its own
+    assert "XcintP INP VDD cap_cmim w=25.2u l=25.2u m=1" in text
+
+
+def test_core_bias_include(tmp_path):
+    text = netlist.write_core_bias(tmp_path, DESIGN).read_text()
+    assert ".param ib_tune0 = 1.7781u" in text
+    assert ".param ib_tune1 = 14.8411u" in text
+    assert ".param ib2_ratio = 1" in text
+    assert ".param out_units = 2" in text
+
+
+@pytest.mark.parametrize("ib", [None, {"tune0": 1.0}, {"tune0": 0, "tune1": 2.0}, {"tune0": "1", "tune1": 2.0}])
+def test_core_bias_needs_both_ends(tmp_path, ib):
+    def change(d):
+        if ib is None:
+            d["lpf3"].pop("ibias_ua")
+        else:
+            d["lpf3"]["ibias_ua"] = ib
+    with pytest.raises(design_mod.DesignError, match="tune0 and tune1"):
+        netlist.write_core_bias(tmp_path, with_change(change))
+
+
+@pytest.mark.parametrize("name,kind", [("mmP", "mm"), ("moN2", "mo"), ("mbcd2", "mbcd2"), ("mtr", "mtr"),
+                                       ("mbocP1", "mboc")])
+def test_device_kind(name, kind):
+    assert netlist.device_kind(name) == kind
+
+
+# THE MODEL'S FIGURES
+
+@pytest.mark.parametrize("tune,scale,expected", [(0, 1, 1.7781), (1, 1, 14.8411), (0.25, 2, 2 * (1.7781 + 0.25 * (14.8411 - 1.7781)))])
+def test_bias_ua(tune, scale, expected):
+    assert core.bias_ua(DESIGN, tune, scale=scale) == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("tune", [-0.01, 1.01])
+def test_bias_outside_the_tune_range_fails(tune):
+    with pytest.raises(core.CoreError):
+        core.bias_ua(DESIGN, tune)
+
+
+def test_peaking_of_the_butterworth_is_zero():
+    taus = ladder.time_constants(3, "butterworth", None, 20e6)
+    assert filtermodel.peaking_db(taus) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_peaking_against_a_dense_grid():
+    # a parasitic pole at 10 x the cut-off in each integrator: the response
+    # rises before the cut-off
+    taus = ladder.time_constants(3, "butterworth", None, 20e6)
+    fps = [200e6] * 3
+    f = np.logspace(4, 10, 60001)
+    mag = 20 * np.log10(np.abs(filtermodel.filter_response(taus, f, None, fps)))
+    dense = float(np.max(mag) - mag[0])
+    assert dense > 0.5
+    assert filtermodel.peaking_db(taus, None, fps) == pytest.approx(dense, abs=0.01)
+
+
+def test_f3db_sigma_against_monte_carlo():
+    taus = ladder.time_constants(3, "butterworth", None, 20e6)
+    ks, sigma_main = [3.0] * 3, [0.02] * 3
+    integ = filtermodel.real_integrators(taus)
+    basis = filtermodel.mismatch_basis(ks, sigma_main)
+    sig = np.array([s for s, _, _ in basis])
+    d_a = np.array([d for _, d, _ in basis])
+    d_c = np.array([d for _, _, d in basis])
+    rng = np.random.default_rng(2)
+    draws = []
+    for _ in range(3000):
+        z = rng.standard_normal(len(basis)) * sig
+        draws.append(filtermodel.perturbed_figures(integ, np.tensordot(z, d_a, 1), np.tensordot(z, d_c, 1))["f3db_mhz"])
+    linear = filtermodel.gain_sigmas(taus, ks, sigma_main)["f3db_mhz"]
+    assert np.std(draws, ddof=1) == pytest.approx(linear, rel=0.10)
+
+
+# COMPARISON LIMITS
+
+MEAS = {"gain_db": -6.15, "f3db_mhz": 18.73, "atten3x_db": 30.4, "peaking_db": 0.31, "power_mw": 0.127}
+
+
+def by_name(items, suffix):
+    return next(it for it in items if it["name"].endswith(suffix))
+
+
+@pytest.mark.parametrize("key,inside,outside,suffix", [
+    ("gain_db", -6.15 + 0.49, -6.15 + 0.51, "gain_err_db"),
+    ("gain_db", -6.15 - 0.49, -6.15 - 0.51, "gain_err_db"),
+    ("f3db_mhz", 18.73 * 1.149, 18.73 * 1.151, "f3db_err_pct"),
+    ("f3db_mhz", 18.73 * 0.851, 18.73 * 0.849, "f3db_err_pct"),
+    ("atten3x_db", 30.4 + 2.99, 30.4 + 3.01, "atten_err_db"),
+    ("atten3x_db", 30.4 - 2.99, 30.4 - 3.01, "atten_err_db"),
+    ("peaking_db", 0.31 + 0.49, 0.31 + 0.51, "peaking_err_db"),
+    ("power_mw", 0.127 * 1.099, 0.127 * 1.101, "power_err_pct"),
+    ("power_mw", 0.127 * 0.901, 0.127 * 0.899, "power_err_pct"),
+])
+def test_limit_inside_passes_outside_fails(key, inside, outside, suffix):
+    ok = core.compare("w", dict(MEAS, **{key: inside}), MEAS)
+    bad = core.compare("w", dict(MEAS, **{key: outside}), MEAS)
+    assert by_name(ok, suffix)["pass"]
+    assert not by_name(bad, suffix)["pass"]
+
+
+def test_factor_of_two_and_swapped_sense_fail():
+    # half the cut-off, twice the gain, attenuation read as a rise
+    assert not by_name(core.compare("w", dict(MEAS, f3db_mhz=18.73 / 2), MEAS), "f3db_err_pct")["pass"]
+    assert not by_name(core.compare("w", dict(MEAS, gain_db=-6.15 + 6.02), MEAS), "gain_err_db")["pass"]
+    assert not by_name(core.compare("w", dict(MEAS, atten3x_db=-30.4), MEAS), "atten_err_db")["pass"]
+
+
+@pytest.mark.parametrize("meas", [{k: v for k, v in MEAS.items() if k != "peaking_db"},
+                                  dict(MEAS, f3db_mhz=-1), dict(MEAS, power_mw=0)])
+def test_missing_or_dead_measurement_fails(meas):
+    with pytest.raises(core.CoreError):
+        core.compare("w", MEAS, meas)
+
+
+@pytest.mark.parametrize("model,ok", [(1.29, True), (1.31, False), (0.71, True), (0.69, False)])
+def test_sigma_bar_just_past(model, ok):
+    assert core.sigma_ratio(model, 1.0)[1] is ok
+
+
+@pytest.mark.parametrize("model,measured", [(1.0, 0.0), (float("nan"), 1.0), (1.0, -1.0)])
+def test_sigma_without_samples_fails(model, measured):
+    with pytest.raises(core.CoreError):
+        core.sigma_ratio(model, measured)
+
+
+# SIGNOFF SIM'S MISMATCH LINE
+
+LINE = ("core_ac typical tune=0.0: vin_v=0.76831, gain_db=-6.154\n"
+        "core_ac typical tune=0.0 mismatch: vin_v=0.75253..0.79625(sigma 0.0106), ib_ua=1.7781, "
+        "gain_db=-6.6675..-5.7301(sigma 0.262), f3db_mhz=15.893..22.406(sigma 1.42)\n"
+        "row core_dc_gain, met on the schematic: -6.154046 dB\n")
+
+
+def test_mismatch_line_read():
+    got = core.parse_samples(LINE, "core_ac", "typical")
+    assert got["gain_db"] == {"lo": -6.6675, "hi": -5.7301, "sigma": 0.262}
+    assert got["f3db_mhz"]["sigma"] == 1.42
+    assert "ib_ua" not in got
+
+
+@pytest.mark.parametrize("text", [
+    LINE.replace(" mismatch:", ":"),
+    LINE.replace("(sigma 0.262)", "(sigma x)"),
+    LINE.replace("(sigma 0.262)", "(sigma -0.2)"),
+    LINE.replace("gain_db=-6.6675..-5.7301(sigma 0.262)", "gain_db -6.6"),
+    LINE + LINE.splitlines()[1] + "\n",
+    "",
+])
+def test_garbled_mismatch_line_fails(text):
+    with pytest.raises(core.CoreError):
+        core.parse_samples(text, "core_ac", "typical")

@@ -18,7 +18,8 @@ CI (`.ci/run`) also runs `make check-area` after `make check`: it compares
 the area model with the integ box that `signoff run` measured. `make
 check` runs, besides pytest and the sign-off, the tables' check against
 ngspice (`check-tables`), the integrator model's check against ngspice on
-both forms of integ (`check-predictions`), the bias reference's model
+both forms of integ and the filter model's against the core's `core_ac` on
+its schematic (`check-predictions`), the bias reference's model
 against ngspice at every corner (`check-reference`), and the layout generator's shapes in
 `tests/cases/design/` through signoff's drc, lvs and pex
 (`check-layouts`).
@@ -35,7 +36,11 @@ and writes `build/crossings/report.md`. `make integ-study` (not part of
 `make check`) sweeps the bias of both forms against the model and redraws
 `doc/integ_pmos_fu_ibias.svg` and `doc/integ_fu_ibias.svg`. `make polarity-study` (not part of `make check`)
 prints int_ac at typical for both forms of integ, with and without the
-bias devices' cascodes.
+bias devices' cascodes. `make core-study` (not part of `make check`, about
+a minute) runs the filter core's benches on its schematic beside the
+model, its 30 mismatch samples at typical and the cut-off rows at the bias
+reference's current, and writes `build/core/report.md`, whose tables
+doc/core.md quotes.
 
 The tool's commands:
 
@@ -55,6 +60,9 @@ The tool's commands:
     python3 -m batlad variant check tests/cases/design/*.json     # signoff's drc, lvs and pex on each (make check-layouts)
     python3 -m batlad predictcheck check specs/lpf3.toml signoff/lpf3.toml --entry integ --schematic   # the model against signoff sim (make check-predictions; also on the NMOS cell)
     python3 -m batlad size specs/lpf3.toml --best     # area-minimising sizing over both forms and k: design/lpf3.json and build/size/lpf3.md (make size; --form, --k, --reuse)
+    python3 -m batlad core predict specs/lpf3.toml    # the filter model of lpf3_core at the sign-off corners and tune ends
+    python3 -m batlad core check specs/lpf3.toml signoff/lpf3.toml   # its nominal figures against core_ac on the schematic (make check-predictions)
+    python3 -m batlad core study specs/lpf3.toml signoff/lpf3.toml   # model and benches, 30 samples, core_op, reference ratio (make core-study)
     python3 -m batlad area check specs/lpf3.toml build/signoff/lpf3/report.json   # area model against the drawn integ (make check-area)
     python3 -m batlad.xschem build/xschem             # xschem schematic, symbol and int_cm testbench of integ (make schematics; --design, --entry)
 
@@ -77,14 +85,14 @@ The tool's commands:
 | `specs/lpf3.toml` | the spec file the tool sizes to: order, response, cut-off range, swing, kit, limits file, corners |
 | `design/lpf3.json` | the one source of sizes: the sizer's `lpf3` integrators and `integ` (PMOS form) with its missed constraints, `integ_nmos`, the NMOS form kept for the model's check, and `reference`, the chosen bias reference |
 | `batlad/` | spec reader, device tables and mismatch fit, ladder prototype, integrator and filter models and their check, the sizer and the area model, circuit descriptions, netlist writer, layout primitives and cells, crossing-corner runs |
-| `cells/*.spice` | schematic netlists, written by `batlad.netlist` |
+| `cells/*.spice` | schematic netlists, written by `batlad.netlist`: `integ` and the filter core `lpf3_core` with its cells `integ1` to `integ3` |
 | `xschem/` | xschem schematic and symbol of integ and an int_cm testbench, written by `batlad.xschem` |
-| `benches/*.sp` | ngspice benches, parameters at the top, figures as `name = value` (`int_op.sp` for the PMOS form, `int_op_nmos.sp` for the NMOS form) |
+| `benches/*.sp` | ngspice benches, parameters at the top, figures as `name = value` (`int_op.sp` for the PMOS form, `int_op_nmos.sp` for the NMOS form; `core_ac.sp` and `core_op.sp` for the core, the latter and the `.inc` files written from the design file) |
 | `signoff/lpf3.limits.toml` | the locked specification (a copy, never edited) |
 | `signoff/lpf3.toml` | cells, benches, faults and checks for `signoff` |
 | `signoff/pending` | every figure, cell and fault not met or built yet, with its reason |
 | `tests/` | pytest; `tests/cases/` holds own inputs (`tests/cases/design/` one design file for each integrator shape), `tests/faults/*.patch` are deliberate test bugs |
-| `doc/` | the device tables and mismatch constants (`tables.md`), the integ cell, its measured figures and its model (`integ.md`), the filter and bias models (`models.md`), the sizer and its result (`sizer.md`), the design review table (`design_review.rst`), rules for parts not built yet (`parts.md`) |
+| `doc/` | the device tables and mismatch constants (`tables.md`), the integ cell, its measured figures and its model (`integ.md`), the filter and bias models (`models.md`), the sizer and its result (`sizer.md`), the filter core on its schematic beside the model (`core.md`), the design review table (`design_review.rst`), rules for parts not built yet (`parts.md`) |
 | `tests/misses.md` | listed misses: cases not caught and weaknesses found, kept in view |
 
 ## State
@@ -105,7 +113,13 @@ forms and k = 1.5, 2 and 3 with the reference's modelled current; no point
 meets every constraint of `specs/lpf3.toml` after five attempts, and
 `design/lpf3.json` holds the best one, predicted to miss the DC gain with
 2.9 sigma of mismatch at typical and saturation at fast_hot, tune 0
-(doc/sizer.md, tests/misses.md row 18). The device tables and mismatch
+(doc/sizer.md, tests/misses.md row 18). The filter core `lpf3_core` is built from the design's `lpf3` entry and
+measured on its schematic (doc/core.md): its nominal figures meet the
+specification's bounds at the three corners and both tune ends and agree
+with the filter model, but under the kit's mismatch library it misses the
+DC gain at typical, tune 0 (3 of 60 samples) and the tune-0 cut-off at
+fast_cold (8 of 30 samples), and the model's sigmas are off by more than
+30 %. Its rows are printed as stretch rows until it is drawn. The device tables and mismatch
 constants are built from the kit at the five corners of the spec file and
 pass their checks (doc/tables.md). Every other row, cell and fault of the
 specification stands in `signoff/pending` with its reason.

@@ -519,6 +519,7 @@ the floor of 28.66 dB at the three sign-off corners at the design bias, so
 int_ac runs in every `signoff run`; at (slow_hot, tune 1) it clears the
 floor by 0.04 dB, which no row judges. It does not reach the 37.7 dB that
 the mismatch margin asks; that figure belongs to the filter's mismatch
-rows, which the core's 30-sample run decides. In the filter each node also
+rows; the core's 30-sample run reads a sigma of gain of 0.262 dB at tune 0
+and 0.103 dB at tune 1 (doc/core.md). In the filter each node also
 carries the arriving outputs, which the sizer counts (about 0.23 uS each at
 typical, 5.14 uA, against 1.40 uS of the node's own).

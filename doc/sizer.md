@@ -173,7 +173,9 @@ sizes:
 
 The mismatch model has not been compared with ngspice yet (tests/misses.md
 row 16). A factor of 2 in it would move the unit area by 4x, so the 30-sample
-run on the core should come first.
+run on the core should come first. That run has now been made on attempt
+5's design (doc/core.md, 2026-12-23): the model reads the sigma of gain
+1.4-1.7x too high and those of attenuation and f3db 1.5-3.7x too low.
 
 ### Attempt 3: the modelled reference
 

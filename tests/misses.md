@@ -20,22 +20,27 @@ reasoning, kept here instead of being dropped. None of them fails CI.
 | 13 | with wire resistance in the extraction, the PMOS integ's outputs carry a differential DC current of 0.08-0.20 uA at the five corners (0.8-2 % of the output copy's bias; the NMOS integ 0.34-0.68 uA); without resistance, and on the schematic, the NMOS integ read under 1e-7 uA. The halves of the layout differ in their wiring; no row judges the output offset of integ | `make crossings` on both forms, 2026-12-23; `signoff sim ... int_cm` with the default extraction on the NMOS integ, 2026-12-22 (doc/integ.md) | open: symmetric layout of the halves with the common-centroid mirrors (architecture step 10); the offset row of lpf3 (stretch) when the core lands |
 | 14 | the model's THD of the NMOS integ at 1 MHz, typical, 10 uA reads 0.46 % against int_thd's 1.08 % on the schematic and 1.92 % extracted (ratios 0.42 and 0.24, limit a factor of 1.5); at 1 MHz the distortion comes from the residual differential loss, a difference of nearly equal stack currents finer than the tables resolve. Listed in `batlad/predictcheck.py` as the items integ_nmos.typical.ibias10u.f1MHz.* (printed as MISS). On the PMOS integ, whose residual loss is 1.5 uS, the model reads 0.40 % against 0.42 % on the schematic at 1 MHz (ratio 0.94, `make check-predictions`, 2026-12-23). At fast_cold and 25 MHz the model reads 0.23 % against 0.50 % on the schematic (not a judged point) | `python3 -m batlad predictcheck check`, 2026-12-22; a scratch run of the model at fast_cold | open: the THD row is judged on the filter (architecture step 7), whose nodes are loaded by couplings of order gm_o; the model's figure there is compared when the core lands |
 | 15 | int_thd sets its drive from the small-signal gain, so each output's fundamental reads 2.81-2.85 uA at 1 MHz against the 3.0 uA meant (compression of 5-6 %); on the extracted netlist 1.0-2.8 % of its THD is second harmonic from the unequal halves (row 13), under 1e-6 % on the schematic | `signoff sim ... int_thd` at the three corners, 2026-12-22 | open: the filter's thd bench (architecture step 7) sets its drive at the input, as the row defines it |
-| 16 | the filter model's sigma of attenuation assumes the main devices' gate settles where their k units carry the bias; a model holding the gate voltage instead reads 1.5-7 % different, and the PMOS sources' mismatch reaches no tau in either. sigma of gain, of attenuation and of offset, and the input noise, are not compared with ngspice | a second, independent implementation of the filter model (not kept) | open: the 30-sample run and the noise bench on the core (architecture steps 6 and 7) |
+| 16 | the filter model's sigma of attenuation assumes the main devices' gate settles where their k units carry the bias; a model holding the gate voltage instead reads 1.5-7 % different, and the PMOS sources' mismatch reaches no tau in either. sigma of gain, of attenuation and of offset, and the input noise, are not compared with ngspice | a second, independent implementation of the filter model (not kept) | partly: the core's 30-sample run at typical (`make core-study`, 2026-12-23, doc/core.md) compares the sigmas of gain, attenuation, f3db and offset (row 36); the input noise waits for the noise bench (architecture step 6e) |
 | 17 | the sized PMOS integ's A0 (31.20-34.49 dB at its design bias at the sign-off corners, 28.70 dB at slow_hot and 28.18 dB at fast_hot at the tune-1 bias) meets the 28.66 dB floor but not the 37.7 dB that 2.9 sigma of gain mismatch asks at a 1 % unit mismatch; at (slow_hot, tune 1) it clears the floor by 0.04 dB, and integ_a0 is judged at the design bias only | `signoff run` and `make crossings` at the tune ends, 2026-12-23 (doc/integ.md) | open: the core's rows judge the filter at both tune ends (architecture step 6) |
 | 18 | no design meets specs/lpf3.toml after five attempts (doc/sizer.md). The design taken, attempt 5's best point (PMOS, k = 1.5, 14451 um2), is predicted to miss the DC gain with 2.9 sigma of mismatch at typical (-7.19 to -5.13 dB at tune 0, -6.78 dB at tune 1, against -6.4 to -5.6 with the margins) and saturation at fast_hot, tune 0 (-2.6 mV against 10 mV); a unit pair of its main units matches to 6 % at tune 0, where about 1.4 % is needed | `python3 -m batlad size specs/lpf3.toml --best`, attempts 1 to 5, 2026-12-22 and 2026-12-23 | open: a design decision beyond sizes (doc/sizer.md); the mismatch model is to be compared with the core's 30-sample run first (row 16) |
 | 19 | the layout code placed one output pair per half only, so an integ with two output pairs could not be drawn, and the sizer estimated those integrators' area by adding the extra devices' areas | a probe of the area model with k = 4 and two outputs | closed: the layout plan draws one or two output pairs, two-unit copies and lossy feedback in either form; the area model measures the same plan, and `make check-layouts` runs those shapes through drc, lvs and pex (2026-12-23) |
-| 20 | the sizer's THD constraint is the first integrator alone near gm_o / (2 pi C) at the spec's swing, not the filter at 1 MHz; its sigma of gain and attenuation are not compared with ngspice; the bias block's area is a stated 3000 um2 | reasoning | open: the thd bench and the 30-sample runs on the core (architecture steps 6 and 7), the bias block (step 8) |
+| 20 | the sizer's THD constraint is the first integrator alone near gm_o / (2 pi C) at the spec's swing, not the filter at 1 MHz; its sigma of gain and attenuation are not compared with ngspice; the bias block's area is a stated 3000 um2 | reasoning | partly: the core's 30-sample run compares the sigmas (row 36); open: the thd bench (step 6e), the bias block (step 8) |
 | 21 | netgen compares the xschem netlist of integ with the netlist `batlad/netlist.py` writes for the same design entry, at a tolerance of 0.1 % on W and L; a size edit under 0.1 % is not caught (a 0.05 % edit still matches) | `tests/test_xschem.py` | open |
 | 22 | the integrator model covered the NMOS form only, so no model figure of the signed-off PMOS integ was compared with ngspice | reasoning | closed: the model solves both forms with or without bias cascodes, and `make check-predictions` compares it with the PMOS integ's schematic (234 of 234 items on 2026-12-23) and with the NMOS cell as before (doc/integ.md) |
-| 23 | `make check-layouts` takes the layout generator's six shapes (two output pairs, two-unit copies, lossy feedback, bias cascodes in either form) through drc, lvs and pex only; no bench runs on the shapes other than the lone integ's two forms, so a shape that is drawn and connected right but biased wrong (an output replica of the wrong unit count) is not caught there | reasoning | open: the core's benches run the filter's integrators (architecture step 6) |
+| 23 | `make check-layouts` takes the layout generator's six shapes (two output pairs, two-unit copies, lossy feedback, bias cascodes in either form) through drc, lvs and pex only; no bench runs on the shapes other than the lone integ's two forms, so a shape that is drawn and connected right but biased wrong (an output replica of the wrong unit count) is not caught there | reasoning | partly: the core's benches run the filter's three integrators (one and two output pairs, lossy and lossless, two-unit copies) on their schematic and hold their operating points (doc/core.md); their layouts come with the core's (step 6c) |
 | 24 | the hand-started PMOS integ's sink cascode unit and the triode of its line were set once and not swept | `make crossings`, 2026-12-23 | closed: the sizer sizes both (unit_bias_cascode, bias_triode) with every other unit; the sized integ keeps its sinks' cascodes at least 122 mV past their saturation voltage at the five corners and both tune ends (doc/integ.md) |
 | 25 | the sizer wrote the whole design file from its result: a found design would have replaced the entries it does not size, `integ_nmos` among them | reading `batlad/sizer.py`'s design writer | closed: the writer keeps every entry it does not size (`tests/test_sizer.py`, the best-point case); design/lpf3.json keeps integ_nmos and reference |
-| 26 | the model compares a lone integ whose outputs are held; the load an arriving output pair puts on a filter node (`models.arriving_load`) is checked against int_loss's AC conductance on OUTP of the lone integ at one point (+1.0 %), not on a node of the filter, and the capacitance it adds is not measured | `make check-predictions`, 2026-12-23 | open: the core's ac bench (architecture step 6) |
+| 26 | the model compares a lone integ whose outputs are held; the load an arriving output pair puts on a filter node (`models.arriving_load`) is checked against int_loss's AC conductance on OUTP of the lone integ at one point (+1.0 %), not on a node of the filter, and the capacitance it adds is not measured | `make check-predictions`, 2026-12-23 | partly: the model with the arriving pairs' load predicts the core's f3db 2.6-4.6 % low and its gain within 0.01 dB at three corners and both tune ends (`make check-predictions`, doc/core.md); the arriving load is not measured apart on a filter node |
 | 27 | the saturated-pair items (row 9) are judged at typical only, at three points, at one drain-source voltage for the PMOS unit and at the sizes of the lone integ, which follow the design file; on the hand-started units, at gm/ID 20, the fit read under the measurement at all five seeds tried (1003 to 1007: -1.7 to -12.2 %, -5.6 % on average), so it may read the tune-0 units about 5 % optimistic; a 200-pair sigma scatters by about 5 %, so an error under about 10 % is not resolved | `python3 -m batlad tables check` and the same deck at seeds 1004 to 1007 run outside the check, 2026-12-23 (doc/models.md) | open: the sizer's units at its own gm/ID when it finds a design (architecture step 5d); the core's 30-sample run |
 | 28 | the bias reference's random part (sigma of its current 0.93-1.37 % over the five corners, 1.09 % at typical) comes from the pair constants fitted at tt, 27 C in the linear region and is used at every corner, while its devices run in weak inversion; no Monte Carlo run of the reference cell compares it, and the tuning DAC's own mismatch, which copies the 1.56 uA up to the integrators' bias, is in no model yet | `python3 -m batlad reference check specs/lpf3.toml`, 2026-12-23; reasoning | open: a mismatch run of the reference and the DAC with the bias block (architecture step 8) |
 | 29 | the reference current follows the supply, as its triode's gate sits on the rail: at VDD 1.1 V the model reads -10.1 % at typical, -11.4 % at slow_hot and -8.7 % at fast_cold; the spec holds VDD at 1.2 V at every corner, so no row sees it, and ngspice has not been run at another supply | a scratch run of `reference.solve` at vdd = 1.1 V, 2026-12-23 (not kept) | open: the supply's tolerance is not in the spec; the bias block's bench decides (architecture step 8) |
 | 30 | the sizer's design writer knew nothing of the `reference` entry and would have dropped it | reading `batlad/sizer.py`'s design writer | closed as row 25 |
 | 31 | the start-up branch is a stated 2 uA in the sizer's power model (`models.STARTUP_BUDGET_A`), not a modelled current, and the reference's ngspice `.op` finds the operating point without a start-up; how the cell leaves its state with no current is not simulated | reasoning; `python3 -m batlad reference check specs/lpf3.toml`, 2026-12-23 | open: Mst1/Mst2 and the startup bench (architecture step 8) |
-| 32 | the integrator model reads fu 4-5.5 % low at the sized integ's tune-0 bias (1.78 uA, gm/ID about 17) and, on attempt 4's point at 2.05 uA, 10.2-10.9 % low, past the check's 10 % (its main units' gate capacitance read 22 % over ngspice's there); the sizer's f3db_low at (fast_cold, tune 0) is active at 23.71 MHz against 23.75 with its 5 % margin, so the real filter may reach the row's 25 MHz there | `make check-predictions` and a scratch ngspice run of the device figures, 2026-12-23 | open: the core's ac bench at tune 0 (architecture step 6) |
+| 32 | the integrator model reads fu 4-5.5 % low at the sized integ's tune-0 bias (1.78 uA, gm/ID about 17) and, on attempt 4's point at 2.05 uA, 10.2-10.9 % low, past the check's 10 % (its main units' gate capacitance read 22 % over ngspice's there); the sizer's f3db_low at (fast_cold, tune 0) is active at 23.71 MHz against 23.75 with its 5 % margin, so the real filter may reach the row's 25 MHz there | `make check-predictions` and a scratch ngspice run of the device figures, 2026-12-23 | open: on the core at (fast_cold, tune 0) the model reads f3db 22.89 MHz against core_ac's 23.98 MHz (-4.6 %) and the schematic keeps 1.0 MHz under the row at ideal bias (`make core-study`, 2026-12-23, doc/core.md); the model's repair, step 6b |
 | 33 | the model's THD of the sized PMOS integ at 1 MHz, typical, 5.137 uA reads 0.66 % against int_thd's 0.39 % on the schematic (ratio 1.69, limit a factor of 1.5); at 25 MHz 0.38 % against 0.33 %. Listed in `batlad/predictcheck.py` (printed as MISS); the model errs on the side that is safe for the THD row | `make check-predictions`, 2026-12-23 | open: the filter's thd bench (architecture step 7) |
 | 34 | the benches of integ take its design bias from `benches/integ_bias.inc`, written from design/lpf3.json; `make crossings` and the polarity study on the NMOS cell and the test designs pass their own bias (`--ibias 10u`, `--at ibias=10u`), so a run of those without it measures the NMOS cell at the PMOS integ's bias | reasoning | open |
+| 35 | on the core's schematic two rows miss: core_dc_gain_mismatch (3 of 60 samples outside, -6.668 dB at typical, tune 0, sample 6) and core_f3db_low_mismatch (8 of 30 samples over 25 MHz at fast_cold, tune 0, 29.15 MHz at worst, sample 23). The core's rows are stretch rows, printed and gating nothing, because a row of a cell with no layout fails and the locked pending list takes no new row; so a core row met now (core_dc_gain, core_f3db_low, core_f3db_high, core_attenuation, core_iout_dc, core_attenuation_mismatch, core_f3db_high_mismatch) would not fail CI if a change missed it | `signoff run`, 2026-12-23 (doc/core.md) | open: the model's repair and a new sizing (architecture step 6b); each met row gates once the core's layout lands (step 6c) |
+| 36 | the filter model's sigmas against the core's 30 samples at typical are off by more than 30 %: gain 1.36x (tune 0) and 1.72x (tune 1), attenuation 0.45x and 0.66x, f3db 0.27x and 0.39x; the offset agrees (1.04x and 1.06x). The gain follows the units' gm, not their current; the bias lines set each integrator's unit bias on their own and are not in the model (design review P1, P2) | `make core-study`, 2026-12-23 (doc/core.md) | open: architecture step 6b |
+| 37 | bias-line devices of the core in triode: `mbcd2` -27.6 mV at (typical, tune 1) and -123.4 mV at (slow_hot, tune 1), `mbr` -1.2 mV at (fast_cold, tune 0); the unit bias sits 4.5 % under IB at (slow_hot, tune 1) and 4.6-4.9 % over it at tune 0. No row judges `core_op`'s margins, and the model's margins and the sizer's saturation constraint cover the signal path only (design review P3) | `make core-study`, 2026-12-23 (doc/core.md) | open: architecture step 6b |
+| 38 | `core_ac` reads magnitudes only, so an output pair wired the other way at the filter output (integ3's second pair) gives the same figures; the tests show the other four pairs' flips change the response | `tests/test_core_bench.py` (the flipped-pair cases) | open |
+| 39 | the core's benches take ideal bias currents, the same at every corner, from sources outside the cell; the bias block's own spread is only applied as a factor on the cut-off rows (doc/core.md), and the tuning between the ends is linear in current by the bench's own choice | reasoning | open: the bias block and the tuning sweep (architecture steps 6d and 8) |
