@@ -27,7 +27,7 @@ SIGMA_PCT = 30.0          # the note's bar for a model sigma
 # Cases that fail and stay in, each a row of tests/misses.md
 LISTED_MISSES = set()
 
-SIGMA_KEYS = {"gain_db": "gain_db", "atten3x_db": "atten3x_db", "f3db_mhz": "f3db_mhz", "offset_ua": "offset_ua"}
+SIGMA_KEYS = ("gain_db", "atten3x_db", "f3db_mhz", "offset_ua")
 
 
 class CoreError(RuntimeError):
@@ -100,7 +100,6 @@ def sigmas(fig, constants):
     units' current mismatch, output-copy units) and of the differential
     output offset (uA), from the figures of predict."""
     sizes, ops = fig["sizes"], fig["ops"]
-    n = len(sizes)
     ks, sig_main, sig_bias, ib_copy = [], [], [], []
     for s, op in zip(sizes, ops):
         o = op["ops"]
@@ -113,7 +112,7 @@ def sigmas(fig, constants):
         ib_copy.append(s.output_units * op["i_bias_a"])
     out = filtermodel.gain_sigmas(fig["taus"], ks, sig_main, fig["a0s"], fig["fps"])
     out["offset_ua"] = filtermodel.offset_sigma_ua(ks, sig_main, sig_bias, ib_copy, fig["a0s"])
-    if len(out) != len(SIGMA_KEYS) or n != len(ks):
+    if set(out) != set(SIGMA_KEYS):
         raise CoreError(f"the model gave sigmas of {sorted(out)}")
     return out
 
@@ -234,9 +233,9 @@ def study(spec, config, design, entry=ENTRY, samples=SAMPLES):
         pred = predict(spec, typ, design, tune, entry)
         model = sigmas(pred, constants)
         meas = measure_samples(config, typ.name, tune, samples)
-        for key, name in SIGMA_KEYS.items():
-            if name not in meas:
-                raise CoreError(f"core_ac's {samples} samples give no spread of {name}")
+        for key in SIGMA_KEYS:
+            if key not in meas:
+                raise CoreError(f"core_ac's {samples} samples give no spread of {key}")
         out["sigmas"].append({"tune": tune, "model": model, "samples": {k: meas[k] for k in SIGMA_KEYS}})
     ref = reference.corner_figures(spec, design)
     rows = (("core_f3db_low", "fast_cold", 0, "max", spec.f3db_low_mhz),

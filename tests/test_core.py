@@ -1,5 +1,4 @@
 import copy
-import math
 import re
 
 import numpy as np
@@ -159,23 +158,6 @@ def test_peaking_against_a_dense_grid():
     dense = float(np.max(mag) - mag[0])
     assert dense > 0.5
     assert filtermodel.peaking_db(taus, None, fps) == pytest.approx(dense, abs=0.01)
-
-
-def test_f3db_sigma_against_monte_carlo():
-    taus = ladder.time_constants(3, "butterworth", None, 20e6)
-    ks, sigma_main = [3.0] * 3, [0.02] * 3
-    integ = filtermodel.real_integrators(taus)
-    basis = filtermodel.mismatch_basis(ks, sigma_main)
-    sig = np.array([s for s, _, _ in basis])
-    d_a = np.array([d for _, d, _ in basis])
-    d_c = np.array([d for _, _, d in basis])
-    rng = np.random.default_rng(2)
-    draws = []
-    for _ in range(3000):
-        z = rng.standard_normal(len(basis)) * sig
-        draws.append(filtermodel.perturbed_figures(integ, np.tensordot(z, d_a, 1), np.tensordot(z, d_c, 1))["f3db_mhz"])
-    linear = filtermodel.gain_sigmas(taus, ks, sigma_main)["f3db_mhz"]
-    assert np.std(draws, ddof=1) == pytest.approx(linear, rel=0.10)
 
 
 # COMPARISON LIMITS

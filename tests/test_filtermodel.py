@@ -238,7 +238,7 @@ def test_gain_sigma_against_monte_carlo():
     d_a = np.array([d for _, d, _ in basis])
     d_c = np.array([d for _, _, d in basis])
     rng = np.random.default_rng(1)
-    draws = {"gain_db": [], "atten3x_db": []}
+    draws = {"gain_db": [], "atten3x_db": [], "f3db_mhz": []}
     for _ in range(4000):
         z = rng.standard_normal(len(basis)) * sigmas
         fig = fm.perturbed_figures(integ, np.tensordot(z, d_a, 1), np.tensordot(z, d_c, 1))
