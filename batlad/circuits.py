@@ -36,11 +36,20 @@ RAIL = {"n": "VSS", "p": "VDD"}
 OTHER = {"n": "p", "p": "n"}
 
 
+HALF = re.compile(r"([PN])\d*$")
+
+
 def half(name):
     """'P' or 'N' for a device of one half (mmP, moN2), '' for the shared
     bias devices."""
-    m = re.search(r"([PN])\d*$", name)
+    m = HALF.search(name)
     return m.group(1) if m else ""
+
+
+def device_kind(name):
+    """A device's name less its half and output pair: moP2 is a mo, mbcd2
+    a kind of its own."""
+    return HALF.sub("", name)
 
 
 def integ_ports(d):

@@ -39,13 +39,10 @@ class CoreError(RuntimeError):
 def bias_ua(design, tune, entry=ENTRY, scale=1.0):
     """One unit's bias at a tune setting, linear between the design's ends
     as core_ac reads it."""
-    ib = design[entry].get("ibias_ua") if isinstance(design.get(entry), dict) else None
-    if not isinstance(ib, dict) or not all(isinstance(ib.get(t), (int, float)) and ib[t] > 0
-                                           for t in ("tune0", "tune1")):
-        raise CoreError(f"{entry}.ibias_ua: needs positive tune0 and tune1 values, got {ib!r}")
+    tune0, tune1 = design_mod.tune_ends(design, entry)
     if not 0 <= tune <= 1:
         raise CoreError(f"tune must lie in [0, 1], got {tune!r}")
-    return scale * (ib["tune0"] + tune * (ib["tune1"] - ib["tune0"]))
+    return scale * (tune0 + tune * (tune1 - tune0))
 
 
 def integ_sizes(design, ib_ua, entry=ENTRY):
@@ -75,24 +72,15 @@ def predict(spec, corner, design, tune, entry=ENTRY, scale=1.0):
             g, c = models.arriving_load(ops[j], sizes[j])
             g_arrive[i] += g
             c_arrive[i] += c
-    taus, a0s, fps = [], [], []
-    for i, (s, ss) in enumerate(zip(sizes, sss)):
-        taus.append((ss["c_in_f"] + c_arrive[i]) / ss["gm_o"])
-        extra = ss["g_dm"] - (s.main_units - s.feedback_units) * ss["gm_m"] + g_arrive[i]
-        a0s.append(ss["gm_o"] / max(extra, 1e-15))
-        fps.append(ss["fp_hz"])
+    taus, a0s, fps = zip(*(models.in_filter(ss, s, g_arrive[i], c_arrive[i])
+                           for i, (s, ss) in enumerate(zip(sizes, sss))))
+    taus, a0s, fps = list(taus), list(a0s), list(fps)
     fig = filtermodel.filter_figures(taus, a0s, fps)
     fig["peaking_db"] = filtermodel.peaking_db(taus, a0s, fps)
     fig["power_mw"] = 1e3 * sum(op["power_w"] for op in ops)
     fig["vin_v"] = ops[0]["vin_v"]
     fig.update(taus=taus, a0s=a0s, fps=fps, ops=ops, sizes=sizes)
     return fig
-
-
-def unit_sigma(constants, dev, size, gm_id):
-    """Pair sigma of one unit's current in saturation (the fit's gm/ID
-    sigma_VT and sigma_beta in quadrature), as a fraction."""
-    return mismatch.sat_sigma_fit_pct(constants, dev, size[0], size[1], gm_id) / 100
 
 
 def sigmas(fig, constants):
@@ -104,8 +92,9 @@ def sigmas(fig, constants):
     for s, op in zip(sizes, ops):
         o = op["ops"]
         bia = "nmos" if s.signal == "pmos" else "pmos"
-        main = unit_sigma(constants, s.signal, s.unit_main, o["mm"]["gm"] / o["mm"]["id"])
-        bias = unit_sigma(constants, bia, s.unit_bias, o["mb"]["gm"] / o["mb"]["id"])
+        # pair sigma of one unit's current in saturation, as a fraction
+        main = mismatch.sat_sigma_fit_pct(constants, s.signal, *s.unit_main, o["mm"]["gm"] / o["mm"]["id"]) / 100
+        bias = mismatch.sat_sigma_fit_pct(constants, bia, *s.unit_bias, o["mb"]["gm"] / o["mb"]["id"]) / 100
         ks.append(s.k)
         sig_main.append(main / math.sqrt(s.output_units))
         sig_bias.append(bias / math.sqrt(s.output_units))

@@ -125,3 +125,13 @@ def core(design, name="lpf3"):
     if len(signals) != 1:
         raise DesignError(f"{name}: integrators of both forms ({', '.join(sorted(signals))})")
     return entries
+
+
+def tune_ends(design, name="lpf3"):
+    """One unit's bias at the core's tune ends, (tune0, tune1) in uA."""
+    block = design.get(name) if isinstance(design, dict) else None
+    ib = block.get("ibias_ua") if isinstance(block, dict) else None
+    if not isinstance(ib, dict) or not all(isinstance(ib.get(t), (int, float)) and not isinstance(ib.get(t), bool)
+                                           and ib[t] > 0 for t in ("tune0", "tune1")):
+        raise DesignError(f"{name}.ibias_ua: needs positive tune0 and tune1 values, got {ib!r}")
+    return ib["tune0"], ib["tune1"]

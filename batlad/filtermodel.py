@@ -156,14 +156,21 @@ def level_db(h_of_hz, f_hz):
     return 20 * np.log10(mag)
 
 
+def log_grid(f_stop_hz):
+    """The frequencies the figures are read on: from 10 kHz to f_stop_hz,
+    POINTS_PER_DECADE a decade."""
+    f_stop_hz = check_number("f_stop_hz", f_stop_hz, low=F_REF_HZ)
+    count = int(math.ceil(POINTS_PER_DECADE * math.log10(f_stop_hz / F_REF_HZ))) + 1
+    return np.logspace(math.log10(F_REF_HZ), math.log10(f_stop_hz), count)
+
+
 def ac_figures(h_of_hz, f_stop_hz=F_STOP_HZ):
     """gain_db at 10 kHz, f3db_mhz at the highest crossing 3.01 dB below it
     and atten3x_db = gain_db less the gain at 3 x f3db, as the ac bench
     prints them. h_of_hz takes an array of frequencies. The search steps
     through a log grid, so a dip narrower than one step is not seen."""
-    f_stop_hz = check_number("f_stop_hz", f_stop_hz, low=F_REF_HZ)
-    count = int(math.ceil(POINTS_PER_DECADE * math.log10(f_stop_hz / F_REF_HZ))) + 1
-    f = np.logspace(math.log10(F_REF_HZ), math.log10(f_stop_hz), count)
+    f = log_grid(f_stop_hz)
+    count = len(f)
     mag_db = level_db(h_of_hz, f)
     gain_db = float(mag_db[0])
     level = gain_db - DROP_DB
@@ -210,10 +217,7 @@ def check_stable(taus, a0s=None, fps_hz=None):
 def peaking_db(taus, a0s=None, fps_hz=None, f_stop_hz=F_STOP_HZ):
     """Highest gain over the 10 kHz gain on the log grid of ac_figures, 0
     for a response that never rises; read as the ac bench reads it."""
-    f_stop_hz = check_number("f_stop_hz", f_stop_hz, low=F_REF_HZ)
-    count = int(math.ceil(POINTS_PER_DECADE * math.log10(f_stop_hz / F_REF_HZ))) + 1
-    f = np.logspace(math.log10(F_REF_HZ), math.log10(f_stop_hz), count)
-    mag_db = level_db(lambda x: filter_response(taus, x, a0s, fps_hz), f)
+    mag_db = level_db(lambda x: filter_response(taus, x, a0s, fps_hz), log_grid(f_stop_hz))
     return float(np.max(mag_db) - mag_db[0])
 
 

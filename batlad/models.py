@@ -359,6 +359,17 @@ def arriving_load(op, sizes):
     return s.output_units * (g_copy + g_replica), s.output_units * c_drains
 
 
+def in_filter(ss, sizes, g_arrive, c_arrive):
+    """An integrator on a filter node: tau, the A0 of the loss beyond its
+    designed termination (the node's own conductances and the arriving
+    outputs' load g_arrive, less the main devices' share not cancelled by
+    the feedback copies) and its cascode pole, from integ_small_signal."""
+    s = sizes
+    tau = (ss["c_in_f"] + c_arrive) / ss["gm_o"]
+    extra = ss["g_dm"] - (s.main_units - s.feedback_units) * ss["gm_m"] + g_arrive
+    return tau, ss["gm_o"] / max(extra, 1e-15), ss["fp_hz"]
+
+
 def h_dm(ss, f_hz):
     """Differential gain as int_ac defines it: output current leaving the
     cell, so -gm_o / (s C) for an ideal integrator."""

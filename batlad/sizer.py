@@ -186,10 +186,10 @@ class Filter:
             ss = models.integ_small_signal(op, s, corner.cap, corner.temp_c)
             # the outputs that arrive at the node load it too
             g_arrive, c_arrive = models.arriving_load(op, s)
-            taus.append((ss["c_in_f"] + self.arriving[i] * c_arrive) / ss["gm_o"])
-            extra = ss["g_dm"] - (s.main_units - s.feedback_units) * ss["gm_m"] + self.arriving[i] * g_arrive
-            a0s.append(ss["gm_o"] / max(extra, 1e-15))
-            fps.append(ss["fp_hz"])
+            tau, a0, fp = models.in_filter(ss, s, self.arriving[i] * g_arrive, self.arriving[i] * c_arrive)
+            taus.append(tau)
+            a0s.append(a0)
+            fps.append(fp)
         return taus, a0s, fps
 
     def f3db_ideal_hz(self, corner, ib_a):

@@ -127,7 +127,7 @@ def test_core_bias_needs_both_ends(tmp_path, ib):
 @pytest.mark.parametrize("name,kind", [("mmP", "mm"), ("moN2", "mo"), ("mbcd2", "mbcd2"), ("mtr", "mtr"),
                                        ("mbocP1", "mboc")])
 def test_device_kind(name, kind):
-    assert netlist.device_kind(name) == kind
+    assert circuits.device_kind(name) == kind
 
 
 # THE MODEL'S FIGURES
