@@ -110,10 +110,11 @@ polarity-study: deps
 	done
 
 # SIZING
-# Not part of make (about an hour on 8 cores). For specs/lpf3.toml no point
-# meets every constraint, so the run writes its best point with the missed
-# constraints into design/lpf3.json and ends with exit 1 (doc/sizer.md);
-# then make views.
+# Not part of make (about an hour on 8 cores over both forms and k). For
+# specs/lpf3.toml no point meets every constraint, so the run writes its
+# best point with the missed constraints into design/lpf3.json and ends
+# with exit 1; then make views. doc/sizer.md gives the command of each
+# recorded attempt, the design's included.
 size:
 	$(PYTHON) -m batlad size $(SPEC) --best
 

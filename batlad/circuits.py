@@ -80,6 +80,8 @@ def integ(design=None, name="integ"):
 
     um, uc, ub, ut = unit("unit_main"), unit("unit_cascode"), unit("unit_bias"), unit("vb_triode")
     ubc, ubt = (unit("unit_bias_cascode"), unit("bias_triode")) if cascoded else (None, None)
+    lb, lc = design_mod.line_unit(d, "line_bias"), design_mod.line_unit(d, "line_cascode")
+    lbc = design_mod.line_unit(d, "line_bias_cascode") if cascoded else None
 
     def mos(nm_, kind, dn, g, s, size, nf):
         return Mos(nm_, kind, dn, g, s, RAIL[kind], size[0], size[1], nf)
@@ -91,29 +93,31 @@ def integ(design=None, name="integ"):
     # where the main device's drain sits in the signal path (design review
     # R3). The bias devices' cascode line BC is made the same way from their
     # own units, and their gate line BG by a low-voltage cascode reference.
+    # The lines' diodes, copies and cascodes may take sizes of their own
+    # (line_bias, line_bias_cascode, line_cascode), the units' by default.
     vb = "IBIAS" if sig == "n" else "VB"
     bc = ("IBIAS" if sig == "p" else "BC") if cascoded else None
     bg = "IBIAS" if (sig == "p" and not cascoded) else "BG"
     bias = []
     if sig == "n":
-        bias += [mos("mtr", sig, "TR", vb, rs, ut, 1), mos("mcr", sig, vb, vb, "TR", uc, 1)]
+        bias += [mos("mtr", sig, "TR", vb, rs, ut, 1), mos("mcr", sig, vb, vb, "TR", lc, 1)]
         if cascoded:
-            bias += [mos("mcr2", sig, bc, vb, "TR2", uc, 1), mos("mtr2", sig, "TR2", vb, rs, ut, 1),
-                     mos("mcr3", sig, bg, vb, "TR3", uc, 1), mos("mtr3", sig, "TR3", vb, rs, ut, 1),
-                     mos("mbt", bia, "BT", bc, rb, ubt, 1), mos("mbcd", bia, bc, bc, "BT", ubc, 1),
-                     mos("mbcr", bia, bg, bc, "BS", ubc, 1), mos("mbr", bia, "BS", bg, rb, ub, 1)]
+            bias += [mos("mcr2", sig, bc, vb, "TR2", lc, 1), mos("mtr2", sig, "TR2", vb, rs, ut, 1),
+                     mos("mcr3", sig, bg, vb, "TR3", lc, 1), mos("mtr3", sig, "TR3", vb, rs, ut, 1),
+                     mos("mbt", bia, "BT", bc, rb, ubt, 1), mos("mbcd", bia, bc, bc, "BT", lbc, 1),
+                     mos("mbcr", bia, bg, bc, "BS", lbc, 1), mos("mbr", bia, "BS", bg, rb, lb, 1)]
         else:
-            bias += [mos("mcr2", sig, bg, vb, "TR2", uc, 1), mos("mtr2", sig, "TR2", vb, rs, ut, 1),
-                     mos("mbr", bia, bg, bg, rb, ub, 1)]
+            bias += [mos("mcr2", sig, bg, vb, "TR2", lc, 1), mos("mtr2", sig, "TR2", vb, rs, ut, 1),
+                     mos("mbr", bia, bg, bg, rb, lb, 1)]
     elif cascoded:
-        bias += [mos("mbt", bia, "BT", bc, rb, ubt, 1), mos("mbcd", bia, bc, bc, "BT", ubc, 1),
-                 mos("mbcd2", bia, vb, bc, "BT2", ubc, 1), mos("mbt2", bia, "BT2", bc, rb, ubt, 1),
-                 mos("mbcr", bia, bg, bc, "BS", ubc, 1), mos("mbr", bia, "BS", bg, rb, ub, 1),
-                 mos("mtr", sig, "TR", vb, rs, ut, 1), mos("mcr", sig, vb, vb, "TR", uc, 1),
-                 mos("mcr2", sig, bg, vb, "TR2", uc, 1), mos("mtr2", sig, "TR2", vb, rs, ut, 1)]
+        bias += [mos("mbt", bia, "BT", bc, rb, ubt, 1), mos("mbcd", bia, bc, bc, "BT", lbc, 1),
+                 mos("mbcd2", bia, vb, bc, "BT2", lbc, 1), mos("mbt2", bia, "BT2", bc, rb, ubt, 1),
+                 mos("mbcr", bia, bg, bc, "BS", lbc, 1), mos("mbr", bia, "BS", bg, rb, lb, 1),
+                 mos("mtr", sig, "TR", vb, rs, ut, 1), mos("mcr", sig, vb, vb, "TR", lc, 1),
+                 mos("mcr2", sig, bg, vb, "TR2", lc, 1), mos("mtr2", sig, "TR2", vb, rs, ut, 1)]
     else:
-        bias += [mos("mbr", bia, bg, bg, rb, ub, 1), mos("mbr2", bia, vb, bg, rb, ub, 1),
-                 mos("mtr", sig, "TR", vb, rs, ut, 1), mos("mcr", sig, vb, vb, "TR", uc, 1)]
+        bias += [mos("mbr", bia, bg, bg, rb, lb, 1), mos("mbr2", bia, vb, bg, rb, lb, 1),
+                 mos("mtr", sig, "TR", vb, rs, ut, 1), mos("mcr", sig, vb, vb, "TR", lc, 1)]
 
     # SIGNAL PATH
     # Per half: output copies first, then the feedback copy and the main

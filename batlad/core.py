@@ -79,15 +79,36 @@ def predict(spec, corner, design, tune, entry=ENTRY, scale=1.0):
     fig["peaking_db"] = filtermodel.peaking_db(taus, a0s, fps)
     fig["power_mw"] = 1e3 * sum(op["power_w"] for op in ops)
     fig["vin_v"] = ops[0]["vin_v"]
+    fig["margins_mv"] = core_margins(ops, sizes, spec.vdd)
     fig.update(taus=taus, a0s=a0s, fps=fps, ops=ops, sizes=sizes)
     return fig
 
 
-def sigmas(fig, constants):
-    """The model's sigma of gain, attenuation and f3db (first order in the
-    units' current mismatch, output-copy units) and of the differential
-    output offset (uA), from the figures of predict."""
+def core_margins(ops, sizes, vdd):
+    """Least margin (mV) of each device kind over the integrators, the
+    output pairs judged with their drains at the node each feeds: a
+    neighbour's input node, or for the filter output the level core_op
+    holds it at, integ1's input node."""
+    n = len(ops)
+    out = {}
+    for op in ops:
+        for kind, m in op["margins_mv"].items():
+            if kind not in ("mo", "moc", "mbo", "mboc"):
+                out[kind] = min(out.get(kind, math.inf), float(m))
+    for j, i in filtermodel.output_copies(n):
+        node = ops[i if i < n else 0]["u_in"]
+        for kind, m in models.output_margins(ops[j], sizes[j], node, vdd).items():
+            out[kind] = min(out.get(kind, math.inf), float(m))
+    return out
+
+
+def sigmas(fig, constants, vdd):
+    """The model's sigma of gain, attenuation and f3db (first order in each
+    unit's gm and current mismatch and in each integrator's bias line) and
+    of the differential output offset (uA), from the figures of predict."""
     sizes, ops = fig["sizes"], fig["ops"]
+    units = [models.mismatch_entry(op, s, constants, vdd) for s, op in zip(sizes, ops)]
+    out = filtermodel.gain_sigmas(fig["taus"], units, fig["a0s"], fig["fps"])
     ks, sig_main, sig_bias, ib_copy = [], [], [], []
     for s, op in zip(sizes, ops):
         o = op["ops"]
@@ -99,9 +120,9 @@ def sigmas(fig, constants):
         sig_main.append(main / math.sqrt(s.output_units))
         sig_bias.append(bias / math.sqrt(s.output_units))
         ib_copy.append(s.output_units * op["i_bias_a"])
-    out = filtermodel.gain_sigmas(fig["taus"], ks, sig_main, fig["a0s"], fig["fps"])
     out["offset_ua"] = filtermodel.offset_sigma_ua(ks, sig_main, sig_bias, ib_copy, fig["a0s"])
-    if set(out) != set(SIGMA_KEYS):
+    out["line_pct"] = [100 * u["sigma_line"] for u in units]
+    if not set(SIGMA_KEYS) <= set(out):
         raise CoreError(f"the model gave sigmas of {sorted(out)}")
     return out
 
@@ -193,12 +214,40 @@ def sigma_ratio(model, measured):
     return ratio, abs(ratio - 1) <= SIGMA_PCT / 100
 
 
+def compare_op(where, pred, meas):
+    """Each device kind's least margin, model against core_op, and where
+    core_op reads a margin wider than predictcheck.VERDICT_MV either way,
+    whether both agree on saturation. The bias lines' triodes are in triode
+    by design and not judged."""
+    kinds = [k[4:-3] for k in meas if k.startswith("sat_") and k.endswith("_mv")]
+    if not kinds:
+        raise CoreError(f"{where}: core_op printed no saturation margin")
+    items = []
+    for kind in kinds:
+        if kind in models.TRIODES:
+            continue
+        if kind not in pred["margins_mv"]:
+            raise CoreError(f"{where}: the model gives no margin of {kind}")
+        m, s = pred["margins_mv"][kind], meas[f"sat_{kind}_mv"]
+        items.append(predictcheck.judge(f"{where}.{kind}.margin_err_mv", m - s, -predictcheck.MARGIN_MV,
+                                        predictcheck.MARGIN_MV, "mV"))
+        if abs(s) > predictcheck.VERDICT_MV:
+            items.append(predictcheck.judge(f"{where}.{kind}.verdict_differs", float((m >= 0) != (s >= 0)),
+                                            0, 0, ""))
+    missing = set(pred["margins_mv"]) - set(kinds)
+    if missing:
+        raise CoreError(f"{where}: core_op printed no margin of {', '.join(sorted(missing))}")
+    return items
+
+
 def check(spec, config, design, entry=ENTRY):
     items = []
     for corner in spec.signoff_corners():
         for tune in TUNES:
             where = f"{entry}.{corner.name}.tune{tune}"
-            items += compare(where, predict(spec, corner, design, tune, entry), measure(config, corner.name, tune))
+            pred = predict(spec, corner, design, tune, entry)
+            items += compare(where, pred, measure(config, corner.name, tune))
+            items += compare_op(where, pred, measure_op(config, corner.name, tune))
     return items
 
 
@@ -220,7 +269,7 @@ def study(spec, config, design, entry=ENTRY, samples=SAMPLES):
     typ = reference.typical_corner(spec)
     for tune in TUNES:
         pred = predict(spec, typ, design, tune, entry)
-        model = sigmas(pred, constants)
+        model = sigmas(pred, constants, spec.vdd)
         meas = measure_samples(config, typ.name, tune, samples)
         for key in SIGMA_KEYS:
             if key not in meas:

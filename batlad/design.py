@@ -9,6 +9,9 @@ SIGNALS = ("nmos", "pmos")
 FEEDBACK = ("lossless", "lossy")
 UNITS = ("unit_main", "unit_cascode", "unit_bias", "vb_triode", "cint")
 BIAS_CASCODE = ("unit_bias_cascode", "bias_triode")   # both or neither
+# A bias line's own sizes, each optional, and the unit it defaults to
+LINE_UNITS = {"line_bias": "unit_bias", "line_bias_cascode": "unit_bias_cascode",
+              "line_cascode": "unit_cascode"}
 K_MIN = 1.5                                            # design review R2
 
 
@@ -79,6 +82,12 @@ def integ(design, name="integ"):
     for part in given:
         _size(d[part], "w_um", f"{name}.{part}")
         _size(d[part], "l_um", f"{name}.{part}")
+    for part in [p for p in LINE_UNITS if p in d]:
+        if part == "line_bias_cascode" and not given:
+            raise DesignError(f"{name}.{part}: the bias devices have no cascode "
+                              f"(no '{BIAS_CASCODE[0]}'), so there is no line cascode to size")
+        _size(d[part], "w_um", f"{name}.{part}")
+        _size(d[part], "l_um", f"{name}.{part}")
     _size(d, "ibias_ua", name)
     return d
 
@@ -97,6 +106,13 @@ def feedback_units(d):
 
 def bias_cascoded(d):
     return BIAS_CASCODE[0] in d
+
+
+def line_unit(d, part):
+    """The size of a bias line's devices, (w_um, l_um): the entry's own
+    key, or the unit it copies."""
+    s = d.get(part, d[LINE_UNITS[part]])
+    return s["w_um"], s["l_um"]
 
 
 def core(design, name="lpf3"):

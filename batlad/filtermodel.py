@@ -296,54 +296,156 @@ def cm_dc_gain(ks):
     return float(np.real(cm_gain(ks, [1.0] * len(ks), 0.0)[0]))
 
 
-# MISMATCH OF GAIN AND ATTENUATION
+# MISMATCH OF GAIN, ATTENUATION AND CUT-OFF
+# Each integrator's mismatch is described by its unit counts and its
+# units' figures (mismatch_units): fingers a half of the main device (n_m),
+# of each feedback copy (n_f), of the input node's sinks (n_b = n_m + n_f)
+# and of each output copy and its replica (n_o); the signal units' gm/ID and
+# kappa = d ln gm / d ln ID; one finger's own sigma of VT (V) and of beta
+# (fraction), signal and sink units; and the relative sigma of the unit bias
+# that the integrator's bias line sets for all its sinks at once.
+#
+# A group of N fingers (over both halves) moves by its mean, sigma / sqrt(N)
+# in VT and in beta, each an independent variable. At the group's own gate
+# voltage a VT step dVT moves its current by -gm/ID dVT and its gm by
+# -kappa gm/ID dVT; a beta step moves both by dbeta. The differential graph
+# sees the mean of the two halves:
+# - gm errors of the main and feedback devices move the integrator's loss
+#   by (n_m gm_m - n_f gm_f) / n_o in output-copy units, and each output
+#   copy's its coupling;
+# - current errors of every device on a node, the sinks' and the bias
+#   line's included, move the node's common-mode DC, which the
+#   common-mode balance M z = r spreads over the nodes: z_j is the relative
+#   current shift of the units on gate j, M = n_b on the diagonal and n_o
+#   from each sender, r_j the node's excess of sink current. A shift z_j
+#   scales every gm on gate j by kappa z_j, which moves that integrator's
+#   tau and so the cut-off.
+# The bias lines are common to both halves, so they add nothing to the
+# differential offset (offset_terms).
 
-def mismatch_basis(ks, sigma_main):
+UNIT_FIELDS = ("main_units", "feedback_units", "output_units", "gm_id_main", "kappa_main", "svt_main_v",
+               "sbeta_main", "gm_id_bias", "svt_bias_v", "sbeta_bias", "sigma_line")
+
+
+def mismatch_units(main_units, feedback_units, output_units, gm_id_main, kappa_main, svt_main_v, sbeta_main,
+                   gm_id_bias, svt_bias_v, sbeta_bias, sigma_line=0.0):
+    """One integrator's entry of mismatch_basis, checked."""
+    out = {}
+    for name, v in (("main_units", main_units), ("output_units", output_units)):
+        out[name] = check_number(name, v)
+    out["feedback_units"] = check_number("feedback_units", feedback_units, strict=False)
+    for name, v in (("gm_id_main", gm_id_main), ("kappa_main", kappa_main), ("gm_id_bias", gm_id_bias)):
+        out[name] = check_number(name, v)
+    for name, v in (("svt_main_v", svt_main_v), ("svt_bias_v", svt_bias_v)):
+        out[name] = check_number(name, v, strict=False, high=0.1)
+    for name, v in (("sbeta_main", sbeta_main), ("sbeta_bias", sbeta_bias), ("sigma_line", sigma_line)):
+        out[name] = check_number(name, v, strict=False, high=1.0)
+    return out
+
+
+def _check_units(units, n):
+    if isinstance(units, (str, bytes, dict)) or not hasattr(units, "__len__"):
+        raise ModelError(f"units must be a list of one entry an integrator, got {units!r}")
+    if len(units) != n:
+        raise ModelError(f"units has {len(units)} entries, the ladder has {n} integrators")
+    for i, u in enumerate(units, 1):
+        if not isinstance(u, dict) or set(u) != set(UNIT_FIELDS):
+            raise ModelError(f"units[{i}] is not an entry of mismatch_units")
+    return units
+
+
+def cm_balance(units):
+    """M of the common-mode DC balance: n_b on the diagonal, n_o from each
+    integrator that sends an output pair to the node."""
+    n = len(units)
+    m = np.diag([u["main_units"] + u["feedback_units"] for u in units]).astype(float)
+    for j, i in output_copies(n):
+        if i < n:
+            m[i, j] += units[j]["output_units"]
+    return m
+
+
+def mismatch_basis(units):
     """Independent unit-normal mismatch variables of the differential graph
     as (sigma, d_a, d_c): one sigma of a variable moves the coupling matrix
-    by sigma * d_a and the output vector by sigma * d_c.
-
-    sigma_main is one unit of the main devices and copies against another,
-    so a unit's own current is off by sigma_main / sqrt(2); a unit's gm is
-    taken to follow its current. The differential graph sees the mean of the
-    two halves, which leaves sigma_u = sigma_main / 2 a unit. The main
-    device's gate settles where its k units carry their bias, so every unit
-    on that gate is scaled by 1 - m, m the mean error of the main units
-    (sigma_u / sqrt(k)). In units of the nominal gm_o:
-      output copy gain      1 + d_o - m         sigma_u sqrt(1 + 1/k)
-      loss error            -F + k_f m          sigma_u sqrt(k_f (1 + k_f / k))
-    with d_o the copy's own error (sigma_u) and F the summed error of the
-    k_f feedback units (sigma_u sqrt(k_f)); the middle's loss error is
-    sigma_u sqrt(2k). Copies and loss share m, so m, F and each d_o are the
-    independent variables."""
-    ks, kf = feedback_units(ks)
-    n = len(ks)
-    sigma_main = check_values("sigma_main", sigma_main, n, strict=False, high=1.0)
+    by sigma * d_a and the output vector by sigma * d_c."""
+    n = order_of(units)
+    units = _check_units(units, n)
     a, _ = ladder.graph(n)
     copies = output_copies(n)
+    try:
+        m_inv = np.linalg.inv(cm_balance(units))
+    except np.linalg.LinAlgError:
+        raise ModelError("the common-mode DC balance is singular") from None
     out = []
 
-    def term(sigma, j, loss_step, copy_step):
+    def add(sigma, r, loss, copy):
+        """r: excess sink current at each node in unit currents; loss and
+        copy: gm errors of the loss (output-copy units) and of each copy."""
+        if sigma == 0.0:
+            return
+        z = m_inv @ np.asarray(r, dtype=float)
         d_a = np.zeros((n, n))
         d_c = np.zeros(n)
-        d_a[j, j] = -loss_step
-        for jj, i in copies:
-            if jj != j or copy_step.get(i, 0.0) == 0.0:
-                continue
+        for j, u in enumerate(units):
+            shift = u["kappa_main"] * z[j]
+            own_loss = (u["main_units"] - u["feedback_units"]) / u["output_units"]
+            d_a[j, j] -= loss.get(j, 0.0) + own_loss * shift
+        for j, i in copies:
+            step = copy.get((j, i), 0.0) + units[j]["kappa_main"] * z[j]
             if i == n:
-                d_c[j] = copy_step[i]
+                d_c[j] += step
             else:
-                d_a[i, j] = a[i, j] * copy_step[i]
+                d_a[i, j] += a[i, j] * step
         out.append((sigma, d_a, d_c))
 
-    for j in range(n):
-        sigma_u = sigma_main[j] / 2
+    def steps(u, kind):
+        """(sigma, current step, gm step) of one finger's VT and beta
+        variables, unit-normal."""
+        gm_id = u[f"gm_id_{kind}"]
+        kappa = u["kappa_main"] if kind == "main" else 1.0
+        return ((u[f"svt_{kind}_v"], -gm_id, -kappa * gm_id), (u[f"sbeta_{kind}"], 1.0, 1.0))
+
+    zero = [0.0] * n
+    for j, u in enumerate(units):
+        nm, nf, no = u["main_units"], u["feedback_units"], u["output_units"]
+        nb = nm + nf
         targets = [i for jj, i in copies if jj == j]
-        term(sigma_u / math.sqrt(ks[j]), j, kf[j], {i: -1.0 for i in targets})
-        if kf[j] > 0:
-            term(sigma_u * math.sqrt(kf[j]), j, -1.0, {})
+        for sigma, cur, gm in steps(u, "main"):
+            # main device: 2 n_m fingers
+            s = sigma / math.sqrt(2 * nm)
+            r = list(zero)
+            r[j] = -nm * cur
+            add(s, r, {j: nm / no * gm}, {})
+            # feedback copies: 2 n_f fingers
+            if nf > 0:
+                s = sigma / math.sqrt(2 * nf)
+                r = list(zero)
+                r[j] = -nf * cur
+                add(s, r, {j: -nf / no * gm}, {})
+            # each output copy: 2 n_o fingers
+            for i in targets:
+                r = list(zero)
+                if i < n:
+                    r[i] = -no * cur
+                add(sigma / math.sqrt(2 * no), r, {}, {(j, i): gm})
+        for sigma, cur, _ in steps(u, "bias"):
+            # the node's sinks and each output pair's replicas
+            r = list(zero)
+            r[j] = nb * cur
+            add(sigma / math.sqrt(2 * nb), r, {}, {})
+            for i in targets:
+                if i < n:
+                    r = list(zero)
+                    r[i] = no * cur
+                    add(sigma / math.sqrt(2 * no), r, {}, {})
+        # the bias line: every sink and replica of the integrator
+        r = list(zero)
+        r[j] = nb
         for i in targets:
-            term(sigma_u, j, 0.0, {i: 1.0})
+            if i < n:
+                r[i] += no
+        add(u["sigma_line"], r, {}, {})
     return out
 
 
@@ -362,19 +464,34 @@ def perturbed_figures(integ, d_a, d_c, f_stop_hz=F_STOP_HZ):
     return ac_figures(h, f_stop_hz)
 
 
-def gain_sigmas(taus, ks, sigma_main, a0s=None, fps_hz=None, f_stop_hz=F_STOP_HZ):
-    """First-order sigma of gain_db, atten3x_db and f3db_mhz: central
-    differences of each figure against each variable of mismatch_basis,
-    summed in power."""
+SIGMA_FIGURES = ("gain_db", "atten3x_db", "f3db_mhz")
+
+
+def gain_sigmas(taus, units, a0s=None, fps_hz=None, f_stop_hz=F_STOP_HZ):
+    """First-order sigma of gain_db, atten3x_db and f3db_mhz: each figure's
+    central differences against every coupling and loss the basis moves,
+    combined over the variables of mismatch_basis and summed in power."""
     integ = real_integrators(taus, a0s, fps_hz)
-    if len(ks) != len(taus):
-        raise ModelError(f"ks has {len(ks)} values, the ladder has {len(taus)} integrators")
-    var = {"gain_db": 0.0, "atten3x_db": 0.0, "f3db_mhz": 0.0}
-    for sigma, d_a, d_c in mismatch_basis(ks, sigma_main):
-        up = perturbed_figures(integ, FD_STEP * d_a, FD_STEP * d_c, f_stop_hz)
-        down = perturbed_figures(integ, -FD_STEP * d_a, -FD_STEP * d_c, f_stop_hz)
-        for key in var:
-            var[key] += (sigma * (up[key] - down[key]) / (2 * FD_STEP)) ** 2
+    n = len(integ[0])
+    basis = mismatch_basis(_check_units(units, n))
+    a, _ = ladder.graph(n)
+    places = [("a", j, j) for j in range(n)] + [("a", i, j) for j, i in output_copies(n) if i < n] \
+        + [("c", j, None) for j, i in output_copies(n) if i == n]
+    slope = []
+    for kind, i, j in places:
+        d_a, d_c = np.zeros((n, n)), np.zeros(n)
+        if kind == "a":
+            d_a[i, j] = FD_STEP
+        else:
+            d_c[i] = FD_STEP
+        up = perturbed_figures(integ, d_a, d_c, f_stop_hz)
+        down = perturbed_figures(integ, -d_a, -d_c, f_stop_hz)
+        slope.append({key: (up[key] - down[key]) / (2 * FD_STEP) for key in SIGMA_FIGURES})
+    var = dict.fromkeys(SIGMA_FIGURES, 0.0)
+    for sigma, d_a, d_c in basis:
+        move = [d_a[i, j] if kind == "a" else d_c[i] for kind, i, j in places]
+        for key in SIGMA_FIGURES:
+            var[key] += (sigma * sum(m * s[key] for m, s in zip(move, slope))) ** 2
     return {key: math.sqrt(v) for key, v in var.items()}
 
 

@@ -187,10 +187,11 @@ def constants_figures(constants):
 
 SAT_SEED = 1003                     # none of the fit's seeds
 SAT_CORNER = "typical"              # the mismatch library's tt, 27 C
-SAT_PMOS_GM_ID = (8.0, 20.0)        # signal units at tune 1 and at tune 0
+SAT_TUNE_ENDS = ("tune0", "tune1")
 SAT_PMOS_VDS_V = 0.3
 SAT_MARGIN_V = 0.010                # |VDS| past PSP's vdss, as the sizer holds saturation
 SAT_VECTORS = ("ids", "gm", "vdss")
+KAPPA_STEP_V = 0.005                # a fifth of the tables' VGS step
 
 
 def _solve(f, lo, hi, what):
@@ -211,41 +212,88 @@ def integ_entry(path=None):
     return d
 
 
-def sink_bias(table, d):
+def tune_ends_ua(path=None):
+    """IBIAS at the core's tune ends, (tune0, tune1) in uA. The points take
+    integ's main unit for the core's, so a core whose integrators have
+    another main unit fails."""
+    try:
+        design = design_mod.load(path or design_mod.DESIGN)
+        ends = design_mod.tune_ends(design)
+        entries = design_mod.core(design)
+        main = design_mod.integ(design)["unit_main"]
+    except design_mod.DesignError as e:
+        raise TableError(f"saturated pairs: {e}") from e
+    for name, d in entries.items():
+        if (d["unit_main"]["w_um"], d["unit_main"]["l_um"]) != (main["w_um"], main["l_um"]):
+            raise TableError(f"saturated pairs: the core's {name} has main unit {d['unit_main']}, "
+                             f"integ has {main}")
+    return ends
+
+
+def kappa(unit, vgs, vds, vsb=0.0, step_v=KAPPA_STEP_V):
+    """d ln gm / d ln ID of one device from the tables, (dgm/dVGS)/gm over
+    gm/ID by a central difference of gm in VGS: 1 in weak inversion, 0.5
+    for a square law."""
+    lo, mid, hi = (unit.op(vgs + s, vds, vsb) for s in (-step_v, 0.0, step_v))
+    if not all(o["gm"] > 0 and o["id"] > 0 for o in (lo, mid, hi)):
+        raise TableError(f"kappa at |VGS| {vgs:g} V, |VDS| {vds:g} V: gm or ID not positive")
+    return float((hi["gm"] - lo["gm"]) / (2 * step_v) * mid["id"] / mid["gm"] ** 2)
+
+
+def sink_bias(table, d, unit_ua=None):
     """VGS and VDS of one NMOS sink unit of the PMOS integ at the unit
-    current, from the tables. The triode and the diode of the cascode line
-    set V(IBIAS); the sink's cascode is the diode's unit at the same gate
-    and current, so the sink's drain sits at the diode's source."""
+    current unit_ua (IBIAS where not given; a bias line whose devices are
+    not the units' sets another), from the tables. The triode and the diode
+    of the cascode line carry IBIAS and set V(IBIAS); the sink's cascode,
+    gate at V(IBIAS), carries the unit
+    current with its drain taken at V(IBIAS) too (saturated, its current
+    barely follows the drain), which puts the sink's drain at its source.
+    Where the line's diode is the sink's cascode unit, that is the diode's
+    source."""
     ib = d["ibias_ua"] * 1e-6
+    iu = ib if unit_ua is None else unit_ua * 1e-6
     tri = device(table, "nmos", d["bias_triode"]["w_um"], d["bias_triode"]["l_um"])
+    diode = device(table, "nmos", *design_mod.line_unit(d, "line_bias_cascode"))
     cas = device(table, "nmos", d["unit_bias_cascode"]["w_um"], d["unit_bias_cascode"]["l_um"])
     sink = device(table, "nmos", d["unit_bias"]["w_um"], d["unit_bias"]["l_um"])
     vgs_max = float(table.grid["vgs_v"][-1])
 
     def diode_gate(vbt):
-        return vbt + _solve(lambda v: cas.id_a(v, v, vbt) - ib, 0.05, vgs_max, "cascode line's diode")
+        return vbt + _solve(lambda v: diode.id_a(v, v, vbt) - ib, 0.05, vgs_max, "cascode line's diode")
 
     vbt = _solve(lambda v: tri.id_a(diode_gate(v), v) - ib, 0.005, 0.6, "cascode line's triode")
-    vgs = _solve(lambda v: sink.id_a(v, vbt) - ib, 0.05, vgs_max, "sink's gate")
-    return vgs, vbt, sink.op(vgs, vbt)["vdss"]
+    vib = diode_gate(vbt)
+    vs = _solve(lambda v: cas.id_a(vib - v, vib - v, v) - iu, 0.005, vib - 0.05, "sink's cascode source")
+    vgs = _solve(lambda v: sink.id_a(v, vs) - iu, 0.05, vgs_max, "sink's gate")
+    return vgs, vs, sink.op(vgs, vs)["vdss"]
 
 
-def sat_points(table, d):
-    """The integ's PMOS main unit at each gm/ID of SAT_PMOS_GM_ID and its
-    NMOS sink unit at the unit current, voltages to 0.1 mV as the deck
-    writes them, each with the tables' vdsat; a point less than
-    SAT_MARGIN_V past it fails."""
+def sat_points(table, d, tune_ua, sink_ua=None):
+    """The integ's PMOS main unit at |VDS| SAT_PMOS_VDS_V carrying the unit
+    current of each tune end (tune_ua, tune0 then tune1), and its NMOS sink
+    unit at the unit current of integ (sink_ua, IBIAS where not given).
+    Voltages to 0.1 mV as the deck
+    writes them, each with the tables' vdsat and kappa there; a point less
+    than SAT_MARGIN_V past vdsat fails."""
     w, l = d["unit_main"]["w_um"], d["unit_main"]["l_um"]
+    main = device(table, "pmos", w, l)
+    vgs_max = float(table.grid["vgs_v"][-1])
     points = []
-    for g in SAT_PMOS_GM_ID:
-        p = table.point("pmos", w, l, SAT_PMOS_VDS_V, 0.0, gm_id=g)
-        points.append({"tag": f"pmos.w{w:g}_l{l:g}.gm_id{g:g}", "dev": "pmos", "w_um": w, "l_um": l,
-                       "vgs_v": round(p["vgs_v"], 4), "vds_v": SAT_PMOS_VDS_V,
-                       "vdsat_v": round(p["vdsat_v"], 4)})
-    vgs, vds, vdsat = sink_bias(table, d)
+    for end, i_ua in zip(SAT_TUNE_ENDS, tune_ua):
+        vgs = round(_solve(lambda v: main.id_a(v, SAT_PMOS_VDS_V) - i_ua * 1e-6, 0.05, vgs_max,
+                           f"main unit's gate at {end}"), 4)
+        points.append({"tag": f"pmos.w{w:g}_l{l:g}.{end}", "dev": "pmos", "w_um": w, "l_um": l,
+                       "vgs_v": vgs, "vds_v": SAT_PMOS_VDS_V,
+                       "vdsat_v": round(float(main.op(vgs, SAT_PMOS_VDS_V)["vdss"]), 4),
+                       "kappa": kappa(main, vgs, SAT_PMOS_VDS_V)})
+
+    vgs, vds, vdsat = sink_bias(table, d, sink_ua)
+    vgs, vds = round(vgs, 4), round(vds, 4)
     wb, lb = d["unit_bias"]["w_um"], d["unit_bias"]["l_um"]
-    points.append({"tag": f"nmos.w{wb:g}_l{lb:g}.id{d['ibias_ua']:g}ua", "dev": "nmos", "w_um": wb,
-                   "l_um": lb, "vgs_v": round(vgs, 4), "vds_v": round(vds, 4), "vdsat_v": round(vdsat, 4)})
+    i_tag = d["ibias_ua"] if sink_ua is None else round(sink_ua, 3)
+    points.append({"tag": f"nmos.w{wb:g}_l{lb:g}.id{i_tag:g}ua", "dev": "nmos", "w_um": wb,
+                   "l_um": lb, "vgs_v": vgs, "vds_v": vds, "vdsat_v": round(vdsat, 4),
+                   "kappa": kappa(device(table, "nmos", wb, lb), vgs, vds)})
     for p in points:
         if p["vds_v"] - p["vdsat_v"] < SAT_MARGIN_V:
             raise TableError(f"saturated pairs: {p['tag']} at |VDS| {p['vds_v']:g} V is less than "
@@ -278,10 +326,10 @@ def sat_deck(points, pairs=PAIRS, seed=SAT_SEED):
 
 
 def sat_sigmas(raw_path, points, pairs=PAIRS, seed=SAT_SEED):
-    """sigma of dID/ID (%) of the pairs of each point, sample standard
-    deviation, with the pairs' mean gm/ID and current. A run at another
-    bias, or a pair with a device less than SAT_MARGIN_V past its vdss,
-    fails."""
+    """sigma of dID/ID and of dgm/gm (%) of the pairs of each point, sample
+    standard deviations, with the pairs' mean gm/ID and current. A run at
+    another bias, or a pair with a device less than SAT_MARGIN_V past its
+    vdss, fails."""
     fields, names, data = read_raw(raw_path)
     title = fields.get("Title", "").split()
     want = [f"seed={seed}", f"pairs={pairs}", f"points={len(points)}"]
@@ -312,15 +360,19 @@ def sat_sigmas(raw_path, points, pairs=PAIRS, seed=SAT_SEED):
             q[what] = np.abs(row[cols]).reshape(pairs, 2)
         if not (q["ids"] > 0).all():
             raise TableError(f"{raw_path}: point {p['tag']} has a device without current")
+        if not (q["gm"] > 0).all():
+            raise TableError(f"{raw_path}: point {p['tag']} has a device without gm")
         margin = p["vds_v"] - q["vdss"].min()
         if margin < SAT_MARGIN_V:
             raise TableError(f"{raw_path}: point {p['tag']} has a device {1e3 * margin:.1f} mV past its "
                              f"vdss, under {1e3 * SAT_MARGIN_V:g} mV: not saturated")
-        ids_sum = q["ids"].sum(axis=1)
+        ids_sum, gm_sum = q["ids"].sum(axis=1), q["gm"].sum(axis=1)
         did = 2 * (q["ids"][:, 0] - q["ids"][:, 1]) / ids_sum
+        dgm = 2 * (q["gm"][:, 0] - q["gm"][:, 1]) / gm_sum
         out.append(dict(p, pairs=pairs, id_ua=float(q["ids"].mean() * 1e6),
-                        gm_id=float((q["gm"].sum(axis=1) / ids_sum).mean()),
-                        sigma_id_pct=float(np.std(did, ddof=1) * 100), margin_mv=float(1e3 * margin)))
+                        gm_id=float((gm_sum / ids_sum).mean()),
+                        sigma_id_pct=float(np.std(did, ddof=1) * 100),
+                        sigma_gm_pct=float(np.std(dgm, ddof=1) * 100), margin_mv=float(1e3 * margin)))
     return out
 
 
@@ -330,6 +382,15 @@ def sat_sigma_fit_pct(constants, dev, w_um, l_um, gm_id):
     svt = sigma_vt_mv(constants, dev, w_um, l_um) * 1e-3
     sb = sigma_beta_pct(constants, dev, w_um, l_um) * 1e-2
     return 100 * math.hypot(gm_id * svt, sb)
+
+
+def sat_gm_sigma_fit_pct(constants, dev, w_um, l_um, gm_id, kappa):
+    """The fit's sigma of dgm/gm in saturation (%). At a fixed gate dVT
+    moves gm by (dgm/dVGS)/gm = kappa x gm/ID, and dbeta/beta moves it
+    fully."""
+    svt = sigma_vt_mv(constants, dev, w_um, l_um) * 1e-3
+    sb = sigma_beta_pct(constants, dev, w_um, l_um) * 1e-2
+    return 100 * math.hypot(kappa * gm_id * svt, sb)
 
 
 # NOTE FIGURES

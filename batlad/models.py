@@ -1,13 +1,13 @@
 import argparse
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy.optimize import brentq
 
 from . import design as design_mod
-from . import filtermodel, ladder, tables
+from . import filtermodel, ladder, mismatch, tables
 from . import spec as specfile
 
 CAP_FACTOR = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}   # cap_carea of the kit's cap corners
@@ -81,6 +81,9 @@ class IntegSizes:
     signal: str = "nmos"
     unit_bias_cascode: tuple = None     # the bias devices' cascode, None without one
     bias_triode: tuple = None           # the triode of its line
+    line_bias: tuple = None             # the bias lines' own sizes, None for the unit they copy
+    line_bias_cascode: tuple = None
+    line_cascode: tuple = None
 
     @property
     def k(self):
@@ -104,7 +107,8 @@ class IntegSizes:
                    unit_main=unit("unit_main"), unit_cascode=unit("unit_cascode"),
                    unit_bias=unit("unit_bias"), vb_triode=unit("vb_triode"), cint=unit("cint"),
                    signal=d["signal"], unit_bias_cascode=unit("unit_bias_cascode"),
-                   bias_triode=unit("bias_triode"))
+                   bias_triode=unit("bias_triode"), line_bias=unit("line_bias"),
+                   line_bias_cascode=unit("line_bias_cascode"), line_cascode=unit("line_cascode"))
 
 
 def _root(f, lo, hi, what):
@@ -141,63 +145,163 @@ def _stack(n, c, vg_main, vg_casc, vd):
     return vg_main, vx, n.id_a(vg_main, vx)
 
 
-def _copy(t, c, vg, vd):
+def _copy_node(t, c, vg, vd):
     """A triode unit t under a cascode unit c, both gates at vg, drain at
-    vd: the current of a replica's copy (a diode-connected replica when
-    vd = vg)."""
+    vd: the lower node and the current of a replica's copy (a
+    diode-connected replica when vd = vg)."""
     v2 = _root(lambda v: t.id_a(vg, v) - c.id_a(vg - v, vd - v, v), 0.002,
                min(vg - 0.01, vd - 0.002, VSB_MAX), "copy's lower node")
-    return t.id_a(vg, v2)
+    return v2, t.id_a(vg, v2)
 
 
-def _replica(t, c, i_a, vdd):
+def _copy(t, c, vg, vd):
+    return _copy_node(t, c, vg, vd)[1]
+
+
+def _window(near, lo, hi, step):
+    """The scan of a line: the whole range, or NEAR_V either side of a
+    nominal solution when one is given (a mismatched copy of the line)."""
+    if near is None:
+        return lo, hi, step
+    return max(lo, near - NEAR_V), min(hi, near + NEAR_V), NEAR_STEP_V
+
+
+def _replica(t, c, i_a, vdd, near=None):
     """Gate and lower node of a diode-connected cascode unit c over a triode
     unit t whose gate is on the same line, carrying i_a."""
     def diode_gate(vtr):
         return vtr + _root(lambda v: c.id_a(v, v, vtr) - i_a, 0.1, vdd - vtr, "replica diode")
 
-    vtr = _scan_root(lambda v: t.id_a(diode_gate(v), v) - i_a, 0.005, VSB_MAX, 0.025, "replica's lower node")
+    lo, hi, step = _window(near, 0.005, VSB_MAX, 0.025)
+    vtr = _scan_root(lambda v: t.id_a(diode_gate(v), v) - i_a, lo, hi, step, "replica's lower node")
     return diode_gate(vtr), vtr
 
 
-def _line(f, what, vdd):
+def _line(f, what, vdd, near=None):
     """A bias line where a branch's two devices carry one current: f(u) is
     zero there, u from the signal rail."""
-    return _scan_root(f, 0.05, vdd - 0.15, 0.025, what)
+    return _scan_root(f, *_window(near, 0.05, vdd - 0.15, 0.025), what)
 
 
-def bias_lines(sizes, devices, vdd):
+# The bias lines' devices of each form, by their names in the cell, and
+# the part of the design entry each is sized by: its line_* key where the
+# entry has one, else the unit it copies. "sig" devices are of the signal
+# path's polarity, "bias" of the sinks' (or sources').
+LINE_PARTS = {
+    ("pmos", True): {"mbt": ("bias", "bias_triode"), "mbcd": ("bias", "line_bias_cascode"),
+                     "mbcd2": ("bias", "line_bias_cascode"), "mbt2": ("bias", "bias_triode"),
+                     "mbcr": ("bias", "line_bias_cascode"), "mbr": ("bias", "line_bias"),
+                     "mtr": ("sig", "vb_triode"), "mcr": ("sig", "line_cascode"),
+                     "mcr2": ("sig", "line_cascode"), "mtr2": ("sig", "vb_triode")},
+    ("pmos", False): {"mbr": ("bias", "line_bias"), "mbr2": ("bias", "line_bias"),
+                      "mtr": ("sig", "vb_triode"), "mcr": ("sig", "line_cascode")},
+    ("nmos", True): {"mtr": ("sig", "vb_triode"), "mcr": ("sig", "line_cascode"),
+                     "mcr2": ("sig", "line_cascode"), "mtr2": ("sig", "vb_triode"),
+                     "mcr3": ("sig", "line_cascode"), "mtr3": ("sig", "vb_triode"),
+                     "mbt": ("bias", "bias_triode"), "mbcd": ("bias", "line_bias_cascode"),
+                     "mbcr": ("bias", "line_bias_cascode"), "mbr": ("bias", "line_bias")},
+    ("nmos", False): {"mtr": ("sig", "vb_triode"), "mcr": ("sig", "line_cascode"),
+                      "mcr2": ("sig", "line_cascode"), "mtr2": ("sig", "vb_triode"),
+                      "mbr": ("bias", "line_bias")},
+}
+LINE_DEFAULT = {"line_bias": "unit_bias", "line_bias_cascode": "unit_bias_cascode",
+                "line_cascode": "unit_cascode"}
+TRIODES = ("mtr", "mtr2", "mtr3", "mbt", "mbt2")     # in triode by design, no margin
+NEAR_V = 0.02
+NEAR_STEP_V = 0.02
+
+
+def line_sizes(sizes):
+    """(polarity, (w_um, l_um)) of each bias-line device of the cell."""
+    s = sizes
+    kinds = {"sig": s.signal, "bias": "nmos" if s.signal == "pmos" else "pmos"}
+    out = {}
+    for name, (pol, part) in LINE_PARTS[(s.signal, s.cascoded)].items():
+        size = getattr(s, part)
+        if size is None and part in LINE_DEFAULT:
+            size = getattr(s, LINE_DEFAULT[part])
+        out[name] = (kinds[pol], size)
+    return out
+
+
+def line_devices(table, sizes):
+    return {name: tables.device(table, kind, *size) for name, (kind, size) in line_sizes(sizes).items()}
+
+
+def bias_lines(sizes, line, vdd, near=None):
     """V_B and the bias devices' lines of either form, in u from the signal
-    rail, and the current each bias branch draws from the supply."""
+    rail, the current each bias branch draws from the supply, and each
+    line device's terminal voltages (vgs, vds, vsb) as it sees them. line
+    holds the devices by name (line_devices); near, the nominal lines of
+    the same cell, narrows every scan to a window around them."""
     s, ib = sizes, sizes.ibias_a
-    n, c, t, p, pc, pt = devices
+    near = near or {}
+    d = line
     if s.signal == "nmos":
         # IBIAS into the V_B replica mcr over mtr; copies feed the bias lines
-        vb, vtr = _replica(t, c, ib, vdd)
+        vb, vtr = _replica(d["mtr"], d["mcr"], ib, vdd, near.get("u_vb_tr"))
+        term = {"mcr": (vb - vtr, vb - vtr, vtr)}
         if not s.cascoded:
             # BG: mcr2 over mtr2 into the diode mbr
-            u_bg = _line(lambda u: p.id_a(vdd - u, vdd - u) - _copy(t, c, vb, u), "BG line", vdd)
-            return {"u_vb": vb, "u_tr": vtr, "u_bg": u_bg, "u_bc": None,
-                    "branches_a": [ib, _copy(t, c, vb, u_bg)]}
+            u_bg = _line(lambda u: d["mbr"].id_a(vdd - u, vdd - u) - _copy(d["mtr2"], d["mcr2"], vb, u),
+                         "BG line", vdd, near.get("u_bg"))
+            tr2, i_bg = _copy_node(d["mtr2"], d["mcr2"], vb, u_bg)
+            term.update(mcr2=(vb - tr2, u_bg - tr2, tr2), mbr=(vdd - u_bg, vdd - u_bg, 0.0))
+            return {"u_vb": vb, "u_tr": vtr, "u_bg": u_bg, "u_bc": None, "u_vb_tr": vtr,
+                    "branches_a": [ib, i_bg], "terminals": term}
         # BC: mcr2 over mtr2 into mbcd over mbt; BG: mcr3 over mtr3 into mbcr over mbr
-        u_bc = _line(lambda u: _copy(pt, pc, vdd - u, vdd - u) - _copy(t, c, vb, u), "BC line", vdd)
+        u_bc = _line(lambda u: _copy(d["mbt"], d["mbcd"], vdd - u, vdd - u) - _copy(d["mtr2"], d["mcr2"], vb, u),
+                     "BC line", vdd, near.get("u_bc"))
         w_bc = vdd - u_bc
-        u_bg = _line(lambda u: _stack(p, pc, vdd - u, w_bc, vdd - u)[2] - _copy(t, c, vb, u), "BG line", vdd)
-        return {"u_vb": vb, "u_tr": vtr, "u_bg": u_bg, "u_bc": u_bc,
-                "branches_a": [ib, _copy(t, c, vb, u_bc), _copy(t, c, vb, u_bg)]}
+        u_bg = _line(lambda u: _stack(d["mbr"], d["mbcr"], vdd - u, w_bc, vdd - u)[2]
+                     - _copy(d["mtr3"], d["mcr3"], vb, u), "BG line", vdd, near.get("u_bg"))
+        w_bg = vdd - u_bg
+        tr2, i_bc = _copy_node(d["mtr2"], d["mcr2"], vb, u_bc)
+        tr3, i_bg = _copy_node(d["mtr3"], d["mcr3"], vb, u_bg)
+        bt, _ = _copy_node(d["mbt"], d["mbcd"], w_bc, w_bc)
+        _, ws, _ = _stack(d["mbr"], d["mbcr"], w_bg, w_bc, w_bg)
+        term.update(mcr2=(vb - tr2, u_bc - tr2, tr2), mcr3=(vb - tr3, u_bg - tr3, tr3),
+                    mbcd=(w_bc - bt, w_bc - bt, bt), mbcr=(w_bc - ws, w_bg - ws, ws), mbr=(w_bg, ws, 0.0))
+        return {"u_vb": vb, "u_tr": vtr, "u_bg": u_bg, "u_bc": u_bc, "u_vb_tr": vtr,
+                "branches_a": [ib, i_bc, i_bg], "terminals": term}
     if not s.cascoded:
         # IBIAS into the diode mbr (BG); mbr2 draws the V_B replica's current
-        w_bg = _root(lambda w: p.id_a(w, w) - ib, 0.05, vdd - 0.05, "BG diode")
-        vb = _line(lambda u: _copy(t, c, u, u) - p.id_a(w_bg, vdd - u), "V_B line", vdd)
+        w_bg = _root(lambda w: d["mbr"].id_a(w, w) - ib, 0.05, vdd - 0.05, "BG diode")
+        vb = _line(lambda u: _copy(d["mtr"], d["mcr"], u, u) - d["mbr2"].id_a(w_bg, vdd - u), "V_B line", vdd,
+                   near.get("u_vb"))
+        tr, i_vb = _copy_node(d["mtr"], d["mcr"], vb, vb)
+        term = {"mbr": (w_bg, w_bg, 0.0), "mbr2": (w_bg, vdd - vb, 0.0), "mcr": (vb - tr, vb - tr, tr)}
         return {"u_vb": vb, "u_tr": None, "u_bg": vdd - w_bg, "u_bc": None,
-                "branches_a": [ib, _copy(t, c, vb, vb)]}
+                "branches_a": [ib, i_vb], "terminals": term}
     # IBIAS into mbcd over mbt (BC); mbcd2 over mbt2 draws the V_B replica's
     # current; mcr2 over mtr2 feed mbcr over mbr (BG)
-    w_bc, _ = _replica(pt, pc, ib, vdd)
-    vb = _line(lambda u: _copy(t, c, u, u) - _copy(pt, pc, w_bc, vdd - u), "V_B line", vdd)
-    u_bg = _line(lambda u: _stack(p, pc, vdd - u, w_bc, vdd - u)[2] - _copy(t, c, vb, u), "BG line", vdd)
-    return {"u_vb": vb, "u_tr": None, "u_bg": u_bg, "u_bc": vdd - w_bc,
-            "branches_a": [ib, _copy(t, c, vb, vb), _copy(t, c, vb, u_bg)]}
+    w_bc, bt = _replica(d["mbt"], d["mbcd"], ib, vdd, near.get("w_bc_bt"))
+    vb = _line(lambda u: _copy(d["mtr"], d["mcr"], u, u) - _copy(d["mbt2"], d["mbcd2"], w_bc, vdd - u),
+               "V_B line", vdd, near.get("u_vb"))
+    u_bg = _line(lambda u: _stack(d["mbr"], d["mbcr"], vdd - u, w_bc, vdd - u)[2] - _copy(d["mtr2"], d["mcr2"], vb, u),
+                 "BG line", vdd, near.get("u_bg"))
+    w_bg = vdd - u_bg
+    tr, i_vb = _copy_node(d["mtr"], d["mcr"], vb, vb)
+    bt2, _ = _copy_node(d["mbt2"], d["mbcd2"], w_bc, vdd - vb)
+    tr2, i_bg = _copy_node(d["mtr2"], d["mcr2"], vb, u_bg)
+    _, ws, _ = _stack(d["mbr"], d["mbcr"], w_bg, w_bc, w_bg)
+    term = {"mbcd": (w_bc - bt, w_bc - bt, bt), "mbcd2": (w_bc - bt2, vdd - vb - bt2, bt2),
+            "mcr": (vb - tr, vb - tr, tr), "mcr2": (vb - tr2, u_bg - tr2, tr2),
+            "mbcr": (w_bc - ws, w_bg - ws, ws), "mbr": (w_bg, ws, 0.0)}
+    return {"u_vb": vb, "u_tr": None, "u_bg": u_bg, "u_bc": vdd - w_bc, "w_bc_bt": bt,
+            "branches_a": [ib, i_vb, i_bg], "terminals": term}
+
+
+def line_margins_mv(line, lines):
+    """|VDS| past vdss of each line device that must be saturated: all but
+    the triodes, which are in triode by design."""
+    out = {}
+    for name, (vgs, vds, vsb) in lines["terminals"].items():
+        if name not in TRIODES:
+            # vdss barely moves with VDS: in deep triode, under the tables'
+            # first VDS, it is read there
+            out[name] = 1e3 * (vds - line[name].op(vgs, max(vds, tables.VDS_STEP), vsb)["vdss"])
+    return out
 
 
 def integ_op(table, sizes, vdd=1.2):
@@ -205,11 +309,10 @@ def integ_op(table, sizes, vdd=1.2):
     sig, bia = ("nmos", "pmos") if s.signal == "nmos" else ("pmos", "nmos")
     n = tables.device(table, sig, *s.unit_main)
     c = tables.device(table, sig, *s.unit_cascode)
-    t = tables.device(table, sig, *s.vb_triode)
     p = tables.device(table, bia, *s.unit_bias)
     pc = tables.device(table, bia, *s.unit_bias_cascode) if s.cascoded else None
-    pt = tables.device(table, bia, *s.bias_triode) if s.cascoded else None
-    lines = bias_lines(s, (n, c, t, p, pc, pt), vdd)
+    line = line_devices(table, s)
+    lines = bias_lines(s, line, vdd)
     vb, w_bg = lines["u_vb"], vdd - lines["u_bg"]
     w_bc = None if lines["u_bc"] is None else vdd - lines["u_bc"]
 
@@ -250,6 +353,7 @@ def integ_op(table, sizes, vdd=1.2):
         ops["mb"] = ops["mbo"] = p.op(w_bg, w_in)
         vds.update({"mb": w_in, "mbo": w_in})
     margins_mv = {d: 1e3 * (vds[d] - ops[d]["vdss"]) for d in vds}
+    margins_mv.update(line_margins_mv(line, lines))
     supply = sum(lines["branches_a"]) + 2 * (s.bias_units * i_b + s.outputs * i_bo)
     gm_o = s.output_units * stack_gm(ops["mo"], ops["moc"])[0]
 
@@ -263,7 +367,99 @@ def integ_op(table, sizes, vdd=1.2):
         "i_main_a": i_m, "i_bias_a": i_b, "i_out_a": i_o, "i_replica_a": i_bo,
         "iout_dc_a": i_bo - i_o, "power_w": vdd * supply, "branches_a": lines["branches_a"],
         "ops": ops, "margins_mv": margins_mv, "devices": (n, c), "bias_unit": lambda u: bias_unit(u)[0],
+        "sinks": (p, pc), "line": line, "lines": lines, "ibias_a": s.ibias_a,
     }
+
+
+# MISMATCH OF ONE INTEGRATOR
+# The sigmas of mismatch_units from the tables and the fitted constants.
+# A finger's own sigma is the fitted pair sigma over sqrt(2). The bias
+# line's sigma comes from moving each line device's VT and beta in turn and
+# solving the lines again: the relative change of one sink unit's current,
+# its node held, summed in power over the devices.
+
+LINE_VT_STEP_V = 1e-3
+LINE_BETA_STEP = 0.01
+
+
+class Shifted:
+    """A tables device with its threshold raised by dvt_v and its current
+    scaled by 1 + dbeta: one mismatched instance."""
+
+    def __init__(self, dev, dvt_v=0.0, dbeta=0.0):
+        self.dev, self.dvt_v, self.dbeta = dev, dvt_v, dbeta
+
+    def id_a(self, vgs, vds, vsb=0.0):
+        return (1 + self.dbeta) * self.dev.id_a(vgs - self.dvt_v, vds, vsb)
+
+
+def sink_current(op, sizes, lines, vdd):
+    """One sink unit's current into the input node as op holds it, on the
+    lines given."""
+    p, pc = op["sinks"]
+    w_bg = vdd - lines["u_bg"]
+    if not sizes.cascoded:
+        return p.id_a(w_bg, vdd - op["u_in"])
+    return _stack(p, pc, w_bg, vdd - lines["u_bc"], vdd - op["u_in"])[2]
+
+
+def line_sensitivities(op, sizes, vdd):
+    """d ln I / d VT (1/V) and d ln I / d beta of one sink unit's current I
+    against each line device, by forward differences (the sizer's inner
+    loop)."""
+    line, nominal = op["line"], op["lines"]
+    sizes = replace(sizes, ibias_a=op["ibias_a"])
+    i0 = sink_current(op, sizes, nominal, vdd)
+    out = {}
+    for name, dev in line.items():
+        slopes = []
+        for dvt, db, step in ((LINE_VT_STEP_V, 0.0, LINE_VT_STEP_V), (0.0, LINE_BETA_STEP, LINE_BETA_STEP)):
+            other = dict(line, **{name: Shifted(dev, dvt, db)})
+            try:
+                lines = bias_lines(sizes, other, vdd, near=nominal)
+            except ModelError:
+                # a line that moves by more than NEAR_V: the whole scan
+                lines = bias_lines(sizes, other, vdd)
+            moved = sink_current(op, sizes, lines, vdd)
+            slopes.append((moved - i0) / (step * i0))
+        out[name] = tuple(slopes)
+    return out
+
+
+def finger_sigmas(constants, kind, size):
+    """One finger's own sigma of VT (V) and of beta (fraction)."""
+    w, l = size
+    return (mismatch.sigma_vt_mv(constants, kind, w, l) * 1e-3 / math.sqrt(2),
+            mismatch.sigma_beta_pct(constants, kind, w, l) * 1e-2 / math.sqrt(2))
+
+
+def line_sigma(op, sizes, constants, vdd):
+    """Relative sigma of the unit bias that the bias line sets, and each
+    device's share of its variance."""
+    kinds = line_sizes(sizes)
+    shares = {}
+    for name, (s_vt, s_beta) in line_sensitivities(op, sizes, vdd).items():
+        svt, sb = finger_sigmas(constants, *kinds[name])
+        shares[name] = (s_vt * svt) ** 2 + (s_beta * sb) ** 2
+    total = sum(shares.values())
+    return math.sqrt(total), {k: v / total for k, v in shares.items()} if total > 0 else shares
+
+
+def mismatch_entry(op, sizes, constants, vdd, sigma_line=None):
+    """The integrator's entry of filtermodel.mismatch_basis at op; a
+    sigma_line given (integrators sharing one operating point) is taken in
+    place of line_sigma's."""
+    s, o = sizes, op["ops"]
+    n, _ = op["devices"]
+    p, _ = op["sinks"]
+    sig, bia = ("nmos", "pmos") if s.signal == "nmos" else ("pmos", "nmos")
+    svt_m, sb_m = finger_sigmas(constants, sig, s.unit_main)
+    svt_b, sb_b = finger_sigmas(constants, bia, s.unit_bias)
+    kappa = mismatch.kappa(n, op["u_in"], op["vx_u"])
+    return filtermodel.mismatch_units(
+        s.main_units, s.feedback_units, s.output_units, o["mm"]["gm"] / o["mm"]["id"], kappa, svt_m, sb_m,
+        o["mb"]["gm"] / o["mb"]["id"], svt_b, sb_b,
+        line_sigma(op, s, constants, vdd)[0] if sigma_line is None else sigma_line)
 
 
 # IDEAL CASCODE BIAS
@@ -313,6 +509,29 @@ def ideal_margins(table, sizes, vdd=1.2):
             continue
         vgs = _root(lambda v: dev.id_a(v, vd - vs, vs) - ib, 0.05, vdd, "ideal cascode's gate")
         out[name] = 1e3 * (vd - vs - dev.op(vgs, vd - vs, vs)["vdss"])
+    return out
+
+
+def output_margins(op, sizes, u_node, vdd):
+    """Margins (mV) of one output pair's devices with their drains at a
+    receiving node u_node (u from the signal rail) in place of the
+    sender's own V(IN): the copy mo under moc, and the replica mbo under
+    mboc (or mbo alone)."""
+    s = sizes
+    n, c = op["devices"]
+    p, pc = op["sinks"]
+    lines = op["lines"]
+    _, vy, _ = _stack(n, c, op["u_in"], op["u_vb"], u_node)
+    out = {"mo": 1e3 * (vy - n.op(op["u_in"], vy)["vdss"]),
+           "moc": 1e3 * (u_node - vy - c.op(op["u_vb"] - vy, u_node - vy, vy)["vdss"])}
+    w_bg, w_node = vdd - lines["u_bg"], vdd - u_node
+    if s.cascoded:
+        w_bc = vdd - lines["u_bc"]
+        _, ws, _ = _stack(p, pc, w_bg, w_bc, w_node)
+        out["mbo"] = 1e3 * (ws - p.op(w_bg, ws)["vdss"])
+        out["mboc"] = 1e3 * (w_node - ws - pc.op(w_bc - ws, w_node - ws, ws)["vdss"])
+    else:
+        out["mbo"] = 1e3 * (w_node - p.op(w_bg, w_node)["vdss"])
     return out
 
 
@@ -411,17 +630,21 @@ def _stack_grid(op, span_v=THD_SPAN_V):
     return stack, source, (axis[0], axis[-1])
 
 
-def thd_pct(op, sizes, swing, points=THD_POINTS, f_hz=1e6, c_in_f=None, h_abs=None):
+def thd_pct(op, sizes, swing, points=THD_POINTS, f_hz=1e6, c_in_f=None, h_abs=None, drive_a=None):
+    """THD of the output pair. The amplitude on each input is drive_a, or
+    where it is not given swing I_B / |H| (int_thd's drive, I_B one unit's
+    current)."""
     s = sizes
     km, kf, kb = s.main_units, s.feedback_units, s.bias_units
     vin = op["u_in"]
     # the grid spans twice the linear swing and its common-mode shift
-    span = max(THD_SPAN_V, 2 * swing * op["i_main_a"] / op["gm_o"] + 0.03)
+    out_a = swing * op["i_main_a"] if drive_a is None else drive_a * h_abs
+    span = max(THD_SPAN_V, 2 * out_a / op["gm_o"] + 0.03)
     stack, source, (lo, hi) = _stack_grid(op, span)
     w = 2 * math.pi * f_hz
     k = np.fft.rfftfreq(points, 1.0 / points)
     t = np.arange(points) / points
-    a_in = swing * op["i_main_a"] / h_abs
+    a_in = swing * op["i_main_a"] / h_abs if drive_a is None else drive_a
     drive = a_in * np.sin(2 * math.pi * t)
 
     def ddt(x):

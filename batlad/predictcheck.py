@@ -209,8 +209,13 @@ def run(spec, config, design, entry=models.ENTRY, schematic_only=False):
         if schematic_only and not schematic:
             continue
         corner = models.corner_of(spec, name)
+        # the bench's drive is swing times one unit's current, which the
+        # bias lines set; the model's unit current is passed so both sides
+        # take one amplitude
+        unit_ua = 1e6 * models.integ_op(tables.load(corner.name), models.IntegSizes.from_design(
+            design, ibias, entry), spec.vdd)["i_main_a"]
         meas = crossings.sim(config, "int_thd", corner, None, schematic,
-                             {"ibias": f"{ibias:g}u", "f_sig": f"{f_hz:g}"})
+                             {"ibias": f"{ibias:g}u", "f_sig": f"{f_hz:g}", "iunit": f"{unit_ua:.6g}u"})
         where = f"{entry}.{name}.ibias{ibias:g}u.f{f_hz / 1e6:g}MHz.{'schematic' if schematic else 'extracted'}"
         items += compare_thd(where, predict(spec, corner, ibias, design, entry, spec.swing, f_hz), meas)
         print(f"{where}: compared", flush=True)

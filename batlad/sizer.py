@@ -30,7 +30,13 @@ VARIABLES = (
     ("vb_triode.w_um", 0.5, 8.0), ("vb_triode.l_um", 0.13, 10.0),
     ("bias_triode.w_um", 0.5, 8.0), ("bias_triode.l_um", 0.13, 10.0),
     ("c1_pf", 0.05, 2.0),
+    ("line_bias.w_um", 0.5, 16.0), ("line_bias.l_um", 0.13, 4.0),
+    ("line_bias_cascode.w_um", 0.5, 16.0), ("line_bias_cascode.l_um", 0.13, 2.0),
+    ("line_cascode.w_um", 0.5, 16.0), ("line_cascode.l_um", 0.13, 2.0),
 )
+# the bias lines' own devices (models.LINE_PARTS); the triodes of the lines
+# are vb_triode and bias_triode above
+LINE_PARTS = ("line_bias", "line_bias_cascode", "line_cascode")
 FORMS = ("pmos", "nmos")
 # k as (main units, units of each output copy): 1.5, 2 and 3 (k >= 1.5,
 # design review R2); k = 1.5 is three main units over two-unit copies
@@ -104,8 +110,41 @@ def decode(x, shape):
     return out
 
 
+def encode(point):
+    """The search vector of a design point, decode's inverse up to the
+    grid."""
+    x = []
+    for name, lo, hi in VARIABLES:
+        v = min(max(float(point[name]), lo), hi)
+        x.append((math.log(v) - math.log(lo)) / (math.log(hi) - math.log(lo)))
+    return x
+
+
+def point_of(entry):
+    """The design point of an integrator's design entry: its units, its
+    MIM capacitance as C1 and its bias lines, which copy the units where
+    the entry has none."""
+    point = {}
+    for name, _, _ in VARIABLES:
+        if name == "c1_pf":
+            point[name] = models.cmim_f(entry["cint"]["w_um"], entry["cint"]["l_um"]) * 1e12
+            continue
+        part, key = name.split(".")
+        block = entry.get(part) or entry[models.LINE_DEFAULT[part]]
+        point[name] = block[key]
+    point["signal"], point["main_units"], point["output_units"] = (entry["signal"], entry["main_units"],
+                                                                   entry["output_units"])
+    return point
+
+
 def unit(point, part):
     return (point[f"{part}.w_um"], point[f"{part}.l_um"])
+
+
+def line_unit(point, part):
+    """A bias-line size of the point, None where the point has none (a
+    point of an earlier search, whose lines copy the units)."""
+    return unit(point, part) if f"{part}.w_um" in point else None
 
 
 def feedback_kinds(n):
@@ -168,7 +207,9 @@ class Filter:
                                  unit_bias=unit(p, "unit_bias"), vb_triode=unit(p, "vb_triode"),
                                  cint=(self.sides[i], self.sides[i]), signal=p["signal"],
                                  unit_bias_cascode=unit(p, "unit_bias_cascode"),
-                                 bias_triode=unit(p, "bias_triode"))
+                                 bias_triode=unit(p, "bias_triode"), line_bias=line_unit(p, "line_bias"),
+                                 line_bias_cascode=line_unit(p, "line_bias_cascode"),
+                                 line_cascode=line_unit(p, "line_cascode"))
 
     def op(self, corner, ib_a):
         """The operating point of a unit branch: the same in every integrator,
@@ -192,6 +233,22 @@ class Filter:
             fps.append(fp)
         return taus, a0s, fps
 
+    def units(self, corner, op, constants):
+        """Each integrator's entry of the mismatch basis at op: they share
+        it, and so their bias line's sigma."""
+        key = ("units", corner.name, round(op["i_main_a"] * 1e15))
+        if key not in self._ops:
+            s = self.sizes(0, op["i_main_a"])
+            line = models.line_sigma(op, s, constants, self.spec.vdd)[0]
+            self._ops[key] = [models.mismatch_entry(op, self.sizes(i, op["i_main_a"]), constants, self.spec.vdd,
+                                                    line) for i in range(self.n)]
+        return self._ops[key]
+
+    def sigmas(self, corner, fig, constants):
+        """sigma of gain_db, atten3x_db and f3db_mhz at a point of figures."""
+        return filtermodel.gain_sigmas(fig["taus"], self.units(corner, fig["op"], constants), fig["a0s"],
+                                       fig["fps"])
+
     def f3db_ideal_hz(self, corner, ib_a):
         """-3 dB point from the integrators' taus, ideal otherwise: the
         first tau over its normalised value."""
@@ -203,7 +260,7 @@ class Filter:
         op = self.op(corner, ib_a)
         taus, a0s, fps = self.small_signal(corner, op)
         fig = filtermodel.filter_figures(taus, a0s, fps)
-        fig["op"], fig["taus"], fig["a0s"] = op, taus, a0s
+        fig["op"], fig["taus"], fig["a0s"], fig["fps"] = op, taus, a0s, fps
         return fig
 
     def power_w(self, corner, ib_a, reference_a):
@@ -238,7 +295,8 @@ class Filter:
                 "unit_main": size("unit_main"), "unit_cascode": size("unit_cascode"),
                 "unit_bias": size("unit_bias"), "unit_bias_cascode": size("unit_bias_cascode"),
                 "vb_triode": size("vb_triode"), "bias_triode": size("bias_triode"),
-                "cint": {"w_um": self.sides[i], "l_um": self.sides[i]}}
+                "cint": {"w_um": self.sides[i], "l_um": self.sides[i]},
+                **{part: size(part) for part in LINE_PARTS if f"{part}.w_um" in p}}
 
 
 # BIAS REFERENCE
@@ -285,17 +343,20 @@ def bias_at(roles, corner, tune, ib0, ib1, ref):
     return (ib0 if tune == 0 else ib1) * factor, fig["supply_a"] * factor / fig["ratio"]
 
 
-def solve_bias(f, spec, roles, ref):
+def solve_bias(f, spec, roles, ref, constants=None):
     """Bias per unit at tune 0 and 1: f3db_low at (fastest corner, tune 0)
     and f3db_high at (slowest corner, tune 1) met with their margins, the
-    reference current at the end of its range worse for each."""
+    reference current at the end of its range worse for each; with
+    constants, also with SIGMAS of mismatch at the reference's modelled
+    current, whichever asks the more."""
     # aimed 0.2 % inside the margins, as the root is found to 0.1 % in bias
     lo_hz = spec.f3db_low_mhz * 1e6 * (1 - F3DB_MARGIN) * 0.998
     hi_hz = spec.f3db_high_mhz * 1e6 * (1 + F3DB_MARGIN) * 1.002
 
-    def at(role, tune, target):
+    def at(role, tune, target, factor=None):
         corner = roles[role]
-        factor = models.reference_factor(role, tune, reference_ends(ref, corner))[0]
+        if factor is None:
+            factor = models.reference_factor(role, tune, reference_ends(ref, corner))[0]
 
         def excess(log_ib):
             return math.log(f.f3db_ideal_hz(corner, math.exp(log_ib) * factor) / target)
@@ -343,8 +404,30 @@ def solve_bias(f, spec, roles, ref):
                      f"{math.exp(best[0]) * 1e6:.3g} uA, the nearest, is taken")
         return math.exp(best[0])
 
+    def under_mismatch(role, tune, ib, target, sign):
+        """The bias at which the cut-off with SIGMAS of mismatch, on the
+        side sign, meets target: its relative sigma read at ib and taken
+        to hold near it."""
+        corner = roles[role]
+        ratio = ref[corner.name]["ratio"]
+        # twice: the sigma grows as the bias falls
+        for _ in range(2):
+            try:
+                fig = f.figures(corner, ib * ratio)
+                rel = f.sigmas(corner, fig, constants)["f3db_mhz"] / fig["f3db_mhz"]
+            except (filtermodel.ModelError, models.ModelError, tables.TableError):
+                return ib
+            if sign < 0 and SIGMAS * rel >= 1:
+                return ib
+            ib = at(role, tune, target / (1 + sign * SIGMAS * rel), ratio)
+        return ib
+
     notes = []
-    return at("fast", 0, lo_hz), at("slow", 1, hi_hz), notes
+    ib0, ib1 = at("fast", 0, lo_hz), at("slow", 1, hi_hz)
+    if constants is not None:
+        ib0 = min(ib0, under_mismatch("fast", 0, ib0, lo_hz, +1))
+        ib1 = max(ib1, under_mismatch("slow", 1, ib1, hi_hz, -1))
+    return ib0, ib1, notes
 
 
 def unit_sigma(op, point, constants):
@@ -366,21 +449,30 @@ def evaluate(spec, point, constants, limits, ref, with_thd=False, with_crossings
         f = Filter(spec, point)
         filtermodel.check_cm_loop([f.k] * f.n)
         roles = dict(zip(("fast", "slow"), extremes(f, spec)))
-        ib0, ib1, notes = solve_bias(f, spec, roles, ref)
+        ib0, ib1, notes = solve_bias(f, spec, roles, ref, constants)
     except (SizeError, filtermodel.ModelError, models.ModelError, tables.TableError) as e:
         return {"point": point, "items": [("operating point", -100.0, 0.0, "min", "", str(e))],
                 "area_um2": math.inf}
 
     # ROWS AT THE SIGN-OFF CORNERS AND BOTH TUNE ENDS
+    # The gain and the attenuation are held with SIGMAS of mismatch at
+    # every point, so the gain's centre is held with its spread.
+    def with_sigmas(corner, ib, item):
+        """Figures and their sigmas at one bias, or None with a failed item."""
+        try:
+            fig = f.figures(corner, ib)
+            return fig, f.sigmas(corner, fig, constants)
+        except (filtermodel.ModelError, models.ModelError, tables.TableError) as e:
+            items.append((item, -100.0, 0.0, "min", "", str(e)))
+            return None, None
+
     matching = {}
     for corner in spec.signoff_corners():
         for tune in (0, 1):
             ib, ref_a = bias_at(roles, corner, tune, ib0, ib1, ref)
             where = f"{corner.name}.tune{tune}"
-            try:
-                fig = f.figures(corner, ib)
-            except (filtermodel.ModelError, models.ModelError, tables.TableError) as e:
-                items.append((f"{where}.figures", -100.0, 0.0, "min", "", str(e)))
+            fig, sg = with_sigmas(corner, ib, f"{where}.figures")
+            if fig is None:
                 continue
             if tune == 0:
                 items.append((f"{where}.f3db_mhz", fig["f3db_mhz"],
@@ -390,23 +482,39 @@ def evaluate(spec, point, constants, limits, ref, with_thd=False, with_crossings
                               limits["f3db_high.min"] * (1 + F3DB_MARGIN), "min", "MHz", "f3db_high"))
             items.append((f"{where}.power_mw", f.power_w(corner, ib, ref_a) * 1e3,
                           limits["power.max"] * (1 - POWER_MARGIN), "max", "mW", "power"))
-            sg = {"gain_db": 0.0, "atten3x_db": 0.0}
-            note = ""
-            if corner.name == "typical":
-                # the mismatch basis counts in output-copy units, each of
-                # output_units fingers
-                sigma_finger, gm_id = unit_sigma(fig["op"], point, constants)
-                sigma_copy = sigma_finger / math.sqrt(point["output_units"])
-                sg = filtermodel.gain_sigmas(fig["taus"], [f.k] * f.n, [sigma_copy] * f.n, fig["a0s"])
-                matching[tune] = {"gm_id": gm_id, "sigma_unit_pct": 100 * sigma_finger,
-                                  "gain_sigma_db": sg["gain_db"], "atten_sigma_db": sg["atten3x_db"]}
-                note = f" with {SIGMAS:g} sigma of mismatch (not yet compared with ngspice)"
+            note = f" with {SIGMAS:g} sigma of mismatch"
             items.append((f"{where}.gain_db_lo", fig["gain_db"] - SIGMAS * sg["gain_db"],
                           limits["dc_gain.min"] + GAIN_MARGIN_DB, "min", "dB", "dc_gain" + note))
             items.append((f"{where}.gain_db_hi", fig["gain_db"] + SIGMAS * sg["gain_db"],
                           limits["dc_gain.max"] - GAIN_MARGIN_DB, "max", "dB", "dc_gain" + note))
             items.append((f"{where}.atten3x_db", fig["atten3x_db"] - SIGMAS * sg["atten3x_db"],
                           limits["attenuation.min"] + ATTEN_MARGIN_DB, "min", "dB", "attenuation" + note))
+            if corner.name == "typical":
+                op = fig["op"]
+                unit0 = f.units(corner, op, constants)[0]
+                matching[tune] = {"gm_id": unit0["gm_id_main"], "kappa": unit0["kappa_main"],
+                                  "sigma_line_pct": 100 * unit0["sigma_line"], "gain_db": fig["gain_db"],
+                                  "gain_sigma_db": sg["gain_db"], "atten_sigma_db": sg["atten3x_db"],
+                                  "f3db_sigma_mhz": sg["f3db_mhz"]}
+
+    # CUT-OFF UNDER MISMATCH
+    # At the corners of the core's f3db mismatch rows, with the reference at
+    # its modelled current there: the reference's random part is held by
+    # the cut-off items above.
+    for role, tune in (("fast", 0), ("slow", 1)):
+        corner = roles[role]
+        where = f"{corner.name}.tune{tune}"
+        ib = (ib0 if tune == 0 else ib1) * ref[corner.name]["ratio"]
+        fig, sg = with_sigmas(corner, ib, f"{where}.f3db_mismatch")
+        if fig is None:
+            continue
+        note = f" with {SIGMAS:g} sigma of mismatch, the reference at its modelled current"
+        if tune == 0:
+            items.append((f"{where}.f3db_mhz_hi", fig["f3db_mhz"] + SIGMAS * sg["f3db_mhz"],
+                          limits["f3db_low.max"] * (1 - F3DB_MARGIN), "max", "MHz", "f3db_low" + note))
+        else:
+            items.append((f"{where}.f3db_mhz_lo", fig["f3db_mhz"] - SIGMAS * sg["f3db_mhz"],
+                          limits["f3db_high.min"] * (1 + F3DB_MARGIN), "min", "MHz", "f3db_high" + note))
 
     # SATURATION AT EVERY CORNER OF THE SPEC FILE
     # The reference may sit anywhere in its range at a corner, so the tune
@@ -442,13 +550,17 @@ def evaluate(spec, point, constants, limits, ref, with_thd=False, with_crossings
                 s = f.sizes(0, ib)
                 ss = models.integ_small_signal(op, s, corner.cap, corner.temp_c)
                 fu = ss["gm_o"] / (2 * math.pi * ss["c_in_f"])
+                # the row's drive: swing x I_B1 on each input, I_B1 the DC
+                # current of integ1's input-node sink
+                drive = spec.swing * s.bias_units * op["i_bias_a"]
                 thd = models.thd_pct(op, s, spec.swing, f_hz=fu, c_in_f=ss["c_in_f"],
-                                     h_abs=abs(models.h_dm(ss, fu)))["thd_pct"]
+                                     h_abs=abs(models.h_dm(ss, fu)), drive_a=drive)["thd_pct"]
                 why = ""
             except (models.ModelError, tables.TableError) as e:
                 thd, why = 1e9, f"; the THD model found no solution ({e}), printed as 1e9"
             items.append((f"{corner.name}.tune{tune}.thd_pct", thd, limits["thd.max"] - THD_MARGIN_PCT,
-                          "max", "%", "thd (the first integrator near gm_o / (2 pi C), at the spec's swing)" + why))
+                          "max", "%", "thd (the first integrator near gm_o / (2 pi C), the spec's swing of I_B1 on each "
+                          "input)" + why))
 
     parts = f.area_parts_um2()
     total = sum(v for k, v in parts.items() if not k.endswith(".mim"))
@@ -498,7 +610,7 @@ def shapes_of(forms=FORMS, ks=tuple(K_SHAPES)):
 
 
 def search(spec_path, ref, popsize=POPSIZE, generations=GENERATIONS, workers=WORKERS, shapes=None,
-           with_crossings=True):
+           with_crossings=True, start=None):
     """The best (cost, x) of each shape, in the order given; evaluations:
     for each shape, popsize x variables x (generations + 1)."""
     out = []
@@ -508,7 +620,7 @@ def search(spec_path, ref, popsize=POPSIZE, generations=GENERATIONS, workers=WOR
                 Cost(shape, with_crossings), [(0.0, 1.0)] * len(VARIABLES), seed=SEED, popsize=popsize,
                 maxiter=generations, polish=False, updating="deferred",
                 workers=lambda fn, xs: list(pool.map(fn, xs)),
-                tol=0.0, init="sobol")
+                tol=0.0, init="sobol", x0=start.get(shape) if start else None)
             out.append((shape, float(res.fun), [float(v) for v in res.x]))
             state = "area" if res.fun < 1e9 else "violation"
             value = res.fun if res.fun < 1e9 else res.fun / 1e9 - 1
@@ -535,7 +647,7 @@ def saturation_window(spec, point):
     each stack's middle node at its lower device's vdsat + 10 mV."""
     try:
         f = Filter(spec, point)
-    except SizeError:
+    except (SizeError, models.ModelError, tables.TableError):
         return {c: {"replicas": None, "ideal": None} for c in spec.corners}
     out = {}
     for corner in spec.corners.values():
@@ -621,11 +733,13 @@ def report_lines(spec, result, command, evaluations, feasible):
             lines.append(f"| {where} | {20 * math.log10(a0):.2f} |")
     if result.get("matching"):
         lines += ["", "## Matching at the tune ends (typical)", "",
-                  "| tune | main unit gm/ID (1/V) | sigma of a unit pair (%) | sigma of gain (dB) | "
-                  "sigma of attenuation (dB) |", "|---|---|---|---|---|"]
+                  "| tune | main unit gm/ID (1/V) | kappa | sigma of the unit bias from the bias line (%) | "
+                  "gain (dB) | sigma of gain (dB) | sigma of attenuation (dB) | sigma of f3db (MHz) |",
+                  "|---|---|---|---|---|---|---|---|"]
         for tune, m in sorted(result["matching"].items()):
-            lines.append(f"| {tune} | {m['gm_id']:.2f} | {m['sigma_unit_pct']:.3f} | {m['gain_sigma_db']:.4f} "
-                         f"| {m['atten_sigma_db']:.4f} |")
+            lines.append(f"| {tune} | {m['gm_id']:.2f} | {m['kappa']:.3f} | {m['sigma_line_pct']:.3f} | "
+                         f"{m['gain_db']:.3f} | {m['gain_sigma_db']:.4f} | {m['atten_sigma_db']:.4f} | "
+                         f"{m['f3db_sigma_mhz']:.3f} |")
     if "window" in result:
         lines += ["", "## Saturation window", "",
                   f"Bias per unit over which every device of a unit branch keeps {SAT_MARGIN_MV:g} mV, on a "
@@ -691,7 +805,10 @@ def design_file(spec, result, command, kept=None, missed=()):
     """The design file: lpf3's integrators and the lone integ from the
     point, the entries kept from the file it replaces, and each missed
     constraint with its predicted value."""
-    f = Filter(spec, result["point"])
+    try:
+        f = Filter(spec, result["point"])
+    except (models.ModelError, tables.TableError) as e:
+        raise SizeError(f"the point has no operating point to write: {e}") from None
     ib0, ib1 = result["ib_ua"]
     first = f.integ_dict(0, math.sqrt(ib0 * ib1))
     first.update(main_units=3, output_units=1, outputs=1, feedback="lossless")
@@ -740,6 +857,9 @@ def main(argv=None):
                         help="when no point meets every constraint, write the best one with its misses "
                              "(exit 1 all the same)")
     parser.add_argument("--report-dir", default=str(REPORT_DIR))
+    parser.add_argument("--start", metavar="DESIGN",
+                        help="put the first integrator of DESIGN's lpf3 entry among the first candidates of "
+                             "the search of its form and k")
     parser.add_argument("--reuse", action="store_true",
                         help="take the searches' results from the report folder's NAME.search.json, which "
                              "every search writes, and search nothing")
@@ -759,15 +879,21 @@ def main(argv=None):
         report_dir = Path(args.report_dir)
         report_dir.mkdir(parents=True, exist_ok=True)
         found = report_dir / f"{spec.path.stem}.search.json"
+        start = None
+        if args.start:
+            first = design_mod.core(design_mod.load(args.start))["integ1"]
+            point = point_of(first)
+            start = {(point["signal"], point["main_units"], point["output_units"]): encode(point)}
         if args.reuse:
             passes, results, second = read_search(found, shapes)
         else:
-            results = search(str(spec.path), ref, args.popsize, args.generations, args.workers, shapes)
+            results = search(str(spec.path), ref, args.popsize, args.generations, args.workers, shapes,
+                             start=start)
             passes, second = 1, None
             if best_of(results)[1] >= 1e9 and len(spec.corners) > len(spec.signoff_corners()):
                 # the crossings held as well unless they alone leave no design
                 second = search(str(spec.path), ref, args.popsize, args.generations, args.workers, shapes,
-                                with_crossings=False)
+                                with_crossings=False, start=start)
                 passes = 2
             write_search(found, passes, results, second)
         dropped = False

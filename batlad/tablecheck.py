@@ -5,7 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import mismatch, tables
+from . import design as design_mod
+from . import mismatch, models, tables
 from .tables import BUILD, DEVICES, K_Q, TableError
 from .verdicts import failed, item, verdict, worst
 
@@ -189,18 +190,38 @@ def mismatch_items(constants):
 
 # SATURATED PAIRS
 
-def pair_sat_run(table, entry, folder=BUILD):
+def unit_currents(table, entry, tune_ua, design_path=None):
+    """The main unit's current (uA) at each tune end's IBIAS in the core's
+    first integrator, and the sink unit's at integ's design bias, from the
+    integrator model on table: the bias lines set them, 1:1 only where the
+    lines' devices are the units."""
+    try:
+        design = design_mod.load(design_path or design_mod.DESIGN)
+        first = design_mod.core(design)
+    except design_mod.DesignError as e:
+        raise TableError(f"saturated pairs: {e}") from e
+    try:
+        tune = tuple(1e6 * models.integ_op(table, models.IntegSizes.from_design(first, ib, "integ1"))["i_main_a"]
+                     for ib in tune_ua)
+        sink = 1e6 * models.integ_op(table, models.IntegSizes.from_design({"integ": entry}))["i_bias_a"]
+    except models.ModelError as e:
+        raise TableError(f"saturated pairs: {e}") from e
+    return tune, sink
+
+
+def pair_sat_run(table, entry, tune_ua, folder=BUILD, sink_ua=None):
     """The integ's units in saturation on the kit's mismatch library, one
     run in its own folder."""
-    points = mismatch.sat_points(table, entry)
+    points = mismatch.sat_points(table, entry, tune_ua, sink_ua)
     run_folder = Path(folder) / "check" / "pair_sat"
     tables.run_ngspice(mismatch.sat_deck(points), run_folder)
     return mismatch.sat_sigmas(run_folder / "pairs.raw", points)
 
 
 def pair_sat_items(constants, rows):
-    """The fit's sigma of dID/ID at each pair's own mean gm/ID against the
-    pairs' measured sigma."""
+    """The fit's sigmas of dID/ID and of dgm/gm at each pair's own mean
+    gm/ID, the latter with the tables' kappa at the point, against the
+    pairs' measured sigmas."""
     if not rows:
         raise TableError("saturated pairs: no point measured")
     out = []
@@ -211,6 +232,13 @@ def pair_sat_items(constants, rows):
         out[-1]["figures"] = {"vgs_v": r["vgs_v"], "vds_v": r["vds_v"], "id_ua": r["id_ua"],
                               "gm_id": r["gm_id"], "sigma_id_pct": r["sigma_id_pct"],
                               "fit_sigma_id_pct": fit, "sat_margin_mv": r["margin_mv"]}
+
+        fit_gm = mismatch.sat_gm_sigma_fit_pct(constants, r["dev"], r["w_um"], r["l_um"], r["gm_id"],
+                                               r["kappa"])
+        out.append(item(f"pair_sat.{r['tag']}.sigma_gm_err_pct", error_pct(fit_gm, r["sigma_gm_pct"]),
+                        MISMATCH_PCT, "%"))
+        out[-1]["figures"] = {"kappa": r["kappa"], "sigma_gm_pct": r["sigma_gm_pct"],
+                              "fit_sigma_gm_pct": fit_gm}
     return out
 
 
@@ -238,8 +266,9 @@ def run(spec, folder=BUILD, design_path=None):
         raise TableError(f"{sat_table.path}: built at {sat_table.process} {sat_table.temp_c:g} C, the "
                          f"mismatch library is tt 27 C")
     entry = mismatch.integ_entry(design_path)
+    tune_ua, sink_ua = unit_currents(sat_table, entry, mismatch.tune_ends_ua(design_path), design_path)
     with ThreadPoolExecutor(max_workers=len(corners) + 1) as pool:
-        sat = pool.submit(pair_sat_run, sat_table, entry, folder)
+        sat = pool.submit(pair_sat_run, sat_table, entry, tune_ua, folder, sink_ua)
         direct = list(pool.map(lambda c: direct_items(c, loaded[c.name], folder), corners))
         sat_rows = sat.result()
     items = [it for d in direct for it in d]

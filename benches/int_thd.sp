@@ -2,8 +2,10 @@
 * Differential sine current into INP and INN (amplitude a and -a, ideal
 * sources, bench only); both outputs held at the input node's DC level as in
 * int_ac. An AC run at f_sig gives |H| (H as in int_ac), and a is set to
-* swing * ibias / |H| so that each output's fundamental is swing times the
-* unit bias in the small-signal sense. After t_settle, THD of i_outp - i_outn
+* swing * iunit / |H| so that each output's fundamental is swing times the
+* unit bias in the small-signal sense. iunit is one unit's current: ibias
+* where the bias lines copy it 1:1, and given with the run where the
+* lines' own devices set another ratio. After t_settle, THD of i_outp - i_outn
 * over whole periods, harmonics 2 to 9 projected on sine and cosine on a
 * uniform grid of 1000 points a period (also the largest time step), reltol
 * 1e-5. Printed: thd_pct, hd2_pct, hd3_pct, aout_ua (fundamental of each
@@ -13,13 +15,15 @@
 * ibias: the lone integ's design bias, written from design/lpf3.json
 .include $ROOT/benches/integ_bias.inc
 .param swing = 0.3
+.param iunit = {ibias}
+.param iunit_set = {iunit}
 .param f_sig = 1meg
 .param t_settle = 5u
 .param periods = 4
 .csparam f_sig = {f_sig}
 .csparam t_settle = {t_settle}
 .csparam periods = {periods}
-.csparam iout_sig = {swing * ibias}
+.csparam iout_sig = {swing * iunit_set}
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0

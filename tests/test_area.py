@@ -175,6 +175,23 @@ def test_more_units_more_area():
     assert three > two
 
 
+def test_line_sizes_in_the_rows():
+    # pmos_k1p5_line_units is pmos_k1p5_two_outputs_lossy with the bias
+    # lines' own sizes: NMOS mbr 4/2 to 4/1.5 and mbcd, mbcd2, mbcr 4/0.5
+    # to 6/0.8, PMOS mcr, mcr2 16/0.3 to 3/1 (um)
+    def width_um(kind, w, l):
+        b = area.mos_geometry(kind, w, l, 1)["bbox"]
+        return (b[2] - b[0]) / 1000.0
+
+    plain = area.integ_parts(design_mod.integ(design_mod.load(DESIGN_CASES / "pmos_k1p5_two_outputs_lossy.json")))
+    lines = area.integ_parts(design_mod.integ(design_mod.load(DESIGN_CASES / "pmos_k1p5_line_units.json")))
+    n = width_um("n", 4.0, 1.5) - width_um("n", 4.0, 2.0) + 3 * (width_um("n", 6.0, 0.8) - width_um("n", 4.0, 0.5))
+    p = 2 * (width_um("p", 3.0, 1.0) - width_um("p", 16.0, 0.3))
+    assert lines["nmos_row_um"] - plain["nmos_row_um"] == pytest.approx(n, abs=1e-9)
+    assert lines["pmos_row_um"] - plain["pmos_row_um"] == pytest.approx(p, abs=1e-9)
+    assert n != 0 and p != 0
+
+
 # CHECK LIMITS
 
 @pytest.mark.parametrize("case,miss,passes", [

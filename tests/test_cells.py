@@ -1,3 +1,4 @@
+from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
@@ -64,6 +65,27 @@ def test_one_nwell_over_every_pmos(drawn):
     _, devs, _ = circuits.integ(d)
     assert p_gates.count() == sum(m.nf for m in devs if m.kind == "p")
     assert (p_act - nwell).is_empty()
+
+
+def test_gates_drawn_at_the_devices_sizes(drawn):
+    # each device's own W and L, the bias lines' included, finger by finger
+    d, ly, top = drawn
+    _, devs, _ = circuits.integ(d)
+    want = Counter()
+    for m in devs:
+        want[(t.nm(m.l_um), t.nm(m.w_um))] += m.nf
+    gates = (region(ly, top, t.GATPOLY) & region(ly, top, t.ACTIV)).each()
+    assert Counter((g.bbox().width(), g.bbox().height()) for g in gates) == want
+
+
+def test_line_units_drawn():
+    d = design_mod.load(CASES / "pmos_k1p5_line_units.json")
+    ports, devs, caps = circuits.integ(d)
+    sizes = {p.dev.name: (p.dev.w_um, p.dev.l_um) for p in cells.plan_integ(ports, devs, caps)["mos"]}
+    assert sizes["mbr"] == (4.0, 1.5)
+    assert sizes["mbcd"] == sizes["mbcd2"] == sizes["mbcr"] == (6.0, 0.8)
+    assert sizes["mcr"] == sizes["mcr2"] == (3.0, 1.0)
+    assert sizes["mbP"] == (4.0, 2.0) and sizes["mcP"] == (16.0, 0.3)
 
 
 def test_capacitors_hang_from_their_rail():

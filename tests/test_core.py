@@ -8,6 +8,7 @@ from batlad import circuits, core, filtermodel, ladder, netlist
 from batlad import design as design_mod
 
 DESIGN = design_mod.load()
+TUNE0, TUNE1 = design_mod.tune_ends(DESIGN)
 
 
 def with_change(change):
@@ -102,13 +103,14 @@ def test_core_netlist(tmp_path):
     assert subckts == ["integ1", "integ2", "integ3", "lpf3_core"]
     assert re.search(r"^\.subckt lpf3_core VDD VSS INP INN OUTP OUTN IB1 IB2 IB3$", text, re.M)
     # integ2's capacitor is its own
-    assert "XcintP INP VDD cap_cmim w=25.2u l=25.2u m=1" in text
+    side = DESIGN["lpf3"]["integrators"][1]["cint"]["w_um"]
+    assert f"XcintP INP VDD cap_cmim w={side:g}u l={side:g}u m=1" in text
 
 
 def test_core_bias_include(tmp_path):
     text = netlist.write_core_bias(tmp_path, DESIGN).read_text()
-    assert ".param ib_tune0 = 1.7781u" in text
-    assert ".param ib_tune1 = 14.8411u" in text
+    assert f".param ib_tune0 = {TUNE0:g}u" in text
+    assert f".param ib_tune1 = {TUNE1:g}u" in text
     assert ".param ib2_ratio = 1" in text
     assert ".param out_units = 2" in text
 
@@ -132,7 +134,7 @@ def test_device_kind(name, kind):
 
 # THE MODEL'S FIGURES
 
-@pytest.mark.parametrize("tune,scale,expected", [(0, 1, 1.7781), (1, 1, 14.8411), (0.25, 2, 2 * (1.7781 + 0.25 * (14.8411 - 1.7781)))])
+@pytest.mark.parametrize("tune,scale,expected", [(0, 1, TUNE0), (1, 1, TUNE1), (0.25, 2, 2 * (TUNE0 + 0.25 * (TUNE1 - TUNE0)))])
 def test_bias_ua(tune, scale, expected):
     assert core.bias_ua(DESIGN, tune, scale=scale) == pytest.approx(expected, rel=1e-6)
 
@@ -238,3 +240,47 @@ def test_mismatch_line_read():
 def test_garbled_mismatch_line_fails(text):
     with pytest.raises(core.CoreError):
         core.parse_samples(text, "core_ac", "typical")
+
+
+# DEVICE MARGINS AGAINST CORE_OP
+
+OP_SIM = {"sat_mo_mv": 20.0, "sat_mbcd2_mv": -27.6, "sat_mbt_mv": -300.0, "sat_mbr_mv": 2.6, "vin_v": 0.8}
+OP_MODEL = {"margins_mv": {"mo": 20.0, "mbcd2": -27.6, "mbr": 2.6}}
+
+
+def with_margin(kind, value):
+    return {"margins_mv": dict(OP_MODEL["margins_mv"], **{kind: value})}
+
+
+@pytest.mark.parametrize("kind,inside,outside", [
+    ("mo", 20.0 + 9.99, 20.0 + 10.01), ("mo", 20.0 - 9.99, 20.0 - 10.01), ("mbr", 2.6 + 9.99, 2.6 + 10.01),
+])
+def test_margin_error_just_past(kind, inside, outside):
+    assert by_name(core.compare_op("w", with_margin(kind, inside), OP_SIM), f"{kind}.margin_err_mv")["pass"]
+    assert not by_name(core.compare_op("w", with_margin(kind, outside), OP_SIM), f"{kind}.margin_err_mv")["pass"]
+
+
+def test_margin_verdicts_judged_where_the_bench_is_clear():
+    # mbcd2 reads -27.6 mV in core_op: a model past zero on the other side
+    # differs; mbr at 2.6 mV is too close to judge
+    items = core.compare_op("w", with_margin("mbcd2", 1.0), OP_SIM)
+    assert not by_name(items, "mbcd2.verdict_differs")["pass"]
+    items = core.compare_op("w", with_margin("mbr", -1.0), OP_SIM)
+    assert not any(it["name"].endswith("mbr.verdict_differs") for it in items)
+    assert by_name(items, "mbr.margin_err_mv")["pass"]
+
+
+def test_triodes_are_not_judged():
+    items = core.compare_op("w", OP_MODEL, OP_SIM)
+    assert not any(".mbt." in it["name"] for it in items)
+    assert all(it["pass"] for it in items)
+
+
+@pytest.mark.parametrize("pred,meas", [
+    ({"margins_mv": {"mo": 20.0, "mbcd2": -27.6}}, OP_SIM),
+    (OP_MODEL, {k: v for k, v in OP_SIM.items() if k != "sat_mbr_mv"}),
+    (OP_MODEL, {"vin_v": 0.8}),
+])
+def test_margins_missing_on_either_side_fail(pred, meas):
+    with pytest.raises(core.CoreError):
+        core.compare_op("w", pred, meas)

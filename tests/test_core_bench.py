@@ -5,11 +5,14 @@ from pathlib import Path
 
 import pytest
 
+from batlad import design as design_mod
 from batlad import netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 STANDIN = ROOT / "tests" / "cases" / "core" / "butterworth_standin.sp"
 LINE = re.compile(r"^(\w+) = (\S+)$")
+# IB at the tune ends, as benches/core_bias.inc writes them from the design
+TUNE0, TUNE1 = design_mod.tune_ends(design_mod.load())
 
 
 
@@ -58,7 +61,7 @@ def test_butterworth_by_hand(tmp_path):
 def test_power_counts_the_bias_sources(tmp_path):
     # the stand-in draws only the three ideal IB sources: 1.2 V x 3 x IB
     f = core_ac(tmp_path)
-    assert f["power_mw"] == pytest.approx(1.2 * 3 * 1.7781e-6 * 1e3, rel=1e-3)
+    assert f["power_mw"] == pytest.approx(1.2 * 3 * TUNE0 * 1e-6 * 1e3, rel=1e-3)
 
 
 def test_cutoff_follows_the_ladder(tmp_path):
@@ -100,10 +103,10 @@ def test_dead_core_prints_numbers(tmp_path):
 
 def test_output_dc_in_both_orders(tmp_path):
     # 0.3 uA out of OUTP and 0.1 uA out of OUTN: mean 0.2 uA over the two
-    # units of 1.7781 uA, difference OUTP - OUTN
+    # units of IB at tune 0, difference OUTP - OUTN
     a = core_ac(tmp_path, standin_params={"iop": "0.3u", "ion": "0.1u"})
     assert a["iout_dc_ua"] == pytest.approx(0.2, rel=1e-6)
-    assert a["iout_dc_pct"] == pytest.approx(100 * 0.2 / (2 * 1.7781), rel=1e-6)
+    assert a["iout_dc_pct"] == pytest.approx(100 * 0.2 / (2 * TUNE0), rel=1e-6)
     assert a["offset_ua"] == pytest.approx(0.2, rel=1e-6)
     b = core_ac(tmp_path, standin_params={"iop": "0.1u", "ion": "0.3u"})
     assert b["offset_ua"] == pytest.approx(-0.2, rel=1e-6)
@@ -117,7 +120,7 @@ def test_dead_bias_keeps_the_output_dc_finite(tmp_path):
 
 
 @pytest.mark.parametrize("tune,scale,expected", [
-    (0, 1, 1.7781), (1, 1, 14.8411), (0.5, 1, (1.7781 + 14.8411) / 2), (1, 0.5, 14.8411 / 2)])
+    (0, 1, TUNE0), (1, 1, TUNE1), (0.5, 1, (TUNE0 + TUNE1) / 2), (1, 0.5, TUNE1 / 2)])
 def test_bias_at_tune_and_scale(tmp_path, tune, scale, expected):
     f = core_ac(tmp_path, deck_params={"tune": tune, "ib_scale": scale})
     assert f["ib_ua"] == pytest.approx(expected, rel=1e-6)

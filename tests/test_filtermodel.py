@@ -191,49 +191,85 @@ def test_cm_gain_at_frequency_lone_integrator():
     assert np.allclose(fm.cm_gain([3.0], [tau], f), expected, rtol=1e-12)
 
 
-# MISMATCH OF GAIN AND ATTENUATION
+# MISMATCH OF GAIN, ATTENUATION AND CUT-OFF
 
-def test_basis_coefficient_sigmas_by_hand():
-    k, sigma_main = 3.0, 0.02
-    sigma_u = sigma_main / 2
-    basis = fm.mismatch_basis([k] * 3, [sigma_main] * 3)
-    a, _ = ladder.graph(3)
-
-    def sigma_of(pick):
-        return math.sqrt(sum((s * pick(d_a, d_c)) ** 2 for s, d_a, d_c in basis))
-
-    # copy from integrator 2 to node 1, the last integrator's output copy
-    assert sigma_of(lambda d_a, d_c: d_a[0, 1] / a[0, 1]) == pytest.approx(sigma_u * math.sqrt(1 + 1 / k))
-    assert sigma_of(lambda d_a, d_c: d_c[2]) == pytest.approx(sigma_u * math.sqrt(1 + 1 / k))
-    # loss: middle k_f = k, ends k_f = k - 1
-    assert sigma_of(lambda d_a, d_c: d_a[1, 1]) == pytest.approx(sigma_u * math.sqrt(2 * k))
-    assert sigma_of(lambda d_a, d_c: d_a[0, 0]) == pytest.approx(
-        sigma_u * math.sqrt((k - 1) * (1 + (k - 1) / k)))
-    assert len(basis) == 3 + 4 + 4
+def units_of(n, main=3, out=1, feedback=None, svt=0.0, sbeta=0.0, gm_id=10.0, kappa=1.0, svt_bias=0.0,
+             sbeta_bias=0.0, line=0.0):
+    # a ladder's units: lossy ends (feedback main - out), lossless middle
+    # (feedback main), or one feedback count for every integrator
+    ends = main - out if n > 1 else main - 2 * out
+    out_units = []
+    for j in range(n):
+        nf = feedback if feedback is not None else (ends if j in (0, n - 1) else main)
+        out_units.append(fm.mismatch_units(main, nf, out, gm_id, kappa, svt, sbeta, 12.0, svt_bias, sbeta_bias,
+                                           line))
+    return out_units
 
 
-@pytest.mark.parametrize("k", [2.0, 3.0, 5.0])
-def test_gain_sigma_lone_integrator_by_hand(k):
-    # H(0) = g_o / (g_m - g_f) of one unit over 2 net units: relative error
-    # d_o - (M - F) / 2 with M over k and F over k - 2 units, sigma_u a unit:
-    # sigma^2 = sigma_u^2 (1 + (k + k - 2) / 4) = sigma_u^2 (k + 1) / 2
-    sigma_main = 0.01
-    expected = DB * sigma_main / 2 * math.sqrt((k + 1) / 2)
-    got = fm.gain_sigmas([1e-8], [k], [sigma_main])
-    assert got["gain_db"] == pytest.approx(expected, rel=1e-4)
+@pytest.mark.parametrize("k", [2, 3, 5])
+def test_gain_sigma_lone_integrator_beta_by_hand(k):
+    # H(0) = g_o / (g_m - g_f) over 2 net units: a beta step of the main
+    # device's k units moves ln H by -k/2 whatever the common-mode shift,
+    # the k - 2 feedback units' by (k - 2)/2, the copy's by 1; each group's
+    # mean over both halves: sigma^2 (k/8 + (k - 2)/8 + 1/2) = sigma^2 (k + 1) / 4
+    sbeta = 0.01
+    got = fm.gain_sigmas([1e-8], units_of(1, main=k, sbeta=sbeta, kappa=0.7))
+    assert got["gain_db"] == pytest.approx(DB * sbeta * math.sqrt((k + 1) / 4), rel=1e-4)
+
+
+@pytest.mark.parametrize("kappa", [0.5, 1.0])
+def test_gain_sigma_follows_gm_not_current(kappa):
+    # a VT step moves gm by kappa gm/ID dVT: the lone integrator's gain
+    # spreads kappa x the current's figure
+    svt, g, k = 2e-3, 15.0, 3
+    got = fm.gain_sigmas([1e-8], units_of(1, main=k, svt=svt, gm_id=g, kappa=kappa))
+    assert got["gain_db"] == pytest.approx(DB * kappa * g * svt * math.sqrt((k + 1) / 4), rel=1e-4)
+
+
+def test_sinks_and_line_leave_the_lone_gain():
+    # a sink or bias-line step scales every gm on the gate alike
+    got = fm.gain_sigmas([1e-8], units_of(1, svt_bias=3e-3, sbeta_bias=0.01, line=0.05, kappa=0.6))
+    assert got["gain_db"] < 1e-6
+    assert got["f3db_mhz"] > 0
+
+
+def test_line_moves_only_its_own_tau():
+    # a line step r = n_b at its node and n_o at each node it feeds is the
+    # column of the balance, so z is the unit vector: tau_j scales by
+    # 1 / (1 + kappa sigma) and nothing else moves
+    sigma, kappa = 0.04, 0.7
+    got = fm.gain_sigmas(TAUS, units_of(3, main=3, out=2, line=sigma, kappa=kappa))
+    h = 1e-4
+    var = {"gain_db": 0.0, "f3db_mhz": 0.0, "atten3x_db": 0.0}
+    for j in range(3):
+        up = list(TAUS)
+        down = list(TAUS)
+        up[j], down[j] = TAUS[j] / (1 + h), TAUS[j] / (1 - h)
+        fu, fd = fm.filter_figures(up), fm.filter_figures(down)
+        for key in var:
+            var[key] += ((fu[key] - fd[key]) / (2 * h) * kappa * sigma) ** 2
+    for key in var:
+        assert got[key] == pytest.approx(math.sqrt(var[key]), rel=1e-3, abs=1e-6), key
+
+
+def test_cm_balance_by_hand():
+    units = units_of(3, main=3, out=2)
+    m = fm.cm_balance(units)
+    assert m == pytest.approx(np.array([[4.0, 2.0, 0.0], [2.0, 6.0, 2.0], [0.0, 2.0, 4.0]]))
 
 
 def test_gain_sigma_scales_with_unit_sigma():
-    one = fm.gain_sigmas(TAUS, [3.0] * 3, [0.01] * 3)
-    two = fm.gain_sigmas(TAUS, [3.0] * 3, [0.02] * 3)
+    one = fm.gain_sigmas(TAUS, units_of(3, svt=1e-3, sbeta=0.01, svt_bias=1e-3, sbeta_bias=0.01, line=0.02))
+    two = fm.gain_sigmas(TAUS, units_of(3, svt=2e-3, sbeta=0.02, svt_bias=2e-3, sbeta_bias=0.02, line=0.04))
     for key in one:
         assert two[key] == pytest.approx(2 * one[key], rel=1e-6)
 
 
 def test_gain_sigma_against_monte_carlo():
-    ks, sigma_main = [3.0] * 3, [0.02] * 3
+    units = units_of(3, main=3, out=2, svt=2e-3, sbeta=0.01, kappa=0.7, svt_bias=2e-3, sbeta_bias=0.01,
+                     line=0.03)
     integ = fm.real_integrators(TAUS)
-    basis = fm.mismatch_basis(ks, sigma_main)
+    basis = fm.mismatch_basis(units)
     sigmas = np.array([s for s, _, _ in basis])
     d_a = np.array([d for _, d, _ in basis])
     d_c = np.array([d for _, _, d in basis])
@@ -244,9 +280,32 @@ def test_gain_sigma_against_monte_carlo():
         fig = fm.perturbed_figures(integ, np.tensordot(z, d_a, 1), np.tensordot(z, d_c, 1))
         for key in draws:
             draws[key].append(fig[key])
-    linear = fm.gain_sigmas(TAUS, ks, sigma_main)
+    linear = fm.gain_sigmas(TAUS, units)
     for key in draws:
         assert np.std(draws[key], ddof=1) == pytest.approx(linear[key], rel=0.10), key
+
+
+@pytest.mark.parametrize("field,value,match", [
+    ("svt_main_v", -1e-3, "svt_main_v"), ("sbeta_bias", 1.0, "sbeta_bias"), ("kappa_main", 0.0, "kappa_main"),
+    ("sigma_line", math.nan, "sigma_line"), ("main_units", 0, "main_units"), ("gm_id_bias", True, "gm_id_bias"),
+])
+def test_mismatch_units_refuse_garbled_fields(field, value, match):
+    args = dict(main_units=3, feedback_units=1, output_units=2, gm_id_main=10.0, kappa_main=0.7,
+                svt_main_v=1e-3, sbeta_main=0.01, gm_id_bias=10.0, svt_bias_v=1e-3, sbeta_bias=0.01,
+                sigma_line=0.02)
+    args[field] = value
+    with pytest.raises(fm.ModelError, match=match):
+        fm.mismatch_units(**args)
+
+
+def test_gain_sigmas_refuse_units_of_another_count_or_shape():
+    with pytest.raises(fm.ModelError, match="2 entries"):
+        fm.gain_sigmas(TAUS, units_of(3)[:2])
+    bad = units_of(3)
+    bad[1] = dict(bad[1])
+    del bad[1]["sigma_line"]
+    with pytest.raises(fm.ModelError, match=r"units\[2\]"):
+        fm.gain_sigmas(TAUS, bad)
 
 
 # OUTPUT OFFSET
@@ -354,10 +413,6 @@ NAN = float("nan")
     (lambda: fm.cm_dc_gain([3.0, True, 3.0]), r"ks\[2\]"),
     (lambda: fm.cm_gain([3.0] * 3, TAUS[:2], 0.0), "2 values"),
     (lambda: fm.cm_gain([3.0] * 3, TAUS, -1.0), "at least 0 Hz"),
-    (lambda: fm.gain_sigmas(TAUS, [3.0] * 3, [0.01, 0.01]), "2 values"),
-    (lambda: fm.gain_sigmas(TAUS, [3.0] * 2, [0.01] * 2), "2 values"),
-    (lambda: fm.gain_sigmas(TAUS, [3.0] * 3, [0.01, 1.0, 0.01]), r"sigma_main\[2\]"),
-    (lambda: fm.gain_sigmas(TAUS, [3.0] * 3, [0.01, -0.01, 0.01]), r"sigma_main\[2\]"),
     (lambda: fm.offset_sigma_ua([3.0] * 3, [0.01] * 3, [0.01] * 3, [10e-6, 0.0, 10e-6]), r"ib_a\[2\]"),
     (lambda: fm.offset_sigma_ua([3.0] * 3, [0.01] * 3, [NAN] * 3, [10e-6] * 3), r"sigma_bias\[1\]"),
     (lambda: fm.input_noise_pa_rthz(TAUS, [1e-22, -1e-22, 0.0], 0.0), r"node_psd_a2hz\[2\]"),

@@ -7,8 +7,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from batlad import mismatch, tablecheck
+from batlad import mismatch, tablecheck, tables
 from batlad.tables import DEVICES, TableError
+
+SLICE = Path(__file__).resolve().parent / "cases" / "tables" / "typical_slice.table"
 
 TERM = {"a": 5.0, "sw": 0.5, "sl": 0.4}
 CONSTANTS = {
@@ -250,10 +252,10 @@ def test_pair_sigmas_extra_vector_fails(tmp_path):
 # SATURATED PAIRS
 
 SAT_POINTS = [
-    {"tag": "pmos.w2_l0.5.gm_id8", "dev": "pmos", "w_um": 2.0, "l_um": 0.5, "vgs_v": 0.5888, "vds_v": 0.3,
-     "vdsat_v": 0.2192},
+    {"tag": "pmos.w2_l0.5.tune1", "dev": "pmos", "w_um": 2.0, "l_um": 0.5, "vgs_v": 0.5888, "vds_v": 0.3,
+     "vdsat_v": 0.2192, "kappa": 0.5},
     {"tag": "nmos.w4_l2.id10ua", "dev": "nmos", "w_um": 4.0, "l_um": 2.0, "vgs_v": 0.3882, "vds_v": 0.3438,
-     "vdsat_v": 0.1844},
+     "vdsat_v": 0.1844, "kappa": 0.7},
 ]
 SAT_PAIRS = 4
 # currents (uA) of the four pairs of each point; dID/ID of the PMOS pairs
@@ -264,6 +266,9 @@ SAT_IDS_UA = [[(10.1, 9.9), (10.2, 9.8), (9.9, 10.1), (10.0, 10.0)],
               [(10.05, 9.95), (9.95, 10.05), (10.15, 9.85), (9.85, 10.15)]]
 SAT_GM_ID = (8.0, 10.0)
 SAT_SIGMA_PCT = 100 * math.sqrt(20e-4 / 3)
+# each device's gm departs from the pair's mean half as far as its current
+# (a pair's currents add to 20 uA), so dgm/gm is half of dID/ID
+SAT_GM_SHARE = 0.5
 
 
 def sat_values(vdss=(0.2, 0.18), ids=SAT_IDS_UA):
@@ -279,7 +284,7 @@ def sat_values(vdss=(0.2, 0.18), ids=SAT_IDS_UA):
             for h, i_ua in enumerate(pair):
                 base = f"@n.xs{pi}_{2 * j + h}.n{model}"
                 out[(f"i({base}[ids])", "current")] = sign * i_ua * 1e-6
-                out[(f"{base}[gm]", "admittance")] = SAT_GM_ID[pi] * i_ua * 1e-6
+                out[(f"{base}[gm]", "admittance")] = SAT_GM_ID[pi] * (10 + SAT_GM_SHARE * (i_ua - 10)) * 1e-6
                 out[(f"v({base}[vdss])", "voltage")] = vdss[pi]
     return out
 
@@ -301,10 +306,13 @@ def test_sat_sigmas_hand_calculation(tmp_path):
     for r, gm_id, vdss in zip(rows, SAT_GM_ID, (0.2, 0.18)):
         assert r["sigma_id_pct"] == pytest.approx(SAT_SIGMA_PCT, rel=1e-9)
         assert r["sigma_id_pct"] == pytest.approx(2.5820, abs=1e-4)
+        assert r["sigma_gm_pct"] == pytest.approx(SAT_GM_SHARE * SAT_SIGMA_PCT, rel=1e-9)
+        assert r["sigma_gm_pct"] == pytest.approx(1.2910, abs=1e-4)
         assert r["gm_id"] == pytest.approx(gm_id, rel=1e-12)
         assert r["id_ua"] == pytest.approx(10.0, rel=1e-12)
         assert r["margin_mv"] == pytest.approx(1e3 * (r["vds_v"] - vdss), rel=1e-9)
         assert r["pairs"] == SAT_PAIRS
+    assert [r["kappa"] for r in rows] == [0.5, 0.7]
 
 
 def test_sat_sigma_is_of_pairs_not_of_all_devices(tmp_path):
@@ -327,22 +335,47 @@ def test_sat_fit_hand_figure():
     assert got == pytest.approx(4.25113, abs=1e-5)
 
 
-def sat_row(measured_over_fit):
+def test_sat_gm_fit_hand_figure():
+    # the same unit at kappa 0.5: (0.5 x 8 x 5.06976 mV)^2 = 4.11240 %^2,
+    # with beta 5.73490 %^2, 2.39477 %
+    got = mismatch.sat_gm_sigma_fit_pct(CONSTANTS, "pmos", 2.0, 0.5, 8.0, 0.5)
+    assert got == pytest.approx(math.sqrt((0.5 * 8 * math.sqrt(25.7025) / 10) ** 2 + 1.6225), rel=1e-12)
+    assert got == pytest.approx(2.39477, abs=1e-5)
+    assert mismatch.sat_gm_sigma_fit_pct(CONSTANTS, "pmos", 2.0, 0.5, 8.0, 1.0) == \
+        pytest.approx(mismatch.sat_sigma_fit_pct(CONSTANTS, "pmos", 2.0, 0.5, 8.0), rel=1e-12)
+
+
+def sat_row(id_measured_over_fit, gm_measured_over_fit=1.0):
     p = SAT_POINTS[0]
     fit = mismatch.sat_sigma_fit_pct(CONSTANTS, p["dev"], p["w_um"], p["l_um"], 8.0)
-    return dict(p, pairs=200, id_ua=10.0, gm_id=8.0, margin_mv=80.0, sigma_id_pct=fit * measured_over_fit)
+    fit_gm = mismatch.sat_gm_sigma_fit_pct(CONSTANTS, p["dev"], p["w_um"], p["l_um"], 8.0, p["kappa"])
+    return dict(p, pairs=200, id_ua=10.0, gm_id=8.0, margin_mv=80.0, sigma_id_pct=fit * id_measured_over_fit,
+                sigma_gm_pct=fit_gm * gm_measured_over_fit)
 
 
 # the item is (fit - measured) / measured: measured = fit / 1.201 reads
 # +20.1 %, fit / 0.799 reads -20.1 %
 @pytest.mark.parametrize("err_pct, passes", [(20.1, False), (19.9, True), (-20.1, False), (-19.9, True)])
 def test_pair_sat_item_just_past_limit(err_pct, passes):
-    it, = tablecheck.pair_sat_items(CONSTANTS, [sat_row(1 / (1 + err_pct / 100))])
-    assert it["name"] == "pair_sat.pmos.w2_l0.5.gm_id8.sigma_id_err_pct"
+    it, gm = tablecheck.pair_sat_items(CONSTANTS, [sat_row(1 / (1 + err_pct / 100))])
+    assert it["name"] == "pair_sat.pmos.w2_l0.5.tune1.sigma_id_err_pct"
     assert it["value"] == pytest.approx(err_pct, rel=1e-9)
     assert it["limit"] == tablecheck.MISMATCH_PCT == 20.0
     assert it["pass"] is passes
     assert it["figures"]["fit_sigma_id_pct"] == pytest.approx(4.25113, abs=1e-5)
+    assert gm["value"] == pytest.approx(0.0, abs=1e-9) and gm["pass"]
+
+
+@pytest.mark.parametrize("err_pct, passes", [(20.1, False), (19.9, True), (-20.1, False), (-19.9, True)])
+def test_pair_sat_gm_item_just_past_limit(err_pct, passes):
+    it, gm = tablecheck.pair_sat_items(CONSTANTS, [sat_row(1.0, 1 / (1 + err_pct / 100))])
+    assert gm["name"] == "pair_sat.pmos.w2_l0.5.tune1.sigma_gm_err_pct"
+    assert gm["value"] == pytest.approx(err_pct, rel=1e-9)
+    assert gm["limit"] == tablecheck.MISMATCH_PCT
+    assert gm["pass"] is passes
+    assert gm["figures"]["fit_sigma_gm_pct"] == pytest.approx(2.39477, abs=1e-5)
+    assert gm["figures"]["kappa"] == 0.5
+    assert it["value"] == pytest.approx(0.0, abs=1e-9) and it["pass"]
 
 
 def test_pair_sat_items_without_rows_fail():
@@ -353,9 +386,11 @@ def test_pair_sat_items_without_rows_fail():
 def test_pair_sat_figure_lines():
     items = tablecheck.pair_sat_items(CONSTANTS, [sat_row(1.0)])
     lines = tablecheck.figure_lines(items)
-    assert "pair_sat.pmos.w2_l0.5.gm_id8.gm_id = 8" in lines
-    assert "pair_sat.pmos.w2_l0.5.gm_id8.sigma_id_pct = 4.251" in lines
-    assert len(lines) == len(items[0]["figures"])
+    assert "pair_sat.pmos.w2_l0.5.tune1.gm_id = 8" in lines
+    assert "pair_sat.pmos.w2_l0.5.tune1.sigma_id_pct = 4.251" in lines
+    assert "pair_sat.pmos.w2_l0.5.tune1.kappa = 0.5" in lines
+    assert "pair_sat.pmos.w2_l0.5.tune1.sigma_gm_pct = 2.395" in lines
+    assert len(lines) == len(set(lines)) == sum(len(it["figures"]) for it in items)
 
 
 def test_sat_sigmas_missing_file_fails(tmp_path):
@@ -369,11 +404,28 @@ def test_sat_sigmas_missing_file_fails(tmp_path):
     ({"title": f"batlad saturated pairs: seed={mismatch.SEEDS['pmos']} pairs={SAT_PAIRS} points=2"}, "title"),
     ({"title": f"batlad saturated pairs: seed={mismatch.SAT_SEED} pairs={SAT_PAIRS + 1} points=2"}, "title"),
     ({"title": f"batlad mismatch pairs: seed={mismatch.SAT_SEED} pairs={SAT_PAIRS} points=2"}, "title"),
-], ids=["truncated", "vector_missing", "fit_seed", "other_pairs", "other_run"])
+    ({"title": f"batlad saturated pairs: seed={mismatch.SAT_SEED} pairs={SAT_PAIRS}points=2"}, "title"),
+    ({"title": "batlad saturated pairs:"}, "title"),
+], ids=["truncated", "vector_missing", "fit_seed", "other_pairs", "other_run", "garbled", "fields_missing"])
 def test_sat_sigmas_garbled_file_fails(tmp_path, case, match):
     path = write_sat_raw(tmp_path / "pairs.raw", sat_values(), **case)
     with pytest.raises(TableError, match=match):
         mismatch.sat_sigmas(path, SAT_POINTS, pairs=SAT_PAIRS)
+
+
+def test_sat_sigmas_without_gm_vectors_fails(tmp_path):
+    values = {k: v for k, v in sat_values().items() if not k[0].endswith("[gm]")}
+    assert len(values) == len(sat_values()) - 2 * SAT_PAIRS * len(SAT_POINTS)
+    with pytest.raises(TableError, match="vectors"):
+        mismatch.sat_sigmas(write_sat_raw(tmp_path / "pairs.raw", values), SAT_POINTS, pairs=SAT_PAIRS)
+
+
+def test_sat_sigmas_gm_vector_in_place_of_another_fails(tmp_path):
+    # the count is right, but one device's gm is missing
+    values = sat_values()
+    values[("@n.xs0_9.nsg13_lv_pmos[gm]", "admittance")] = values.pop(("@n.xs0_3.nsg13_lv_pmos[gm]", "admittance"))
+    with pytest.raises(TableError, match=r"@n\.xs0_3\.nsg13_lv_pmos\[gm\] missing"):
+        mismatch.sat_sigmas(write_sat_raw(tmp_path / "pairs.raw", values), SAT_POINTS, pairs=SAT_PAIRS)
 
 
 def test_sat_sigmas_vector_renamed_fails(tmp_path):
@@ -403,10 +455,12 @@ def test_sat_sigmas_pair_out_of_saturation_fails(tmp_path, vdss, ok):
             mismatch.sat_sigmas(path, SAT_POINTS, pairs=SAT_PAIRS)
 
 
-def test_sat_sigmas_device_without_current_fails(tmp_path):
+@pytest.mark.parametrize("vector, match", [(("i(@n.xs1_2.nsg13_lv_nmos[ids])", "current"), "without current"),
+                                           (("@n.xs0_5.nsg13_lv_pmos[gm]", "admittance"), "without gm")])
+def test_sat_sigmas_device_without_current_or_gm_fails(tmp_path, vector, match):
     values = sat_values()
-    values[("i(@n.xs1_2.nsg13_lv_nmos[ids])", "current")] = 0.0
-    with pytest.raises(TableError, match="without current"):
+    values[vector] = 0.0
+    with pytest.raises(TableError, match=match):
         mismatch.sat_sigmas(write_sat_raw(tmp_path / "pairs.raw", values), SAT_POINTS, pairs=SAT_PAIRS)
 
 
@@ -461,36 +515,46 @@ def test_sat_deck_seed_library_and_thread(monkeypatch):
 
 class SquareLaw:
     """id = K/2 (VGS - VT)^2 in saturation, K ((VGS - VT) VDS - VDS^2/2)
-    under it, no body effect and no channel-length modulation."""
+    under it, no body effect and no channel-length modulation; vdss is
+    the overdrive plus vdsat_extra_v."""
 
-    def __init__(self, k_a_v2, vt_v=0.3):
-        self.k, self.vt = k_a_v2, vt_v
+    def __init__(self, k_a_v2, vt_v=0.3, vdsat_extra_v=0.0):
+        self.k, self.vt, self.vdsat_extra_v = k_a_v2, vt_v, vdsat_extra_v
 
     def id_a(self, vgs, vds, vsb=0.0):
         vov = max(vgs - self.vt, 0.0)
         return self.k * (vov * vds - vds ** 2 / 2) if vds < vov else self.k / 2 * vov ** 2
 
     def op(self, vgs, vds, vsb=0.0):
-        return {"vdss": max(vgs - self.vt, 0.0)}
+        vov = max(vgs - self.vt, 0.0)
+        return {"id": self.id_a(vgs, vds), "gm": self.k * min(vov, vds), "vdss": vov + self.vdsat_extra_v}
+
+
+class WeakInversion:
+    """id = I0 exp(VGS / (n UT)) with n UT = 40 mV, gm = id / (n UT)."""
+
+    N_UT_V = 0.04
+
+    def op(self, vgs, vds, vsb=0.0):
+        i = 1e-9 * math.exp(vgs / self.N_UT_V)
+        return {"id": i, "gm": i / self.N_UT_V}
 
 
 class StubTable:
     grid = {"vgs_v": np.arange(0, 1.2001, 0.025)}
 
-    def __init__(self, vdsat_extra_v=0.0):
-        self.vdsat_extra_v = vdsat_extra_v
 
-    def point(self, dev, w_um, l_um, vds, vsb=0.0, vgs=None, gm_id=None):
-        assert (dev, vds, vsb, vgs) == ("pmos", mismatch.SAT_PMOS_VDS_V, 0.0, None)
-        vov = 2 / gm_id                                  # square law: gm/ID = 2 / overdrive
-        return {"vgs_v": 0.3 + vov + 0.00004, "vdsat_v": vov + self.vdsat_extra_v}
-
-
-ENTRY = json.loads((Path(__file__).resolve().parent.parent / "design" / "lpf3.json").read_text())["integ"]
-# the line's triode K 1e-4, the cascode unit 2e-4, the sink 5e-4 A/V^2
+DESIGN = json.loads((Path(__file__).resolve().parent.parent / "design" / "lpf3.json").read_text())
+# the stubs below describe a bias line built of the units themselves
+ENTRY = {k: v for k, v in DESIGN["integ"].items() if not k.startswith("line_")}
+# the line's triode K 1e-4, the cascode unit 2e-4, the sink 5e-4, the PMOS
+# main unit 4e-4 A/V^2 with VT 0.30004 V, so its gate is rounded to 0.1 mV
 STUBS = {("nmos", ENTRY["bias_triode"]["w_um"], ENTRY["bias_triode"]["l_um"]): SquareLaw(1e-4),
          ("nmos", ENTRY["unit_bias_cascode"]["w_um"], ENTRY["unit_bias_cascode"]["l_um"]): SquareLaw(2e-4),
-         ("nmos", ENTRY["unit_bias"]["w_um"], ENTRY["unit_bias"]["l_um"]): SquareLaw(5e-4)}
+         ("nmos", ENTRY["unit_bias"]["w_um"], ENTRY["unit_bias"]["l_um"]): SquareLaw(5e-4),
+         ("pmos", ENTRY["unit_main"]["w_um"], ENTRY["unit_main"]["l_um"]): SquareLaw(4e-4, 0.30004)}
+# unit currents (uA) at the tune ends: overdrives 0.1 and 0.25 V
+TUNE_UA = (2.0, 12.5)
 
 
 def stub_entry(**change):
@@ -504,7 +568,7 @@ def test_sink_bias_hand_figures(monkeypatch):
     # the triode at VGS = V(BT) + VT + vov carries I = K_t (V(BT) vov +
     # V(BT)^2 / 2): V(BT) = sqrt(vov^2 + 2 I / K_t) - vov = 0.23149 V; the
     # sink's VGS = VT + sqrt(2 I / K_s) = 0.5 V
-    assert len(STUBS) == 3
+    assert len(STUBS) == 4
     monkeypatch.setattr(mismatch, "device", lambda table, dev, w, l: STUBS[(dev, w, l)])
     vgs, vds, vdsat = mismatch.sink_bias(StubTable(), stub_entry(ibias_ua=10.0))
     assert vgs == pytest.approx(0.5, abs=1e-6)
@@ -524,30 +588,76 @@ def test_sink_bias_without_solution_fails(monkeypatch):
 def test_sat_points_from_design_sizes(monkeypatch):
     monkeypatch.setattr(mismatch, "device", lambda table, dev, w, l: STUBS[(dev, w, l)])
     d = stub_entry(ibias_ua=10.0)
-    points = mismatch.sat_points(StubTable(), d)
+    points = mismatch.sat_points(StubTable(), d, TUNE_UA)
     main, sink = d["unit_main"], d["unit_bias"]
-    assert [p["tag"] for p in points] == [f"pmos.w{main['w_um']:g}_l{main['l_um']:g}.gm_id8",
-                                          f"pmos.w{main['w_um']:g}_l{main['l_um']:g}.gm_id20",
+    assert [p["tag"] for p in points] == [f"pmos.w{main['w_um']:g}_l{main['l_um']:g}.tune0",
+                                          f"pmos.w{main['w_um']:g}_l{main['l_um']:g}.tune1",
                                           f"nmos.w{sink['w_um']:g}_l{sink['l_um']:g}.id10ua"]
     assert [(p["w_um"], p["l_um"]) for p in points] == [(main["w_um"], main["l_um"])] * 2 + \
         [(sink["w_um"], sink["l_um"])]
-    # voltages to 0.1 mV: 0.3 + 2/8 + 0.00004 is written 0.55
-    assert [p["vgs_v"] for p in points] == [0.55, 0.4, 0.5]
+    # voltages to 0.1 mV: 0.30004 + sqrt(2 x 2 uA / 4e-4) is written 0.4
+    assert [p["vgs_v"] for p in points] == [0.4, 0.55, 0.5]
     assert [p["vds_v"] for p in points] == [0.3, 0.3, 0.2315]
-    assert [p["vdsat_v"] for p in points] == [0.25, 0.1, 0.2]
+    assert [p["vdsat_v"] for p in points] == [0.1, 0.25, 0.2]
+    assert [p["kappa"] for p in points] == pytest.approx([0.5] * 3, rel=1e-9)
 
 
-# overdrive 0.25 V at gm/ID 8: a vdsat 0.0405 V above it leaves the 0.3 V
+# overdrive 0.25 V at tune 1: a vdsat 0.0405 V above it leaves the 0.3 V
 # drain 9.5 mV past it, 0.0395 V leaves 10.5 mV
 @pytest.mark.parametrize("extra_v, ok", [(0.0405, False), (0.0395, True)])
 def test_sat_points_past_tables_vdsat_only(monkeypatch, extra_v, ok):
-    monkeypatch.setattr(mismatch, "device", lambda table, dev, w, l: STUBS[(dev, w, l)])
+    stubs = dict(STUBS)
+    stubs[("pmos", ENTRY["unit_main"]["w_um"], ENTRY["unit_main"]["l_um"])] = SquareLaw(4e-4, 0.30004, extra_v)
+    monkeypatch.setattr(mismatch, "device", lambda table, dev, w, l: stubs[(dev, w, l)])
     d = stub_entry(ibias_ua=10.0)
     if ok:
-        assert mismatch.sat_points(StubTable(extra_v), d)[0]["vdsat_v"] == 0.2895
+        assert mismatch.sat_points(StubTable(), d, TUNE_UA)[1]["vdsat_v"] == 0.2895
     else:
         with pytest.raises(TableError, match="less than 10 mV past"):
-            mismatch.sat_points(StubTable(extra_v), d)
+            mismatch.sat_points(StubTable(), d, TUNE_UA)
+
+
+def test_sat_points_tune_current_out_of_reach_fails(monkeypatch):
+    # 400 uA asks the main unit for an overdrive of 1.41 V
+    monkeypatch.setattr(mismatch, "device", lambda table, dev, w, l: STUBS[(dev, w, l)])
+    with pytest.raises(TableError, match="main unit's gate at tune1: no solution"):
+        mismatch.sat_points(StubTable(), stub_entry(ibias_ua=10.0), (2.0, 400.0))
+
+
+# KAPPA
+
+def test_kappa_of_square_law_is_half():
+    assert mismatch.kappa(SquareLaw(4e-4), 0.55, 0.3) == pytest.approx(0.5, rel=1e-9)
+
+
+def test_kappa_in_weak_inversion_is_one():
+    # a central difference of an exponential over +-h reads sinh(x) / x,
+    # x = h / (n UT) = 0.125: 1.0026
+    x = mismatch.KAPPA_STEP_V / WeakInversion.N_UT_V
+    got = mismatch.kappa(WeakInversion(), 0.2, 0.3)
+    assert got == pytest.approx(math.sinh(x) / x, rel=1e-9)
+    assert got == pytest.approx(1.0, abs=0.003)
+
+
+def test_kappa_of_slice_table_between_weak_and_strong_inversion():
+    # W 1, L 1, VDS 0.6: gm/ID 27.7 at VGS 0.21 V, 5.6 at 0.6 V
+    unit = tables.Device(tables.Table(SLICE), "nmos", 1.0, 1.0)
+    weak, strong = mismatch.kappa(unit, 0.21, 0.6), mismatch.kappa(unit, 0.6, 0.6)
+    assert 0.85 < weak < 1.0
+    assert 0.45 < strong < 0.55
+
+
+@pytest.mark.parametrize("vgs", [0.2, 0.8])
+def test_kappa_past_the_table_fails(vgs):
+    unit = tables.Device(tables.Table(SLICE), "nmos", 1.0, 1.0)
+    with pytest.raises(TableError, match="outside the table"):
+        mismatch.kappa(unit, vgs, 0.6)
+
+
+def test_kappa_without_gm_fails():
+    # under VT the square law has no current and no gm
+    with pytest.raises(TableError, match="not positive"):
+        mismatch.kappa(SquareLaw(4e-4), 0.2, 0.3)
 
 
 def write_design(tmp_path, entry):
@@ -580,3 +690,47 @@ def test_integ_entry_garbled_size_fails(tmp_path):
 def test_integ_entry_missing_design_fails(tmp_path):
     with pytest.raises(TableError, match="cannot read"):
         mismatch.integ_entry(tmp_path / "none.json")
+
+
+# TUNE ENDS
+
+def write_full_design(tmp_path, design):
+    path = tmp_path / "lpf3.json"
+    path.write_text(json.dumps(design))
+    return path
+
+
+def test_tune_ends_ua_reads_design(tmp_path):
+    ends = DESIGN["lpf3"]["ibias_ua"]
+    assert mismatch.tune_ends_ua(write_full_design(tmp_path, DESIGN)) == (ends["tune0"], ends["tune1"])
+
+
+def test_tune_ends_ua_core_with_other_main_unit_fails(tmp_path):
+    design = copy.deepcopy(DESIGN)
+    design["lpf3"]["integrators"][1]["unit_main"]["l_um"] += 0.01
+    with pytest.raises(TableError, match="integ2 has main unit"):
+        mismatch.tune_ends_ua(write_full_design(tmp_path, design))
+
+
+@pytest.mark.parametrize("change", ["no_core", "no_tune1"])
+def test_tune_ends_ua_garbled_design_fails(tmp_path, change):
+    design = copy.deepcopy(DESIGN)
+    if change == "no_core":
+        del design["lpf3"]
+    else:
+        del design["lpf3"]["ibias_ua"]["tune1"]
+    with pytest.raises(TableError, match="saturated pairs: lpf3"):
+        mismatch.tune_ends_ua(write_full_design(tmp_path, design))
+
+
+def test_sink_bias_at_a_unit_current_other_than_ibias(monkeypatch):
+    # the line still carries IBIAS (10 uA: V(IBIAS) = 0.23149 + 0.2 +
+    # sqrt(0.1) V); the sink's cascode and the sink carry 2.5 uA: the
+    # cascode's overdrive sqrt(2 x 2.5 uA / 2e-4) = sqrt(0.025) V puts the
+    # sink's drain at V(IBIAS) - 0.2 - sqrt(0.025); the sink's VGS is
+    # 0.2 + sqrt(2 x 2.5 uA / 4e-4) = 0.3 V when its K is 4e-4
+    monkeypatch.setattr(mismatch, "device", lambda table, dev, w, l: STUBS[(dev, w, l)])
+    vgs_ib, vds_ib, _ = mismatch.sink_bias(StubTable(), stub_entry(ibias_ua=10.0))
+    vgs, vds, _ = mismatch.sink_bias(StubTable(), stub_entry(ibias_ua=10.0), unit_ua=2.5)
+    assert vds == pytest.approx(vds_ib + math.sqrt(0.1) - math.sqrt(0.025), abs=1e-6)
+    assert vgs < vgs_ib

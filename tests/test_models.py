@@ -139,8 +139,17 @@ def test_pmos_node_sits_below_vdd_by_its_stack(pmos):
         == pytest.approx(1e3 * op["vin_v"])
 
 
-def test_pmos_power_by_hand(pmos):
-    sizes, op, _ = pmos
+@pytest.fixture(scope="module")
+def pmos_plain_lines(typical):
+    # a PMOS integ whose bias lines are built of its units, as the hand
+    # figures below take them
+    sizes = entry_of(f"{CASES}/pmos_k3.json")
+    op = models.integ_op(typical, sizes)
+    return sizes, op, models.integ_small_signal(op, sizes, "typ", typical.temp_c)
+
+
+def test_pmos_power_by_hand(pmos_plain_lines):
+    sizes, op, _ = pmos_plain_lines
     # IBIAS, the V_B and BG branches and 2 x (2k + 1) sink units, each about IBIAS
     units = 3 + 2 * (sizes.bias_units + sizes.outputs * sizes.output_units)
     assert len(op["branches_a"]) == 3
@@ -417,3 +426,107 @@ def test_ideal_margin_of_a_stack_at_vdsat(typical):
 def test_ideal_margins_refuse_plain_bias_devices(typical):
     with pytest.raises(models.ModelError, match="no cascode"):
         models.ideal_margins(typical, entry_of(f"{CASES}/pmos_k3_uncascoded.json"))
+
+
+# BIAS LINES
+
+def test_line_devices_take_their_own_sizes(typical):
+    d = design_mod.load(f"{CASES}/pmos_k1p5_line_units.json")
+    sizes = models.IntegSizes.from_design(d, name="integ")
+    got = models.line_sizes(sizes)
+    assert got["mbr"] == ("nmos", (4.0, 1.5))
+    assert got["mbcd2"] == got["mbcr"] == got["mbcd"] == ("nmos", (6.0, 0.8))
+    assert got["mcr"] == got["mcr2"] == ("pmos", (3.0, 1.0))
+    assert got["mbt"][1] == sizes.bias_triode and got["mtr"][1] == sizes.vb_triode
+    plain = models.line_sizes(models.IntegSizes.from_design(design_mod.load(f"{CASES}/pmos_k3.json"), name="integ"))
+    unit = models.IntegSizes.from_design(design_mod.load(f"{CASES}/pmos_k3.json"), name="integ")
+    assert plain["mbr"][1] == unit.unit_bias and plain["mcr2"][1] == unit.unit_cascode
+    assert models.integ_op(typical, sizes)["i_bias_a"] > 0
+
+
+def test_line_margins_are_vds_minus_vdsat(typical, pmos):
+    sizes, op, _ = pmos
+    for name, (vgs, vds, vsb) in op["lines"]["terminals"].items():
+        if name in models.TRIODES:
+            assert name not in op["margins_mv"]
+            continue
+        dev = op["line"][name]
+        assert op["margins_mv"][name] == pytest.approx(1e3 * (vds - dev.op(vgs, vds, vsb)["vdss"]), abs=1e-9)
+    # the diodes sit at VDS = VGS
+    for diode in ("mbcd", "mcr"):
+        vgs, vds, _ = op["lines"]["terminals"][diode]
+        assert vgs == pytest.approx(vds)
+
+
+@pytest.mark.parametrize("case", ["nmos_k3", "nmos_k3_cascoded", "pmos_k3", "pmos_k3_uncascoded"])
+def test_every_form_has_its_line_margins(typical, case):
+    sizes = entry_of(f"{CASES}/{case}.json")
+    op = models.integ_op(typical, sizes)
+    want = set(models.LINE_PARTS[(sizes.signal, sizes.cascoded)]) - set(models.TRIODES)
+    assert want <= set(op["margins_mv"])
+    assert set(op["lines"]["terminals"]) == want | (set(op["lines"]["terminals"]) & set(models.TRIODES))
+
+
+def test_line_sensitivity_of_mbr_is_the_sinks_gm_over_id(typical, pmos_plain_lines):
+    # mbr is a sink unit: a VT step of it raises BG by dVT, so each sink
+    # carries gm/ID dVT more; a beta step lowers BG by the same share
+    sizes, op, _ = pmos_plain_lines
+    sens = models.line_sensitivities(op, sizes, 1.2)
+    gm_id = op["ops"]["mb"]["gm"] / op["ops"]["mb"]["id"]
+    assert sens["mbr"][0] == pytest.approx(gm_id, rel=0.05)
+    assert sens["mbr"][1] == pytest.approx(-1.0, rel=0.08)
+    # the two triodes of the IBIAS copy pull opposite ways by equal amounts
+    assert sens["mbt"][0] == pytest.approx(-sens["mbt2"][0], rel=0.05)
+
+
+def test_line_sigma_adds_the_devices_in_power(typical, pmos):
+    sizes, op, _ = pmos
+    from batlad import mismatch
+    constants = mismatch.load_constants()
+    sigma, shares = models.line_sigma(op, sizes, constants, 1.2)
+    sens = models.line_sensitivities(op, sizes, 1.2)
+    kinds = models.line_sizes(sizes)
+    total = 0.0
+    for name, (s_vt, s_beta) in sens.items():
+        svt, sb = models.finger_sigmas(constants, *kinds[name])
+        total += (s_vt * svt) ** 2 + (s_beta * sb) ** 2
+    assert sigma == pytest.approx(math.sqrt(total), rel=1e-9)
+    assert sum(shares.values()) == pytest.approx(1.0)
+
+
+def test_shifted_device_moves_threshold_and_beta(typical):
+    dev = tables.device(typical, "nmos", 2.0, 0.5)
+    moved = models.Shifted(dev, 0.01, 0.02)
+    assert moved.id_a(0.6, 0.3) == pytest.approx(1.02 * dev.id_a(0.59, 0.3), rel=1e-12)
+
+
+def test_output_margins_at_own_node_are_the_cells(pmos):
+    sizes, op, _ = pmos
+    got = models.output_margins(op, sizes, op["u_in"], 1.2)
+    for kind in ("mo", "moc", "mbo", "mboc"):
+        assert got[kind] == pytest.approx(op["margins_mv"][kind], abs=1e-6)
+
+
+def test_output_margins_follow_the_receiving_node(pmos):
+    # a receiving node farther from the signal rail widens moc and narrows
+    # mboc, and the other way
+    sizes, op, _ = pmos
+    up = models.output_margins(op, sizes, op["u_in"] + 0.05, 1.2)
+    down = models.output_margins(op, sizes, op["u_in"] - 0.05, 1.2)
+    assert down["moc"] < op["margins_mv"]["moc"] < up["moc"]
+    assert up["mboc"] < op["margins_mv"]["mboc"] < down["mboc"]
+
+
+def test_thd_drive_given_on_each_input(pmos):
+    # the same amplitude given as drive_a or through swing reads the same
+    sizes, op, ss = pmos
+    f = 25e6
+    h = abs(models.h_dm(ss, f))
+    by_swing = models.thd_pct(op, sizes, 0.3, f_hz=f, c_in_f=ss["c_in_f"], h_abs=h)
+    by_drive = models.thd_pct(op, sizes, 0.3, f_hz=f, c_in_f=ss["c_in_f"], h_abs=h,
+                              drive_a=0.3 * op["i_main_a"] / h)
+    assert by_drive["thd_pct"] == pytest.approx(by_swing["thd_pct"], rel=1e-9)
+    assert by_drive["a_in_ua"] == pytest.approx(1e6 * 0.3 * op["i_main_a"] / h)
+    bigger = models.thd_pct(op, sizes, 0.3, f_hz=f, c_in_f=ss["c_in_f"], h_abs=h,
+                            drive_a=2 * 0.3 * op["i_main_a"] / h)
+    assert bigger["thd_pct"] > by_drive["thd_pct"]

@@ -1,4 +1,5 @@
 import copy
+import dataclasses
 import re
 from pathlib import Path
 
@@ -151,6 +152,118 @@ def test_nmos_form_without_bias_cascode(tmp_path):
 def test_design_entry_by_name(tmp_path):
     _, _, devs = parse(text_of(tmp_path, design.load(), "integ_nmos"))
     assert devs["mmP"][1] == "sg13_lv_nmos"
+
+
+# BIAS LINES' OWN SIZES
+
+# the devices each key sizes, by signal path and bias cascode
+LINE_DEVICES = {
+    ("pmos", True): {"line_bias": {"mbr"}, "line_bias_cascode": {"mbcd", "mbcd2", "mbcr"},
+                     "line_cascode": {"mcr", "mcr2"}},
+    ("pmos", False): {"line_bias": {"mbr", "mbr2"}, "line_cascode": {"mcr"}},
+    ("nmos", True): {"line_bias": {"mbr"}, "line_bias_cascode": {"mbcd", "mbcr"},
+                     "line_cascode": {"mcr", "mcr2", "mcr3"}},
+    ("nmos", False): {"line_bias": {"mbr"}, "line_cascode": {"mcr", "mcr2"}},
+}
+LINE_SIZES = {"line_bias": (3.5, 1.5), "line_bias_cascode": (6.0, 0.8),
+              "line_cascode": (3.0, 1.0)}        # unlike each other and every unit of the cases
+LINE_FORMS = ["pmos_k3.json", "pmos_k3_uncascoded.json", "nmos_k3_cascoded.json", "nmos_k3.json"]
+
+
+def with_lines(case, keys):
+    d = copy.deepcopy(design.load(CASES / case))
+    d["integ"].update({k: {"w_um": w, "l_um": l} for k, (w, l) in keys.items()})
+    return d
+
+
+@pytest.mark.parametrize("case", LINE_FORMS)
+def test_line_sizes_on_their_devices(case):
+    plain = design.load(CASES / case)
+    e = design.integ(plain)
+    named = LINE_DEVICES[(e["signal"], design.bias_cascoded(e))]
+    keys = {k: LINE_SIZES[k] for k in named}
+    _, before, _ = circuits.integ(plain)
+    _, after, _ = circuits.integ(with_lines(case, keys))
+    assert [m.name for m in after] == [m.name for m in before]
+    assert set().union(*named.values()) <= {m.name for m in before}
+    for old, new in zip(before, after):
+        key = next((k for k, names in named.items() if old.name in names), None)
+        if key is None:
+            assert new == old
+            continue
+
+        # without the key the unit's size, with it the key's, nothing else moved
+        unit = e[design.LINE_UNITS[key]]
+        assert (old.w_um, old.l_um) == (unit["w_um"], unit["l_um"]), old.name
+        assert new == dataclasses.replace(old, w_um=keys[key][0], l_um=keys[key][1]), old.name
+
+
+@pytest.mark.parametrize("key", sorted(LINE_SIZES))
+def test_one_line_key_alone(key):
+    plain = design.load(CASES / "pmos_k3.json")
+    _, before, _ = circuits.integ(plain)
+    _, after, _ = circuits.integ(with_lines("pmos_k3.json", {key: LINE_SIZES[key]}))
+    moved = {new.name for old, new in zip(before, after) if new != old}
+    assert moved == LINE_DEVICES[("pmos", True)][key]
+
+
+def test_line_units_case_netlist(tmp_path):
+    _, _, devs = parse(text_of(tmp_path, design.load(CASES / "pmos_k1p5_line_units.json")))
+    sizes = {n: (um(p["w"]), um(p["l"]), int(p["ng"])) for n, (_, model, p) in devs.items() if model != "cap_cmim"}
+    assert sizes["mbr"] == (4.0, 1.5, 1)
+    assert sizes["mbcd"] == sizes["mbcd2"] == sizes["mbcr"] == (6.0, 0.8, 1)
+    assert sizes["mcr"] == sizes["mcr2"] == (3.0, 1.0, 1)
+    # the signal path's sinks and cascodes keep the units
+    assert sizes["mbP"] == (4 * 4.0, 2.0, 4) and sizes["mbcP"] == (4 * 4.0, 0.5, 4)
+    assert sizes["mcP"] == (3 * 16.0, 0.3, 3)
+
+
+def test_line_sizes_per_core_integrator():
+    d = copy.deepcopy(design.load())
+    d["lpf3"]["integrators"][1]["line_bias"] = {"w_um": 3.5, "l_um": 1.5}
+    _, cells, _ = circuits.lpf3_core(d)
+    mbr = {cell: next((m.w_um, m.l_um) for m in devs if m.name == "mbr") for cell, (_, devs, _) in cells.items()}
+    units = [design.line_unit(e, "line_bias") for e in d["lpf3"]["integrators"]]
+    assert mbr == {"integ1": units[0], "integ2": (3.5, 1.5), "integ3": units[2]}
+    d["lpf3"]["integrators"][2]["line_cascode"] = {"w_um": 3.0, "l_um": 0}
+    with pytest.raises(design.DesignError, match=r"integ3\.line_cascode\.l_um"):
+        circuits.lpf3_core(d)
+
+
+def test_line_sizes_accepted():
+    d = design.integ(design.load(CASES / "pmos_k1p5_line_units.json"))
+    assert design.line_unit(d, "line_bias") == (4.0, 1.5)
+    assert design.line_unit(d, "line_bias_cascode") == (6.0, 0.8)
+    assert design.line_unit(d, "line_cascode") == (3.0, 1.0)
+    e = design.integ(design.load(CASES / "pmos_k3.json"))
+    assert design.line_unit(e, "line_bias") == (4.0, 2.0)          # the unit's without the key
+    # just above zero passes the design check (the layout has its own floor)
+    design.integ(with_lines("pmos_k3.json", {"line_bias": (0.005, 0.005)}))
+
+
+@pytest.mark.parametrize("key,value,match", [
+    ("line_bias", {"w_um": 0, "l_um": 1.5}, r"line_bias\.w_um: not a positive"),
+    ("line_bias", {"w_um": 4.0, "l_um": -1.5}, r"line_bias\.l_um: not a positive"),
+    ("line_bias_cascode", {"w_um": 6.0, "l_um": 0.0}, r"line_bias_cascode\.l_um: not a positive"),
+    ("line_cascode", {"w_um": -3.0, "l_um": 1.0}, r"line_cascode\.w_um: not a positive"),
+    ("line_cascode", {"w_um": 3.0}, r"line_cascode: missing 'l_um'"),
+    ("line_cascode", {"w_um": "3", "l_um": 1.0}, r"line_cascode\.w_um: not a positive"),
+    ("line_bias", 4.0, r"line_bias: missing 'w_um'"),
+])
+def test_garbled_line_size_fails(key, value, match):
+    d = copy.deepcopy(design.load(CASES / "pmos_k3.json"))
+    d["integ"][key] = value
+    with pytest.raises(design.DesignError, match=match):
+        design.integ(d)
+    with pytest.raises(design.DesignError, match=match):
+        circuits.integ(d)
+
+
+@pytest.mark.parametrize("case", ["pmos_k3_uncascoded.json", "nmos_k3.json"])
+def test_line_bias_cascode_without_bias_cascode_fails(case):
+    d = with_lines(case, {"line_bias_cascode": (6.0, 0.8)})
+    with pytest.raises(design.DesignError, match="line_bias_cascode: the bias devices have no cascode"):
+        circuits.integ(d)
 
 
 # BAD DESIGNS

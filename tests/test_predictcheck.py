@@ -112,8 +112,9 @@ def test_bias_cascode_margin_of_the_pmos_deck_fails():
 
 
 @pytest.mark.parametrize("entry,devices", [
-    ("integ_nmos", ("mm", "mc", "mf", "mfc", "mo", "moc", "mb", "mbo")),
-    ("integ", ("mm", "mc", "mf", "mfc", "mo", "moc", "mb", "mbo", "mbc", "mboc")),
+    ("integ_nmos", ("mm", "mc", "mf", "mfc", "mo", "moc", "mb", "mbo", "mcr", "mcr2", "mbr")),
+    ("integ", ("mm", "mc", "mf", "mfc", "mo", "moc", "mb", "mbo", "mbc", "mboc",
+               "mbcd", "mbcd2", "mbcr", "mbr", "mcr", "mcr2")),
 ])
 def test_model_margins_under_the_decks_names(entry, devices):
     spec = specfile.load(SPEC)

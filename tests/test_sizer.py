@@ -10,22 +10,24 @@ from batlad.__main__ import main as batlad_main
 
 CASES = "tests/cases/size"
 QUICK = ["--popsize", "4", "--generations", "3", "--form", "nmos", "--k", "2", "--workers", "2"]
+# the infeasible cases fail at any budget: one candidate a variable, one
+# generation
+TINY = ["--popsize", "1", "--generations", "1", "--form", "nmos", "--k", "2", "--workers", "2"]
 
 
-def run(capsys, spec, out, report_dir, *more):
-    code = batlad_main(["size", spec, *QUICK, "--out", str(out), "--report-dir", str(report_dir), *more])
+def run(capsys, spec, out, report_dir, *more, budget=TINY):
+    code = batlad_main(["size", spec, *budget, "--out", str(out), "--report-dir", str(report_dir), *more])
     captured = capsys.readouterr()
     return code, captured.out, captured.err
 
 
 # WHOLE RUNS
 
-def test_narrow_case_writes_design_and_report_the_same_twice(capsys, tmp_path):
+def test_narrow_case_writes_a_design_and_its_report(capsys, tmp_path):
     out = tmp_path / "narrow.json"
-    code, stdout, err = run(capsys, f"{CASES}/narrow.toml", out, tmp_path)
+    code, stdout, err = run(capsys, f"{CASES}/narrow.toml", out, tmp_path, budget=QUICK)
     assert code == 0, err
-    first = out.read_bytes()
-    design = json.loads(first)
+    design = json.loads(out.read_text())
     assert "batlad.sizer" in design["_about"] and "narrow.toml" in design["_about"]
     assert design["integ"]["main_units"] == 3 and design["integ"]["feedback"] == "lossless"
     assert len(design["lpf3"]["integrators"]) == 3
@@ -47,9 +49,19 @@ def test_narrow_case_writes_design_and_report_the_same_twice(capsys, tmp_path):
     # the area table measures those very entries
     for i, e in enumerate(entries, 1):
         assert f"| integ{i} | {area.integ_parts(e)['area_um2']:.1f} |" in report
-    code, _, err = run(capsys, f"{CASES}/narrow.toml", out, tmp_path)
-    assert code == 0, err
-    assert out.read_bytes() == first
+
+
+def test_the_same_search_writes_the_same_file_twice(capsys, tmp_path):
+    # the best point of an infeasible case, written with --best: the same
+    # spec and tables give the same bytes
+    out = tmp_path / "power_tiny.json"
+    files = []
+    for _ in range(2):
+        code, _, _ = run(capsys, f"{CASES}/power_tiny.toml", out, tmp_path, "--best")
+        assert code == 1
+        files.append(out.read_bytes())
+        out.unlink()
+    assert files[0] == files[1] and b"missed" in files[0]
 
 
 # A range too wide for one tuning map shows as saturation missed at the tune
@@ -291,3 +303,59 @@ def test_search_results_of_other_shapes_or_garbled_fail(tmp_path):
         sizer.read_search(path, [("pmos", 3, 2)])
     with pytest.raises(sizer.SizeError, match="no search results"):
         sizer.read_search(tmp_path / "none.json", [("pmos", 3, 2)])
+
+
+# STARTING POINT AND THE CUT-OFF UNDER MISMATCH
+
+def test_point_of_the_design_round_trips_through_the_search_vector():
+    first = design_mod.core(design_mod.load())["integ1"]
+    point = sizer.point_of(first)
+    shape = (point["signal"], point["main_units"], point["output_units"])
+    assert sizer.decode(sizer.encode(point), shape) == point
+    # an entry without its own bias lines copies the units into them
+    if "line_bias" not in first:
+        assert point["line_bias.w_um"] == first["unit_bias"]["w_um"]
+        assert point["line_cascode.l_um"] == first["unit_cascode"]["l_um"]
+    assert point["c1_pf"] == pytest.approx(models.cmim_f(first["cint"]["w_um"], first["cint"]["l_um"]) * 1e12)
+
+
+def test_encode_clips_to_the_bounds():
+    point = sizer.point_of(design_mod.core(design_mod.load())["integ1"])
+    point["unit_main.w_um"] = 1e3
+    point["unit_main.l_um"] = 1e-3
+    x = sizer.encode(point)
+    assert x[0] == pytest.approx(1.0) and x[1] == pytest.approx(0.0)
+
+
+@pytest.fixture(scope="module")
+def attempt5():
+    from batlad import mismatch
+    spec = specfile.load("specs/lpf3.toml")
+    constants = mismatch.load_constants()
+    point = sizer.point_of(design_mod.core(design_mod.load())["integ1"])
+    return spec, constants, point, sizer.reference_figures(spec, constants)
+
+
+def test_cut_off_under_mismatch_asks_more_of_the_tune_ends(attempt5):
+    # holding f3db with 2.9 sigma of mismatch can only lower the tune-0 bias
+    # and raise the tune-1 bias
+    spec, constants, point, ref = attempt5
+    f = sizer.Filter(spec, point)
+    roles = dict(zip(("fast", "slow"), sizer.extremes(f, spec)))
+    ib0, ib1, _ = sizer.solve_bias(f, spec, roles, ref)
+    mm0, mm1, _ = sizer.solve_bias(f, spec, roles, ref, constants)
+    assert mm0 < ib0 and mm1 >= ib1
+
+
+def test_every_point_holds_gain_and_attenuation_with_mismatch(attempt5):
+    spec, constants, point, ref = attempt5
+    r = sizer.evaluate(spec, point, constants, sizer.row_limits(spec), ref, with_crossings=False)
+    names = [it[0] for it in r["items"]]
+    for corner in spec.signoff_corners():
+        for tune in (0, 1):
+            for what in ("gain_db_lo", "gain_db_hi", "atten3x_db"):
+                item = next(it for it in r["items"] if it[0] == f"{corner.name}.tune{tune}.{what}")
+                assert "sigma of mismatch" in item[5]
+    assert sum(n.endswith(("f3db_mhz_hi", "f3db_mhz_lo")) for n in names) == 2
+    # every device's margin, the bias lines' included
+    assert any(".sat_mb" in n or ".sat_mc" in n for n in names)

@@ -249,17 +249,17 @@ def test_table_of_other_temperature_than_spec_fails(tmp_path, monkeypatch):
 
 # SATURATED PAIRS RUN
 
-POINT = {"tag": "pmos.w4_l0.5.gm_id8", "dev": "pmos", "w_um": 4.0, "l_um": 0.5, "vgs_v": 0.5888,
-         "vds_v": 0.3, "vdsat_v": 0.2192}
+POINT = {"tag": "pmos.w4_l0.5.tune1", "dev": "pmos", "w_um": 4.0, "l_um": 0.5, "vgs_v": 0.5888,
+         "vds_v": 0.3, "vdsat_v": 0.2192, "kappa": 0.5}
 
 
 def test_pair_sat_run_without_raw_file_fails(tmp_path, monkeypatch):
     # ngspice that ends without writing pairs.raw
     runs = []
-    monkeypatch.setattr(mismatch, "sat_points", lambda table, entry: [POINT])
+    monkeypatch.setattr(mismatch, "sat_points", lambda table, entry, tune_ua, sink_ua=None: [POINT])
     monkeypatch.setattr(tables, "run_ngspice", lambda deck, folder: runs.append(Path(folder)) or "")
     with pytest.raises(TableError, match="cannot read"):
-        tablecheck.pair_sat_run(None, {}, folder=tmp_path)
+        tablecheck.pair_sat_run(None, {}, (1.0, 10.0), folder=tmp_path)
     assert runs == [tmp_path / "check" / "pair_sat"]
 
 
@@ -270,7 +270,7 @@ def test_pair_sat_run_garbled_raw_file_fails(tmp_path, monkeypatch):
                                                 "No. Variables: 1203\nBinary:\n")
         return ""
 
-    monkeypatch.setattr(mismatch, "sat_points", lambda table, entry: [POINT])
+    monkeypatch.setattr(mismatch, "sat_points", lambda table, entry, tune_ua, sink_ua=None: [POINT])
     monkeypatch.setattr(tables, "run_ngspice", run)
     with pytest.raises(TableError, match="header lacks"):
-        tablecheck.pair_sat_run(None, {}, folder=tmp_path)
+        tablecheck.pair_sat_run(None, {}, (1.0, 10.0), folder=tmp_path)

@@ -18,8 +18,8 @@ CI (`.ci/run`) also runs `make check-area` after `make check`: it compares
 the area model with the integ box that `signoff run` measured. `make
 check` runs, besides pytest and the sign-off, the tables' check against
 ngspice (`check-tables`), the integrator model's check against ngspice on
-both forms of integ and the filter model's against the core's `core_ac` on
-its schematic (`check-predictions`), the bias reference's model
+both forms of integ and the filter model's against the core's `core_ac`
+and `core_op` on its schematic (`check-predictions`), the bias reference's model
 against ngspice at every corner (`check-reference`), and the layout generator's shapes in
 `tests/cases/design/` through signoff's drc, lvs and pex
 (`check-layouts`).
@@ -59,7 +59,7 @@ The tool's commands:
     python3 -m batlad variant build design/lpf3.json integ_nmos   # one design entry as the cell integ, with its own sign-off configuration
     python3 -m batlad variant check tests/cases/design/*.json     # signoff's drc, lvs and pex on each (make check-layouts)
     python3 -m batlad predictcheck check specs/lpf3.toml signoff/lpf3.toml --entry integ --schematic   # the model against signoff sim (make check-predictions; also on the NMOS cell)
-    python3 -m batlad size specs/lpf3.toml --best     # area-minimising sizing over both forms and k: design/lpf3.json and build/size/lpf3.md (make size; --form, --k, --reuse)
+    python3 -m batlad size specs/lpf3.toml --best     # area-minimising sizing over both forms and k: design/lpf3.json and build/size/lpf3.md (make size; --form, --k, --start, --reuse)
     python3 -m batlad core predict specs/lpf3.toml    # the filter model of lpf3_core at the sign-off corners and tune ends
     python3 -m batlad core check specs/lpf3.toml signoff/lpf3.toml   # its nominal figures against core_ac on the schematic (make check-predictions)
     python3 -m batlad core study specs/lpf3.toml signoff/lpf3.toml   # model and benches, 30 samples, core_op, reference ratio (make core-study)
