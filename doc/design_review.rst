@@ -354,9 +354,15 @@ Severity:
      - medium
      - Judge the output stacks at the receiving node's V(IN) at every bias
        ratio a bench uses; the cheb bench prints the ``moc`` margins.
-     - Open: the cheb bench, step 6e. At the Butterworth setting every
-       node sits at one level and ``moc`` keeps 99-193 mV (``core_op``,
-       ``make core-study``, 2026-12-23).
+     - Partly: the core model judges each output pair's ``mo``, ``moc``,
+       ``mbo`` and ``mboc`` with their drains at the node they feed
+       (``core.core_margins``, ``models.output_margins``), held within
+       10 mV of ``core_op`` at three corners and both tune ends by ``make
+       check-predictions`` (221 of 221 items, 2026-12-23). At the
+       Butterworth setting every node sits at one level and ``moc`` keeps
+       43-98 mV on attempt 7's design (``make core-study``). The sizer's
+       integrators share one bias, so there the receiving node is the
+       sender's level. Open: the cheb bench with its bias ratios, step 6e.
    * - W3
      - The THD row's drive was one unit's current, a quarter of integ1's
        input-node sink.
@@ -364,7 +370,11 @@ Severity:
      - I_B1 is the DC current of integ1's input-node sink, read in the
        deck's operating point; 0.3 x I_B1 on each input, in the bench, the
        sizer and the datasheet alike.
-     - Open: the thd bench, step 6e; the sizer's constraint, step 6b.
+     - Partly: the sizer's THD constraint drives the first integrator with
+       0.3 x I_B1 on each input, I_B1 its input-node sink's DC current
+       (``sizer.evaluate``, ``models.thd_pct``'s ``drive_a``; attempt 7
+       reads 0.802 % at typical, tune 0, doc/sizer.md). Open: the thd bench
+       and the datasheet, step 6e.
    * - W4
      - The core's layout came before the run that may change the design.
      - low
@@ -381,10 +391,16 @@ Severity:
      - medium
      - The gain and attenuation sigmas take each unit's gm sigma at its
        bias.
-     - Confirmed, open: the model reads sigma of gain 1.36x (tune 0) and
-       1.72x (tune 1) of the 30-sample run at typical (``make
-       core-study``, 2026-12-23); tests/misses.md row 36. The repair is
-       step 6b.
+     - Fixed: the gain's sigma takes each unit's gm error (kappa gm/ID
+       sigma_VT and sigma_beta) and the node currents' common-mode balance
+       (``filtermodel.mismatch_basis``, doc/models.md), held by hand
+       figures and a Monte Carlo in ``tests/test_filtermodel.py``. A
+       saturated pair's gm sigma is held within 20 % of the kit's mismatch
+       library at both tune-end currents (``make check-tables``, -3.1 % and
+       +1.2 %). On attempt 7's design the model reads the gain's sigma 0.89x
+       (tune 0) and 0.96x (tune 1) of the 30-sample run (``make
+       core-study``, 2026-12-23, doc/core.md); before the fix 1.36x and
+       1.72x on attempt 5's.
    * - P2
      - The bias lines' mismatch is missing from the model; with it the
        attenuation and f3db spread far more, and at (fast_cold, tune 0)
@@ -393,40 +409,50 @@ Severity:
      - The model counts the bias-line devices, the sizer sizes them and
        holds the cut-off rows under mismatch; project rows hold f3db at
        tune 0 (fast_cold) and tune 1 (slow_hot) in 30 samples.
-     - Confirmed, open: core_f3db_low_mismatch misses at fast_cold, 8 of
-       30 samples above 25 MHz (29.15 MHz at worst); core_f3db_high_mismatch
-       is met at slow_hot (55.01 MHz at worst) (``signoff run``,
-       2026-12-23). The model's sigma of f3db reads 0.27x and 0.39x, of
-       attenuation 0.45x and 0.66x of the samples' (``make core-study``);
-       tests/misses.md rows 35 and 36. The rows print as stretch rows
-       until the core is drawn (doc/core.md). The repair is step 6b.
+     - Fixed on the schematic: the model counts each integrator's bias
+       line (``models.line_sigma``, every line device moved in turn), the
+       sizer sizes the lines' devices and holds f3db with 2.9 sigma at its
+       fastest and slowest corners (attempt 7, doc/sizer.md). On attempt 7's
+       design core_f3db_low_mismatch is met (24.24 MHz at worst, fast_cold)
+       and core_f3db_high_mismatch too (59.37 MHz, slow_hot) (``signoff
+       run``, 2026-12-23). The model's sigma of f3db reads 1.03x and 1.02x,
+       of attenuation 1.30x and 1.38x of the samples' (``make core-study``);
+       the attenuation at tune 1 is tests/misses.md row 36. The rows print as
+       stretch rows until the core is drawn (step 6c).
    * - P3
      - Bias-line devices leave saturation and nothing looked at them.
      - high
      - Every device of the cell, bias lines included, in the model's
        margins, the sizer's saturation constraint and the op bench.
-     - Partly: ``core_op`` prints every device kind's least margin at
-       three corners and both tune ends. ``mbcd2`` reads -27.6 mV
-       (typical) and -123.4 mV (slow_hot) at tune 1, ``mbr`` -1.2 mV at
-       (fast_cold, tune 0), and the unit bias sits 4.5 % under IB at
-       (slow_hot, tune 1) (``make core-study``, 2026-12-23);
-       tests/misses.md row 37. Open: the model and the sizer, step 6b.
+     - Fixed on the schematic: the model's margins cover the bias lines'
+       devices (``models.line_margins_mv``; the triodes excepted), the
+       sizer holds them, ``int_op`` prints them for integ and ``core_op``
+       for the core, and ``make check-predictions`` holds the model within
+       10 mV of both. On attempt 7's design every device that must be
+       saturated is at three corners and both tune ends, ``mbr`` keeping
+       9.5 mV at (slow_hot, tune 0) (``make core-study``, 2026-12-23). The
+       sizer's 10 mV margin on ``mbr`` at tune 0 and ``mbcr`` at the
+       crossing fast_hot are missed (doc/sizer.md, tests/misses.md row 37).
    * - P4
      - The DC gain is centred low by the finite A0, so the low side of the
        samples carries the whole spread.
      - medium
      - The gain's centre is a sizer figure, moved by a design variable.
-     - Confirmed, open: nominal gain -6.124 to -6.302 dB on the schematic
-       over the three corners and tune ends, the model within 0.01 dB of
-       each (``make core-study``, 2026-12-23; held by ``make
-       check-predictions``). The sizer's variable is step 6b.
+     - Partly: the sizer holds the nominal gain with 2.9 sigma at every
+       corner and tune end, moved by A0 through the cascodes' lengths
+       (doc/sizer.md says why not the ends' loss). On attempt 7's design the
+       centre reads -6.134 to -6.336 dB on the schematic, the model within
+       0.01 dB (``make core-study``, 2026-12-23); the spread, not the centre,
+       misses core_dc_gain_mismatch (6 of 60 samples, -6.740 dB).
    * - P5
      - The output offset lies far over its stretch row.
      - low
      - No fix asked now (stretch row); the model's offset sigma counts the
        bias lines.
-     - Measured: sigma of the differential output DC current 0.601 uA at
-       tune 0 and 2.42 uA at tune 1 over 30 samples (3 sigma 1.8 and
-       7.3 uA against 1 uA); the model reads 0.627 and 2.56 uA, within 6 %
-       (``make core-study``, 2026-12-23). The stretch row offset needs the
-       mc bench of the whole block.
+     - Measured: on attempt 7's design sigma of the differential output DC
+       current 0.836 uA at tune 0 and 3.08 uA at tune 1 over 30 samples
+       (3 sigma 2.5 and 9.2 uA against 1 uA); the model reads 0.819 and
+       3.03 uA, within 2 % (``make core-study``, 2026-12-23). The bias
+       lines, common to both halves, add nothing to it at first order
+       (doc/models.md). The stretch row offset needs the mc bench of the
+       whole block.

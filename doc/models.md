@@ -37,81 +37,169 @@ measure it.
 
 ## Mismatch, offset and noise
 
-- sigma of the DC gain and of the attenuation at 3x: first-order
-  sensitivities of the graph to each unit's error (output copies against
-  their main devices, feedback copies against the main device), summed in
-  power. The unit figure is the pair sigma of the mismatch constants
-  (`batlad/mismatch.py`), so one unit is off by sigma / sqrt(2). A
-  fixed-seed Monte Carlo of the same graph (4000 draws, seed 1) agrees
-  within 10 % in the tests. At 1 % unit mismatch and k = 3 the model gives
-  0.106 dB for the gain and 0.136 dB for the attenuation.
-- Output offset: each output pair (copy against its PMOS replica) and each
-  input node's PMOS sources against its main and feedback units inject a DC
-  error, carried to the output by the graph's DC transfers. At 1 % and
-  10 uA it gives 0.35 uA sigma.
+### Gain, attenuation and cut-off
+
+The sigmas of the DC gain, of the attenuation at 3x and of f3db are
+first-order sensitivities of the graph, summed in power over independent
+mismatch variables (`filtermodel.mismatch_basis`). The filter model of the
+core's first measurement took every unit's gm to follow its current and
+left the bias lines out. On the core's 30 samples that read the gain's
+sigma 1.4-1.7x too high and the sigmas of attenuation and f3db 1.5-3.7x
+too low (design review P1, P2). The model now works as follows.
+
+- Each group of unit fingers moves by its mean over both halves: the main
+  device's 2 n_m fingers, each feedback copy's 2 n_f, each output copy's
+  and each replica's 2 n_o, and the input node's 2 n_b sinks. The mean's
+  VT and beta are two independent variables. One finger's own sigma is
+  the fitted pair sigma over sqrt(2).
+- At its own gate voltage a VT step dVT moves a unit's current by
+  -gm/ID dVT and its gm by -kappa gm/ID dVT, with
+  kappa = d ln gm / d ln ID (1 in weak inversion, 0.5 for a square law,
+  read off the tables). A beta step moves both by dbeta. The gain follows
+  the gm errors of the main device, the feedback copies and the output
+  copies. The saturated pairs below hold this gm figure against the kit's
+  mismatch library.
+- The current errors of every device on a node, the sinks' and the
+  arriving replicas' included, move the node's common-mode DC. The
+  common-mode balance M z = r spreads them over the nodes. Here z_j is
+  the relative current shift of the units on gate j, M has n_b on its
+  diagonal and n_o from each integrator that sends a pair to the node,
+  and r_j is the node's excess of sink current. A shift z_j scales every
+  gm on gate j by kappa z_j, which moves that integrator's tau and so the
+  cut-off and the attenuation, not the gain.
+- Each integrator's bias line (mbt, mbcd, mbcd2, mbt2, mtr, mcr, mcr2,
+  mtr2, mbcr, mbr in the PMOS form) sets all its sinks and replicas at
+  once. Its sigma is found by moving each line device's VT by 1 mV and
+  its beta by 1 % in turn, solving the lines again from the tables, and
+  reading the relative change of one sink unit's current
+  (`models.line_sigma`). Its r is the column of M, so z moves that
+  integrator alone by the line's error, scaled by kappa on its tau.
+
+The tests hold the model to hand figures. For the lone integrator a beta
+step gives sigma(ln H) = sigma_beta sqrt((k + 1) / 4), and a VT step
+kappa gm/ID sigma_VT sqrt((k + 1) / 4). The sinks and the line leave the
+lone integrator's gain. The line alone is held against direct steps of
+each tau. A fixed-seed Monte Carlo of the graph (4000 draws, seed 1) agrees
+within 10 % with every term present. For mbr, a sink unit itself, the line
+sensitivity is the sink's gm/ID within 5 %.
+
+On the design of 2026-12-23 (attempt 5, doc/sizer.md) the model reads the
+bias line's sigma at 14.5 % of the unit bias at tune 0 and 6.6 % at tune 1
+(typical). The triodes mbt, mbt2, mtr, mtr2 and the diode mbr give all of
+it; the cascodes add under 0.1 % of the variance. The model's sigmas
+against the core's 30 samples are in doc/core.md.
+
+### Offset and noise
+
+- Output offset: each output pair (copy against its replica) and each
+  input node's sinks against its main and feedback units inject a DC
+  error, carried to the output by the graph's DC transfers. The bias
+  lines are common to both halves of an integrator, so to first order they
+  add nothing to the differential offset. At 1 % and 10 uA it gives
+  0.35 uA sigma.
 - Input noise: the PSD injected at each input node and at the output,
   referred to the input through the graph at 10 MHz. The integrator gives
   its node and output PSDs from the tables (`models.integ_noise_a2hz`).
-
-None of these is compared with ngspice yet: they need the filter core, and
-the pending row `scope:step:prediction_vs_ngspice` names them.
+  It is not compared with ngspice yet, as the noise bench is not built.
 
 ## Matching of a saturated pair
 
 The mismatch constants are fitted on pairs in the linear region (|VGS|
 0.8 V, |VDS| 0.1 V, doc/tables.md), while the mirrors work in saturation.
-We compare the fit's current mismatch of a saturated pair,
-sigma_I = sqrt((gm/ID x sigma_VT)^2 + sigma_beta^2) with gm/ID the pairs'
-own measured mean, with a run of the kit's mismatch library on the units of
-`integ` in `design/lpf3.json`: 200 pairs a point, seed 1003 (the fit uses
-1001 and 1002), tt 27 C, one ngspice run on one thread in
-`build/tables/check/pair_sat/`. The 400 devices of a point share the gate,
-the source and one drain line held at the stated VDS. The measured figure is
-the sample standard deviation of dID/ID over the pairs.
+The filter's gain follows each unit's gm, not its current, so we compare
+two figures of a saturated pair with the fit:
 
-- PMOS main unit: |VDS| 0.3 V, at the |VGS| that the typical table gives
-  for gm/ID 8 and 20, the tune-1 and tune-0 ends of the signal units
-  (design review V2).
+- the current mismatch, sigma_I = sqrt((gm/ID x sigma_VT)^2 + sigma_beta^2),
+- the gm mismatch, sigma_gm = sqrt((kappa x gm/ID x sigma_VT)^2 + sigma_beta^2).
+
+Here gm/ID is the pairs' own measured mean and kappa = d ln gm / d ln ID of
+the unit at its bias. At a fixed gate a VT error moves gm by
+(dgm/dVGS)/gm = kappa x gm/ID, and a beta error moves gm as much as the
+current. Kappa is 1 in weak inversion and 0.5 for a square law. One `.op`
+gives no kappa of the samples, so we read it off the typical table at the
+point's VGS and VDS, by a central difference of gm over +-5 mV of VGS.
+
+The measurement is a run of the kit's mismatch library on the units of
+`integ` in `design/lpf3.json`, with 200 pairs a point, seed 1003 (the fit
+uses 1001 and 1002), tt 27 C, one ngspice run on one thread in
+`build/tables/check/pair_sat/`. The 400 devices of a point share the gate,
+the source and one drain line held at the stated VDS. The measured figures
+are the sample standard deviations over the pairs of dID/ID and of dgm/gm,
+each difference taken over the pair's mean.
+
+- PMOS main unit at |VDS| 0.3 V, at the |VGS| where the typical table
+  gives it the unit current of each tune end of the core. That current is
+  the integrator model's main-unit current in the core's first integrator
+  at each tune end's IBIAS (`lpf3`'s `ibias_ua`), as the bias lines set it
+  (`tablecheck.unit_currents`). The unit is `integ`'s, and the check fails
+  if an integrator of the core has another main unit.
 - NMOS sink unit at its operating point in the PMOS integ at its design
-  bias, typical, computed from the tables: the triode and the diode of the
-  cascode line set V(IBIAS) and the diode's source. The sink's cascode is
-  the diode's unit at the same gate and current, so we hold the sink's
-  drain at the diode's source and its gate where it carries the unit
-  current there. On the hand-started integ (10 uA) that gave 0.388 V at the
-  gate and 0.344 V at the drain, where `benches/int_op.sp` on the schematic
-  at typical, run in ngspice with the sink's node voltages printed as well,
-  read 0.388 V and 0.341 V.
+  bias, typical, computed from the tables. The sink carries the model's
+  unit current of integ. The triode and the diode of the cascode line
+  carry IBIAS and set V(IBIAS). The sink's cascode, gate at V(IBIAS),
+  carries the unit current, and we hold the sink's drain at its source
+  and its gate where it carries the unit current there. On the
+  hand-started integ (10 uA, line and units alike) that gave 0.388 V at
+  the gate and 0.344 V at the drain, where `benches/int_op.sp` on the
+  schematic at typical, run in ngspice with the sink's node voltages
+  printed as well, read 0.388 V and 0.341 V.
 
 Before the run every point must be 10 mV past the tables' vdsat, and in the
-run every device 10 mV past PSP's vdss, or the check fails. The error is
-(fit - measured) / measured, held within 20 % as items
-`pair_sat.*.sigma_id_err_pct` of `make check-tables`. The units follow the
-design file, so the items follow the sizer's design. Figures of the sized
-integ from `python3 -m batlad tables check specs/lpf3.toml` (the CI run of
-2026-12-23 on a clean clone):
+run every device 10 mV past PSP's vdss, or the check fails. Each error is
+(fit - measured) / measured, held within 20 % as the items
+`pair_sat.*.sigma_id_err_pct` and `pair_sat.*.sigma_gm_err_pct` of
+`make check-tables`. The units and the tune-end currents follow the design
+file, so the items follow the sizer's design. Figures from
+`python3 -m batlad tables check specs/lpf3.toml` of 2026-12-23 on the
+present design file (attempt 7, doc/sizer.md: IBIAS 9.109 and 24.49 uA
+at the tune ends, 1.369 and 7.840 uA a main unit):
 
-| unit | W/L (um) | \|VGS\| (V) | \|VDS\| (V) | ID (uA) | gm/ID measured (1/V) | sigma dID/ID measured (%) | fit (%) | error | least margin past vdss (mV) |
-|---|---|---|---|---|---|---|---|---|---|
-| PMOS main, gm/ID 8 | 2.32/0.32 | 0.5998 | 0.3 | 14.38 | 7.99 | 3.087 | 2.977 | -3.6 % | 82.9 |
-| PMOS main, gm/ID 20 | 2.32/0.32 | 0.4031 | 0.3 | 1.185 | 19.98 | 7.378 | 7.054 | -4.4 % | 176.8 |
-| NMOS sink, 5.137 uA | 2.2/0.52 | 0.3554 | 0.1762 | 5.164 | 16.24 | 7.630 | 8.151 | +6.8 % | 40.6 |
+| unit | W/L (um) | \|VGS\| (V) | \|VDS\| (V) | ID (uA) | gm/ID measured (1/V) | kappa (table) | sigma dID/ID measured (%) | fit (%) | error | sigma dgm/gm measured (%) | fit (%) | error | least margin past vdss (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| PMOS main, tune 0 | 7.13/0.33 | 0.362 | 0.3 | 1.369 | 24.5 | 0.827 | 5.178 | 4.986 | -3.7 % | 4.283 | 4.152 | -3.1 % | 185.4 |
+| PMOS main, tune 1 | 7.13/0.33 | 0.4501 | 0.3 | 7.84 | 15.53 | 0.660 | 3.253 | 3.230 | -0.7 % | 2.203 | 2.228 | +1.2 % | 160.1 |
+| NMOS sink, 3.294 uA | 1.55/0.22 | 0.3973 | 0.1544 | 3.247 | 19.26 | 0.741 | 16.85 | 17.87 | +6.0 % | 12.59 | 13.28 | +5.5 % | 28.2 |
 
-The same check on the hand-started units (the same day, before the
-re-size) read:
+All six items pass. The same check on attempt 5's design, the one the
+core was first measured on (tune ends 1.7781 and 14.8411 uA a unit, lines
+and units alike), read:
+
+| unit | W/L (um) | \|VGS\| (V) | \|VDS\| (V) | ID (uA) | gm/ID measured (1/V) | kappa (table) | sigma dID/ID measured (%) | fit (%) | error | sigma dgm/gm measured (%) | fit (%) | error | least margin past vdss (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| PMOS main, tune 0 | 2.32/0.32 | 0.4249 | 0.3 | 1.788 | 17.77 | 0.697 | 6.707 | 6.291 | -6.2 % | 4.695 | 4.448 | -5.3 % | 169.7 |
+| PMOS main, tune 1 | 2.32/0.32 | 0.604 | 0.3 | 14.86 | 7.865 | 0.525 | 3.014 | 2.936 | -2.6 % | 1.757 | 1.778 | +1.2 % | 81.4 |
+| NMOS sink, 5.137 uA | 2.2/0.52 | 0.3554 | 0.1762 | 5.164 | 16.24 | 0.678 | 7.630 | 8.151 | +6.8 % | 5.198 | 5.555 | +6.9 % | 40.6 |
+
+All six items passed there too. In that run a unit pair's gm spreads 0.70x
+as much as its current at tune 0, 0.58x at tune 1 and 0.68x in the sink
+(0.83x, 0.68x and 0.75x on attempt 7's units). The current's
+fit taken for gm (kappa 1) would read 34 %, 67 % and 57 % over the measured
+gm spread. The sink's figures of the current repeat those of the earlier
+run below.
+
+Before the gm comparison the PMOS points sat at gm/ID 8 and 20 (design
+review V2), and the check compared the current only. The CI run of
+2026-12-23 on a clean clone read the sized units, and the same check read
+the hand-started units the same day, before the re-size:
 
 | unit | W/L (um) | gm/ID measured (1/V) | sigma dID/ID measured (%) | fit (%) | error |
 |---|---|---|---|---|---|
-| PMOS main, gm/ID 8 | 4/0.5 | 7.99 | 1.893 | 1.822 | -3.7 % |
-| PMOS main, gm/ID 20 | 4/0.5 | 19.98 | 4.505 | 4.304 | -4.5 % |
-| NMOS sink, 10 uA | 4/2 | 10.37 | 1.845 | 1.968 | +6.6 % |
+| sized PMOS main, gm/ID 8 | 2.32/0.32 | 7.99 | 3.087 | 2.977 | -3.6 % |
+| sized PMOS main, gm/ID 20 | 2.32/0.32 | 19.98 | 7.378 | 7.054 | -4.4 % |
+| sized NMOS sink, 5.137 uA | 2.2/0.52 | 16.24 | 7.630 | 8.151 | +6.8 % |
+| hand-started PMOS main, gm/ID 8 | 4/0.5 | 7.99 | 1.893 | 1.822 | -3.7 % |
+| hand-started PMOS main, gm/ID 20 | 4/0.5 | 19.98 | 4.505 | 4.304 | -4.5 % |
+| hand-started NMOS sink, 10 uA | 4/2 | 10.37 | 1.845 | 1.968 | +6.6 % |
 
-All pass. With 200 pairs the measured sigma itself scatters by about
-5 % (1 / sqrt(2 x 199)). On the hand-started units the same deck with
-seeds 1004 to 1007, run once each outside the check, read -3.6 to +2.5 %
-at gm/ID 8, -12.2 to -1.7 % at gm/ID 20 and -13.4 to +12.7 % for the sink.
+With 200 pairs the measured sigma itself scatters by about 5 %
+(1 / sqrt(2 x 199)). On the hand-started units the same deck with seeds
+1004 to 1007, run once each outside the check, read -3.6 to +2.5 % at
+gm/ID 8, -12.2 to -1.7 % at gm/ID 20 and -13.4 to +12.7 % for the sink.
 At gm/ID 20 all five seeds read the fit under the measurement, by 5.6 % on
 average, so the fit may read the tune-0 units about 5 % optimistic. The
-comparison is at typical and at these three points only.
+runs on attempts 5 and 7 read both fits under the measurement at tune 0
+too (-6.2 % and -5.3 %, -3.7 % and -3.1 %), at seed 1003 only. The comparison is at typical and at these three
+points only.
 
 ## Power and bias
 

@@ -21,6 +21,12 @@ sizer does not size (`integ_nmos`, `reference`) are kept as they were.
   the NMOS form) and of their cascodes, of the V_B replica's triode device
   `mtr`, and of the triode of the bias devices' cascode line. The bias
   devices are cascoded in both forms (design review V1).
+- W and L of the bias lines' own devices (design review P2): `line_bias`
+  (`mbr`, the line's copy of the bias unit), `line_bias_cascode` (`mbcd`,
+  `mbcd2`, `mbcr`) and `line_cascode` (`mcr`, `mcr2`). Each integrator's
+  line sets its whole unit bias, so its mismatch moves that integrator's
+  tau; the triodes `mtr`, `mtr2`, `mbt` and `mbt2` are the two triode
+  variables above. A design entry without these keys copies the units.
 - C1, the first integrator's capacitor. The others follow from the ladder:
   each is chosen so that its input node's whole capacitance, devices and
   arriving outputs included, stands to the first one's as the g-values do
@@ -34,8 +40,10 @@ sizer does not size (`integ_nmos`, `reference`) are kept as they were.
 
 W and L snap to 0.01 um, MIM sides to 0.1 um. Each search is scipy's
 differential evolution with seed 1, popsize 8 a variable and 12
-generations, 1352 evaluations for each of the six (`--popsize`,
-`--generations` change the count). The crossing corners' saturation is
+generations over the 19 variables, 1976 evaluations for each of the six
+(`--popsize`, `--generations` change the count). `--start DESIGN` puts
+the first integrator of DESIGN's `lpf3` entry among the first candidates of
+the search of its form and k. The crossing corners' saturation is
 held as well; when no shape then meets every constraint, the six searches
 run again without the crossings, and if that finds a design, the report
 says that the crossings alone left none and gives their least margin and
@@ -49,12 +57,13 @@ Candidates are evaluated on 8 worker processes.
 |---|---|---|---|
 | f3db_low | every sign-off corner, tune 0 | 5 % under the row | integrator model, filter model |
 | f3db_high | every sign-off corner, tune 1 | 5 % over the row | the same |
-| DC gain | every sign-off corner, both tune ends | 0.1 dB inside the row; at typical also 2.9 sigma of mismatch | filter model with each integrator's A0 and pole; sigma from the mismatch constants |
-| attenuation at 3x | the same | 0.5 dB over the row; at typical also 2.9 sigma | the same |
+| f3db under mismatch | the fastest corner at tune 0 and the slowest at tune 1, the reference at its modelled current there | f3db plus (tune 0) or less (tune 1) 2.9 sigma of mismatch, 5 % inside the row | filter model; sigma of f3db from the units and the bias lines (doc/models.md) |
+| DC gain | every sign-off corner, both tune ends | 0.1 dB inside the row with 2.9 sigma of mismatch on either side | filter model with each integrator's A0 and pole; sigma from each unit's gm mismatch (doc/models.md) |
+| attenuation at 3x | the same | 0.5 dB over the row with 2.9 sigma | the same, with the bias lines |
 | power | every sign-off corner, both tune ends | 5 % under the row | integrator model's supply currents, the reference's modelled branches and a stated 2 uA of start-up |
-| saturation | every corner of the spec file, crossings included (second pass without them, above), tune 0 at the low end of the reference's range and tune 1 at its high end | every device of a unit branch, signal and bias, 10 mV past VDSsat | integrator model |
+| saturation | every corner of the spec file, crossings included (second pass without them, above), tune 0 at the low end of the reference's range and tune 1 at its high end | every device of the cell, signal, sinks and bias lines, 10 mV past VDSsat; the lines' triodes are in triode by design | integrator model |
 | common-mode loop | once | every leading minor positive | filter model |
-| THD | typical, both tune ends | 0.2 % under the row | the first integrator alone near gm_o / (2 pi C) at the spec's swing, checked on the final point only |
+| THD | typical, both tune ends | 0.2 % under the row | the first integrator alone near gm_o / (2 pi C), driven with the spec's swing (0.3) of I_B1 on each input, I_B1 the DC current of its input-node sink (design review W3), checked on the final point only |
 | area | once | 10 % under the row | area model, with a stated 3000 um2 for the bias block |
 
 The reference's current at each corner comes from its model
@@ -65,9 +74,29 @@ that range at every corner. The runs of 2026-12-22 below took a stated
 1.4x spread instead (sqrt(1.4) off nominal at each extreme); the chosen
 reference spreads 1.129x between fast_cold and slow_hot with its random
 part. The integrator model was compared with ngspice on integ
-(doc/integ.md); the filter-level figures are not compared yet, and the
-report says so beside them. In the filter each node also carries the
-output pairs that arrive at it (`models.arriving_load`, doc/integ.md).
+(doc/integ.md), and the filter model on the core's schematic (doc/core.md).
+In the filter each node also carries the output pairs that arrive at it
+(`models.arriving_load`, doc/integ.md).
+
+The bias per unit at tune 0 is the lower of two solutions: the cut-off
+row with the reference at its worse end, and f3db with 2.9 sigma of
+mismatch at the reference's modelled current. The tune-1 bias is the
+higher of the two. The second solution reads the relative sigma of f3db at
+the first and solves again, twice, as the sigma grows when the bias
+falls.
+
+All integrators of a sizer point share one bias per unit, so every input
+node sits at one level and an output pair's drains sit where the sender's
+own stacks do. The output stacks' margins at the receiving node (design
+review W2) therefore equal the cell's own here; the core model judges
+them at each receiving node (doc/core.md).
+
+The gain's centre (design review P4) is held at every point with its
+spread. It is moved by A0, through the lengths of the cascode units and of
+the sinks' cascodes, which the search already varies. We did not add the
+ends' loss as a variable: the loss is a whole number of output-copy units,
+and a fractional feedback copy would be a width ratio, which does not copy
+current faithfully.
 
 ## Attempts for specs/lpf3.toml
 
@@ -80,10 +109,12 @@ without one is an attempt:
 | 2 | 2026-12-22 | popsize 16, 24 generations, k = 2 and 3 | 7200, 13.6 min | k = 2, 10082 um2 | saturation at fast_hot (5.5, 9.2 mV) and fast_cold (7.2 mV); DC gain with mismatch -13.4 to +0.4 dB |
 | 3 | 2026-12-23 | the bias reference's modelled current at each corner in place of the 1.4x spread (doc/models.md) | 2808, 10.7 min | NMOS, 2.04-11.3 uA a unit | 12 constraints: DC gain at every sign-off corner, attenuation with 3 sigma at typical, saturation at fast_hot and fast_cold, tune 0 |
 | 4 | 2026-12-23 | both forms and k = 1.5, 2, 3, cascoded bias devices in both forms, the model of either form, arriving outputs on each node, 2.9 sigma | 16224 (two passes), 41 min | PMOS, k = 2, 12473 um2 | f3db_high at tune 1 (32.4 MHz at slow_hot, 40.1 at typical, 49.7 at fast_cold against 52.5); DC gain with 2.9 sigma at typical (-7.07 to -5.30 dB at tune 0); saturation at fast_cold, tune 0 (4.3 mV) and at the crossings, tune 0 (9.6, 9.8 mV) |
-| 5 | 2026-12-23 | the PMOS form at k = 1.5 alone, popsize 12 and 24 generations | 7800 (two passes), 30 min | PMOS, k = 1.5, 14451 um2, the design | DC gain with 2.9 sigma at typical (-7.19 to -5.13 dB at tune 0, -6.78 dB at tune 1, against -6.4 to -5.6); saturation at fast_hot, tune 0 (-2.6 mV) |
+| 5 | 2026-12-23 | the PMOS form at k = 1.5 alone, popsize 12 and 24 generations | 7800 (two passes), 30 min | PMOS, k = 1.5, 14451 um2, the core's first design | DC gain with 2.9 sigma at typical (-7.19 to -5.13 dB at tune 0, -6.78 dB at tune 1, against -6.4 to -5.6); saturation at fast_hot, tune 0 (-2.6 mV) |
+| 6 | 2026-12-23 | the mended filter model (gm mismatch, the bias lines, doc/models.md), the bias lines' own sizes as variables, every device's saturation, the gain and attenuation with 2.9 sigma at every corner, the cut-off under mismatch, THD at 0.3 x I_B1; PMOS, k = 1.5, popsize 10 and 16 generations | 6460 (two passes), 24 min | PMOS, k = 1.5, 13391 um2 | 21 constraints: DC gain with 2.9 sigma at every corner, attenuation with 2.9 sigma at tune 0 (18.5-20.5 dB against 24.5), f3db under mismatch at tune 1 (42.9 MHz), saturation at slow_hot and fast_hot, THD 0.98 % |
+| 7 | 2026-12-23 | as attempt 6, started from attempt 5's design (`--start`), popsize 12 and 20 generations | 9576 (two passes), 35 min | PMOS, k = 1.5, 16327 um2, the design | 13 constraints: DC gain with 2.9 sigma at every corner (-7.04 to -5.24 dB at worst, fast_cold, tune 0), `mbr` 8.2 and 9.8 mV at tune 0 (slow_hot, typical) against 10, `mbcr` at fast_hot (-30.6 mV), THD 0.802 % against 0.8 |
 
-Attempts 1 to 3 are discussed below; attempts 4 and 5 have their own
-section after them.
+Attempts 1 to 3 are discussed below; attempts 4 and 5, and 6 and 7, have
+their own sections after them.
 
 ### Attempts 1 and 2: the NMOS form
 
@@ -174,8 +205,9 @@ sizes:
 The mismatch model has not been compared with ngspice yet (tests/misses.md
 row 16). A factor of 2 in it would move the unit area by 4x, so the 30-sample
 run on the core should come first. That run has now been made on attempt
-5's design (doc/core.md, 2026-12-23): the model reads the sigma of gain
-1.4-1.7x too high and those of attenuation and f3db 1.5-3.7x too low.
+5's design (doc/core.md, 2026-12-23): the model then read the sigma of
+gain 1.4-1.7x too high and those of attenuation and f3db 1.5-3.7x too
+low. The model was mended on it (doc/models.md) before attempts 6 and 7.
 
 ### Attempt 3: the modelled reference
 
@@ -210,7 +242,7 @@ Attempt 5 gave the PMOS form at k = 1.5 a larger budget (`python3 -m
 batlad size specs/lpf3.toml --best --form pmos --k 1.5 --popsize 12
 --generations 24`). Its first pass, with the crossings held, reached a
 violation of 1.53; the second, without them, 0.107; the first pass's point
-has the least violation with the crossings held and is the design now in
+has the least violation with the crossings held and was the design in
 `design/lpf3.json`, written by the same command with `--reuse` from the
 run's search results:
 
@@ -228,7 +260,7 @@ run's search results:
 | most power | 1.077 mW (fast_cold, tune 1), against 1.14 with the 5 % margin |
 | area | 14451 um2 with the stated 3000 um2 of bias block |
 
-It misses four constraints, listed in the design file's `missed` key:
+It missed four constraints, then listed in the design file's `missed` key:
 
 | constraint | predicted | limit with its margin |
 |---|---|---|
@@ -248,12 +280,86 @@ a design decision:
 matching better than the gate area gives (common-centroid arrays, a trim),
 or a tuning that does not take the units to gm/ID 17 at tune 0.
 
+### Attempts 6 and 7: the mended model
+
+The core's first runs (doc/core.md) showed the filter model's sigmas off,
+bias-line devices in triode and no room for the core's own spread at the
+tune-0 cut-off. Before attempt 6 the sizer changed as follows:
+
+- the mended mismatch model (doc/models.md): each unit's gm mismatch, the
+  common-mode balance of each node's currents, each integrator's bias line;
+- the bias lines' own devices as six more variables, 19 in all;
+- every device of the cell in the saturation constraint, the lines'
+  included (design review P3);
+- the DC gain and the attenuation with 2.9 sigma at every sign-off corner
+  and both tune ends, so the gain's centre is held with its spread (P4);
+- f3db with 2.9 sigma of mismatch at the fastest corner, tune 0, and the
+  slowest, tune 1, and the bias solved for it (P2);
+- THD driven with 0.3 x I_B1 on each input (W3).
+
+Attempt 6 (`python3 -m batlad size specs/lpf3.toml --best --form pmos --k
+1.5 --popsize 10 --generations 16`, report and design kept out of the
+tree) reached a violation of 11.94 with the crossings held and 0.461
+without. Its point (13391 um2) had short triodes in the bias lines, whose
+mismatch set the unit bias to 34 % at tune 0 and 26 % at tune 1, and it
+missed 21 constraints, the attenuation with 2.9 sigma among them.
+
+Attempt 7 started the same search from attempt 5's design, which then
+stood in `design/lpf3.json` (`python3 -m batlad size specs/lpf3.toml
+--best --form pmos --k 1.5 --popsize 12 --generations 20 --start
+design/lpf3.json`). It reached 6.82 with the crossings held and 0.648
+without; as neither pass met every constraint, the point with the least
+violation with the crossings held was taken. It is the design now in
+`design/lpf3.json`:
+
+| item | value |
+|---|---|
+| form, k | PMOS, 1.5 |
+| main unit, cascode unit | 7.13/0.33 um, 15.33/0.15 um |
+| sink unit, its cascode | 1.55/0.22 um, 9.75/0.15 um |
+| mtr, mbt (the lines' triodes) | 3.24/0.18 um, 1.34/0.6 um |
+| mbr, mbcd/mbcd2/mbcr, mcr/mcr2 (the lines' own units) | 4.58/1.4 um, 14.67/0.54 um, 3.23/0.23 um |
+| C1, integ2, integ3 (cint sides) | 15.9, 23.6, 15.2 um |
+| IB at tune 0, tune 1 (typical reference) | 9.109, 24.49 uA (2.7x) |
+| a main unit's current at typical, tune 0 and 1 | 1.363, 7.824 uA (5.7x) |
+| fastest, slowest corner at one bias | typical, slow_hot |
+| main unit at typical, tune 0 and 1 | gm/ID 23.8 and 15.1, kappa 0.815 and 0.653 |
+| sigma of the unit bias from the bias line, typical | 12.1 % (tune 0), 7.5 % (tune 1) |
+| sigma of the DC gain, attenuation, f3db at typical, tune 0 | 0.238 dB, 1.59 dB, 1.64 MHz |
+| most power | 0.817 mW (slow_hot, tune 1), against 1.14 |
+| area | 16327 um2 with the stated 3000 um2 of bias block |
+
+The lines' own devices do two things. `mbr`, long against short sink
+units, makes one unit carry 11-39 % of IB, a share that rises at slow_hot
+and falls at fast_cold; that offsets the devices' own speed, so the
+cut-off spreads far less over the corners (doc/core.md) and the tuning
+range asked of the bias falls from 8.3x to 5.7x. The larger triodes bring
+the line's mismatch from 14.5 % (attempt 5's sizes, mended model) to
+12.1 % at tune 0. The price is the lines' current, IB in each of three
+branches, which exceeds the units' at tune 0.
+
+The active constraints are the cut-off under mismatch at (typical, tune 0),
+23.73 MHz against 23.75, and at (slow_hot, tune 1), 52.57 against 52.5, and
+the gain's high side at (slow_hot, tune 0). What still binds is the DC
+gain with its spread, missed at every corner and tune end: its sigma is
+0.24 dB at tune 0 against about 0.11 dB that the row's width leaves. The
+gain's centre is held by A0 through the cascodes' lengths (above); here
+the centre reads -6.14 to -6.34 dB and the spread is what misses. The
+misses at the crossing corner fast_hot (`mbcr` 30.6 mV into triode) and of
+`mbr`'s 10 mV margin at tune 0 (8.2 mV) stand beside it. The THD item
+(0.802 % against 0.8 with its margin) is the model's; the model read THD
+1.7x high on attempt 5's integ and 1.14-1.20x on this one (`make
+check-predictions`). On the core's schematic the design meets every
+nominal row and both cut-off rows under mismatch, and misses the DC gain
+under mismatch (doc/core.md).
+
 ## The report
 
 Beside the point and every constraint with its slack, the report gives
 the bias reference at each corner and the factor taken at each extreme;
-the least A0 at the crossing corners; gm/ID, a unit pair's sigma and the
-sigma of gain and attenuation at both tune ends (design review V2); the
+the least A0 at the crossing corners; at both tune ends the main unit's
+gm/ID and kappa, the sigma of the unit bias from the bias line, the gain
+and the sigmas of gain, attenuation and f3db (design review V2); the
 saturation window at each corner, with the cell's replicas making the
 cascode lines and with ideal lines (every stack's middle node at its
 lower device's vdsat + 10 mV); the best point of each form and k side by

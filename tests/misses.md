@@ -20,7 +20,7 @@ reasoning, kept here instead of being dropped. None of them fails CI.
 | 13 | with wire resistance in the extraction, the PMOS integ's outputs carry a differential DC current of 0.08-0.20 uA at the five corners (0.8-2 % of the output copy's bias; the NMOS integ 0.34-0.68 uA); without resistance, and on the schematic, the NMOS integ read under 1e-7 uA. The halves of the layout differ in their wiring; no row judges the output offset of integ | `make crossings` on both forms, 2026-12-23; `signoff sim ... int_cm` with the default extraction on the NMOS integ, 2026-12-22 (doc/integ.md) | open: symmetric layout of the halves with the common-centroid mirrors (architecture step 10); the offset row of lpf3 (stretch) when the core lands |
 | 14 | the model's THD of the NMOS integ at 1 MHz, typical, 10 uA reads 0.46 % against int_thd's 1.08 % on the schematic and 1.92 % extracted (ratios 0.42 and 0.24, limit a factor of 1.5); at 1 MHz the distortion comes from the residual differential loss, a difference of nearly equal stack currents finer than the tables resolve. Listed in `batlad/predictcheck.py` as the items integ_nmos.typical.ibias10u.f1MHz.* (printed as MISS). On the PMOS integ, whose residual loss is 1.5 uS, the model reads 0.40 % against 0.42 % on the schematic at 1 MHz (ratio 0.94, `make check-predictions`, 2026-12-23). At fast_cold and 25 MHz the model reads 0.23 % against 0.50 % on the schematic (not a judged point) | `python3 -m batlad predictcheck check`, 2026-12-22; a scratch run of the model at fast_cold | open: the THD row is judged on the filter (architecture step 7), whose nodes are loaded by couplings of order gm_o; the model's figure there is compared when the core lands |
 | 15 | int_thd sets its drive from the small-signal gain, so each output's fundamental reads 2.81-2.85 uA at 1 MHz against the 3.0 uA meant (compression of 5-6 %); on the extracted netlist 1.0-2.8 % of its THD is second harmonic from the unequal halves (row 13), under 1e-6 % on the schematic | `signoff sim ... int_thd` at the three corners, 2026-12-22 | open: the filter's thd bench (architecture step 7) sets its drive at the input, as the row defines it |
-| 16 | the filter model's sigma of attenuation assumes the main devices' gate settles where their k units carry the bias; a model holding the gate voltage instead reads 1.5-7 % different, and the PMOS sources' mismatch reaches no tau in either. sigma of gain, of attenuation and of offset, and the input noise, are not compared with ngspice | a second, independent implementation of the filter model (not kept) | partly: the core's 30-sample run at typical (`make core-study`, 2026-12-23, doc/core.md) compares the sigmas of gain, attenuation, f3db and offset (row 36); the input noise waits for the noise bench (architecture step 6e) |
+| 16 | the filter model's first sigma of attenuation assumed the main devices' gate settles where their k units carry the bias, with no sink or bias line reaching any tau; the mended model spreads every node current through the common-mode balance and counts the bias lines (doc/models.md). The input noise is not compared with ngspice | a second, independent implementation of the first filter model (not kept) | partly: the core's 30-sample runs at typical compare the sigmas of gain, attenuation, f3db and offset (`make core-study`, 2026-12-23, doc/core.md, row 36); the input noise waits for the noise bench (architecture step 6e) |
 | 17 | the sized PMOS integ's A0 (31.20-34.49 dB at its design bias at the sign-off corners, 28.70 dB at slow_hot and 28.18 dB at fast_hot at the tune-1 bias) meets the 28.66 dB floor but not the 37.7 dB that 2.9 sigma of gain mismatch asks at a 1 % unit mismatch; at (slow_hot, tune 1) it clears the floor by 0.04 dB, and integ_a0 is judged at the design bias only | `signoff run` and `make crossings` at the tune ends, 2026-12-23 (doc/integ.md) | open: the core's rows judge the filter at both tune ends (architecture step 6) |
 | 18 | no design meets specs/lpf3.toml after five attempts (doc/sizer.md). The design taken, attempt 5's best point (PMOS, k = 1.5, 14451 um2), is predicted to miss the DC gain with 2.9 sigma of mismatch at typical (-7.19 to -5.13 dB at tune 0, -6.78 dB at tune 1, against -6.4 to -5.6 with the margins) and saturation at fast_hot, tune 0 (-2.6 mV against 10 mV); a unit pair of its main units matches to 6 % at tune 0, where about 1.4 % is needed | `python3 -m batlad size specs/lpf3.toml --best`, attempts 1 to 5, 2026-12-22 and 2026-12-23 | open: a design decision beyond sizes (doc/sizer.md); the mismatch model is to be compared with the core's 30-sample run first (row 16) |
 | 19 | the layout code placed one output pair per half only, so an integ with two output pairs could not be drawn, and the sizer estimated those integrators' area by adding the extra devices' areas | a probe of the area model with k = 4 and two outputs | closed: the layout plan draws one or two output pairs, two-unit copies and lossy feedback in either form; the area model measures the same plan, and `make check-layouts` runs those shapes through drc, lvs and pex (2026-12-23) |
@@ -31,16 +31,20 @@ reasoning, kept here instead of being dropped. None of them fails CI.
 | 24 | the hand-started PMOS integ's sink cascode unit and the triode of its line were set once and not swept | `make crossings`, 2026-12-23 | closed: the sizer sizes both (unit_bias_cascode, bias_triode) with every other unit; the sized integ keeps its sinks' cascodes at least 122 mV past their saturation voltage at the five corners and both tune ends (doc/integ.md) |
 | 25 | the sizer wrote the whole design file from its result: a found design would have replaced the entries it does not size, `integ_nmos` among them | reading `batlad/sizer.py`'s design writer | closed: the writer keeps every entry it does not size (`tests/test_sizer.py`, the best-point case); design/lpf3.json keeps integ_nmos and reference |
 | 26 | the model compares a lone integ whose outputs are held; the load an arriving output pair puts on a filter node (`models.arriving_load`) is checked against int_loss's AC conductance on OUTP of the lone integ at one point (+1.0 %), not on a node of the filter, and the capacitance it adds is not measured | `make check-predictions`, 2026-12-23 | partly: the model with the arriving pairs' load predicts the core's f3db 2.6-4.6 % low and its gain within 0.01 dB at three corners and both tune ends (`make check-predictions`, doc/core.md); the arriving load is not measured apart on a filter node |
-| 27 | the saturated-pair items (row 9) are judged at typical only, at three points, at one drain-source voltage for the PMOS unit and at the sizes of the lone integ, which follow the design file; on the hand-started units, at gm/ID 20, the fit read under the measurement at all five seeds tried (1003 to 1007: -1.7 to -12.2 %, -5.6 % on average), so it may read the tune-0 units about 5 % optimistic; a 200-pair sigma scatters by about 5 %, so an error under about 10 % is not resolved | `python3 -m batlad tables check` and the same deck at seeds 1004 to 1007 run outside the check, 2026-12-23 (doc/models.md) | open: the sizer's units at its own gm/ID when it finds a design (architecture step 5d); the core's 30-sample run |
+| 27 | the saturated-pair items (row 9) are judged at typical only, at three points, at one drain-source voltage for the PMOS unit and at the sizes of the lone integ, which follow the design file; on the hand-started units, at gm/ID 20, the fit read under the measurement at all five seeds tried (1003 to 1007: -1.7 to -12.2 %, -5.6 % on average), so it may read the tune-0 units about 5 % optimistic; a 200-pair sigma scatters by about 5 %, so an error under about 10 % is not resolved | `python3 -m batlad tables check` and the same deck at seeds 1004 to 1007 run outside the check, 2026-12-23 (doc/models.md) | partly: the PMOS points now sit at the design's tune-end unit currents (attempt 7: 1.369 and 7.840 uA, gm/ID 24.5 and 15.5) and the gm spread is compared too, all six items within 7 % (`make check-tables`, 2026-12-23); one seed and typical only still |
 | 28 | the bias reference's random part (sigma of its current 0.93-1.37 % over the five corners, 1.09 % at typical) comes from the pair constants fitted at tt, 27 C in the linear region and is used at every corner, while its devices run in weak inversion; no Monte Carlo run of the reference cell compares it, and the tuning DAC's own mismatch, which copies the 1.56 uA up to the integrators' bias, is in no model yet | `python3 -m batlad reference check specs/lpf3.toml`, 2026-12-23; reasoning | open: a mismatch run of the reference and the DAC with the bias block (architecture step 8) |
 | 29 | the reference current follows the supply, as its triode's gate sits on the rail: at VDD 1.1 V the model reads -10.1 % at typical, -11.4 % at slow_hot and -8.7 % at fast_cold; the spec holds VDD at 1.2 V at every corner, so no row sees it, and ngspice has not been run at another supply | a scratch run of `reference.solve` at vdd = 1.1 V, 2026-12-23 (not kept) | open: the supply's tolerance is not in the spec; the bias block's bench decides (architecture step 8) |
 | 30 | the sizer's design writer knew nothing of the `reference` entry and would have dropped it | reading `batlad/sizer.py`'s design writer | closed as row 25 |
 | 31 | the start-up branch is a stated 2 uA in the sizer's power model (`models.STARTUP_BUDGET_A`), not a modelled current, and the reference's ngspice `.op` finds the operating point without a start-up; how the cell leaves its state with no current is not simulated | reasoning; `python3 -m batlad reference check specs/lpf3.toml`, 2026-12-23 | open: Mst1/Mst2 and the startup bench (architecture step 8) |
 | 32 | the integrator model reads fu 4-5.5 % low at the sized integ's tune-0 bias (1.78 uA, gm/ID about 17) and, on attempt 4's point at 2.05 uA, 10.2-10.9 % low, past the check's 10 % (its main units' gate capacitance read 22 % over ngspice's there); the sizer's f3db_low at (fast_cold, tune 0) is active at 23.71 MHz against 23.75 with its 5 % margin, so the real filter may reach the row's 25 MHz there | `make check-predictions` and a scratch ngspice run of the device figures, 2026-12-23 | open: on the core at (fast_cold, tune 0) the model reads f3db 22.89 MHz against core_ac's 23.98 MHz (-4.6 %) and the schematic keeps 1.0 MHz under the row at ideal bias (`make core-study`, 2026-12-23, doc/core.md); the model's repair, step 6b |
-| 33 | the model's THD of the sized PMOS integ at 1 MHz, typical, 5.137 uA reads 0.66 % against int_thd's 0.39 % on the schematic (ratio 1.69, limit a factor of 1.5); at 25 MHz 0.38 % against 0.33 %. Listed in `batlad/predictcheck.py` (printed as MISS); the model errs on the side that is safe for the THD row | `make check-predictions`, 2026-12-23 | open: the filter's thd bench (architecture step 7) |
+| 33 | the model's THD of attempt 5's PMOS integ at 1 MHz, typical, 5.137 uA read 0.66 % against int_thd's 0.39 % on the schematic (ratio 1.69, limit a factor of 1.5); at 25 MHz 0.38 % against 0.33 %. On attempt 7's integ (14.94 uA of IB, 3.29 uA a unit), with int_thd driving each output at 0.3 of the unit's current, the ratios read 1.20 (1 MHz) and 1.14 (25 MHz) and pass. int_thd takes the unit's current from the model (`iunit`), as no node of the extracted cell carries it alone, so the bench's amplitude is the model's; a model that misread the unit current would move both sides alike | `make check-predictions`, 2026-12-23 | open: the filter's thd bench with I_B1 read from its own operating point (architecture step 6e) |
 | 34 | the benches of integ take its design bias from `benches/integ_bias.inc`, written from design/lpf3.json; `make crossings` and the polarity study on the NMOS cell and the test designs pass their own bias (`--ibias 10u`, `--at ibias=10u`), so a run of those without it measures the NMOS cell at the PMOS integ's bias | reasoning | open |
-| 35 | on the core's schematic two rows miss: core_dc_gain_mismatch (3 of 60 samples outside, -6.668 dB at typical, tune 0, sample 6) and core_f3db_low_mismatch (8 of 30 samples over 25 MHz at fast_cold, tune 0, 29.15 MHz at worst, sample 23). The core's rows are stretch rows, printed and gating nothing, because a row of a cell with no layout fails and the locked pending list takes no new row; so a core row met now (core_dc_gain, core_f3db_low, core_f3db_high, core_attenuation, core_iout_dc, core_attenuation_mismatch, core_f3db_high_mismatch) would not fail CI if a change missed it | `signoff run`, 2026-12-23 (doc/core.md) | open: the model's repair and a new sizing (architecture step 6b); each met row gates once the core's layout lands (step 6c) |
-| 36 | the filter model's sigmas against the core's 30 samples at typical are off by more than 30 %: gain 1.36x (tune 0) and 1.72x (tune 1), attenuation 0.45x and 0.66x, f3db 0.27x and 0.39x; the offset agrees (1.04x and 1.06x). The gain follows the units' gm, not their current; the bias lines set each integrator's unit bias on their own and are not in the model (design review P1, P2) | `make core-study`, 2026-12-23 (doc/core.md) | open: architecture step 6b |
-| 37 | bias-line devices of the core in triode: `mbcd2` -27.6 mV at (typical, tune 1) and -123.4 mV at (slow_hot, tune 1), `mbr` -1.2 mV at (fast_cold, tune 0); the unit bias sits 4.5 % under IB at (slow_hot, tune 1) and 4.6-4.9 % over it at tune 0. No row judges `core_op`'s margins, and the model's margins and the sizer's saturation constraint cover the signal path only (design review P3) | `make core-study`, 2026-12-23 (doc/core.md) | open: architecture step 6b |
+| 35 | on the core's schematic, attempt 7's design misses core_dc_gain_mismatch: 6 of 60 samples outside, -6.740 dB at typical, tune 0, sample 6 (attempt 5's design: 3 of 60, -6.668 dB; it also missed core_f3db_low_mismatch, 29.15 MHz, now met at 24.24 MHz). The core's rows are stretch rows, printed and gating nothing, because a row of a cell with no layout fails and the locked pending list takes no new row; so a core row met now (core_dc_gain, core_f3db_low, core_f3db_high, core_attenuation, core_iout_dc, core_attenuation_mismatch, core_f3db_low_mismatch, core_f3db_high_mismatch) would not fail CI if a change missed it | `signoff run`, 2026-12-23 (doc/core.md) | open: each met row gates once the core's layout lands (architecture step 6c); the gain's spread needs about 0.11 dB of sigma against 0.27 (architecture step 7) |
+| 36 | the mended filter model's sigma of attenuation reads 1.38x (tune 1) and 1.30x (tune 0) of the core's 30 samples at typical on attempt 7's design (1.41x and 1.28x on attempt 5's); gain (0.89x, 0.96x), f3db (1.03x, 1.02x) and offset (0.98x, 0.99x) lie within 30 %. A 30-sample sigma scatters by about 13 %, and both designs read high, so the model errs by about a third on the safe side; the cause is not found (the first model read 0.45x and 0.66x) | `make core-study`, 2026-12-23 (doc/core.md) | open |
+| 37 | on attempt 5's design bias-line devices of the core were in triode (`mbcd2` -123.4 mV at slow_hot, tune 1; `mbr` -1.2 mV at fast_cold, tune 0). On attempt 7's design every device that must be saturated is, at the three corners and both tune ends on the schematic, but `mbr` keeps only 9.5 mV at (slow_hot, tune 0) (model 8.9 mV), under the sizer's 10 mV, and the model puts `mbcr` 30.6 mV into triode at the crossing fast_hot, tune 0; no row judges `core_op`'s margins, only `make check-predictions` holds the model to them | `make core-study`, attempt 7's sizer report, 2026-12-23 (doc/core.md, doc/sizer.md) | open: the crossing runs of the core (architecture step 6c) |
 | 38 | `core_ac` reads magnitudes only, so an output pair wired the other way at the filter output (integ3's second pair) gives the same figures; the tests show the other four pairs' flips change the response | `tests/test_core_bench.py` (the flipped-pair cases) | open |
 | 39 | the core's benches take ideal bias currents, the same at every corner, from sources outside the cell; the bias block's own spread is only applied as a factor on the cut-off rows (doc/core.md), and the tuning between the ends is linear in current by the bench's own choice | reasoning | open: the bias block and the tuning sweep (architecture steps 6d and 8) |
+| 40 | attempt 7's bias lines set one unit's current to 11-39 % of IB through devices of other shapes than the units (`mbr` 4.58/1.4 um against sinks of 1.55/0.22 um), a width-and-length ratio whose value follows the corner; the tables' model of it agrees within 0.2 points of IB with `core_op` on the schematic, but how the ratio moves after extraction, at the crossing corners and with the bias block's own current is not measured, and the lines draw more current than the units at tune 0 | reading the design of attempt 7 against `core_op` (`make core-study`, 2026-12-23) | open: the core's extracted runs and crossings (architecture step 6c), the bias block (step 8) |
+| 41 | the sizer's searches do not converge: with 19 variables attempt 6 (1976 candidates a pass) took a point whose bias lines mismatch by 34 %, and attempt 7, started from attempt 5's design, a better one; a longer search or another start may find a smaller or better point, and the same seed with another budget gives another design | attempts 6 and 7 (doc/sizer.md) | open |
+| 42 | the bias line's sigma is read by forward steps of 1 mV and 1 % on each line device, one at a time: first order, with no cross terms, and the triodes' sensitivity is large (d ln I / dVT about 13 per volt on attempt 5's design), so a line far from linear over its own sigma is misread; the model's f3db sigma agrees with the samples within 3 %, which bounds the error at typical only | reasoning; `make core-study`, 2026-12-23 | open |
+| 43 | `core_ac`'s iout_dc_pct, the figure of the stretch row core_iout_dc, divides by IB x the output copy's units, taken as the copies' bias; with attempt 7's bias lines a unit carries 11-39 % of IB, so the figure reads 2.6-9.4x low against the copies' own bias. On the schematic it stays under 0.001 % on either basis. The bench has no node that carries the unit current alone on the extracted cell | reading `benches/core_ac.sp` against attempt 7's `core_op` (unit bias over IB), 2026-12-23 | open: the bench's denominator from its own operating point with the core's layout (architecture step 6c) |
