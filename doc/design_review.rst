@@ -417,7 +417,10 @@ Severity:
        and core_f3db_high_mismatch too (59.37 MHz, slow_hot) (``signoff
        run``, 2026-12-23). The model's sigma of f3db reads 1.03x and 1.02x,
        of attenuation 1.30x and 1.38x of the samples' (``make core-study``);
-       the attenuation at tune 1 is tests/misses.md row 36. The rows print as
+       the attenuation at tune 1 is tests/misses.md row 36. The sizer ranks
+       its fastest corner at 10 uA a unit, which put typical, not
+       fast_cold, under the tune-0 item; the model reads 25.05 MHz at
+       fast_cold with 2.9 sigma (tests/misses.md row 44). The rows print as
        stretch rows until the core is drawn (step 6c).
    * - P3
      - Bias-line devices leave saturation and nothing looked at them.

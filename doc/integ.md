@@ -5,9 +5,11 @@ Filter", section 3.2 (differential integrator, eq. 3.51 and 3.62-3.66) with
 the 3x mirror ratio of eq. 3.90. Since the third review of the plan its
 signal path is in PMOS (architecture, section 2). Circuit and device names:
 `batlad/circuits.py`; sizes: `design/lpf3.json`, entry `integ`, written by
-the sizer (doc/sizer.md, attempt 5): the units of the filter's integrators
-with k = 3 for eq. 3.90, the first integrator's capacitor, and the
-geometric mean of the filter's bias at its two tune ends, 5.137 uA. The
+the sizer (doc/sizer.md, attempt 7): the units and bias lines of the
+filter's integrators with k = 3 for eq. 3.90, the first integrator's
+capacitor, and the geometric mean of the filter's IB at its two tune ends,
+14.94 uA, at which a unit carries 3.29 uA at typical (the bias lines'
+own devices set the share). The
 benches take that bias by default (`benches/integ_bias.inc`, written from
 the design file), so the rows of integ are judged inside the filter's
 tuning range.
@@ -93,29 +95,39 @@ forms and every shape of `tests/cases/design/`). Mirrors are not common-centroid
 
 The generator draws one or two output pairs, one- or two-unit output copies
 (k = 1.5 as three main units over two-unit copies), lossy or lossless
-feedback, and bias devices with or without cascodes. `make check-layouts`
-runs the six shapes of `tests/cases/design/` through signoff's drc, lvs and
-pex; all six passed on 2026-12-23 (`python3 -m batlad variant check
-tests/cases/design/*.json`, 20 s on 8 cores).
+feedback, bias devices with or without cascodes, and bias lines whose
+devices have sizes of their own (`line_bias`, `line_bias_cascode`,
+`line_cascode`). `make check-layouts` runs the seven shapes of
+`tests/cases/design/` through signoff's drc, lvs and pex; all seven
+passed in the CI run of 2026-12-23 on a clean clone (`python3 -m batlad
+variant check tests/cases/design/*.json`).
 
 ## Extraction
 
 `signoff` extracts `integ` with wire resistance (`parasitics = "rc"` in
 `signoff/lpf3.toml`). The run `signoff run signoff/lpf3.toml` (signoff 1.6c,
-2026-12-23, on the sized integ) gave 175 fF and 324 resistors of wiring, a
+2026-12-23, on attempt 5's integ) gave 175 fF and 324 resistors of wiring, a
 drawn area of 3373.1 um2 (105.54 x 31.96 um), and clean drc and lvs (32
 devices, 7 ports). All figures below are from netlists extracted this way,
 except the margins, which are read on the schematic.
 
 ## Rows on integ
 
-The same run judged the rows of integ at its design bias, 5.137 uA:
+The `signoff run` of 2026-12-23 on attempt 7's integ (drc, lvs and pex
+clean, drawn area 3925.2 um2, the area model within 0.001 %) judged the
+rows of integ at its design bias, 14.94 uA of IB:
 
 | row | bound | typical, slow_hot, fast_cold |
 |---|---|---|
-| integrator_cm_gain (int_cm) | -15.56 +- 1 dB (eq. 3.90: 1/6) | -15.57 to -15.59 dB |
-| integ_out_dc (int_cm) | +-0.5 uA | -0.0044 to -0.0060 uA |
-| integ_a0 (int_ac) | at least 28.66 dB | 31.20 to 34.49 dB |
+| integrator_cm_gain (int_cm) | -15.56 +- 1 dB (eq. 3.90: 1/6) | -15.58 to -15.60 dB |
+| integ_out_dc (int_cm) | +-0.5 uA | -0.0014 to -0.0038 uA |
+| integ_a0 (int_ac) | at least 28.66 dB | 29.92 to 34.85 dB |
+
+On attempt 5's integ (5.137 uA) the same rows read -15.57 to -15.59 dB,
+-0.0044 to -0.0060 uA and 31.20 to 34.49 dB. The run of attempt 7's
+integ caught both faults again (faults, 2 of 2); the fault figures below
+and the crossing runs that follow are of attempt 5's integ and were not
+made again on attempt 7's.
 
 The reference's own simulation prints -16.07 dB for the 3x integrator
 (section 3.2.4, its common-mode frequency response figure) and -16.17 dB in

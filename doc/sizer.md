@@ -338,6 +338,14 @@ the line's mismatch from 14.5 % (attempt 5's sizes, mended model) to
 12.1 % at tune 0. The price is the lines' current, IB in each of three
 branches, which exceeds the units' at tune 0.
 
+The cut-off under mismatch is held at the sizer's fastest and slowest
+corners, ranked by the ideal ladder at 10 uA a unit. With attempt 7's bias
+lines that ranking (typical, slow_hot) is not the one at the tune-0 bias,
+where fast_cold is faster: there the model puts f3db with 2.9 sigma at
+25.05 MHz, over the item's 23.75 and the row's 25 (a scratch call of the
+sizer's own figures, tests/misses.md row 44). The core's 30 samples at
+fast_cold reach 24.24 MHz (doc/core.md).
+
 The active constraints are the cut-off under mismatch at (typical, tune 0),
 23.73 MHz against 23.75, and at (slow_hot, tune 1), 52.57 against 52.5, and
 the gain's high side at (slow_hot, tune 0). What still binds is the DC

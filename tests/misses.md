@@ -48,3 +48,4 @@ reasoning, kept here instead of being dropped. None of them fails CI.
 | 41 | the sizer's searches do not converge: with 19 variables attempt 6 (1976 candidates a pass) took a point whose bias lines mismatch by 34 %, and attempt 7, started from attempt 5's design, a better one; a longer search or another start may find a smaller or better point, and the same seed with another budget gives another design | attempts 6 and 7 (doc/sizer.md) | open |
 | 42 | the bias line's sigma is read by forward steps of 1 mV and 1 % on each line device, one at a time: first order, with no cross terms, and the triodes' sensitivity is large (d ln I / dVT about 13 per volt on attempt 5's design), so a line far from linear over its own sigma is misread; the model's f3db sigma agrees with the samples within 3 %, which bounds the error at typical only | reasoning; `make core-study`, 2026-12-23 | open |
 | 43 | `core_ac`'s iout_dc_pct, the figure of the stretch row core_iout_dc, divides by IB x the output copy's units, taken as the copies' bias; with attempt 7's bias lines a unit carries 11-39 % of IB, so the figure reads 2.6-9.4x low against the copies' own bias. On the schematic it stays under 0.001 % on either basis. The bench has no node that carries the unit current alone on the extracted cell | reading `benches/core_ac.sp` against attempt 7's `core_op` (unit bias over IB), 2026-12-23 | open: the bench's denominator from its own operating point with the core's layout (architecture step 6c) |
+| 44 | the sizer holds the cut-off under mismatch at its own fastest and slowest corners, ranked by the ideal ladder at 10 uA a unit; for attempt 7 those are typical and slow_hot, while the core's row core_f3db_low_mismatch is judged at fast_cold. With attempt 7's bias lines the ranking at 10 uA differs from the one at the tune-0 bias, and the model puts f3db + 2.9 sigma at (fast_cold, tune 0) at 25.05 MHz (19.66 MHz, sigma 1.86 MHz, reference at its modelled ratio) against the sizer's 23.75 and the row's 25; the 30 samples on the schematic reach 24.24 MHz | `sizer.Filter` figures and sigmas at each sign-off corner of attempt 7's point, a scratch call, 2026-12-23 | open: the cut-off items under mismatch at every sign-off corner, or the corners ranked at the tune ends' bias, in the next sizing |
