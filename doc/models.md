@@ -83,10 +83,12 @@ each tau. A fixed-seed Monte Carlo of the graph (4000 draws, seed 1) agrees
 within 10 % with every term present. For mbr, a sink unit itself, the line
 sensitivity is the sink's gm/ID within 5 %.
 
-On the design of 2026-12-23 (attempt 5, doc/sizer.md) the model reads the
-bias line's sigma at 14.5 % of the unit bias at tune 0 and 6.6 % at tune 1
-(typical). The triodes mbt, mbt2, mtr, mtr2 and the diode mbr give all of
-it; the cascodes add under 0.1 % of the variance. The model's sigmas
+On attempt 5's design (doc/sizer.md) the model reads the bias line's sigma
+at 14.5 % of the unit bias at tune 0 and 6.6 % at tune 1 (typical, a
+scratch call of `models.line_sigma`, 2026-12-23). The triodes mbt, mbt2,
+mtr, mtr2 and the diode mbr give nearly all of it; each cascode adds under
+0.5 % of the variance. On attempt 7's design, with larger triodes and a
+long mbr, it reads 12.1 % and 7.5 % (the sizer's report). The model's sigmas
 against the core's 30 samples are in doc/core.md.
 
 ### Offset and noise
