@@ -530,3 +530,16 @@ def test_thd_drive_given_on_each_input(pmos):
     bigger = models.thd_pct(op, sizes, 0.3, f_hz=f, c_in_f=ss["c_in_f"], h_abs=h,
                             drive_a=2 * 0.3 * op["i_main_a"] / h)
     assert bigger["thd_pct"] > by_drive["thd_pct"]
+
+
+@pytest.mark.parametrize("case", ["nmos_k3", "nmos_k3_cascoded", "pmos_k3", "pmos_k3_uncascoded",
+                                  "pmos_k1p5_line_units"])
+def test_line_map_matches_the_cell(case):
+    # models.LINE_PARTS repeats the cell's bias lines: the same devices,
+    # polarities and sizes as circuits.integ draws
+    from batlad import circuits
+    design = design_mod.load(f"{CASES}/{case}.json")
+    _, devs, _ = circuits.integ(design)
+    drawn = {m.name: ({"n": "nmos", "p": "pmos"}[m.kind], (m.w_um, m.l_um)) for m in devs
+             if not circuits.half(m.name)}
+    assert models.line_sizes(entry_of(f"{CASES}/{case}.json")) == drawn
