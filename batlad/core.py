@@ -121,7 +121,6 @@ def sigmas(fig, constants, vdd):
         sig_bias.append(bias / math.sqrt(s.output_units))
         ib_copy.append(s.output_units * op["i_bias_a"])
     out["offset_ua"] = filtermodel.offset_sigma_ua(ks, sig_main, sig_bias, ib_copy, fig["a0s"])
-    out["line_pct"] = [100 * u["sigma_line"] for u in units]
     if not set(SIGMA_KEYS) <= set(out):
         raise CoreError(f"the model gave sigmas of {sorted(out)}")
     return out

@@ -474,7 +474,6 @@ def gain_sigmas(taus, units, a0s=None, fps_hz=None, f_stop_hz=F_STOP_HZ):
     integ = real_integrators(taus, a0s, fps_hz)
     n = len(integ[0])
     basis = mismatch_basis(_check_units(units, n))
-    a, _ = ladder.graph(n)
     places = [("a", j, j) for j in range(n)] + [("a", i, j) for j, i in output_copies(n) if i < n] \
         + [("c", j, None) for j, i in output_copies(n) if i == n]
     slope = []

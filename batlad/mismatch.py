@@ -240,41 +240,13 @@ def kappa(unit, vgs, vds, vsb=0.0, step_v=KAPPA_STEP_V):
     return float((hi["gm"] - lo["gm"]) / (2 * step_v) * mid["id"] / mid["gm"] ** 2)
 
 
-def sink_bias(table, d, unit_ua=None):
-    """VGS and VDS of one NMOS sink unit of the PMOS integ at the unit
-    current unit_ua (IBIAS where not given; a bias line whose devices are
-    not the units' sets another), from the tables. The triode and the diode
-    of the cascode line carry IBIAS and set V(IBIAS); the sink's cascode,
-    gate at V(IBIAS), carries the unit
-    current with its drain taken at V(IBIAS) too (saturated, its current
-    barely follows the drain), which puts the sink's drain at its source.
-    Where the line's diode is the sink's cascode unit, that is the diode's
-    source."""
-    ib = d["ibias_ua"] * 1e-6
-    iu = ib if unit_ua is None else unit_ua * 1e-6
-    tri = device(table, "nmos", d["bias_triode"]["w_um"], d["bias_triode"]["l_um"])
-    diode = device(table, "nmos", *design_mod.line_unit(d, "line_bias_cascode"))
-    cas = device(table, "nmos", d["unit_bias_cascode"]["w_um"], d["unit_bias_cascode"]["l_um"])
-    sink = device(table, "nmos", d["unit_bias"]["w_um"], d["unit_bias"]["l_um"])
-    vgs_max = float(table.grid["vgs_v"][-1])
-
-    def diode_gate(vbt):
-        return vbt + _solve(lambda v: diode.id_a(v, v, vbt) - ib, 0.05, vgs_max, "cascode line's diode")
-
-    vbt = _solve(lambda v: tri.id_a(diode_gate(v), v) - ib, 0.005, 0.6, "cascode line's triode")
-    vib = diode_gate(vbt)
-    vs = _solve(lambda v: cas.id_a(vib - v, vib - v, v) - iu, 0.005, vib - 0.05, "sink's cascode source")
-    vgs = _solve(lambda v: sink.id_a(v, vs) - iu, 0.05, vgs_max, "sink's gate")
-    return vgs, vs, sink.op(vgs, vs)["vdss"]
-
-
-def sat_points(table, d, tune_ua, sink_ua=None):
+def sat_points(table, d, tune_ua, sink):
     """The integ's PMOS main unit at |VDS| SAT_PMOS_VDS_V carrying the unit
     current of each tune end (tune_ua, tune0 then tune1), and its NMOS sink
-    unit at the unit current of integ (sink_ua, IBIAS where not given).
-    Voltages to 0.1 mV as the deck
-    writes them, each with the tables' vdsat and kappa there; a point less
-    than SAT_MARGIN_V past vdsat fails."""
+    unit at its operating point in integ, sink = (|VGS| V, |VDS| V, ID uA)
+    from the integrator model. Voltages to 0.1 mV as the deck writes them,
+    each with the tables' vdsat and kappa there; a point less than
+    SAT_MARGIN_V past vdsat fails."""
     w, l = d["unit_main"]["w_um"], d["unit_main"]["l_um"]
     main = device(table, "pmos", w, l)
     vgs_max = float(table.grid["vgs_v"][-1])
@@ -287,13 +259,12 @@ def sat_points(table, d, tune_ua, sink_ua=None):
                        "vdsat_v": round(float(main.op(vgs, SAT_PMOS_VDS_V)["vdss"]), 4),
                        "kappa": kappa(main, vgs, SAT_PMOS_VDS_V)})
 
-    vgs, vds, vdsat = sink_bias(table, d, sink_ua)
-    vgs, vds = round(vgs, 4), round(vds, 4)
     wb, lb = d["unit_bias"]["w_um"], d["unit_bias"]["l_um"]
-    i_tag = d["ibias_ua"] if sink_ua is None else round(sink_ua, 3)
-    points.append({"tag": f"nmos.w{wb:g}_l{lb:g}.id{i_tag:g}ua", "dev": "nmos", "w_um": wb,
-                   "l_um": lb, "vgs_v": vgs, "vds_v": vds, "vdsat_v": round(vdsat, 4),
-                   "kappa": kappa(device(table, "nmos", wb, lb), vgs, vds)})
+    sink_dev = device(table, "nmos", wb, lb)
+    vgs, vds, i_ua = round(sink[0], 4), round(sink[1], 4), round(sink[2], 3)
+    points.append({"tag": f"nmos.w{wb:g}_l{lb:g}.id{i_ua:g}ua", "dev": "nmos", "w_um": wb,
+                   "l_um": lb, "vgs_v": vgs, "vds_v": vds, "vdsat_v": round(float(sink_dev.op(vgs, vds)["vdss"]), 4),
+                   "kappa": kappa(sink_dev, vgs, vds)})
     for p in points:
         if p["vds_v"] - p["vdsat_v"] < SAT_MARGIN_V:
             raise TableError(f"saturated pairs: {p['tag']} at |VDS| {p['vds_v']:g} V is less than "

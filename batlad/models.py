@@ -185,7 +185,7 @@ def _line(f, what, vdd, near=None):
 
 # The bias lines' devices of each form, by their names in the cell, and
 # the part of the design entry each is sized by: its line_* key where the
-# entry has one, else the unit it copies. "sig" devices are of the signal
+# entry has one, else the unit it copies (design.LINE_UNITS). "sig" devices are of the signal
 # path's polarity, "bias" of the sinks' (or sources').
 LINE_PARTS = {
     ("pmos", True): {"mbt": ("bias", "bias_triode"), "mbcd": ("bias", "line_bias_cascode"),
@@ -204,8 +204,6 @@ LINE_PARTS = {
                       "mcr2": ("sig", "line_cascode"), "mtr2": ("sig", "vb_triode"),
                       "mbr": ("bias", "line_bias")},
 }
-LINE_DEFAULT = {"line_bias": "unit_bias", "line_bias_cascode": "unit_bias_cascode",
-                "line_cascode": "unit_cascode"}
 TRIODES = ("mtr", "mtr2", "mtr3", "mbt", "mbt2")     # in triode by design, no margin
 NEAR_V = 0.02
 NEAR_STEP_V = 0.02
@@ -218,8 +216,8 @@ def line_sizes(sizes):
     out = {}
     for name, (pol, part) in LINE_PARTS[(s.signal, s.cascoded)].items():
         size = getattr(s, part)
-        if size is None and part in LINE_DEFAULT:
-            size = getattr(s, LINE_DEFAULT[part])
+        if size is None and part in design_mod.LINE_UNITS:
+            size = getattr(s, design_mod.LINE_UNITS[part])
         out[name] = (kinds[pol], size)
     return out
 
@@ -368,6 +366,8 @@ def integ_op(table, sizes, vdd=1.2):
         "iout_dc_a": i_bo - i_o, "power_w": vdd * supply, "branches_a": lines["branches_a"],
         "ops": ops, "margins_mv": margins_mv, "devices": (n, c), "bias_unit": lambda u: bias_unit(u)[0],
         "sinks": (p, pc), "line": line, "lines": lines, "ibias_a": s.ibias_a,
+        # one sink unit's |VGS| and |VDS|
+        "sink_bias_v": (w_bg, ws if s.cascoded else w_in),
     }
 
 

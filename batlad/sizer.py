@@ -130,8 +130,9 @@ def point_of(entry):
             point[name] = models.cmim_f(entry["cint"]["w_um"], entry["cint"]["l_um"]) * 1e12
             continue
         part, key = name.split(".")
-        block = entry.get(part) or entry[models.LINE_DEFAULT[part]]
-        point[name] = block[key]
+        size = design_mod.line_unit(entry, part) if part in design_mod.LINE_UNITS else \
+            (entry[part]["w_um"], entry[part]["l_um"])
+        point[name] = size[0] if key == "w_um" else size[1]
     point["signal"], point["main_units"], point["output_units"] = (entry["signal"], entry["main_units"],
                                                                    entry["output_units"])
     return point
@@ -430,16 +431,6 @@ def solve_bias(f, spec, roles, ref, constants=None):
     return ib0, ib1, notes
 
 
-def unit_sigma(op, point, constants):
-    """Pair sigma of a main unit's current, gm/ID sigma_VT and sigma_beta,
-    and the unit's gm/ID."""
-    w, l = unit(point, "unit_main")
-    gm_id = op["ops"]["mm"]["gm"] / op["ops"]["mm"]["id"]
-    svt = mismatch.sigma_vt_mv(constants, point["signal"], w, l) * 1e-3
-    sb = mismatch.sigma_beta_pct(constants, point["signal"], w, l) * 1e-2
-    return math.hypot(gm_id * svt, sb), gm_id
-
-
 CROSSING = "crossing corner"
 
 
@@ -498,9 +489,9 @@ def evaluate(spec, point, constants, limits, ref, with_thd=False, with_crossings
                                   "f3db_sigma_mhz": sg["f3db_mhz"]}
 
     # CUT-OFF UNDER MISMATCH
-    # At the corners of the core's f3db mismatch rows, with the reference at
-    # its modelled current there: the reference's random part is held by
-    # the cut-off items above.
+    # At the fastest corner, tune 0, and the slowest, tune 1 (extremes),
+    # with the reference at its modelled current there: the reference's
+    # random part is held by the cut-off items above.
     for role, tune in (("fast", 0), ("slow", 1)):
         corner = roles[role]
         where = f"{corner.name}.tune{tune}"

@@ -192,9 +192,10 @@ def mismatch_items(constants):
 
 def unit_currents(table, entry, tune_ua, design_path=None):
     """The main unit's current (uA) at each tune end's IBIAS in the core's
-    first integrator, and the sink unit's at integ's design bias, from the
-    integrator model on table: the bias lines set them, 1:1 only where the
-    lines' devices are the units."""
+    first integrator, and one sink unit's operating point in integ at its
+    design bias, (|VGS| V, |VDS| V, ID uA), from the integrator model on
+    table: the bias lines set them, 1:1 only where the lines' devices are
+    the units."""
     try:
         design = design_mod.load(design_path or design_mod.DESIGN)
         first = design_mod.core(design)
@@ -203,16 +204,17 @@ def unit_currents(table, entry, tune_ua, design_path=None):
     try:
         tune = tuple(1e6 * models.integ_op(table, models.IntegSizes.from_design(first, ib, "integ1"))["i_main_a"]
                      for ib in tune_ua)
-        sink = 1e6 * models.integ_op(table, models.IntegSizes.from_design({"integ": entry}))["i_bias_a"]
+        op = models.integ_op(table, models.IntegSizes.from_design({"integ": entry}))
+        sink = (*op["sink_bias_v"], 1e6 * op["i_bias_a"])
     except models.ModelError as e:
         raise TableError(f"saturated pairs: {e}") from e
     return tune, sink
 
 
-def pair_sat_run(table, entry, tune_ua, folder=BUILD, sink_ua=None):
+def pair_sat_run(table, entry, tune_ua, sink, folder=BUILD):
     """The integ's units in saturation on the kit's mismatch library, one
     run in its own folder."""
-    points = mismatch.sat_points(table, entry, tune_ua, sink_ua)
+    points = mismatch.sat_points(table, entry, tune_ua, sink)
     run_folder = Path(folder) / "check" / "pair_sat"
     tables.run_ngspice(mismatch.sat_deck(points), run_folder)
     return mismatch.sat_sigmas(run_folder / "pairs.raw", points)
@@ -266,9 +268,9 @@ def run(spec, folder=BUILD, design_path=None):
         raise TableError(f"{sat_table.path}: built at {sat_table.process} {sat_table.temp_c:g} C, the "
                          f"mismatch library is tt 27 C")
     entry = mismatch.integ_entry(design_path)
-    tune_ua, sink_ua = unit_currents(sat_table, entry, mismatch.tune_ends_ua(design_path), design_path)
+    tune_ua, sink = unit_currents(sat_table, entry, mismatch.tune_ends_ua(design_path), design_path)
     with ThreadPoolExecutor(max_workers=len(corners) + 1) as pool:
-        sat = pool.submit(pair_sat_run, sat_table, entry, tune_ua, folder, sink_ua)
+        sat = pool.submit(pair_sat_run, sat_table, entry, tune_ua, sink, folder)
         direct = list(pool.map(lambda c: direct_items(c, loaded[c.name], folder), corners))
         sat_rows = sat.result()
     items = [it for d in direct for it in d]

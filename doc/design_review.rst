@@ -393,8 +393,9 @@ Severity:
        bias.
      - Fixed: the gain's sigma takes each unit's gm error (kappa gm/ID
        sigma_VT and sigma_beta) and the node currents' common-mode balance
-       (``filtermodel.mismatch_basis``, doc/models.md), held by hand
-       figures and a Monte Carlo in ``tests/test_filtermodel.py``. A
+       (``filtermodel.mismatch_basis``, doc/models.md);
+       ``tests/test_filtermodel.py`` compares it with closed-form figures
+       and a Monte Carlo. A
        saturated pair's gm sigma is held within 20 % of the kit's mismatch
        library at both tune-end currents (``make check-tables``, -3.1 % and
        +1.2 %). On attempt 7's design the model reads the gain's sigma 0.89x

@@ -511,7 +511,7 @@ def test_sat_deck_seed_library_and_thread(monkeypatch):
     assert all(f"v({n}{pi})" in saved.split() for n in "gd" for pi in range(len(SAT_POINTS)))
 
 
-# SINK BIAS AND POINTS
+# SATURATED POINTS
 
 class SquareLaw:
     """id = K/2 (VGS - VT)^2 in saturation, K ((VGS - VT) VDS - VDS^2/2)
@@ -545,7 +545,7 @@ class StubTable:
 
 
 DESIGN = json.loads((Path(__file__).resolve().parent.parent / "design" / "lpf3.json").read_text())
-# the stubs below describe a bias line built of the units themselves
+# the design's integ without its bias lines' own keys, as the stubs below size it
 ENTRY = {k: v for k, v in DESIGN["integ"].items() if not k.startswith("line_")}
 # the line's triode K 1e-4, the cascode unit 2e-4, the sink 5e-4, the PMOS
 # main unit 4e-4 A/V^2 with VT 0.30004 V, so its gate is rounded to 0.1 mV
@@ -555,6 +555,8 @@ STUBS = {("nmos", ENTRY["bias_triode"]["w_um"], ENTRY["bias_triode"]["l_um"]): S
          ("pmos", ENTRY["unit_main"]["w_um"], ENTRY["unit_main"]["l_um"]): SquareLaw(4e-4, 0.30004)}
 # unit currents (uA) at the tune ends: overdrives 0.1 and 0.25 V
 TUNE_UA = (2.0, 12.5)
+# the sink's point as the integrator model gives it: |VGS|, |VDS|, ID (uA)
+SINK = (0.5, 0.23149, 10.0)
 
 
 def stub_entry(**change):
@@ -563,32 +565,10 @@ def stub_entry(**change):
     return d
 
 
-def test_sink_bias_hand_figures(monkeypatch):
-    # at 10 uA: the cascode unit's overdrive sqrt(2 I / K) = sqrt(0.1) V;
-    # the triode at VGS = V(BT) + VT + vov carries I = K_t (V(BT) vov +
-    # V(BT)^2 / 2): V(BT) = sqrt(vov^2 + 2 I / K_t) - vov = 0.23149 V; the
-    # sink's VGS = VT + sqrt(2 I / K_s) = 0.5 V
-    assert len(STUBS) == 4
-    monkeypatch.setattr(mismatch, "device", lambda table, dev, w, l: STUBS[(dev, w, l)])
-    vgs, vds, vdsat = mismatch.sink_bias(StubTable(), stub_entry(ibias_ua=10.0))
-    assert vgs == pytest.approx(0.5, abs=1e-6)
-    assert vdsat == pytest.approx(0.2, abs=1e-6)
-    assert vds == pytest.approx(math.sqrt(0.3) - math.sqrt(0.1), abs=1e-6)
-    assert vds == pytest.approx(0.23149, abs=1e-5)
-
-
-def test_sink_bias_without_solution_fails(monkeypatch):
-    # 2 mA asks the line's diode (2e-4 A/V^2) for an overdrive of 4.5 V,
-    # beyond the table's gate range
-    monkeypatch.setattr(mismatch, "device", lambda table, dev, w, l: STUBS[(dev, w, l)])
-    with pytest.raises(TableError, match="no solution"):
-        mismatch.sink_bias(StubTable(), stub_entry(ibias_ua=2000.0))
-
-
 def test_sat_points_from_design_sizes(monkeypatch):
     monkeypatch.setattr(mismatch, "device", lambda table, dev, w, l: STUBS[(dev, w, l)])
     d = stub_entry(ibias_ua=10.0)
-    points = mismatch.sat_points(StubTable(), d, TUNE_UA)
+    points = mismatch.sat_points(StubTable(), d, TUNE_UA, SINK)
     main, sink = d["unit_main"], d["unit_bias"]
     assert [p["tag"] for p in points] == [f"pmos.w{main['w_um']:g}_l{main['l_um']:g}.tune0",
                                           f"pmos.w{main['w_um']:g}_l{main['l_um']:g}.tune1",
@@ -611,17 +591,17 @@ def test_sat_points_past_tables_vdsat_only(monkeypatch, extra_v, ok):
     monkeypatch.setattr(mismatch, "device", lambda table, dev, w, l: stubs[(dev, w, l)])
     d = stub_entry(ibias_ua=10.0)
     if ok:
-        assert mismatch.sat_points(StubTable(), d, TUNE_UA)[1]["vdsat_v"] == 0.2895
+        assert mismatch.sat_points(StubTable(), d, TUNE_UA, SINK)[1]["vdsat_v"] == 0.2895
     else:
         with pytest.raises(TableError, match="less than 10 mV past"):
-            mismatch.sat_points(StubTable(), d, TUNE_UA)
+            mismatch.sat_points(StubTable(), d, TUNE_UA, SINK)
 
 
 def test_sat_points_tune_current_out_of_reach_fails(monkeypatch):
     # 400 uA asks the main unit for an overdrive of 1.41 V
     monkeypatch.setattr(mismatch, "device", lambda table, dev, w, l: STUBS[(dev, w, l)])
     with pytest.raises(TableError, match="main unit's gate at tune1: no solution"):
-        mismatch.sat_points(StubTable(), stub_entry(ibias_ua=10.0), (2.0, 400.0))
+        mismatch.sat_points(StubTable(), stub_entry(ibias_ua=10.0), (2.0, 400.0), SINK)
 
 
 # KAPPA
@@ -723,14 +703,3 @@ def test_tune_ends_ua_garbled_design_fails(tmp_path, change):
         mismatch.tune_ends_ua(write_full_design(tmp_path, design))
 
 
-def test_sink_bias_at_a_unit_current_other_than_ibias(monkeypatch):
-    # the line still carries IBIAS (10 uA: V(IBIAS) = 0.23149 + 0.2 +
-    # sqrt(0.1) V); the sink's cascode and the sink carry 2.5 uA: the
-    # cascode's overdrive sqrt(2 x 2.5 uA / 2e-4) = sqrt(0.025) V puts the
-    # sink's drain at V(IBIAS) - 0.2 - sqrt(0.025); the sink's VGS is
-    # 0.2 + sqrt(2 x 2.5 uA / 4e-4) = 0.3 V when its K is 4e-4
-    monkeypatch.setattr(mismatch, "device", lambda table, dev, w, l: STUBS[(dev, w, l)])
-    vgs_ib, vds_ib, _ = mismatch.sink_bias(StubTable(), stub_entry(ibias_ua=10.0))
-    vgs, vds, _ = mismatch.sink_bias(StubTable(), stub_entry(ibias_ua=10.0), unit_ua=2.5)
-    assert vds == pytest.approx(vds_ib + math.sqrt(0.1) - math.sqrt(0.025), abs=1e-6)
-    assert vgs < vgs_ib

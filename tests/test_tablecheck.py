@@ -256,10 +256,10 @@ POINT = {"tag": "pmos.w4_l0.5.tune1", "dev": "pmos", "w_um": 4.0, "l_um": 0.5, "
 def test_pair_sat_run_without_raw_file_fails(tmp_path, monkeypatch):
     # ngspice that ends without writing pairs.raw
     runs = []
-    monkeypatch.setattr(mismatch, "sat_points", lambda table, entry, tune_ua, sink_ua=None: [POINT])
+    monkeypatch.setattr(mismatch, "sat_points", lambda table, entry, tune_ua, sink: [POINT])
     monkeypatch.setattr(tables, "run_ngspice", lambda deck, folder: runs.append(Path(folder)) or "")
     with pytest.raises(TableError, match="cannot read"):
-        tablecheck.pair_sat_run(None, {}, (1.0, 10.0), folder=tmp_path)
+        tablecheck.pair_sat_run(None, {}, (1.0, 10.0), (0.5, 0.2, 10.0), folder=tmp_path)
     assert runs == [tmp_path / "check" / "pair_sat"]
 
 
@@ -270,7 +270,23 @@ def test_pair_sat_run_garbled_raw_file_fails(tmp_path, monkeypatch):
                                                 "No. Variables: 1203\nBinary:\n")
         return ""
 
-    monkeypatch.setattr(mismatch, "sat_points", lambda table, entry, tune_ua, sink_ua=None: [POINT])
+    monkeypatch.setattr(mismatch, "sat_points", lambda table, entry, tune_ua, sink: [POINT])
     monkeypatch.setattr(tables, "run_ngspice", run)
     with pytest.raises(TableError, match="header lacks"):
-        tablecheck.pair_sat_run(None, {}, (1.0, 10.0), folder=tmp_path)
+        tablecheck.pair_sat_run(None, {}, (1.0, 10.0), (0.5, 0.2, 10.0), folder=tmp_path)
+
+
+def test_sink_point_is_the_integrator_models():
+    # the saturated sink pair sits where models.integ_op puts integ's sink
+    from batlad import design as design_mod
+    from batlad import models, tables
+    table = tables.load(mismatch.SAT_CORNER)
+    entry = mismatch.integ_entry()
+    tune, sink = tablecheck.unit_currents(table, entry, mismatch.tune_ends_ua())
+    op = models.integ_op(table, models.IntegSizes.from_design(design_mod.load()))
+    assert sink == (*op["sink_bias_v"], 1e6 * op["i_bias_a"])
+    first = models.IntegSizes.from_design(design_mod.core(design_mod.load()), mismatch.tune_ends_ua()[0], "integ1")
+    assert tune[0] == 1e6 * models.integ_op(table, first)["i_main_a"]
+    # the unit carries what the op's own sink stack gives at that point
+    p, _ = op["sinks"]
+    assert p.id_a(*op["sink_bias_v"]) == pytest.approx(op["i_bias_a"], rel=1e-6)

@@ -136,15 +136,14 @@ each difference taken over the pair's mean.
   (`tablecheck.unit_currents`). The unit is `integ`'s, and the check fails
   if an integrator of the core has another main unit.
 - NMOS sink unit at its operating point in the PMOS integ at its design
-  bias, typical, computed from the tables. The sink carries the model's
-  unit current of integ. The triode and the diode of the cascode line
-  carry IBIAS and set V(IBIAS). The sink's cascode, gate at V(IBIAS),
-  carries the unit current, and we hold the sink's drain at its source
-  and its gate where it carries the unit current there. On the
-  hand-started integ (10 uA, line and units alike) that gave 0.388 V at
-  the gate and 0.344 V at the drain, where `benches/int_op.sp` on the
-  schematic at typical, run in ngspice with the sink's node voltages
-  printed as well, read 0.388 V and 0.341 V.
+  bias, typical: the gate, drain and current that the integrator model
+  (`models.integ_op`) solves for one sink unit, its bias lines included.
+  `make check-predictions` holds the model's sink margin within 10 mV of
+  `benches/int_op.sp` on the schematic. An earlier version solved the
+  cascode line a second time by hand for this point; on the hand-started
+  integ (10 uA, line and units alike) it gave 0.388 V at the gate and
+  0.344 V at the drain, where int_op, run in ngspice with the sink's node
+  voltages printed as well, read 0.388 V and 0.341 V.
 
 Before the run every point must be 10 mV past the tables' vdsat, and in the
 run every device 10 mV past PSP's vdss, or the check fails. Each error is
@@ -160,7 +159,7 @@ at the tune ends, 1.369 and 7.840 uA a main unit):
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | PMOS main, tune 0 | 7.13/0.33 | 0.362 | 0.3 | 1.369 | 24.5 | 0.827 | 5.178 | 4.986 | -3.7 % | 4.283 | 4.152 | -3.1 % | 185.4 |
 | PMOS main, tune 1 | 7.13/0.33 | 0.4501 | 0.3 | 7.84 | 15.53 | 0.660 | 3.253 | 3.230 | -0.7 % | 2.203 | 2.228 | +1.2 % | 160.1 |
-| NMOS sink, 3.294 uA | 1.55/0.22 | 0.3973 | 0.1544 | 3.247 | 19.26 | 0.741 | 16.85 | 17.87 | +6.0 % | 12.59 | 13.28 | +5.5 % | 28.2 |
+| NMOS sink, 3.294 uA | 1.55/0.22 | 0.396 | 0.1694 | 3.253 | 19.30 | 0.743 | 16.89 | 17.91 | +6.0 % | 12.66 | 13.35 | +5.4 % | 43.5 |
 
 All six items pass. The same check on attempt 5's design, the one the
 core was first measured on (tune ends 1.7781 and 14.8411 uA a unit, lines
