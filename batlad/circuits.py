@@ -80,6 +80,7 @@ def integ(design=None, name="integ"):
 
     um, uc, ub, ut = unit("unit_main"), unit("unit_cascode"), unit("unit_bias"), unit("vb_triode")
     ubc, ubt = (unit("unit_bias_cascode"), unit("bias_triode")) if cascoded else (None, None)
+    uo = design_mod.unit_output(d)
     lb, lc = design_mod.line_unit(d, "line_bias"), design_mod.line_unit(d, "line_cascode")
     lbc = design_mod.line_unit(d, "line_bias_cascode") if cascoded else None
 
@@ -124,7 +125,9 @@ def integ(design=None, name="integ"):
     # device, each under its cascode. mf takes its gate from the other half
     # and cancels mm's loss in differential mode. mo is the integrator's gm
     # device, tau = C/gm_o; the bias replicas mbo supply the DC that mo
-    # carries, so OUT carries signal current only.
+    # carries, so OUT carries signal current only. mo takes the unit_output
+    # size, the main unit's by default, and its replicas and cascode keep
+    # theirs, so an mo of another size leaves a DC error at OUT.
     halves = {}
     caps = []
     for h, o in (("P", "N"), ("N", "P")):
@@ -133,7 +136,7 @@ def integ(design=None, name="integ"):
         for j in range(d["outputs"]):
             sfx = h if d["outputs"] == 1 else f"{h}{j + 1}"
             out = "OUT" + sfx
-            sig_devs += [mos("mo" + sfx, sig, "Y" + sfx, inh, rs, um, out_u),
+            sig_devs += [mos("mo" + sfx, sig, "Y" + sfx, inh, rs, uo, out_u),
                          mos("moc" + sfx, sig, out, vb, "Y" + sfx, uc, out_u)]
             if cascoded:
                 bias_devs += [mos("mbo" + sfx, bia, "Z" + sfx, bg, rb, ub, out_u),

@@ -60,12 +60,21 @@ def predict(spec, corner, design, tune, entry=ENTRY, scale=1.0):
     """The filter model at one corner and tune setting: each integrator's
     operating point and small signal from the tables, the load of the
     output pairs arriving at its node from their senders, and the ladder's
-    figures with these real integrators."""
+    figures with these real integrators. The output pairs' DC errors move
+    the nodes they feed (first order, in the common-mode balance), and
+    with them the gm on each gate."""
     table = tables.load(corner.name)
     sizes = integ_sizes(design, bias_ua(design, tune, entry, scale), entry)
     n = len(sizes)
     ops = [models.integ_op(table, s, spec.vdd) for s in sizes]
     sss = [models.integ_small_signal(op, s, corner.cap, corner.temp_c) for op, s in zip(ops, sizes)]
+
+    # output DC errors into the nodes they feed
+    entries = [models.balance_entry(op, s) for op, s in zip(ops, sizes)]
+    shifts = filtermodel.output_dc_shifts(entries, [op["i_main_a"] for op in ops],
+                                          [op["output_error_a"] for op in ops])
+    sss = [models.shifted(ss, s, e, float(z)) for ss, s, e, z in zip(sss, sizes, entries, shifts)]
+
     g_arrive, c_arrive = [0.0] * n, [0.0] * n
     for j, i in filtermodel.output_copies(n):
         if i < n:
@@ -77,28 +86,49 @@ def predict(spec, corner, design, tune, entry=ENTRY, scale=1.0):
     taus, a0s, fps = list(taus), list(a0s), list(fps)
     fig = filtermodel.filter_figures(taus, a0s, fps)
     fig["peaking_db"] = filtermodel.peaking_db(taus, a0s, fps)
-    fig["power_mw"] = 1e3 * sum(op["power_w"] for op in ops)
-    fig["vin_v"] = ops[0]["vin_v"]
-    fig["margins_mv"] = core_margins(ops, sizes, spec.vdd)
+
+    # each node draws back what its arriving pairs' copies leave out; the
+    # pair at the filter output is held by the bench
+    held = sum(ops[j]["held_pair_w"] for j, i in filtermodel.output_copies(n) if i < n)
+    fig["power_mw"] = 1e3 * (sum(op["power_w"] for op in ops) + held)
+
+    # the filter output's DC current as core_ac reads it: the last
+    # integrator's, its copies moved with its node
+    last, (t_last, _) = ops[-1], filtermodel.output_ratios(entries[-1])
+    moved = last["i_out_a"] * t_last * float(shifts[-1])
+    fig["iout_dc_ua"] = 1e6 * (last["iout_dc_a"] + (moved if sizes[-1].signal == "pmos" else -moved))
+
+    # each node moved by its units' shift, z / (gm/ID) from the signal rail
+    nodes = [op["u_in"] + float(z) / e["gm_id_main"] for op, e, z in zip(ops, entries, shifts)]
+    fig["v_nodes_v"] = [u if s.signal == "nmos" else spec.vdd - u for u, s in zip(nodes, sizes)]
+    fig["vin_v"] = fig["v_nodes_v"][0]
+    fig["margins_mv"] = core_margins(ops, sizes, spec.vdd, nodes)
+    fig["dc_shifts"] = [float(z) for z in shifts]
     fig.update(taus=taus, a0s=a0s, fps=fps, ops=ops, sizes=sizes)
     return fig
 
 
-def core_margins(ops, sizes, vdd):
-    """Least margin (mV) of each device kind over the integrators, the
-    output pairs judged with their drains at the node each feeds: a
+def core_margins(ops, sizes, vdd, nodes=None):
+    """Least margin (mV) of each device kind over the integrators, each
+    integrator's stacks at its node (nodes, u from the signal rail; each
+    solved V(IN) where not given), the output pairs judged with their gates
+    at the sender's node and their drains at the node each feeds: a
     neighbour's input node, or for the filter output the level core_op
     holds it at, integ1's input node."""
     n = len(ops)
+    nodes = [op["u_in"] for op in ops] if nodes is None else nodes
     out = {}
-    for op in ops:
-        for kind, m in op["margins_mv"].items():
-            if kind not in ("mo", "moc", "mbo", "mboc"):
-                out[kind] = min(out.get(kind, math.inf), float(m))
-    for j, i in filtermodel.output_copies(n):
-        node = ops[i if i < n else 0]["u_in"]
-        for kind, m in models.output_margins(ops[j], sizes[j], node, vdd).items():
+
+    def take(margins):
+        for kind, m in margins.items():
             out[kind] = min(out.get(kind, math.inf), float(m))
+
+    for op, s, u in zip(ops, sizes, nodes):
+        own = models.node_margins(op, s, u, vdd)
+        take({kind: own.get(kind, m) for kind, m in op["margins_mv"].items()
+              if kind not in ("mo", "moc", "mbo", "mboc")})
+    for j, i in filtermodel.output_copies(n):
+        take(models.output_margins(ops[j], sizes[j], nodes[i if i < n else 0], vdd, nodes[j]))
     return out
 
 
@@ -109,18 +139,23 @@ def sigmas(fig, constants, vdd):
     sizes, ops = fig["sizes"], fig["ops"]
     units = [models.mismatch_entry(op, s, constants, vdd) for s, op in zip(sizes, ops)]
     out = filtermodel.gain_sigmas(fig["taus"], units, fig["a0s"], fig["fps"])
-    ks, sig_main, sig_bias, ib_copy = [], [], [], []
+    ks, sig_main, sig_bias, sig_output, ib_copy, io_copy = [], [], [], [], [], []
     for s, op in zip(sizes, ops):
         o = op["ops"]
         bia = "nmos" if s.signal == "pmos" else "pmos"
         # pair sigma of one unit's current in saturation, as a fraction
         main = mismatch.sat_sigma_fit_pct(constants, s.signal, *s.unit_main, o["mm"]["gm"] / o["mm"]["id"]) / 100
         bias = mismatch.sat_sigma_fit_pct(constants, bia, *s.unit_bias, o["mb"]["gm"] / o["mb"]["id"]) / 100
+        output = mismatch.sat_sigma_fit_pct(constants, s.signal, *s.output_unit,
+                                            o["mo"]["gm"] / o["mo"]["id"]) / 100
         ks.append(s.k)
         sig_main.append(main / math.sqrt(s.output_units))
         sig_bias.append(bias / math.sqrt(s.output_units))
+        sig_output.append(output / math.sqrt(s.output_units))
         ib_copy.append(s.output_units * op["i_bias_a"])
-    out["offset_ua"] = filtermodel.offset_sigma_ua(ks, sig_main, sig_bias, ib_copy, fig["a0s"])
+        io_copy.append(ib_copy[-1] - op["output_error_a"])
+    out["offset_ua"] = filtermodel.offset_sigma_ua(ks, sig_main, sig_bias, ib_copy, fig["a0s"], sig_output,
+                                                   io_copy)
     if not set(SIGMA_KEYS) <= set(out):
         raise CoreError(f"the model gave sigmas of {sorted(out)}")
     return out

@@ -12,6 +12,7 @@ BIAS_CASCODE = ("unit_bias_cascode", "bias_triode")   # both or neither
 # A bias line's own sizes, each optional, and the unit it defaults to
 LINE_UNITS = {"line_bias": "unit_bias", "line_bias_cascode": "unit_bias_cascode",
               "line_cascode": "unit_cascode"}
+OUTPUT_UNIT = "unit_output"                            # the output copies' own size, unit_main by default
 K_MIN = 1.5                                            # design review R2
 
 
@@ -88,6 +89,9 @@ def integ(design, name="integ"):
                               f"(no '{BIAS_CASCODE[0]}'), so there is no line cascode to size")
         _size(d[part], "w_um", f"{name}.{part}")
         _size(d[part], "l_um", f"{name}.{part}")
+    if OUTPUT_UNIT in d:
+        _size(d[OUTPUT_UNIT], "w_um", f"{name}.{OUTPUT_UNIT}")
+        _size(d[OUTPUT_UNIT], "l_um", f"{name}.{OUTPUT_UNIT}")
     _size(d, "ibias_ua", name)
     return d
 
@@ -112,6 +116,13 @@ def line_unit(d, part):
     """The size of a bias line's devices, (w_um, l_um): the entry's own
     key, or the unit it copies."""
     s = d.get(part, d[LINE_UNITS[part]])
+    return s["w_um"], s["l_um"]
+
+
+def unit_output(d):
+    """The size of the output copies mo, (w_um, l_um): the entry's own
+    key, or the main unit."""
+    s = d.get(OUTPUT_UNIT, d["unit_main"])
     return s["w_um"], s["l_um"]
 
 

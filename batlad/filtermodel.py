@@ -322,14 +322,25 @@ def cm_dc_gain(ks):
 #   tau and so the cut-off.
 # The bias lines are common to both halves, so they add nothing to the
 # differential offset (offset_terms).
+#
+# The output copies may be of a unit of their own (unit_output), with their
+# own gm/ID, kappa and sigmas and a current of current_output main-unit
+# currents each. A gate step that moves the main units' current by z moves
+# the copies' by t z (t their gm/ID over the main units'), and one copy
+# unit's gm is q = t x current_output main units' gm. So M takes n_o q
+# from each sender, and the loss (n_m - n_f) / (n_o q) in the coupling's
+# units. Of the main unit's size all three ratios are 1.
 
 UNIT_FIELDS = ("main_units", "feedback_units", "output_units", "gm_id_main", "kappa_main", "svt_main_v",
-               "sbeta_main", "gm_id_bias", "svt_bias_v", "sbeta_bias", "sigma_line")
+               "sbeta_main", "gm_id_bias", "svt_bias_v", "sbeta_bias", "sigma_line", "gm_id_output",
+               "kappa_output", "svt_output_v", "sbeta_output", "current_output")
 
 
 def mismatch_units(main_units, feedback_units, output_units, gm_id_main, kappa_main, svt_main_v, sbeta_main,
-                   gm_id_bias, svt_bias_v, sbeta_bias, sigma_line=0.0):
-    """One integrator's entry of mismatch_basis, checked."""
+                   gm_id_bias, svt_bias_v, sbeta_bias, sigma_line=0.0, gm_id_output=None, kappa_output=None,
+                   svt_output_v=None, sbeta_output=None, current_output=1.0):
+    """One integrator's entry of mismatch_basis, checked. The output
+    copies' figures are the main unit's where they are not given."""
     out = {}
     for name, v in (("main_units", main_units), ("output_units", output_units)):
         out[name] = check_number(name, v)
@@ -340,7 +351,21 @@ def mismatch_units(main_units, feedback_units, output_units, gm_id_main, kappa_m
         out[name] = check_number(name, v, strict=False, high=0.1)
     for name, v in (("sbeta_main", sbeta_main), ("sbeta_bias", sbeta_bias), ("sigma_line", sigma_line)):
         out[name] = check_number(name, v, strict=False, high=1.0)
+    own = {"gm_id_output": (gm_id_output, "gm_id_main", {}),
+           "kappa_output": (kappa_output, "kappa_main", {}),
+           "svt_output_v": (svt_output_v, "svt_main_v", {"strict": False, "high": 0.1}),
+           "sbeta_output": (sbeta_output, "sbeta_main", {"strict": False, "high": 1.0})}
+    for name, (v, main, bounds) in own.items():
+        out[name] = out[main] if v is None else check_number(name, v, **bounds)
+    out["current_output"] = check_number("current_output", current_output)
     return out
+
+
+def output_ratios(u):
+    """(t, q) of one entry: the output copy's gm/ID over the main unit's,
+    and one copy unit's gm over one main unit's."""
+    t = u["gm_id_output"] / u["gm_id_main"]
+    return t, t * u["current_output"]
 
 
 def _check_units(units, n):
@@ -355,14 +380,40 @@ def _check_units(units, n):
 
 
 def cm_balance(units):
-    """M of the common-mode DC balance: n_b on the diagonal, n_o from each
+    """M of the common-mode DC balance: n_b on the diagonal, n_o q from each
     integrator that sends an output pair to the node."""
     n = len(units)
     m = np.diag([u["main_units"] + u["feedback_units"] for u in units]).astype(float)
     for j, i in output_copies(n):
         if i < n:
-            m[i, j] += units[j]["output_units"]
+            m[i, j] += units[j]["output_units"] * output_ratios(units[j])[1]
     return m
+
+
+def output_dc_shifts(units, i_main_a, error_a):
+    """Relative shift z of the main units' current on each gate when each
+    integrator's output pairs carry a DC error into the nodes they feed:
+    M z = r of the common-mode balance, each column of M scaled by its
+    gate's main-unit current i_main_a (A). error_a[j] is each of
+    integrator j's outputs' excess of replica current over copy current
+    (A, one half of a pair); a positive error raises the current of the
+    units on the fed node's gate."""
+    n = order_of(units)
+    units = _check_units(units, n)
+    i_main_a = check_values("i_main_a", i_main_a, n)
+    if isinstance(error_a, (str, bytes)) or not hasattr(error_a, "__len__") or len(error_a) != n:
+        raise ModelError(f"error_a must be a list of {n} currents, got {error_a!r}")
+    for j, v in enumerate(error_a, 1):
+        if not _is_number(v):
+            raise ModelError(f"error_a[{j}] must be a finite number, got {v!r}")
+    r = np.zeros(n)
+    for j, i in output_copies(n):
+        if i < n:
+            r[i] += error_a[j]
+    try:
+        return np.linalg.solve(cm_balance(units) * np.asarray(i_main_a)[None, :], r)
+    except np.linalg.LinAlgError:
+        raise ModelError("the common-mode DC balance is singular") from None
 
 
 def mismatch_basis(units):
@@ -373,6 +424,7 @@ def mismatch_basis(units):
     units = _check_units(units, n)
     a, _ = ladder.graph(n)
     copies = output_copies(n)
+    ratios = [output_ratios(u) for u in units]
     try:
         m_inv = np.linalg.inv(cm_balance(units))
     except np.linalg.LinAlgError:
@@ -381,7 +433,7 @@ def mismatch_basis(units):
 
     def add(sigma, r, loss, copy):
         """r: excess sink current at each node in unit currents; loss and
-        copy: gm errors of the loss (output-copy units) and of each copy."""
+        copy: gm errors of the loss (in the copies' gm) and of each copy."""
         if sigma == 0.0:
             return
         z = m_inv @ np.asarray(r, dtype=float)
@@ -389,10 +441,10 @@ def mismatch_basis(units):
         d_c = np.zeros(n)
         for j, u in enumerate(units):
             shift = u["kappa_main"] * z[j]
-            own_loss = (u["main_units"] - u["feedback_units"]) / u["output_units"]
+            own_loss = (u["main_units"] - u["feedback_units"]) / (u["output_units"] * ratios[j][1])
             d_a[j, j] -= loss.get(j, 0.0) + own_loss * shift
         for j, i in copies:
-            step = copy.get((j, i), 0.0) + units[j]["kappa_main"] * z[j]
+            step = copy.get((j, i), 0.0) + units[j]["kappa_output"] * ratios[j][0] * z[j]
             if i == n:
                 d_c[j] += step
             else:
@@ -403,32 +455,33 @@ def mismatch_basis(units):
         """(sigma, current step, gm step) of one finger's VT and beta
         variables, unit-normal."""
         gm_id = u[f"gm_id_{kind}"]
-        kappa = u["kappa_main"] if kind == "main" else 1.0
+        kappa = u[f"kappa_{kind}"] if kind in ("main", "output") else 1.0
         return ((u[f"svt_{kind}_v"], -gm_id, -kappa * gm_id), (u[f"sbeta_{kind}"], 1.0, 1.0))
 
     zero = [0.0] * n
     for j, u in enumerate(units):
         nm, nf, no = u["main_units"], u["feedback_units"], u["output_units"]
         nb = nm + nf
+        no_gm = no * ratios[j][1]           # the copies' gm in main units
         targets = [i for jj, i in copies if jj == j]
-        for sigma, cur, gm in steps(u, "main"):
+        for (sigma, cur, gm), (sigma_o, cur_o, gm_o) in zip(steps(u, "main"), steps(u, "output")):
             # main device: 2 n_m fingers
             s = sigma / math.sqrt(2 * nm)
             r = list(zero)
             r[j] = -nm * cur
-            add(s, r, {j: nm / no * gm}, {})
+            add(s, r, {j: nm / no_gm * gm}, {})
             # feedback copies: 2 n_f fingers
             if nf > 0:
                 s = sigma / math.sqrt(2 * nf)
                 r = list(zero)
                 r[j] = -nf * cur
-                add(s, r, {j: -nf / no * gm}, {})
+                add(s, r, {j: -nf / no_gm * gm}, {})
             # each output copy: 2 n_o fingers
             for i in targets:
                 r = list(zero)
                 if i < n:
-                    r[i] = -no * cur
-                add(sigma / math.sqrt(2 * no), r, {}, {(j, i): gm})
+                    r[i] = -no * u["current_output"] * cur_o
+                add(sigma_o / math.sqrt(2 * no), r, {}, {(j, i): gm_o})
         for sigma, cur, _ in steps(u, "bias"):
             # the node's sinks and each output pair's replicas
             r = list(zero)
@@ -501,20 +554,26 @@ def gain_sigmas(taus, units, a0s=None, fps_hz=None, f_stop_hz=F_STOP_HZ):
 # and feedback units enter its own input node; that node carries k + k_f
 # units a side.
 
-def offset_terms(ks, sigma_main, sigma_bias, ib_a):
+def offset_terms(ks, sigma_main, sigma_bias, ib_a, sigma_output=None, io_a=None):
     """DC errors as (integrator, node, kind, sigma of the differential
     error current in A). A unit is off by sigma / sqrt(2) (sigma one unit
     against another) and the two sides are independent, so an error over u
     main-device units and u bias units has a differential sigma of
-    I_B sqrt(u (sigma_main^2 + sigma_bias^2))."""
+    I_B sqrt(u (sigma_main^2 + sigma_bias^2)). An output pair's copy has
+    sigma_output and carries io_a where they are given (an output copy of
+    its own size), the main unit's sigma and ib_a where not."""
     ks, kf = feedback_units(ks)
     n = len(ks)
     sigma_main = check_values("sigma_main", sigma_main, n, strict=False, high=1.0)
     sigma_bias = check_values("sigma_bias", sigma_bias, n, strict=False, high=1.0)
     ib_a = check_values("ib_a", ib_a, n)
+    sigma_output = sigma_main if sigma_output is None else \
+        check_values("sigma_output", sigma_output, n, strict=False, high=1.0)
+    io_a = ib_a if io_a is None else check_values("io_a", io_a, n)
     out = []
     for j, node in output_copies(n):
-        out.append((j, node, "output pair", ib_a[j] * math.hypot(sigma_main[j], sigma_bias[j])))
+        copy = sigma_output[j] * (io_a[j] / ib_a[j])
+        out.append((j, node, "output pair", ib_a[j] * math.hypot(copy, sigma_bias[j])))
     for i in range(n):
         units = ks[i] + kf[i]
         spread = math.hypot(sigma_main[i], sigma_bias[i])
@@ -533,9 +592,9 @@ def dc_transfers(n, a0s=None):
     return list(h) + [1.0]
 
 
-def offset_sigma_ua(ks, sigma_main, sigma_bias, ib_a, a0s=None):
+def offset_sigma_ua(ks, sigma_main, sigma_bias, ib_a, a0s=None, sigma_output=None, io_a=None):
     """sigma of the differential output offset current in uA."""
-    terms = offset_terms(ks, sigma_main, sigma_bias, ib_a)
+    terms = offset_terms(ks, sigma_main, sigma_bias, ib_a, sigma_output, io_a)
     h = dc_transfers(len(ks), a0s)
     return math.sqrt(sum((h[node] * sigma) ** 2 for _, node, _, sigma in terms)) * 1e6
 

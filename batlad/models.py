@@ -84,6 +84,11 @@ class IntegSizes:
     line_bias: tuple = None             # the bias lines' own sizes, None for the unit they copy
     line_bias_cascode: tuple = None
     line_cascode: tuple = None
+    unit_output: tuple = None           # the output copies mo, None for unit_main
+
+    @property
+    def output_unit(self):
+        return self.unit_main if self.unit_output is None else self.unit_output
 
     @property
     def k(self):
@@ -108,7 +113,8 @@ class IntegSizes:
                    unit_bias=unit("unit_bias"), vb_triode=unit("vb_triode"), cint=unit("cint"),
                    signal=d["signal"], unit_bias_cascode=unit("unit_bias_cascode"),
                    bias_triode=unit("bias_triode"), line_bias=unit("line_bias"),
-                   line_bias_cascode=unit("line_bias_cascode"), line_cascode=unit("line_cascode"))
+                   line_bias_cascode=unit("line_bias_cascode"), line_cascode=unit("line_cascode"),
+                   unit_output=unit("unit_output"))
 
 
 def _root(f, lo, hi, what):
@@ -307,6 +313,7 @@ def integ_op(table, sizes, vdd=1.2):
     sig, bia = ("nmos", "pmos") if s.signal == "nmos" else ("pmos", "nmos")
     n = tables.device(table, sig, *s.unit_main)
     c = tables.device(table, sig, *s.unit_cascode)
+    m_o = tables.device(table, sig, *s.output_unit)
     p = tables.device(table, bia, *s.unit_bias)
     pc = tables.device(table, bia, *s.unit_bias_cascode) if s.cascoded else None
     line = line_devices(table, s)
@@ -329,17 +336,17 @@ def integ_op(table, sizes, vdd=1.2):
     vin = _scan_root(excess, 0.15, vdd - 0.05, 0.025, "input node")
     _, vx, i_m = _stack(n, c, vin, vb, vin)
 
-    # output copy under its cascode: its drain is held at V(IN), as the main
-    # device's cascode drain is, so the two stacks sit alike; so do the
-    # output replicas and the bias units
-    vy = vx
+    # output copy under its cascode, its drain held at V(IN) as the main
+    # device's cascode drain is: of the main unit's size the two stacks sit
+    # alike. The output replicas sit as the bias units do.
+    _, vy, i_mo = _stack(m_o, c, vin, vb, vin)
     i_b, ws = bias_unit(vin)
-    i_o, i_bo = s.output_units * i_m, s.output_units * i_b
+    i_o, i_bo = s.output_units * i_mo, s.output_units * i_b
     w_in = vdd - vin
 
     ops = {
         "mm": n.op(vin, vx), "mc": c.op(vb - vx, vin - vx, vx),
-        "mo": n.op(vin, vy), "moc": c.op(vb - vy, vin - vy, vy),
+        "mo": m_o.op(vin, vy), "moc": c.op(vb - vy, vin - vy, vy),
     }
     ops["mf"], ops["mfc"] = ops["mm"], ops["mc"]
     vds = {"mm": vx, "mf": vx, "mc": vin - vx, "mfc": vin - vx, "mo": vy, "moc": vin - vy}
@@ -352,7 +359,23 @@ def integ_op(table, sizes, vdd=1.2):
         vds.update({"mb": w_in, "mbo": w_in})
     margins_mv = {d: 1e3 * (vds[d] - ops[d]["vdss"]) for d in vds}
     margins_mv.update(line_margins_mv(line, lines))
-    supply = sum(lines["branches_a"]) + 2 * (s.bias_units * i_b + s.outputs * i_bo)
+    # The output DC error of each output, its replicas' current less its
+    # copies'. The replicas carry the bias units' current, which at the
+    # solved node is the main units', so the error is taken against that
+    # and leaves out the node's root residual: zero for copies of the main
+    # unit's size. int_cm reads the current driven out of the cell into a
+    # held OUT, by the copies in the PMOS form and the replicas in the NMOS.
+    i_match = s.output_units * i_m
+    error = i_match - i_o
+    iout_dc = i_o - i_match if s.signal == "pmos" else error
+
+    # The supply feeds the signal side in the PMOS form, the bias side in
+    # the NMOS form, and a held OUT takes the difference. held_pair_w is
+    # what one held pair leaves out against its replicas; a filter node
+    # balances it instead and draws it back.
+    i_supply_out = i_bo - error if s.signal == "pmos" else i_bo
+    supply = sum(lines["branches_a"]) + 2 * (s.bias_units * i_b + s.outputs * i_supply_out)
+    held_pair_w = 2 * vdd * (i_bo - i_supply_out)
     gm_o = s.output_units * stack_gm(ops["mo"], ops["moc"])[0]
 
     def volts(u):
@@ -362,9 +385,10 @@ def integ_op(table, sizes, vdd=1.2):
         "vb_v": volts(vb), "vbg_v": volts(lines["u_bg"]), "vdd_v": vdd, "gm_o": gm_o,
         "vbc_v": None if lines["u_bc"] is None else volts(lines["u_bc"]),
         "vin_v": volts(vin), "u_in": vin, "u_vb": vb, "vx_u": vx, "vy_u": vy,
-        "i_main_a": i_m, "i_bias_a": i_b, "i_out_a": i_o, "i_replica_a": i_bo,
-        "iout_dc_a": i_bo - i_o, "power_w": vdd * supply, "branches_a": lines["branches_a"],
-        "ops": ops, "margins_mv": margins_mv, "devices": (n, c), "bias_unit": lambda u: bias_unit(u)[0],
+        "i_main_a": i_m, "i_bias_a": i_b, "i_copy_a": i_mo, "i_out_a": i_o, "i_replica_a": i_bo,
+        "output_error_a": error, "iout_dc_a": iout_dc, "power_w": vdd * supply, "held_pair_w": held_pair_w,
+        "branches_a": lines["branches_a"], "ops": ops, "margins_mv": margins_mv, "devices": (n, c),
+        "output_devices": (m_o, c), "bias_unit": lambda u: bias_unit(u)[0],
         "sinks": (p, pc), "line": line, "lines": lines, "ibias_a": s.ibias_a,
         # one sink unit's |VGS| and |VDS|
         "sink_bias_v": (w_bg, ws if s.cascoded else w_in),
@@ -445,21 +469,53 @@ def line_sigma(op, sizes, constants, vdd):
     return math.sqrt(total), {k: v / total for k, v in shares.items()} if total > 0 else shares
 
 
+def unit_figures(op):
+    """gm/ID and kappa of the main, bias and output units at op, and one
+    output copy unit's current over one main unit's, as
+    filtermodel.mismatch_units names them."""
+    o = op["ops"]
+    n, _ = op["devices"]
+    m_o, _ = op["output_devices"]
+    return {"gm_id_main": o["mm"]["gm"] / o["mm"]["id"], "kappa_main": mismatch.kappa(n, op["u_in"], op["vx_u"]),
+            "gm_id_bias": o["mb"]["gm"] / o["mb"]["id"], "gm_id_output": o["mo"]["gm"] / o["mo"]["id"],
+            "kappa_output": mismatch.kappa(m_o, op["u_in"], op["vy_u"]),
+            "current_output": op["i_copy_a"] / op["i_main_a"]}
+
+
 def mismatch_entry(op, sizes, constants, vdd, sigma_line=None):
     """The integrator's entry of filtermodel.mismatch_basis at op; a
     sigma_line given (integrators sharing one operating point) is taken in
-    place of line_sigma's."""
-    s, o = sizes, op["ops"]
-    n, _ = op["devices"]
-    p, _ = op["sinks"]
+    place of line_sigma's. The output copies take their own unit's sigmas."""
+    s = sizes
     sig, bia = ("nmos", "pmos") if s.signal == "nmos" else ("pmos", "nmos")
     svt_m, sb_m = finger_sigmas(constants, sig, s.unit_main)
     svt_b, sb_b = finger_sigmas(constants, bia, s.unit_bias)
-    kappa = mismatch.kappa(n, op["u_in"], op["vx_u"])
+    svt_o, sb_o = finger_sigmas(constants, sig, s.output_unit)
+    line = line_sigma(op, s, constants, vdd)[0] if sigma_line is None else sigma_line
     return filtermodel.mismatch_units(
-        s.main_units, s.feedback_units, s.output_units, o["mm"]["gm"] / o["mm"]["id"], kappa, svt_m, sb_m,
-        o["mb"]["gm"] / o["mb"]["id"], svt_b, sb_b,
-        line_sigma(op, s, constants, vdd)[0] if sigma_line is None else sigma_line)
+        s.main_units, s.feedback_units, s.output_units, svt_main_v=svt_m, sbeta_main=sb_m, svt_bias_v=svt_b,
+        sbeta_bias=sb_b, sigma_line=line, svt_output_v=svt_o, sbeta_output=sb_o, **unit_figures(op))
+
+
+def balance_entry(op, sizes):
+    """The integrator's entry of the common-mode DC balance
+    (filtermodel.output_dc_shifts): its unit counts and figures at op,
+    with no mismatch."""
+    s = sizes
+    return filtermodel.mismatch_units(s.main_units, s.feedback_units, s.output_units, svt_main_v=0.0,
+                                      sbeta_main=0.0, svt_bias_v=0.0, sbeta_bias=0.0, **unit_figures(op))
+
+
+def shifted(ss, sizes, entry, z):
+    """integ_small_signal's figures with the main units' current on the
+    gate moved by the fraction z: every gm on the gate by kappa times its
+    own current's shift, the copies' by kappa_output t z."""
+    s = sizes
+    t, _ = filtermodel.output_ratios(entry)
+    gm_m = ss["gm_m"] * (1 + entry["kappa_main"] * z)
+    out = dict(ss, gm_m=gm_m, gm_o=ss["gm_o"] * (1 + entry["kappa_output"] * t * z))
+    out["g_dm"] = ss["g_dm"] + (s.main_units - s.feedback_units) * (gm_m - ss["gm_m"])
+    return out
 
 
 # IDEAL CASCODE BIAS
@@ -512,26 +568,49 @@ def ideal_margins(table, sizes, vdd=1.2):
     return out
 
 
-def output_margins(op, sizes, u_node, vdd):
-    """Margins (mV) of one output pair's devices with their drains at a
-    receiving node u_node (u from the signal rail) in place of the
-    sender's own V(IN): the copy mo under moc, and the replica mbo under
-    mboc (or mbo alone)."""
-    s = sizes
-    n, c = op["devices"]
+def _sink_margins(op, sizes, u_node, vdd):
+    """Margins (mV) of a bias unit with its drain at u_node, and of its
+    cascode: (lower device, cascode or None)."""
     p, pc = op["sinks"]
     lines = op["lines"]
-    _, vy, _ = _stack(n, c, op["u_in"], op["u_vb"], u_node)
-    out = {"mo": 1e3 * (vy - n.op(op["u_in"], vy)["vdss"]),
-           "moc": 1e3 * (u_node - vy - c.op(op["u_vb"] - vy, u_node - vy, vy)["vdss"])}
     w_bg, w_node = vdd - lines["u_bg"], vdd - u_node
-    if s.cascoded:
-        w_bc = vdd - lines["u_bc"]
-        _, ws, _ = _stack(p, pc, w_bg, w_bc, w_node)
-        out["mbo"] = 1e3 * (ws - p.op(w_bg, ws)["vdss"])
-        out["mboc"] = 1e3 * (w_node - ws - pc.op(w_bc - ws, w_node - ws, ws)["vdss"])
-    else:
-        out["mbo"] = 1e3 * (w_node - p.op(w_bg, w_node)["vdss"])
+    if not sizes.cascoded:
+        return 1e3 * (w_node - p.op(w_bg, w_node)["vdss"]), None
+    w_bc = vdd - lines["u_bc"]
+    _, ws, _ = _stack(p, pc, w_bg, w_bc, w_node)
+    return (1e3 * (ws - p.op(w_bg, ws)["vdss"]),
+            1e3 * (w_node - ws - pc.op(w_bc - ws, w_node - ws, ws)["vdss"]))
+
+
+def output_margins(op, sizes, u_node, vdd, u_gate=None):
+    """Margins (mV) of one output pair's devices with their drains at a
+    receiving node u_node (u from the signal rail) in place of the
+    sender's own V(IN), and their gates at u_gate where it is given: the
+    copy mo under moc, and the replica mbo under mboc (or mbo alone)."""
+    m_o, c = op["output_devices"]
+    gate = op["u_in"] if u_gate is None else u_gate
+    _, vy, _ = _stack(m_o, c, gate, op["u_vb"], u_node)
+    out = {"mo": 1e3 * (vy - m_o.op(gate, vy)["vdss"]),
+           "moc": 1e3 * (u_node - vy - c.op(op["u_vb"] - vy, u_node - vy, vy)["vdss"])}
+    out["mbo"], cascode = _sink_margins(op, sizes, u_node, vdd)
+    if cascode is not None:
+        out["mboc"] = cascode
+    return out
+
+
+def node_margins(op, sizes, u_node, vdd):
+    """Margins (mV) of an integrator's own stacks with its input node at
+    u_node in place of its solved V(IN): the main and feedback devices
+    under their cascodes, and the bias units under theirs (or alone)."""
+    n, c = op["devices"]
+    vb = op["u_vb"]
+    _, vx, _ = _stack(n, c, u_node, vb, u_node)
+    main = 1e3 * (vx - n.op(u_node, vx)["vdss"])
+    cascode = 1e3 * (u_node - vx - c.op(vb - vx, u_node - vx, vx)["vdss"])
+    out = {"mm": main, "mf": main, "mc": cascode, "mfc": cascode}
+    out["mb"], sink_cascode = _sink_margins(op, sizes, u_node, vdd)
+    if sink_cascode is not None:
+        out["mbc"] = sink_cascode
     return out
 
 
@@ -580,13 +659,19 @@ def arriving_load(op, sizes):
 
 def in_filter(ss, sizes, g_arrive, c_arrive):
     """An integrator on a filter node: tau, the A0 of the loss beyond its
-    designed termination (the node's own conductances and the arriving
-    outputs' load g_arrive, less the main devices' share not cancelled by
-    the feedback copies) and its cascode pole, from integ_small_signal."""
+    designed termination and its cascode pole, from integ_small_signal. The
+    loss is the node's own conductances and the arriving outputs' load
+    g_arrive with the main devices' share not cancelled by the feedback
+    copies; the termination is (n_m - n_f) / n_o output copies' gm, which
+    that share is while the copies are of the main unit's size."""
     s = sizes
     tau = (ss["c_in_f"] + c_arrive) / ss["gm_o"]
-    extra = ss["g_dm"] - (s.main_units - s.feedback_units) * ss["gm_m"] + g_arrive
-    return tau, ss["gm_o"] / max(extra, 1e-15), ss["fp_hz"]
+    termination = (s.main_units - s.feedback_units) / s.output_units * ss["gm_o"]
+    extra = ss["g_dm"] - termination + g_arrive
+    if extra <= 0:
+        raise ModelError(f"the node loses {extra:.3g} S beyond its designed termination: output copies "
+                         f"stronger than the main units leave the ladder's lossy ends short of loss")
+    return tau, ss["gm_o"] / extra, ss["fp_hz"]
 
 
 def h_dm(ss, f_hz):
@@ -630,6 +715,17 @@ def _stack_grid(op, span_v=THD_SPAN_V):
     return stack, source, (axis[0], axis[-1])
 
 
+def _output_line(op, span_v):
+    """One output copy under its cascode against its gate, its drain held at
+    V(IN), over the span of _stack_grid: for an output copy of its own size."""
+    from scipy.interpolate import CubicSpline
+
+    m_o, c = op["output_devices"]
+    vin, vb = op["u_in"], op["u_vb"]
+    axis = vin + np.arange(-span_v, span_v + THD_STEP_V / 2, THD_STEP_V)
+    return CubicSpline(axis, [_stack(m_o, c, g, vb, vin)[2] for g in axis])
+
+
 def thd_pct(op, sizes, swing, points=THD_POINTS, f_hz=1e6, c_in_f=None, h_abs=None, drive_a=None):
     """THD of the output pair. The amplitude on each input is drive_a, or
     where it is not given swing I_B / |H| (int_thd's drive, I_B one unit's
@@ -641,6 +737,11 @@ def thd_pct(op, sizes, swing, points=THD_POINTS, f_hz=1e6, c_in_f=None, h_abs=No
     out_a = swing * op["i_main_a"] if drive_a is None else drive_a * h_abs
     span = max(THD_SPAN_V, 2 * out_a / op["gm_o"] + 0.03)
     stack, source, (lo, hi) = _stack_grid(op, span)
+    if tuple(s.output_unit) == tuple(s.unit_main):
+        def output(v):
+            return stack.ev(v, vin)
+    else:
+        output = _output_line(op, span)
     w = 2 * math.pi * f_hz
     k = np.fft.rfftfreq(points, 1.0 / points)
     t = np.arange(points) / points
@@ -681,7 +782,7 @@ def thd_pct(op, sizes, swing, points=THD_POINTS, f_hz=1e6, c_in_f=None, h_abs=No
     else:
         raise ModelError("THD: harmonic balance did not settle in 50 steps")
     vp, vn = x[:points], x[points:]
-    out = s.output_units * (stack.ev(vp, vin) - stack.ev(vn, vin)) / 2
+    out = s.output_units * (output(vp) - output(vn)) / 2
     sp = np.abs(np.fft.rfft(out)) * 2 / points
     harm = sp[2:THD_HARMONICS + 1]
     return {"thd_pct": 100 * math.sqrt(float(np.sum(harm ** 2))) / sp[1],

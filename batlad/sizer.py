@@ -872,7 +872,13 @@ def main(argv=None):
         found = report_dir / f"{spec.path.stem}.search.json"
         start = None
         if args.start:
-            first = design_mod.core(design_mod.load(args.start))["integ1"]
+            entries = design_mod.core(design_mod.load(args.start))
+            own = [name for name, d in entries.items()
+                   if design_mod.unit_output(d) != (d["unit_main"]["w_um"], d["unit_main"]["l_um"])]
+            if own:
+                raise SizeError(f"{args.start}: {', '.join(own)} size the output copies apart from the main "
+                                f"unit (unit_output), which the sizer has no variable for")
+            first = entries["integ1"]
             point = point_of(first)
             start = {(point["signal"], point["main_units"], point["output_units"]): encode(point)}
         if args.reuse:

@@ -359,3 +359,16 @@ def test_every_point_holds_gain_and_attenuation_with_mismatch(attempt5):
     assert sum(n.endswith(("f3db_mhz_hi", "f3db_mhz_lo")) for n in names) == 2
     # every device's margin, the bias lines' included
     assert any(".sat_mb" in n or ".sat_mc" in n for n in names)
+
+
+def test_start_design_with_own_output_copies_fails(capsys, tmp_path):
+    # the sizer has no variable for unit_output, so a start design that
+    # sets it is refused, not sized with copies of the main unit
+    d = design_mod.load()
+    d["lpf3"]["integrators"][1]["unit_output"] = {"w_um": 3.565, "l_um": 0.33}
+    start = tmp_path / "start.json"
+    start.write_text(json.dumps(d))
+    code, _, err = run(capsys, f"{CASES}/narrow.toml", tmp_path / "out.json", tmp_path, "--start", str(start))
+    assert code == 1
+    assert "integ2" in err and "unit_output" in err
+    assert not (tmp_path / "out.json").exists()

@@ -135,10 +135,11 @@ def lpf3_ref(tmp_path_factory):
 
 
 # design files drawn, and the entry of each: both forms, with and without
-# bias cascodes, one and two output pairs, one- and two-unit output copies
+# bias cascodes, one and two output pairs, one- and two-unit output copies,
+# output copies of their own size
 DESIGNS = [(CASES / f"{n}.json", "integ") for n in
            ("pmos_k3", "nmos_k3", "pmos_k1p5_two_outputs_lossy", "nmos_k3_cascoded",
-            "pmos_k3_uncascoded", "nmos_k4_two_outputs_lossy")]
+            "pmos_k3_uncascoded", "nmos_k4_two_outputs_lossy", "pmos_k1p5_unit_output", "pmos_k3_unit_output")]
 DESIGNS += [(design.DESIGN, "integ"), (design.DESIGN, "integ_nmos")]
 DESIGN_IDS = [f"{p.stem}:{e}" if p == design.DESIGN else p.stem for p, e in DESIGNS]
 

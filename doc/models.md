@@ -245,6 +245,73 @@ constraints, the DC gain at every sign-off corner (at typical with 3 sigma
 of mismatch), the attenuation with 3 sigma at typical, and saturation at
 fast_hot and fast_cold, tune 0.
 
+## Output copies of their own size
+
+An integrator entry may give its output copies mo a size of their own,
+`unit_output` (`w_um`, `l_um`), the main unit's where the key is absent.
+It sizes mo alone; the replicas, the cascodes and every other device keep
+their units, so a design without the key gives the same netlists, views
+and figures as before. The model solves mo from its own table device, and
+gm_o, mo's capacitances, the margins of mo and moc, the copies' mismatch,
+noise and THD follow it. The copies then no longer carry what their
+replicas carry, and the model gives the difference as the output DC error,
+each output's replica current less its copy current. It is taken against
+the main units' current at the solved node, so it is exactly zero for
+copies of the main unit's size, and `iout_dc_ua` gives it as int_cm reads
+it (negative for weaker copies in the PMOS form, positive in the NMOS
+form).
+
+In the filter core each output's error enters the node it feeds through
+the common-mode balance M z = r of the mismatch model, with n_o q from each
+sender (q is one copy unit's gm over one main unit's). The gm on each gate,
+the node levels and the stacks' margins follow z to first order, and the
+nodes draw the copies' shortfall back from the supply. A lossy end's
+termination is (n_m - n_f) / n_o output copies' gm, so weaker copies leave
+that node more loss than the ladder asks, carried as a lower A0.
+
+The lone integ was compared on `tests/cases/design/pmos_k3_unit_output.json`,
+the PMOS k = 3 case with copies of 2/0.5 um (half the main unit's W), at
+typical and 10 uA. The ngspice figures come from `signoff sim` of its
+variant build on the schematic (int_op, int_ac, int_cm, and int_thd at
+25 MHz, 2026-12-23, kept in `tests/fixtures/pmos_k3_unit_output_ngspice.txt`):
+
+| figure | model | ngspice |
+|---|---|---|
+| mo margin (mV) | 69.34 | 69.36 |
+| moc margin (mV) | 156.86 | 157.34 |
+| fu (MHz) | 9.850 | 10.035 |
+| output DC error, iout_dc_ua (uA) | -4.722 | -4.732 |
+| supply power (uW) | 192.21 | 192.36 |
+| THD at 25 MHz (%) | 1.241 | 1.206 |
+| output fundamental at 25 MHz (uA) | 2.890 | 2.890 |
+
+A copy unit carries 5.27 uA against the main unit's 9.99 uA. With the
+copies taken at the main unit's size the model reads fu 18.25 MHz, mo's
+margin 43.4 mV and no DC error. `tests/test_design_unit_output.py` holds
+fu and the DC error within 10 % and the margins within 10 mV of these runs.
+
+The core was compared on `tests/cases/core/lpf3_unit_output.json`, the
+core of `design/lpf3.json` with copies of 3.565/0.33 um in every
+integrator, at typical. The ngspice figures are core_ac and core_op on its
+schematic (2026-12-23, kept in `tests/fixtures/lpf3_unit_output_core_ngspice.txt`),
+each cell given as model / ngspice:
+
+| tune | gain (dB) | f3db (MHz) | atten3x (dB) | power (mW) | iout_dc_ua (uA) | nodes 1 and 2 (V) |
+|---|---|---|---|---|---|---|
+| 0 | -11.966 / -11.986 | 7.75 / 7.58 | 17.21 / 16.56 | 0.1752 / 0.1758 | -1.061 / -1.058 | 0.8293, 0.8256 / 0.8299, 0.8268 |
+| 1 | -12.127 / -12.162 | 25.71 / 25.66 | 16.79 / 16.37 | 0.6976 / 0.6983 | -6.109 / -6.072 | 0.7367, 0.7310 / 0.7377, 0.7326 |
+
+Every least margin lies within 4.2 mV of core_op, the signal devices' within
+3.1 mV. The model's lone levels
+are 0.8364 V and 0.7480 V, so the first-order balance reads the nodes'
+shifts about 10 % larger than ngspice does. Without the balance the power
+reads 7-10 % low and the nodes 6-15 mV high. The two layout cases with
+their own copies, `pmos_k1p5_unit_output.json` (two output pairs, lossy)
+and `pmos_k3_unit_output.json`, pass drc, lvs and pex in
+`python3 -m batlad variant check` (2026-12-23), which `make check-layouts`
+runs on every case. The benches of the lone integ serve one output pair,
+so the two-pair case is not simulated.
+
 ## Bias reference
 
 The bias reference is a beta multiplier of MOS devices only
