@@ -1,6 +1,6 @@
 PYTHON ?= python3
 SPEC   := specs/lpf3.toml
-CELLS  := integ
+CELLS  := integ lpf3_core
 TABLES := build/tables/mismatch.json
 
 .PHONY: all deps tables netlists schematics views gds check test check-tables check-predictions check-reference check-layouts signoff check-area crossings integ-study core-study polarity-study size clean
@@ -82,9 +82,11 @@ check-layouts: deps
 
 check: test check-tables check-predictions check-reference check-layouts signoff
 
-# The area model of integ against the drawn area in the report that the
-# last signoff run left (integ.area_um2), within 3 %. It runs no signoff
-# itself: .ci/run calls it after make check, and a missing report fails.
+# The area model of integ and of the filter core against the drawn areas
+# in the report that the last signoff run left (integ.area_um2,
+# lpf3_core.area_um2), each within 3 %; it also prints the sizer's figure
+# for the core. It runs no signoff itself: .ci/run calls it after make
+# check, and a missing report or figure fails.
 check-area:
 	$(PYTHON) -m batlad area check $(SPEC) build/signoff/lpf3/report.json
 

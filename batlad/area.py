@@ -12,6 +12,7 @@ from batlad.layout import geometry as geo
 
 MISS_PCT = 3.0                  # total area, model against drawn, either sense
 FIGURE = "integ.area_um2"
+CORE_FIGURE = "lpf3_core.area_um2"
 LISTED_MISSES = set()
 
 
@@ -56,6 +57,26 @@ def integ_area_um2(integ):
     return integ_parts(integ)["area_um2"]
 
 
+# FILTER CORE
+def core_parts(design, entry="lpf3"):
+    """The filter core as the layout places and routes it (batlad/layout/
+    core.py), and the sizer's figure for it: the integrators' own boxes
+    summed, which leaves out the gaps, the rails and the channel."""
+    from batlad.layout import core
+    plan = core.plan_core(design, entry)
+    bbox = plan["bbox"]
+    entries = design_mod.core(design, entry)
+    own = {name: integ_parts(d) for name, d in entries.items()}
+    return {
+        "bbox_nm": bbox,
+        "width_um": (bbox[2] - bbox[0]) / 1000.0,
+        "height_um": (bbox[3] - bbox[1]) / 1000.0,
+        "area_um2": (bbox[2] - bbox[0]) * (bbox[3] - bbox[1]) * 1e-6,
+        "integrators_um2": sum(p["area_um2"] for p in own.values()),
+        "mim_um2": sum(p["mim_um2"] for p in own.values()),
+    }
+
+
 # CHECK AGAINST SIGNOFF
 def read_figure(path, name=FIGURE):
     path = Path(path)
@@ -90,8 +111,8 @@ def verdict(item, listed=LISTED_MISSES):
     return verdicts.verdict(item, listed)
 
 
-def check(report_path, model_um2, listed=LISTED_MISSES):
-    item = compare(read_figure(report_path), model_um2)
+def check(report_path, model_um2, listed=LISTED_MISSES, name=FIGURE):
+    item = compare(read_figure(report_path, name), model_um2, name)
     failed = not item["pass"] and item["name"] not in listed
     return item, failed
 
@@ -99,25 +120,34 @@ def check(report_path, model_um2, listed=LISTED_MISSES):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m batlad area",
-        description="the area model of integ against the drawn area in signoff's report")
+        description="the area model of integ and of the filter core against the drawn areas in signoff's report")
     parser.add_argument("what", choices=["check"])
     parser.add_argument("spec")
     parser.add_argument("report")
     parser.add_argument("--design", default=str(design_mod.DESIGN))
     args = parser.parse_args(argv)
+    failed = False
     try:
         specfile.load(args.spec)
-        integ = design_mod.integ(design_mod.load(args.design))
-        parts = integ_parts(integ)
+        design = design_mod.load(args.design)
+        parts = integ_parts(design_mod.integ(design))
+        core = core_parts(design)
         print(f"integ model: {parts['width_um']:.3f} x {parts['height_um']:.3f} um, "
               f"MIM plates {parts['mim_um2']:.3f} um2 ({args.design})")
-        item, failed = check(args.report, parts["area_um2"])
+        print(f"lpf3_core model: {core['width_um']:.3f} x {core['height_um']:.3f} um, "
+              f"MIM plates {core['mim_um2']:.3f} um2; the sizer's figure, its integrators' "
+              f"boxes summed: {core['integrators_um2']:.1f} um2")
+        items = [check(args.report, parts["area_um2"]),
+                 check(args.report, core["area_um2"], name=CORE_FIGURE)]
     except (AreaError, specfile.SpecError, design_mod.DesignError, ValueError) as e:
         sys.stderr.write(f"error: {e}\n")
         return 1
-    print(f"{FIGURE} drawn = {item['drawn_um2']:.3f}  ({args.report})")
-    print(f"{FIGURE} model = {item['model_um2']:.3f}")
-    print(f"miss = {item['miss_pct']:+.3f} %  (limit +-{MISS_PCT:g} %) {verdict(item)}")
+    for item, item_failed in items:
+        # drawn: the bounding box in signoff's report; model: the layout's plan
+        print(f"{item['name']} drawn = {item['drawn_um2']:.3f}  ({args.report})")
+        print(f"{item['name']} model = {item['model_um2']:.3f}")
+        print(f"miss = {item['miss_pct']:+.3f} %  (limit +-{MISS_PCT:g} %) {verdict(item)}")
+        failed = failed or item_failed
     return 1 if failed else 0
 
 

@@ -346,8 +346,16 @@ Severity:
        circuit, netlist, layout, area and models; the patch halves
        integ2's ``unit_output`` W with the replicas kept (about 19 dB by
        the review's node balance).
-     - Open: step 6c, with the core's layout; ``signoff/pending`` row
-       scope:fault:gm_half_width.
+     - Fixed: ``unit_output`` sizes the output copies ``mo`` (``unit_main``
+       when absent) in the circuit, and so in the netlist, the layout and
+       the area model; the models take ``mo`` from its own device
+       (doc/models.md). The fault ``gm_half_width`` applies
+       ``tests/faults/gm_half_width.patch`` (integ2's ``unit_output`` at
+       3.565/0.33 um, replicas kept) and is caught by
+       ``spec:core_attenuation`` in the ``signoff run`` of 2026-12-23. On
+       the patched core's extracted netlist ``core_ac`` reads 19.87 to
+       21.34 dB at 3x at the three corners and both tune ends, beside the
+       review's 19 dB (doc/core.md).
    * - W2
      - The Chebyshev setting drives integ2's output cascodes ``moc`` into
        triode (about -49 mV typical, -86 mV slow_hot at gm2/gm1 = 4.07).

@@ -226,12 +226,16 @@ def run(*args):
     return cli.main(["area", "check", str(SPEC), *map(str, args)])
 
 
-def test_command_passes_on_the_drawn_area(tmp_path):
+def test_command_fails_without_a_core(tmp_path, capsys):
+    # design_k2.json holds integ alone, drawn right; the core's figure
+    # cannot be modelled, so the command fails (it passes on both figures
+    # in tests/test_core_layout.py)
     ly = layout()
     b = cells.build_integ(ly, design_mod.load(CASES / "design_k2.json")).bbox()
     report = tmp_path / "report.json"
     report.write_text(json.dumps({"figures": {area.FIGURE: b.width() * b.height() * 1e-6}}))
-    assert run(report, "--design", CASES / "design_k2.json") == 0
+    assert run(report, "--design", CASES / "design_k2.json") == 1
+    assert "missing 'lpf3'" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("report,design", [

@@ -94,9 +94,11 @@ def _spans(stubs, channel, extra=()):
     return spans
 
 
-def plan_integ(ports, devs, caps):
+def plan_integ(ports, devs, caps, labels=True):
     """Places integ from the primitives' arithmetic geometry and draws its
     wires, in nm. build_integ draws the plan; the area model measures it.
+    Without labels the cell is a part of a larger one, whose own labels
+    name the nets.
 
     From the bottom up: substrate tie, channel B, NMOS row, channel A, PMOS
     row, channel C, N-well tie. Channel A holds the Metal3 tracks of the
@@ -290,28 +292,30 @@ def plan_integ(ports, devs, caps):
                      p_box[2] + t.nm(t.NW_C), max(p_box[3] + t.nm(t.NW_C), ntie[3])))
 
     # PORT LABELS
-    for net, p in placed_ties.items():
-        port = p.ports["port"]
-        dr.label(1, net, _cx(port) // 5 * 5, _cy(port), half=(port[3] - port[1]) // 2 // 5 * 5)
-    for net in ports:
-        if net in ("VDD", "VSS"):
-            continue
-        lo, hi = spans_a[net]
-        dr.label(3, net, (lo + hi) // 2 // 5 * 5, track_y[("A", net)])
+    port_tracks = {net: (track_y[("A", net)],) + spans_a[net] for net in ports if net not in ("VDD", "VSS")}
+    if labels:
+        for net, p in placed_ties.items():
+            port = p.ports["port"]
+            dr.label(1, net, _cx(port) // 5 * 5, _cy(port), half=(port[3] - port[1]) // 2 // 5 * 5)
+        for net, (y, lo, hi) in port_tracks.items():
+            dr.label(3, net, (lo + hi) // 2 // 5 * 5, y)
 
     cells = placed_n + placed_p + placed_caps + list(placed_ties.values())
     bbox = _union([p.bbox for p in cells] + [dr.bbox()])
     return {"drawer": dr, "mos": placed_n + placed_p, "caps": placed_caps, "ties": placed_ties,
-            "bbox": bbox, "tracks": {"A": n_a, "B": n_b, "C": n_c},
+            "bbox": bbox, "tracks": {"A": n_a, "B": n_b, "C": n_c}, "port_tracks": port_tracks,
+            "metal4_nets": {sx: net for net, sx, _, _, kind in stubs if kind.startswith("m4")},
             "row_um": {k: _width(rows[k]) / 1000.0 for k in rows}}
 
 
-def build_integ(layout, design=None, name="integ", entry="integ"):
-    """Draws integ from the design's entry of that name into a new cell."""
+def build_integ(layout, design=None, name="integ", entry="integ", labels=True, prims=None):
+    """Draws integ from the design's entry of that name into a new cell.
+    prims holds the primitive cells already drawn in this layout, by size,
+    so that the integrators of a core share them."""
     ports, devs, caps = circuits.integ(design, entry)
-    plan = plan_integ(ports, devs, caps)
+    plan = plan_integ(ports, devs, caps, labels)
     top = layout.create_cell(name)
-    prims = {}
+    prims = {} if prims is None else prims
 
     def insert(key, draw, p):
         if key not in prims:
@@ -327,28 +331,33 @@ def build_integ(layout, design=None, name="integ", entry="integ"):
     for p in plan["caps"]:
         c = p.dev
         cname = f"cap_cmim_w{c.w_um:g}_l{c.l_um:g}".replace(".", "p") + f"_{c.name}"
-        insert(("cap", c.name), lambda: mim.draw_cmim(layout, cname, c.w_um, c.l_um)[0], p)
+        insert(("cap", c.name, c.w_um, c.l_um), lambda: mim.draw_cmim(layout, cname, c.w_um, c.l_um)[0], p)
     for net, p in plan["ties"].items():
         kind, w, h = p.key
-        cname = "tie_sub" if kind == "p" else "tie_nwell"
-        insert(("tie", net), lambda: tap.draw_tap(layout, cname, kind, w / 1000.0, h / 1000.0)[0], p)
+        cname = f"tie_{'sub' if kind == 'p' else 'nwell'}_w{w / 1000.0:g}".replace(".", "p")
+        insert(("tie", kind, w, h), lambda: tap.draw_tap(layout, cname, kind, w / 1000.0, h / 1000.0)[0], p)
     plan["drawer"].write(layout, top)
     return top
 
 
-BUILDERS = {"integ": build_integ}
+def builders():
+    """Each cell's builder and the design entry it draws by default."""
+    from batlad.layout import core
+    return {"integ": (build_integ, "integ"), "lpf3_core": (core.build_core, "lpf3")}
 
 
-def write(outdir, names, design=None, entry="integ"):
+def write(outdir, names, design=None, entry=None):
     out = Path(outdir)
     out.mkdir(parents=True, exist_ok=True)
+    known = builders()
     paths = []
     for name in names:
-        if name not in BUILDERS:
+        if name not in known:
             raise SystemExit(f"no layout builder for cell '{name}'")
+        build, default = known[name]
         layout = db.Layout()
         layout.dbu = t.DBU_UM
-        BUILDERS[name](layout, design, name, entry)
+        build(layout, design, name, entry or default)
         path = out / f"{name}.gds"
         layout.write(str(path))
         paths.append(path)
@@ -366,7 +375,7 @@ def main(argv):
         argv = argv[:i] + argv[i + 2:]
     if not argv:
         raise SystemExit("usage: python3 -m batlad.layout.cells OUTDIR [CELL ...] [--design FILE]")
-    for p in write(argv[0], argv[1:] or list(BUILDERS), design):
+    for p in write(argv[0], argv[1:] or list(builders()), design):
         print(p)
 
 

@@ -11,8 +11,8 @@ MID_PAD = 400                      # lone landing in a via stack: 0.16 um2 >= M2
 TRACK_PITCH = 600                  # track pitch: WIRE + 300 nm (M3.b 0.21, M3.e not reached)
 STUB_SPACE = t.nm(0.21)            # M2.b / M4.b space between stubs of different nets
 
-METALS = {1: t.METAL1, 2: t.METAL2, 3: t.METAL3, 4: t.METAL4}
-VIAS = {1: t.VIA1, 2: t.VIA2, 3: t.VIA3}   # VIAS[n] joins metal n and n + 1
+METALS = {1: t.METAL1, 2: t.METAL2, 3: t.METAL3, 4: t.METAL4, 5: t.METAL5}
+VIAS = {1: t.VIA1, 2: t.VIA2, 3: t.VIA3, 4: t.VIA4}   # VIAS[n] joins metal n and n + 1
 
 
 def box(x1, y1, x2, y2):

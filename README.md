@@ -15,7 +15,8 @@ On a fresh machine, two commands do all set-up and work:
     make check    # pytest, the checks of the tables, the model and the layout shapes, then the whole sign-off: signoff run signoff/lpf3.toml
 
 CI (`.ci/run`) also runs `make check-area` after `make check`: it compares
-the area model with the integ box that `signoff run` measured. `make
+the area model with the boxes of integ and of the filter core that `signoff
+run` measured. `make
 check` runs, besides pytest and the sign-off, the tables' check against
 ngspice (`check-tables`), the integrator model's check against ngspice on
 both forms of integ and the filter model's against the core's `core_ac`
@@ -63,7 +64,7 @@ The tool's commands:
     python3 -m batlad core predict specs/lpf3.toml    # the filter model of lpf3_core at the sign-off corners and tune ends
     python3 -m batlad core check specs/lpf3.toml signoff/lpf3.toml   # its nominal figures against core_ac on the schematic (make check-predictions)
     python3 -m batlad core study specs/lpf3.toml signoff/lpf3.toml   # model and benches, 30 samples, core_op, reference ratio (make core-study)
-    python3 -m batlad area check specs/lpf3.toml build/signoff/lpf3/report.json   # area model against the drawn integ (make check-area)
+    python3 -m batlad area check specs/lpf3.toml build/signoff/lpf3/report.json   # area model against the drawn integ and core (make check-area)
     python3 -m batlad.xschem build/xschem             # xschem schematic, symbol and int_cm testbench of integ (make schematics; --design, --entry)
 
 ## Tools the project needs
@@ -84,7 +85,7 @@ The tool's commands:
 |---|---|
 | `specs/lpf3.toml` | the spec file the tool sizes to: order, response, cut-off range, swing, kit, limits file, corners |
 | `design/lpf3.json` | the one source of sizes: the sizer's `lpf3` integrators and `integ` (PMOS form) with its missed constraints, `integ_nmos`, the NMOS form kept for the model's check, and `reference`, the chosen bias reference |
-| `batlad/` | spec reader, device tables and mismatch fit, ladder prototype, integrator and filter models and their check, the sizer and the area model, circuit descriptions, netlist writer, layout primitives and cells, crossing-corner runs |
+| `batlad/` | spec reader, device tables and mismatch fit, ladder prototype, integrator and filter models and their check, the sizer and the area model, circuit descriptions, netlist writer, layout primitives and cells, the core's placement and routing, crossing-corner runs |
 | `cells/*.spice` | schematic netlists, written by `batlad.netlist`: `integ` and the filter core `lpf3_core` with its cells `integ1` to `integ3` |
 | `xschem/` | xschem schematic and symbol of integ and an int_cm testbench, written by `batlad.xschem` |
 | `benches/*.sp` | ngspice benches, parameters at the top, figures as `name = value` (`int_op.sp` for the PMOS form, `int_op_nmos.sp` for the NMOS form; `core_ac.sp` and `core_op.sp` for the core, the latter and the `.inc` files written from the design file) |
@@ -110,16 +111,17 @@ The integrator model solves both forms and is compared with ngspice on the
 PMOS integ's schematic and on the NMOS cell (doc/integ.md); the bias
 reference is chosen and modelled (doc/models.md). The sizer searches both
 forms and k = 1.5, 2 and 3 with the reference's modelled current; no point
-meets every constraint of `specs/lpf3.toml` after five attempts, and
-`design/lpf3.json` holds the best one, predicted to miss the DC gain with
-2.9 sigma of mismatch at typical and saturation at fast_hot, tune 0
-(doc/sizer.md, tests/misses.md row 18). The filter core `lpf3_core` is built from the design's `lpf3` entry and
-measured on its schematic (doc/core.md): its nominal figures meet the
-specification's bounds at the three corners and both tune ends and agree
-with the filter model, but under the kit's mismatch library it misses the
-DC gain at typical, tune 0 (3 of 60 samples) and the tune-0 cut-off at
-fast_cold (8 of 30 samples), and the model's sigmas are off by more than
-30 %. Its rows are printed as stretch rows until it is drawn. The device tables and mismatch
+meets every constraint of `specs/lpf3.toml` after seven attempts, and
+`design/lpf3.json` holds the best one, attempt 7's, predicted to miss the
+DC gain with 2.9 sigma of mismatch (doc/sizer.md). The filter core
+`lpf3_core` is built from the design's `lpf3` entry, drawn by
+`batlad/layout/core.py` and clean in the kit's DRC, LVS and extraction with
+wire resistance; its rows are judged on the extracted netlist at the three
+corners and both tune ends (doc/core.md). All are met but the DC gain under
+mismatch (4 of 60 samples outside at typical, tune 0), which stays a
+stretch row with its figure in `signoff/pending`. The fault gm_half_width
+(integ2's output copies at half width) is planted and caught by the core's
+attenuation row. The device tables and mismatch
 constants are built from the kit at the five corners of the spec file and
 pass their checks (doc/tables.md). Every other row, cell and fault of the
 specification stands in `signoff/pending` with its reason.

@@ -1,4 +1,4 @@
-# lpf3_core: the filter core on its schematic
+# lpf3_core: the filter core
 
 The core is the leapfrog ladder of "A Low Voltage Tunable CMOS Current Mode
 Filter", section 4.2.1, built from the three integrators of the design's
@@ -13,8 +13,10 @@ have devices of their own size (`line_bias`, `line_bias_cascode`,
 share set by the lines and varying with the corner. The netlist,
 `cells/lpf3_core.spice`, is written by `batlad.netlist` from the design
 file and rebuilt by make; signoff's rebuilt check holds the committed copy
-to it. The core has no layout yet: this note measures it on its schematic
-before it is drawn, because the result may change the design.
+to it. The core was measured on its schematic before it was drawn, because
+the result could change the design; it is now drawn by
+`batlad/layout/core.py`, and signoff judges its rows on the extracted
+netlist, beside the schematic's figures (below).
 
 ## Ports and wiring
 
@@ -53,6 +55,69 @@ triode and the cut-off at (fast_cold, tune 0) with no room for the core's
 own spread. The model was mended on them (doc/models.md), the sizer was
 run again (attempts 6 and 7, doc/sizer.md), and the figures below are of
 attempt 7's design. The first design's figures are kept at the end.
+
+## Layout
+
+The three integrators stand side by side in the design's order, their
+boxes 2 um apart (TopMetal1's 1.64 um space between the capacitors' top
+plates) and their bottoms aligned. Each is drawn by the lone integ's
+generator (`batlad/layout/cells.py`) into a cell of its own, without
+labels, and the three share their primitive cells. `batlad/layout/core.py`
+places them and draws the core's own wires:
+
+- Each port leaves its integrator from its Metal3 track between the rows,
+  by Via3 and Via4 at a point of the track clear of the PMOS stubs'
+  Metal4, and runs down on Metal5 over the NMOS row and the substrate tie
+  to a channel of Metal4 tracks under the core.
+- The two nets of each differential pair lie on neighbouring tracks. The
+  drops of the outputs and of the bias sit at the inner end of their
+  track, each input's at the point of its track nearest the middle of its
+  net's other drops.
+- The shorter net of each pair is lengthened at one end of its track until
+  both have the same drawn length, drops included: 229.2 um for INP and
+  INN, 310.9 um for node 2, 173.1 um for node 3 and 95.1 um for the
+  output (`tests/test_core_layout.py` measures them again from the plan).
+- A Metal1 rail 2 um wide runs above the core for VDD and one below for
+  VSS; each integrator's ties join them across the width of its rows.
+  VSS is the one substrate ground.
+- The pins are labelled on metal in the top cell: INP and INN on their
+  Metal4 tracks at the core's left edge, OUTP and OUTN at its right edge,
+  IB1 to IB3 on short Metal4 tracks under their integrators, VDD and VSS
+  on the rails.
+
+The `signoff run` of 2026-12-23 finds the core clean in the kit's DRC, and
+its LVS matches 112 devices and the 9 ports with their sizes; the
+extraction takes wire resistance and capacitance (`parasitics = "rc"`).
+
+| figure | value |
+|---|---|
+| drawn box (lpf3_core.area_um2) | 332.75 x 51.625 um, 17178 um2 |
+| area model (the layout's plan, `make check-area`) | 17178 um2, +0.000 % |
+| the sizer's figure, the three integrators' boxes summed | 13327 um2 |
+| MIM plates | 2082 um2 |
+| wiring capacitance of the core (lpf3_core.wiring_fF) | 907 fF |
+
+The sizer's figure leaves out the gaps between the integrators, the rails
+and the channel, 3851 um2 or 22 % of the drawn box (tests/misses.md
+row 46). With the bias block's stated 3000 um2 the block would take about
+20200 um2 of the row's 30000.
+
+The extracted wiring capacitance of each node of the ladder, summed over
+its pieces from the netlist of the same run:
+
+| node | P half, fF | N half, fF |
+|---|---|---|
+| 1 (INP, INN) | 89.8 | 107.5 |
+| 2 (N2P, N2N) | 141.2 | 136.9 |
+| 3 (N3P, N3N) | 90.5 | 71.9 |
+| output (OUTP, OUTN) | 27.7 | 26.1 |
+
+The core's own wires of each pair are equal in length, yet the halves'
+wiring still differs by up to 19 fF a node, about 5 % of integ1's cint.
+The difference lies in the integrators' own tracks and in what crosses
+them, which was not broken down further (tests/misses.md row 45). The
+extracted netlist also gives each device its drain and source areas,
+which the schematic leaves to the model's defaults.
 
 ## Benches
 
@@ -124,46 +189,58 @@ tune 1) the core draws 0.816 mW of the row's 1.2 mW. The bias lines carry
 IB in each of their three branches, so they draw more than the units at
 tune 0.
 
-## The core's rows on the schematic
+## The core's rows, schematic and extracted
 
 The project's rows on `lpf3_core` take the specification's bounds
-(signoff/lpf3.toml). The `signoff run` of 2026-12-23 on attempt 7's design
-judged them on the schematic at the three corners, the 30-sample rows with
-the kit's mismatch library at fixed seeds:
+(signoff/lpf3.toml). Two `signoff run`s of 2026-12-23 on attempt 7's
+design judged them at the three corners, the 30-sample rows with the
+kit's mismatch library at fixed seeds: the first on the core's schematic,
+before it was drawn, and the second on its extracted netlist, with wire
+resistance and capacitance.
 
-| row | where | figure | bound | schematic |
+| row | where | schematic | extracted | bound | extracted verdict |
+|---|---|---|---|---|---|
+| core_dc_gain | 3 corners, tune 0 and 1 | -6.336 dB at slow_hot, t1 | -6.303 dB at slow_hot, t1 | -6.5 to -5.5 | met |
+| core_f3db_low | 3 corners, tune 0 | 19.19 MHz at typical | 17.27 MHz at typical | at most 25 | met |
+| core_f3db_high | 3 corners, tune 1 | 63.48 MHz at slow_hot | 57.34 MHz at slow_hot | at least 50 | met |
+| core_attenuation | 3 corners, tune 0 and 1 | 29.69 dB at slow_hot, t1 | 29.49 dB at slow_hot, t1 | at least 24 | met |
+| core_iout_dc | 3 corners, tune 0 and 1 | under 0.0001 % of 2 x IB | 0.0034 % at slow_hot, t1 | -5 to 5 % | met |
+| core_dc_gain_mismatch | typical, 30 samples, tune 0 and 1 | -6.740 dB (t0, sample 6), 6 of 60 outside | -6.733 dB (t0, sample 3), 4 of 60 outside | -6.5 to -5.5 | missed |
+| core_attenuation_mismatch | typical, 30 samples, tune 0 and 1 | 27.34 dB (t0, sample 26) | 26.35 dB (t0, sample 28) | at least 24 | met |
+| core_f3db_low_mismatch | fast_cold, 30 samples, tune 0 | 24.24 MHz (sample 23) | 20.42 MHz (sample 30) | at most 25 | met |
+| core_f3db_high_mismatch | slow_hot, 30 samples, tune 1 | 59.37 MHz (sample 13) | 52.75 MHz (sample 18) | at least 50 | met |
+
+The eight rows met on the extracted netlist gate: a change that misses
+one fails CI. core_dc_gain_mismatch misses on both netlists and stays a
+stretch row, printed and gating nothing, because the locked pending list
+takes no new row, only narrower ones or 'tool:' rows; its figure stands in
+the pending row `scope:cell:lpf3_core` and in tests/misses.md row 35.
+
+The six points of the nominal rows, schematic (`make core-study`) and
+extracted (the second `signoff run`):
+
+| corner | tune | gain dB | f3db MHz | atten3x dB |
 |---|---|---|---|---|
-| core_dc_gain | 3 corners, tune 0 and 1 | -6.336 to -6.134 dB | -6.5 to -5.5 | met |
-| core_f3db_low | 3 corners, tune 0 | 19.19 MHz at typical | at most 25 | met |
-| core_f3db_high | 3 corners, tune 1 | 63.48 MHz at slow_hot | at least 50 | met |
-| core_attenuation | 3 corners, tune 0 and 1 | 29.69 dB at slow_hot, tune 1 | at least 24 | met |
-| core_iout_dc | 3 corners, tune 0 and 1 | under 0.0001 % of 2 x IB | -5 to 5 % | met |
-| core_dc_gain_mismatch | typical, 30 samples, tune 0 and 1 | -6.740 dB (tune 0, sample 6), 6 of 60 outside | -6.5 to -5.5 | missed |
-| core_attenuation_mismatch | typical, 30 samples, tune 0 and 1 | 27.34 dB (tune 0, sample 26) | at least 24 | met |
-| core_f3db_low_mismatch | fast_cold, 30 samples, tune 0 | 24.24 MHz (sample 23), 14.85 to 24.24 | at most 25 | met |
-| core_f3db_high_mismatch | slow_hot, 30 samples, tune 1 | 59.37 MHz (sample 13) | at least 50 | met |
+| typical | 0 | -6.187 / -6.178 | 19.19 / 17.27 | 30.13 / 30.01 |
+| typical | 1 | -6.271 / -6.239 | 66.81 / 60.18 | 29.99 / 29.76 |
+| slow_hot | 0 | -6.229 / -6.220 | 18.01 / 16.27 | 29.83 / 29.74 |
+| slow_hot | 1 | -6.336 / -6.303 | 63.48 / 57.34 | 29.69 / 29.49 |
+| fast_cold | 0 | -6.134 / -6.126 | 19.08 / 17.09 | 30.52 / 30.37 |
+| fast_cold | 1 | -6.198 / -6.168 | 68.01 / 61.10 | 30.33 / 30.09 |
 
-Against the first design, core_f3db_low_mismatch is now met (it read
-29.15 MHz, 8 of 30 outside), and core_dc_gain_mismatch misses by more
-(6 of 60 samples outside against 3, -6.740 dB against -6.668 dB). The
-sizer predicted both: the cut-off under mismatch is one of its
-constraints and holds, while the gain with 2.9 sigma is missed at every
-corner (doc/sizer.md).
+The extraction lowers the cut-off by 9.7-10.4 % at every point, the added
+capacitance of the wires and of the devices' drain and source areas on the
+ladder's nodes, which the filter model and the sizer leave out
+(tests/misses.md row 47). The tune-1 row keeps 14.7 % nominally and 5.5 %
+in the worst of 30 samples at slow_hot, against 27 % and 19 % on the
+schematic. The gain moves up by 0.008-0.033 dB and the attenuation down by
+at most 0.24 dB.
 
 `core_ac`'s iout_dc_pct divides the outputs' DC current by IB x the output
 copy's units, which is the copies' bias only where the bias lines copy IB
 1:1. On attempt 7's design a unit carries 11-39 % of IB, so the figure
 reads 2.6-9.4x under the share of the copies' own bias; the row is still
-met by far (under 0.001 % on that basis) (tests/misses.md row 43).
-
-These rows are `stretch = true` for now: signoff prints each with its
-verdict on the schematic, and none of them gates. A row of a cell without
-a layout fails until the layout exists and must stand in
-`signoff/pending`, and the locked pending list takes no new row, only
-narrower ones or 'tool:' rows. The miss stands in the pending row
-`scope:cell:lpf3_core` with its figure, and in tests/misses.md row 35.
-When the core is drawn, each row met on its extracted netlist loses
-`stretch` and gates.
+met by far (tests/misses.md row 43).
 
 ## Mismatch: model and 30 samples
 
@@ -268,6 +345,42 @@ core's own spread takes (the 30-sample rows above). At fast_cold the
 tune-0 row is not the tightest corner for this design: the sizer found
 typical the fastest at tune 0, and there core_ac reads 19.19 MHz.
 
+## Fault gm_half_width
+
+The fault halves the W of integ2's output copies `mo` (both pairs, both
+halves) through the design key `unit_output`, 3.565/0.33 um against the
+main unit's 7.13/0.33 um, and keeps the replicas `mbo` and `mboc`
+(`tests/faults/gm_half_width.patch`; design review W1). A halved copy at
+the main devices' gate voltage gives less current and gm than its
+full-width replicas expect, so the ladder's middle couplings drop, and
+the DC the replicas still sink moves the neighbouring nodes. The build writes the netlists and the layout again; signoff's
+faults check simulates `spec:core_attenuation` on the patched copy's
+extracted netlist and finds it missed (`signoff run`, 2026-12-23).
+
+At the three corners and both tune ends, the patched core on its schematic
+and extracted (`signoff sim signoff/lpf3.toml core_ac --samples 0`, with
+and without `--schematic`, on a patched copy, 2026-12-23), and the filter
+model on the patched design file (`python3 -m batlad core predict
+specs/lpf3.toml --design ...`, the same day):
+
+| corner | tune | atten3x dB model / schematic / extracted | f3db MHz extracted | gain dB extracted | iout_dc % extracted |
+|---|---|---|---|---|---|
+| typical | 0 | 19.77 / 19.95 / 20.19 | 9.57 | -6.257 | 4.31 |
+| typical | 1 | 20.46 / 20.75 / 20.95 | 34.58 | -6.351 | 9.17 |
+| slow_hot | 0 | 19.35 / 19.60 / 19.87 | 8.94 | -6.322 | 5.21 |
+| slow_hot | 1 | 20.14 / 20.49 / 20.71 | 32.84 | -6.447 | 11.32 |
+| fast_cold | 0 | 20.42 / 20.48 / 20.68 | 9.64 | -6.179 | 3.03 |
+| fast_cold | 1 | 20.95 / 21.18 / 21.34 | 35.46 | -6.246 | 6.62 |
+
+The attenuation falls to 19.9-21.3 dB on the extracted netlist, beside the
+review's hand estimate of about 19 dB at 3x by a node balance, and under
+the row's 24 dB at every point. The model reads 0.1-0.4 dB under the
+schematic. The fault also halves the cut-off (core_f3db_high missed at
+every corner) and leaves 3-11 % of the copies' bias at the output
+(core_iout_dc missed at tune 1 and at slow_hot, tune 0), while the DC gain
+stays inside its row; the entry names the attenuation, the row the fault
+was written for.
+
 ## The first design (attempt 5)
 
 The same runs on attempt 5's design (`make core-study` and `signoff run`,
@@ -281,9 +394,12 @@ At the reference's 3-sigma end the tune-0 row kept 0.14 MHz.
 
 ## What follows
 
-The DC gain with mismatch is the one row the schematic still misses. Its
-sigma, 0.27 dB at tune 0, needs to fall to about 0.11 dB for 2.9 sigma
-to fit between a centre at -6.19 dB and the row's -6.5 dB. As the units'
-VT term dominates at gm/ID 24, that asks for main units of about six
-times the gate area, which the sizer found no room for (doc/sizer.md). The layout,
-the extracted sign-off and the fault gm_half_width follow on this design.
+The DC gain with mismatch is the one row the core still misses, on the
+schematic and extracted alike. Its sigma, 0.27 dB at tune 0, needs to fall
+to about 0.11 dB for 2.9 sigma to fit between a centre at -6.19 dB and the
+row's -6.5 dB. As the units' VT term dominates at gm/ID 24, that asks for
+main units of about six times the gate area, which the sizer found no room
+for (doc/sizer.md); the design study of architecture step 7 takes it up.
+The extraction's 10 % lower cut-off and the core's routing area are not
+in the sizer yet (tests/misses.md rows 46 and 47), and the next sizing
+should take both.

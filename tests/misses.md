@@ -27,7 +27,7 @@ reasoning, kept here instead of being dropped. None of them fails CI.
 | 20 | the sizer's THD constraint is the first integrator alone near gm_o / (2 pi C) at the spec's swing, not the filter at 1 MHz; its sigma of gain and attenuation are not compared with ngspice; the bias block's area is a stated 3000 um2 | reasoning | partly: the core's 30-sample run compares the sigmas (row 36); open: the thd bench (step 6e), the bias block (step 8) |
 | 21 | netgen compares the xschem netlist of integ with the netlist `batlad/netlist.py` writes for the same design entry, at a tolerance of 0.1 % on W and L; a size edit under 0.1 % is not caught (a 0.05 % edit still matches) | `tests/test_xschem.py` | open |
 | 22 | the integrator model covered the NMOS form only, so no model figure of the signed-off PMOS integ was compared with ngspice | reasoning | closed: the model solves both forms with or without bias cascodes, and `make check-predictions` compares it with the PMOS integ's schematic (234 of 234 items on 2026-12-23) and with the NMOS cell as before (doc/integ.md) |
-| 23 | `make check-layouts` takes the layout generator's six shapes (two output pairs, two-unit copies, lossy feedback, bias cascodes in either form) through drc, lvs and pex only; no bench runs on the shapes other than the lone integ's two forms, so a shape that is drawn and connected right but biased wrong (an output replica of the wrong unit count) is not caught there | reasoning | partly: the core's benches run the filter's three integrators (one and two output pairs, lossy and lossless, two-unit copies) on their schematic and hold their operating points (doc/core.md); their layouts come with the core's (step 6c) |
+| 23 | `make check-layouts` takes the layout generator's six shapes (two output pairs, two-unit copies, lossy feedback, bias cascodes in either form) through drc, lvs and pex only; no bench runs on the shapes other than the lone integ's two forms, so a shape that is drawn and connected right but biased wrong (an output replica of the wrong unit count) is not caught there | reasoning | partly: the core's benches run the filter's three integrators (one and two output pairs, lossy and lossless, two-unit copies) on their schematic and hold their operating points (doc/core.md); their layouts are drawn in the core's and pass drc, lvs and pex there (`signoff run`, 2026-12-23); no bench runs on the other shapes |
 | 24 | the hand-started PMOS integ's sink cascode unit and the triode of its line were set once and not swept | `make crossings`, 2026-12-23 | closed: the sizer sizes both (unit_bias_cascode, bias_triode) with every other unit; the sized integ keeps its sinks' cascodes at least 122 mV past their saturation voltage at the five corners and both tune ends (doc/integ.md) |
 | 25 | the sizer wrote the whole design file from its result: a found design would have replaced the entries it does not size, `integ_nmos` among them | reading `batlad/sizer.py`'s design writer | closed: the writer keeps every entry it does not size (`tests/test_sizer.py`, the best-point case); design/lpf3.json keeps integ_nmos and reference |
 | 26 | the model compares a lone integ whose outputs are held; the load an arriving output pair puts on a filter node (`models.arriving_load`) is checked against int_loss's AC conductance on OUTP of the lone integ at one point (+1.0 %), not on a node of the filter, and the capacitance it adds is not measured | `make check-predictions`, 2026-12-23 | partly: the model with the arriving pairs' load predicts the core's f3db 2.6-4.6 % low and its gain within 0.01 dB at three corners and both tune ends (`make check-predictions`, doc/core.md); the arriving load is not measured apart on a filter node |
@@ -39,7 +39,7 @@ reasoning, kept here instead of being dropped. None of them fails CI.
 | 32 | the integrator model reads fu 4-5.5 % low at the sized integ's tune-0 bias (1.78 uA, gm/ID about 17) and, on attempt 4's point at 2.05 uA, 10.2-10.9 % low, past the check's 10 % (its main units' gate capacitance read 22 % over ngspice's there); the sizer's f3db_low at (fast_cold, tune 0) is active at 23.71 MHz against 23.75 with its 5 % margin, so the real filter may reach the row's 25 MHz there | `make check-predictions` and a scratch ngspice run of the device figures, 2026-12-23 | open: on the core at (fast_cold, tune 0) the model reads f3db 22.89 MHz against core_ac's 23.98 MHz (-4.6 %) and the schematic keeps 1.0 MHz under the row at ideal bias (`make core-study`, 2026-12-23, doc/core.md); the model's repair, step 6b |
 | 33 | the model's THD of attempt 5's PMOS integ at 1 MHz, typical, 5.137 uA read 0.66 % against int_thd's 0.39 % on the schematic (ratio 1.69, limit a factor of 1.5); at 25 MHz 0.38 % against 0.33 %. On attempt 7's integ (14.94 uA of IB, 3.29 uA a unit), with int_thd driving each output at 0.3 of the unit's current, the ratios read 1.20 (1 MHz) and 1.14 (25 MHz) and pass. int_thd takes the unit's current from the model (`iunit`), as no node of the extracted cell carries it alone, so the bench's amplitude is the model's; a model that misread the unit current would move both sides alike | `make check-predictions`, 2026-12-23 | open: the filter's thd bench with I_B1 read from its own operating point (architecture step 6e) |
 | 34 | the benches of integ take its design bias from `benches/integ_bias.inc`, written from design/lpf3.json; `make crossings` and the polarity study on the NMOS cell and the test designs pass their own bias (`--ibias 10u`, `--at ibias=10u`), so a run of those without it measures the NMOS cell at the PMOS integ's bias | reasoning | open |
-| 35 | on the core's schematic, attempt 7's design misses core_dc_gain_mismatch: 6 of 60 samples outside, -6.740 dB at typical, tune 0, sample 6 (attempt 5's design: 3 of 60, -6.668 dB; it also missed core_f3db_low_mismatch, 29.15 MHz, now met at 24.24 MHz). The core's rows are stretch rows, printed and gating nothing, because a row of a cell with no layout fails and the locked pending list takes no new row; so a core row met now (core_dc_gain, core_f3db_low, core_f3db_high, core_attenuation, core_iout_dc, core_attenuation_mismatch, core_f3db_low_mismatch, core_f3db_high_mismatch) would not fail CI if a change missed it | `signoff run`, 2026-12-23 (doc/core.md) | open: each met row gates once the core's layout lands (architecture step 6c); the gain's spread needs about 0.11 dB of sigma against 0.27 (architecture step 7) |
+| 35 | attempt 7's design misses core_dc_gain_mismatch: on the core's schematic 6 of 60 samples fall outside, -6.740 dB at typical, tune 0, sample 6; on its extracted netlist 4 of 60, -6.733 dB at typical, tune 0, sample 3 (attempt 5's design, schematic: 3 of 60, -6.668 dB). The row stays a stretch row, printed and gating nothing, because the locked pending list takes no new row; its figure stands in the pending row scope:cell:lpf3_core. The eight core rows met on the extracted netlist gate | `signoff run`, 2026-12-23, before and after the core's layout (doc/core.md) | open: the gain's spread needs about 0.11 dB of sigma against 0.27 (architecture step 7) |
 | 36 | the mended filter model's sigma of attenuation reads 1.38x (tune 1) and 1.30x (tune 0) of the core's 30 samples at typical on attempt 7's design (1.41x and 1.28x on attempt 5's); gain (0.89x, 0.96x), f3db (1.03x, 1.02x) and offset (0.98x, 0.99x) lie within 30 %. A 30-sample sigma scatters by about 13 %, and both designs read high, so the model errs by about a third on the safe side; the cause is not found (the first model read 0.45x and 0.66x) | `make core-study`, 2026-12-23 (doc/core.md) | open |
 | 37 | on attempt 5's design bias-line devices of the core were in triode (`mbcd2` -123.4 mV at slow_hot, tune 1; `mbr` -1.2 mV at fast_cold, tune 0). On attempt 7's design every device that must be saturated is, at the three corners and both tune ends on the schematic, but `mbr` keeps only 9.5 mV at (slow_hot, tune 0) (model 8.9 mV), under the sizer's 10 mV, and the model puts `mbcr` 30.6 mV into triode at the crossing fast_hot, tune 0; no row judges `core_op`'s margins, only `make check-predictions` holds the model to them | `make core-study`, attempt 7's sizer report, 2026-12-23 (doc/core.md, doc/sizer.md) | open: the crossing runs of the core (architecture step 6c) |
 | 38 | `core_ac` reads magnitudes only, so an output pair wired the other way at the filter output (integ3's second pair) gives the same figures; the tests show the other four pairs' flips change the response | `tests/test_core_bench.py` (the flipped-pair cases) | open |
@@ -47,5 +47,11 @@ reasoning, kept here instead of being dropped. None of them fails CI.
 | 40 | attempt 7's bias lines set one unit's current to 11-39 % of IB through devices of other shapes than the units (`mbr` 4.58/1.4 um against sinks of 1.55/0.22 um), a width-and-length ratio whose value follows the corner; the tables' model of it agrees within 0.2 points of IB with `core_op` on the schematic, but how the ratio moves after extraction, at the crossing corners and with the bias block's own current is not measured, and the lines draw more current than the units at tune 0 | reading the design of attempt 7 against `core_op` (`make core-study`, 2026-12-23) | open: the core's extracted runs and crossings (architecture step 6c), the bias block (step 8) |
 | 41 | the sizer's searches do not converge: with 19 variables attempt 6 (1976 candidates a pass) took a point whose bias lines mismatch by 34 %, and attempt 7, started from attempt 5's design, a better one; a longer search or another start may find a smaller or better point, and the same seed with another budget gives another design | attempts 6 and 7 (doc/sizer.md) | open |
 | 42 | the bias line's sigma is read by forward steps of 1 mV and 1 % on each line device, one at a time: first order, with no cross terms, and the triodes' sensitivity is large (d ln I / dVT about 13 per volt on attempt 5's design), so a line far from linear over its own sigma is misread; the model's f3db sigma agrees with the samples within 3 %, which bounds the error at typical only | reasoning; `make core-study`, 2026-12-23 | open |
-| 43 | `core_ac`'s iout_dc_pct, the figure of the stretch row core_iout_dc, divides by IB x the output copy's units, taken as the copies' bias; with attempt 7's bias lines a unit carries 11-39 % of IB, so the figure reads 2.6-9.4x low against the copies' own bias. On the schematic it stays under 0.001 % on either basis. The bench has no node that carries the unit current alone on the extracted cell | reading `benches/core_ac.sp` against attempt 7's `core_op` (unit bias over IB), 2026-12-23 | open: the bench's denominator from its own operating point with the core's layout (architecture step 6c) |
+| 43 | `core_ac`'s iout_dc_pct, the figure of the row core_iout_dc, divides by IB x the output copy's units, taken as the copies' bias; with attempt 7's bias lines a unit carries 11-39 % of IB, so the figure reads 2.6-9.4x low against the copies' own bias. On the schematic it stays under 0.001 % on either basis. The bench has no node that carries the unit current alone on the extracted cell | reading `benches/core_ac.sp` against attempt 7's `core_op` (unit bias over IB), 2026-12-23 | open: on the extracted netlist the devices are renumbered, so no device current can be read there, and the figure keeps IB x units as its denominator; the row core_iout_dc, now gating, reads at most 0.0034 % on that basis |
 | 44 | the sizer holds the cut-off under mismatch at its own fastest and slowest corners, ranked by the ideal ladder at 10 uA a unit; for attempt 7 those are typical and slow_hot, while the core's row core_f3db_low_mismatch is judged at fast_cold. With attempt 7's bias lines the ranking at 10 uA differs from the one at the tune-0 bias, and the model puts f3db + 2.9 sigma at (fast_cold, tune 0) at 25.05 MHz (19.66 MHz, sigma 1.86 MHz, reference at its modelled ratio) against the sizer's 23.75 and the row's 25; the 30 samples on the schematic reach 24.24 MHz | `sizer.Filter` figures and sigmas at each sign-off corner of attempt 7's point, a scratch call, 2026-12-23 | open: the cut-off items under mismatch at every sign-off corner, or the corners ranked at the tune ends' bias, in the next sizing |
+| 45 | the core's own wires of each differential pair are drawn to equal lengths, but the extracted wiring capacitance of the ladder's nodes still differs between the halves: INP 89.8 fF against INN 107.5 fF, N2P 141.2 against N2N 136.9, N3P 90.5 against N3N 71.9, OUTP 27.7 against OUTN 26.1; the difference, up to 19 fF or about 5 % of integ1's cint, comes from the integrators' own tracks and what crosses them, which was not broken down | the extracted netlist of the `signoff run` of 2026-12-23, summed by node (doc/core.md) | open: the symmetric layout of the halves with the common-centroid mirrors (architecture step 10) |
+| 46 | the sizer's area of the core is its three integrators' boxes summed, 13327 um2 on attempt 7's design, while the drawn core is 17178 um2: the gaps, the rails and the channel (3851 um2, 22 % of the box) are not in the sizer's figure | `make check-area` and `signoff run`, 2026-12-23 (doc/core.md) | open: the sizer's area from the core's plan (`area.core_parts`) at the next sizing |
+| 47 | the filter model and the sizer leave out the wiring and the devices' drain and source areas: on the extracted core the cut-off reads 9.7-10.4 % under the schematic's at all six points (57.34 MHz against 63.48 at slow_hot, tune 1) and 52.75 MHz against 59.37 for the worst of 30 samples of core_f3db_high_mismatch, so the sizer's 2.9-sigma margin on the tune-1 cut-off is about 10 % thinner than it reckons | `signoff run`, 2026-12-23, before and after the core's layout (doc/core.md) | open: a wiring term in the model's node capacitance, taken from the extracted core |
+| 48 | the design key `unit_output` is compared with ngspice on a lone integ with one output pair (`tests/cases/design/pmos_k3_unit_output.json`) and on the core with every integrator's copies halved (`tests/cases/core/lpf3_unit_output.json`); the two-pair case `pmos_k1p5_unit_output` is only drawn and checked by drc, lvs and pex, as the lone integ's benches take one output pair, and the model gives no fu for it | `tests/test_design_unit_output.py`, `make check-layouts`, 2026-12-23 | open |
+| 49 | the mismatch terms of output copies of their own size are compared with closed-form figures only, not with ngspice samples | reasoning | open: a 30-sample run of the core with its own copy size |
+| 50 | `python3 -m batlad core check` compares gain, f3db, attenuation, peaking, power and the margins; the outputs' DC current and the node levels that an output's DC error shifts are compared only in the fixture test at typical, and the model's first-order node balance reads those shifts about 10 % too large (every integrator's copies halved) | `tests/test_design_unit_output.py`, 2026-12-23 | open |
