@@ -83,11 +83,14 @@ def sim(config, bench, host, temp_c, schematic=False, params=None):
 
 def rows_missed_only(returncode, stdout, stderr):
     """signoff sim exits 1 when a row that the run judges is missed, as the
-    project's rows of integ are away from their bias; its figures still
-    stand. Any other failure is not that."""
+    project's rows of integ are away from their bias, or a core row of the
+    other tune end is judged on a run at one end; its figures still stand.
+    Every row line must say met or missed and one at least missed; any
+    other failure is not that."""
     rows = [ln for ln in stdout.splitlines() if ln.startswith("row ")]
-    return (returncode == 1 and not stderr.strip() and bool(rows)
-            and all(", missed" in ln for ln in rows))
+    kinds = [", missed" in ln or ", met" in ln for ln in rows]
+    return (returncode == 1 and not stderr.strip() and bool(rows) and all(kinds)
+            and any(", missed" in ln for ln in rows))
 
 
 # REPORT

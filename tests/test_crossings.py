@@ -177,11 +177,21 @@ def test_missed_row_keeps_the_figures():
     assert crossings.parse_sim(MISSED, "int_ac", "typical")["a0_db"] == 19.681
 
 
+# the core's rows at one tune end: rows met beside the row of the other end
+MET = "row integ_fu, met on the schematic: 25.028 MHz (at least 20) at typical ibias=25u\n"
+
+
+def test_met_rows_beside_a_missed_one_keep_the_figures():
+    assert crossings.rows_missed_only(1, MET + MISSED, "")
+    assert crossings.rows_missed_only(1, MISSED + MET, "")
+
+
 @pytest.mark.parametrize("rc,out,err", [
     (1, MISSED.replace(", missed", ", met"), ""),          # a row line of another kind
     (1, "int_ac typical: ngspice: vector vin_v is not available\n", ""),
     (2, MISSED, ""),                                        # a configuration error
     (1, MISSED, "Traceback (most recent call last)"),
+    (1, MISSED + MET.replace(", met", ", judged"), ""),      # a row line neither met nor missed
 ])
 def test_other_failures_are_not_a_missed_row(rc, out, err):
     assert not crossings.rows_missed_only(rc, out, err)
