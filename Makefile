@@ -48,7 +48,7 @@ gds:
 
 # TESTS AND SIGN-OFF
 test: all
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q --durations=25
 
 signoff: all
 	signoff run signoff/lpf3.toml
