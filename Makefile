@@ -14,7 +14,7 @@ deps:
 
 # DEVICE TABLES
 # One ngspice run per corner of the spec file and one mismatch run per
-# device, side by side on every core (BATLAD_JOBS=N to choose).
+# device, side by side on every core this process may use (BATLAD_JOBS=N to choose).
 tables: $(TABLES)
 
 $(TABLES): $(SPEC) signoff/lpf3.limits.toml batlad/spec.py batlad/tables.py batlad/tablescmd.py batlad/mismatch.py

@@ -15,7 +15,7 @@ from .verdicts import VerdictError
 def build(spec, folder=BUILD, workers=None):
     """Tables of every corner and the mismatch pairs of both devices side
     by side, then the mismatch fit."""
-    workers = workers or int(os.environ.get("BATLAD_JOBS", os.cpu_count() or 1))
+    workers = workers or int(os.environ.get("BATLAD_JOBS", len(os.sched_getaffinity(0))))
     jobs = [(tables.build_corner, (c, folder, spec.vdd)) for c in spec.corners.values()]
     jobs += [(mismatch.build_device, (dev, folder)) for dev in DEVICES]
     t0 = time.monotonic()

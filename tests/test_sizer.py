@@ -1,5 +1,6 @@
 import json
 import math
+import os
 
 import pytest
 
@@ -9,10 +10,15 @@ from batlad import spec as specfile
 from batlad.__main__ import main as batlad_main
 
 CASES = "tests/cases/size"
-QUICK = ["--popsize", "4", "--generations", "3", "--form", "nmos", "--k", "2", "--workers", "2"]
+# The search's workers spread over the cores this process may use, up to 8
+# (each loads the tables); the candidates are mapped in order, so the result
+# does not depend on the count (power_tiny with --best wrote the same design
+# with 2 and with 8 workers, 2026-12-24).
+WORKERS = str(min(8, len(os.sched_getaffinity(0))))
+QUICK = ["--popsize", "4", "--generations", "3", "--form", "nmos", "--k", "2", "--workers", WORKERS]
 # the infeasible cases fail at any budget: one candidate a variable, one
 # generation
-TINY = ["--popsize", "1", "--generations", "1", "--form", "nmos", "--k", "2", "--workers", "2"]
+TINY = ["--popsize", "1", "--generations", "1", "--form", "nmos", "--k", "2", "--workers", WORKERS]
 
 
 def run(capsys, spec, out, report_dir, *more, budget=TINY):
