@@ -84,8 +84,8 @@ check: test check-tables check-predictions check-reference check-layouts signoff
 
 # The area model of integ and of the filter core against the drawn areas
 # in the report that the last signoff run left (integ.area_um2,
-# lpf3_core.area_um2), each within 3 %; it also prints the sizer's figure
-# for the core. It runs no signoff itself: .ci/run calls it after make
+# lpf3_core.area_um2), each within 3 %; it also prints the core's integrators'
+# boxes summed. It runs no signoff itself: .ci/run calls it after make
 # check, and a missing report or figure fails.
 check-area:
 	$(PYTHON) -m batlad area check $(SPEC) build/signoff/lpf3/report.json

@@ -60,14 +60,15 @@ def integ_area_um2(integ):
 # FILTER CORE
 def core_parts(design, entry="lpf3"):
     """The filter core as the layout places and routes it (batlad/layout/
-    core.py), and the sizer's figure for it: the integrators' own boxes
-    summed, which leaves out the gaps, the rails and the channel."""
+    core.py), with each integrator's own parts and their boxes summed;
+    the rest of the box is the gaps, the rails and the channel."""
     from batlad.layout import core
     plan = core.plan_core(design, entry)
     bbox = plan["bbox"]
     entries = design_mod.core(design, entry)
     own = {name: integ_parts(d) for name, d in entries.items()}
     return {
+        "integrators": own,
         "bbox_nm": bbox,
         "width_um": (bbox[2] - bbox[0]) / 1000.0,
         "height_um": (bbox[3] - bbox[1]) / 1000.0,
@@ -135,8 +136,8 @@ def main(argv=None):
         print(f"integ model: {parts['width_um']:.3f} x {parts['height_um']:.3f} um, "
               f"MIM plates {parts['mim_um2']:.3f} um2 ({args.design})")
         print(f"lpf3_core model: {core['width_um']:.3f} x {core['height_um']:.3f} um, "
-              f"MIM plates {core['mim_um2']:.3f} um2; the sizer's figure, its integrators' "
-              f"boxes summed: {core['integrators_um2']:.1f} um2")
+              f"MIM plates {core['mim_um2']:.3f} um2; its integrators' boxes summed: "
+              f"{core['integrators_um2']:.1f} um2")
         items = [check(args.report, parts["area_um2"]),
                  check(args.report, core["area_um2"], name=CORE_FIGURE)]
     except (AreaError, specfile.SpecError, design_mod.DesignError, ValueError) as e:

@@ -274,13 +274,19 @@ class Filter:
         return self.spec.vdd * (core + reference_a + models.STARTUP_BUDGET_A)
 
     def area_parts_um2(self):
-        """Each integrator as the layout places it, from its own design
-        entry: its output pairs and its feedback copies included."""
+        """The core as the layout places and routes it (area.core_parts):
+        each integrator from its own design entry, its output pairs and its
+        feedback copies included, and the rest of the core's box, the gaps,
+        the rails and the channel; the bias block as stated."""
+        try:
+            core = area.core_parts({"lpf3": {"integrators": [self.integ_dict(i, 10.0) for i in range(self.n)]}})
+        except ValueError as e:
+            raise SizeError(f"the core's layout plan: {e}") from None
         parts = {}
-        for i in range(self.n):
-            a = area.integ_parts(self.integ_dict(i, 10.0))
-            parts[f"integ{i + 1}"] = a["area_um2"]
-            parts[f"integ{i + 1}.mim"] = a["mim_um2"]
+        for name, a in core["integrators"].items():
+            parts[name] = a["area_um2"]
+            parts[f"{name}.mim"] = a["mim_um2"]
+        parts["core wiring (gaps, rails, channel)"] = core["area_um2"] - core["integrators_um2"]
         parts["bias block (stated)"] = BIAS_BLOCK_UM2
         return parts
 
@@ -553,9 +559,14 @@ def evaluate(spec, point, constants, limits, ref, with_thd=False, with_crossings
                           "max", "%", "thd (the first integrator near gm_o / (2 pi C), the spec's swing of I_B1 on each "
                           "input)" + why))
 
-    parts = f.area_parts_um2()
-    total = sum(v for k, v in parts.items() if not k.endswith(".mim"))
-    items.append(("area_um2", total, limits["area.max"] * (1 - AREA_MARGIN), "max", "um2", "area"))
+    try:
+        parts = f.area_parts_um2()
+        total = sum(v for k, v in parts.items() if not k.endswith(".mim"))
+        items.append(("area_um2", total, limits["area.max"] * (1 - AREA_MARGIN), "max", "um2", "area"))
+    except SizeError as e:
+        # a point the core's layout can't be planned for has no area
+        parts, total = {}, math.inf
+        items.append(("layout plan", -100.0, 0.0, "min", "", str(e)))
     return {"point": point, "items": items, "area_um2": total, "parts": parts, "notes": notes,
             "ib_ua": (ib0 * 1e6, ib1 * 1e6), "roles": {r: c.name for r, c in roles.items()}, "reference": ref,
             "matching": matching, "crossing_a0": crossing_a0, "with_crossings": with_crossings}

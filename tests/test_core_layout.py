@@ -52,9 +52,9 @@ def test_area_model_is_the_drawn_box(design, drawn):
     assert parts["mim_um2"] == pytest.approx(drawn_mim, rel=1e-12)
 
 
-def test_sizer_figure_is_the_integrators_summed(design):
-    # the sizer's area of the core, the integrators' own boxes, is less
-    # than the routed core's box by the gaps, rails and channel
+def test_integrators_summed_are_less_than_the_box(design):
+    # the integrators' own boxes, less than the routed core's box by the
+    # gaps, rails and channel
     parts = area.core_parts(design)
     own = sum(area.integ_parts(d)["area_um2"] for d in design_mod.core(design).values())
     assert parts["integrators_um2"] == pytest.approx(own)

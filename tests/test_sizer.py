@@ -378,3 +378,32 @@ def test_start_design_with_own_output_copies_fails(capsys, tmp_path):
     assert code == 1
     assert "integ2" in err and "unit_output" in err
     assert not (tmp_path / "out.json").exists()
+
+
+# AREA
+
+def test_area_is_the_drawn_core_and_the_stated_bias_block(attempt5):
+    # attempt 7's point: the core's box as signoff measured it on the drawn
+    # layout (lpf3_core.area_um2 = 17178.219 um2, signoff run of
+    # 2026-12-23), its integrators' own boxes 13327.264 um2 of it, and the
+    # bias block's stated area
+    spec, _, point, _ = attempt5
+    parts = sizer.Filter(spec, point).area_parts_um2()
+    total = sum(v for k, v in parts.items() if not k.endswith(".mim"))
+    assert total == pytest.approx(17178.219 + sizer.BIAS_BLOCK_UM2, abs=0.01)
+    assert parts["core wiring (gaps, rails, channel)"] == pytest.approx(17178.219 - 13327.264, abs=0.01)
+    assert total == pytest.approx(area.core_parts(design_mod.load())["area_um2"] + sizer.BIAS_BLOCK_UM2)
+
+
+def test_point_whose_core_cannot_be_planned_is_infeasible(attempt5, monkeypatch):
+    spec, constants, point, ref = attempt5
+
+    def refuse(design, entry="lpf3"):
+        raise ValueError("core layout: no room for a drop on integ2's port OUTP1")
+
+    monkeypatch.setattr(area, "core_parts", refuse)
+    r = sizer.evaluate(spec, point, constants, sizer.row_limits(spec), ref, with_crossings=False)
+    assert r["area_um2"] == math.inf and sizer.violation(r["items"]) >= 100
+    plan = [it for it in r["items"] if it[0] == "layout plan"]
+    assert len(plan) == 1 and "no room for a drop" in plan[0][5]
+    assert not [it for it in r["items"] if it[0] == "area_um2"]

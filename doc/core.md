@@ -93,14 +93,16 @@ extraction takes wire resistance and capacitance (`parasitics = "rc"`).
 |---|---|
 | drawn box (lpf3_core.area_um2) | 332.75 x 51.625 um, 17178 um2 |
 | area model (the layout's plan, `make check-area`) | 17178 um2, +0.000 % |
-| the sizer's figure, the three integrators' boxes summed | 13327 um2 |
+| the three integrators' own boxes summed | 13327 um2 |
 | MIM plates | 2082 um2 |
 | wiring capacitance of the core (lpf3_core.wiring_fF) | 907 fF |
 
-The sizer's figure leaves out the gaps between the integrators, the rails
-and the channel, 3851 um2 or 22 % of the drawn box (tests/misses.md
-row 46). With the bias block's stated 3000 um2 the block would take about
-20200 um2 of the row's 30000.
+The integrators' own boxes leave out the gaps between the integrators, the
+rails and the channel, 3851 um2 or 22 % of the drawn box. Attempts 1 to 7
+of the sizer took that sum as the core's area (tests/misses.md row 46);
+the sizer now takes the core's box from its plan (`area.core_parts`,
+doc/sizer.md), 17178 um2 for this design. With the bias block's stated
+3000 um2 the block would take about 20200 um2 of the row's 30000.
 
 The extracted wiring capacitance of each node of the ladder, summed over
 its pieces from the netlist of the same run:
@@ -400,6 +402,6 @@ to about 0.11 dB for 2.9 sigma to fit between a centre at -6.19 dB and the
 row's -6.5 dB. As the units' VT term dominates at gm/ID 24, that asks for
 main units of about six times the gate area, which the sizer found no room
 for (doc/sizer.md); the design study of architecture step 7 takes it up.
-The extraction's 10 % lower cut-off and the core's routing area are not
-in the sizer yet (tests/misses.md rows 46 and 47), and the next sizing
-should take both.
+The extraction's 10 % lower cut-off is not in the sizer yet
+(tests/misses.md row 47), and the next sizing should take it; the core's
+routing area is (row 46).

@@ -64,7 +64,7 @@ Candidates are evaluated on 8 worker processes.
 | saturation | every corner of the spec file, crossings included (second pass without them, above), tune 0 at the low end of the reference's range and tune 1 at its high end | every device of the cell, signal, sinks and bias lines, 10 mV past VDSsat; the lines' triodes are in triode by design | integrator model |
 | common-mode loop | once | every leading minor positive | filter model |
 | THD | typical, both tune ends | 0.2 % under the row | the first integrator alone near gm_o / (2 pi C), driven with the spec's swing (0.3) of I_B1 on each input, I_B1 the DC current of its input-node sink (design review W3), checked on the final point only |
-| area | once | 10 % under the row | area model, with a stated 3000 um2 for the bias block |
+| area | once | 10 % under the row | area model of the placed and routed core (`area.core_parts`: the integrators, the gaps, the rails and the channel), with a stated 3000 um2 for the bias block |
 
 The reference's current at each corner comes from its model
 (`batlad/reference.py`, doc/models.md): the modelled current over its
@@ -405,3 +405,13 @@ ports equal its drawing (`tests/test_area.py`). `make check-area`, called
 by `.ci/run` after `make check`, compares the model with the box that
 `signoff run` measured (`integ.area_um2`) and fails past 3 % or on a
 missing report or figure.
+
+The sizer takes the core's box as `batlad/layout/core.py` places and
+routes it (`area.core_parts`), the gaps between the integrators, the
+rails and the channel included. Attempts 1 to 7 summed the integrators'
+own boxes, which on attempt 7's design is 13327 um2 against the drawn
+core's 17178 um2; their figures below are as those runs gave them. On
+attempt 7's point the sizer's area is now 20178 um2, the core's box of the
+`signoff run` of 2026-12-23 and the stated bias block
+(`tests/test_sizer.py`). A point whose core the layout can't plan is
+infeasible, with the plan's error as its item.

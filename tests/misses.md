@@ -50,7 +50,7 @@ reasoning, kept here instead of being dropped. None of them fails CI.
 | 43 | `core_ac`'s iout_dc_pct, the figure of the row core_iout_dc, divides by IB x the output copy's units, taken as the copies' bias; with attempt 7's bias lines a unit carries 11-39 % of IB, so the figure reads 2.6-9.4x low against the copies' own bias. On the schematic it stays under 0.001 % on either basis. The bench has no node that carries the unit current alone on the extracted cell | reading `benches/core_ac.sp` against attempt 7's `core_op` (unit bias over IB), 2026-12-23 | open: on the extracted netlist the devices are renumbered, so no device current can be read there, and the figure keeps IB x units as its denominator; the row core_iout_dc, now gating, reads at most 0.0034 % on that basis |
 | 44 | the sizer holds the cut-off under mismatch at its own fastest and slowest corners, ranked by the ideal ladder at 10 uA a unit; for attempt 7 those are typical and slow_hot, while the core's row core_f3db_low_mismatch is judged at fast_cold. With attempt 7's bias lines the ranking at 10 uA differs from the one at the tune-0 bias, and the model puts f3db + 2.9 sigma at (fast_cold, tune 0) at 25.05 MHz (19.66 MHz, sigma 1.86 MHz, reference at its modelled ratio) against the sizer's 23.75 and the row's 25; the 30 samples on the schematic reach 24.24 MHz | `sizer.Filter` figures and sigmas at each sign-off corner of attempt 7's point, a scratch call, 2026-12-23 | open: the cut-off items under mismatch at every sign-off corner, or the corners ranked at the tune ends' bias, in the next sizing |
 | 45 | the core's own wires of each differential pair are drawn to equal lengths, but the extracted wiring capacitance of the ladder's nodes still differs between the halves: INP 89.8 fF against INN 107.5 fF, N2P 141.2 against N2N 136.9, N3P 90.5 against N3N 71.9, OUTP 27.7 against OUTN 26.1; the difference, up to 19 fF or about 5 % of integ1's cint, comes from the integrators' own tracks and what crosses them, which was not broken down | the extracted netlist of the `signoff run` of 2026-12-23, summed by node (doc/core.md) | open: the symmetric layout of the halves with the common-centroid mirrors (architecture step 10) |
-| 46 | the sizer's area of the core is its three integrators' boxes summed, 13327 um2 on attempt 7's design, while the drawn core is 17178 um2: the gaps, the rails and the channel (3851 um2, 22 % of the box) are not in the sizer's figure | `make check-area` and `signoff run`, 2026-12-23 (doc/core.md) | open: the sizer's area from the core's plan (`area.core_parts`) at the next sizing |
+| 46 | the sizer's area of the core is its three integrators' boxes summed, 13327 um2 on attempt 7's design, while the drawn core is 17178 um2: the gaps, the rails and the channel (3851 um2, 22 % of the box) are not in the sizer's figure | `make check-area` and `signoff run`, 2026-12-23 (doc/core.md) | closed: the sizer takes the core's box from its plan (`area.core_parts`); on attempt 7's point its area is 20178 um2, the drawn core and the stated bias block (`tests/test_sizer.py`); the sizer was not run again since |
 | 47 | the filter model and the sizer leave out the wiring and the devices' drain and source areas: on the extracted core the cut-off reads 9.7-10.4 % under the schematic's at all six points (57.34 MHz against 63.48 at slow_hot, tune 1) and 52.75 MHz against 59.37 for the worst of 30 samples of core_f3db_high_mismatch, so the sizer's 2.9-sigma margin on the tune-1 cut-off is about 10 % thinner than it reckons | `signoff run`, 2026-12-23, before and after the core's layout (doc/core.md) | open: a wiring term in the model's node capacitance, taken from the extracted core |
 | 48 | the design key `unit_output` is compared with ngspice on a lone integ with one output pair (`tests/cases/design/pmos_k3_unit_output.json`) and on the core with every integrator's copies halved (`tests/cases/core/lpf3_unit_output.json`); the two-pair case `pmos_k1p5_unit_output` is only drawn and checked by drc, lvs and pex, as the lone integ's benches take one output pair, and the model gives no fu for it | `tests/test_design_unit_output.py`, `make check-layouts`, 2026-12-23 | open |
 | 49 | the mismatch terms of output copies of their own size are compared with closed-form figures only, not with ngspice samples | reasoning | open: a 30-sample run of the core with its own copy size |
