@@ -27,12 +27,14 @@ def _is_number(v):
 
 
 def check_number(name, v, low=0.0, strict=True, high=None):
-    ok = _is_number(v) and (v > low if strict else v >= low) and (high is None or v < high)
+    """v as a float, or a ModelError; low None takes any sign."""
+    ok = (_is_number(v) and (low is None or (v > low if strict else v >= low))
+          and (high is None or v < high))
     if not ok:
-        bound = f"above {low:g}" if strict else f"at least {low:g}"
+        bound = "" if low is None else (f" above {low:g}" if strict else f" at least {low:g}")
         if high is not None:
-            bound += f" and below {high:g}"
-        raise ModelError(f"{name} must be a finite number {bound}, got {v!r}")
+            bound += f"{' and' if bound else ''} below {high:g}"
+        raise ModelError(f"{name} must be a finite number{bound}, got {v!r}")
     return float(v)
 
 
@@ -401,11 +403,7 @@ def output_dc_shifts(units, i_main_a, error_a):
     n = order_of(units)
     units = _check_units(units, n)
     i_main_a = check_values("i_main_a", i_main_a, n)
-    if isinstance(error_a, (str, bytes)) or not hasattr(error_a, "__len__") or len(error_a) != n:
-        raise ModelError(f"error_a must be a list of {n} currents, got {error_a!r}")
-    for j, v in enumerate(error_a, 1):
-        if not _is_number(v):
-            raise ModelError(f"error_a[{j}] must be a finite number, got {v!r}")
+    error_a = check_values("error_a", error_a, n, low=None)
     r = np.zeros(n)
     for j, i in output_copies(n):
         if i < n:

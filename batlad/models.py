@@ -363,14 +363,16 @@ def integ_op(table, sizes, vdd=1.2):
     # copies'. The replicas carry the bias units' current, which at the
     # solved node is the main units', so the error is taken against that
     # and leaves out the node's root residual: zero for copies of the main
-    # unit's size. int_cm reads the current driven out of the cell into a
-    # held OUT, by the copies in the PMOS form and the replicas in the NMOS.
+    # unit's size. int_cm reads the current driven out of the cell into
+    # OUT, which the bench holds at a fixed level: driven by the copies in
+    # the PMOS form and by the replicas in the NMOS.
     i_match = s.output_units * i_m
     error = i_match - i_o
     iout_dc = i_o - i_match if s.signal == "pmos" else error
 
     # The supply feeds the signal side in the PMOS form, the bias side in
-    # the NMOS form, and a held OUT takes the difference. held_pair_w is
+    # the NMOS form, and the bench's source on OUT takes the difference.
+    # held_pair_w is
     # what one held pair leaves out against its replicas; a filter node
     # balances it instead and draws it back.
     i_supply_out = i_bo - error if s.signal == "pmos" else i_bo

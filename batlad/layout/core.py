@@ -15,7 +15,6 @@ PIN_HALF = 1000       # a lone net's track runs this far each side of its drop
 STEP = 5              # drop positions are searched on the grid
 
 
-
 def _union(boxes):
     return (min(b[0] for b in boxes), min(b[1] for b in boxes),
             max(b[2] for b in boxes), max(b[3] for b in boxes))
@@ -58,7 +57,7 @@ def _grid_points(intervals):
 
 
 class Cell:
-    """One integrator as placed in the core: its plan, offset, mirror axis
+    """One integrator as placed in the core: its plan, offset, centre line
     and the free positions for a drop on each port's track, in core nm."""
 
     def __init__(self, inst, ports, plan, dx, dy):
@@ -82,14 +81,13 @@ class Cell:
                 raise ValueError(f"core layout: a Metal4 shape of {inst.cell} at x {b[0]}-{b[2]} "
                                  f"belongs to {len(nets)} stubs")
             m4.append((_shift(b, dx, dy), nets.pop()))
-        m5 = [p.bbox for p in plan["caps"]]
+        m5 = [_shift(p.bbox, dx, dy) for p in plan["caps"]]
         self.tracks, self.free = {}, {}
         for port, (y, lo, hi) in plan["port_tracks"].items():
             y += dy
             banned = [(b[0] - pad, b[2] + pad) for b, net in m4
                       if net != port and b[1] - pad < y < b[3] + pad]
-            banned += [(_shift(b, dx, dy)[0] - r.WIRE // 2 - DROP_SPACE, _shift(b, dx, dy)[2] + r.WIRE // 2 + DROP_SPACE)
-                       for b in m5 if _shift(b, dx, dy)[1] < y]
+            banned += [(b[0] - r.WIRE // 2 - DROP_SPACE, b[2] + r.WIRE // 2 + DROP_SPACE) for b in m5 if b[1] < y]
             self.tracks[port] = y
             self.free[port] = _free(lo + dx, hi + dx, banned)
 
@@ -113,9 +111,10 @@ def plan_core(design=None, entry="lpf3"):
     left to right with their bottoms aligned, the VSS rail, and a channel of
     Metal4 tracks. Each port leaves its integrator on Metal5, dropped from
     its Metal3 track between the rows. The two nets of each differential
-    pair lie on neighbouring tracks, their drops mirrored about each
-    integrator's axis, and the shorter is lengthened at its end until both
-    have the same drawn length. Returns the drawer, the integrators'
+    pair lie on neighbouring tracks: the outputs' and the bias's drops at
+    the free points nearest each integrator's centre line, each input's
+    nearest the middle of its net's other drops; the shorter net is
+    lengthened at its end until both have the same drawn length. Returns the drawer, the integrators'
     placements and the box."""
     if design is None:
         design = design_mod.load()

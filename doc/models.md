@@ -140,7 +140,7 @@ each difference taken over the pair's mean.
   (`models.integ_op`) solves for one sink unit, its bias lines included.
   `make check-predictions` holds the model's sink margin within 10 mV of
   `benches/int_op.sp` on the schematic. An earlier version solved the
-  cascode line a second time by hand for this point; on the hand-started
+  cascode line a second time, in code of its own, for this point; on the hand-started
   integ (10 uA, line and units alike) it gave 0.388 V at the gate and
   0.344 V at the drain, where int_op, run in ngspice with the sink's node
   voltages printed as well, read 0.388 V and 0.341 V.
