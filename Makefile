@@ -3,7 +3,7 @@ SPEC   := specs/lpf3.toml
 CELLS  := integ lpf3_core
 TABLES := build/tables/mismatch.json
 
-.PHONY: all deps tables netlists schematics views gds check test check-tables check-predictions check-reference check-layouts signoff check-area crossings integ-study core-study polarity-study size clean
+.PHONY: all deps tables netlists schematics views gds check test check-tables check-predictions check-reference check-layouts signoff check-area mc crossings integ-study core-study polarity-study size clean
 
 all: deps tables netlists schematics gds
 
@@ -26,9 +26,9 @@ check-tables: tables
 # VIEWS
 # Schematic netlists go to build/cells/; the committed copies in cells/
 # are what signoff's LVS and benches read, and its rebuilt check fails
-# when they differ. The bench includes and the core's op bench, written
-# from the design file, go to build/benches/ and are held to benches/ the
-# same way. The xschem schematic, symbol and testbench of integ go to
+# when they differ. The bench includes (bias currents, and the bench-side
+# copies of the core's sinks) and the core's op bench, written from the
+# design file, go to build/benches/ and are held to benches/ the same way. The xschem schematic, symbol and testbench of integ go to
 # build/xschem/, committed in xschem/ under the same check. After a change
 # of sizes: make views.
 netlists:
@@ -39,12 +39,13 @@ schematics:
 
 views: netlists schematics
 	cp build/cells/*.spice cells/
-	cp build/benches/integ_bias.inc build/benches/core_bias.inc build/benches/core_op.sp benches/
+	cp build/benches/integ_bias.inc build/benches/core_bias.inc build/benches/core_op.sp \
+	  build/benches/core_sink.inc benches/
 	mkdir -p xschem
 	cp build/xschem/* xschem/
 
 gds:
-	$(PYTHON) -m batlad.layout.cells build/gds $(CELLS)
+	$(PYTHON) -m batlad.layout.build build/gds $(CELLS)
 
 # TESTS AND SIGN-OFF
 test: all
@@ -60,12 +61,19 @@ signoff: all
 # out; the NMOS form, built from the design's integ_nmos entry as a cell of
 # its own in build/variants/, with int_ac and int_cm on its extracted
 # netlist, as before the flip. The filter model of the core against
-# core_ac on the core's schematic at the sign-off corners and tune ends.
+# core_ac on the core's schematic at the sign-off corners and tune ends;
+# core_thd on the extracted core at the same points, its drive against
+# core_op's sink current on the schematic and its THD against ngspice's
+# fourier, with the sizer's THD model beside it (build/core/thd.md); the
+# model's input noise and common-mode gain beside core_noise and core_cm
+# on the extracted core (build/core/noise_cm.md).
 NMOS_VARIANT := build/variants/lpf3.integ_nmos/signoff.toml
 
 check-predictions: all
 	$(PYTHON) -m batlad predictcheck check $(SPEC) signoff/lpf3.toml --entry integ --schematic
 	$(PYTHON) -m batlad core check $(SPEC) signoff/lpf3.toml
+	$(PYTHON) -m batlad core thd $(SPEC) signoff/lpf3.toml
+	$(PYTHON) -m batlad corenoise $(SPEC) signoff/lpf3.toml
 	$(PYTHON) -m batlad variant build design/lpf3.json integ_nmos
 	$(PYTHON) -m batlad predictcheck check $(SPEC) $(NMOS_VARIANT) --entry integ_nmos
 
@@ -89,6 +97,15 @@ check: test check-tables check-predictions check-reference check-layouts signoff
 # check, and a missing report or figure fails.
 check-area:
 	$(PYTHON) -m batlad area check $(SPEC) build/signoff/lpf3/report.json
+
+# MONTE CARLO
+# The filter core's rows with samples in the sign-off configuration, run
+# with N fixed-seed samples each at the row's corners and tune points on
+# the extracted netlist: make mc N=300 (BATLAD_JOBS=4 to choose the cores).
+# N is passed on even when unset, so that the command's own error stops
+# make. Not part of make check; writes build/mc/report.md.
+mc: gds netlists
+	$(PYTHON) -m batlad mc signoff/lpf3.toml '$(N)'
 
 # CROSSING CORNERS
 # The shortest benches at every corner of the spec file, the crossings

@@ -13,6 +13,8 @@ COMMANDS = {
     "reference": "batlad.reference",
     "variant": "batlad.variants",
     "core": "batlad.core",
+    "corenoise": "batlad.corenoise",
+    "mc": "batlad.mc",
 }
 USAGE = """usage: python3 -m batlad COMMAND ...
   spec FILE                      read a spec file and print what it holds
@@ -33,6 +35,9 @@ USAGE = """usage: python3 -m batlad COMMAND ...
   core predict SPEC              the filter model of the core at the sign-off corners and tune ends
   core check SPEC CONFIG         the model's nominal figures against core_ac on the schematic
   core study SPEC CONFIG         model and benches side by side, 30 samples, core_op, reference ratio
+  core thd SPEC CONFIG           core_thd on the extracted core: its drive against core_op, fourier, THD model
+  corenoise SPEC CONFIG          input noise and common-mode gain, model beside core_noise and core_cm
+  mc CONFIG N                    the core's mismatch rows with N samples on the extracted netlist
 """
 
 

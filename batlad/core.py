@@ -23,6 +23,9 @@ ATTEN_DB = 3.0
 PEAKING_DB = 0.5
 POWER_PCT = 10.0
 SIGMA_PCT = 30.0          # the note's bar for a model sigma
+IB1_PCT = 5.0             # core_thd's I_B1 against core_op's sink current
+FOURIER_PCT = 1.0         # the project's THD against ngspice's fourier on the same run
+THD_RATIO = 1.5           # the THD model against core_thd: off by more is listed, not judged
 
 # Cases that fail and stay in, each a row of tests/misses.md
 LISTED_MISSES = set()
@@ -205,6 +208,48 @@ def parse_samples(text, bench, corner):
     return out
 
 
+def run_extracted(config, bench, corners, params):
+    """signoff sim of a bench on the extracted netlist, at the corners
+    given (commas between them) and each parameter's values."""
+    cmd = ["signoff", "sim", str(config), bench, "--corner", corners, "--out", str(BUILD / f"sim.{bench}")]
+    for k, v in params.items():
+        cmd += ["--at", f"{k}={v}"]
+    try:
+        p = subprocess.run(cmd, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise CoreError("signoff is not on PATH") from None
+    if p.returncode != 0 and not crossings.rows_missed_only(p.returncode, p.stdout, p.stderr):
+        raise CoreError(f"{' '.join(cmd)} failed ({p.returncode}): {(p.stderr or p.stdout).strip()[-400:]}")
+    return p.stdout
+
+
+POINT = re.compile(r"^(\S+) (\S+) tune=(\S+):")
+
+
+def _at_tune(line, bench, corner):
+    """The tune of a figure line of this bench and corner, or None."""
+    m = POINT.match(line)
+    if not m or m.group(1) != bench or m.group(2) != corner:
+        return None
+    try:
+        return float(m.group(3))
+    except ValueError:
+        raise CoreError(f"{bench} at {corner}: unparsed tune in {line[:60]!r}") from None
+
+
+def parse_points(text, bench, corners, tunes=TUNES):
+    """The figures of each (corner, tune) point from signoff sim's lines;
+    each point must be printed once."""
+    out = {}
+    for corner in corners:
+        for tune in tunes:
+            lines = [ln for ln in text.splitlines() if _at_tune(ln, bench, corner) == tune]
+            if len(lines) != 1:
+                raise CoreError(f"{bench} at {corner}, tune {tune}: {len(lines)} figure lines in signoff sim's output")
+            out[(corner, tune)] = crossings.parse_sim(lines[0], bench, corner)
+    return out
+
+
 def measure(config, corner, tune, scale=None):
     params = {"tune": tune} if scale is None else {"tune": tune, "ib_scale": f"{scale:.6g}"}
     return crossings.parse_sim(run_sim(config, "core_ac", corner, params), "core_ac", corner)
@@ -216,6 +261,27 @@ def measure_op(config, corner, tune):
 
 def measure_samples(config, corner, tune, samples=SAMPLES):
     return parse_samples(run_sim(config, "core_ac", corner, {"tune": tune}, samples), "core_ac", corner)
+
+
+THD_KEYS = ("ib1_ua", "thd_pct", "thd_fourier_pct", "a_in_ua", "aout_ua")
+
+
+def measure_thd(config, corners, tunes=TUNES):
+    """core_thd on the extracted netlist at each corner and tune, in one run
+    spread over the cores."""
+    text = run_extracted(config, "core_thd", ",".join(corners), {"tune": ",".join(str(t) for t in tunes)})
+    points = parse_points(text, "core_thd", corners, tunes)
+    for (corner, tune), meas in points.items():
+        missing = [k for k in THD_KEYS if k not in meas]
+        if missing:
+            raise CoreError(f"core_thd at {corner}, tune {tune} printed no {', '.join(missing)}")
+    return points
+
+
+def measure_ops(config, corners, tunes=TUNES):
+    """core_op on the schematic at each corner and tune, in one run."""
+    text = run_sim(config, "core_op", ",".join(corners), {"tune": ",".join(str(t) for t in tunes)})
+    return parse_points(text, "core_op", corners, tunes)
 
 
 # COMPARISON
@@ -283,6 +349,72 @@ def check(spec, config, design, entry=ENTRY):
             items += compare(where, pred, measure(config, corner.name, tune))
             items += compare_op(where, pred, measure_op(config, corner.name, tune))
     return items
+
+
+# THD
+
+def thd_model(spec, corner, design, tune, entry=ENTRY):
+    """The sizer's THD item at one point: the first integrator alone near
+    its unity-gain frequency gm_o / (2 pi C), driven by the specification's
+    swing of I_B1 on each input (I_B1 its input node's sink current), with
+    the operating point that the filter model gives it in the core."""
+    fig = predict(spec, corner, design, tune, entry)
+    op, s = fig["ops"][0], fig["sizes"][0]
+    ss = models.integ_small_signal(op, s, corner.cap, corner.temp_c)
+    fu = ss["gm_o"] / (2 * math.pi * ss["c_in_f"])
+    ib1 = s.bias_units * op["i_bias_a"]
+    out = models.thd_pct(op, s, spec.swing, f_hz=fu, c_in_f=ss["c_in_f"], h_abs=abs(models.h_dm(ss, fu)),
+                         drive_a=spec.swing * ib1)
+    return {"thd_pct": out["thd_pct"], "ib1_ua": 1e6 * ib1, "fu_mhz": fu / 1e6}
+
+
+def thd_items(where, thd_meas, op_meas):
+    """core_thd's drive against core_op's sink current, and the project's
+    THD against ngspice's fourier of the same run."""
+    if "i_sink1_ua" not in op_meas:
+        raise CoreError(f"{where}: core_op printed no i_sink1_ua")
+    sink = op_meas["i_sink1_ua"]
+    if not (math.isfinite(sink) and sink > 0):
+        raise CoreError(f"{where}: core_op's sink current is {sink!r}")
+    fourier = thd_meas["thd_fourier_pct"]
+    if not (math.isfinite(fourier) and fourier > 0):
+        raise CoreError(f"{where}: ngspice's fourier gave THD {fourier!r}")
+    judge = predictcheck.judge
+    return [judge(f"{where}.ib1_err_pct", 100 * (thd_meas["ib1_ua"] - sink) / sink, -IB1_PCT, IB1_PCT, "%"),
+            judge(f"{where}.thd_vs_fourier_pct", 100 * (thd_meas["thd_pct"] - fourier) / fourier,
+                  -FOURIER_PCT, FOURIER_PCT, "%")]
+
+
+def thd_check(spec, config, design, entry=ENTRY):
+    """core_thd on the extracted core at the sign-off corners and tune ends,
+    its I_B1 against core_op's on the schematic, its THD against ngspice's
+    fourier, and the sizer's THD model beside it (listed where off by more
+    than THD_RATIO, not judged)."""
+    corners = [c.name for c in spec.signoff_corners()]
+    thd_points, op_points = measure_thd(config, corners), measure_ops(config, corners)
+    items, rows = [], []
+    for corner in spec.signoff_corners():
+        for tune in TUNES:
+            where = f"{entry}.{corner.name}.tune{tune}"
+            meas, op = thd_points[(corner.name, tune)], op_points[(corner.name, tune)]
+            items += thd_items(where, meas, op)
+            model = thd_model(spec, corner, design, tune, entry)
+            ratio = model["thd_pct"] / meas["thd_pct"] if meas["thd_pct"] > 0 else math.inf
+            rows.append({"corner": corner.name, "tune": tune, "core_thd": meas, "sink_ua": op["i_sink1_ua"],
+                         "model": model, "ratio": ratio, "off": not 1 / THD_RATIO <= ratio <= THD_RATIO})
+    return items, rows
+
+
+def thd_report(rows, command):
+    lines = [f"Made by `{command}`.", "",
+             "| corner | tune | I_B1 uA core_thd / core_op | a_in uA | THD % core_thd | fourier % | "
+             "model % | model / bench |", "|---|---|---|---|---|---|---|---|"]
+    for r in rows:
+        m = r["core_thd"]
+        lines.append(f"| {r['corner']} | {r['tune']} | {m['ib1_ua']:.3f} / {r['sink_ua']:.3f} | {m['a_in_ua']:.3f} | "
+                     f"{m['thd_pct']:.4f} | {m['thd_fourier_pct']:.4f} | {r['model']['thd_pct']:.4f} | "
+                     f"{r['ratio']:.2f}{' (off by more than 1.5x)' if r['off'] else ''} |")
+    return "\n".join(lines) + "\n"
 
 
 # STUDY
@@ -364,7 +496,7 @@ def report(result, command):
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="batlad core",
                                  description="the filter core's model against its benches on the schematic")
-    ap.add_argument("action", choices=("check", "study", "predict"))
+    ap.add_argument("action", choices=("check", "study", "predict", "thd"))
     ap.add_argument("spec")
     ap.add_argument("config", nargs="?")
     ap.add_argument("--design", default=None)
@@ -386,6 +518,15 @@ def main(argv=None):
             raise CoreError(f"core {args.action} needs the sign-off configuration")
         if args.action == "check":
             items = check(spec, args.config, design, args.entry)
+            print(predictcheck.report(items, LISTED_MISSES))
+            return 1 if predictcheck.failed(items, LISTED_MISSES) else 0
+        if args.action == "thd":
+            items, rows = thd_check(spec, args.config, design, args.entry)
+            text = thd_report(rows, f"python3 -m batlad core thd {args.spec} {args.config}")
+            out = BUILD / "thd.md"
+            out.parent.mkdir(parents=True, exist_ok=True)
+            out.write_text(text)
+            print(text, end="")
             print(predictcheck.report(items, LISTED_MISSES))
             return 1 if predictcheck.failed(items, LISTED_MISSES) else 0
         result = study(spec, args.config, design, args.entry)

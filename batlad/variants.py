@@ -7,7 +7,7 @@ from pathlib import Path
 
 from batlad import circuits, netlist
 from batlad import design as design_mod
-from batlad.layout import cells
+from batlad.layout import build as layout_build
 
 BUILD = Path("build/variants")
 CONFIG = Path("signoff/lpf3.toml")
@@ -50,7 +50,7 @@ def build(design_path, entry, folder=None, config=CONFIG):
     folder = Path(folder or BUILD / f"{Path(design_path).stem}.{entry}")
     ports, _, _ = circuits.integ(design, entry)
     netlist.write_all(folder / "cells", design, entry)
-    cells.write(folder, ["integ"], design, entry)
+    layout_build.write(folder, ["integ"], design, entry)
     decks = dict(project_benches(config))
     decks.update(FORM_DECKS.get(d["signal"], {}))
     decks = {name: deck for name, deck in decks.items() if deck is not None}

@@ -11,20 +11,21 @@
 * a crossing), peaking_db (highest |H| over gain_db), power_mw (supply
 * power of the core, its ideal bias currents included), iout_dc_ua (DC
 * current of the output-holding sources, mean of the two), iout_dc_pct
-* (the same over the output copies' bias), offset_ua (the differential
-* output DC current, i_outp - i_outn), ib_ua (one unit's bias) and vin_v
-* (input node DC level).
+* (the same over the output copies' bias, read from bench-side copies of
+* their replicas on the probed gate and drain voltages, mean of the two
+* halves), iout_bias_ua (that bias), offset_ua (the differential output DC
+* current, i_outp - i_outn), ib_ua (one unit's bias) and vin_v (input node
+* DC level).
 .param vdd = 1.2
 .param tune = 0
 .param ib_scale = 1
-* ib_tune0, ib_tune1, ib1_ratio to ib3_ratio and out_units: written from
+* ib_tune0, ib_tune1 and ib1_ratio to ib3_ratio: written from
 * design/lpf3.json
 .include $ROOT/benches/core_bias.inc
 .param tune_set = {tune}
 .param ib_factor = {ib_scale}
 .param ib_unit = {ib_factor * (ib_tune0 + tune_set * (ib_tune1 - ib_tune0))}
 .csparam ib_unit = {ib_unit}
-.csparam out_share = {out_units * ib3_ratio}
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -36,6 +37,8 @@ Iinn vss inn dc 0 ac -0.5
 Vop outp vss dc 0.4
 Von outn vss dc 0.4
 Xdut vdd vss inp inn outp outn ib1 ib2 ib3 lpf3_core
+* copies of integ1's sinks and integ3's output replicas: written from design/lpf3.json
+.include $ROOT/benches/core_sink.inc
 
 .control
 set num_threads=1
@@ -48,13 +51,15 @@ let vin_v = v(inp)
 let ib_ua = 1e6 * ib_unit
 let power_mw = -1e3 * v(vdd) * i(vdd)
 let iout_dc_ua = 1e6 * (i(vop) + i(von)) / 2
+let iout_bias_ua = 1e6 * (abs(i(vout3p)) + abs(i(vout3n))) / 2
 * a floor of 1 fA keeps the figure finite with no bias
-let iout_dc_pct = 100 * iout_dc_ua / (ib_ua * out_share + 1e-9)
+let iout_dc_pct = 100 * iout_dc_ua / (iout_bias_ua + 1e-9)
 let offset_ua = 1e6 * (i(vop) - i(von))
 print vin_v
 print ib_ua
 print power_mw
 print iout_dc_ua
+print iout_bias_ua
 print iout_dc_pct
 print offset_ua
 

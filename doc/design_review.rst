@@ -4,8 +4,9 @@ Design review table
 Each finding of the design review of the lpf3 plan (R1-R12), each case of
 its second review (S1 and S2, in our words), the crossing-corner finding T1,
 each finding of the review of the sizing engine (U1-U6), of the review
-of the signal path in PMOS (V1-V5) and of the review of the filter core
-(W1-W4, P1-P5), with its
+of the signal path in PMOS (V1-V5), of the review of the filter core
+(W1-W4, P1-P5) and of the review of the core's benches, its tuning and the
+DC gain study (X1-X7), with its
 failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. Where that test belongs to a later step of the plan
 (architecture, section 8), the row names the step, and the item also stands
@@ -466,5 +467,74 @@ Severity:
        (3 sigma 2.5 and 9.2 uA against 1 uA); the model reads 0.819 and
        3.03 uA, within 2 % (``make core-study``, 2026-12-23). The bias
        lines, common to both halves, add nothing to it at first order
-       (doc/models.md). The stretch row offset needs the mc bench of the
-       whole block.
+       (doc/models.md). The core's stretch row core_offset on the extracted
+       netlist reads the mean with 3 sigma at -2.36 to 2.20 uA (tune 0) and
+       -8.69 to 8.15 uA (tune 1), missed, the model's sigma 1.08x of the
+       samples' (``signoff run``, 2026-12-24, doc/core.md). The stretch row
+       offset needs the mc bench of the whole block.
+   * - X1
+     - The THD drive has no reliable I_B1 on the extracted core: its devices
+       can't be probed there, and a ratio of I_B1 to the supply fixed at one
+       point drives 0.2-0.37 x I_B1 at the others.
+     - high
+     - ``core_thd`` reads I_B1 from bench-side copies of integ1's two
+       input-node sinks on their probed gate and drain voltages
+       (``benches/core_sink.inc``, generated from the design file), and sets
+       0.3 x I_B1 by ``alter`` on the sources.
+     - Fixed: ``python3 -m batlad core thd`` in ``make check-predictions``
+       holds the extracted deck's I_B1 within 5 % of core_op's sink current
+       on the schematic at the three corners and both tune ends; it read
+       0.6-1.7 % over, with I_B1 spanning 3.9-38.9 uA (2026-12-24,
+       doc/core.md). ``tests/test_core.py`` holds the bound just past either
+       side and fails a drive of one sink unit's current.
+   * - X2
+     - The sizer's THD item is the first integrator alone near its
+       unity-gain frequency, not the filter at 1 MHz, checked at one point.
+     - high
+     - A THD model of the filter at 1 MHz with each integrator's own swing,
+       compared with core_thd at six points and held on every candidate
+       (architecture step 7a).
+     - Measured: the item reads 3.2-3.4x core_thd at tune 0 and 9.5-11.6x at
+       tune 1, off by more than 1.5x at all six points
+       (``python3 -m batlad core thd``, 2026-12-24; tests/misses.md row 51).
+       Open: the filter's THD model, step 7a.
+   * - X3
+     - The output current can't tell tau1 from tau3, so a fit of the taus
+       names the wrong integrator and a core with IB1 and IB3 swapped passes.
+     - medium
+     - Fit the taus from the output current and the input port's voltage
+       together, with a swapped IB1/IB3 case that must fail.
+     - Open: the one-tau bench of the tuning step (architecture step 6e).
+   * - X4
+     - The sizer holds the gain's spread at every corner and tune end, far
+       tighter than the rows, which sample typical only.
+     - high
+     - The spread held at typical, both tune ends, the centre with its
+       margin at every corner.
+     - Open: sizing attempt 8 with the mended items (step 7a).
+   * - X5
+     - The plan put the gain's spread on int2's residual loss alone; the
+       first-order split shares it about equally among four groups.
+     - high
+     - A breakdown over every group, each group of a tenth of the variance
+       or more checked by a 30-sample run on it alone, and a paper study of
+       the changes that could close the row.
+     - Open: the breakdown and its checked groups (step 7a').
+   * - X6
+     - Step 7 as one item is several pieces of work.
+     - low
+     - One issue a step: 7a the tool's items with attempt 8, 7a' the
+       breakdown, 7b and 7c one change each where shown on paper, 7d the
+       out-of-reach record.
+     - Taken: the steps stand as issues of their own, in that order.
+   * - X7
+     - A wildcard pending row ``lpf3:spec:core_*`` would stop every met core
+       row from gating.
+     - high
+     - The locked pending list names the one missed row,
+       ``lpf3:spec:core_dc_gain_mismatch``; that row is binding again, and
+       a new core row that misses at first stays a stretch row until a
+       locked pending row of its own name exists.
+     - Fixed: the ``signoff run`` of 2026-12-24 lists each core row as met
+       and gating, core_dc_gain_mismatch as failed and pending on its own
+       row, and core_thd as met and binding.

@@ -6,6 +6,7 @@ import pytest
 
 from batlad import circuits
 from batlad import design as design_mod
+from batlad.layout import build as layout_build
 from batlad.layout import cells
 from batlad.layout import tech as t
 
@@ -113,4 +114,56 @@ def test_gate_on_a_stack_middle_refused():
 
 def test_unknown_cell_fails(tmp_path):
     with pytest.raises(SystemExit):
-        cells.write(tmp_path, ["no_such_cell"])
+        layout_build.write(tmp_path, ["no_such_cell"])
+
+
+def layout_imports():
+    """The layout package's modules and the package modules each imports."""
+    import ast
+    folder = Path(cells.__file__).parent
+    graph = {}
+    for path in folder.glob("*.py"):
+        names = set()
+        for node in ast.walk(ast.parse(path.read_text())):
+            if isinstance(node, ast.ImportFrom) and node.module == "batlad.layout":
+                names |= {a.name for a in node.names}
+            elif isinstance(node, ast.ImportFrom) and (node.module or "").startswith("batlad.layout."):
+                names.add(node.module.split(".")[2])
+            elif isinstance(node, ast.Import):
+                names |= {a.name.split(".")[2] for a in node.names if a.name.startswith("batlad.layout.")}
+        graph[path.stem] = names
+    return graph
+
+
+def cycle_in(graph):
+    state = {}
+
+    def visit(name, path):
+        if state.get(name) == "open":
+            return path[path.index(name):] + [name]
+        if state.get(name) == "done":
+            return None
+        state[name] = "open"
+        for nxt in sorted(graph.get(name, ())):
+            found = visit(nxt, path + [name])
+            if found:
+                return found
+        state[name] = "done"
+        return None
+
+    for name in sorted(graph):
+        found = visit(name, [])
+        if found:
+            return found
+    return None
+
+
+def test_layout_package_has_no_import_circle():
+    graph = layout_imports()
+    assert {"cells", "core", "build"} <= set(graph)
+    assert cycle_in(graph) is None, " -> ".join(cycle_in(graph))
+
+
+def test_import_circle_is_found():
+    assert cycle_in({"cells": {"core"}, "core": {"cells"}}) == ["cells", "core", "cells"]
+    assert cycle_in({"cells": set(), "core": {"cells"}, "build": {"cells", "core"}}) is None

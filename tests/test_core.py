@@ -284,3 +284,116 @@ def test_triodes_are_not_judged():
 def test_margins_missing_on_either_side_fail(pred, meas):
     with pytest.raises(core.CoreError):
         core.compare_op("w", pred, meas)
+
+
+# THD BENCH AGAINST core_op AND FOURIER
+
+THD_MEAS = {"ib1_ua": 5.475, "thd_pct": 0.2344, "thd_fourier_pct": 0.2344, "a_in_ua": 1.6425, "aout_ua": 1.613}
+
+
+def thd_verdicts(ib1_ua=5.475, sink_ua=5.439, thd_pct=0.2344, fourier_pct=0.2344):
+    meas = dict(THD_MEAS, ib1_ua=ib1_ua, thd_pct=thd_pct, thd_fourier_pct=fourier_pct)
+    return [it["pass"] for it in core.thd_items("x", meas, {"i_sink1_ua": sink_ua})]
+
+
+@pytest.mark.parametrize("ib1, ok", [(1.049, True), (1.051, False), (0.951, True), (0.949, False)])
+def test_drive_against_core_op_just_past(ib1, ok):
+    assert thd_verdicts(ib1_ua=10 * ib1, sink_ua=10.0)[0] == ok
+
+
+@pytest.mark.parametrize("thd, ok", [(1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False)])
+def test_thd_against_fourier_just_past(thd, ok):
+    assert thd_verdicts(thd_pct=0.5 * thd, fourier_pct=0.5)[1] == ok
+
+
+def test_one_unit_as_drive_fails():
+    # one of integ1's four sink units in place of the whole sink
+    assert not thd_verdicts(ib1_ua=5.439 / 4, sink_ua=5.439)[0]
+
+
+@pytest.mark.parametrize("op, fourier", [({}, 0.23), ({"i_sink1_ua": 0.0}, 0.23), ({"i_sink1_ua": 5.4}, 0.0),
+                                         ({"i_sink1_ua": float("nan")}, 0.23)])
+def test_missing_or_dead_thd_figures_fail(op, fourier):
+    with pytest.raises(core.CoreError):
+        core.thd_items("x", dict(THD_MEAS, thd_fourier_pct=fourier), op)
+
+
+POINT_LINES = """core_thd typical tune=0: ib1_ua=5.475, thd_pct=0.2344
+core_thd typical tune=1.0: ib1_ua=31.6, thd_pct=0.0531
+Not a sign-off. Extracted netlists; runs in build/core/sim.core_thd/spec
+"""
+
+
+def test_points_read_at_either_spelling_of_tune():
+    got = core.parse_points(POINT_LINES, "core_thd", ["typical"])
+    assert got[("typical", 0)]["ib1_ua"] == 5.475 and got[("typical", 1)]["ib1_ua"] == 31.6
+
+
+@pytest.mark.parametrize("text", [POINT_LINES.replace("tune=1.0", "tune=0.5"),
+                                  POINT_LINES + "core_thd typical tune=1: ib1_ua=31.6, thd_pct=0.0531\n",
+                                  POINT_LINES.replace("thd_pct=0.0531", "thd_pct=x"),
+                                  POINT_LINES.replace("tune=0:", "tune=zero:"), ""])
+def test_missing_doubled_or_garbled_point_fails(text):
+    with pytest.raises((core.CoreError, core.crossings.CrossingError)):
+        core.parse_points(text, "core_thd", ["typical"])
+
+
+def test_thd_model_reads_the_specifications_drive(monkeypatch):
+    # the model's drive is swing x the whole sink, not one unit's current
+    import types
+    seen = {}
+
+    def fake_thd(op, s, swing, **kw):
+        seen.update(kw)
+        return {"thd_pct": 1.0}
+
+    s = types.SimpleNamespace(bias_units=4)
+    fig = {"ops": [{"i_bias_a": 2e-6}], "sizes": [s]}
+    monkeypatch.setattr(core, "predict", lambda *a, **k: fig)
+    monkeypatch.setattr(core.models, "integ_small_signal", lambda *a: {"gm_o": 1e-4, "c_in_f": 1e-12})
+    monkeypatch.setattr(core.models, "h_dm", lambda ss, f: 0.5)
+    monkeypatch.setattr(core.models, "thd_pct", fake_thd)
+    spec = types.SimpleNamespace(swing=0.3)
+    corner = types.SimpleNamespace(cap="typ", temp_c=27)
+    out = core.thd_model(spec, corner, None, 0)
+    assert seen["drive_a"] == pytest.approx(0.3 * 4 * 2e-6)
+    assert out["ib1_ua"] == pytest.approx(8.0)
+
+
+# BENCH-SIDE COPIES
+
+def test_sink_copies_are_the_cells_devices(tmp_path):
+    text = netlist.write_core_sink(tmp_path).read_text()
+    ports, cells, insts = circuits.lpf3_core()
+    devs = {m.name: m for m in cells["integ1"][1]}
+    for side, label in (("P", "sink1p"), ("N", "sink1n")):
+        m = devs[f"mb{side}"]
+        assert f"E{label}g {label}_g 0 xdut.xinteg1.{m.g.lower()} 0 1" in text
+        assert f"E{label}d {label}_d0 0 xdut.xinteg1.{m.d.lower()} 0 1" in text
+        assert re.search(rf"^X{label} {label}_d {label}_g vss vss {m.model} w={m.w_um * m.nf:.4g}u "
+                         rf"l={m.l_um:.4g}u ng={m.nf} m=1$", text, re.M)
+    # the replicas of the pair wired to OUTP and OUTN: integ3's second pair
+    out = {m.name: m for m in cells["integ3"][1]}
+    assert insts[2].nodes.index("OUTP") == circuits.integ_ports(design_mod.core(design_mod.load(), "lpf3")
+                                                                ["integ3"]).index("OUTP2")
+    for side, label in (("P", "out3p"), ("N", "out3n")):
+        m = out[f"mbo{side}2"]
+        assert f"E{label}d {label}_d0 0 xdut.xinteg3.z{side.lower()}2 0 1" in text
+        assert re.search(rf"^X{label} {label}_d {label}_g vss vss {m.model} w={m.w_um * m.nf:.4g}u ", text, re.M)
+
+
+def test_missing_replica_reads_no_current():
+    ports, cells, insts = circuits.lpf3_core()
+    ports3, devs, caps = cells["integ3"]
+    kept = [m for m in devs if circuits.device_kind(m.name) not in ("mbo", "mboc")]
+    lines = netlist._output_replicas((ports3, kept, caps), insts[2])
+    assert lines == ["* integ3 has no replica on OUTP2: its copy reads no current", "Vout3p out3p_d0 0 0",
+                     "* integ3 has no replica on OUTN2: its copy reads no current", "Vout3n out3n_d0 0 0"]
+
+
+def test_two_replicas_on_one_output_fail():
+    ports, cells, insts = circuits.lpf3_core()
+    ports3, devs, caps = cells["integ3"]
+    extra = [m for m in devs if m.name == "mboP2"][0]
+    with pytest.raises(ValueError, match="replicas on OUTP2"):
+        netlist._output_replicas((ports3, devs + [extra], caps), insts[2])

@@ -10,21 +10,36 @@ from batlad import netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 STANDIN = ROOT / "tests" / "cases" / "core" / "butterworth_standin.sp"
+SINK_STANDIN = ROOT / "tests" / "cases" / "core" / "sink_standin.inc"
+SINK_INCLUDE = ".include $ROOT/benches/core_sink.inc"
 LINE = re.compile(r"^(\w+) = (\S+)$")
 # IB at the tune ends, as benches/core_bias.inc writes them from the design
 TUNE0, TUNE1 = design_mod.tune_ends(design_mod.load())
 
 
 
-def run_deck(tmp_path, deck, standin_params=None, deck_params=None):
+def with_sink_standin(tmp_path, deck, sink_params=None):
+    """The deck with the stand-in's meters in place of core_sink.inc."""
+    sinks = SINK_STANDIN.read_text()
+    for k, v in (sink_params or {}).items():
+        sinks, n = re.subn(rf"^\.param {k} = .*$", f".param {k} = {v}", sinks, flags=re.M)
+        assert n == 1, k
+    (tmp_path / "sinks.inc").write_text(sinks)
+    assert "core_sink" not in deck or SINK_INCLUDE in deck, "core_sink.inc included in another way"
+    return deck.replace(SINK_INCLUDE, f".include {tmp_path / 'sinks.inc'}")
+
+
+def run_deck(tmp_path, deck, standin_params=None, deck_params=None, sink_params=None):
     """core_ac (or another deck) against the ideal stand-in, in plain
-    ngspice, with some of the stand-in's or the deck's .param lines set."""
+    ngspice, with some of the stand-in's or the deck's .param lines set.
+    The bench-side copies of the core's devices become the stand-in's
+    fixed meters (tests/cases/core/sink_standin.inc)."""
     text = STANDIN.read_text()
     for k, v in (standin_params or {}).items():
         text, n = re.subn(rf"^\.param {k} = .*$", f".param {k} = {v}", text, flags=re.M)
         assert n == 1, k
     (tmp_path / "standin.sp").write_text(text)
-    body = deck.replace("$ROOT", str(ROOT))
+    body = with_sink_standin(tmp_path, deck, sink_params).replace("$ROOT", str(ROOT))
     for k, v in (deck_params or {}).items():
         body, n = re.subn(rf"^\.param {k} = .*$", f".param {k} = {v}", body, flags=re.M)
         assert n == 1, k
@@ -102,11 +117,12 @@ def test_dead_core_prints_numbers(tmp_path):
 
 
 def test_output_dc_in_both_orders(tmp_path):
-    # 0.3 uA out of OUTP and 0.1 uA out of OUTN: mean 0.2 uA over the two
-    # units of IB at tune 0, difference OUTP - OUTN
+    # 0.3 uA out of OUTP and 0.1 uA out of OUTN: mean 0.2 uA over the
+    # replicas' mean bias of 3 uA, difference OUTP - OUTN
     a = core_ac(tmp_path, standin_params={"iop": "0.3u", "ion": "0.1u"})
     assert a["iout_dc_ua"] == pytest.approx(0.2, rel=1e-6)
-    assert a["iout_dc_pct"] == pytest.approx(100 * 0.2 / (2 * TUNE0), rel=1e-6)
+    assert a["iout_bias_ua"] == pytest.approx(3.0, rel=1e-6)
+    assert a["iout_dc_pct"] == pytest.approx(100 * 0.2 / 3.0, rel=1e-6)
     assert a["offset_ua"] == pytest.approx(0.2, rel=1e-6)
     b = core_ac(tmp_path, standin_params={"iop": "0.1u", "ion": "0.3u"})
     assert b["offset_ua"] == pytest.approx(-0.2, rel=1e-6)
@@ -117,6 +133,13 @@ def test_dead_bias_keeps_the_output_dc_finite(tmp_path):
     f = core_ac(tmp_path, deck_params={"ib_scale": "0"})
     assert f["ib_ua"] == 0
     assert math.isfinite(f["iout_dc_pct"])
+
+
+def test_replicas_with_no_current_keep_the_figure_finite_and_failing(tmp_path):
+    # a core whose output replicas are missing: its copies read no current
+    f = core_ac(tmp_path, standin_params={"iop": "0.3u", "ion": "0.1u"},
+                sink_params={"out_bias_p": "0", "out_bias_n": "0"})
+    assert math.isfinite(f["iout_dc_pct"]) and f["iout_dc_pct"] > 5
 
 
 @pytest.mark.parametrize("tune,scale,expected", [
@@ -169,7 +192,7 @@ def core_top(tmp_path):
 
 def run_wired(tmp_path, top):
     (tmp_path / "standin.sp").write_text(IDEAL.read_text() + top)
-    body = (ROOT / "benches" / "core_ac.sp").read_text().replace("$ROOT", str(ROOT))
+    body = with_sink_standin(tmp_path, (ROOT / "benches" / "core_ac.sp").read_text()).replace("$ROOT", str(ROOT))
     body = body.replace("\n.control\n", f"\n.include {tmp_path / 'standin.sp'}\n.control\n", 1)
     (tmp_path / "run.sp").write_text(body)
     p = subprocess.run(["ngspice", "-b", "run.sp"], capture_output=True, text=True, cwd=tmp_path, timeout=120)

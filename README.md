@@ -19,8 +19,9 @@ the area model with the boxes of integ and of the filter core that `signoff
 run` measured. `make
 check` runs, besides pytest and the sign-off, the tables' check against
 ngspice (`check-tables`), the integrator model's check against ngspice on
-both forms of integ and the filter model's against the core's `core_ac`
-and `core_op` on its schematic (`check-predictions`), the bias reference's model
+both forms of integ, the filter model's against the core's `core_ac`
+and `core_op` on its schematic, and `core_thd`, `core_noise` and `core_cm`
+on the extracted core beside the model (`check-predictions`), the bias reference's model
 against ngspice at every corner (`check-reference`), and the layout generator's shapes in
 `tests/cases/design/` through signoff's drc, lvs and pex
 (`check-layouts`).
@@ -42,6 +43,10 @@ a minute) runs the filter core's benches on its schematic beside the
 model, its 30 mismatch samples at typical and the cut-off rows at the bias
 reference's current, and writes `build/core/report.md`, whose tables
 doc/core.md quotes.
+`make mc N=300` (not part of `make check`) runs the filter core's mismatch
+rows with N fixed-seed samples each on the extracted netlist and writes
+the mean, sigma, worst sample and count outside each row into
+`build/mc/report.md`; a missing, zero or garbled N stops it.
 
 The tool's commands:
 
@@ -64,6 +69,9 @@ The tool's commands:
     python3 -m batlad core predict specs/lpf3.toml    # the filter model of lpf3_core at the sign-off corners and tune ends
     python3 -m batlad core check specs/lpf3.toml signoff/lpf3.toml   # its nominal figures against core_ac on the schematic (make check-predictions)
     python3 -m batlad core study specs/lpf3.toml signoff/lpf3.toml   # model and benches, 30 samples, core_op, reference ratio (make core-study)
+    python3 -m batlad core thd specs/lpf3.toml signoff/lpf3.toml     # core_thd on the extracted core, its drive against core_op, the THD model beside it (make check-predictions)
+    python3 -m batlad corenoise specs/lpf3.toml signoff/lpf3.toml    # the model's input noise and common-mode gain beside core_noise and core_cm (make check-predictions)
+    python3 -m batlad mc signoff/lpf3.toml 300        # the core's mismatch rows with 300 samples (make mc N=300)
     python3 -m batlad area check specs/lpf3.toml build/signoff/lpf3/report.json   # area model against the drawn integ and core (make check-area)
     python3 -m batlad.xschem build/xschem             # xschem schematic, symbol and int_cm testbench of integ (make schematics; --design, --entry)
 

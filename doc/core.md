@@ -142,8 +142,24 @@ outputs' DC in both orders, and the power of the three bias sources
 `benches/core_op.sp`, generated from the design file, prints the least
 margin past PSP's vdss of each device kind over the three cells and both
 halves, the bias lines included, each integrator's bias unit against its
-IB, and each input node's DC level. It reads device quantities by name, so
-it runs on the schematic only.
+IB, each integrator's input-node sink current (i_sink<i>_ua, the mean of
+the two halves) and each input node's DC level. It reads device quantities
+by name, so it runs on the schematic only.
+
+On the extracted netlist the devices are renumbered and can't be read by
+name, but the nets keep their schematic names. `benches/core_sink.inc`,
+generated from the design file, holds bench-side copies of integ1's two
+input-node sinks and of the two replicas under the output pair at OUTP and
+OUTN: each copy is the cell's device, its gate and drain driven by
+voltage-controlled sources from the probed nets, its source on the same
+rail, so it carries the device's DC current and draws none from the core.
+core_ac takes the replicas' current as the output copies' bias in
+iout_dc_pct, and core_thd takes the sinks' current as its I_B1. Where the
+design has no replica on an output (the fault output_replica_missing), the
+copy reads no current and iout_dc_pct fails its row.
+
+`benches/core_thd.sp`, `benches/core_noise.sp` and `benches/core_cm.sp`
+are described with their figures below.
 
 ## Model and benches at the sign-off corners
 
@@ -213,10 +229,38 @@ resistance and capacitance.
 | core_f3db_high_mismatch | slow_hot, 30 samples, tune 1 | 59.37 MHz (sample 13) | 52.75 MHz (sample 18) | at least 50 | met |
 
 The eight rows met on the extracted netlist gate: a change that misses
-one fails CI. core_dc_gain_mismatch misses on both netlists and stays a
-stretch row, printed and gating nothing, because the locked pending list
-takes no new row, only narrower ones or 'tool:' rows; its figure stands in
-the pending row `scope:cell:lpf3_core` and in tests/misses.md row 35.
+one fails CI. core_dc_gain_mismatch misses on both netlists. It was a
+stretch row until the locked pending list took a row of its own name,
+`lpf3:spec:core_dc_gain_mismatch`; it is now binding, fails in every run
+and stands open on that row with its figure (tests/misses.md row 35).
+
+The core's benches of 2026-12-24 added five rows, judged on the extracted
+netlist by the `signoff run` of that day (core_ac's iout_dc_pct on its new
+basis, above):
+
+| row | where | extracted | bound | kind, verdict |
+|---|---|---|---|---|
+| core_iout_dc | 3 corners, tune 0 and 1 | 0.0124 % at fast_cold, t1 | -5 to 5 % | binding, met |
+| core_thd | 3 corners, tune 0 and 1 | 0.246 % at fast_cold, t0 | at most 1 % | binding, met |
+| core_noise | 3 corners, tune 0 and 1 | 9.99 pA/rtHz at slow_hot, t1 | at most 100 | stretch, met |
+| core_cm | 3 corners, tune 0 and 1 | -18.18 dB at fast_cold, t0 | at most -14 dB | stretch, met |
+| core_offset | typical, 30 samples, tune 0 and 1 | mean less 3 sigma -8.69 uA at t1 | -1 to 1 uA | stretch, missed |
+
+The same run read core_dc_gain_mismatch -6.733 dB at typical, tune 0
+(sample 3), 4 of 60 samples outside, and the other rows as in the table
+above, to the printed digits. core_thd gates from now on.
+
+The offset row takes the mean of the 30 samples with 3 sigma either side
+and holds both ends within 1 uA, as an offset of either sign counts; the
+specification's offset row bounds the upper end only. The samples read
+-2.36 to 2.20 uA at tune 0 and -8.69 to 8.15 uA at tune 1 (the run's
+spec/values.csv, when the row bounded the upper end only), a sigma of
+0.760 and 2.805 uA. The model's offset sigma at typical reads 0.819 and
+3.03 uA, 1.08x of the extracted samples at both tune ends (a call of
+`core.sigmas` on the design file, 2026-12-24, the model of the mismatch
+section below). The
+row misses at both tune ends, as the model foresaw (case P5 of the review
+table), and is a stretch row, as on lpf3.
 
 The six points of the nominal rows, schematic (`make core-study`) and
 extracted (the second `signoff run`):
@@ -238,11 +282,13 @@ in the worst of 30 samples at slow_hot, against 27 % and 19 % on the
 schematic. The gain moves up by 0.008-0.033 dB and the attenuation down by
 at most 0.24 dB.
 
-`core_ac`'s iout_dc_pct divides the outputs' DC current by IB x the output
-copy's units, which is the copies' bias only where the bias lines copy IB
-1:1. On attempt 7's design a unit carries 11-39 % of IB, so the figure
-reads 2.6-9.4x under the share of the copies' own bias; the row is still
-met by far (tests/misses.md row 43).
+`core_ac`'s iout_dc_pct divided the outputs' DC current by IB x the output
+copy's units until 2026-12-24, which is the copies' bias only where the
+bias lines copy IB 1:1; on attempt 7's design a unit carries 11-39 % of IB.
+It now divides by the replicas' own current, read from their bench-side
+copies, 1.95-19.5 uA over the six points of the extracted core, and reads
+0.0020-0.0124 % (`signoff sim signoff/lpf3.toml core_ac --at tune=0,1`,
+2026-12-24; tests/misses.md row 43).
 
 ## Mismatch: model and 30 samples
 
@@ -290,6 +336,194 @@ that design's 30 samples of the first `make core-study`, read:
 | 1 | atten3x_db | 0.472 dB | 0.334 dB | 1.41 | 0.66 |
 | 1 | f3db_mhz | 1.905 MHz | 1.81 MHz | 1.05 | 0.39 |
 | 1 | offset_ua | 2.56 uA | 2.42 uA | 1.06 | 1.06 |
+
+## Monte Carlo score: make mc N=300
+
+`make mc N=...` (`python3 -m batlad mc signoff/lpf3.toml N`) runs each of
+the core's rows with samples at its corners and tune points with N
+fixed-seed samples on the extracted netlist, and writes the mean, sigma,
+worst sample and count outside the row into `build/mc/report.md`. It reads
+every sample from signoff's own files of the run and holds its count,
+worst value and sigma to signoff's printed lines. A missing, zero or
+garbled N stops it before anything runs. It is a score, not part of CI.
+The run of 2026-12-24 (`BATLAD_JOBS=4 make mc N=300`, 28 min on 4 cores,
+attempt 7's design, before the row core_offset was added) read:
+
+| row | corner | tune | mean | sigma | worst (sample) | outside of 300 |
+|---|---|---|---|---|---|---|
+| core_dc_gain_mismatch | typical | 0 | -6.198 dB | 0.249 dB | -6.850 dB (35) | 39 |
+| core_dc_gain_mismatch | typical | 1 | -6.249 dB | 0.124 dB | -6.564 dB (35) | 6 |
+| core_attenuation_mismatch | typical | 0 | 29.45 dB | 1.50 dB | 23.42 dB (79) | 2 |
+| core_attenuation_mismatch | typical | 1 | 29.58 dB | 0.694 dB | 27.03 dB (79) | 0 |
+| core_f3db_low_mismatch | fast_cold | 0 | 16.50 MHz | 1.76 MHz | 22.87 MHz (235) | 0 |
+| core_f3db_high_mismatch | slow_hot | 1 | 57.06 MHz | 1.83 MHz | 49.97 MHz (169) | 1 |
+
+The first 30 samples of the gain at tune 0 are those of CI's run (3
+outside, -6.733 dB). Over 300 samples the gain leaves the row in 13 % of
+the samples at tune 0 and 2 % at tune 1, and its sigmas, 0.249 and
+0.124 dB, lie within 5 % of the model's 0.242 and 0.131 dB. Two rows that
+pass on CI's 30 samples miss on 300: the attenuation at tune 0 with two
+samples under 24 dB (23.42 dB at sample 79, which is also the lowest at
+tune 1), and the tune-1 cut-off at slow_hot with one sample at 49.97 MHz.
+A row held at 2.9 sigma passes 30 samples with 90 % probability and may
+still miss in a few of 300. The attenuation's tail lies 4.0 sigma under
+its mean, further out than a normal spread gives in 300 samples
+(tests/misses.md row 53). The fast_cold, tune 0 point, sampled for the cut-off row, also
+gives the gain and attenuation there, which no row judges: 50 of 300
+samples leave the gain row (-7.022 dB at worst) and 5 fall under 24 dB of
+attenuation (18.44 dB at worst), both worse than at typical.
+
+## Harmonic distortion: core_thd
+
+`benches/core_thd.sp` drives a 1 MHz sine current into INP and the same in
+opposite phase into INN, OUTP and OUTN held as in core_ac. The amplitude
+on each input is 0.3 x I_B1, I_B1 the DC current of integ1's input-node
+sink (its main and feedback units) in the deck's own operating point at
+that corner and tune, read from the bench-side copies of the sink (mean of
+the two halves) and set by `alter` on the sources' sine vectors. After
+2 us the differential output i_outp - i_outn is written on a uniform grid
+of 1000 points a period over four whole periods, with ngspice's own
+`fourier` of the last period beside it. The bench's post script
+(`python3 -m batlad.thd`) reads both files and prints thd_pct, the
+harmonics 2 to 9 over the fundamental of the window, hd2_pct, hd3_pct,
+aout_ua (the fundamental of i_outp - i_outn) and thd_fourier_pct. It fails
+on a missing or garbled file, a grid that is not uniform or holds no
+whole number of points a period, and a window past the end of the run. A
+window whose last period differs from its first by more than 1e-4 of the
+fundamental has not settled, and a window with no fundamental (under 1 pA,
+or under half the window's AC power) holds none; both print 1e9 %, which
+fails the row. `tests/test_thd.py` holds the code to a pure sine, a sine
+with HD2 and HD3 set to 2 % and 0.5 % (read within 1 %), the 9th harmonic
+counted and the 10th left out, a window started inside a decay, the
+settling bound either side, and each missing or garbled file; it also runs
+the deck's own waveform lines in ngspice on behavioural currents of known
+harmonics, where the project's THD and ngspice's `fourier` agree within
+1 % of each other and of the set 2.062 %.
+
+`python3 -m batlad core thd`, part of `make check-predictions`, runs
+core_thd on the extracted core at the three sign-off corners and both tune
+ends, and core_op on the schematic at the same points. It holds core_thd's
+I_B1 within 5 % of core_op's sink current and the project's THD within 1 %
+of ngspice's `fourier` of the same run, and prints the sizer's THD item
+beside the bench. The run of 2026-12-24 (`python3 -m batlad core thd
+specs/lpf3.toml signoff/lpf3.toml`) read:
+
+| corner | tune | I_B1 uA core_thd / core_op | a_in uA | THD % core_thd | fourier % | model % | model / bench |
+|---|---|---|---|---|---|---|---|
+| typical | 0 | 5.475 / 5.439 | 1.643 | 0.2344 | 0.2344 | 0.8022 | 3.42 (off by more than 1.5x) |
+| typical | 1 | 31.603 / 31.123 | 9.481 | 0.0531 | 0.0531 | 0.5845 | 11.01 (off by more than 1.5x) |
+| slow_hot | 0 | 6.578 / 6.538 | 1.974 | 0.2444 | 0.2444 | 0.7781 | 3.18 (off by more than 1.5x) |
+| slow_hot | 1 | 38.923 / 38.376 | 11.677 | 0.0585 | 0.0585 | 0.5580 | 9.53 (off by more than 1.5x) |
+| fast_cold | 0 | 3.907 / 3.878 | 1.172 | 0.2460 | 0.2460 | 0.8260 | 3.36 (off by more than 1.5x) |
+| fast_cold | 1 | 23.003 / 22.623 | 6.901 | 0.0511 | 0.0511 | 0.5902 | 11.55 (off by more than 1.5x) |
+
+I_B1 of the extracted core reads 0.6-1.7 % over the schematic's sink
+current, and the two THD figures agree to the printed digits. I_B1 spans
+3.9-38.9 uA over the six points, a 10x range, so a drive fixed at one
+point would be wrong elsewhere. The row core_thd (at most 1 %, binding)
+is met at every point, with at most 0.246 % at (fast_cold, tune 0).
+
+The sizer's THD item is the first integrator alone near its own
+unity-gain frequency, gm_o / (2 pi C), driven by 0.3 of its modelled I_B1.
+It reads 3.2-3.4x the bench at tune 0 and 9.5-11.6x at tune 1, off by more
+than 1.5x at all six points (tests/misses.md row 51). At 1 MHz each of the
+three integrators of the ladder carries about half the input, far below
+its unity-gain frequency (18-65 MHz in the model), and the distortion
+falls with the bias at tune 1, which the item does not model. The item
+thus errs on the safe side, and attempt 7's 0.802 % against its 0.8 %
+bound was a constraint of the model, not of the circuit.
+
+## Noise and common mode
+
+Two benches give the core's noise and common-mode rows. Both take
+core_ac's set-up: the same ideal bias at the tune setting, and OUTP and
+OUTN held at the input node's DC level, found by the same two operating
+points.
+
+- `benches/core_noise.sp` drives the core from one floating AC current
+  source between INN and INP, whose current flows into INP and out of
+  INN. Its current is the current on each input, the measure of
+  core_thd's amplitude, so core_ac's differential input i_inp - i_inn is
+  twice it. Noiseless current-controlled sources turn i_outp - i_outn into
+  a voltage. The bench prints in_pa_rthz, ngspice's noise at 10 MHz
+  referred to that source, on_pa_rthz, the noise of i_outp - i_outn, and
+  h_abs, the same path's gain from an AC run. ngspice refers no noise
+  through a zero gain, so a dead core (h_abs under 1e-3) prints
+  1e6 pA/rtHz.
+- `benches/core_cm.sp` drives 0.5 into each input in phase and prints
+  gain_db, the sum of the output currents over the sum of the input
+  currents at 10 kHz, as int_cm reads it. It first turns INN's source to
+  the opposite phase and reads core_ac's differential gain as h_dm. A
+  core that passes no differential signal (h_dm under 1e-3) prints 0 dB.
+
+Both dead-core figures fail their rows on the extracted core with its bias
+set to zero (`--at ib_scale=0`, typical, tune 0, 2026-12-24). The rows
+core_noise (at most 100 pA/rtHz) and core_cm (at most -14 dB) take the
+bounds of the noise and cm_gain rows and are stretch rows, as on lpf3.
+
+The model (`batlad/corenoise.py`) starts from the filter model's operating
+points. Each node takes the thermal channel noise of its sinks, its main
+and feedback units and the output pairs that arrive at it, both halves;
+integ3's second pair goes to the output. The ladder with the real
+integrators refers this to the filter model's input, i_inp - i_inn, and
+the figure is halved to refer it to the floating source. The common-mode
+model is the ideal common-mode graph with each integrator's k of 1.5 and
+the predicted taus.
+
+| corner | tune | noise pA/rtHz model / schematic / extracted | model / extracted | cm dB model / schematic / extracted | model / extracted |
+|---|---|---|---|---|---|
+| typical | 0 | 4.290 / 4.281 / 4.403 | 0.974 | -18.06 / -18.25 / -18.23 | 1.020 |
+| typical | 1 | 8.169 / 8.783 / 8.789 | 0.930 | -18.06 / -18.34 / -18.29 | 1.027 |
+| slow_hot | 0 | 4.874 / 4.870 / 5.029 | 0.969 | -18.06 / -18.30 / -18.28 | 1.026 |
+| slow_hot | 1 | 9.181 / 9.987 / 9.988 | 0.919 | -18.06 / -18.42 / -18.36 | 1.036 |
+| fast_cold | 0 | 3.552 / 3.528 / 3.638 | 0.976 | -18.06 / -18.19 / -18.18 | 1.013 |
+| fast_cold | 1 | 6.837 / 7.243 / 7.253 | 0.943 | -18.06 / -18.26 / -18.21 | 1.018 |
+
+The bench columns come from `signoff sim signoff/lpf3.toml core_noise
+--out build/scratch/noise -j 4`, the same with `--schematic`, and the same
+two runs of core_cm (2026-12-24). The model and the extracted columns
+again come from `python3 -m batlad corenoise specs/lpf3.toml
+signoff/lpf3.toml` (2026-12-24), which runs both benches on the extracted
+netlist at each point and writes build/core/noise_cm.md; its bench figures
+are those above. Cm ratios are of the linear gains.
+
+- Both rows are met at all six points. The noise reaches 9.99 pA/rtHz at
+  (slow_hot, tune 1), a tenth of the bound, and the common-mode gain
+  -18.18 dB at (fast_cold, tune 0), 4.2 dB under its bound.
+- No point differs between model and bench by more than 1.5x. The noise
+  model reads 2.4-3.1 % low at tune 0 and 5.7-8.1 % low at tune 1. It
+  takes the channel noise alone. In a scratch call of the same model
+  with the tables' flicker term (sfl / f at 10 MHz) added to each device,
+  not kept, it read 0.2-3.1 % high. At 10 MHz the sinks' flicker term is
+  34-46 % of their channel noise at tune 1 and 9-12 % at tune 0.
+- The bench's own reference holds: at every point on_pa_rthz / h_abs
+  gives in_pa_rthz within 0.01 %, and `corenoise` fails a run where the
+  two differ by more than 1 %.
+- The extraction raises the noise by 2.9-3.3 % at tune 0 and by under
+  0.2 % at tune 1.
+- The ideal graph's common-mode gain is 1/8 (-18.06 dB) at every point.
+  The bench reads 0.12-0.30 dB lower on the extracted core. The graph
+  leaves out each node's own conductances and the arriving pairs' load,
+  which add to the common-mode loss. That cause is reasoned, not measured
+  apart.
+
+The hand figure at (typical, tune 0) in `tests/test_corenoise.py` sums
+each device's noise PSD from the tables over the unit counts of the design
+file, refers it through the ideal ladder's closed-form transfers at
+10 MHz and halves it for the floating source. It reads 4.375 pA/rtHz
+against the model's 4.290 (the model adds A0 and the cascode pole). With
+2qI of each device's current in place of the tables' PSD the hand figure
+reads 3.996 pA/rtHz, since the tables put the PMOS units at 1.55x and the
+NMOS sinks at 0.85x of 2qI there. The test holds the model within 10 % of
+the first and 25 % of the second, so a factor of 2 in the current or in
+the PSD fails it (`python3 -m pytest -q tests/test_corenoise.py`,
+2026-12-24, 60 passed). The same file holds both benches on the ideal
+Butterworth stand-in to a nodal solve of its resistors' noise (within
+0.5 %) and its common-mode gain of 1/2.
+
+The benches run without mismatch. The bias lines' noise is common to both
+halves and cancels in the differential output only while the halves
+match, so the mismatch samples' noise is not known.
 
 ## Operating point: core_op at six points
 
@@ -404,4 +638,6 @@ main units of about six times the gate area, which the sizer found no room
 for (doc/sizer.md); the design study of architecture step 7 takes it up.
 The extraction's 10 % lower cut-off is not in the sizer yet
 (tests/misses.md row 47), and the next sizing should take it; the core's
-routing area is (row 46).
+routing area is (row 46). The sizer's THD item reads 3-12x the measured
+THD (row 51), so the next sizing, with a THD model of the filter, gains
+room there.

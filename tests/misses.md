@@ -20,7 +20,7 @@ reasoning, kept here instead of being dropped. None of them fails CI.
 | 13 | with wire resistance in the extraction, the PMOS integ's outputs carry a differential DC current of 0.08-0.20 uA at the five corners (0.8-2 % of the output copy's bias; the NMOS integ 0.34-0.68 uA); without resistance, and on the schematic, the NMOS integ read under 1e-7 uA. The halves of the layout differ in their wiring; no row judges the output offset of integ | `make crossings` on both forms, 2026-12-23; `signoff sim ... int_cm` with the default extraction on the NMOS integ, 2026-12-22 (doc/integ.md) | open: symmetric layout of the halves with the common-centroid mirrors (architecture step 10); the offset row of lpf3 (stretch) when the core lands |
 | 14 | the model's THD of the NMOS integ at 1 MHz, typical, 10 uA reads 0.46 % against int_thd's 1.08 % on the schematic and 1.92 % extracted (ratios 0.42 and 0.24, limit a factor of 1.5); at 1 MHz the distortion comes from the residual differential loss, a difference of nearly equal stack currents finer than the tables resolve. Listed in `batlad/predictcheck.py` as the items integ_nmos.typical.ibias10u.f1MHz.* (printed as MISS). On the PMOS integ, whose residual loss is 1.5 uS, the model reads 0.40 % against 0.42 % on the schematic at 1 MHz (ratio 0.94, `make check-predictions`, 2026-12-23). At fast_cold and 25 MHz the model reads 0.23 % against 0.50 % on the schematic (not a judged point) | `python3 -m batlad predictcheck check`, 2026-12-22; a scratch run of the model at fast_cold | open: the THD row is judged on the filter (architecture step 7), whose nodes are loaded by couplings of order gm_o; the model's figure there is compared when the core lands |
 | 15 | int_thd sets its drive from the small-signal gain, so each output's fundamental reads 2.81-2.85 uA at 1 MHz against the 3.0 uA meant (compression of 5-6 %); on the extracted netlist 1.0-2.8 % of its THD is second harmonic from the unequal halves (row 13), under 1e-6 % on the schematic | `signoff sim ... int_thd` at the three corners, 2026-12-22 | open: the filter's thd bench (architecture step 7) sets its drive at the input, as the row defines it |
-| 16 | the filter model's first sigma of attenuation assumed the main devices' gate settles where their k units carry the bias, with no sink or bias line reaching any tau; the mended model spreads every node current through the common-mode balance and counts the bias lines (doc/models.md). The input noise is not compared with ngspice | a second, independent implementation of the first filter model (not kept) | partly: the core's 30-sample runs at typical compare the sigmas of gain, attenuation, f3db and offset (`make core-study`, 2026-12-23, doc/core.md, row 36); the input noise waits for the noise bench (architecture step 6e) |
+| 16 | the filter model's first sigma of attenuation assumed the main devices' gate settles where their k units carry the bias, with no sink or bias line reaching any tau; the mended model spreads every node current through the common-mode balance and counts the bias lines (doc/models.md). The input noise is not compared with ngspice | a second, independent implementation of the first filter model (not kept) | partly: the core's 30-sample runs at typical compare the sigmas of gain, attenuation, f3db and offset (`make core-study`, 2026-12-23, doc/core.md, row 36); the input noise is compared with core_noise at the three corners and both tune ends on the extracted core, the model 0.92-0.98x of the bench, and with a hand figure at (typical, tune 0) (`python3 -m batlad corenoise`, 2026-12-24, doc/core.md; row 52) |
 | 17 | the sized PMOS integ's A0 (31.20-34.49 dB at its design bias at the sign-off corners, 28.70 dB at slow_hot and 28.18 dB at fast_hot at the tune-1 bias) meets the 28.66 dB floor but not the 37.7 dB that 2.9 sigma of gain mismatch asks at a 1 % unit mismatch; at (slow_hot, tune 1) it clears the floor by 0.04 dB, and integ_a0 is judged at the design bias only | `signoff run` and `make crossings` at the tune ends, 2026-12-23 (doc/integ.md) | open: the core's rows judge the filter at both tune ends (architecture step 6) |
 | 18 | no design meets specs/lpf3.toml after five attempts (doc/sizer.md). The design taken, attempt 5's best point (PMOS, k = 1.5, 14451 um2), is predicted to miss the DC gain with 2.9 sigma of mismatch at typical (-7.19 to -5.13 dB at tune 0, -6.78 dB at tune 1, against -6.4 to -5.6 with the margins) and saturation at fast_hot, tune 0 (-2.6 mV against 10 mV); a unit pair of its main units matches to 6 % at tune 0, where about 1.4 % is needed | `python3 -m batlad size specs/lpf3.toml --best`, attempts 1 to 5, 2026-12-22 and 2026-12-23 | open: a design decision beyond sizes (doc/sizer.md); the mismatch model is to be compared with the core's 30-sample run first (row 16) |
 | 19 | the layout code placed one output pair per half only, so an integ with two output pairs could not be drawn, and the sizer estimated those integrators' area by adding the extra devices' areas | a probe of the area model with k = 4 and two outputs | closed: the layout plan draws one or two output pairs, two-unit copies and lossy feedback in either form; the area model measures the same plan, and `make check-layouts` runs those shapes through drc, lvs and pex (2026-12-23) |
@@ -39,7 +39,7 @@ reasoning, kept here instead of being dropped. None of them fails CI.
 | 32 | the integrator model reads fu 4-5.5 % low at the sized integ's tune-0 bias (1.78 uA, gm/ID about 17) and, on attempt 4's point at 2.05 uA, 10.2-10.9 % low, past the check's 10 % (its main units' gate capacitance read 22 % over ngspice's there); the sizer's f3db_low at (fast_cold, tune 0) is active at 23.71 MHz against 23.75 with its 5 % margin, so the real filter may reach the row's 25 MHz there | `make check-predictions` and a scratch ngspice run of the device figures, 2026-12-23 | open: on the core at (fast_cold, tune 0) the model reads f3db 22.89 MHz against core_ac's 23.98 MHz (-4.6 %) and the schematic keeps 1.0 MHz under the row at ideal bias (`make core-study`, 2026-12-23, doc/core.md); the model's repair, step 6b |
 | 33 | the model's THD of attempt 5's PMOS integ at 1 MHz, typical, 5.137 uA read 0.66 % against int_thd's 0.39 % on the schematic (ratio 1.69, limit a factor of 1.5); at 25 MHz 0.38 % against 0.33 %. On attempt 7's integ (14.94 uA of IB, 3.29 uA a unit), with int_thd driving each output at 0.3 of the unit's current, the ratios read 1.20 (1 MHz) and 1.14 (25 MHz) and pass. int_thd takes the unit's current from the model (`iunit`), as no node of the extracted cell carries it alone, so the bench's amplitude is the model's; a model that misread the unit current would move both sides alike | `make check-predictions`, 2026-12-23 | open: the filter's thd bench with I_B1 read from its own operating point (architecture step 6e) |
 | 34 | the benches of integ take its design bias from `benches/integ_bias.inc`, written from design/lpf3.json; `make crossings` and the polarity study on the NMOS cell and the test designs pass their own bias (`--ibias 10u`, `--at ibias=10u`), so a run of those without it measures the NMOS cell at the PMOS integ's bias | reasoning | open |
-| 35 | attempt 7's design misses core_dc_gain_mismatch: on the core's schematic 6 of 60 samples fall outside, -6.740 dB at typical, tune 0, sample 6; on its extracted netlist 4 of 60, -6.733 dB at typical, tune 0, sample 3 (attempt 5's design, schematic: 3 of 60, -6.668 dB). The row stays a stretch row, printed and gating nothing, because the locked pending list takes no new row; its figure stands in the pending row scope:cell:lpf3_core. The eight core rows met on the extracted netlist gate | `signoff run`, 2026-12-23, before and after the core's layout (doc/core.md) | open: the gain's spread needs about 0.11 dB of sigma against 0.27 (architecture step 7) |
+| 35 | attempt 7's design misses core_dc_gain_mismatch: on the core's schematic 6 of 60 samples fall outside, -6.740 dB at typical, tune 0, sample 6; on its extracted netlist 4 of 60, -6.733 dB at typical, tune 0, sample 3 (attempt 5's design, schematic: 3 of 60, -6.668 dB). The row was a stretch row until the locked pending list took a row of its name; since 2026-12-24 it is binding and open on `lpf3:spec:core_dc_gain_mismatch` with its figure, unchanged in that day's run (-6.733 dB, 4 of 60). The core rows met on the extracted netlist gate | `signoff run`, 2026-12-23, before and after the core's layout, and 2026-12-24 (doc/core.md) | open: the gain's spread needs about 0.11 dB of sigma against 0.27 (architecture step 7) |
 | 36 | the mended filter model's sigma of attenuation reads 1.38x (tune 1) and 1.30x (tune 0) of the core's 30 samples at typical on attempt 7's design (1.41x and 1.28x on attempt 5's); gain (0.89x, 0.96x), f3db (1.03x, 1.02x) and offset (0.98x, 0.99x) lie within 30 %. A 30-sample sigma scatters by about 13 %, and both designs read high, so the model errs by about a third on the safe side; the cause is not found (the first model read 0.45x and 0.66x) | `make core-study`, 2026-12-23 (doc/core.md) | open |
 | 37 | on attempt 5's design bias-line devices of the core were in triode (`mbcd2` -123.4 mV at slow_hot, tune 1; `mbr` -1.2 mV at fast_cold, tune 0). On attempt 7's design every device that must be saturated is, at the three corners and both tune ends on the schematic, but `mbr` keeps only 9.5 mV at (slow_hot, tune 0) (model 8.9 mV), under the sizer's 10 mV, and the model puts `mbcr` 30.6 mV into triode at the crossing fast_hot, tune 0; no row judges `core_op`'s margins, only `make check-predictions` holds the model to them | `make core-study`, attempt 7's sizer report, 2026-12-23 (doc/core.md, doc/sizer.md) | open: the crossing runs of the core (architecture step 6c) |
 | 38 | `core_ac` reads magnitudes only, so an output pair wired the other way at the filter output (integ3's second pair) gives the same figures; the tests show the other four pairs' flips change the response | `tests/test_core_bench.py` (the flipped-pair cases) | open |
@@ -47,7 +47,7 @@ reasoning, kept here instead of being dropped. None of them fails CI.
 | 40 | attempt 7's bias lines set one unit's current to 11-39 % of IB through devices of other shapes than the units (`mbr` 4.58/1.4 um against sinks of 1.55/0.22 um), a width-and-length ratio whose value follows the corner; the tables' model of it agrees within 0.2 points of IB with `core_op` on the schematic, but how the ratio moves after extraction, at the crossing corners and with the bias block's own current is not measured, and the lines draw more current than the units at tune 0 | reading the design of attempt 7 against `core_op` (`make core-study`, 2026-12-23) | open: the core's extracted runs and crossings (architecture step 6c), the bias block (step 8) |
 | 41 | the sizer's searches do not converge: with 19 variables attempt 6 (1976 candidates a pass) took a point whose bias lines mismatch by 34 %, and attempt 7, started from attempt 5's design, a better one; a longer search or another start may find a smaller or better point, and the same seed with another budget gives another design | attempts 6 and 7 (doc/sizer.md) | open |
 | 42 | the bias line's sigma is read by forward steps of 1 mV and 1 % on each line device, one at a time: first order, with no cross terms, and the triodes' sensitivity is large (d ln I / dVT about 13 per volt on attempt 5's design), so a line far from linear over its own sigma is misread; the model's f3db sigma agrees with the samples within 3 %, which bounds the error at typical only | reasoning; `make core-study`, 2026-12-23 | open |
-| 43 | `core_ac`'s iout_dc_pct, the figure of the row core_iout_dc, divides by IB x the output copy's units, taken as the copies' bias; with attempt 7's bias lines a unit carries 11-39 % of IB, so the figure reads 2.6-9.4x low against the copies' own bias. On the schematic it stays under 0.001 % on either basis. The bench has no node that carries the unit current alone on the extracted cell | reading `benches/core_ac.sp` against attempt 7's `core_op` (unit bias over IB), 2026-12-23 | open: on the extracted netlist the devices are renumbered, so no device current can be read there, and the figure keeps IB x units as its denominator; the row core_iout_dc, now gating, reads at most 0.0034 % on that basis |
+| 43 | `core_ac`'s iout_dc_pct, the figure of the row core_iout_dc, divides by IB x the output copy's units, taken as the copies' bias; with attempt 7's bias lines a unit carries 11-39 % of IB, so the figure reads 2.6-9.4x low against the copies' own bias. On the schematic it stays under 0.001 % on either basis. The bench has no node that carries the unit current alone on the extracted cell | reading `benches/core_ac.sp` against attempt 7's `core_op` (unit bias over IB), 2026-12-23 | closed: core_ac now divides by the replicas' own bias, read from bench-side copies of the last integrator's output replicas on their probed gate and drain (benches/core_sink.inc); on the extracted core the row reads 0.0020-0.0124 % at the six points with 1.95-19.5 uA of replica bias (`signoff sim signoff/lpf3.toml core_ac --at tune=0,1`, 2026-12-24) |
 | 44 | the sizer holds the cut-off under mismatch at its own fastest and slowest corners, ranked by the ideal ladder at 10 uA a unit; for attempt 7 those are typical and slow_hot, while the core's row core_f3db_low_mismatch is judged at fast_cold. With attempt 7's bias lines the ranking at 10 uA differs from the one at the tune-0 bias, and the model puts f3db + 2.9 sigma at (fast_cold, tune 0) at 25.05 MHz (19.66 MHz, sigma 1.86 MHz, reference at its modelled ratio) against the sizer's 23.75 and the row's 25; the 30 samples on the schematic reach 24.24 MHz | `sizer.Filter` figures and sigmas at each sign-off corner of attempt 7's point, a scratch call, 2026-12-23 | open: the cut-off items under mismatch at every sign-off corner, or the corners ranked at the tune ends' bias, in the next sizing |
 | 45 | the core's own wires of each differential pair are drawn to equal lengths, but the extracted wiring capacitance of the ladder's nodes still differs between the halves: INP 89.8 fF against INN 107.5 fF, N2P 141.2 against N2N 136.9, N3P 90.5 against N3N 71.9, OUTP 27.7 against OUTN 26.1; the difference, up to 19 fF or about 5 % of integ1's cint, comes from the integrators' own tracks and what crosses them, which was not broken down | the extracted netlist of the `signoff run` of 2026-12-23, summed by node (doc/core.md) | open: the symmetric layout of the halves with the common-centroid mirrors (architecture step 10) |
 | 46 | the sizer's area of the core is its three integrators' boxes summed, 13327 um2 on attempt 7's design, while the drawn core is 17178 um2: the gaps, the rails and the channel (3851 um2, 22 % of the box) are not in the sizer's figure | `make check-area` and `signoff run`, 2026-12-23 (doc/core.md) | closed: the sizer takes the core's box from its plan (`area.core_parts`); on attempt 7's point its area is 20178 um2, the drawn core and the stated bias block (`tests/test_sizer.py`); the sizer was not run again since |
@@ -55,3 +55,6 @@ reasoning, kept here instead of being dropped. None of them fails CI.
 | 48 | the design key `unit_output` is compared with ngspice on a lone integ with one output pair (`tests/cases/design/pmos_k3_unit_output.json`) and on the core with every integrator's copies halved (`tests/cases/core/lpf3_unit_output.json`); the two-pair case `pmos_k1p5_unit_output` is only drawn and checked by drc, lvs and pex, as the lone integ's benches take one output pair, and the model gives no fu for it | `tests/test_design_unit_output.py`, `make check-layouts`, 2026-12-23 | open |
 | 49 | the mismatch terms of output copies of their own size are compared with closed-form figures only, not with ngspice samples | reasoning | open: a 30-sample run of the core with its own copy size |
 | 50 | `python3 -m batlad core check` compares gain, f3db, attenuation, peaking, power and the margins; the outputs' DC current and the node levels that an output's DC error shifts are compared only in the fixture test at typical, and the model's first-order node balance reads those shifts about 10 % too large (every integrator's copies halved) | `tests/test_design_unit_output.py`, 2026-12-23 | open |
+| 51 | the sizer's THD model (the first integrator alone near gm_o / (2 pi C), driven by 0.3 of its modelled I_B1) reads 3.2-3.4x core_thd at tune 0 and 9.5-11.6x at tune 1 on the extracted core at the three sign-off corners (0.78-0.83 % and 0.56-0.59 % against 0.234-0.246 % and 0.051-0.059 %); all six points are off by more than 1.5x. At 1 MHz each of the three integrators carries about half the input, far below its own unity-gain frequency, which the item does not model, so the item errs on the safe side and binds the sizer where the filter has room | `python3 -m batlad core thd`, 2026-12-24 (doc/core.md) | open: a filter THD model at 1 MHz with each integrator's own swing, compared at six points |
+| 52 | the filter model's input noise takes the devices' channel noise alone; it reads 5.7-8.1 % under core_noise at tune 1 and 2.4-3.1 % under at tune 0 on the extracted core. A scratch call with the tables' flicker term added read 0.2-3.1 % high; at 10 MHz the sinks' flicker term is 34-46 % of their channel noise at tune 1. The benches run without mismatch, so the bias lines' noise, which cancels only while the halves match, is not measured under mismatch | `python3 -m batlad corenoise`, 2026-12-24 (doc/core.md) | open |
+| 53 | over 300 samples (`make mc N=300`) two core rows that pass CI's 30 samples miss: core_attenuation_mismatch at typical, tune 0, with 2 of 300 under 24 dB (23.42 dB at sample 79, 4.0 sigma under the mean of 29.45 dB, a tail past a normal spread), and core_f3db_high_mismatch at slow_hot, tune 1, with 1 of 300 at 49.97 MHz (sample 169); the gain misses in 39 and 6 of 300. The fast_cold, tune 0 point, run for the cut-off row, gives gain and attenuation there too, which no row judges: 50 of 300 samples outside the gain row (-7.022 dB) and 5 under 24 dB (18.44 dB) | `make mc N=300`, 2026-12-24 (doc/core.md) | open: a score, not a gate; the attenuation's tail is the DC gain study's (its part 2) |
