@@ -169,12 +169,9 @@ def sigmas(fig, constants, vdd):
 MISMATCH = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=(\S+?)\.\.(\S+?)\(sigma (\S+)\)$")
 
 
-def run_sim(config, bench, corner, params, samples=0):
-    cmd = ["signoff", "sim", str(config), bench, "--corner", corner, "--schematic"]
-    for k, v in params.items():
-        cmd += ["--at", f"{k}={v}"]
-    if samples:
-        cmd += ["--samples", str(samples)]
+def signoff_sim(cmd):
+    """One signoff sim call; a run whose rows are only met or missed
+    passes, any other failure is an error."""
     try:
         p = subprocess.run(cmd, capture_output=True, text=True)
     except FileNotFoundError:
@@ -182,6 +179,27 @@ def run_sim(config, bench, corner, params, samples=0):
     if p.returncode != 0 and not crossings.rows_missed_only(p.returncode, p.stdout, p.stderr):
         raise CoreError(f"{' '.join(cmd)} failed ({p.returncode}): {(p.stderr or p.stdout).strip()[-400:]}")
     return p.stdout
+
+
+def run_sim(config, bench, corner, params, samples=0):
+    cmd = ["signoff", "sim", str(config), bench, "--corner", corner, "--schematic"]
+    for k, v in params.items():
+        cmd += ["--at", f"{k}={v}"]
+    if samples:
+        cmd += ["--samples", str(samples)]
+    return signoff_sim(cmd)
+
+
+def run_extracted(config, bench, corners, params, out=None, jobs=None):
+    """signoff sim of a bench on the extracted netlist, at the corners
+    given (commas between them) and each parameter's values, in a folder of
+    its own: the default one is signoff run's, and each run empties it."""
+    cmd = ["signoff", "sim", str(config), bench, "--corner", corners, "--out", str(out or BUILD / f"sim.{bench}")]
+    for k, v in params.items():
+        cmd += ["--at", f"{k}={v}"]
+    if jobs:
+        cmd += ["-j", str(jobs)]
+    return signoff_sim(cmd)
 
 
 def parse_samples(text, bench, corner):
@@ -206,21 +224,6 @@ def parse_samples(text, bench, corner):
     if not out:
         raise CoreError(f"{bench} at {corner}: no spread in the mismatch line")
     return out
-
-
-def run_extracted(config, bench, corners, params):
-    """signoff sim of a bench on the extracted netlist, at the corners
-    given (commas between them) and each parameter's values."""
-    cmd = ["signoff", "sim", str(config), bench, "--corner", corners, "--out", str(BUILD / f"sim.{bench}")]
-    for k, v in params.items():
-        cmd += ["--at", f"{k}={v}"]
-    try:
-        p = subprocess.run(cmd, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise CoreError("signoff is not on PATH") from None
-    if p.returncode != 0 and not crossings.rows_missed_only(p.returncode, p.stdout, p.stderr):
-        raise CoreError(f"{' '.join(cmd)} failed ({p.returncode}): {(p.stderr or p.stdout).strip()[-400:]}")
-    return p.stdout
 
 
 POINT = re.compile(r"^(\S+) (\S+) tune=(\S+):")

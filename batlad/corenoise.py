@@ -1,7 +1,6 @@
 import argparse
 import datetime
 import math
-import subprocess
 import sys
 from pathlib import Path
 
@@ -81,27 +80,21 @@ def cm_gain_db(spec, corner, design, tune):
 
 
 # SIMULATION
-# signoff sim on the extracted netlist, one bench, corner and tune a run,
-# in a folder of its own: the default folder is the one signoff run reports
-# into, and each run empties it.
+# signoff sim on the extracted netlist, one run a bench over the corners
+# and both tune ends, in a folder of its own.
 
-def run_sim(config, bench, corner, tune, out=SIM_OUT):
-    cmd = ["signoff", "sim", str(config), bench, "--corner", corner, "--at", f"tune={tune}",
-           "--out", str(out), "-j", "4"]
+def run_sim(config, bench, corners, tunes=TUNES, out=SIM_OUT):
     try:
-        p = subprocess.run(cmd, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise NoiseError("signoff is not on PATH") from None
-    if p.returncode != 0 and not crossings.rows_missed_only(p.returncode, p.stdout, p.stderr):
-        raise NoiseError(f"{' '.join(cmd)} failed ({p.returncode}): {(p.stderr or p.stdout).strip()[-400:]}")
-    return p.stdout
+        return core.run_extracted(config, bench, ",".join(corners), {"tune": ",".join(str(t) for t in tunes)},
+                                  out=Path(out) / bench, jobs=4)
+    except core.CoreError as e:
+        raise NoiseError(str(e)) from None
 
 
-def bench_figures(text, bench, corner):
-    """The figures of one signoff sim run, each that the table needs
-    present, finite and of the right sign; core_noise's output noise over
-    its own AC gain must give its input noise again."""
-    fig = crossings.parse_sim(text, bench, corner)
+def check_figures(fig, bench, corner):
+    """Each figure that the table needs present, finite and of the right
+    sign; core_noise's output noise over its own AC gain must give its
+    input noise again."""
     keys = NOISE_KEYS if bench == "core_noise" else CM_KEYS
     missing = [k for k in keys if k not in fig]
     if missing:
@@ -117,18 +110,28 @@ def bench_figures(text, bench, corner):
     return fig
 
 
-def measure(config, corner, tune):
-    return {bench: bench_figures(run_sim(config, bench, corner, tune), bench, corner)
-            for bench in ("core_noise", "core_cm")}
+def bench_figures(text, bench, corner):
+    """The checked figures of one point's line of signoff sim."""
+    return check_figures(crossings.parse_sim(text, bench, corner), bench, corner)
+
+
+def measure(config, corners):
+    """Both benches at each corner and tune end: {(corner, tune): {bench: figures}}."""
+    out = {}
+    for bench in ("core_noise", "core_cm"):
+        for (corner, tune), fig in core.parse_points(run_sim(config, bench, corners), bench, corners).items():
+            out.setdefault((corner, tune), {})[bench] = check_figures(fig, bench, corner)
+    return out
 
 
 # TABLE
 
 def points(spec, config, design):
     out = []
+    measured = measure(config, [c.name for c in spec.signoff_corners()])
     for corner in spec.signoff_corners():
         for tune in TUNES:
-            meas = measure(config, corner.name, tune)
+            meas = measured[(corner.name, tune)]
             out.append({"corner": corner.name, "tune": tune,
                         "noise_model": noise_pa_rthz(spec, corner, design, tune),
                         "noise_bench": meas["core_noise"]["in_pa_rthz"],

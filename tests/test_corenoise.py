@@ -213,7 +213,7 @@ def test_garbled_point_fails_the_table(rows):
 def test_missing_signoff_fails(monkeypatch):
     monkeypatch.setenv("PATH", "/nonexistent")
     with pytest.raises(corenoise.NoiseError, match="not on PATH"):
-        corenoise.run_sim("signoff/lpf3.toml", "core_noise", "typical", 0)
+        corenoise.run_sim("signoff/lpf3.toml", "core_noise", ["typical"])
 
 
 def test_main_fails_on_a_missing_spec(tmp_path, capsys):
