@@ -368,10 +368,11 @@ tune 1), and the tune-1 cut-off at slow_hot with one sample at 49.97 MHz.
 A row held at 2.9 sigma passes 30 samples with 90 % probability and may
 still miss in a few of 300. The attenuation's tail lies 4.0 sigma under
 its mean, further out than a normal spread gives in 300 samples
-(tests/misses.md row 53). The fast_cold, tune 0 point, sampled for the cut-off row, also
-gives the gain and attenuation there, which no row judges: 50 of 300
-samples leave the gain row (-7.022 dB at worst) and 5 fall under 24 dB of
-attenuation (18.44 dB at worst), both worse than at typical.
+(tests/misses.md row 53). The fast_cold, tune 0 point, sampled for the
+cut-off row, also gives the gain and attenuation there, which no row
+judges: 50 of 300 samples leave the gain row (-7.022 dB at worst) and 5
+fall under 24 dB of attenuation (18.44 dB at worst), both worse than at
+typical.
 
 ## Harmonic distortion: core_thd
 
