@@ -28,9 +28,10 @@ check-tables: tables
 # are what signoff's LVS and benches read, and its rebuilt check fails
 # when they differ. The bench includes (bias currents, and the bench-side
 # copies of the core's sinks) and the core's op bench, written from the
-# design file, go to build/benches/ and are held to benches/ the same way. The xschem schematic, symbol and testbench of integ go to
-# build/xschem/, committed in xschem/ under the same check. After a change
-# of sizes: make views.
+# design file, go to build/benches/ and are held to benches/ the same way.
+# The xschem schematic, symbol and testbench of integ go to build/xschem/,
+# committed in xschem/ under the same check. After a change of sizes:
+# make views.
 netlists:
 	$(PYTHON) -m batlad.netlist build/cells build/benches
 

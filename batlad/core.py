@@ -416,7 +416,7 @@ def thd_report(rows, command):
         m = r["core_thd"]
         lines.append(f"| {r['corner']} | {r['tune']} | {m['ib1_ua']:.3f} / {r['sink_ua']:.3f} | {m['a_in_ua']:.3f} | "
                      f"{m['thd_pct']:.4f} | {m['thd_fourier_pct']:.4f} | {r['model']['thd_pct']:.4f} | "
-                     f"{r['ratio']:.2f}{' (off by more than 1.5x)' if r['off'] else ''} |")
+                     f"{r['ratio']:.2f}{f' (off by more than {THD_RATIO:g}x)' if r['off'] else ''} |")
     return "\n".join(lines) + "\n"
 
 

@@ -10,12 +10,12 @@ from . import spec as specfile
 
 F_NOISE_HZ = 10e6           # core_noise's f_noise
 F_CM_HZ = 10e3              # core_cm's f_meas
-TUNES = (0, 1)
+TUNES = core.TUNES
 NOISE_MAX_PA_RTHZ = 100.0   # the rows' bounds
 CM_MAX_DB = -14.0
 RATIO_FLAG = 1.5            # model against bench, listed past this either way
 CHECK_REL = 0.01            # on_pa_rthz / h_abs against in_pa_rthz
-BUILD = Path("build/core")
+BUILD = core.BUILD
 SIM_OUT = BUILD / "noise_cm_sim"
 
 # Figures each bench must print

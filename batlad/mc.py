@@ -7,12 +7,11 @@ import os
 import re
 import shutil
 import statistics
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
-from .crossings import rows_missed_only
+from . import core
 
 CELL = "lpf3_core"
 OUT = Path("build/mc")
@@ -177,14 +176,12 @@ def simulate(cmd, folder):
         shutil.rmtree(folder)
     print("$ " + " ".join(cmd), flush=True)
     try:
-        p = subprocess.run(cmd, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise McError("signoff is not on PATH") from None
+        text = core.signoff_sim(cmd)
+    except core.CoreError as e:
+        raise McError(str(e)) from None
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "sim.txt").write_text(p.stdout)
-    if p.returncode != 0 and not rows_missed_only(p.returncode, p.stdout, p.stderr):
-        raise McError(f"{' '.join(cmd)} failed ({p.returncode}): {(p.stderr or p.stdout).strip()[-400:]}")
-    return p.stdout
+    (folder / "sim.txt").write_text(text)
+    return text
 
 
 # VALUES OF A RUN

@@ -163,8 +163,13 @@ Severity:
      - int_cm prints ``iout_dc_ua``; the project's row integ_out_dc bounds it
        to +-0.5 uA; rule in doc/parts.md for ``lpf3``.
      - Covered for ``integ``: fault output_replica_missing fails
-       integ_out_dc in ``make check`` (doc/integ.md). Open for ``lpf3``:
-       pending row scope:cell:lpf3_core (step 6).
+       integ_out_dc in ``make check`` (doc/integ.md). For ``lpf3_core`` the
+       gating row core_iout_dc holds the outputs' DC within 5 % of the
+       replicas' own bias, read from their bench-side copies: 0.0124 % at
+       worst on the extracted core (``signoff run``, 2026-12-24); a core
+       whose replicas are missing reads no copy current and fails it
+       (``tests/test_core_bench.py``). Open for the whole ``lpf3``: pending
+       row scope:cell:lpf3.
    * - T1
      - At the crossing corner fast_hot (ff, 85 C, cap bcs) the NMOS
        ``integ`` loses its gain: ``make crossings`` (2026-12-22) read V(IN)

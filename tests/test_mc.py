@@ -58,7 +58,7 @@ def test_count(text, count):
 def test_bad_count_stops_before_any_run(argv, monkeypatch, capsys, tmp_path):
     def no_run(*a, **k):
         raise AssertionError("signoff sim ran")
-    monkeypatch.setattr(mc.subprocess, "run", no_run)
+    monkeypatch.setattr(mc.core.subprocess, "run", no_run)
     assert mc.main(argv + ["--out", str(tmp_path / "mc")]) == 1
     assert "batlad mc: N" in capsys.readouterr().err
     assert not (tmp_path / "mc").exists()
@@ -347,7 +347,7 @@ def fake_signoff(tmp_path, case="run", calls=None):
 
 def test_report(tmp_path, monkeypatch, capsys):
     calls = []
-    monkeypatch.setattr(mc.subprocess, "run", fake_signoff(tmp_path, calls=calls))
+    monkeypatch.setattr(mc.core.subprocess, "run", fake_signoff(tmp_path, calls=calls))
     out = tmp_path / "mc"
     assert mc.main([CONFIG, "4", "-j", "2", "--out", str(out)]) == 0
     assert calls == [["signoff", "sim", CONFIG, "core_ac", "--corner", "typical", "--at", "tune=0", "--samples", "4",
@@ -369,14 +369,14 @@ def test_report_without_values_fails(tmp_path, monkeypatch, capsys):
         done = run(cmd, **kw)
         (Path(cmd[cmd.index("--out") + 1]) / "spec" / "values.csv").unlink()
         return done
-    monkeypatch.setattr(mc.subprocess, "run", without_values)
+    monkeypatch.setattr(mc.core.subprocess, "run", without_values)
     assert mc.main([CONFIG, "4", "--out", str(tmp_path / "mc")]) == 1
     assert "no values file" in capsys.readouterr().err
     assert not (tmp_path / "mc" / "report.md").exists()
 
 
 def test_failed_signoff_sim_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(mc.subprocess, "run",
+    monkeypatch.setattr(mc.core.subprocess, "run",
                         lambda cmd, **kw: subprocess.CompletedProcess(cmd, 2, "", "SIGNOFF ERROR: no bench"))
     assert mc.main([CONFIG, "4", "--out", str(tmp_path / "mc")]) == 1
     assert "SIGNOFF ERROR: no bench" in capsys.readouterr().err
@@ -386,7 +386,7 @@ def test_earlier_run_is_not_read(tmp_path, monkeypatch, capsys):
     stale = tmp_path / "mc" / "core_ac_typical_tune_0"
     shutil.copytree(run_folder(tmp_path / "old"), stale)
     (tmp_path / "mc" / "report.md").write_text("an earlier report\n")
-    monkeypatch.setattr(mc.subprocess, "run", lambda cmd, **kw: subprocess.CompletedProcess(cmd, 0, "", ""))
+    monkeypatch.setattr(mc.core.subprocess, "run", lambda cmd, **kw: subprocess.CompletedProcess(cmd, 0, "", ""))
     assert mc.main([CONFIG, "4", "--out", str(tmp_path / "mc")]) == 1
     assert "no values file" in capsys.readouterr().err
     assert not (tmp_path / "mc" / "report.md").exists()
