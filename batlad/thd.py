@@ -22,6 +22,10 @@ class ThdError(ValueError):
     pass
 
 
+class UnsettledError(ThdError):
+    pass
+
+
 # READERS
 
 def _floats(fields, where):
@@ -138,7 +142,7 @@ def thd(t, y, f_hz, t_start, periods):
         return {"thd_pct": DEAD_PCT, "hd2_pct": DEAD_PCT, "hd3_pct": DEAD_PCT, "aout_ua": 1e6 * fund}
     drift = float(np.max(np.abs(y_win[-points:] - y_win[:points])))
     if drift > SETTLE_REL * fund:
-        raise ThdError(f"the window is not settled: its last period differs from its first by "
+        raise UnsettledError(f"the window is not settled: its last period differs from its first by "
                        f"{drift / fund:.3g} of the fundamental (at most {SETTLE_REL:g})")
     harm = amp[2:]
     return {"thd_pct": 100 * math.sqrt(float(np.sum(harm ** 2))) / fund,
@@ -156,9 +160,7 @@ def post(folder):
     fourier = read_fourier_thd(folder / FOURIER)
     try:
         out = thd(t, y, setup["f_sig"], setup["t_start"], setup["periods"])
-    except ThdError as e:
-        if "not settled" not in str(e):
-            raise
+    except UnsettledError as e:
         # a figure that fails the row, so that a broken core fails it
         print(f"thd: {e}; thd_pct printed as {DEAD_PCT:g}", file=sys.stderr)
         out = {"thd_pct": DEAD_PCT, "hd2_pct": DEAD_PCT, "hd3_pct": DEAD_PCT, "aout_ua": 0.0}
