@@ -2,9 +2,10 @@
 * Differential AC current into INP and INN (0.5 and -0.5, ideal sources,
 * bench only); OUTP and OUTN held at the input nodes' DC level by voltage
 * sources whose currents are the output. H = (i_outp - i_outn) / (i_inp -
-* i_inn). Each IB port takes one unit's bias from an ideal source, the
-* design's current at the tune setting (linear between the tune ends), the
-* same at every corner; ib_scale multiplies it for the reference study.
+* i_inn). Each IB port takes its bias line's input current IB from an
+* ideal source, the design's current at the tune setting (linear between
+* the tune ends), the same at every corner; ib_scale multiplies it for the
+* reference study.
 * Printed: gain_db (|H| at 10 kHz), f3db_mhz (the highest frequency where
 * |H| crosses 3.01 dB under gain_db; -1 when it never does, which fails
 * both cut-off rows), atten3x_db (gain_db less |H| at 3 x f3db; 0 without
@@ -14,7 +15,7 @@
 * (the same over the output copies' bias, read from bench-side copies of
 * their replicas on the probed gate and drain voltages, mean of the two
 * halves), iout_bias_ua (that bias), offset_ua (the differential output DC
-* current, i_outp - i_outn), ib_ua (one unit's bias) and vin_v (input node
+* current, i_outp - i_outn), ib_ua (IB1's current) and vin_v (input node
 * DC level).
 .param vdd = 1.2
 .param tune = 0

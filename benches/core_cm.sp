@@ -2,9 +2,9 @@
 * Common-mode AC current into INP and INN (0.5 each, in phase, ideal
 * sources, bench only); OUTP and OUTN held at the input nodes' DC level by
 * voltage sources whose currents are the output, as in core_ac. Bias as in
-* core_ac: each IB port takes one unit's bias from an ideal source, the
-* design's current at the tune setting, the same at every corner; ib_scale
-* multiplies it.
+* core_ac: each IB port takes its bias line's input current IB from an
+* ideal source, the design's current at the tune setting, the same at every
+* corner; ib_scale multiplies it.
 * Printed: gain_db at f_meas (10 kHz), 20 log10 of the common-mode output
 * current i_outp + i_outn over the common-mode input current i_inp + i_inn
 * (= 1), the sum over the sum as int_cm reads it; h_dm, the differential

@@ -6,9 +6,9 @@
 * OUTP and OUTN are held at the input nodes' DC level by voltage sources
 * whose currents are the output, and noiseless current-controlled sources
 * turn the differential output current i_outp - i_outn into v(nd), 1 V a
-* A. Bias as in core_ac: each IB port takes one unit's bias from an ideal
-* source, the design's current at the tune setting, the same at every
-* corner; ib_scale multiplies it.
+* A. Bias as in core_ac: each IB port takes its bias line's input current
+* IB from an ideal source, the design's current at the tune setting, the
+* same at every corner; ib_scale multiplies it.
 * Printed at f_noise (10 MHz): in_pa_rthz, the noise current density
 * referred to the floating source (ngspice's inoise_spectrum, pA/rtHz),
 * on_pa_rthz, the noise current density of i_outp - i_outn (pA/rtHz), and

@@ -2,15 +2,14 @@ Design review table
 ===================
 
 Each finding of the design review of the lpf3 plan (R1-R12), each case of
-its second review (S1 and S2, in our words), the crossing-corner finding T1,
-each finding of the review of the sizing engine (U1-U6), of the review
-of the signal path in PMOS (V1-V5), of the review of the filter core
+its second review (S1 and S2, in our words), the crossing-corner findings
+T1 and T2, each finding of the review of the sizing engine (U1-U6), of the
+review of the signal path in PMOS (V1-V5), of the review of the filter core
 (W1-W4, P1-P5) and of the review of the core's benches, its tuning and the
-DC gain study (X1-X7), with its
-failing case, its severity, the fix or the reason for none, and the test or
-run that covers it. Where that test belongs to a later step of the plan
-(architecture, section 8), the row names the step, and the item also stands
-in ``signoff/pending``.
+DC gain study (X1-X7), with its failing case, its severity, the fix or the
+reason for none, and the test or run that covers it. Where that test
+belongs to a later step of the plan (architecture, section 8), the row
+names the step, and the item also stands in ``signoff/pending``.
 
 Severity:
 
@@ -189,6 +188,12 @@ Severity:
        and the sized PMOS ``integ`` run there reads its main devices 1.3 mV
        into triode (A0 33.9 dB), every device saturated elsewhere at both
        tune ends (doc/integ.md). Open (tests/misses.md row 12).
+   * - T2
+     - The core misses f3db_low at ff, 85 C and f3db_high at ss, -40 C,
+       where the bias lines' share adds to the devices' spread.
+     - high
+     - None yet, listed in ``signoff/pending``.
+     - Open: the tuning sweep at every corner, step 6e.
    * - U1
      - Mismatch constants fitted on gate area alone miss the kit's fixed W
        and L sigmas; a sizer picking 8/0.13 um holds 1.5 sigma where it

@@ -125,11 +125,16 @@ DC gain with 2.9 sigma of mismatch (doc/sizer.md). The filter core
 `lpf3_core` is built from the design's `lpf3` entry, drawn by
 `batlad/layout/core.py` and clean in the kit's DRC, LVS and extraction with
 wire resistance; its rows are judged on the extracted netlist at the three
-corners and both tune ends (doc/core.md). All are met but the DC gain under
-mismatch (4 of 60 samples outside at typical, tune 0), which stays a
-stretch row with its figure in `signoff/pending`. The fault gm_half_width
-(integ2's output copies at half width) is planted and caught by the core's
-attenuation row. The device tables and mismatch
+corners and both tune ends (doc/core.md). All are met but two. The DC gain
+under mismatch, a binding row, misses with 4 of 60 samples outside at
+typical, tune 0, and stands open in `signoff/pending` with its figure, and
+the stretch row core_offset misses at both tune ends (`signoff run` of
+2026-12-24). Off the sign-off corners, where no core row is judged, the
+core at its tune ends misses both cut-off rows, f3db_low at ff, 85 C and
+f3db_high at ss, -40 C, at tt, -40 C and at ss, 27 C (doc/core.md), which
+`signoff/pending` gives on those two rows.
+The fault gm_half_width (integ2's output copies at half width) is planted
+and caught by the core's attenuation row. The device tables and mismatch
 constants are built from the kit at the five corners of the spec file and
 pass their checks (doc/tables.md). Every other row, cell and fault of the
 specification stands in `signoff/pending` with its reason.

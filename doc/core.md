@@ -25,7 +25,16 @@ netlist, beside the schematic's figures (below).
 | VDD, VSS | supply, 1.2 V |
 | INP, INN | the input current, into integ1's integrating nodes |
 | OUTP, OUTN | the output current, integ3's second output pair |
-| IB1, IB2, IB3 | one unit's bias current into each integrator's own bias line |
+| IB1, IB2, IB3 | the input current IB of each integrator's own bias line, of which one unit carries 11-39 % at the sign-off corners |
+
+The THD row's I_B1 is integ1's input-node sink current, which core_thd
+reads in its own operating point (below), not the IB1 port's current. A
+drive of 0.3 x IB1 at tune 0 would be 1.4-2.3x the row's amplitude at the
+sign-off corners (the design's 9.1094 uA of IB1 over core_thd's I_B1 of
+3.907 to 6.578 uA, `python3 -m batlad core thd`, 2026-12-24). At that drive
+the THD row is missed at fast_cold, and at ss, -40 C it exceeds the sink's
+whole current and the filter clips. At the row's own drive the THD row is
+met at every sign-off corner.
 
 Each integrator inverts (its output copies are PMOS mirrors of the node's
 voltage), so the couplings of the ladder's graph are made by the way each
@@ -194,12 +203,22 @@ The gain's centre sits 0.11-0.32 dB under the ideal -6.02 dB, within
 2.9 sigma of mismatch on either side (design review P4), and the spread
 still does not fit into the row (doc/sizer.md).
 
-The cut-off spreads less over the corners than on the first design (18.0
-to 19.2 MHz at tune 0 against 15.2 to 24.0). The bias lines' own devices
-(`mbr` 4.58/1.4 um against sink units of 1.55/0.22 um) give a unit current
-that follows the corner: 14.9 % of IB at typical, 17.9 % at slow_hot and
-10.6 % at fast_cold at tune 0 (core_op below), which offsets the devices'
-own speed. The model reads the same shares within 0.2 points of IB.
+At the three sign-off corners the cut-off spreads less than on the first
+design (18.0 to 19.2 MHz at tune 0 against 15.2 to 24.0). The bias lines'
+own devices (`mbr` 4.58/1.4 um against sink units of 1.55/0.22 um) give a
+unit current that follows the corner, 14.9 % of IB at typical, 17.9 % at
+slow_hot and 10.6 % at fast_cold at tune 0 (core_op below). The model
+reads the same shares within 0.2 points of IB. The share follows the
+temperature more than the process. At the sign-off corners, which pair
+slow with hot and fast with cold, it offsets the devices' own speed. At
+the crossings it adds to their spread, as it rises at fast_hot and falls
+at slow_cold. There, and between them and the sign-off corners, the core
+at its tune ends misses both cut-off rows. f3db_low is missed at
+ff, 85 C (fast_hot, tune 0), and f3db_high at ss, -40 C (slow_cold), at
+tt, -40 C and at ss, 27 C with cap wcs (tune 1). The core's rows are
+judged at the sign-off corners only, and the sizer holds the cut-off there
+only (doc/sizer.md), so neither gates these misses. They stand on the rows
+f3db_low and f3db_high of `signoff/pending`.
 
 The power is the core's alone with ideal bias; the bias reference, its
 start-up and the tuning DAC come with the bias block. At (slow_hot,
@@ -577,10 +596,11 @@ factor (core_ac's `ib_scale`, same `make core-study` run):
 | core_f3db_high | slow_hot, 1 | 0.9613 (modelled ratio) | 60.83 | 10.83 MHz, 21.7 % |
 | core_f3db_high | slow_hot, 1 | 0.9340 (3 sigma low) | 58.95 | 8.95 MHz, 17.9 % |
 
-Both cut-off rows now keep 18-22 % at the reference's ends, room that the
-core's own spread takes (the 30-sample rows above). At fast_cold the
-tune-0 row is not the tightest corner for this design: the sizer found
-typical the fastest at tune 0, and there core_ac reads 19.19 MHz.
+At the sign-off corners both cut-off rows keep 18-22 % at the reference's
+ends, room that the core's own spread takes (the 30-sample rows above). At
+fast_cold the tune-0 row is not the tightest corner for this design: the
+sizer found typical the fastest at tune 0, and there core_ac reads
+19.19 MHz.
 
 ## Fault gm_half_width
 
@@ -631,14 +651,14 @@ At the reference's 3-sigma end the tune-0 row kept 0.14 MHz.
 
 ## What follows
 
-The DC gain with mismatch is the one row the core still misses, on the
-schematic and extracted alike. Its sigma, 0.27 dB at tune 0, needs to fall
-to about 0.11 dB for 2.9 sigma to fit between a centre at -6.19 dB and the
-row's -6.5 dB. As the units' VT term dominates at gm/ID 24, that asks for
-main units of about six times the gate area, which the sizer found no room
-for (doc/sizer.md); the design study of architecture step 7 takes it up.
-The extraction's 10 % lower cut-off is not in the sizer yet
-(tests/misses.md row 47), and the next sizing should take it; the core's
-routing area is (row 46). The sizer's THD item reads 3-12x the measured
-THD (row 51), so the next sizing, with a THD model of the filter, gains
-room there.
+At the sign-off corners the DC gain with mismatch is the one binding row
+the core still misses, on the schematic and extracted alike. Its sigma,
+0.27 dB at tune 0, needs to fall to about 0.11 dB for 2.9 sigma to fit
+between a centre at -6.19 dB and the row's -6.5 dB. As the units' VT term
+dominates at gm/ID 24, that asks for main units of about six times the gate
+area, which the sizer found no room for (doc/sizer.md); the design study of
+architecture step 7 takes it up. The extraction's 10 % lower cut-off is not
+in the sizer yet (tests/misses.md row 47), and the next sizing should take
+it; the core's routing area is (row 46). The sizer's THD item reads 3-12x
+the measured THD (row 51), so the next sizing, with a THD model of the
+filter, gains room there.

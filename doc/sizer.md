@@ -329,14 +329,19 @@ violation with the crossings held was taken. It is the design now in
 | most power | 0.817 mW (slow_hot, tune 1), against 1.14 |
 | area | 16327 um2 with the stated 3000 um2 of bias block |
 
-The lines' own devices do two things. `mbr`, long against short sink
-units, makes one unit carry 11-39 % of IB, a share that rises at slow_hot
-and falls at fast_cold; that offsets the devices' own speed, so the
-cut-off spreads far less over the corners (doc/core.md) and the tuning
-range asked of the bias falls from 8.3x to 5.7x. The larger triodes bring
-the line's mismatch from 14.5 % (attempt 5's sizes, mended model) to
-12.1 % at tune 0. The price is the lines' current, IB in each of three
-branches, which exceeds the units' at tune 0.
+The lines' own devices do two things. `mbr`, long against short sink units,
+makes one unit carry 11-39 % of IB at the sign-off corners, a share that
+follows the temperature more than the process. At the sign-off corners it
+rises at slow_hot and falls at fast_cold, which offsets the devices' own
+speed, so the cut-off spreads far less over those corners (doc/core.md) and
+the tuning range asked of the bias falls from 8.3x to 5.7x. At the
+crossings the share adds to the devices' spread, rising at fast_hot and
+falling at slow_cold, and the core misses both cut-off rows there
+(doc/core.md). The sizer holds the cut-off at the sign-off corners only and
+saturation alone at the crossings (the constraints above). The larger
+triodes bring the line's mismatch from 14.5 % (attempt 5's sizes, mended
+model) to 12.1 % at tune 0. The price is the lines' current, IB in each of
+three branches, which exceeds the units' at tune 0.
 
 The cut-off under mismatch is held at the sizer's fastest and slowest
 corners, ranked by the ideal ladder at 10 uA a unit. With attempt 7's bias
