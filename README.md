@@ -132,9 +132,9 @@ the stretch row core_offset misses at both tune ends (`signoff run` of
 2026-12-24). Off the sign-off corners, where no core row is judged, the
 core at its tune ends misses both cut-off rows, f3db_low at ff, 85 C and
 f3db_high at ss, -40 C, at tt, -40 C and at ss, 27 C (doc/core.md), which
-`signoff/pending` gives on those two rows.
-The fault gm_half_width (integ2's output copies at half width) is planted
-and caught by the core's attenuation row. The device tables and mismatch
-constants are built from the kit at the five corners of the spec file and
-pass their checks (doc/tables.md). Every other row, cell and fault of the
+`signoff/pending` gives on those two rows. The fault gm_half_width
+(integ2's output copies at half width) is planted and caught by the core's
+attenuation row. The device tables and mismatch constants are built from
+the kit at the five corners of the spec file and pass their checks
+(doc/tables.md). Every other row, cell and fault of the
 specification stands in `signoff/pending` with its reason.

@@ -330,11 +330,11 @@ violation with the crossings held was taken. It is the design now in
 | area | 16327 um2 with the stated 3000 um2 of bias block |
 
 The lines' own devices do two things. `mbr`, long against short sink units,
-makes one unit carry 11-39 % of IB at the sign-off corners, a share that
-follows the temperature more than the process. At the sign-off corners it
-rises at slow_hot and falls at fast_cold, which offsets the devices' own
-speed, so the cut-off spreads far less over those corners (doc/core.md) and
-the tuning range asked of the bias falls from 8.3x to 5.7x. At the
+makes one unit carry a share of IB that follows the temperature more than
+the process. At the sign-off corners the share is 11-39 %, rising at
+slow_hot and falling at fast_cold, which offsets the devices' own speed, so
+the cut-off spreads far less over those corners (doc/core.md) and the
+tuning range asked of the bias falls from 8.3x to 5.7x. At the
 crossings the share adds to the devices' spread, rising at fast_hot and
 falling at slow_cold, and the core misses both cut-off rows there
 (doc/core.md). The sizer holds the cut-off at the sign-off corners only and
